@@ -1,0 +1,119 @@
+"""ngspice runs for the benches, at the corner that signoff gives or at one named on the command line."""
+
+import os
+import pathlib
+import re
+import subprocess
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+LIMITS = ROOT / "signoff" / "ligclk.limits.toml"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner(name=None):
+    """Corner settings: signoff's environment first, else the named corner of the limits file."""
+    name = name or os.environ.get("SIGNOFF_CORNER") or "tt"
+    entry = dict(corners()[name])
+    if os.environ.get("SIGNOFF_CORNER") == name:
+        entry["vdd"] = float(os.environ.get("SIGNOFF_VDD", entry["vdd"]))
+        entry["temp"] = float(os.environ.get("SIGNOFF_TEMP", entry["temp"]))
+    entry.setdefault("res", "typical")
+    entry.setdefault("cap", "typical")
+    return entry
+
+
+def workdir(bench, corner_name=None):
+    if os.environ.get("SIGNOFF_DIR"):
+        path = pathlib.Path(os.environ["SIGNOFF_DIR"]) / bench
+    else:
+        path = ROOT / "build" / "run" / (corner_name or os.environ.get("SIGNOFF_CORNER") or "tt") / bench
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def header(folder, corner_name=None):
+    """Model header: signoff's own when it runs the bench, else the same sections of the kit."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    entry = corner(corner_name)
+    process = entry["process"]
+    res = {"typical": "nom"}.get(entry["res"], entry["res"])
+    cap = {"typical": "nom"}.get(entry["cap"], entry["cap"])
+    lines = [f"* {entry['name']}",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    includes = [f"continuous/parameters_fet_{process}.spice",
+                f"continuous/parameters_res_{res}.spice",
+                f"continuous/parameters_cap_{cap}.spice",
+                "continuous/models_global.spice", "continuous/models_fet.spice",
+                "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+                "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+                f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+                f"rescap/res_{entry['res']}__cap_{entry['cap']}.spice",
+                f"rescap/res_{entry['res']}__cap_{entry['cap']}__lin.spice"]
+    lines += [f".include {KIT / item}" for item in includes]
+    lines += [f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    path = pathlib.Path(folder) / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def netlist(folder, cells):
+    """Leaf cells: signoff's netlist when it runs the bench, else analog/CELL.spice."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    text = "".join((ROOT / "analog" / f"{cell}.spice").read_text() + "\n" for cell in cells)
+    path = pathlib.Path(folder) / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def run(deck, folder, name="deck"):
+    """Runs one deck in batch mode; any ngspice error is a failed simulation."""
+    folder = pathlib.Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|singular matrix|timestep too small|no such vector|failed", line, re.I)
+           and "Warning" not in line]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{path}: exit {result.returncode}; " + "; ".join(bad[:5]))
+    return figures(result.stdout)
+
+
+def read_table(path):
+    """Reads a wrdata file written with wr_singlescale and wr_vecnames: a dict of columns."""
+    path = pathlib.Path(path)
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.size == 0 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(names)} names")
+    return {key: data[:, index] for index, key in enumerate(names)}
