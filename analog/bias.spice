@@ -1,0 +1,63 @@
+.subckt bias fast nbias pbias nbias_dco nbias_dac vdd vss
+
+* BETA MULTIPLIER
+xm1 ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit nfet, so ncore is a unit gate voltage
+xm2 pcore ncore nres vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ K = 4 against xm1
+xm3 ncore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit pfet
+xm4 pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit pfet
+xrcore nres vss vss sky130_fd_pr__res_high_po w=1.41 l=37.6  $ 8.9 kohm for 10 uA at tt, wide for matching
+ccore_n ncore vss 2f  $ wire estimate
+ccore_p pcore vss 2f  $ wire estimate
+ccore_r nres vss 2f  $ wire estimate
+
+* START-UP
+* The pull-up is always on and costs about 1 uA. Once the core conducts, xms2 holds kick near vss
+* and xms3 is off.
+xms1 kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-up, 1 uA, as l=20 fails the model check at ss
+xms2 kick ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ outpulls xms1 tenfold
+xms3 pcore kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ kick into the pfet diode
+cstart kick vss 2f  $ wire estimate
+
+* NBIAS AND PBIAS
+xmn1 nbias pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit copy
+xmn2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit diode
+xmp1 pbias ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit copy
+xmp2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit diode
+
+* NBIAS_DCO
+* Releasing fast lowers each filtered line by about 0.4 % of its current, the bypass switch's charge,
+* which the filter's own 13 us time constant then restores.
+xmd1 ndco pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  $ twice the unit to slew the filter in time
+xmd2 ndco ndco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two unit diodes
+xrd1 ndco rd1 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ 2.2 Mohm in ten bars for a corner near 12 kHz
+xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xrd4 rd3 rd4 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xrd5 rd4 rd5 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xrd6 rd5 rd6 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xrd7 rd6 rd7 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xrd8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xrd9 rd8 rd9 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xrd10 rd9 nbias_dco vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xmd3 ndco fast nbias_dco vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ filter bypass, wide because it is near threshold at ss cold
+xcd nbias_dco vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4  $ 5 pF, with the 1 pF load near 12 kHz
+cdco ndco vss 2f  $ wire estimate
+
+* NBIAS_DAC
+xma1 ndac pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  $ twice the unit to slew the filter in time
+xma2 ndac ndac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two unit diodes
+xra1 ndac ra1 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ 2.2 Mohm in ten bars for a corner near 12 kHz
+xra2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xra3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xra4 ra3 ra4 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xra5 ra4 ra5 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xra6 ra5 ra6 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xra7 ra6 ra7 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xra8 ra7 ra8 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xra9 ra8 ra9 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xra10 ra9 nbias_dac vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
+xma3 ndac fast nbias_dac vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ filter bypass, wide because it is near threshold at ss cold
+xca nbias_dac vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=3  $ 3.8 pF, with the 3 pF load near 11 kHz
+cdac ndac vss 2f  $ wire estimate
+
+.ends bias

@@ -1,0 +1,212 @@
+import argparse
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from bench import spice  # noqa: E402
+
+CROSS = {
+    "ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    "ff_hot": {"name": "ff_hot", "process": "ff", "vdd": 1.89, "temp": 125, "res": "low", "cap": "low"},
+}
+LINES = ("nbias", "pbias", "dco", "dac")
+RAMPS_NS = (10, 1000)
+WAIT_NS = 1280        # 64 reference cycles of bias wait with fast high
+AFTER_NS = 1500       # run on after fast falls
+TOLERANCE = 0.01      # settled within 1 % of the operating-point current
+
+
+# MEASUREMENTS
+
+def corner_frequency(freq, gain):
+    """-3 dB frequency of a low-pass magnitude response, by log interpolation."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.abs(np.asarray(gain, dtype=float))
+    if freq.size < 2 or freq.shape != gain.shape or not np.all(np.isfinite(gain)) or np.any(np.diff(freq) <= 0):
+        raise ValueError("corner_frequency needs matching finite arrays on a rising frequency axis")
+    level = gain[0] / math.sqrt(2.0)
+    below = np.nonzero(gain < level)[0]
+    if gain[0] <= 0 or below.size == 0 or below[0] == 0:
+        raise ValueError("response never falls 3 dB below its first point")
+    k = below[0]
+    x0, x1 = math.log(freq[k - 1]), math.log(freq[k])
+    y0, y1 = math.log(gain[k - 1]), math.log(gain[k])
+    return math.exp(x0 + (math.log(level) - y0) * (x1 - x0) / (y1 - y0))
+
+
+def settle_time(time, value, final, tolerance, start):
+    """Time after start beyond which value stays within tolerance of final.
+
+    A run that ends outside the band gives its whole length after start, a lower bound."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.shape != value.shape or not np.all(np.isfinite(value)) or final == 0:
+        raise ValueError("settle_time needs matching finite arrays and a non-zero final value")
+    outside = np.nonzero(np.abs(value - final) > tolerance * abs(final))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == time.size - 1:
+        return time[-1] - start
+    return max(time[last + 1] - start, 0.0)
+
+
+def value_at(freq, density, target):
+    """Noise density at one frequency, by log-log interpolation."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.size < 2 or freq.shape != density.shape or not np.all(density > 0) or not freq[0] <= target <= freq[-1]:
+        raise ValueError("value_at needs a positive density whose frequency axis spans the target")
+    return math.exp(np.interp(math.log(target), np.log(freq), np.log(density)))
+
+
+# DECK
+
+def deck(header, cells, vdd):
+    return f"""* bias bench
+.include {header}
+.include {cells}
+.options method=trap
+.param vdd={vdd}
+.param ramp={RAMPS_NS[0]}n
+
+* SUPPLY AND FAST
+vsup vdd 0 dc {{vdd}} ac 1 pwl(0 0 {{ramp}} {{vdd}})
+vcell vdd vddc 0
+vfastin fastin 0 dc {{vdd}} pulse(0 {{vdd}} {{ramp+{WAIT_NS}n}} 100p 100p 1 2)
+xfn fast fastin 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfp fast fastin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+cfast fast 0 5f  $ wire estimate
+
+xbias fast nbias pbias nbias_dco nbias_dac vddc 0 bias
+
+* LINE LOADS
+* Gate loads are assumptions until the blocks exist: gm and fbdac mirrors about 2 pF on nbias and pbias,
+* the DCO's starving mirror 1 pF and the DAC cells 3 pF. Each line also crosses the chip.
+xgn 0 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=14 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2 pF of gate
+xgp vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2 pF of gate
+xgd 0 nbias_dco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=7 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 1 pF of gate
+xga 0 nbias_dac 0 0 sky130_fd_pr__nfet_01v8 w=10 l=14 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 3 pF of gate
+cwn nbias 0 20f  $ wire estimate
+cwp pbias 0 20f  $ wire estimate
+cwd nbias_dco 0 20f  $ wire estimate
+cwa nbias_dac 0 20f  $ wire estimate
+
+* UNIT DEVICES
+emid mid 0 vdd 0 0.5
+vinbias mid dnbias 0
+xunbias dnbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vipbias dpbias mid 0
+xupbias dpbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vidco mid ddco 0
+xudco ddco nbias_dco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vidac mid ddac 0
+xudac ddac nbias_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+hsense sense 0 vidco 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+op
+let i_nbias = abs(i(vinbias))
+let i_pbias = abs(i(vipbias))
+let i_dco = abs(i(vidco))
+let i_dac = abs(i(vidac))
+let i_cell = abs(i(vcell))
+let gm_dco = @m.xudco.msky130_fd_pr__nfet_01v8[gm]
+print i_nbias i_pbias i_dco i_dac i_cell gm_dco
+
+ac dec 40 100 10meg
+let filter_dco = mag(v(nbias_dco)/v(xbias.ndco))
+let filter_dac = mag(v(nbias_dac)/v(xbias.ndac))
+wrdata filter.txt filter_dco filter_dac
+
+noise v(sense) vsup dec 10 1k 10meg
+setplot noise1
+wrdata noise_unit.txt onoise_spectrum
+setplot const
+noise v(nbias_dco) vsup dec 10 1k 10meg
+setplot noise3
+wrdata noise_line.txt onoise_spectrum
+setplot const
+noise v(nbias) vsup dec 10 1k 10meg
+setplot noise5
+wrdata noise_nbias.txt onoise_spectrum
+
+setplot const
+tran 2n {RAMPS_NS[0] + WAIT_NS + AFTER_NS}n uic
+wrdata start_{RAMPS_NS[0]}.txt v(vdd) v(fast) i(vinbias) i(vipbias) i(vidco) i(vidac)
+
+alterparam ramp={RAMPS_NS[1]}n
+reset
+tran 2n {RAMPS_NS[1] + WAIT_NS + AFTER_NS}n uic
+wrdata start_{RAMPS_NS[1]}.txt v(vdd) v(fast) i(vinbias) i(vipbias) i(vidco) i(vidac)
+.endc
+.end
+"""
+
+
+# RESULTS
+
+def results(folder, operating, ramps=RAMPS_NS):
+    found = {}
+    current = {line: operating[f"i_{line}"] for line in LINES}
+    for line in LINES:
+        found[f"i_{line}_ua"] = current[line] * 1e6
+    found["power_uw"] = operating["i_cell"] * operating["vdd"] * 1e6
+
+    filter_table = spice.read_table(folder / "filter.txt")
+    found["fc_dco_khz"] = corner_frequency(filter_table["frequency"], filter_table["filter_dco"]) / 1e3
+    found["fc_dac_khz"] = corner_frequency(filter_table["frequency"], filter_table["filter_dac"]) / 1e3
+
+    unit = spice.read_table(folder / "noise_unit.txt")
+    line = spice.read_table(folder / "noise_line.txt")
+    unfiltered = spice.read_table(folder / "noise_nbias.txt")
+    gm_over_i = operating["gm_dco"] / current["dco"]
+    for label, target in (("100k", 1e5), ("1m", 1e6)):
+        found[f"noise_dco_{label}"] = value_at(unit["frequency"], unit["onoise_spectrum"], target) / current["dco"]
+        found[f"noise_line_dco_{label}"] = value_at(line["frequency"], line["onoise_spectrum"], target) * gm_over_i
+        found[f"noise_line_nbias_{label}"] = (value_at(unfiltered["frequency"], unfiltered["onoise_spectrum"], target)
+                                              * gm_over_i)
+
+    for ramp in ramps:
+        table = spice.read_table(folder / f"start_{ramp}.txt")
+        start = ramp * 1e-9
+        worst = 0.0
+        for name in LINES:
+            worst = max(worst, settle_time(table["time"], np.abs(table[f"i(vi{name})"]), current[name],
+                                           TOLERANCE, start))
+        found[f"settle_{ramp}ns_ns"] = worst * 1e9
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    args = parser.parse_args()
+
+    # The cross corners are not rows of the limits file, so the bench adds them to the runner's table.
+    limits_corners = spice.corners
+    spice.corners = lambda: {**limits_corners(), **CROSS}
+    entry = spice.corner(args.corner)
+    folder = spice.workdir("bias", entry["name"])
+    header = spice.header(folder, entry["name"])
+    cells = spice.netlist(folder, ["bias"])
+    operating = spice.run(deck(header, cells, entry["vdd"]), folder, "bias")
+    operating["vdd"] = entry["vdd"]
+    for key, value in results(folder, operating).items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"bias bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
