@@ -1,0 +1,54 @@
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/ligclk.toml
+
+.PHONY: all setup lock test unit rtl cosim behav signoff pending transfer recovery plots \
+        bench-dco bench-detector bench-divider bench-bias bench-refrx bench-clkdrv bench-pfd bench-comp clean
+
+all: test
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# MAIN JOB
+lock: setup
+	$(PYTHON) bench/loop.py --corner $(CORNER)
+
+# TESTS
+test: setup unit rtl cosim behav
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+rtl:
+	$(PYTHON) bench/rtl/run.py
+
+cosim:
+	$(PYTHON) bench/cosim/check.py
+
+behav:
+	$(PYTHON) bench/behav/check.py
+
+# SIGN-OFF
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# BLOCK BENCHES, ONE CORNER
+bench-%:
+	$(PYTHON) bench/$*.py --corner $(CORNER)
+
+# SWEEPS OUTSIDE CI
+transfer:
+	$(PYTHON) bench/detector_transfer.py
+
+recovery:
+	$(PYTHON) bench/detector_recovery.py
+
+plots: setup
+	$(PYTHON) doc/plots/lock_transient.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,128 @@
+import unittest
+
+import numpy as np
+
+from bench.cosim import build, check
+
+VDD = 1.8
+
+
+def levels_for(codes, lock=0, lost=0, inverted=True):
+    """Bridge node voltages for a list of codes, as the deck's inverted nodes carry them."""
+    codes = np.asarray(codes)
+    lines = {}
+    for k in range(63):
+        lines[f"t{k}"] = (codes // 32) > k
+    for k in range(5):
+        lines[f"d{k}"] = ((codes >> k) & 1).astype(bool)
+    lines["lock"] = np.full(codes.shape, bool(lock))
+    lines["lost"] = np.full(codes.shape, bool(lost))
+    return {name: np.where(high != inverted, VDD, 0.0) for name, high in lines.items()}
+
+
+class DecodeTest(unittest.TestCase):
+    def test_codes(self):
+        result = check.decode(levels_for([1000, 1001, 2002, 0, 2047]))
+        self.assertEqual(result["code"].tolist(), [1000, 1001, 2002, 0, 2047])
+        self.assertTrue(result["thermometer"].all())
+        self.assertEqual(result["unknown"].sum(), 0)
+
+    def test_flags(self):
+        result = check.decode(levels_for([5], lock=1, lost=0))
+        self.assertEqual((bool(result["lock"][0]), bool(result["lost"][0])), (True, False))
+        result = check.decode(levels_for([5], lock=0, lost=1))
+        self.assertEqual((bool(result["lock"][0]), bool(result["lost"][0])), (False, True))
+
+    def test_wrong_polarity_is_not_a_thermometer(self):
+        result = check.decode(levels_for([1000], inverted=False))
+        self.assertNotEqual(result["code"][0], 1000)
+        self.assertFalse(result["thermometer"][0])
+
+    def test_mid_rail_is_unknown(self):
+        levels = levels_for([1000, 1000])
+        levels["t40"] = np.array([0.9, 1.8])
+        levels["d2"] = np.array([0.1, 1.0])
+        self.assertEqual(check.decode(levels)["unknown"].tolist(), [1, 1])
+
+    def test_missing_line_fails(self):
+        levels = levels_for([1000])
+        del levels["t0"]
+        with self.assertRaises(check.CheckError):
+            check.decode(levels)
+
+    def test_garbled_samples_fail(self):
+        levels = levels_for([1000, 1000])
+        levels["d0"] = np.array([np.nan, 1.8])
+        with self.assertRaises(check.CheckError):
+            check.decode(levels)
+        levels = levels_for([1000, 1000])
+        levels["d0"] = np.array([1.8])
+        with self.assertRaises((check.CheckError, ValueError)):
+            check.decode(levels)
+
+
+class FilterCodesTest(unittest.TestCase):
+    def test_first_steps(self):
+        # 1000 + 4.8125/2 = 1002.4, then 1000.23 + 4.8125 + 0.4 carried = 1005.45
+        self.assertEqual(check.filter_codes([1, 1, 1], 1000, 0, 77, 59), [1002, 1005, 1005])
+
+    def test_sign(self):
+        rising = check.filter_codes([1] * 40, 1000, 0, 77, 59)
+        falling = check.filter_codes([0] * 40, 1000, 0, 77, 59)
+        self.assertGreater(rising[-1], 1000 + 10)
+        self.assertLess(falling[-1], 1000 - 10)
+
+    def test_range_multiplier(self):
+        plain = np.mean(check.filter_codes([1] * 60, 1000, 0, 77, 59, shift=0)) - 1000
+        double = np.mean(check.filter_codes([1] * 60, 1000, 0, 77, 59, shift=1)) - 1000
+        self.assertAlmostEqual(double / plain, 2, delta=0.05)
+
+    def test_clamps(self):
+        self.assertEqual(check.filter_codes([1] * 200, 2040, 0, 255, 255, shift=5)[-1], 2047)
+        self.assertEqual(check.filter_codes([0] * 200, 10, 0, 255, 255, shift=5)[-1], 0)
+
+
+class DeckLinesTest(unittest.TestCase):
+    def test_order_and_inverters(self):
+        lines = build.deck_lines("/tmp/logic.vvp", inputs=["ref_clk", "b", "logic_rst_n"], vdd=1.8)
+        self.assertIn("alogic_in [logic_rst_n b ref_clk] [logic_rst_n_d logic_b_d logic_clk_d] logic_adc", lines)
+        self.assertIn("xlogic_t0 t0_n t0 vddd 0 drvinv", lines)
+        self.assertIn("xlogic_lock lock_n lock vddd 0 drvinv", lines)
+        outputs = " ".join(lines[lines.index("alogic [") + 1:])
+        self.assertLess(outputs.index("~logic_lost_d"), outputs.index("~logic_d4_d"))
+        self.assertLess(outputs.index("~logic_d0_d"), outputs.index("~logic_t62_d"))
+        self.assertLess(outputs.index("~logic_t62_d"), outputs.index("~logic_t0_d"))
+
+    def test_without_inverters(self):
+        lines = build.deck_lines("/tmp/logic.vvp", inverter=None)
+        self.assertFalse([line for line in lines if line.startswith("x")])
+
+
+class ParametersTest(unittest.TestCase):
+    def test_tracking_defaults(self):
+        values = build.parameters(1000, 0)
+        self.assertEqual((values["KP"], values["KI"], values["RANGE"]), (77, 59, 0))
+        self.assertAlmostEqual(values["KP"] / 16, 4.8, delta=0.02 * 4.8)
+        self.assertAlmostEqual(values["KI"] / 256, 0.23, delta=0.02 * 0.23)
+
+    def test_offset_and_range(self):
+        self.assertEqual(build.parameters(0, 128)["OFFSET"], 128)
+        self.assertEqual(build.parameters(0, -64)["OFFSET"], -64)
+        self.assertEqual(build.parameters(0, 0, multiplier=8)["RANGE"], 2)
+
+    def test_bad_values_fail(self):
+        for arguments in ({"preset_code": 2048, "offset": 0.0}, {"preset_code": 10.5, "offset": 0.0},
+                          {"preset_code": 0, "offset": 0.5}, {"preset_code": 0, "offset": 257},
+                          {"preset_code": 0, "offset": 0.0, "kp": 0.1},
+                          {"preset_code": 0, "offset": 0.0, "ki": 1.5},
+                          {"preset_code": 0, "offset": 0.0, "multiplier": 4}):
+            with self.subTest(arguments=arguments), self.assertRaises(build.BuildError):
+                build.parameters(**arguments)
+
+    def test_no_build_in_the_source_tree(self):
+        with self.assertRaises(build.BuildError):
+            build.build(build.ROOT / "rtl", 1000, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,23 @@
+# Loop logic failures
+
+## Filter outputs unknown after reset
+
+The first run of `bench/cosim/check.py` read 1292 unknown samples on the DAC lines and a code of 0 after the
+reset was released. An Icarus run of the wrapper showed code, integral and residue going to x on the first
+clock edge. The next-state function was called from continuous assignments with a constant argument and read
+the filter state as module variables, so Icarus evaluated it once at time zero, with the state still x, and
+never again. We now pass every operand to the function as an argument, so the assignments follow the state.
+
+## ngspice hung on a 70-bit d_cosim port
+
+A first deck with the wrapper's output as one 70-bit vector ran for 10 minutes of CPU without advancing and
+was stopped. The Icarus shim of d_cosim keeps each port's value in one 32-bit word, and its output loop never
+ends for a wider port. The wrapper now has three output ports of 6, 32 and 32 bits, declared most
+significant first. The shim takes ports in declaration order and bits most significant first, so the XSPICE
+order is the same as that of the 70-bit vector.
+
+## Unknown-output count with every output known
+
+`bench/rtl/run.py` counted 28916 unknown samples while every printed output was 0 or 1. `$isunknown` in
+Icarus 13 returned 1 for the 98-bit concatenation of the outputs and 0 for each part. The testbench now
+tests each output on its own.
