@@ -192,7 +192,9 @@ def loop_figures(table, vdd):
     locked = measure.lock_flag(time_axis, table["v(lock)"], time_axis[-1], vdd)
     edges = ref_edges[:len(errors)]
     codes = codes_at(table, edges[edges + 15e-9 < time_axis[-1]] + 15e-9, vdd)
-    return edges, errors, bool(locked), codes
+    codes = np.concatenate([codes, np.full(len(edges) - len(codes), codes[-1])])
+    flags = np.interp(edges, time_axis, table["v(lock)"]) > vdd / 2
+    return edges, errors, bool(locked), codes, flags
 
 
 # PRESETS
@@ -284,11 +286,10 @@ def main():
 
     if "settling" in results:
         table, cpu = results["settling"]
-        edges, errors, locked, codes = loop_figures(table, vdd)
+        edges, errors, locked, codes, flags = loop_figures(table, vdd)
         held = measure.held_cycles(errors, LOCK_LIMIT, locked)
-        codes = np.concatenate([codes, np.full(len(edges) - len(codes), codes[-1])])
-        np.savetxt(folder / "settling_cycles.txt", np.column_stack([edges, errors, codes]),
-                   header="ref_edge_s phase_error_s dac_code")
+        np.savetxt(folder / "settling_cycles.txt", np.column_stack([edges, errors, codes, flags]),
+                   header=f"{corner['name']} settling run: ref_edge_s phase_error_s dac_code lock")
         print(f"held_cycles = {held}")
         print(f"settling_lock_end = {int(locked)}")
         print(f"settling_error_end_ps = {errors[-1] * 1e12:.2f}")
@@ -296,7 +297,9 @@ def main():
 
     if "slice" in results:
         table, cpu = results["slice"]
-        edges, errors, locked, codes = loop_figures(table, vdd)
+        edges, errors, locked, codes, flags = loop_figures(table, vdd)
+        np.savetxt(folder / "slice_cycles.txt", np.column_stack([edges, errors, codes, flags]),
+                   header=f"{corner['name']} slice run: ref_edge_s phase_error_s dac_code lock")
         time_axis = table["time"]
         dco_edges = measure.crossings(time_axis, table["v(xtop.dco_out)"], vdd / 2)
         fb_edges = measure.crossings(time_axis, table["v(fb)"], vdd / 2)
