@@ -1,0 +1,76 @@
+# Behavioural stand-ins: failures
+
+## Detector charge depended on the time step
+
+The detector stand-ins without the feedback DAC, given a 20 ps phase error, stepped the integrator by
+41.7 mV a cycle at a 25 ps maximum step and by 30.8 mV at 2 ps. The first versions made every edge from
+B-sources and a few fF, and ngspice judges truncation error on charge with chgtol at 10 fC, so nothing
+placed time points on the 1 ps switch of the gm current. We moved every state and every edge onto a
+1 pF node scaled 0 to 1, and made the gm and feedback switches 10 ps states of their own.
+
+## Output RC drivers rang
+
+With 100 ohm drivers into 5 fF and steps of about 10 ps, the trapezoidal rule rang on the output nodes and
+moved the 50% crossing of fb by up to 0.3 ps from cycle to cycle in the oscillator check. Outputs are now
+ideal sources that follow the edge node, and the load capacitance no longer shapes the edge.
+
+## Default trtol left a 10% error
+
+At trtol=7 the charge of a 20 ps pulse difference was 10% high at a 1 ns maximum step. At trtol=1 it was
+within 0.2%. ngspice sets trtol=1 itself in any deck with an XSPICE device, which the loop always has
+(d_cosim, and the oneshot in dco_behav and osc_behav), so the checks run with trtol=1 and pfd.spice says so.
+
+## Linear edges lost their start time
+
+Slew-limited edges were tried to remove the small dependence of a pulse's falling edge on its width.
+A linear ramp shows the step control no curvature, so each ramp started at the middle of whatever step
+held the switch, and the integrator step fell from 31.7 mV to 23.6 mV at a 1 ns maximum step. We went
+back to exponential edges of tedge/2.2, whose width dependence is under 0.1 ps for the 150 ps reset pulse.
+
+## Oscillator edges were stepped over
+
+The first osc_behav took 4 time points a reference cycle at a 5 ns maximum step and missed whole edges.
+Truncation error control cannot see a sharp edge coming, and a pacing node shaped as the log of a sine
+did not help, because the steps outgrew the distance to the edge. A oneshot now sets breakpoints at the
+predicted start and mid-swing of each edge. Its trigger comes a quarter period ahead, and when the step
+reached 5 ns that trigger was stepped over and the first edge came 75 ps late, so the deck's maximum step
+must stay under a quarter of the fb period (5 ns at 50 MHz). At 2 ns it takes 77 points a cycle.
+
+## Long edge tails cost time points
+
+With tanh edges the load capacitor on fb kept the steps short for hundreds of ps after each edge,
+because its current stayed above abstol. A quintic smoothstep with flat ends halved the points a cycle
+(from 167 to 83) in dco_behav and osc_behav.
+
+## B-source pow() of a negative base
+
+ngspice evaluates pow(x, y) as |x|^y, so the smoothstep went to -1.575 V on its low side. It is now written
+with products only. pow(x, 20) with x near zero also stopped the operating point with "-1, -inf out of range"
+from its derivative. The full-reset test in osc_behav is now a tanh threshold.
+
+## Filtered bias lines lagged
+
+With fast high, bias_behav shorted the filter resistors onto the unit device, which then had to charge
+10 pF with 10 uA, and the DCO line carried 6.4 uA instead of 10 uA 1 us after fast fell. The short is
+now a 100 ohm copy of nbias that does not load the unit device.
+
+## Operating point with every stand-in in one deck
+
+The operating point failed (gmin and source stepping) because dco_behav started at mid-swing and
+div2_behav, clocked at its threshold, had no DC solution. The DCO phase now starts at 3/4 cycle with
+out low, and div789_behav takes its modulus at the operating point as well as in reset.
+
+## Common-mode sense of the wrong sign
+
+The first gm_behav and integ_behav passed cmfb as the common-mode voltage itself, rising with it. The
+transistor integ drives cmfb as the gate of a pfet diode, which falls as the common mode rises, and the
+transistor gm mirrors it with a unit pfet. Swapping either cell alone for transistors would have made the
+common-mode loop positive. Both stand-ins now use the PDK's pfet on cmfb as the cells do. The DAC's LSB was
+likewise set from the transistor cell (10 uA/1024) rather than the 100 nA first assumed.
+
+## Parameter sums inside B-source expressions
+
+gm_behav sank 16% too much in range 00, and 2.5 uA with its switch off, because ngspice pastes {ifeed+itrim} into a
+B-source expression as (ifeed) + (itrim) without outer parentheses, so a division by it took only ifeed
+and added itrim times the next factor. The same error was in the dco_behav frequency law. Sums are now
+written as ({ifeed}+{itrim}).
