@@ -233,12 +233,13 @@ def main():
     parser.add_argument("--behavioural", default="", help="comma-separated blocks run as stand-ins (run A)")
     parser.add_argument("--runs", default="settling,slice")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES)
+    parser.add_argument("--name", default="loop", help="run folder under build/run/CORNER")
     arguments = parser.parse_args()
 
     from bench.cosim import build as cosim
 
     corner = spice.corner(arguments.corner)
-    folder = spice.workdir("loop", corner["name"])
+    folder = spice.workdir(arguments.name, corner["name"])
     header = spice.header(folder, corner["name"])
     cells = spice.netlist(folder, CELLS)
     vdd = corner["vdd"]

@@ -116,4 +116,11 @@ def read_table(path):
         data = np.loadtxt(handle, ndmin=2)
     if data.size == 0 or data.shape[1] != len(names):
         raise SimulationError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(names)} names")
+    if names[0] == "time":
+        # XSPICE events can repeat a time point; the later sample is the settled one
+        time = data[:, 0]
+        if np.any(np.diff(time) < 0):
+            raise SimulationError(f"{path}: time runs backwards")
+        keep = np.append(np.diff(time) > 0, True)
+        data = data[keep]
     return {key: data[:, index] for index, key in enumerate(names)}
