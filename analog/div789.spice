@@ -45,8 +45,14 @@ xm24 tap_b q4 high vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0
 
 * RETIMING AND OUTPUT
 xretime q3 clk rstb fb_b vdd vss div789_tspc
-xm25 fb fb_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ 30 fF of pfd mux and wire plus the counter input
-xm26 fb fb_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the pull-up
+* The last two stages copy the reference receiver's, so that fb reaches the PFD with the edge of ref_clk.
+* A slower fb edge is read late by the PFD and is a static error that the trim cannot see.
+xm25 fbo1 fb_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ light load on the flop
+xm26 fbo1 fb_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the flop
+xm27 fbo2 fbo1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ as the receiver's input stage
+xm28 fbo2 fbo1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ as the receiver's input stage
+xm29 fb fbo2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ as the receiver's output stage
+xm30 fb fbo2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the receiver's output stage
 
 * WIRE ESTIMATES
 c1 clk vss 10f $ wire estimate, clock to six flops across the block
@@ -54,6 +60,8 @@ c2 rstb vss 5f $ wire estimate, reset to six flops
 c3 q3b vss 2f $ wire estimate, local
 c4 tap_b vss 2f $ wire estimate, local
 c5 fb_b vss 2f $ wire estimate, local
+c9 fbo1 vss 2f $ wire estimate, local
+c10 fbo2 vss 2f $ wire estimate, local
 c6 q2 vss 2f $ wire estimate, local
 c7 q3 vss 2f $ wire estimate, local
 c8 q4 vss 2f $ wire estimate, local

@@ -253,7 +253,7 @@ def describe(frequency_mhz, modulus, case):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corner", nargs="?")
+    parser.add_argument("--corner")
     corner_name = parser.parse_args().corner
     entry = spice.corner(corner_name)
     vdd, process = float(entry["vdd"]), entry["process"]

@@ -1,0 +1,330 @@
+#!/usr/bin/env python3
+import argparse
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bench import measure, spice  # noqa: E402
+
+CELLS = ["bias", "refrx", "pfd", "gm", "integ", "fbdac", "comp", "retime"]
+T_REF = 20e-9
+T_FIRST = 2e-9             # first reference edge at the source
+T_SAMPLE = 1e-9            # integrator and bits are read this long before each rising reference edge
+T_MAX_STEP = 400e-12       # 50 steps a reference cycle
+RELTOL = 1e-4              # the integrator sums every Newton error, so the default 1e-3 drifts by ps a cycle
+TRIM_CYCLES = 128
+TRIM_DISCARD = 16
+RUN_CYCLES = 20            # each later run starts from the integrator state that the run before it left
+RUN_DISCARD = 4
+DT_STEP = 25e-12           # the slope runs sit this far either side of the centre
+T_LSB = 50e-12             # nominal, only to find the centre
+LEAK_VD = 0.16             # two LSB, the swing in lock
+MIN_SPREAD = 0.2           # least spread of the cycle bit averages to fit the LSB step
+
+
+# MEASUREMENTS
+
+def reference_edges(t, ref, vdd, period=T_REF):
+    edges = measure.crossings(t, ref, vdd / 2)
+    if edges.size < 3:
+        raise measure.MeasurementError(f"{edges.size} rising reference edges, need at least 3")
+    measure._regular(edges, period, "reference edges")
+    return edges
+
+
+def modulator_density(t, ref, b, vd, vdd, discard, v_lsb=None, period=T_REF):
+    """Bit density of the modulator over the cycles after the first `discard`.
+
+    raw is the share of cycles whose bit, read just before the rising reference edge, is 1.
+    corrected adds the change of the integrator over the window in LSB steps to the time average
+    of the bit, which leaves the density that the modulator tends to, without the quantisation
+    error of a finite count. The LSB step is fitted from the cycles unless v_lsb is given.
+    """
+    t, ref = measure._waveform(t, ref, "ref")
+    _, b = measure._waveform(t, b, "b")
+    _, vd = measure._waveform(t, vd, "vd")
+    vdd = measure._positive(vdd, "vdd")
+    edges = reference_edges(t, ref, vdd, period)
+    marks = edges - T_SAMPLE
+    marks = marks[(marks >= t[0]) & (marks <= t[-1])]
+    if discard < 0 or marks.size - discard < 3:
+        raise measure.MeasurementError(f"{marks.size} cycles with {discard} discarded leave fewer than 2")
+    marks = marks[discard:]
+
+    bits = np.interp(marks, t, b)
+    if np.any((bits > 0.3 * vdd) & (bits < 0.7 * vdd)):
+        raise measure.MeasurementError("b is between logic levels at a sampling point")
+    raw = float(np.mean(bits[:-1] > vdd / 2))
+
+    # time average of 2b - 1 over each cycle, trapezoids with the marks as knots
+    x = 2 * b / vdd - 1
+    knots = np.union1d(t[(t > marks[0]) & (t < marks[-1])], marks)
+    values = np.interp(knots, t, x)
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(knots))])
+    cumulative = np.interp(marks, knots, area)
+    spans = np.diff(marks)
+    average = np.diff(cumulative) / spans
+
+    levels = np.interp(marks, t, vd)
+    steps = np.diff(levels)
+    if v_lsb is None:
+        if np.ptp(average) < MIN_SPREAD:
+            raise measure.MeasurementError("the bits hardly change, so the LSB step can't be fitted")
+        basis = np.column_stack([np.ones_like(average), -average])
+        (_, v_lsb), *_ = np.linalg.lstsq(basis, steps, rcond=None)
+    v_lsb = float(v_lsb)
+    if not np.isfinite(v_lsb) or v_lsb <= 0:
+        raise measure.MeasurementError(f"LSB step of {v_lsb:.4g} V: feedback of the wrong sign or none")
+    mean_x = float(np.sum(average * spans) / np.sum(spans) + (levels[-1] - levels[0]) / (spans.size * v_lsb))
+    return {"raw": raw, "corrected": (1 + mean_x) / 2, "v_lsb": v_lsb, "cycles": int(spans.size)}
+
+
+def mean_skew(t, ref, fb, vdd, discard, period=T_REF):
+    """Mean t_fb - t_ref at mid-rail over the cycles after the first `discard`."""
+    t, ref = measure._waveform(t, ref, "ref")
+    _, fb = measure._waveform(t, fb, "fb")
+    ref_edges = reference_edges(t, ref, vdd, period)[discard:]
+    fb_edges = measure.crossings(t, fb, vdd / 2)
+    inside = fb_edges[(fb_edges > ref_edges[0] - period / 2) & (fb_edges <= ref_edges[-1] + period / 2)]
+    return float(np.mean(measure.phase_errors(ref_edges, inside, period)))
+
+
+def transfer_line(dt, density):
+    """Least-squares line through (dt, density); returns t_lsb and the dt of density one half."""
+    dt = measure._vector(dt, "dt", 2)
+    density = measure._vector(density, "density", 2)
+    if dt.size != density.size:
+        raise measure.MeasurementError(f"{dt.size} dt values for {density.size} densities")
+    if np.ptp(dt) <= 0:
+        raise measure.MeasurementError("all dt values are equal")
+    slope, offset = np.polyfit(dt, 2 * density - 1, 1)
+    if slope <= 0:
+        raise measure.MeasurementError(f"density falls as dt rises (slope {slope:.4g} per s)")
+    return {"t_lsb": float(1 / slope), "dt_half": float(-offset / slope)}
+
+
+def settling_error(line, offset_density):
+    """dt at which the loop settles when it holds the density at offset_density."""
+    if not 0 <= offset_density <= 1:
+        raise measure.MeasurementError(f"offset density {offset_density:.4g} is outside 0 to 1")
+    return line["dt_half"] + (2 * offset_density - 1) * line["t_lsb"]
+
+
+def larger_magnitude(first, second):
+    values = np.array([first, second], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"leakage of {first} and {second} A")
+    return float(np.max(np.abs(values)))
+
+
+# DECK
+
+def circuit(header, cells, vdd, fb_source=None):
+    """Detector with its bias, the reference through the receiver and fb through a divider output stage.
+
+    fb_source replaces the feedback clock's source; its edges must follow the parameter tdfb.
+    """
+    fb_source = fb_source or f"PULSE(0 {{vdd}} {{tdfb}} 100p 100p {T_REF / 2 - 100e-12} {T_REF})"
+    return f"""* detector bench
+.include {header}
+.include {cells}
+.include {ROOT / 'analog' / 'detector.spice'}
+.options method=trap reltol={RELTOL}
+.param tdfb={T_FIRST} calv=0 r1v=0 r0v=0 icp={vdd / 2} icn={vdd / 2}
+
+.subckt bench_inv a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends bench_inv
+
+* SUPPLY AND BIAS
+vdd vdd 0 {{vdd}}
+xbias 0 nbias pbias nbias_dco nbias_dac vdd 0 bias
+cdco nbias_dco 0 1p
+cdac nbias_dac 0 3p
+
+* REFERENCE, 50 OHM AND 1 PF PAD
+vref refsrc 0 PULSE(0 {{vdd}} {T_FIRST} 100p 100p {T_REF / 2 - 100e-12} {T_REF})
+rsource refsrc pad 50
+cpad pad 0 1p
+xrx pad ref vdd 0 refrx
+cwref ref 0 20f
+xlogic ref refload vdd 0 bench_inv
+
+* FEEDBACK, THE DIVIDER'S OUTPUT STAGE
+vfb fbsrc 0 {fb_source}
+xfbin fbsrc fbmid vdd 0 bench_inv
+xfbp1 fbo1 fbmid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xfbn1 fbo1 fbmid 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfbp2 fbo2 fbo1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xfbn2 fbo2 fbo1 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xfbp3 fb fbo2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xfbn3 fb fbo2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cwfb fb 0 25f
+
+* STATIC CONTROLS BEHIND 50 OHM
+vcal calsrc 0 {{calv * vdd}}
+vhold holdsrc 0 0
+vr1 r1src 0 {{r1v * vdd}}
+vr0 r0src 0 {{r0v * vdd}}
+rcal calsrc cal 50
+rhold holdsrc hold 50
+rr1 r1src r1 50
+rr0 r0src r0 50
+
+* DETECTOR AND ITS LOAD
+xdet ref fb cal hold r1 r0 b bb nbias pbias vdd 0 detector
+cwb b 0 10f
+xbit b bload vdd 0 bench_inv
+.ic v(xdet.intp)={{icp}} v(xdet.intn)={{icn}}
+"""
+
+
+VECTORS = "v(ref) v(fb) v(b) v(xdet.intp) v(xdet.intn) v(xdet.cmfb)"
+
+
+def control(runs, vdd):
+    """One .control section for a list of runs (name, cycles, cal, dt, anchor).
+
+    The first run keeps the sources' own delays and measures the skew of fb against ref at the pins.
+    Every later run puts fb at dt from the pins' zero, or from the centre when anchor is "centre",
+    and starts from the integrator state that the run before it left, read just before a rising
+    reference edge. The centre is the dt at which the last run anchored at the pins would give a
+    density of one half with t_lsb at its nominal value. Skew and centre are kept as variables,
+    because a vector lives only in the plot of its own run.
+    """
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set centre = 0"]
+    for index, (name, cycles, cal, dt, anchor) in enumerate(runs):
+        if index:
+            base = "$fb_zero + $centre" if anchor == "centre" else "$fb_zero"
+            lines += [f"let delay_{name} = {base} + {dt:.6e}", f"alterparam tdfb=$&delay_{name}"]
+        lines += [f"alterparam calv={cal}", "reset"]
+        stop = T_FIRST + cycles * T_REF + 1.5e-9
+        lines += [f"tran 10p {stop:.6e} 0 {T_MAX_STEP:.3e}", f"wrdata {name}.dat {VECTORS}"]
+        if index == 0:
+            lines += [f"meas tran skew_ref WHEN v(ref)={vdd / 2} RISE=4",
+                      f"meas tran skew_fb WHEN v(fb)={vdd / 2} RISE=4",
+                      f"let fb_zero = {T_FIRST} - (skew_fb - skew_ref)",
+                      "set fb_zero = $&fb_zero"]
+        elif anchor == "pins" and not cal:
+            begin = T_FIRST + min(RUN_DISCARD, cycles - 1) * T_REF
+            lines += [f"meas tran bits_{name} AVG v(b) FROM={begin:.6e} TO={stop:.6e}",
+                      f"let centre = {dt:.6e} - (bits_{name} / {vdd} - 0.5) * 2 * {T_LSB:.3e}",
+                      "set centre = $&centre"]
+        if index < len(runs) - 1:
+            mark = T_FIRST + cycles * T_REF - T_SAMPLE
+            lines += [f"meas tran icp_{name} FIND v(xdet.intp) AT={mark:.6e}",
+                      f"meas tran icn_{name} FIND v(xdet.intn) AT={mark:.6e}",
+                      f"alterparam icp=$&icp_{name}",
+                      f"alterparam icn=$&icn_{name}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leak_deck(header, cells, vdd):
+    """The integrator alone, held at vdd/2 plus and minus half of LEAK_VD."""
+    return f"""* clamp leakage
+.include {header}
+.include {cells}
+.param vd={LEAK_VD}
+vdd vdd 0 {{vdd}}
+vp intp 0 {{vdd / 2 + vd / 2}}
+vn intn 0 {{vdd / 2 - vd / 2}}
+xint intp intn cmfb vdd 0 integ
+.control
+set num_threads=1
+op
+let leak_pos = -i(vp)
+print leak_pos
+alterparam vd=-{LEAK_VD}
+reset
+op
+let leak_neg = i(vp)
+print leak_neg
+.endc
+.end
+"""
+
+
+# RUN
+
+def read_run(path, vdd, discard):
+    data = spice.read_table(path)
+    t = data["time"]
+    vd = data["v(xdet.intp)"] - data["v(xdet.intn)"]
+    result = modulator_density(t, data["v(ref)"], data["v(b)"], vd, vdd, discard)
+    result["skew"] = mean_skew(t, data["v(ref)"], data["v(fb)"], vdd, discard)
+    return result, data
+
+
+def end_state(data, vdd):
+    """Integrator and cmfb at the last rising reference edge of a run."""
+    t = data["time"]
+    edge = reference_edges(t, data["v(ref)"], vdd)[-1]
+    return {key: float(np.interp(edge, t, data[f"v(xdet.{key})"])) for key in ("intp", "intn", "cmfb")}
+
+
+def trim(folder, header, netlist, corner_name=None):
+    """Offset trim alone: cal high for TRIM_CYCLES; the density and the end state for the lock run."""
+    folder = pathlib.Path(folder)
+    vdd = spice.corner(corner_name)["vdd"]
+    plan = [("trim", TRIM_CYCLES, 1, None, "pins")]
+    spice.run(circuit(header, netlist, vdd) + control(plan, vdd), folder, "trim")
+    result, data = read_run(folder / "trim.dat", vdd, TRIM_DISCARD)
+    state = end_state(data, vdd)
+    return {"offset_density": result["corrected"], **state}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner")
+    args = parser.parse_args()
+
+    entry = spice.corner(args.corner)
+    vdd = entry["vdd"]
+    folder = spice.workdir("detector", args.corner)
+    header = spice.header(folder, args.corner)
+    cells = spice.netlist(folder, CELLS)
+
+    # one session, so every run sees the same mismatch sample
+    runs = [("zero", 0.0, "pins"), ("late", DT_STEP, "centre"), ("early", -DT_STEP, "centre")]
+    plan = [("trim", TRIM_CYCLES, 1, None, "pins")] + [(name, RUN_CYCLES, 0, dt, anchor) for name, dt, anchor in runs]
+    spice.run(circuit(header, cells, vdd) + control(plan, vdd), folder, "detector")
+
+    trimmed, _ = read_run(folder / "trim.dat", vdd, TRIM_DISCARD)
+    results = {name: read_run(folder / f"{name}.dat", vdd, RUN_DISCARD)[0] for name, _, _ in runs}
+    line = transfer_line([results[name]["skew"] for name, _, _ in runs],
+                         [results[name]["corrected"] for name, _, _ in runs])
+    offset = trimmed["corrected"]
+
+    print(f"t_lsb_ps = {line['t_lsb'] * 1e12:.2f}")
+    print(f"offset_density = {offset:.4f}")
+    print(f"offset_density_raw = {trimmed['raw']:.4f}")
+    print(f"untrimmed_error_ps = {line['dt_half'] * 1e12:.2f}")
+    print(f"static_error_ps = {settling_error(line, offset) * 1e12:.2f}")
+    print(f"lsb_step_mv = {results['zero']['v_lsb'] * 1e3:.1f}")
+    for name, _, _ in runs:
+        print(f"density_{name} = {results[name]['corrected']:.4f}")
+        print(f"dt_{name}_ps = {results[name]['skew'] * 1e12:.2f}")
+
+    # clamp leakage, a separate operating point
+    leak = spice.run(leak_deck(header, cells, vdd), folder, "leak")
+    if "leak_pos" not in leak or "leak_neg" not in leak:
+        raise spice.SimulationError("the leakage run printed no current")
+    print(f"clamp_leak_na = {larger_magnitude(leak['leak_pos'], leak['leak_neg']) * 1e9:.3f}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"detector_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"detector: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,216 @@
+import unittest
+
+import numpy as np
+
+from bench import detector, detector_recovery, detector_transfer, measure
+
+VDD = 1.8
+T_REF = 20e-9
+V_LSB = 0.08
+STEP = 50e-12
+
+
+def square(times, high, edge=100e-12):
+    """Logic waveform on the grid `times`: high (a boolean per grid point) with linear edges."""
+    level = np.where(high, VDD, 0.0)
+    width = max(1, int(round(edge / (times[1] - times[0]))))
+    kernel = np.ones(width) / width
+    return np.convolve(np.r_[np.full(width - 1, level[0]), level], kernel, mode="valid")
+
+
+def modulator(u, cycles, v_lsb=V_LSB, t_first=2e-9, offset=0.0):
+    """First-order modulator in the detector's timing: the charge of u LSB at each rising reference
+    edge, the comparator at the falling edge, b one ns later steering v_lsb a cycle the other way."""
+    times = np.arange(0, t_first + cycles * T_REF + 1e-9, STEP)
+    phase = (times - t_first) % T_REF
+    ref = square(times, (times >= t_first - T_REF / 2) & (phase < T_REF / 2))
+
+    vd = np.empty_like(times)
+    bit = np.empty(times.size, dtype=bool)
+    state, current = offset, True
+    decided_at = None
+    for index, time in enumerate(times):
+        if index and phase[index] < phase[index - 1] and time >= t_first:
+            state += u * v_lsb
+        if index and phase[index] >= T_REF / 2 > phase[index - 1]:
+            decided, decided_at = state > 0, time
+        if decided_at is not None and time >= decided_at + 1e-9:
+            current, decided_at = decided, None
+        state -= (1 if current else -1) * v_lsb * STEP / T_REF
+        vd[index] = state
+        bit[index] = current
+    return times, ref, square(times, bit), vd
+
+
+def fb_clock(times, delay, t_first=2e-9):
+    phase = (times - t_first - delay) % T_REF
+    return square(times, (times >= t_first - T_REF / 2) & (phase < T_REF / 2))
+
+
+class ModulatorDensity(unittest.TestCase):
+    def test_known_input_both_signs(self):
+        for u in (0.3, -0.3, 0.05):
+            with self.subTest(u=u):
+                t, ref, b, vd = modulator(u, 60)
+                result = detector.modulator_density(t, ref, b, vd, VDD, 8)
+                self.assertAlmostEqual(result["corrected"], (1 + u) / 2, delta=2e-3)
+                self.assertAlmostEqual(result["raw"], (1 + u) / 2, delta=2 / result["cycles"])
+                self.assertAlmostEqual(result["v_lsb"], V_LSB, delta=0.02 * V_LSB)
+
+    def test_correction_beats_the_count(self):
+        t, ref, b, vd = modulator(0.37, 24)
+        result = detector.modulator_density(t, ref, b, vd, VDD, 4)
+        self.assertLess(abs(result["corrected"] - 0.685), 2e-3)
+        self.assertEqual(result["cycles"], 20)
+
+    def test_given_step_is_used(self):
+        t, ref, b, vd = modulator(0.2, 40)
+        halved = detector.modulator_density(t, ref, b, vd, VDD, 4, v_lsb=V_LSB / 2)
+        self.assertEqual(halved["v_lsb"], V_LSB / 2)
+        self.assertAlmostEqual(halved["corrected"], 0.6, delta=0.02)
+
+    def test_saturated_bits_need_a_given_step(self):
+        t, ref, b, vd = modulator(1.4, 30)
+        with self.assertRaises(measure.MeasurementError):
+            detector.modulator_density(t, ref, b, vd, VDD, 4)
+        result = detector.modulator_density(t, ref, b, vd, VDD, 4, v_lsb=V_LSB)
+        self.assertEqual(result["raw"], 1.0)
+
+    def test_bad_input_raises(self):
+        t, ref, b, vd = modulator(0.2, 20)
+        cases = {"nan": (t, ref, np.where(np.arange(b.size) == 9, np.nan, b), vd),
+                 "short": (t, ref, b[:-1], vd),
+                 "mid-level b": (t, ref, np.full_like(b, VDD / 2), vd),
+                 "no clock": (t, np.zeros_like(ref), b, vd),
+                 "empty": ([], [], [], [])}
+        for name, args in cases.items():
+            with self.subTest(name), self.assertRaises(measure.MeasurementError):
+                detector.modulator_density(*args, VDD, 4)
+        with self.assertRaises(measure.MeasurementError):
+            detector.modulator_density(t, ref, b, vd, VDD, 19)
+
+    def test_wrong_feedback_sign_raises(self):
+        t, ref, b, vd = modulator(0.2, 30)
+        with self.assertRaises(measure.MeasurementError):
+            detector.modulator_density(t, ref, VDD - b, vd, VDD, 4)
+
+
+class Skew(unittest.TestCase):
+    def test_late_and_early(self):
+        t = np.arange(0, 2e-9 + 10 * T_REF, 5e-12)
+        ref = fb_clock(t, 0.0)
+        for delay in (30e-12, -45e-12):
+            with self.subTest(delay=delay):
+                fb = fb_clock(t, delay)
+                self.assertAlmostEqual(detector.mean_skew(t, ref, fb, VDD, 2), delay, delta=1e-12)
+
+    def test_missing_fb_edge_raises(self):
+        t = np.arange(0, 2e-9 + 10 * T_REF, 5e-12)
+        ref = fb_clock(t, 0.0)
+        fb = np.where((t > 60e-9) & (t < 85e-9), 0.0, fb_clock(t, 10e-12))
+        with self.assertRaises(measure.MeasurementError):
+            detector.mean_skew(t, ref, fb, VDD, 0)
+
+
+class Line(unittest.TestCase):
+    def test_known_line_either_order(self):
+        dt = np.array([-25e-12, 0.0, 25e-12])
+        density = 0.5 + (dt - 5e-12) / (2 * 50e-12)
+        for order in (slice(None), slice(None, None, -1)):
+            line = detector.transfer_line(dt[order], density[order])
+            self.assertAlmostEqual(line["t_lsb"], 50e-12, delta=1e-16)
+            self.assertAlmostEqual(line["dt_half"], 5e-12, delta=1e-16)
+
+    def test_settling_error_moves_with_the_trim(self):
+        line = {"t_lsb": 50e-12, "dt_half": 5e-12}
+        self.assertAlmostEqual(detector.settling_error(line, 0.5), 5e-12, delta=1e-18)
+        self.assertAlmostEqual(detector.settling_error(line, 0.55), 10e-12, delta=1e-18)
+        self.assertAlmostEqual(detector.settling_error(line, 0.45), 0.0, delta=1e-18)
+        with self.assertRaises(measure.MeasurementError):
+            detector.settling_error(line, 1.2)
+
+    def test_bad_points_raise(self):
+        cases = {"falling": ([-1e-12, 1e-12], [0.7, 0.3]), "equal dt": ([1e-12, 1e-12], [0.4, 0.6]),
+                 "one point": ([0.0], [0.5]), "unequal": ([0.0, 1e-12], [0.5]),
+                 "nan": ([0.0, 1e-12], [0.5, np.nan])}
+        for name, (dt, density) in cases.items():
+            with self.subTest(name), self.assertRaises(measure.MeasurementError):
+                detector.transfer_line(dt, density)
+
+
+class Transfer(unittest.TestCase):
+    def sweep(self):
+        dt = np.arange(-60e-12, 61e-12, 2e-12)
+        return dt, np.clip(0.5 + (dt - 4e-12) / (2 * 50e-12), 0, 1)
+
+    def test_straight_line(self):
+        dt, density = self.sweep()
+        found = detector_transfer.summary(dt[::-1], density[::-1])
+        self.assertAlmostEqual(found["t_lsb"], 50e-12, delta=1e-15)
+        self.assertAlmostEqual(found["dt_half"], 4e-12, delta=1e-15)
+        self.assertLess(abs(found["deviation"]), 1e-15)
+        self.assertEqual(found["dead_zone"], 0.0)
+
+    def test_dead_zone_and_deviation(self):
+        dt, density = self.sweep()
+        stuck = (dt > -5e-12) & (dt < 5e-12)
+        density = np.where(stuck, 0.5, density)
+        found = detector_transfer.summary(dt, density)
+        self.assertAlmostEqual(found["dead_zone"], 8e-12, delta=1e-15)
+        self.assertGreater(abs(found["deviation"]), 3e-12)
+
+    def test_widest_zone_and_worst_deviation_in_either_place(self):
+        dt, line = self.sweep()
+        narrow = (dt > -31e-12) & (dt < -25e-12)
+        wide = (dt > 15e-12) & (dt < 25e-12)
+        for first, second in ((narrow, wide), (wide, narrow)):
+            with self.subTest(first=first.nonzero()[0][0]):
+                density = np.where(first, line[first][0], line)
+                density = np.where(second, line[second][0], density)
+                found = detector_transfer.summary(dt, density)
+                self.assertAlmostEqual(found["dead_zone"], 8e-12, delta=1e-15)
+        for bump in (+0.04, -0.06):
+            with self.subTest(bump=bump):
+                density = line + np.where(np.abs(dt - 10e-12) < 1e-13, bump, 0.0) \
+                    - np.where(np.abs(dt + 10e-12) < 1e-13, bump / 2, 0.0)
+                found = detector_transfer.summary(dt, density)
+                self.assertEqual(np.sign(found["deviation"]), np.sign(bump))
+
+    def test_bad_sweep_raises(self):
+        dt, density = self.sweep()
+        with self.assertRaises(measure.MeasurementError):
+            detector_transfer.summary(dt, density[:-1])
+        with self.assertRaises(measure.MeasurementError):
+            detector_transfer.summary(np.r_[dt, dt[-1]], np.r_[density, density[-1]])
+        with self.assertRaises(measure.MeasurementError):
+            detector_transfer.summary(dt, np.where(dt > 0, 1.0, 0.0))
+
+
+class Leak(unittest.TestCase):
+    def test_larger_magnitude_either_order(self):
+        self.assertEqual(detector.larger_magnitude(2e-9, -5e-9), 5e-9)
+        self.assertEqual(detector.larger_magnitude(-5e-9, 2e-9), 5e-9)
+        with self.assertRaises(measure.MeasurementError):
+            detector.larger_magnitude(float("nan"), 1e-9)
+
+
+class Recovery(unittest.TestCase):
+    def test_count_after_saturation(self):
+        bits = [0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 0, 1, 0]
+        self.assertEqual(detector_recovery.recovery_cycles(bits, 8), 4)
+        self.assertEqual(detector_recovery.recovery_cycles([0, 0, 0, 1, 0], 2), 1)
+        self.assertEqual(detector_recovery.recovery_cycles([1, 1, 0, 1], 2), 0)
+
+    def test_no_recovery_or_bad_bits_raise(self):
+        with self.assertRaises(measure.MeasurementError):
+            detector_recovery.recovery_cycles([1, 1, 1, 1], 2)
+        with self.assertRaises(measure.MeasurementError):
+            detector_recovery.recovery_cycles([1, 2, 0], 1)
+        with self.assertRaises(measure.MeasurementError):
+            detector_recovery.recovery_cycles([1, 0, 1], 0)
+        with self.assertRaises(measure.MeasurementError):
+            detector_recovery.recovery_cycles([], 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -13,3 +13,14 @@
 - Fix: the a pull-down of every div789 flop was lengthened to 0.5 um (both devices of the nand input stage too),
   so a now falls only after b has discharged. Afterwards b discharged to 0 V at every evaluation at slow 800 MHz,
   fast 2400 MHz and slow 5 MHz, and the slow corner counts right from 5 MHz to 1500 MHz.
+
+## Feedback edge slower than the reference's at the PFD
+
+- Seen: `python3 bench/detector.py --corner tt` gave a static error of −14.9 ps after trim (−26.6 ps at 3σ over
+  ten mismatch samples), with fb driven by div789's one-stage output (135 ps edges) and ref_clk by the
+  receiver (55 ps edges).
+- Cause: the PFD reads a slower edge later than its mid-rail crossing. The trim runs with both PFD inputs on
+  ref_clk, so it cannot see this skew.
+- Fix: div789 ends in three stages whose last two copy the receiver's stages. The same bench gives 1.41 ps at
+  tt, 1.58 ps at slow and 1.10 ps at fast, and `python3 bench/divider.py` still counts right at 2000, 1500
+  and 2400 MHz.

@@ -1,0 +1,19 @@
+# detector bench failures
+
+## Integrator drifted with the time step
+
+- Seen: eight reference cycles at tt with the default reltol of 1e-3. The integrator's differential voltage before each rising edge moved by up to 30 mV between runs with a 400 ps and a 20 ps largest step, although the bits were the same. With reltol 1e-4 and a 400 ps largest step the trajectory stayed within 1 mV of a run with reltol 1e-5 and 50 ps steps.
+- Cause: the integrator is a floating node that sums every current, so the Newton error that reltol allows at each time point accumulates.
+- Fix: the detector benches run with reltol=1e-4 and a largest step of 400 ps (50 steps a reference cycle).
+
+## The runs after the trim run kept the trim run's fb delay
+
+- Seen: the first full run printed "RHS fb_zero + 2.5e-11 invalid", and the late and early runs had the same dt as the zero run.
+- Cause: a vector made by let belongs to the plot of the run that made it, and each tran opens a new plot.
+- Fix: the skew and the centre are kept as control-language variables with set, which every plot sees.
+
+## Late run saturated at +25 ps
+
+- Seen: tt, the run at dt = +25 ps at the pins gave 25 equal bits, and no LSB step could be fitted from it.
+- Cause: at dt = 0 the detector already reads about +15 ps, so +25 ps at the pins is near full scale.
+- Fix: the two slope runs are placed 25 ps either side of the centre that the zero run points to.
