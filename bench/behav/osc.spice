@@ -1,5 +1,5 @@
 .subckt osc_behav itune rst_n fb vdd vss
-+ params: n=16 fref=50meg tdiv=400p phase0=0 tedge=60p ibase=80u vth=0.88 beta=1.92m
++ params: n=16 fref=50meg tdiv=400p phase0=0 tedge=60p ibase=80u vth=0.88 beta=1.92m tmirror=100p rdrive=100
 + i0=0 f0=720meg i1=2.5u f1=740meg i2=5u f2=760meg i3=7.5u f3=780meg
 + i4=10u f4=800meg i5=12.5u f5=820meg i6=15u f6=840meg i7=17.5u f7=860meg
 + i8=20u f8=880meg cin=2f
@@ -29,9 +29,15 @@ Vsense vdd sense 0
 Bitune sense itune I = {beta/2}*knee(V(sense,itune)-{vth})*knee(V(sense,itune)-{vth})
 Ritune sense itune 100G
 Bbase itune vss I = {ibase}
-Bfrequency frequency vss V = pwl(i(Vsense)-{ibase},
+* The ring follows its current through the starving mirror's pole (tmirror),
+* which also keeps the DAC's switching spikes out of the phase, and the
+* frequency is kept within half and twice the table's ends.
+Btable ftable vss V = pwl(i(Vsense)-{ibase},
 + {i0},{f0/1g}, {i1},{f1/1g}, {i2},{f2/1g}, {i3},{f3/1g}, {i4},{f4/1g},
 + {i5},{f5/1g}, {i6},{f6/1g}, {i7},{f7/1g}, {i8},{f8/1g})
+Bclip fraw vss V = min(max(V(ftable), {f0/2g}), {2*f8/1g})
+Rfrequency fraw frequency 1k
+Cfrequency frequency vss {tmirror/1k}
 
 * RESET
 * While rst_n is low, start follows fref*time and excess is held at phase0,
@@ -52,23 +58,13 @@ Cexcess excess vss {cs}
 * except within tdiv of a frequency step.
 Bphase phase vss V = {fref}*time-V(start)+V(excess)-V(frequency)*1g/{n}*{tdiv}
 
-* PACE
-* A oneshot is triggered a quarter period ahead of each edge and given the
-* time left to it, so its breakpoints put time points at the start of the
-* edge and on its mid-swing. next is in ns, less the oneshot's 1 ps rise and
-* its fall of tedge. The deck's maximum step must stay under a quarter of
-* the fb period so that no trigger is stepped over.
-Btrigger trigger vss V = -sin(4*pi*V(phase))
-Bnext next vss V = max((floor(2*V(phase))+1-2*V(phase))/(2*V(frequency)*1g/{n})-1p-{tedge}, 0)/1n
-apace trigger next vss pace pace
-.model pace oneshot(cntl_array=[-1 0 1] pw_array=[0 0 1n] clk_trig=0 pos_edge_trig=true out_low=0
-+ out_high=1 rise_time=1p fall_time={tedge} rise_delay=0 fall_delay=0 retrig=false)
-Rpace pace vss 1k
-
 * OUTPUT
 * The gate opens at 3/4 of the first cycle, where the square wave is low, so
 * the first edge comes one period after release.
 Bwave wave vss V = (1-V(reset))*0.5*(1+tanh((V(phase)-0.75)/0.02))
 + * smooth(sin(2*pi*V(phase))*1.0135/({tedge}*2*pi*V(frequency)*1g/{n}))
-Bdrive fb vss V = {vdd}*V(wave)
+* The output is a source behind a driver's resistance, so that the PFD's
+* input and the wire load never see an ideal source's edge.
+Bdrive drive vss V = {vdd}*V(wave)
+Rdrive drive fb {rdrive}
 .ends

@@ -74,3 +74,16 @@ gm_behav sank 16% too much in range 00, and 2.5 uA with its switch off, because 
 B-source expression as (ifeed) + (itrim) without outer parentheses, so a division by it took only ifeed
 and added itrim times the next factor. The same error was in the dco_behav frequency law. Sums are now
 written as ({ifeed}+{itrim}).
+
+## Fitted oscillator stalled the settling run
+
+- Seen: `python3 bench/loop.py --presets ... --runs settling` at tt, with the transistor DAC, stopped at 94.6 ns
+  with "Timestep too small", first on the stand-in's output source and, with that source behind a resistor,
+  on another source at the same time point. The same deck without the stand-in's oneshot ran through.
+- Cause: the oneshot that paced time points onto fb's edges set a breakpoint of zero width when its trigger
+  came late against a frequency that the DAC had just moved.
+- Fix: no oneshot. The settling run's 100 ps largest step and the PFD's own edges place the time points, and
+  the stand-in's check runs at a 20 ps largest step. Without the breakpoints the first edge after release
+  lands within 1.1 ps of its expected time and a frequency step within 0.06 ps, so those two limits of the
+  check are 2 ps and 0.1 ps. The frequency also follows the current through a 100 ps pole (the starving
+  mirror's), and fb is driven through 100 ohm.
