@@ -1,0 +1,113 @@
+* DAC CELL
+* The local inverter makes the complement, so every cell switches on its own input edge.
+.subckt dac_cell sel itune dump nsink vdd vss weight=1
+xsink tail nsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={weight} $ unit nfets of the bias lines
+xon itune sel tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, the cell current is below 1 uA
+xoff dump selb tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump at itune's voltage
+xinvp selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum local inverter
+xinvn selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum local inverter
+ctail tail vss 1f $ wire estimate, local
+cselb selb vss 1f $ wire estimate, local
+.ends dac_cell
+
+.subckt dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 d0 d1 d2 d3 d4 itune nbias_dac vdd vss
+
+* CELL BIASES
+* A unit nfet carries 500 nA (32 LSB) at nunary and about 15.6 nA (1 LSB) at nbinary. The binary diode has
+* 35 units rather than 32. Its reference runs at a higher drain voltage than a unary sink, and with 32 units
+* the binary cells came out 7 to 10 % heavy, so that code 32 gave less current than code 31.
+xref1 pref1 nbias_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 10 uA
+xpd1 pref1 pref1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
+xpc1 nunary pref1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
+xnd1 nunary nunary vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 $ 20 units share 10 uA, 500 nA each
+xref2 pref2 nunary vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one unary cell's current
+xpd2 pref2 pref2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
+xpc2 nbinary pref2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
+xnd2 nbinary nbinary vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=35 $ 35 units, see above
+cpref1 pref1 vss 2f $ wire estimate, local
+cpref2 pref2 vss 2f $ wire estimate, local
+cnunary nunary vss 15f $ wire estimate, across the array
+cnbinary nbinary vss 5f $ wire estimate, binary row
+
+* DUMP
+* The dump node copies the DCO's tuning input: the same diode and base current, so that it sits at itune's
+* voltage near mid-code. A cell's tail then stays put when it switches. Dumped into vdd, the tail swung by
+* about 0.5 V, and its charge reached itune as a current glitch of 10 fC at a carry of the binary cells, a
+* phase step of tens of ps at every code change.
+xdumpbase dump nbias_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ 80 uA, the DCO's base current
+xdumpdiode dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=4 $ the DCO's tuning diode
+cdump dump vss 15f $ wire estimate, across the array
+
+* UNARY CELLS, 32 LSB EACH
+xt0 t0 itune dump nunary vdd vss dac_cell
+xt1 t1 itune dump nunary vdd vss dac_cell
+xt2 t2 itune dump nunary vdd vss dac_cell
+xt3 t3 itune dump nunary vdd vss dac_cell
+xt4 t4 itune dump nunary vdd vss dac_cell
+xt5 t5 itune dump nunary vdd vss dac_cell
+xt6 t6 itune dump nunary vdd vss dac_cell
+xt7 t7 itune dump nunary vdd vss dac_cell
+xt8 t8 itune dump nunary vdd vss dac_cell
+xt9 t9 itune dump nunary vdd vss dac_cell
+xt10 t10 itune dump nunary vdd vss dac_cell
+xt11 t11 itune dump nunary vdd vss dac_cell
+xt12 t12 itune dump nunary vdd vss dac_cell
+xt13 t13 itune dump nunary vdd vss dac_cell
+xt14 t14 itune dump nunary vdd vss dac_cell
+xt15 t15 itune dump nunary vdd vss dac_cell
+xt16 t16 itune dump nunary vdd vss dac_cell
+xt17 t17 itune dump nunary vdd vss dac_cell
+xt18 t18 itune dump nunary vdd vss dac_cell
+xt19 t19 itune dump nunary vdd vss dac_cell
+xt20 t20 itune dump nunary vdd vss dac_cell
+xt21 t21 itune dump nunary vdd vss dac_cell
+xt22 t22 itune dump nunary vdd vss dac_cell
+xt23 t23 itune dump nunary vdd vss dac_cell
+xt24 t24 itune dump nunary vdd vss dac_cell
+xt25 t25 itune dump nunary vdd vss dac_cell
+xt26 t26 itune dump nunary vdd vss dac_cell
+xt27 t27 itune dump nunary vdd vss dac_cell
+xt28 t28 itune dump nunary vdd vss dac_cell
+xt29 t29 itune dump nunary vdd vss dac_cell
+xt30 t30 itune dump nunary vdd vss dac_cell
+xt31 t31 itune dump nunary vdd vss dac_cell
+xt32 t32 itune dump nunary vdd vss dac_cell
+xt33 t33 itune dump nunary vdd vss dac_cell
+xt34 t34 itune dump nunary vdd vss dac_cell
+xt35 t35 itune dump nunary vdd vss dac_cell
+xt36 t36 itune dump nunary vdd vss dac_cell
+xt37 t37 itune dump nunary vdd vss dac_cell
+xt38 t38 itune dump nunary vdd vss dac_cell
+xt39 t39 itune dump nunary vdd vss dac_cell
+xt40 t40 itune dump nunary vdd vss dac_cell
+xt41 t41 itune dump nunary vdd vss dac_cell
+xt42 t42 itune dump nunary vdd vss dac_cell
+xt43 t43 itune dump nunary vdd vss dac_cell
+xt44 t44 itune dump nunary vdd vss dac_cell
+xt45 t45 itune dump nunary vdd vss dac_cell
+xt46 t46 itune dump nunary vdd vss dac_cell
+xt47 t47 itune dump nunary vdd vss dac_cell
+xt48 t48 itune dump nunary vdd vss dac_cell
+xt49 t49 itune dump nunary vdd vss dac_cell
+xt50 t50 itune dump nunary vdd vss dac_cell
+xt51 t51 itune dump nunary vdd vss dac_cell
+xt52 t52 itune dump nunary vdd vss dac_cell
+xt53 t53 itune dump nunary vdd vss dac_cell
+xt54 t54 itune dump nunary vdd vss dac_cell
+xt55 t55 itune dump nunary vdd vss dac_cell
+xt56 t56 itune dump nunary vdd vss dac_cell
+xt57 t57 itune dump nunary vdd vss dac_cell
+xt58 t58 itune dump nunary vdd vss dac_cell
+xt59 t59 itune dump nunary vdd vss dac_cell
+xt60 t60 itune dump nunary vdd vss dac_cell
+xt61 t61 itune dump nunary vdd vss dac_cell
+xt62 t62 itune dump nunary vdd vss dac_cell
+
+* BINARY CELLS, 1 TO 16 LSB
+xd0 d0 itune dump nbinary vdd vss dac_cell weight=1
+xd1 d1 itune dump nbinary vdd vss dac_cell weight=2
+xd2 d2 itune dump nbinary vdd vss dac_cell weight=4
+xd3 d3 itune dump nbinary vdd vss dac_cell weight=8
+xd4 d4 itune dump nbinary vdd vss dac_cell weight=16
+
+.ends dac

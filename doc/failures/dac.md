@@ -1,0 +1,34 @@
+# dac failures
+
+## Not monotonic at the first carry
+
+- Seen: operating points of the DAC with itune held at 0.65 V, at tt, slow and fast, gave the binary
+  cells 7 to 10 % heavy against a unary cell. Code 32 gave 1.4 LSB less current than code 31 at tt.
+- Cause: the unit nfet that sets the binary line runs near 0.8 V of drain voltage, where the unary sinks
+  sit near 0.25 V, and its pfet copy runs at 1.3 V against 1.0 V for the pfet diode. Both errors make the
+  binary current larger.
+- Fix: 35 units in the binary diode instead of 32. The step from 31 to 32 is now 0.72 to 1.8 LSB over
+  the three corners with itune at 0.55 and 0.75 V. The DCO bench gives 0.60 to 2.04 LSB over tt, slow,
+  fast and the four cross corners.
+
+## Binary cells cost simulation time
+
+- Seen: with the binary cells written as `dac_cell m=2` to `m=16`, the matrix load time of a three-run
+  DCO deck was 2.0 ms an iteration, against 1.5 ms with the multipliers removed.
+- Cause: not found. The multiplier on the subcircuit instances is the only difference between the two
+  decks.
+- Fix: the cell takes a weight parameter that multiplies its sink alone. Switches and inverter stay at
+  minimum size, which is ample for 250 nA.
+
+## Current glitch at every code change
+
+- Seen: the settling run at tt with the transistor DAC drifted 20 to 80 ps late at each code change and
+  stalled. A step bench (the DAC into the DCO's tuning diode and base current, code stepped through real
+  inverters, charge of the diode current against its settled value over 15 ns) gave −9.7 fC for 1038 to 1040,
+  −23 fC for 1024 to 1023 and −12 fC for 1040 to 1038. At the DCO's gain, 1 fC into itune is a phase step of
+  about 8 ps at 800 MHz.
+- Cause: the cells dumped into vdd. A cell's tail sat near 1.1 V while dumping and near 0.6 V while on itune,
+  so each cell that turned on emptied its tail and drain capacitance into itune.
+- Fix: the dump node is a copy of the DCO's tuning input (the same diode and 80 uA base current), so it sits
+  at itune's voltage near mid-code. The same bench gives +0.5, −0.9 and −0.4 fC, and +1.1 fC for 1023 to
+  1024. The copy costs 0.14 mW. What is left is mostly the switches' own gate charge.
