@@ -9,6 +9,7 @@ started in lock.
 
 import argparse
 import json
+from concurrent.futures import ThreadPoolExecutor
 import pathlib
 import resource
 import sys
@@ -36,7 +37,6 @@ SLICE_MEASURED = 8            # the slice's last cycles, for TIE, spur and power
 T_RELEASE = 4e-9
 PROBE_EDGE = 1e-9             # the probe run's one reference edge, while the PFD is held
 REF_EDGE = 200e-12
-LOGIC_BUDGET_MW = 1.5         # the plan's logic budget until the flow's power report exists
 
 CONTROLS = ["band3", "band2", "band1", "band0", "r1", "r0", "cal", "hold", "fast", "n1", "n0"]
 DAC_LINES = [f"t{k}" for k in range(63)] + [f"d{k}" for k in range(5)]
@@ -97,7 +97,7 @@ def oscillator_model(fit, divider_delay):
         return (".subckt osc_fit itune rst_n fb vdd vss\nxosc itune rst_n fb vdd vss osc_behav "
                 f"n={N_DIV} tdiv={divider_delay:.4g}\n.ends osc_fit\n")
     points = fit["points"]
-    params = [f"n={N_DIV}", f"tdiv={divider_delay:.4g}", f"vth={fit['vth']:.5g}", f"beta={fit['beta']:.5g}"]
+    params = [f"n={N_DIV}", f"tdiv={divider_delay:.4g}", f"vth={fit['vth']:.5g}", f"beta={fit['beta']:.5g}", "ibase=0"]
     for index, (current, frequency) in enumerate(points):
         params.append(f"i{index}={current:.6g} f{index}={frequency:.7g}")
     return ".subckt osc_fit itune rst_n fb vdd vss\nxosc itune rst_n fb vdd vss osc_behav " + " ".join(params) + \
@@ -209,20 +209,37 @@ def presets_at(folder, header, cells, corner, behavioural):
     for name in ("dco", "fit", "trim", "divider"):
         (folder / name).mkdir(exist_ok=True)
     vdd = corner["vdd"]
-    if "dac" in behavioural:
-        presets = {"band": 7, "code": 1024, "kdco": 78e3, "fit": None, "divider_delay": 400e-12}
-    else:
+    detector_blocks = set(DETECTOR) & set(behavioural)
+
+    def oscillator():
+        if "dac" in behavioural:
+            return {"band": 7, "code": 1024, "kdco": 78e3, "fit": None}
         chosen = dco.preset(folder / "dco", header, cells, f_target_hz=F_OUT, vdd=vdd)
         fit = dco.fit(folder / "fit", header, cells, chosen["band"], vdd=vdd)
+        # one more step of the interpolation, from the frequency checked at the first code
+        code = round(chosen["code"] + (F_OUT - chosen["f_at_code"]) / chosen["kdco_hz_per_lsb"])
+        return {"band": chosen["band"], "code": int(np.clip(code, 0, 2047)), "kdco": chosen["kdco_hz_per_lsb"],
+                "fit": fit}
+
+    def divider_delay():
+        if "dac" in behavioural:
+            return 400e-12
         case = divider.run_frequency(folder / "divider", header, cells, F_OUT / 1e6, [N_DIV // 2], vdd)
         if not case[N_DIV // 2]["ok"]:
             raise spice.SimulationError(f"divider miscounts at {F_OUT / 1e6:g} MHz: {case}")
-        presets = {"band": chosen["band"], "code": int(chosen["code"]), "kdco": chosen["kdco_hz_per_lsb"],
-                   "fit": fit, "divider_delay": case[N_DIV // 2]["fb_delay"]}
-    if set(DETECTOR) & set(behavioural):
-        presets["trim"] = {"offset_density": 0.5, "intp": vdd / 2, "intn": vdd / 2}
-    else:
-        presets["trim"] = detector.trim(folder / "trim", header, cells, corner["name"])
+        return case[N_DIV // 2]["fb_delay"]
+
+    def trim():
+        if detector_blocks:
+            return {"offset_density": 0.5, "intp": vdd / 2, "intn": vdd / 2}
+        return detector.trim(folder / "trim", header, cells, corner["name"])
+
+    # the three preset benches are independent, so they run side by side
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = [pool.submit(oscillator), pool.submit(divider_delay), pool.submit(trim)]
+        presets = jobs[0].result()
+        presets["divider_delay"] = jobs[1].result()
+        presets["trim"] = jobs[2].result()
     presets["offset"] = int(round((2 * presets["trim"]["offset_density"] - 1) * 256))
     return presets
 
@@ -234,6 +251,7 @@ def main():
     parser.add_argument("--runs", default="settling,slice")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES)
     parser.add_argument("--name", default="loop", help="run folder under build/run/CORNER")
+    parser.add_argument("--presets", help="presets.json of an earlier run at the same corner, instead of the benches")
     arguments = parser.parse_args()
 
     from bench.cosim import build as cosim
@@ -248,29 +266,33 @@ def main():
     if behavioural == ["all"]:
         behavioural = BEHAVIOURAL
 
-    usage = Usage()
-    presets = presets_at(folder, header, cells, corner, behavioural)
+    clock = Usage()
+    if arguments.presets:
+        presets = json.loads(pathlib.Path(arguments.presets).read_text())
+    else:
+        presets = presets_at(folder, header, cells, corner, behavioural)
     print(f"preset_band = {presets['band']}")
     print(f"preset_code = {presets['code']}")
     print(f"kdco_khz = {presets['kdco'] / 1e3:.2f}")
     print(f"preset_offset = {presets['offset']}")
-    print(f"presets_cpu_s = {usage.cpu_s():.1f}")
+    print(f"presets_cpu_s = {clock.cpu_s():.1f}")
     (folder / "presets.json").write_text(json.dumps(presets, indent=1, default=float))
 
     logic = cosim.build(folder / "logic", presets["code"], presets["offset"])
     cosim_lines = cosim.xspice_lines(logic, clk="ref_clk", b="b", rst_n="logic_rst_n", vdd=vdd)
     cosim_lines += [f"x_{name} {name}_n {name} vddd 0 drvinv" for name in cosim.OUTPUTS]
 
-    results = {}
-    for run in runs:
+    def simulate(run):
         cycles = arguments.cycles if run == "settling" else SLICE_CYCLES
         t_max = 100e-12 if run == "settling" else 1 / F_OUT / 200
-        # a short run finds the first feedback edge after release and the reference's delay to the PFD
-        probe = deck(run, presets, corner, header, cells, cosim_lines, behavioural if run == "settling" else [],
-                     PROBE_EDGE, T_RELEASE + 1.5 * T_REF, t_max, single=True)
+        stand_ins = behavioural if run == "settling" else []
         run_folder = folder / run
         run_folder.mkdir(exist_ok=True)
-        spice.run(probe.replace("wrdata waves.txt", "wrdata probe.txt"), run_folder, "probe")
+
+        # a short run finds the first feedback edge after release and the reference's delay to the PFD
+        probe = deck(run, presets, corner, header, cells, cosim_lines, stand_ins,
+                     PROBE_EDGE, T_RELEASE + 1.2 * T_REF, t_max, single=True)
+        spice.run(probe.replace("wrdata waves.txt", "wrdata probe.txt"), run_folder, "probe", usage)
         table = spice.read_table(run_folder / "probe.txt")
         first_fb = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
         ref_clk = measure.crossings(table["time"], table["v(ref_clk)"], vdd / 2)
@@ -279,11 +301,19 @@ def main():
                                         "in the probe run")
         delay = ref_clk[0] - (PROBE_EDGE + REF_EDGE / 2)
         t_ref0 = first_fb[0] - PHASE_START - delay - REF_EDGE / 2
-        start = Usage()
-        text = deck(run, presets, corner, header, cells, cosim_lines,
-                    behavioural if run == "settling" else [], t_ref0, t_ref0 + cycles * T_REF + 2e-9, t_max)
-        spice.run(text, run_folder, "run")
-        results[run] = (spice.read_table(run_folder / "waves.txt"), start.cpu_s())
+
+        text = deck(run, presets, corner, header, cells, cosim_lines, stand_ins,
+                    t_ref0, t_ref0 + cycles * T_REF + 2e-9, t_max)
+        cost = []
+        spice.run(text, run_folder, "run", cost)
+        usage.extend(cost)
+        return spice.read_table(run_folder / "waves.txt"), cost[0][0]
+
+    # the settling run and the slice need only the presets, so they run side by side
+    usage = []
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = {run: pool.submit(simulate, run) for run in runs}
+        results = {run: job.result() for run, job in jobs.items()}
 
     if "settling" in results:
         table, cpu = results["settling"]
@@ -319,11 +349,10 @@ def main():
         print(f"tie_pp_ps = {measure.tie_pp(clock) * 1e12:.2f}")
         print(f"spur_dbc = {measure.spur_dbc(clock, F_OUT):.2f}")
         print(f"power_analog_mw = {power:.3f}")
-        print(f"power_mw = {power + LOGIC_BUDGET_MW:.3f}")
         print(f"slice_cpu_s = {cpu:.1f}")
         steps_full = 76 * N_DIV * 50 + 64 * N_DIV * 200
         print(f"full_run_estimate_min = {cpu * steps_full / (SLICE_CYCLES * N_DIV * 200) / 60:.1f}")
-    print(f"peak_memory_mb = {Usage.peak_mb():.0f}")
+    print(f"peak_memory_mb = {max(memory for _, memory in usage):.0f}")
 
 
 if __name__ == "__main__":

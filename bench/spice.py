@@ -92,20 +92,29 @@ def figures(text):
     return found
 
 
-def run(deck, folder, name="deck"):
-    """Runs one deck in batch mode; any ngspice error is a failed simulation."""
+def run(deck, folder, name="deck", usage=None):
+    """Runs one deck in batch mode; any ngspice error is a failed simulation.
+
+    usage, a list, receives the run's CPU seconds and peak memory in MB.
+    """
     folder = pathlib.Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT, text=True)
+        _, status, resources = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage.append((resources.ru_utime + resources.ru_stime, resources.ru_maxrss / 1024))
+    log = log_path.read_text()
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|singular matrix|timestep too small|no such vector|failed", line, re.I)
            and "Warning" not in line]
-    if result.returncode != 0 or bad:
-        raise SimulationError(f"{path}: exit {result.returncode}; " + "; ".join(bad[:5]))
-    return figures(result.stdout)
+    if code != 0 or bad:
+        raise SimulationError(f"{path}: exit {code}; " + "; ".join(bad[:5]))
+    return figures(log)
 
 
 def read_table(path):

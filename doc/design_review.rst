@@ -21,7 +21,7 @@ whose run does not exist yet says so.
        20 cycles, and the acquisition gear becomes a relay oscillator of about 440 ps peak to peak.
      - high
      - 250 fF integration capacitors, so the clamp is 5 LSB. Clamp leakage below 10 nA at 125 °C.
-     - ``make recovery`` (detector level, saturating error then none): RECOVERY. The model's acquisition
+     - ``make recovery`` (detector level at tt, 1 ns of error for 10 cycles, then none): the bits leave saturation after 4 cycles. The model's acquisition
        cases are not run yet (no model).
    * - 2
      - Cold-start pull-in budgeted as slew time alone. The divider release leaves up to 1.5 ns of phase
@@ -36,12 +36,12 @@ whose run does not exist yet says so.
        overlap.
      - high
      - Span 3.0 across 16 bands at mid-code, 20 % fine range, band table sized at all corners.
-     - DCO bench rows ``range_low``, ``range_high``, ``band_overlap``: DCO_STATUS
+     - DCO bench rows ``range_low``, ``range_high``, ``band_overlap``, met at tt, slow and fast (least overlap 44.8 % at slow). The bench moved the plan to a span of 2.5 and a 40 % DAC full scale, because the ring follows its current less in the fastest band.
    * - 4
      - A div2 that miscounts at the DCO's top band at the fast corner makes band search choose a wrong band.
      - medium
      - div2 and div789 count right up to the DCO's top band at each corner.
-     - ``bench/divider.py`` at tt, slow and fast: DIVIDER_STATUS
+     - ``bench/divider.py`` at tt, slow and fast counts right at 2000, 1500 and 2400 MHz, above the DCO's top band at each corner (rows ``divider_count``, ``divider_release``, ``divider_top_*``).
    * - 5
      - A 100-cycle lock run leaves at most 36 held cycles against the row's 64.
      - high
@@ -94,7 +94,7 @@ whose run does not exist yet says so.
        cycle late and saturates the loop.
      - high
      - The PFD has a hold input that keeps both flip-flops reset while the divider is held.
-     - ``bench/pfd.py`` hold case: PFD_HOLD. The lock run releases hold with the divider. The model's cold
+     - ``bench/pfd.py`` hold case: with fb 299 ps early after the release, UP minus DN is −302.5 ps at tt (row ``pfd_hold_release`` at every corner). The lock run releases hold with the divider. The model's cold
        start with the PFD state is not built yet (``release_cold_start``).
    * - R4
      - The clock driver shares vddd with the logic, whose current pulse at each reference edge moves the
