@@ -335,7 +335,8 @@ def main():
         dco_edges = measure.crossings(time_axis, table["v(xtop.dco_out)"], vdd / 2)
         fb_edges = measure.crossings(time_axis, table["v(fb)"], vdd / 2)
         counts = [int(np.sum((dco_edges > start) & (dco_edges <= stop))) for start, stop in zip(fb_edges, fb_edges[1:])]
-        first = edges[-SLICE_MEASURED]
+        # the last whole reference cycles of the run
+        first = edges[-SLICE_MEASURED - 1]
         stop = first + SLICE_MEASURED * T_REF
         clock = measure.crossings(time_axis, table["v(clk_out)"], vdd / 2)
         clock = clock[(clock >= first)][:SLICE_MEASURED * N_DIV]

@@ -76,7 +76,12 @@ def header(folder, corner_name=None):
 def netlist(folder, cells):
     """Leaf cells: signoff's netlist when it runs the bench, else analog/CELL.spice."""
     if os.environ.get("SIGNOFF_NETLIST"):
-        return pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        path = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        text = path.read_text().lower()
+        missing = [cell for cell in cells if f".subckt {cell.lower()} " not in text]
+        if missing:
+            raise SimulationError(f"{path} lacks the cells {', '.join(missing)}")
+        return path
     text = "".join((ROOT / "analog" / f"{cell}.spice").read_text() + "\n" for cell in cells)
     path = pathlib.Path(folder) / "cells.spice"
     path.write_text(text)
