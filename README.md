@@ -28,7 +28,29 @@ bias (RC-filtered DCO and DAC lines) -> currents         |            v         
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (hand-written SPICE with junction areas and estimated wire loads); nothing
+is drawn or extracted yet. Corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C) and fast (ff, 1.89 V,
+−40 °C), with the kit's resistor and capacitor corners.
+
+| Figure | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| DCO lowest frequency (band 15, code 0) | ≤ 700 MHz | 438 | 361 | 556 | `bench/dco.py` |
+| DCO highest frequency (band 0, full code) | ≥ 900 MHz | 1395 | 1249 | 1628 | `bench/dco.py` |
+| Least band overlap | ≥ 25 % | 55.8 | 44.8 | 63.4 | `bench/dco.py` |
+| DCO gain at 800 MHz | (plan 78 kHz) | 94.3 kHz | 83.3 kHz | 103.5 kHz | `bench/dco.py` |
+| Static phase error after trim, 3σ of 10 mismatch samples | ±25 ps | 9.6 ps (mean 0.6, σ 3.2) | 12.1 ps | 7.0 ps | `bench/detector.py` under `signoff sim --samples 10` |
+| t_lsb | (plan 50 ps) | 46.7 ps | 48.7 ps | 47.9 ps | `bench/detector.py`, nominal |
+| Held cycles in lock (`lock_tt`, `lock`) | ≥ 64 | 81 | 57 | 87 | settling run of `bench/loop.py` before the DAC preset was refined; CI runs the refined one |
+| Count of the transistor dividers in the slice | 16 | 16 every cycle | | | slice run of `bench/loop.py` |
+| Correction in the slice (fb late) | code rises | +6 LSB | | | slice run |
+| TIE, peak to peak | ≤ 30 ps | 56 ps (not met) | | | slice run, last 8 cycles, drifting (see below) |
+| Reference spur | ≤ −35 dBc | −55.6 dBc | | | slice run, last 8 cycles |
+| Power of the analog blocks into 200 fF | ≤ 14 mW with logic | 3.48 mW (vdda 2.38, vddc 1.10) | | | slice run; the logic's power is not simulated yet |
+| Integrated jitter, cold start, model agreement | | not built | | | the phase-domain model is not built yet |
+
+The tt, slow and fast lock figures above come from runs made while designing (`bench/loop.py --name lock_try3`).
+CI's `signoff run` repeats every one of them, and its report (build/signoff/ligclk/report.json) is the record.
+signoff/pending lists what is not met or not built, with the reason.
 
 ## Sign-off
 
@@ -58,7 +80,32 @@ matplotlib (requirements.txt), and the sky130A kit under $PDK_ROOT.
 
 ## The lock run
 
-LOCK_RUN
+The lock run (`bench/loop.py`, bench `loop`) measures its presets at the corner that it is given: the band
+and DAC code from short DCO runs (the band nearest 800 MHz at mid-code, the code interpolated and refined
+once), the oscillator's current-to-frequency table in that band, the divider's delay, and the detector's
+offset and integrator voltages from a 128-cycle trim run. It then runs two decks side by side, in the
+two-run form of the specification, because the whole transistor run would take far longer than 30 minutes:
+
+- The settling run has every block on transistors except the DCO and the dividers, which are the behavioural
+  oscillator fitted to the DCO and divider benches at that corner (bench/behav/osc.spice). The logic joins
+  through d_cosim, with a kit inverter after each bridge. The reference arrives through 50 Ω and a 1 pF pad,
+  the divider, PFD and logic are released together, and the reference is 40 ps early. It runs 140 reference
+  cycles and gives held_cycles and the lock transient.
+- The slice has every block on transistors, the clock driver into 200 fF included, and runs ten reference
+  cycles from the same presets at 200 steps a DCO cycle. It gives the divider's count, the sign of the
+  correction, TIE, spur and the analog power.
+
+At tt the slice took about 16 minutes of CPU for ten cycles. The whole 140-cycle run at 50 and 200 steps a
+cycle would take about 8.3 times as long, over two hours, so the two-run form stands. The settling run took
+1615 s of CPU at tt, the presets 421 s, and ngspice peaked below 1 GB. The tt settling run locks from cycle 76
+and holds the phase error within ±7 ps to the end (doc/plots/lock_transient.png, made by
+`doc/plots/lock_transient.py` from that run).
+
+The slice does not start in lock in the sense that matters for TIE. Its DCO runs only 24 ns before the
+reference starts, and in that time the ring is about 0.5 % slow (its floating band plates and starving mirror
+are still settling), so the phase drifts by 100 ps a cycle at first and 40 ps a cycle at the end while the
+code rises. The count and the sign are right, but the TIE figure is dominated by that drift and the row stays
+pending until the slice starts from a settled DCO.
 
 ## Repository
 
