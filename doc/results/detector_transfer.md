@@ -8,10 +8,10 @@ detector_transfer.csv also has the raw count.
 
 | Figure | Value |
 |---|---|
-| t_lsb of the fitted line | 47.15 ps |
-| dt at density one half | -14.85 ps |
-| largest deviation from the line, inside the range | -1.31 ps |
-| widest dead zone | 0.0 ps |
+| t_lsb of the fitted line | 47.02 ps |
+| dt at density one half | 1.64 ps |
+| largest deviation from the line, inside the range | -1.45 ps |
+| widest dead zone | 2.0 ps |
 
 Points with |2 density - 1| above 0.8 are outside the range and are left out of the line. A dead zone is a
 run of steps inside the range over each of which the density moves by less than 25% of the line's step.
