@@ -47,7 +47,7 @@ whose run does not exist yet says so.
      - high
      - 32-cycle lock window, 140-cycle run (76 to settle, 64 held), a 10-cycle slice timed first, and the
        two-run form past 30 minutes a corner.
-     - Bench ``loop`` at tt (row ``lock_tt``): LOOP_STATUS
+     - Bench ``loop`` (rows ``lock_tt`` and ``lock``) in the two-run form: the ten-cycle transistor slice took about 16 minutes of CPU at tt, so the whole run would take over two hours. The settling run at tt asserts lock at cycle 76 and holds 81 cycles; slow and fast, from the preset before its refinement, held 57 and 87.
    * - 6
      - Truncating the integral leaves a 78 kHz drift and about twice the planned deterministic jitter.
      - medium
@@ -59,7 +59,7 @@ whose run does not exist yet says so.
        them through triode switches, giving a ±4 to ±7 ps dead zone that the trim cannot see.
      - medium
      - Separate gm_up and gm_dn cells, each touching each integrator node through one switch only.
-     - ``make transfer`` (bit density against Δt, −60 to +60 ps in 2 ps steps, tt): TRANSFER
+     - ``make transfer`` (bit density against Δt, −60 to +60 ps in 2 ps steps, tt, 32 cycles a point): t_lsb 47.0 ps, largest deviation from the line 1.45 ps, and no step flatter than a quarter of the line's over more than one 2 ps step (doc/results/detector_transfer.md). 32 cycles a point leave about ±1.5 ps of quantisation in each point.
    * - 8
      - Bias noise missing from the jitter budget: direct FM of about −80 dBc/Hz at 1 MHz.
      - high
