@@ -11,8 +11,10 @@ BANDS = 16
 CODES = 2048
 
 # RTL FIXED POINT
-KP_CODE = 77        # 4.4 unsigned, 4.8125 LSB
-KI_CODE = 59        # 0.8 unsigned, 0.2305 LSB
+KP_CODE = 64        # 4.4 unsigned, 4.0 LSB for 1.5 MHz at 94 kHz per LSB
+KI_CODE = 49        # 0.8 unsigned, 0.19 LSB, zero at a quarter of the crossover
+KP_ACQUIRE_CODE = 94
+KI_ACQUIRE_CODE = 105
 CLAMP_LSB = 5.0
 RANGES = (1, 2, 8, 32)
 N_BY_SELECT = {0: 14, 1: 16, 2: 18, 3: 18}
@@ -50,7 +52,7 @@ def typical():
     # bias and DAC current as FM, 1.8e-7 per root Hz behind the 20 kHz filter
     fm = [(1.8e-7) ** 2 / (1 + (f / 2e4) ** 2) for f in offsets]
     # reference, receiver, divider, PFD and comparator as white time error
-    reference = [4e-30 for _ in offsets]
+    reference = [2.2e-30 for _ in offsets]
 
     noise = ([{"source": "dco", "kind": "phase", "offset_hz": f, "psd": p} for f, p in zip(offsets, dco)]
              + [{"source": "bias", "kind": "fm", "offset_hz": f, "psd": p} for f, p in zip(offsets, fm)]
@@ -67,11 +69,13 @@ def typical():
         "t_lsb_s": 50e-12,
         "offset_s": 3e-12,
         "divider_delay_s": 400e-12,
-        "loop_delay_cycles": 2,
+        "loop_delay_cycles": 1,
         "drift": {"temp_c": [-40.0, 27.0, 125.0], "f_ratio": [0.982, 1.0, 1.018]},
         "noise": noise,
         "kp_code": KP_CODE,
         "ki_code": KI_CODE,
+        "kp_acquire_code": KP_ACQUIRE_CODE,
+        "ki_acquire_code": KI_ACQUIRE_CODE,
         "clamp_lsb": CLAMP_LSB,
         "comparator_noise_lsb": 0.025,
     }
@@ -127,14 +131,6 @@ def save(params, path):
 
 
 # DERIVED FIGURES
-def kp(params):
-    return params.get("kp_code", KP_CODE) / 16.0
-
-
-def ki(params):
-    return params.get("ki_code", KI_CODE) / 256.0
-
-
 def f_out(params):
     return params["n"] * params["f_ref_hz"]
 
@@ -175,3 +171,12 @@ def operating_point(params, f_target_hz=None):
     if best is None:
         raise ParameterError(f"no band reaches {target / 1e6:.1f} MHz")
     return best
+
+
+def with_gain(params, scale):
+    """Copy whose DCO gain is scaled about 800 MHz in every band, for gain corners of the loop."""
+    changed = json.loads(json.dumps(params))
+    target = f_out(params)
+    for band, table in enumerate(changed["band_f_hz"]):
+        changed["band_f_hz"][band] = [target + (f - target) * scale for f in table]
+    return changed

@@ -12,7 +12,7 @@ module loop_filter #(
     input  logic [7:0]        kp,          // 4.4 unsigned, LSB
     input  logic [7:0]        ki,          // 0.8 unsigned, LSB
     input  logic [1:0]        range_sel,   // m = 1, 2, 8, 32
-    output logic [10:0]       code,
+    output logic [10:0]       code,        // the DAC's code from the next edge on
     output logic [16:0]       integral     // c_i, 11.6 unsigned
 );
 
@@ -27,6 +27,7 @@ module loop_filter #(
         logic signed [10:0] error;
     } step_t;
 
+    logic [10:0]        code_held;    // code on the DAC lines since the last edge
     logic [5:0]         residue;      // truncated fraction, fed into the next code
     logic signed [10:0] error_last;   // e[n-1], 1/256 units
     logic [2:0]         shift;
@@ -115,20 +116,26 @@ module loop_filter #(
                                    residue);
     assign step_next = b ? step_high : step_low;
 
+    // CODE FOR THE NEXT EDGE
+    // code follows b combinationally, so dac_decode registers the new code
+    // at the edge after the decision. A registered code here would put a
+    // third cycle of delay in the loop, 11 degrees of phase margin at 1.5 MHz.
+    assign code = preset ? preset_code : enable ? step_next.code : code_held;
+
     // STATE
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            code       <= RESET_CODE;
+            code_held  <= RESET_CODE;
             residue    <= '0;
             integral   <= {RESET_CODE, 6'd0};
             error_last <= '0;
         end else if (preset) begin
-            code       <= preset_code;
+            code_held  <= preset_code;
             residue    <= '0;
             integral   <= {preset_code, 6'd0};
             error_last <= '0;
         end else if (enable) begin
-            code       <= step_next.code;
+            code_held  <= step_next.code;
             residue    <= step_next.residue;
             integral   <= step_next.integral;
             error_last <= step_next.error;

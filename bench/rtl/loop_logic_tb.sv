@@ -55,12 +55,15 @@ module loop_logic_tb;
     logic [7:0]        f_ki = KI_TRACK;
     logic [1:0]        f_range = 2'b00;
     logic [10:0]       f_code;
+    logic [10:0]       f_code_held;   // the filter's code register, which the DAC lines follow
     logic [16:0]       f_integral;
 
     loop_filter #(.RESET_CODE(11'd1024)) filter (
         .clk, .rst_n, .enable(f_enable), .preset(f_preset), .preset_code(f_preset_code), .b(f_b),
         .offset(f_offset), .kp(f_kp), .ki(f_ki), .range_sel(f_range), .code(f_code), .integral(f_integral)
     );
+
+    assign f_code_held = filter.code_held;
 
     logic              l_enable = 1'b0;
     logic              l_b = 1'b0;
@@ -154,13 +157,27 @@ module loop_logic_tb;
         end
     end
 
-    // compared on every falling edge, whatever the case
     string filter_case = "reset";
+
+    // CODE OUTPUT AHEAD OF THE REGISTER
+    // The output is read in the active region of the edge, before the
+    // state updates, and must be what the register then holds.
+    logic [10:0] code_before_edge;
+    always @(posedge clk) begin
+        code_before_edge = f_code;
+        #1;
+        checks++;
+        if (rst_n && f_code_held !== code_before_edge)
+            fail($sformatf("%s: code %0d before the edge, register %0d after it", filter_case, code_before_edge,
+                           f_code_held));
+    end
+
+    // compared on every falling edge, whatever the case
     always @(negedge clk) begin
         checks++;
-        if (f_code !== 11'(model_code) || f_integral !== 17'(model_integral))
+        if (f_code_held !== 11'(model_code) || f_integral !== 17'(model_integral))
             fail($sformatf("%s: code %0d integral %0d, model %0d and %0d",
-                           filter_case, f_code, f_integral, model_code, model_integral));
+                           filter_case, f_code_held, f_integral, model_code, model_integral));
     end
 
     // LOCK REFERENCE MODEL
@@ -234,30 +251,30 @@ module loop_logic_tb;
         f_preset_code = 11'd1000;
         f_preset = 1'b1;
         cycle();
-        expect_true(f_code == 11'd1000 && f_integral == 17'(1000 * 64), "preset loads code and integral");
+        expect_true(f_code_held == 11'd1000 && f_integral == 17'(1000 * 64), "preset loads code and integral");
         f_preset = 1'b0;
         f_b = 1'b1;
         repeat (5) cycle();
-        expect_true(f_code > 11'd1000, "b = 1 raises the code");
+        expect_true(f_code_held > 11'd1000, "b = 1 raises the code");
 
-        held_code = f_code;
+        held_code = f_code_held;
         held_integral = f_integral;
         f_enable = 1'b0;
         for (int i = 0; i < 10; i++) begin
             f_b = i[0];
             cycle();
-            expect_true(f_code == held_code && f_integral == held_integral, "enable low holds the filter");
+            expect_true(f_code_held == held_code && f_integral == held_integral, "enable low holds the filter");
         end
 
         f_preset_code = 11'd300;
         f_preset = 1'b1;
         cycle();
-        expect_true(f_code == 11'd300 && f_integral == 17'(300 * 64), "preset acts with enable low");
+        expect_true(f_code_held == 11'd300 && f_integral == 17'(300 * 64), "preset acts with enable low");
         f_preset = 1'b0;
         f_enable = 1'b1;
         f_b = 1'b0;
         repeat (5) cycle();
-        expect_true(f_code < 11'd300, "b = 0 lowers the code");
+        expect_true(f_code_held < 11'd300, "b = 0 lowers the code");
     endtask
 
     // The code after n cycles of a steady bit against the real equations,
@@ -281,9 +298,9 @@ module loop_logic_tb;
         expected = 1024.0 + m * (4.8 * error + 0.23 * error * (steps - 1));
         tolerance = 0.02 * m * (4.8 + 0.23 * (steps - 1)) * (error < 0 ? -error : error) + 1.5;
         checks++;
-        if ((f_code - expected) > tolerance || (expected - f_code) > tolerance)
+        if ((f_code_held - expected) > tolerance || (expected - f_code_held) > tolerance)
             fail($sformatf("range %0d, b = %0d, o = %0d/256, %0d steps: code %0d, equations give %.1f",
-                           range_sel, bit_value, offset_code, steps, f_code, expected));
+                           range_sel, bit_value, offset_code, steps, f_code_held, expected));
     endtask
 
     task automatic filter_random(input logic [1:0] range_sel, input int cycles, input int bias);
@@ -320,7 +337,7 @@ module loop_logic_tb;
         filter_case = "clamp at the top";
         for (int i = 0; i < 300; i++) begin
             cycle();
-            saw_code_top |= (f_code == 11'd2047);
+            saw_code_top |= (f_code_held == 11'd2047);
             saw_integral_top |= (f_integral == INTEGRAL_MAX);
         end
 
@@ -331,9 +348,9 @@ module loop_logic_tb;
         filter_case = "clamp at the bottom";
         for (int i = 0; i < 300; i++) begin
             cycle();
-            if (f_code == 11'd2047)
+            if (f_code_held == 11'd2047)
                 cycles_to_leave = i + 1;
-            saw_code_bottom |= (f_code == 11'd0);
+            saw_code_bottom |= (f_code_held == 11'd0);
             saw_integral_bottom |= (f_integral == 17'd0);
         end
         expect_true(saw_code_top && saw_integral_top, "top clamps reached");
@@ -345,7 +362,7 @@ module loop_logic_tb;
         filter_case = "leaving the bottom";
         for (int i = 0; i < 10; i++) begin
             cycle();
-            if (f_code == 11'd0)
+            if (f_code_held == 11'd0)
                 cycles_to_leave = i + 1;
         end
         expect_true(cycles_to_leave <= 1, "code leaves the bottom clamp on the second reversed bit");
@@ -557,7 +574,7 @@ module loop_logic_tb;
         #1 rst_n = 1'b0;
         #4 rst_n = 1'b1;
         #1;
-        expect_true(f_code == 11'd1024 && f_integral == 17'(1024 * 64), "filter reset to mid-code");
+        expect_true(f_code_held == 11'd1024 && f_integral == 17'(1024 * 64), "filter reset to mid-code");
         expect_true(!lock && !lost, "lock low after reset");
         expect_true(t == {31'd0, 32'hffff_ffff} && d == 5'd0, "decoder reset to mid-code");
 
@@ -587,7 +604,7 @@ module loop_logic_tb;
         f_b = 1'b1;
         repeat (3) cycle();
         reset_all();
-        expect_true(f_code == 11'd1024 && !lock && d == 5'd0, "asynchronous reset mid-run");
+        expect_true(f_code_held == 11'd1024 && !lock && d == 5'd0, "asynchronous reset mid-run");
         cycle();
 
         $display("checks = %0d", checks);

@@ -1,0 +1,105 @@
+from model import params as parameters
+
+INTEGRAL_MAX = (1 << 17) - 1
+SHIFTS = (0, 1, 3, 5)
+
+
+def round_shift(value, bits):
+    """value / 2**bits to the nearest integer, ties away from zero, as the RTL rounds."""
+    magnitude = (abs(value) + (1 << (bits - 1))) >> bits
+    return -magnitude if value < 0 else magnitude
+
+
+class LoopFilter:
+    """The PI filter of rtl/loop_filter.sv, bit for bit.
+
+    Units are those of the RTL: e in 1/256, Kp in 1/16 LSB, Ki in 1/256 LSB, the integral and the
+    residue in 1/64 LSB.
+    """
+
+    def __init__(self, reset_code=1024):
+        self.reset_code = reset_code
+        self.reset()
+
+    def reset(self):
+        self.load(self.reset_code)
+
+    def load(self, code):
+        self.code = int(code)
+        self.residue = 0
+        self.integral = int(code) << 6
+        self.error_last = 0
+
+    def clock(self, b, offset, kp, ki, range_sel, enable=True, preset=False, preset_code=0):
+        if preset:
+            self.load(preset_code)
+            return self.code
+        if not enable:
+            return self.code
+        shift = SHIFTS[range_sel & 3]
+        error = (256 if b else -256) - offset
+
+        # code with error feedback
+        proportional = (kp * (error + self.error_last)) << shift
+        total = self.integral + round_shift(proportional, 7) + self.residue
+        if total < 0:
+            self.code, self.residue = 0, 0
+        elif total >= 2048 << 6:
+            self.code, self.residue = 2047, 0
+        else:
+            self.code, self.residue = total >> 6, total & 63
+
+        # integral with clamp
+        increment = (ki * error) << shift
+        self.integral = min(max(self.integral + round_shift(increment, 10), 0), INTEGRAL_MAX)
+        self.error_last = error
+        return self.code
+
+
+class LockDetect:
+    """rtl/lock_detect.sv: lock on a quiet 32-cycle window, loss of lock on a run of 32."""
+
+    WINDOW = 32
+    RUN_LOCK = 12
+
+    def __init__(self):
+        self.clear()
+
+    def clear(self):
+        self.history = []   # newest last
+        self.lock = False
+        self.lost = False
+
+    def _longest_run(self):
+        best = run = 0
+        for index, bit in enumerate(self.history):
+            run = run + 1 if index and bit == self.history[index - 1] else 1
+            best = max(best, run)
+        return best
+
+    def clock(self, b, offset, enable=True):
+        if not enable:
+            self.clear()
+            return self.lock
+        full = len(self.history) == self.WINDOW
+        self.lost = False
+        if full:
+            error_sum = 256 * (2 * sum(self.history) - self.WINDOW) - self.WINDOW * offset
+            run = self._longest_run()
+            if self.lock and run == self.WINDOW:
+                self.lock = False
+                self.lost = True
+            elif not self.lock and -1024 <= error_sum <= 1024 and run < self.RUN_LOCK:
+                self.lock = True
+        self.history = (self.history + [int(b)])[-self.WINDOW:]
+        return self.lock
+
+
+def gains(params, gear):
+    """Kp and Ki codes of a gear; acquisition is set for 2.2 MHz against 1.5 MHz in tracking."""
+    if gear == "tracking":
+        return params.get("kp_code", parameters.KP_CODE), params.get("ki_code", parameters.KI_CODE)
+    if gear != "acquisition":
+        raise ValueError(f"no gear {gear!r}")
+    return (params.get("kp_acquire_code", parameters.KP_ACQUIRE_CODE),
+            params.get("ki_acquire_code", parameters.KI_ACQUIRE_CODE))

@@ -1,0 +1,193 @@
+import pathlib
+import shutil
+import subprocess
+import tempfile
+import unittest
+
+import numpy as np
+
+from model import logic
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# Drives rtl/loop_filter.sv and rtl/lock_detect.sv from a file of stimuli and prints their outputs after
+# every edge, the filter's code as it leaves for the DAC.
+DRIVER = """
+`timescale 1ns / 1ps
+module model_driver;
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic enable, preset, b;
+    logic [10:0] preset_code;
+    logic signed [9:0] offset;
+    logic [7:0] kp, ki;
+    logic [1:0] range_sel;
+    logic [10:0] code;
+    logic [16:0] integral;
+    logic lock, lost;
+    logic [47:0] stimulus [0:STEPS-1];
+
+    loop_filter filter (.clk, .rst_n, .enable, .preset, .preset_code, .b, .offset, .kp, .ki, .range_sel,
+                        .code, .integral);
+    lock_detect detect (.clk, .rst_n, .enable, .b, .offset, .lock, .lost);
+
+    initial begin
+        $readmemh("stimulus.hex", stimulus);
+        #1 rst_n = 1'b0;
+        #4 rst_n = 1'b1;
+        for (int i = 0; i < STEPS; i++) begin
+            {enable, preset, b, preset_code, offset, kp, ki, range_sel} = stimulus[i][41:0];
+            #5 clk = 1'b1;
+            #1 $display("%0d %0d %0d %0d", filter.code_held, integral, lock, lost);
+            #4 clk = 1'b0;
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+def random_stimulus(steps, seed):
+    generator = np.random.default_rng(seed)
+    rows = []
+    for step in range(steps):
+        if step % 300 == 0:
+            kp, ki = int(generator.integers(0, 256)), int(generator.integers(0, 256))
+            offset = int(generator.integers(-256, 257))
+            range_sel = int(generator.integers(0, 4))
+            density = generator.uniform(0.2, 0.8)
+        rows.append({
+            "enable": int(generator.random() > 0.05),
+            "preset": int(generator.random() < 0.01),
+            "b": int(generator.random() < density),
+            "preset_code": int(generator.integers(0, 2048)),
+            "offset": offset, "kp": kp, "ki": ki, "range_sel": range_sel,
+        })
+    return rows
+
+
+def pack(row):
+    value = row["enable"]
+    for name, width in (("preset", 1), ("b", 1), ("preset_code", 11), ("offset", 10), ("kp", 8), ("ki", 8),
+                        ("range_sel", 2)):
+        value = (value << width) | (row[name] & ((1 << width) - 1))
+    return f"{value:012x}"
+
+
+def run_rtl(rows):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise RuntimeError("Icarus Verilog is not installed")
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        (folder / "driver.sv").write_text(DRIVER.replace("STEPS", str(len(rows))))
+        (folder / "stimulus.hex").write_text("\n".join(pack(row) for row in rows) + "\n")
+        compiled = subprocess.run(["iverilog", "-g2012", "-s", "model_driver", "-o", "driver.vvp", "driver.sv",
+                                   str(ROOT / "rtl" / "loop_filter.sv"), str(ROOT / "rtl" / "lock_detect.sv")],
+                                  cwd=folder, capture_output=True, text=True)
+        if compiled.returncode:
+            raise RuntimeError(compiled.stderr)
+        simulated = subprocess.run(["vvp", "-n", "driver.vvp"], cwd=folder, capture_output=True, text=True)
+        if simulated.returncode:
+            raise RuntimeError(simulated.stderr)
+    lines = [line.split() for line in simulated.stdout.splitlines() if "$finish" not in line]
+    try:
+        return [tuple(int(value) for value in line) for line in lines if line]
+    except ValueError as error:
+        raise RuntimeError(f"unknown or garbled RTL output: {error}") from error
+
+
+def run_model(rows):
+    loop_filter = logic.LoopFilter()
+    detect = logic.LockDetect()
+    out = []
+    for row in rows:
+        code = loop_filter.clock(row["b"], row["offset"], row["kp"], row["ki"], row["range_sel"],
+                                 enable=row["enable"], preset=row["preset"], preset_code=row["preset_code"])
+        detect.clock(row["b"], row["offset"], enable=row["enable"])
+        out.append((code, loop_filter.integral, int(detect.lock), int(detect.lost)))
+    return out
+
+
+class BitExact(unittest.TestCase):
+
+    def test_random_streams_match_the_rtl(self):
+        rows = random_stimulus(3000, seed=7)
+        rtl = run_rtl(rows)
+        self.assertEqual(len(rtl), len(rows))
+        model = run_model(rows)
+        first = next((index for index, (a, b) in enumerate(zip(rtl, model)) if a != b), None)
+        self.assertIsNone(first, f"cycle {first}: RTL {rtl[first] if first is not None else ''}, "
+                                 f"model {model[first] if first is not None else ''}")
+
+    def test_a_wrong_rounding_is_seen(self):
+        rows = random_stimulus(600, seed=3)
+        rtl = run_rtl(rows)
+        original = logic.round_shift
+        try:
+            logic.round_shift = lambda value, bits: value >> bits
+            model = run_model(rows)
+        finally:
+            logic.round_shift = original
+        self.assertNotEqual(rtl, model)
+
+
+class FilterByHand(unittest.TestCase):
+
+    def test_steady_bit_from_mid_code(self):
+        loop_filter = logic.LoopFilter()
+        # e = +1: proportional 4.0 * (1 + 0) / 2 = 2 LSB, so 1026 from an integral of 1024
+        self.assertEqual(loop_filter.clock(1, 0, 64, 49, 0), 1026)
+        self.assertEqual(loop_filter.integral, 1024 * 64 + 12)   # 49/256 LSB = 12.25/64, rounded
+        # e = +1 again: 1024 + 12/64 + 4 = 1028.19, so the residue is 12/64
+        self.assertEqual(loop_filter.clock(1, 0, 64, 49, 0), 1028)
+        self.assertEqual(loop_filter.residue, 12)
+
+    def test_clamp_at_the_top_takes_no_residue(self):
+        loop_filter = logic.LoopFilter()
+        loop_filter.load(2047)
+        loop_filter.integral = logic.INTEGRAL_MAX
+        self.assertEqual(loop_filter.clock(1, 0, 255, 255, 3), 2047)
+        self.assertEqual((loop_filter.residue, loop_filter.integral), (0, logic.INTEGRAL_MAX))
+        # the first reversed bit only cancels the last in the average, the second leaves the top
+        self.assertEqual(loop_filter.clock(0, 0, 64, 0, 0), 2047)
+        self.assertLess(loop_filter.clock(0, 0, 64, 0, 0), 2047)
+
+    def test_offset_is_subtracted(self):
+        plus, minus = logic.LoopFilter(), logic.LoopFilter()
+        for _ in range(10):
+            plus.clock(1, 128, 64, 49, 0)
+            minus.clock(0, -128, 64, 49, 0)
+        self.assertEqual(plus.code - 1024, 1024 - minus.code)
+
+    def test_unknown_gear_fails(self):
+        with self.assertRaises(ValueError):
+            logic.gains({}, "coast")
+
+
+class LockByHand(unittest.TestCase):
+
+    def test_alternating_bits_lock_after_the_window(self):
+        detect = logic.LockDetect()
+        states = [detect.clock(index % 2, 0) for index in range(34)]
+        self.assertFalse(any(states[:32]))
+        self.assertTrue(states[32])
+
+    def test_run_of_twelve_blocks_lock(self):
+        detect = logic.LockDetect()
+        bits = [1] * 12 + [index % 2 for index in range(20)]
+        for bit in bits:
+            detect.clock(bit, 0)
+        self.assertFalse(detect.clock(0, 0))
+
+    def test_run_of_32_loses_lock(self):
+        detect = logic.LockDetect()
+        for index in range(40):
+            detect.clock(index % 2, 0)
+        self.assertTrue(detect.lock)
+        lost = [detect.lost for _ in range(33) if detect.clock(1, 0) is not None]
+        self.assertTrue(any(lost))
+        self.assertFalse(detect.lock)
+
+
+if __name__ == "__main__":
+    unittest.main()

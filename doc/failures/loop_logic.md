@@ -21,3 +21,13 @@ order is the same as that of the 70-bit vector.
 `bench/rtl/run.py` counted 28916 unknown samples while every printed output was 0 or 1. `$isunknown` in
 Icarus 13 returned 1 for the 98-bit concatenation of the outputs and 0 for each part. The testbench now
 tests each output on its own.
+
+## A third cycle of delay in the loop
+
+The phase-domain model, run with the RTL's timing, gave 38° of phase margin in tracking and 20° in
+acquisition at the measured DCO gain of 94 kHz per LSB (4.8° at +33 % gain), where the plan has 54° and 44°.
+The filter registered its code at the edge that sampled b, and dac_decode registered it again at the next
+edge, so a decision reached the DCO two edges after its sample instead of one. The filter's code output now
+follows b combinationally and dac_decode takes it at the sampling edge. The filter keeps the same value in
+its own register (code_held), so the DAC lines always equal that register. b is stable 8 ns before the edge
+and drives only the final select, which leaves a mux and the thermometer decode on that path.
