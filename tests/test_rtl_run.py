@@ -39,5 +39,44 @@ class SummaryTest(unittest.TestCase):
             run.summary("")
 
 
+RESULTS = '{"lock_cycle_tt_n16": 677, "checks": 1200, "failures": 2, "unknown_outputs": 0}'
+XML = '<testsuites><testsuite><testcase name="logic_bench" /></testsuite></testsuites>'
+
+
+class ResultsTest(unittest.TestCase):
+    def test_figures(self):
+        figures = run.results(RESULTS, XML)
+        self.assertEqual((figures["failures"], figures["unknown_outputs"], figures["lock_cycle_tt_n16"]), (2, 0, 677))
+
+    def test_unknown_count_is_not_failure_count(self):
+        figures = run.results(RESULTS.replace('"failures": 2', '"failures": 0').replace('"unknown_outputs": 0',
+                                                                                          '"unknown_outputs": 5'), XML)
+        self.assertEqual((figures["failures"], figures["unknown_outputs"]), (0, 5))
+
+    def test_missing_count_fails(self):
+        with self.assertRaises(run.BenchError):
+            run.results(RESULTS.replace('"failures": 2, ', ''), XML)
+
+    def test_garbled_results_fail(self):
+        with self.assertRaises(run.BenchError):
+            run.results(RESULTS[:-5], XML)
+
+    def test_count_as_text_fails(self):
+        with self.assertRaises(run.BenchError):
+            run.results(RESULTS.replace('"failures": 2', '"failures": "2"'), XML)
+
+    def test_no_checks_fails(self):
+        with self.assertRaises(run.BenchError):
+            run.results(RESULTS.replace('"checks": 1200', '"checks": 0'), XML)
+
+    def test_test_that_raised_fails(self):
+        with self.assertRaises(run.BenchError):
+            run.results(RESULTS, XML.replace("/>", '><error message="ValueError" /></testcase>'))
+
+    def test_no_test_run_fails(self):
+        with self.assertRaises(run.BenchError):
+            run.results(RESULTS, "<testsuites />")
+
+
 if __name__ == "__main__":
     unittest.main()

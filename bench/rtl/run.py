@@ -1,8 +1,12 @@
+import argparse
+import json
+import os
 import pathlib
 import re
 import resource
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
@@ -12,8 +16,12 @@ from bench import spice
 
 BENCH = ROOT / "bench" / "rtl" / "loop_logic_tb.sv"
 SOURCES = [ROOT / "rtl" / name for name in ("loop_filter.sv", "lock_detect.sv", "dac_decode.sv")]
+LOGIC_SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in (
+    "reset_sync", "freq_count", "band_search", "offset_trim", "sequencer", "registers", "loop_filter", "lock_detect",
+    "dac_decode", "ligclk_logic")]
 FIGURES = ("checks", "failures", "unknown_outputs")
 LINE = re.compile(r"^(\w+) = (-?\d+)$")
+CASES = ("all", "cold", "cal", "events", "ramp")
 
 
 class BenchError(RuntimeError):
@@ -39,18 +47,36 @@ def summary(text):
     return found
 
 
-def _tool(command, folder):
+def results(text, xml):
+    """Figures of the cocotb bench from its JSON file, checked against its xUnit result."""
     try:
-        return subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        figures = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise BenchError(f"garbled results of the logic bench: {error}") from error
+    if not isinstance(figures, dict):
+        raise BenchError("the logic bench's results are not a table")
+    for name in FIGURES:
+        value = figures.get(name)
+        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+            raise BenchError(f"no count {name} in the logic bench's results")
+    if figures["checks"] == 0:
+        raise BenchError("the logic bench made no checks")
+    if "<testcase" not in xml:
+        raise BenchError("the logic bench ran no test")
+    if "<error" in xml:
+        raise BenchError("the logic bench's test raised an error")
+    return figures
+
+
+def _tool(command, folder, env=None):
+    try:
+        return subprocess.run(command, cwd=folder, capture_output=True, text=True, env=env)
     except FileNotFoundError as error:
         raise BenchError(f"{command[0]} not found") from error
 
 
-def main():
-    folder = spice.workdir("rtl")
+def loop_logic(folder):
     target = folder / "loop_logic_tb.vvp"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-
     compiled = _tool(["iverilog", "-g2012", "-s", "loop_logic_tb", "-o", str(target), str(BENCH)]
                      + [str(path) for path in SOURCES], folder)
     (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
@@ -61,17 +87,78 @@ def main():
     (folder / "vvp.log").write_text(simulated.stdout + simulated.stderr)
     if simulated.returncode != 0:
         raise BenchError(f"vvp exit {simulated.returncode}: {simulated.stderr.strip()[:500]}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    counts = summary(simulated.stdout)
     for line in simulated.stdout.splitlines():
         if line.startswith("FAIL"):
             print(line, file=sys.stderr)
+    return summary(simulated.stdout)
+
+
+def logic(folder, cases="all", sources=None, toplevel="ligclk_logic", extra_env=None, defines=None,
+          plusargs=(), vcd=False):
+    """Runs the cocotb bench of the whole logic around the model and returns its figures."""
+    try:
+        from cocotb_tools.runner import Icarus
+    except ImportError as error:
+        raise BenchError(f"cocotb is not installed: {error}") from error
+
+    # The stock runner gives vvp -none, which stops every $dumpvars, and its
+    # waves option writes FST, which OpenSTA does not read.
+    class IcarusVcd(Icarus):
+        def _test_command(self):
+            return [[("-vcd" if part == "-none" else part) for part in command]
+                    for command in super()._test_command()]
+
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / "results.json"
+    xml = folder / "results.xml"
+    for path in (output, xml):
+        if path.exists():
+            path.unlink()
+    environment = {"LOGIC_CASES": cases, "LOGIC_RESULTS": str(output),
+                   "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
+    environment.update(extra_env or {})
+    runner = IcarusVcd() if vcd else Icarus()
+    try:
+        runner.build(sources=sources or LOGIC_SOURCES, hdl_toplevel=toplevel, build_dir=folder / "build",
+                     timescale=("1ns", "1ps"), build_args=["-g2012"], defines=defines or {}, always=True,
+                     log_file=folder / "build.log")
+        runner.test(test_module="bench.rtl.logic_bench", hdl_toplevel=toplevel, build_dir=folder / "build",
+                    test_dir=folder, results_xml=str(xml), extra_env=environment, plusargs=list(plusargs),
+                    log_file=folder / "test.log")
+    except SystemExit as error:
+        raise BenchError(f"the logic bench stopped: {error}") from error
+    except Exception as error:
+        raise BenchError(f"the logic bench did not run: {error}") from error
+    if not output.is_file() or not xml.is_file():
+        raise BenchError(f"the logic bench wrote no results (see {folder / 'test.log'})")
+    return results(output.read_text(), xml.read_text())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cases", choices=CASES, default="all")
+    arguments = parser.parse_args(argv)
+
+    folder = spice.workdir("rtl")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.process_time()
+    blocks = loop_logic(folder)
+    whole = logic(folder / "logic", arguments.cases)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime + time.process_time() - started
+
+    for name, value in sorted(whole.items()):
+        if name not in FIGURES:
+            print(f"{name} = {value}")
     for name in FIGURES:
-        print(f"{name} = {counts[name]}")
-    print(f"cpu_seconds = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
-    return 1 if counts["failures"] or counts["unknown_outputs"] else 0
+        print(f"{name} = {blocks[name] + whole[name]}")
+    print(f"cpu_seconds = {cpu:.1f}")
+    return 1 if blocks["failures"] or blocks["unknown_outputs"] or whole["failures"] or whole["unknown_outputs"] else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,153 @@
+// Digital half of ligclk: sequencer, calibration, loop filter and registers.
+module ligclk_logic (
+    input  logic        ref_clk,
+    input  logic        fb,
+    input  logic        rst_n,
+    input  logic        b,
+    input  logic [3:0]  reg_addr,
+    input  logic [7:0]  reg_wdata,
+    input  logic        reg_we,
+    output logic [7:0]  reg_rdata,
+    output logic [3:0]  band,
+    output logic [62:0] t,
+    output logic [4:0]  d,
+    output logic [1:0]  range_sel,   // {r1, r0}
+    output logic        cal,
+    output logic        pfd_hold,
+    output logic        div_rst_n,
+    output logic [1:0]  n_sel,       // {n1, n0}
+    output logic        fast,
+    output logic        lock,
+    output logic        cal_fail,
+    output logic        relock_req
+);
+
+    logic              clk;
+    logic              reset_n;
+
+    logic              track_only;
+    logic [1:0]        n_sel_set;
+    logic [3:0]        band_set;
+    logic [10:0]       code_set;
+    logic signed [9:0] offset_set;
+    logic [7:0]        kp_track;
+    logic [7:0]        ki_track;
+    logic [7:0]        kp_acquire;
+    logic [7:0]        ki_acquire;
+    logic [7:0]        slope;
+    logic              manual_start;
+    logic              restart;
+
+    logic              search_start;
+    logic              search_busy;
+    logic              search_done;
+    logic              search_fail;
+    logic [3:0]        search_band;
+    logic [10:0]       search_preset;
+    logic [11:0]       search_count;
+    logic              count_start;
+    logic [7:0]        count_length;
+    logic              count_done;
+    logic [11:0]       count;
+
+    logic              trim_start;
+    logic              trim_busy;
+    logic              trim_done;
+    logic signed [9:0] trim_offset;
+
+    logic              acquire_gains;
+    logic              filter_enable;
+    logic              filter_preset;
+    logic              preset_from_search;
+    logic              preset_mid_code;
+    logic              use_registers;
+    logic              lock_enable;
+    logic              take_n_sel;
+    logic              tracking;
+    logic [3:0]        state_code;
+    logic              lost;
+    logic              detected;
+
+    logic [10:0]       preset_code;
+    logic signed [9:0] offset;
+    logic [10:0]       code;
+    logic [16:0]       integral;
+
+    assign clk = ref_clk;
+
+    // RESET
+    reset_sync reference_reset (.clk, .rst_n, .rst_n_out(reset_n));
+
+    // REGISTERS
+    registers host (
+        .clk, .rst_n(reset_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+        .track_only, .n_sel(n_sel_set), .band_set, .code_set, .offset_set, .kp_track, .ki_track, .kp_acquire,
+        .ki_acquire, .slope, .manual_start, .restart,
+        .lock, .cal_fail, .relock_req, .tracking, .state_code, .band, .code, .offset, .count(search_count)
+    );
+
+    // SEQUENCER
+    sequencer control (
+        .clk, .rst_n(reset_n), .manual_start, .track_only, .restart,
+        .search_start, .search_done, .search_fail, .trim_start, .trim_busy, .trim_done,
+        .b, .lock, .lost, .integral_code(integral[16:6]),
+        .fast, .div_rst_n, .cal, .pfd_hold, .range_sel, .acquire_gains, .filter_enable, .filter_preset,
+        .preset_from_search, .preset_mid_code, .use_registers, .lock_enable, .take_n_sel, .cal_fail, .relock_req,
+        .tracking, .state_code
+    );
+
+    // CALIBRATION
+    freq_count counter (
+        .clk, .rst_n(reset_n), .fb, .start(count_start), .abort(manual_start || restart), .length(count_length),
+        .busy(), .done(count_done), .count, .stalled()
+    );
+
+    band_search search (
+        .clk, .rst_n(reset_n), .start(search_start), .abort(manual_start || restart), .slope, .band(search_band),
+        .busy(search_busy), .done(search_done), .preset(search_preset), .fail(search_fail),
+        .last_count(search_count), .count_start, .count_length, .count_done, .count
+    );
+
+    offset_trim trim (
+        .clk, .rst_n(reset_n), .start(trim_start), .b, .busy(trim_busy), .done(trim_done), .offset(trim_offset)
+    );
+
+    assign band   = use_registers ? band_set : search_band;
+    assign offset = use_registers ? offset_set : trim_offset;
+
+    always_comb begin
+        if (preset_mid_code)
+            preset_code = 11'd1024;
+        else if (preset_from_search)
+            preset_code = search_preset;
+        else
+            preset_code = code_set;
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            n_sel <= 2'b01;
+        else if (take_n_sel)
+            n_sel <= n_sel_set;
+    end
+
+    // LOOP
+    loop_filter #(.RESET_CODE(11'd1024)) filter (
+        .clk, .rst_n(reset_n), .enable(filter_enable), .preset(filter_preset), .preset_code, .b, .offset,
+        .kp(acquire_gains ? kp_acquire : kp_track), .ki(acquire_gains ? ki_acquire : ki_track), .range_sel,
+        .code, .integral
+    );
+
+    // lock_detect clears its flag one edge after enable falls, so the
+    // flag is gated to drop on the very edge of a restart
+    lock_detect detect (
+        .clk, .rst_n(reset_n), .enable(lock_enable), .b, .offset, .lock(detected), .lost
+    );
+
+    assign lock = detected && lock_enable;
+
+    dac_decode #(.RESET_CODE(11'd1024)) decode (
+        .clk, .rst_n(reset_n), .code, .t, .d
+    );
+
+endmodule

@@ -1,0 +1,275 @@
+// Start-up sequencer and gear control of the loop.
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    // host
+    input  logic        manual_start,   // start at the preset with the registers' band, code and offset
+    input  logic        track_only,     // with manual_start, no range gears
+    input  logic        restart,        // n_sel write or restart bit
+
+    // band search and trim
+    output logic        search_start,
+    input  logic        search_done,
+    input  logic        search_fail,
+    output logic        trim_start,
+    input  logic        trim_busy,
+    input  logic        trim_done,
+
+    // loop
+    input  logic        b,
+    input  logic        lock,
+    input  logic        lost,
+    input  logic [10:0] integral_code,   // c_i without its fraction
+
+    // control of the analog blocks and the filter
+    output logic        fast,
+    output logic        div_rst_n,
+    output logic        cal,
+    output logic        pfd_hold,
+    output logic [1:0]  range_sel,
+    output logic        acquire_gains,
+    output logic        filter_enable,
+    output logic        filter_preset,
+    output logic        preset_from_search,   // else mid-code or the registers
+    output logic        preset_mid_code,
+    output logic        use_registers,
+    output logic        lock_enable,
+    output logic        take_n_sel,
+    output logic        cal_fail,
+    output logic        relock_req,
+    output logic        tracking,
+    output logic [3:0]  state_code
+);
+
+    localparam int BIAS_CYCLES = 64;
+    localparam int DIVIDER_CYCLES = 4;
+    localparam int PRESET_CYCLES = 8;
+    localparam int GEAR_32_CYCLES = 60;
+    localparam int GEAR_8_CYCLES = 60;
+    localparam int GEAR_2_CYCLES = 40;
+    localparam int GEAR_WAIT = 16;                   // longest wait for a bit change
+    localparam int SATURATED_RUN = 16;               // equal bits that send acquisition back to m = 2
+    localparam logic [10:0] RELOCK_LOW = 11'd256;    // 1/8 of the DAC from either end
+    localparam logic [10:0] RELOCK_HIGH = 11'd1792;
+    localparam logic [10:0] RESTART_LOW = 11'd128;   // 1/16
+    localparam logic [10:0] RESTART_HIGH = 11'd1920;
+
+    typedef enum logic [3:0] {
+        BIAS         = 4'd0,
+        DIVIDER      = 4'd1,
+        SEARCH       = 4'd2,
+        PRESET       = 4'd3,
+        GEAR_32      = 4'd4,
+        GEAR_8       = 4'd5,
+        GEAR_2       = 4'd6,
+        ACQUIRE      = 4'd7,
+        TRACK        = 4'd8,
+        FAIL         = 4'd9
+    } state_t;
+
+    state_t     state;
+    logic [6:0] timer;
+    logic       search_finished;
+    logic       trim_finished;
+    logic       fail_seen;
+    logic       manual_track;
+    logic       near_end;
+    logic       at_end;
+    logic       bit_last;
+    logic       shift_gear;
+    logic [4:0] run;
+
+    assign near_end = (integral_code < RELOCK_LOW) || (integral_code >= RELOCK_HIGH);
+    assign at_end   = (integral_code < RESTART_LOW) || (integral_code >= RESTART_HIGH);
+
+    // A gear changes only where the bit changes, because the proportional
+    // path then averages to zero and the new multiplier adds no step to the
+    // code. A change in the middle of a run of equal bits kicks the phase
+    // by up to m times Kp LSB for one cycle.
+    function automatic logic gear_done(input logic [6:0] elapsed, input int length, input logic changed);
+        return (elapsed >= 7'(length - 1)) && changed || (elapsed == 7'(length - 1 + GEAR_WAIT));
+    endfunction
+
+    assign shift_gear = (b != bit_last);
+
+    // NEXT STATE
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state           <= BIAS;
+            timer           <= '0;
+            search_start    <= 1'b0;
+            trim_start      <= 1'b0;
+            search_finished <= 1'b0;
+            trim_finished   <= 1'b0;
+            fail_seen       <= 1'b0;
+            use_registers   <= 1'b0;
+            manual_track    <= 1'b0;
+            relock_req      <= 1'b0;
+            bit_last        <= 1'b0;
+            run             <= '0;
+        end else begin
+            bit_last     <= b;
+            run          <= (b != bit_last || state != ACQUIRE) ? 5'd1 : run + 5'(run != 5'd31);
+            search_start <= 1'b0;
+            trim_start   <= 1'b0;
+            timer        <= timer + 1'b1;
+            if (search_done) begin
+                search_finished <= 1'b1;
+                fail_seen       <= search_fail;
+            end
+            if (trim_done)
+                trim_finished <= 1'b1;
+
+            if (manual_start) begin
+                state         <= PRESET;
+                timer         <= '0;
+                use_registers <= 1'b1;
+                manual_track  <= track_only;
+                relock_req    <= 1'b0;
+            end else if (restart && state != BIAS) begin
+                state         <= DIVIDER;
+                timer         <= '0;
+                use_registers <= 1'b0;
+                relock_req    <= 1'b0;
+            end else begin
+                case (state)
+                    BIAS, DIVIDER: begin
+                        if (timer == 7'((state == BIAS ? BIAS_CYCLES : DIVIDER_CYCLES) - 1)) begin
+                            state           <= SEARCH;
+                            search_start    <= 1'b1;
+                            trim_start      <= 1'b1;
+                            search_finished <= 1'b0;
+                            trim_finished   <= 1'b0;
+                            fail_seen       <= 1'b0;
+                        end
+                    end
+
+                    SEARCH: begin
+                        if (search_finished && trim_finished) begin
+                            if (fail_seen)
+                                state <= FAIL;
+                            else
+                                state <= PRESET;
+                            timer <= '0;
+                        end
+                    end
+
+                    PRESET: begin
+                        // The release: divider, cal and the PFD's hold all
+                        // leave this state on the same reference edge.
+                        if (timer == 7'(PRESET_CYCLES - 1)) begin
+                            if (use_registers && manual_track)
+                                state <= TRACK;
+                            else
+                                state <= GEAR_32;
+                            timer <= '0;
+                        end
+                    end
+
+                    GEAR_32: begin
+                        if (gear_done(timer, GEAR_32_CYCLES, shift_gear)) begin
+                            state <= GEAR_8;
+                            timer <= '0;
+                        end
+                    end
+
+                    GEAR_8: begin
+                        if (gear_done(timer, GEAR_8_CYCLES, shift_gear)) begin
+                            state <= GEAR_2;
+                            timer <= '0;
+                        end
+                    end
+
+                    GEAR_2: begin
+                        if (gear_done(timer, GEAR_2_CYCLES, shift_gear))
+                            state <= ACQUIRE;
+                    end
+
+                    // A long run at m = 1 means that the detector has left
+                    // its linear range. The acquisition gains then settle
+                    // into a relay limit cycle of about 27 cycles and
+                    // +-110 ps, so the loop goes back to m = 2 instead. At
+                    // an end of the DAC the run means the target is out of
+                    // reach, as a loss of lock there does.
+                    ACQUIRE: begin
+                        if (lock) begin
+                            state <= TRACK;
+                        end else if (run == 5'(SATURATED_RUN) && at_end) begin
+                            state         <= DIVIDER;
+                            timer         <= '0;
+                            use_registers <= 1'b0;
+                            relock_req    <= 1'b0;
+                        end else if (run == 5'(SATURATED_RUN)) begin
+                            state <= GEAR_2;
+                            timer <= '0;
+                        end
+                    end
+
+                    TRACK: begin
+                        if (near_end)
+                            relock_req <= 1'b1;
+                        if (lost) begin
+                            if (at_end) begin
+                                state         <= DIVIDER;
+                                timer         <= '0;
+                                use_registers <= 1'b0;
+                                relock_req    <= 1'b0;
+                            end else begin
+                                state <= ACQUIRE;
+                            end
+                        end
+                    end
+
+                    default: ;   // FAIL waits for a restart
+                endcase
+            end
+        end
+    end
+
+    // OUTPUTS
+    // Registered, so that every line to the analog blocks changes on a
+    // reference edge and the release takes a single edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fast          <= 1'b1;
+            div_rst_n     <= 1'b0;
+            cal           <= 1'b1;
+            pfd_hold      <= 1'b1;
+            range_sel     <= 2'b00;
+            filter_enable <= 1'b0;
+            lock_enable   <= 1'b0;
+            take_n_sel    <= 1'b0;
+        end else begin
+            fast          <= (state == BIAS) && !manual_start;
+            div_rst_n     <= (state == SEARCH || state >= GEAR_32 && state <= TRACK)
+                             && !manual_start && !restart;
+            cal           <= !(state >= GEAR_32 && state <= TRACK) || manual_start || restart;
+            pfd_hold      <= !(state >= GEAR_32 && state <= TRACK || state == SEARCH && trim_busy)
+                             || manual_start || restart;
+            filter_enable <= (state >= GEAR_32 && state <= TRACK) && !manual_start && !restart;
+            lock_enable   <= (state == ACQUIRE || state == TRACK) && !manual_start && !restart;
+            case (state)
+                GEAR_32: range_sel <= 2'b11;
+                GEAR_8:  range_sel <= 2'b10;
+                GEAR_2:  range_sel <= 2'b01;
+                default: range_sel <= 2'b00;
+            endcase
+            // n_sel moves only inside the divider's reset, at least two
+            // cycles from either of its edges
+            take_n_sel <= !div_rst_n && !manual_start && !restart
+                          && (state == BIAS && timer < 7'(BIAS_CYCLES - 3)
+                              || state == DIVIDER && timer < 7'(DIVIDER_CYCLES - 2)
+                              || state == PRESET && timer < 7'(PRESET_CYCLES - 2));
+        end
+    end
+
+    assign filter_preset      = !(state >= GEAR_32 && state <= TRACK);
+    assign preset_from_search = (state == PRESET) && !use_registers;
+    assign preset_mid_code    = (state != PRESET);
+    assign acquire_gains      = (state != TRACK);
+    assign tracking           = (state == TRACK);
+    assign cal_fail           = (state == FAIL);
+    assign state_code         = state;
+
+endmodule
