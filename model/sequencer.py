@@ -229,7 +229,7 @@ def run(params, cycles, seed=1, noisy=False, phase=0.0, freq_offset_hz=0.0, temp
     detect = logic.LockDetect()
     n_sel = (params["n"] - 14) // 2
     pipeline = [1024] * (int(params["loop_delay_cycles"]) - 1)
-    names = ("error_s", "pfd_s", "code", "integral", "bit", "lock", "range", "band", "f_dco_hz", "state", "relock_req",
+    names = ("error_s", "pfd_s", "div_rst_n", "code", "integral", "bit", "lock", "range", "band", "f_dco_hz", "state", "relock_req",
              "n")
     record = {name: [] for name in names}
 
@@ -258,7 +258,8 @@ def run(params, cycles, seed=1, noisy=False, phase=0.0, freq_offset_hz=0.0, temp
                             n_sel, temp_c)
         bit = result["b"]
         fb_edges = len(result["fb_edges"])
-        for name, value in (("error_s", result["phase_error_s"]), ("pfd_s", result["pfd_s"]), ("code", dac),
+        for name, value in (("error_s", result["phase_error_s"]), ("pfd_s", result["pfd_s"]),
+                            ("div_rst_n", control["div_rst_n"]), ("code", dac),
                             ("integral", loop_filter.integral / 64.0), ("bit", bit), ("lock", lock),
                             ("range", control["range_sel"]), ("band", sequencer.search.band),
                             ("f_dco_hz", result["f_dco_hz"]), ("state", sequencer.state),

@@ -1,0 +1,93 @@
+import math
+import unittest
+
+import numpy as np
+
+from model import noise
+from model import params as parameters
+
+
+class Integration(unittest.TestCase):
+
+    def test_flat_psd_known_answer(self):
+        frequency = np.linspace(10e3, 25e6, 1001)
+        # 1e-12 rad^2/Hz over 24.99 MHz is 5.0e-3 rad rms, 0.994 ps at 800 MHz
+        jitter = noise.integrate_ps(frequency, np.full(frequency.size, 1e-12), 800e6)
+        self.assertAlmostEqual(jitter, math.sqrt(1e-12 * (25e6 - 10e3)) / (2 * math.pi * 800e6) * 1e12, places=9)
+        self.assertAlmostEqual(jitter, 0.9945, delta=0.001)
+
+    def test_jitter_scales_as_the_root_of_the_psd(self):
+        frequency = np.linspace(10e3, 25e6, 11)
+        one = noise.integrate_ps(frequency, np.full(11, 1e-12), 800e6)
+        four = noise.integrate_ps(frequency, np.full(11, 4e-12), 800e6)
+        self.assertAlmostEqual(four / one, 2.0, places=9)
+
+    def test_garbled_psd_fails(self):
+        frequency = np.linspace(10e3, 25e6, 11)
+        with self.assertRaises(ValueError):
+            noise.integrate_ps(frequency, np.full(10, 1e-12), 800e6)
+        with self.assertRaises(ValueError):
+            noise.integrate_ps(frequency[::-1], np.full(11, 1e-12), 800e6)
+        broken = np.full(11, 1e-12)
+        broken[4] = math.nan
+        with self.assertRaises(ValueError):
+            noise.integrate_ps(frequency, broken, 800e6)
+
+
+class Sources(unittest.TestCase):
+
+    def flat(self, kind, value):
+        return [{"source": "test", "kind": kind, "offset_hz": f, "psd": value} for f in (1e3, 1e8)]
+
+    def test_phase_entry_is_single_sideband(self):
+        frequency = np.array([1e5, 1e6])
+        kind, psd = noise.source_psd(self.flat("phase", -100.0), frequency)
+        self.assertEqual(kind, "phase")
+        np.testing.assert_allclose(psd, 1e-10)
+
+    def test_log_log_interpolation(self):
+        entries = [{"source": "test", "kind": "fm", "offset_hz": 1e3, "psd": 1e-10},
+                   {"source": "test", "kind": "fm", "offset_hz": 1e8, "psd": 1e-20}]
+        _, psd = noise.source_psd(entries, np.array([1e4, 1e6]))
+        np.testing.assert_allclose(psd, [1e-12, 1e-16], rtol=1e-9)
+
+    def test_entries_must_cover_the_band(self):
+        entries = [{"source": "test", "kind": "phase", "offset_hz": f, "psd": -100.0} for f in (1e5, 1e8)]
+        with self.assertRaises(ValueError):
+            noise.source_psd(entries, np.array([1e5]))
+
+    def test_loop_shapes_each_kind(self):
+        params = parameters.typical()
+        params["noise"] = ([dict(entry, source="dco") for entry in self.flat("phase", -100.0)]
+                           + [dict(entry, source="reference") for entry in self.flat("input", 1e-30)])
+        frequency, sources = noise.by_source(params)
+        low, high = 0, -1
+        # the DCO is suppressed inside the loop and free outside, the input the other way round
+        self.assertLess(sources["dco"][low], 1e-3 * 2e-10)
+        self.assertAlmostEqual(sources["dco"][high] / 2e-10, 1.0, delta=0.3)
+        to_phase = (2 * math.pi * parameters.f_out(params)) ** 2
+        self.assertAlmostEqual(sources["reference"][low] / (1e-30 * to_phase), 1.0, delta=0.02)
+        self.assertLess(sources["reference"][high], 0.3 * 1e-30 * to_phase)
+        # first-order shaping rises 20 dB a decade inside the loop
+        near = np.searchsorted(frequency, 40e3)
+        rise = sources["quantisation"][near] / sources["quantisation"][low]
+        self.assertAlmostEqual(rise / (frequency[near] / frequency[low]) ** 2, 1.0, delta=0.05)
+
+    def test_mixed_kinds_fail(self):
+        params = parameters.typical()
+        params["noise"] = self.flat("phase", -100.0) + self.flat("fm", 1e-14)
+        with self.assertRaises(ValueError):
+            noise.jitter(params)
+
+    def test_typical_figures(self):
+        figures = noise.jitter(parameters.typical())
+        for name in ("jitter_rms_ps", "jitter_dco_ps", "jitter_bias_ps", "jitter_reference_ps",
+                     "jitter_quantisation_ps"):
+            self.assertIn(name, figures)
+        parts = sum(value ** 2 for name, value in figures.items() if name != "jitter_rms_ps")
+        self.assertAlmostEqual(figures["jitter_rms_ps"], math.sqrt(parts), delta=0.01)
+        self.assertLess(figures["jitter_rms_ps"], 15.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
