@@ -47,7 +47,8 @@ def tie_sweep(params, scales=(0.8, 1.0, 1.2), t_lsbs=(50e-12, 55e-12), offsets_p
 
 
 def figures(params):
-    """Every figure of the model at one corner."""
+    """Every figure of the model at one corner and the parameters' N; the cold start's worst over N is
+    the caller's, from one call at each N."""
     parameters.check(params)
     result = dict(noise.jitter(params))
     crossover, margin = loop.margins(params)
@@ -59,8 +60,7 @@ def figures(params):
         "acquisition_phase_margin_deg": acquisition_margin,
     })
     result["tie_pp_ps"] = tie_pp(params)["tie_pp_ps"]
-    start = sequencer.cold_start_us(params)
-    result["cold_start_us"] = start["cold_start_us"]
+    result["cold_start_us"] = sequencer.cold_start_us(params, ns=(params["n"],))["cold_start_us"]
     return result
 
 

@@ -282,14 +282,14 @@ def settled_cycle(record, limit_s=30e-12):
     return int(outside[-1] + 1) if outside.size else 0
 
 
-def cold_start_us(params, phases=8, offsets=(-0.006, -0.003, 0.0, 0.003, 0.006), cycles=1400):
-    """Worst time from reset to |phase error| within 30 ps, over N = 14, 16 and 18, release phases and
-    DCO frequency offsets that move the preset's residual error across a count of the 128-cycle window.
+def cold_start_us(params, phases=8, offsets=(-0.006, -0.003, 0.0, 0.003, 0.006), cycles=1400, ns=(14, 16, 18)):
+    """Worst time from reset to |phase error| within 30 ps, over N, release phases and DCO frequency
+    offsets that move the preset's residual error across a count of the 128-cycle window.
 
     A run that never settles gives infinity.
     """
     worst = {"cold_start_us": 0.0}
-    for n in (14, 16, 18):
+    for n in ns:
         case = dict(params, n=n)
         for phase in np.arange(phases) / phases:
             for offset in offsets:
