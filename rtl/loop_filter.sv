@@ -118,8 +118,8 @@ module loop_filter #(
 
     // CODE FOR THE NEXT EDGE
     // code follows b combinationally, so dac_decode registers the new code
-    // at the edge after the decision. A registered code here would put a
-    // third cycle of delay in the loop, 11 degrees of phase margin at 1.5 MHz.
+    // at the edge that samples b. A registered code here would add a cycle
+    // of loop delay, which costs 11 degrees of phase margin at 1.5 MHz.
     assign code = preset ? preset_code : enable ? step_next.code : code_held;
 
     // STATE

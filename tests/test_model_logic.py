@@ -10,8 +10,8 @@ from model import logic
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-# Drives rtl/loop_filter.sv and rtl/lock_detect.sv from a file of stimuli and prints their outputs after
-# every edge, the filter's code as it leaves for the DAC.
+# Drives rtl/loop_filter.sv and rtl/lock_detect.sv from a file of stimuli. Each line holds the code output
+# just before an edge, the filter's code register after it, the integral, lock and lost.
 DRIVER = """
 `timescale 1ns / 1ps
 module model_driver;
@@ -22,7 +22,7 @@ module model_driver;
     logic signed [9:0] offset;
     logic [7:0] kp, ki;
     logic [1:0] range_sel;
-    logic [10:0] code;
+    logic [10:0] code, code_before;
     logic [16:0] integral;
     logic lock, lost;
     logic [47:0] stimulus [0:STEPS-1];
@@ -37,8 +37,9 @@ module model_driver;
         #4 rst_n = 1'b1;
         for (int i = 0; i < STEPS; i++) begin
             {enable, preset, b, preset_code, offset, kp, ki, range_sel} = stimulus[i][41:0];
-            #5 clk = 1'b1;
-            #1 $display("%0d %0d %0d %0d", filter.code_held, integral, lock, lost);
+            #4 code_before = code;
+            #1 clk = 1'b1;
+            #1 $display("%0d %0d %0d %0d %0d", code_before, filter.code_held, integral, lock, lost);
             #4 clk = 1'b0;
         end
         $finish;
@@ -104,7 +105,7 @@ def run_model(rows):
         code = loop_filter.clock(row["b"], row["offset"], row["kp"], row["ki"], row["range_sel"],
                                  enable=row["enable"], preset=row["preset"], preset_code=row["preset_code"])
         detect.clock(row["b"], row["offset"], enable=row["enable"])
-        out.append((code, loop_filter.integral, int(detect.lock), int(detect.lost)))
+        out.append((code, code, loop_filter.integral, int(detect.lock), int(detect.lost)))
     return out
 
 
