@@ -69,6 +69,9 @@ module ligclk_logic (
     logic              detected;
 
     logic [10:0]       preset_code;
+    logic              preset_applied;
+    logic [7:0]        kp;
+    logic [7:0]        ki;
     logic signed [9:0] offset;
     logic [10:0]       code;
     logic [16:0]       integral;
@@ -112,16 +115,32 @@ module ligclk_logic (
         .clk, .rst_n(reset_n), .start(trim_start), .b, .busy(trim_busy), .done(trim_done), .offset(trim_offset)
     );
 
-    assign band   = use_registers ? band_set : search_band;
-    assign offset = use_registers ? offset_set : trim_offset;
+    assign band = use_registers ? band_set : search_band;
 
-    always_comb begin
-        if (preset_mid_code)
-            preset_code = 11'd1024;
-        else if (preset_from_search)
-            preset_code = search_preset;
-        else
-            preset_code = code_set;
+    // FILTER CONTROLS
+    // Registered, so that the sequencer's state decode stays off the
+    // filter's arithmetic, which fills most of the cycle on its own. Each
+    // control follows its state one edge late, which the preset and gear
+    // lengths absorb.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            preset_code    <= 11'd1024;
+            preset_applied <= 1'b1;
+            offset         <= '0;
+            kp             <= 8'd0;
+            ki             <= 8'd0;
+        end else begin
+            offset <= use_registers ? offset_set : trim_offset;
+            if (preset_mid_code)
+                preset_code <= 11'd1024;
+            else if (preset_from_search)
+                preset_code <= search_preset;
+            else
+                preset_code <= code_set;
+            preset_applied <= filter_preset;
+            kp <= acquire_gains ? kp_acquire : kp_track;
+            ki <= acquire_gains ? ki_acquire : ki_track;
+        end
     end
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -133,9 +152,8 @@ module ligclk_logic (
 
     // LOOP
     loop_filter #(.RESET_CODE(11'd1024)) filter (
-        .clk, .rst_n(reset_n), .enable(filter_enable), .preset(filter_preset), .preset_code, .b, .offset,
-        .kp(acquire_gains ? kp_acquire : kp_track), .ki(acquire_gains ? ki_acquire : ki_track), .range_sel,
-        .code, .integral
+        .clk, .rst_n(reset_n), .enable(filter_enable), .preset(preset_applied), .preset_code, .b, .offset, .kp, .ki,
+        .range_sel, .code, .integral
     );
 
     // lock_detect clears its flag one edge after enable falls, so the

@@ -89,6 +89,7 @@ class Bench:
         self.now = None
         self.case = ""
         self.tasks = []
+        self.fb_stuck = False
 
     def check(self, condition, message):
         self.checks += 1
@@ -142,7 +143,7 @@ class Bench:
     # ONE REFERENCE CYCLE
     async def drive(self, result):
         events = [(BIT_PS, "b", int(result["b"]))]
-        for time in result["fb_edges"]:
+        for time in ([] if self.fb_stuck else result["fb_edges"]):
             rise = max(1, int(round(time * 1e12)))
             events += [(rise, "fb", 1), (rise + PULSE_PS, "fb", 0)]
         if self.writes and self.cycle >= FIRST_WRITE:
@@ -199,6 +200,7 @@ class Bench:
         self.writes = []
         self.previous = None
         self.now_address = None
+        self.fb_stuck = False
         self.dut.rst_n.value = 0
         self.dut.b.value = 0
         self.dut.fb.value = 0
@@ -275,8 +277,9 @@ async def cold_start(bench, params, n, label, seed, cycles=1300):
     return records, plant
 
 
-async def expect_cal_fail(bench, params, label, cycles=900):
+async def expect_cal_fail(bench, params, label, cycles=900, fb_stuck=False):
     await bench.reset(f"cal_fail {label}")
+    bench.fb_stuck = fb_stuck
     records = await run(bench, Plant(params, seed=3), cycles)
     failed = first(records, lambda record: record["cal_fail"])
     bench.check(failed is not None, "no cal_fail")
@@ -470,6 +473,8 @@ async def logic_bench(dut):
         await expect_pass(bench, target_at(tt, 15, 420), "code_420")
         await expect_pass(bench, target_at(tt, 0, 1630), "code_1630")
         await expect_cal_fail(bench, target_at(tt, 0, 1950), "code_1950")
+        # no fb at all, so every count times out
+        await expect_cal_fail(bench, tt, "fb_stuck", cycles=1200, fb_stuck=True)
     if selected in ("all", "events"):
         await n_sel_write(bench, tt)
         await phase_jump(bench, tt)

@@ -15,8 +15,8 @@ run is longer than the lock detector's 12 and shorter than its loss of lock at 3
 
 ## Phase kick at a gear change
 
-At N = 18 the change from m = 8 to m = 2 moved the code from 526 to 465 in one cycle, about 150 ps of phase in
-the next cycles. The proportional path is m·K_p·(e[n] + e[n-1])/2, and in the middle of a run of equal bits it
+At N = 18 the change from m = 8 to m = 2 moved the code from 526 to 465 in one cycle, and the phase error grew
+from 26 ps to 172 ps over the next 40 cycles. The proportional path is m·K_p·(e[n] + e[n-1])/2, and in the middle of a run of equal bits it
 is at its largest, so a smaller m drops the code by that much at once. A gear now changes only on a cycle where
 the bit differs from the last one (at most 16 cycles late), where the two-bit average is zero.
 
