@@ -10,13 +10,11 @@ from model.plant import Plant
 
 # CYCLE-BY-CYCLE LOOP
 def simulate(params, cycles, error_s=0.0, freq_error_hz=0.0, code=None, integral=None, range_sel=0,
-             offset=0, gear="tracking", band=None, integrator=0.0, seed=1, noisy=False, temperature=None,
-             gears=None):
+             offset=0, gear="tracking", band=None, integrator=0.0, seed=1, noisy=False, temperature=None):
     """Closed loop from a start state, with the filter and lock detector of the RTL.
 
     The phase error is fb minus reference at each reference edge. freq_error_hz is the DCO's error at
-    the start code. gears is an optional list of (range_sel, gear, cycles) run before the given range.
-    temperature, if given, is a function of the cycle index.
+    the start code. temperature, if given, is a function of the cycle index.
     """
     if band is None or code is None:
         chosen_band, chosen_code = parameters.operating_point(params)
@@ -33,27 +31,22 @@ def simulate(params, cycles, error_s=0.0, freq_error_hz=0.0, code=None, integral
     if integral is not None:
         loop_filter.integral = int(integral)
     detect = logic.LockDetect()
-    schedule = []
-    for selected, selected_gear, count in gears or []:
-        schedule += [(selected, selected_gear)] * count
+    kp, ki = logic.gains(params, gear)
 
     # registers between the sampled bit and the DAC lines
     pipeline = [code] * (int(params["loop_delay_cycles"]) - 1)
     record = {name: np.zeros(cycles) for name in ("error_s", "code", "integral", "bit", "lock", "f_dco_hz")}
     bit = plant.bit
     for cycle in range(cycles):
-        selected, selected_gear = schedule[cycle] if cycle < len(schedule) else (range_sel, gear)
-        kp, ki = logic.gains(params, selected_gear)
-
         # logic at the reference edge
-        new_code = loop_filter.clock(bit, offset, kp, ki, selected)
-        lock = detect.clock(bit, offset, enable=cycle >= len(schedule))
+        new_code = loop_filter.clock(bit, offset, kp, ki, range_sel)
+        lock = detect.clock(bit, offset)
         pipeline.append(new_code)
         dac = pipeline.pop(0)
 
         # analog until the next edge
         temp_c = temperature(cycle) if temperature else None
-        result = plant.step(band, dac, selected, 0, 0, 1, (params["n"] - 14) // 2, temp_c)
+        result = plant.step(band, dac, range_sel, 0, 0, 1, (params["n"] - 14) // 2, temp_c)
         bit = result["b"]
         record["error_s"][cycle] = result["phase_error_s"]
         record["code"][cycle] = new_code

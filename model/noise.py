@@ -79,6 +79,14 @@ def by_source(params, band=BAND, points=POINTS, **options):
     shaping = np.abs(1 - np.exp(-2j * math.pi * frequency * period)) ** 2
     quantisation = params["t_lsb_s"] ** 2 * QUANTISATION_VARIANCE * 2 * period * shaping
     result["quantisation"] = quantisation * to_phase * low_pass
+
+    # DAC truncation with error feedback: the DCO integrates a first-order shaped error into white time error
+    kdco_hz = options.get("kdco_hz")
+    if kdco_hz is None:
+        band, code = parameters.operating_point(params)
+        kdco_hz = parameters.kdco(params, band, code)
+    step = period * kdco_hz / f_carrier
+    result["dac"] = step ** 2 / 12 * 2 * period * to_phase * high_pass
     return frequency, result
 
 

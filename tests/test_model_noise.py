@@ -82,7 +82,7 @@ class Sources(unittest.TestCase):
     def test_typical_figures(self):
         figures = noise.jitter(parameters.typical())
         for name in ("jitter_rms_ps", "jitter_dco_ps", "jitter_bias_ps", "jitter_reference_ps",
-                     "jitter_quantisation_ps"):
+                     "jitter_quantisation_ps", "jitter_dac_ps"):
             self.assertIn(name, figures)
         parts = sum(value ** 2 for name, value in figures.items() if name != "jitter_rms_ps")
         self.assertAlmostEqual(figures["jitter_rms_ps"], math.sqrt(parts), delta=0.01)
