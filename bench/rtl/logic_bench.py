@@ -21,7 +21,7 @@ COLD_START_LIMIT = 1000    # 20 us
 PHASE_LIMIT_S = 30e-12
 TRACKING_RMS_S = 15e-12    # the loop's noise and idle tones are the model's rows, these catch a loop gone wrong
 TRACKING_PEAK_S = 50e-12
-FIRST_WRITE = 2            # the registers leave reset on the second edge after rst_n rises
+FIRST_WRITE = 2            # set up after the second edge, so taken on the third
 
 # REGISTER ADDRESSES
 CONTROL = 0

@@ -12,3 +12,12 @@ The first power run wrote no VCD. The cocotb runner starts vvp with `-none`, whi
 `$dumpvars`, and its waves option writes FST, which OpenSTA does not read. `bench/rtl/run.py` now replaces
 `-none` with `-vcd` for that run. OpenSTA then stopped at `$dumpon` ("unknown vcd command"), so the testbench
 opens the VCD at the start of the power window instead of switching it on and off.
+
+## State decode in front of the filter
+
+OpenSTA on the Yosys netlist (tt library, ideal clocks, no wires) gave −0.90 ns at 50 MHz. The path ran from
+the sequencer's state through its combinational decode (gear, preset select) into the filter's multipliers,
+adders and clamp and on to the DAC decode. The filter's preset, preset code, offset and gains are now
+registers at the top, one edge after the state, and the same run meets 20 ns at tt. With the
+ss_100C_1v60 library the path is −18.75 ns, now wholly inside loop_filter, whose code is combinational from b
+so that the DAC takes it on the next edge.
