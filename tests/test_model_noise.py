@@ -91,3 +91,21 @@ class Sources(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class AgainstTheCycleLoop(unittest.TestCase):
+
+    def test_dco_noise_matches_the_noisy_cycle_loop(self):
+        from model import loop
+        params = parameters.typical()
+        params["comparator_noise_lsb"] = 0.0
+        points = (1e2, 1e4, 1e6, 1e8)
+        params["noise"] = [{"source": "dco", "kind": "phase", "offset_hz": f, "psd": -92 + 20 * math.log10(1e6 / f)}
+                           for f in points]
+        frequency, sources = noise.by_source(params, band=(200.0, 25e6))
+        expected = noise.integrate_ps(frequency, sources["dco"], parameters.f_out(params))
+
+        quiet = loop.simulate(params, 4500, offset=16, noisy=False)["error_s"][500:]
+        noisy = [loop.simulate(params, 4500, offset=16, noisy=True, seed=seed)["error_s"][500:] for seed in (1, 2)]
+        spread = math.sqrt(np.mean([np.var(run) for run in noisy]) - np.var(quiet)) * 1e12
+        self.assertAlmostEqual(spread / expected, 1.0, delta=0.15)
