@@ -90,6 +90,7 @@ class Bench:
         self.case = ""
         self.tasks = []
         self.fb_stuck = False
+        self.releases = 0
 
     def check(self, condition, message):
         self.checks += 1
@@ -134,6 +135,7 @@ class Bench:
         if now["n_sel"] != before["n_sel"]:
             self.check(not before["div_rst_n"] and not now["div_rst_n"], "n_sel moved outside the divider's reset")
         if before["cal"] and not now["cal"]:
+            self.releases += 1
             self.check(before["pfd_hold"] and not before["div_rst_n"] and now["div_rst_n"] and not now["pfd_hold"],
                        "release without cal, hold and the divider leaving reset on one edge")
         if now["t"] is not None and before["t"] is not None:
@@ -485,6 +487,7 @@ async def logic_bench(dut):
         await temperature_ramp(bench, tt, -40.0, 125.0, 12000, "warming")
         await temperature_ramp(bench, tt, 125.0, -40.0, 12000, "cooling")
 
+    bench.figure("releases", bench.releases)
     bench.figure("checks", bench.checks)
     bench.figure("failures", bench.failures)
     bench.figure("unknown_outputs", bench.unknown_outputs)
