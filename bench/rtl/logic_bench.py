@@ -14,6 +14,7 @@ from model.plant import Plant
 PERIOD_PS = 20000
 PULSE_PS = 2000            # fb high time, shorter than the fastest fb period
 BIT_PS = 10000             # b changes at the falling edge, as the retiming flop's output does
+SAMPLE_PS = 1000           # outputs are read this long after the rising edge, past a netlist's clock to output
 OUTPUTS = ("reg_rdata", "band", "t", "d", "range_sel", "cal", "pfd_hold", "div_rst_n", "n_sel", "fast", "lock",
            "cal_fail", "relock_req")
 N_SELECT = {14: 0, 16: 1, 18: 2}
@@ -146,7 +147,7 @@ class Bench:
     async def drive(self, result):
         events = [(BIT_PS, "b", int(result["b"]))]
         for time in ([] if self.fb_stuck else result["fb_edges"]):
-            rise = max(1, int(round(time * 1e12)))
+            rise = max(SAMPLE_PS + 1, int(round(time * 1e12)))
             events += [(rise, "fb", 1), (rise + PULSE_PS, "fb", 0)]
         if self.writes and self.cycle >= FIRST_WRITE:
             address, value = self.writes.pop(0)
@@ -154,7 +155,7 @@ class Bench:
         else:
             events += [(BIT_PS, "idle", None)]
         events.sort(key=lambda event: event[0])
-        elapsed = 0
+        elapsed = SAMPLE_PS
         for time, kind, value in events:
             if time > elapsed:
                 await Timer(time - elapsed, "ps")
@@ -175,6 +176,7 @@ class Bench:
 
     async def step(self, plant, temp_c=None):
         await RisingEdge(self.dut.ref_clk)
+        await Timer(SAMPLE_PS, "ps")
         await ReadOnly()
         self.cycle += 1
         now = self.sample()
