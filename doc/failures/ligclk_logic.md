@@ -21,3 +21,11 @@ adders and clamp and on to the DAC decode. The filter's preset, preset code, off
 registers at the top, one edge after the state, and the same run meets 20 ns at tt. With the
 ss_100C_1v60 library the path is −18.75 ns, now wholly inside loop_filter, whose code is combinational from b
 so that the DAC takes it on the next edge.
+
+## Netlist run one cycle behind the RTL run
+
+The logic bench run on the Yosys netlist (kit cell models, 100 ps from clock to output) left the bias wait one
+cycle later than the RTL run and then drifted apart. The netlist itself was right: a plain Icarus testbench
+gave the same outputs from both over the first 70 cycles. The bench read the outputs at the rising edge, before
+the flops' outputs had moved, so the plant saw every control one cycle late. It now reads them 1 ns after the
+edge, and a 900-cycle cold start at tt then gives the same outputs from the RTL and the netlist in every cycle.
