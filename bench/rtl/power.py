@@ -52,6 +52,7 @@ def _tool(command, folder, log):
 
 # SYNTHESIS
 def synthesise(folder, liberty):
+    folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "ligclk_logic.v"
     sources = " ".join(str(path) for path in run.LOGIC_SOURCES)
     script = folder / "synth.ys"
