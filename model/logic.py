@@ -14,11 +14,13 @@ class LoopFilter:
     """The PI filter of rtl/loop_filter.sv, bit for bit.
 
     Units are those of the RTL: e in 1/256, Kp in 1/16 LSB, Ki in 1/256 LSB, the integral and the
-    residue in 1/64 LSB.
+    residue in 1/64 LSB. The gains and the offset act one edge after they arrive, because the RTL
+    registers their products, and e[n-1] is formed from the last bit with the present offset.
     """
 
     def __init__(self, reset_code=1024):
         self.reset_code = reset_code
+        self.registered = None   # offset, kp, ki at the last edge
         self.reset()
 
     def reset(self):
@@ -28,19 +30,23 @@ class LoopFilter:
         self.code = int(code)
         self.residue = 0
         self.integral = int(code) << 6
-        self.error_last = 0
+        self.last_bit = None
 
     def clock(self, b, offset, kp, ki, range_sel, enable=True, preset=False, preset_code=0):
+        registered = self.registered or (offset, kp, ki)
+        self.registered = (offset, kp, ki)
         if preset:
             self.load(preset_code)
             return self.code
         if not enable:
             return self.code
+        offset, kp, ki = registered
         shift = SHIFTS[range_sel & 3]
         error = (256 if b else -256) - offset
+        error_last = 0 if self.last_bit is None else (256 if self.last_bit else -256) - offset
 
         # code with error feedback
-        proportional = (kp * (error + self.error_last)) << shift
+        proportional = (kp * (error + error_last)) << shift
         total = self.integral + round_shift(proportional, 7) + self.residue
         if total < 0:
             self.code, self.residue = 0, 0
@@ -52,7 +58,7 @@ class LoopFilter:
         # integral with clamp
         increment = (ki * error) << shift
         self.integral = min(max(self.integral + round_shift(increment, 10), 0), INTEGRAL_MAX)
-        self.error_last = error
+        self.last_bit = int(b)
         return self.code
 
 

@@ -31,10 +31,16 @@ module model_driver;
                         .code, .integral);
     lock_detect detect (.clk, .rst_n, .enable, .b, .offset, .lock, .lost);
 
+    // two edges in reset load the filter's products from the first inputs
     initial begin
         $readmemh("stimulus.hex", stimulus);
+        {enable, preset, b, preset_code, offset, kp, ki, range_sel} = stimulus[0][41:0];
         #1 rst_n = 1'b0;
-        #4 rst_n = 1'b1;
+        repeat (2) begin
+            #4 clk = 1'b1;
+            #5 clk = 1'b0;
+        end
+        #1 rst_n = 1'b1;
         for (int i = 0; i < STEPS; i++) begin
             {enable, preset, b, preset_code, offset, kp, ki, range_sel} = stimulus[i][41:0];
             #4 code_before = code;
@@ -152,6 +158,16 @@ class FilterByHand(unittest.TestCase):
         # the first reversed bit only cancels the last in the average, the second leaves the top
         self.assertEqual(loop_filter.clock(0, 0, 64, 0, 0), 2047)
         self.assertLess(loop_filter.clock(0, 0, 64, 0, 0), 2047)
+
+    def test_gain_and_offset_act_one_edge_late(self):
+        loop_filter = logic.LoopFilter()
+        loop_filter.clock(1, 0, 64, 0, 0)
+        # the new gain arrives with this edge and is still the old one in its step
+        self.assertEqual(loop_filter.clock(1, 0, 128, 0, 0), 1028)
+        self.assertEqual(loop_filter.clock(1, 0, 128, 0, 0), 1032)
+        loop_filter.clock(1, 256, 128, 0, 0)
+        # o = 1 makes e = 0 for b = 1, one edge after it arrives
+        self.assertEqual(loop_filter.clock(1, 256, 128, 0, 0), 1024)
 
     def test_offset_is_subtracted(self):
         plus, minus = logic.LoopFilter(), logic.LoopFilter()

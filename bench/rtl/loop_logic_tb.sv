@@ -101,7 +101,7 @@ module loop_logic_tb;
     longint model_code;
     longint model_integral;
     longint model_residue;
-    longint model_error_last;
+    longint model_error_last;   // last bit, or -1 where e[n-1] is 0
 
     function automatic longint round_away(input longint numerator, input longint denominator);
         if (numerator >= 0)
@@ -118,25 +118,38 @@ module loop_logic_tb;
         endcase
     endfunction
 
+    // The filter takes kp, ki and the offset one edge late, so the model
+    // keeps the values of the last edge.
+    longint model_kp;
+    longint model_ki;
+    longint model_offset;
+    always @(posedge clk) begin
+        model_kp     <= f_kp;
+        model_ki     <= f_ki;
+        model_offset <= f_offset;
+    end
+
     // c[n] = c_i[n] + m*Kp*(e[n] + e[n-1])/2 and c_i[n+1] = c_i[n] + m*Ki*e[n],
-    // with Kp in 1/16 LSB, Ki in 1/256 LSB, e in 1/256 and c_i in 1/64 LSB
+    // with Kp in 1/16 LSB, Ki in 1/256 LSB, e in 1/256 and c_i in 1/64 LSB.
+    // e[n-1] is 0 after reset and preset, else it comes from the last bit.
     always @(posedge clk or negedge rst_n) begin
-        longint error, proportional, increment, total, m;
+        longint error, error_last, proportional, increment, total, m;
         if (!rst_n) begin
             model_code       = 1024;
             model_integral   = 1024 * 64;
             model_residue    = 0;
-            model_error_last = 0;
+            model_error_last = -1;
         end else if (f_preset) begin
             model_code       = f_preset_code;
             model_integral   = longint'(f_preset_code) * 64;
             model_residue    = 0;
-            model_error_last = 0;
+            model_error_last = -1;
         end else if (f_enable) begin
             m = multiplier(f_range);
-            error = (f_b ? 256 : -256) - longint'(f_offset);
-            proportional = round_away(m * longint'(f_kp) * (error + model_error_last), 128);
-            increment = round_away(m * longint'(f_ki) * error, 1024);
+            error = (f_b ? 256 : -256) - model_offset;
+            error_last = (model_error_last < 0) ? 0 : (model_error_last ? 256 : -256) - model_offset;
+            proportional = round_away(m * model_kp * (error + error_last), 128);
+            increment = round_away(m * model_ki * error, 1024);
             total = model_integral + proportional + model_residue;
             if (total < 0) begin
                 model_code = 0;
@@ -153,7 +166,7 @@ module loop_logic_tb;
                 model_integral = 0;
             if (model_integral > longint'(INTEGRAL_MAX))
                 model_integral = longint'(INTEGRAL_MAX);
-            model_error_last = error;
+            model_error_last = f_b;
         end
     end
 

@@ -31,3 +31,18 @@ edge, so a decision reached the DCO two edges after its sample instead of one. T
 follows b combinationally and dac_decode takes it at the sampling edge. The filter keeps the same value in
 its own register (code_held), so the DAC lines always equal that register. b is stable 8 ns before the edge
 and drives only the final select, which leaves a mux and the thermometer decode on that path.
+
+## Filter too slow at the slow corner
+
+A Yosys and OpenSTA run of loop_filter with dac_decode (ss_100C_1v60, ideal clock, 5 % late derate, b
+arriving 12 ns after the edge) gave −20 ns of slack. Synthesis had shared the two candidate steps behind one
+adder and put b in front of it, and every step ran a multiplier, two 27-bit rounding adders and the total.
+Three changes bring the same run to +0.1 ns:
+
+- The products of kp and ki with e are registered, so kp, ki and the offset act one edge after they arrive.
+- The range multiplier moves into the rounding (m·x rounded by 2^k is x rounded by 2^(k − log2 m)), and
+  rounding below zero adds half less one instead of negating twice, so the adders are 20 bits wide.
+- The select on b is written as gates, which synthesis does not share.
+
+e[n−1] is now the last bit's error at the present offset, held as the bit and a flag that is low after
+reset and preset. In the whole logic top the same run still shows −2.5 ns on this path before any sizing.
