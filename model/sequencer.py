@@ -282,18 +282,20 @@ def settled_cycle(record, limit_s=30e-12):
     return int(outside[-1] + 1) if outside.size else 0
 
 
-def cold_start_us(params, phases=8, offsets=(-0.006, -0.003, 0.0, 0.003, 0.006), cycles=1400, ns=(14, 16, 18)):
+def cold_start_us(params, phases=8, offsets=(-0.006, -0.003, 0.0, 0.003, 0.006), cycles=1400, ns=(14, 16, 18),
+                  pfd_guard=True):
     """Worst time from reset to |phase error| within 30 ps, over N, release phases and DCO frequency
     offsets that move the preset's residual error across a count of the 128-cycle window.
 
-    A run that never settles gives infinity.
+    A run that never settles gives infinity. Without pfd_guard the PFD meets the release with UP set.
     """
     worst = {"cold_start_us": 0.0}
     for n in ns:
         case = dict(params, n=n)
         for phase in np.arange(phases) / phases:
             for offset in offsets:
-                record = run(case, cycles, phase=float(phase), freq_offset_hz=offset * parameters.f_out(case))
+                record = run(case, cycles, phase=float(phase), freq_offset_hz=offset * parameters.f_out(case),
+                             pfd_guard=pfd_guard)
                 settled = settled_cycle(record)
                 time_us = math.inf if settled is None else settled / params["f_ref_hz"] * 1e6
                 if time_us > worst["cold_start_us"] or "n" not in worst:
