@@ -19,10 +19,28 @@ class SimulationError(RuntimeError):
     pass
 
 
+# CROSSINGS
+# Corners that the specification's ranges allow beside the three of the limits file. The process keeps its own
+# resistor and capacitor corner where only supply or temperature crosses, and takes the opposite one otherwise.
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    "ff_hot_low": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "ff_hot": {"process": "ff", "vdd": 1.89, "temp": 125, "res": "low", "cap": "low"},
+    "ss_low_rc": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "ff_high_rc": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+}
+
+
 def corners():
+    """Corners of the limits file, then the crossings."""
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
-    return {entry["name"]: entry for entry in table["corner"]}
+    found = {entry["name"]: entry for entry in table["corner"]}
+    for name, entry in CROSSINGS.items():
+        if name in found:
+            raise KeyError(f"crossing {name} is also a corner of {LIMITS.name}")
+        found[name] = {"name": name, **entry}
+    return found
 
 
 def corner(name=None):
