@@ -63,10 +63,10 @@ module registers (
             band_set     <= 4'd8;
             code_set     <= 11'd1024;
             offset_set   <= '0;
-            kp_track     <= 8'd77;        // 4.8 LSB, 4.4
-            ki_track     <= 8'd59;        // 0.23 LSB, 0.8
-            kp_acquire   <= 8'd113;       // 7.06 LSB, 2.2 MHz
-            ki_acquire   <= 8'd127;       // 0.50 LSB
+            kp_track     <= 8'd64;        // 4.0 LSB, 4.4, 1.5 MHz at 94 kHz per LSB
+            ki_track     <= 8'd49;        // 0.19 LSB, 0.8
+            kp_acquire   <= 8'd94;        // 5.9 LSB, 2.2 MHz
+            ki_acquire   <= 8'd105;       // 0.41 LSB
             slope        <= 8'd66;        // codes per count at 94 kHz per LSB
             manual_start <= 1'b0;
             restart      <= 1'b0;
