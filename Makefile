@@ -3,6 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/ligclk.toml
 
 .PHONY: all setup lock test unit rtl cosim behav signoff pending transfer recovery plots \
+        logic-power model tie-sweep \
         bench-dco bench-detector bench-divider bench-bias bench-refrx bench-clkdrv bench-pfd bench-comp clean
 
 all: test
@@ -47,8 +48,19 @@ transfer:
 recovery:
 	$(PYTHON) bench/detector_recovery.py
 
+# LOGIC AND MODEL
+logic-power:
+	$(PYTHON) bench/rtl/power.py
+
+model:
+	$(PYTHON) -m model.run
+
+tie-sweep:
+	$(PYTHON) -m model.run --tie-sweep
+
 plots: setup
 	$(PYTHON) doc/plots/lock_transient.py
+	$(PYTHON) doc/plots/phase_noise.py
 
 clean:
 	rm -rf build
