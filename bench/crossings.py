@@ -61,11 +61,16 @@ def rows(config=CONFIG):
 
 
 def applies(row, crossing, table):
-    """A row bound to named corners holds at a crossing of the same process."""
-    if "corners" not in row:
-        return True
-    process = table[crossing]["process"]
-    return any(table[name]["process"] == process for name in row["corners"])
+    """A row bound to named corners holds at a crossing of the same process, and one with at = {...} where
+    the crossing's supply and temperature are among its points."""
+    entry = table[crossing]
+    if "corners" in row and not any(table[name]["process"] == entry["process"] for name in row["corners"]):
+        return False
+    for key, points in row.get("at", {}).items():
+        points = points if isinstance(points, list) else [points]
+        if key not in ("temp", "vdd") or not any(math.isclose(point, entry[key]) for point in points):
+            return False
+    return True
 
 
 def bench_rows(all_rows, bench, crossing, table):
@@ -158,7 +163,6 @@ def run_bench(block, crossing, store=STORE):
     """Runs one bench at one crossing outside signoff and keeps its log and figures."""
     folder = pathlib.Path(store) / crossing
     folder.mkdir(parents=True, exist_ok=True)
-    stem = block.replace(" ", "_")
     # Decks go under the crossing's own folder, because other runs at the same corner name may share the tree.
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     environment["SIGNOFF_DIR"] = str(folder.resolve())
@@ -166,19 +170,19 @@ def run_bench(block, crossing, store=STORE):
     started = datetime.datetime.now(datetime.timezone.utc)
     clock = time.monotonic()
     process = subprocess.run(command, cwd=spice.ROOT, env=environment, capture_output=True, text=True)
-    (folder / f"{stem}.log").write_text(process.stdout + process.stderr)
+    (folder / f"{block}.log").write_text(process.stdout + process.stderr)
     errors = [line for line in process.stderr.splitlines() if line.strip()]
     result = {"block": block, "crossing": crossing, "bench": BLOCKS[block],
               "started": started.strftime("%Y-%m-%d %H:%M"), "seconds": round(time.monotonic() - clock, 1),
               "commit": commit(), "status": process.returncode, "figures": spice.figures(process.stdout),
               "error": errors[-1] if process.returncode != 0 and errors else ""}
-    (folder / f"{stem}.json").write_text(json.dumps(result, indent=1) + "\n")
+    (folder / f"{block}.json").write_text(json.dumps(result, indent=1) + "\n")
     print(f"{block} at {crossing}: exit {process.returncode}, {result['seconds']:.0f} s", flush=True)
     return result
 
 
 def stored(block, crossing, store=STORE):
-    path = pathlib.Path(store) / crossing / f"{block.replace(' ', '_')}.json"
+    path = pathlib.Path(store) / crossing / f"{block}.json"
     if not path.exists():
         return None
     result = json.loads(path.read_text())

@@ -106,6 +106,17 @@ class Judging(unittest.TestCase):
         with self.assertRaises(KeyError):
             crossings.applies({**slow, "corners": ["nokit"]}, "ss_cold", table)
 
+    def test_rows_at_points(self):
+        table = spice.corners()
+        cold = {**ROWS[3], "at": {"temp": [-40]}}
+        self.assertTrue(crossings.applies(cold, "ss_cold", table))
+        self.assertFalse(crossings.applies(cold, "ss_low_rc", table))
+        self.assertFalse(crossings.applies(cold, "ff_high_rc", table))
+        supply = {**ROWS[0], "at": {"vdd": 1.71, "temp": [-40, 125]}}
+        self.assertEqual([name for name in spice.CROSSINGS if crossings.applies(supply, name, table)],
+                         ["ss_cold", "ff_hot_low", "ss_low_rc"])
+        self.assertFalse(crossings.applies({**ROWS[0], "at": {"cload": ["1p"]}}, "ff_hot", table))
+
 
 class Entries(unittest.TestCase):
     table = spice.corners()
