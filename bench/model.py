@@ -22,6 +22,7 @@ WORKERS = 2
 T_REF = 20e-9
 F_REF = 1 / T_REF
 N_JITTER = 16
+N_COLD = (14, 16, 18)
 TARGET_HZ = N_JITTER * F_REF
 LOGIC_DELAY_CYCLES = 1     # edges from the bit's decision to the DAC lines, set by the logic
 
@@ -45,7 +46,7 @@ INJECTION = 2e-6           # test current into itune and into nstarve
 # IMPULSE SENSITIVITY
 JITTER_STEPS = 200
 KICKS = 30
-KICK_START = 6             # cycles before the first kick
+KICK_START = 8             # cycles before the first kick
 KICK_SPACING = 4           # cycles from kick to kick
 KICK_CHARGE = 1e-15        # about 2 % of a node's charge swing
 KICK_WIDTH = 10e-12
@@ -341,8 +342,9 @@ def kick_run(folder, header, netlist, vdd, band, current, period):
     grid = (np.arange(NOISE_PHASES) + 0.5) / NOISE_PHASES
     moments = start + grid * (stop - start)
     snapshot = {node: np.interp(moments, time_axis, table[f"v(xdco.n{node})"]) for node in range(1, RING_NODES + 1)}
+    unkicked = measure.segment_frequency(edges, 0, times[0] - KICK_WIDTH, 2, 4)
     return {"phases": phases, "isf": shifts / KICK_CHARGE, "nodes": np.array(nodes),
-            "noise_phases": grid, "snapshot": snapshot, "frequency": 1 / (stop - start)}
+            "noise_phases": grid, "snapshot": snapshot, "frequency": unkicked}
 
 
 def ring_noise_deck(header, netlist, vdd, band, current, snapshot):
@@ -385,6 +387,34 @@ def ring_noise(folder, header, netlist, vdd, band, current, kicks):
     timing = measure.ring_time_noise(frequencies, kicks["phases"], kicks["isf"], kicks["noise_phases"],
                                      white, flicker, RING_NODES)
     return frequencies, timing
+
+
+# DAC IN THE TRANSIENT
+
+def dac_check(folder, header, netlist, vdd, band, code, period):
+    """The ring at one code with the whole DAC in the transient, against the DAC's current from a source."""
+    lines = head("dac check", header, netlist, vdd) + bias_lines(vdd, dac_load=False) + band_lines(band, vdd)
+    code_part, ports = code_lines(code, vdd)
+    lines += code_part + [
+        "* DAC AND RING",
+        f"xdac {ports} itune nbias_dac vdac 0 dac",
+        "cw_itune itune 0 30f $ wire estimate, DAC array to ring mirror",
+        "xdco itune band3 band2 band1 band0 nbias_dco out vdco 0 dco",
+        "cw_out out 0 10f $ wire estimate, ring buffer to divider and driver",
+        "* LOADS",
+        "xdiv2 out q qb vlogic 0 div2", "cq q 0 50f $ div789 clock tree", "cqb qb 0 2f $ one gate",
+        "xdrv out clk_out vlogic 0 clkdrv", "cload clk_out 0 200f $ ADC clock load", "",
+        ".ic v(xdco.n1)=0 v(xdco.n2)=0 v(xdco.n3)=0", ".options method=trap", ""]
+    step = period / (STEPS * 1.1)
+    stop = period * (START_CYCLES + CYCLES + 3)
+    control = control_start() + [f"tran {step:.4g} {stop:.6e} 0 {step:.4g}", "wrdata dac_check.txt v(out)"]
+    simulate(deck(lines, control), folder, "dac_check")
+    table = spice.read_table(folder / "dac_check.txt")
+    edges = measure.rising_edges(table["time"], table["v(out)"], vdd / 2)
+    frequency = measure.segment_frequency(edges, 0, stop, START_CYCLES, CYCLES)
+    if measure.steps_per_cycle(table["time"], frequency, edges[START_CYCLES], stop) < STEPS:
+        raise measure.MeasurementError("DAC check: too few time steps a cycle")
+    return frequency
 
 
 # FM FROM THE MIRROR LINES
@@ -531,18 +561,26 @@ def divider_delay(folder, header, netlist, vdd):
 # MODEL
 
 def run_model(params):
-    """The model's figures at the corner. Its cold start is already the worst of N = 14, 16 and 18."""
+    """The model's figures at N = 16, and its cold start at each N, which it gives for the parameters' N."""
     try:
         from model import run as model_run
     except ImportError as error:
         raise spice.SimulationError(f"the model can't be loaded: {error}") from None
-    figures = model_run.figures(params)
+    found = {n: model_run.figures(dict(params, n=n)) for n in N_COLD}
     for key in ("jitter_rms_ps", "tie_pp_ps"):
-        if key not in figures or not np.isfinite(figures[key]):
+        if key not in found[N_JITTER] or not np.isfinite(found[N_JITTER][key]):
             raise measure.MeasurementError(f"the model gave no {key}")
-    if "cold_start_us" not in figures or np.isnan(figures["cold_start_us"]):
-        raise measure.MeasurementError("the model gave no cold_start_us")
-    return figures
+    for n, figures in found.items():
+        if "cold_start_us" not in figures or np.isnan(figures["cold_start_us"]):
+            raise measure.MeasurementError(f"the model gave no cold_start_us at N = {n}")
+    return found[N_JITTER], {n: figures["cold_start_us"] for n, figures in found.items()}
+
+
+def worst_cold_start(starts):
+    """The longest cold start over N, infinite for one that never settled."""
+    if not starts:
+        raise measure.MeasurementError("no cold starts")
+    return max(starts.values())
 
 
 def cold_start_figure(value, span_us):
@@ -586,7 +624,7 @@ def measure_corner(corner, folder):
     netlist = spice.netlist(folder, CELLS)
     temps = sorted(set(DRIFT_TEMPS) | {temp})
     for name in ("dac", "bands", "drift", "kicks", "ring_noise", "fm", "detector", "detector_noise",
-                 "comparator", "receiver", "divider"):
+                 "comparator", "receiver", "divider", "dac_check"):
         (folder / name).mkdir(exist_ok=True)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -613,6 +651,8 @@ def measure_corner(corner, folder):
                                      np.logspace(3, 8, 26), line["t_lsb"], line["v_lsb"])
         kicks = kick_job.result()
         ring_job = pool.submit(ring_noise, folder / "ring_noise", header, netlist, vdd, band, current, kicks)
+        check_job = pool.submit(dac_check, folder / "dac_check", header, netlist, vdd, band, code,
+                                1 / kicks["frequency"])
         drift = drift_job.result()
         base, with_itune, with_nstarve = drift[temps.index(temp)]
         gain_itune = (with_itune - base) / INJECTION
@@ -625,6 +665,7 @@ def measure_corner(corner, folder):
         comparator_psd, comparator_sigma = comparator_job.result()
         edge_frequencies, receiver_psd, slew = receiver_job.result()
         delay = divider_job.result()
+        with_dac = check_job.result()
 
     ring_phase = measure.timing_to_phase_noise(frequencies, timing, kicks["frequency"])
     noise = entries("ring", "phase", frequencies, ring_phase)
@@ -644,7 +685,8 @@ def measure_corner(corner, folder):
               "noise": noise}
     extras = {"band": band, "code": code, "gain_itune": gain_itune, "gain_nstarve": gain_nstarve,
               "ring_l_1mhz": float(np.interp(6.0, np.log10(frequencies), ring_phase)), "gm_current": gm_current,
-              "comparator_sigma": comparator_sigma, "slew": slew, "kicks": len(kicks["isf"])}
+              "comparator_sigma": comparator_sigma, "slew": slew, "kicks": len(kicks["isf"]),
+              "dac_check": with_dac / kicks["frequency"] - 1}
     return params, extras
 
 
@@ -688,12 +730,13 @@ def main():
     print(f"ring_gain_nstarve_mhz_per_ua = {extras['gain_nstarve'] / 1e12:.4f}")
     print(f"ring_l_1mhz_dbc = {extras['ring_l_1mhz']:.1f}")
     print(f"isf_kicks = {extras['kicks']}")
+    print(f"dac_in_transient_pct = {extras['dac_check'] * 100:.3f}")
     print(f"gm_current_ua = {extras['gm_current'] * 1e6:.1f}")
     print(f"comparator_sigma_uv = {extras['comparator_sigma'] * 1e6:.1f}")
     print(f"receiver_slew_v_per_ns = {extras['slew'] * 1e-9:.2f}")
     (folder / "params.json").write_text(json.dumps(params, indent=1))
 
-    figures = run_model(params)
+    figures, starts = run_model(params)
     print("note: the jitter figures are estimates from device noise (.noise at the ring's cycle bias points with "
           "its impulse sensitivity, and at the other blocks' operating points); every transient is noiseless")
     print(f"jitter_rms_ps = {figures['jitter_rms_ps']:.3f}")
@@ -701,7 +744,11 @@ def main():
         if key.startswith("jitter_") and key.endswith("_ps") and key != "jitter_rms_ps":
             print(f"{key} = {figures[key]:.3f}")
     print(f"tie_pp_ps = {figures['tie_pp_ps']:.2f}")
-    cold_start, note = cold_start_figure(figures["cold_start_us"], model_span_us())
+    span = model_span_us()
+    for n, start in starts.items():
+        value, _ = cold_start_figure(start, span)
+        print(f"cold_start_n{n}_us = {value:.3f}")
+    cold_start, note = cold_start_figure(worst_cold_start(starts), span)
     if note:
         print(note)
     print(f"cold_start_us = {cold_start:.3f}")

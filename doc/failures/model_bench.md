@@ -23,7 +23,8 @@ without them (338 s for 600 ns at tt), far over the bench's budget of 8 CPU-minu
 Fix: the DAC's current at each code comes from its operating point on the ring's mirror, with the DCO and bias
 in the same deck. The ring's transients take that current from a DC source, with the DAC's output capacitance
 as an estimate beside the wire estimate on itune. The DAC's noise is simulated with the whole DAC in the FM
-deck.
+deck. One short transient with the whole DAC at the 800 MHz code checks the substitution every run and prints
+`dac_in_transient_pct`, which read -0.10 % at tt.
 
 ## The probe timed the start
 
