@@ -56,11 +56,19 @@ class Plant:
         self.down = False
         self.previous = {"hold": True, "cal": False, "range": 1}
         self.frequency_offset_hz = 0.0
+        self.table = {}               # DCO frequency by band, code and temperature
+
+    def frequency(self, band, code):
+        """DCO frequency from the band table and drift, without the offset."""
+        key = (int(band), code, self.temp_c)
+        if key not in self.table:
+            self.table[key] = parameters.frequency(self.params, band, code, self.temp_c)
+        return self.table[key]
 
     def start_in_lock(self, error_s, integrator=0.0, bit=0, n_sel=1, band=0, code=1024, range_sel=0):
         """Divider running, with the next fb edge error_s after the reference edge of the next step."""
         self.modulus = parameters.N_BY_SELECT[int(n_sel) & 3]
-        frequency = parameters.frequency(self.params, band, code, self.temp_c) + self.frequency_offset_hz
+        frequency = self.frequency(band, code) + self.frequency_offset_hz
         now = self.cycle * self.period
         self.running = True
         self.pending = [now + error_s]
@@ -118,7 +126,7 @@ class Plant:
         period = self.period
         now = self.cycle * period
         multiplier = parameters.RANGES[int(range_sel) & 3]
-        frequency = parameters.frequency(self.params, band, code, self.temp_c) + self.frequency_offset_hz
+        frequency = self.frequency(band, code) + self.frequency_offset_hz
 
         # divider reset and release
         if not div_rst_n:

@@ -46,9 +46,12 @@ def tie_sweep(params, scales=(0.8, 1.0, 1.2), t_lsbs=(50e-12, 55e-12), offsets_p
     return rows
 
 
-def figures(params):
-    """Every figure of the model at one corner and the parameters' N; the cold start's worst over N is
-    the caller's, from one call at each N."""
+def figures(params, ns=(14, 16, 18)):
+    """Every figure of the model at one corner, jitter and TIE at the parameters' N.
+
+    The cold start is the worst over ns, with the N, release phase and residual frequency error of the
+    case that gave it (see sequencer.cold_start).
+    """
     parameters.check(params)
     result = dict(noise.jitter(params))
     crossover, margin = loop.margins(params)
@@ -60,7 +63,14 @@ def figures(params):
         "acquisition_phase_margin_deg": acquisition_margin,
     })
     result["tie_pp_ps"] = tie_pp(params)["tie_pp_ps"]
-    result["cold_start_us"] = sequencer.cold_start_us(params, ns=(params["n"],))["cold_start_us"]
+    start = sequencer.cold_start(params, ns=ns)
+    result.update({
+        "cold_start_us": start["cold_start_us"],
+        "cold_start_n": start["n"],
+        "cold_start_release_ps": start["release_ps"],
+        "cold_start_residual_pct": start["residual_pct"],
+        "cold_start_lock_us": start["lock_us"],
+    })
     return result
 
 
