@@ -24,10 +24,34 @@ xmn2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd
 xmp1 pbias ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit copy
 xmp2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit diode
 
+* THRESHOLD REFERENCE
+* xt5 holds the resistor at the gate voltage of xt1, so the resistor current is about vth / 56 kohm and falls
+* with temperature. xt1 runs near weak inversion on a copy of the beta multiplier's current, so it needs no
+* start-up of its own. The loop has 60 dB of gain and poles near 20 MHz at tdrain and tmirror. It rang with
+* a plain capacitor on either node, so it is compensated by a Miller capacitor across xt1 with a nulling
+* resistor (about 90 degrees of phase margin and 17 dB of gain margin from ss cold to ff hot, in an ac test of the
+* loop outside the benches).
+xt1 tdrain tgate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide for a low gate voltage, leaves headroom at ss cold
+xt2 tdrain pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit copy, 10 uA into xt1
+xt3 tmirror tdrain vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ loop gain stage
+xt4 tmirror tmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit pfet diode
+xt5 tgate tmirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit copy into the resistor
+xrt tgate vss vss sky130_fd_pr__res_high_po w=1 l=175  $ 56 kohm for 10 uA at tt
+xcm tgate tzero sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=3  $ Miller, 3.8 pF
+xrz tzero tdrain vss sky130_fd_pr__res_high_po w=1 l=15.4  $ 5 kohm moves the Miller zero into the left half-plane
+ctdrain tdrain vss 3f  $ wire estimate
+ctmirror tmirror vss 5f  $ wire estimate, runs to both lines
+ctgate tgate vss 2f  $ wire estimate
+ctzero tzero vss 2f  $ wire estimate
+
 * NBIAS_DCO
+* Both lines mix a sixteenth of a beta unit current, which rises with temperature, with 1.95 units of the
+* threshold reference, which falls. The ring at ss wants less of the beta current and at ff more, so the
+* share was set between them on the DCO bench's drift budget at the slow and fast corners.
 * Releasing fast lowers each filtered line by about 0.4 % of its current, the bypass switch's charge,
 * which the filter's own 13 us time constant then restores.
-xmd1 ndco pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  $ twice the unit to slew the filter in time
+xmd1 ndco pcore vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.7 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ beta share of the mix
+xmd4 ndco tmirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=1 nf=1 ad=1.13 as=1.13 pd=8.38 ps=8.38 m=2  $ threshold share, twice for the filter's slew
 xmd2 ndco ndco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two unit diodes
 xrd1 ndco rd1 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ 2.2 Mohm in ten bars for a corner near 12 kHz
 xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
@@ -44,7 +68,8 @@ xcd nbias_dco vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4  $ 5 pF, with the 1 p
 cdco ndco vss 2f  $ wire estimate
 
 * NBIAS_DAC
-xma1 ndac pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  $ twice the unit to slew the filter in time
+xma1 ndac pcore vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.7 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ beta share of the mix
+xma4 ndac tmirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=1 nf=1 ad=1.13 as=1.13 pd=8.38 ps=8.38 m=2  $ threshold share, twice for the filter's slew
 xma2 ndac ndac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two unit diodes
 xra1 ndac ra1 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ 2.2 Mohm in ten bars for a corner near 12 kHz
 xra2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar

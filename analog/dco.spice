@@ -33,35 +33,35 @@ csn3 sn3 vss 1f $ wire estimate, local
 
 * BANDS
 * Every ring node has the same four switched capacitors, so band k adds k unit capacitors to each.
-xc1a n1 b1a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ unit, the smallest plate the rules allow
-xc1b n1 b1b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
-xc1c n1 b1c sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
-xc1d n1 b1d sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+xc1a n1 b1a sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=1 $ unit, 2.3 fF, sized for band 15 at fast to reach below 700 MHz
+xc1b n1 b1b sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=2
+xc1c n1 b1c sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=4
+xc1d n1 b1d sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=8
 xs1a b1a band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um per unit keeps the off-state junction small
 xs1b b1b band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with its capacitor
 xs1c b1c band2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with its capacitor
 xs1d b1d band3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with its capacitor
-xc2a n2 b2a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
-xc2b n2 b2b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
-xc2c n2 b2c sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
-xc2d n2 b2d sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+xc2a n2 b2a sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=1
+xc2b n2 b2b sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=2
+xc2c n2 b2c sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=4
+xc2d n2 b2d sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=8
 xs2a b2a band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as node 1
 xs2b b2b band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as node 1
 xs2c b2c band2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as node 1
 xs2d b2d band3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as node 1
-xc3a n3 b3a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
-xc3b n3 b3b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
-xc3c n3 b3c sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
-xc3d n3 b3d sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+xc3a n3 b3a sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=1
+xc3b n3 b3b sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=2
+xc3c n3 b3c sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=4
+xc3d n3 b3d sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=8
 xs3a b3a band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as node 1
 xs3b b3b band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as node 1
 xs3c b3c band2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as node 1
 xs3d b3d band3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as node 1
 * One unit per node is always on. Without it band 0 ran 16 % above band 1 at sf and 125 C, which left
 * 27 % overlap against a fine range of 20 %.
-xf1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ one unit
-xf2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ one unit
-xf3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ one unit
+xf1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ always on, 2 fF
+xf2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ as node 1
+xf3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ as node 1
 cband3 band3 vss 10f $ wire estimate, across the ring
 cband2 band2 vss 10f $ wire estimate, across the ring
 cband1 band1 vss 10f $ wire estimate, across the ring

@@ -23,6 +23,14 @@ STEPS = 50             # least time steps a cycle
 STEP_DIVIDER = 52      # steps a cycle asked of the simulator, above STEPS for the error of the period estimate
 STOP_MARGIN = 1.35     # length margin for a run timed from a faster run alone
 RATIO_MARGIN = 1.08    # length margin for a run timed from a faster run and a known ratio
+SETTLED_STOP = 60e-9   # length of the settled run at the 800 MHz band
+TAIL_SHARE = 0.2       # the settled run's last fifth against the fifth from 40 to 60 % of the run
+DRIFT_TEMPS = (-40, 125)
+REFERENCE_TEMP = 27
+PRESET_GUARD_PCT = 0.8  # preset count error in the drift budget
+BUDGET_GUARD_PCT = 1.0
+TARGETS_HZ = (700e6, 800e6, 900e6)
+WINDOW = (400, 1650)    # codes that band search may leave a target at
 PROBE_STEP = 20e-12
 PROBE_STOP = 15e-9     # four rising edges down to 300 MHz
 
@@ -150,6 +158,55 @@ def nearest_band(mid_frequency, target, bands=BANDS):
     if at(slow) >= target:
         return slow
     return fast if abs(at(fast) - target) <= abs(at(slow) - target) else slow
+
+
+def window_frequency(edges, start, stop):
+    """Frequency over the rising edges that fall between start and stop."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MeasurementError(f"{inside.size} rising edges between {start:.4g} and {stop:.4g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def settling_tail(edges, stop, share=TAIL_SHARE):
+    """Frequency over the last share of a run, and its change from the share that ends at 60 % of the run."""
+    late = window_frequency(edges, (1 - share) * stop, stop)
+    earlier = window_frequency(edges, (0.6 - share) * stop, 0.6 * stop)
+    return late, late - earlier
+
+
+def drift_pct(reference, colder, hotter):
+    """Worst one-way drift of the two temperature ends against the reference, in percent."""
+    values = np.array([reference, colder, hotter], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError("drift needs three positive frequencies")
+    return float(100 * max(abs(colder / reference - 1), abs(hotter / reference - 1)))
+
+
+def bands_in_use(low, high, lowest=min(TARGETS_HZ), highest=max(TARGETS_HZ)):
+    """Bands whose fine range meets the targets."""
+    return [band for band, (f_low, f_high) in enumerate(zip(low, high)) if f_low <= highest and f_high >= lowest]
+
+
+def largest_step_pct(mid, bands):
+    """Largest step between adjacent bands in use, mid-code against mid-code, as a share of the slower one."""
+    pairs = [(band, band + 1) for band in bands if band + 1 in bands]
+    if not pairs:
+        raise MeasurementError("no two adjacent bands in use")
+    return float(max(100 * (mid[fast] / mid[slow] - 1) for fast, slow in pairs))
+
+
+def budget_margin_pct(fine_pct, drift, step_pct):
+    """F/2 - D - S/2 - preset error - guard."""
+    return fine_pct / 2 - drift - step_pct / 2 - PRESET_GUARD_PCT - BUDGET_GUARD_PCT
+
+
+def reach_margin_pct(target, f_low_code, f_high_code):
+    """Least margin of a target inside a band's window, in percent of the target; negative outside."""
+    if not (np.isfinite(f_low_code) and np.isfinite(f_high_code)) or f_high_code <= f_low_code:
+        raise MeasurementError("a band's window must rise with the code")
+    return float(100 * min(f_high_code - target, target - f_low_code) / target)
 
 
 def square_law(volts, amps):
@@ -285,6 +342,72 @@ def deck(header, netlist, vdd, runs, checks=()):
     return "\n".join(lines + control) + "\n"
 
 
+def extra_deck(header, netlist, vdd, band, corner_temp, stop=SETTLED_STOP):
+    """One session at the chosen band and mid-code: a short run at the corner, short runs at the other
+    temperatures, then the long run back at the corner."""
+    netlist_part = deck(header, netlist, vdd, [(band, MID_CODE)]).split(".control")[0]
+    level = vdd / 2
+    edge = f"trig v(out) val={level:.4g} rise=2 targ v(out) val={level:.4g} rise=4"
+    length = (SKIP + CYCLES + 2) * STOP_MARGIN
+    vectors = "v(out) i(vdco) i(vdac) i(vitune) v(itune)"
+    short = ["let step = $period_probe/" + str(STEP_DIVIDER), f"let stop = $period_probe*{length:.4g}",
+             "tran $&step $&stop 0 $&step"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {vectors}"]
+    control += [f"alter vband{bit} dc={0 if value else vdd}" for bit, value in enumerate(band_levels(band))]
+    control += [f"alter vcode{bit} dc={0 if value else vdd}" for bit, value in enumerate(code_levels(MID_CODE))]
+    control += [f"tran {PROBE_STEP:.4g} {PROBE_STOP:.4g} 0 {PROBE_STEP:.4g}", f"meas tran twice {edge}",
+                "let period = twice/2", "set period_probe = $&period", "destroy all", ""]
+    control += short + [f"wrdata mid.txt {vectors}", "destroy all"]
+    # The kit's 1.8 V devices and resistors take the temperature in their own models, so an option
+    # change between analyses moves them as a header's .temp would.
+    for temp in temperatures(corner_temp):
+        control += ["", f"option temp={temp:g}"] + short + [f"wrdata temp_{temp:g}.txt v(out)", "destroy all"]
+    control += ["", f"option temp={corner_temp:g}", "let step = $period_probe/" + str(STEP_DIVIDER),
+                f"tran $&step {stop:.4g} 0 $&step", "wrdata settled.txt v(out)", ".endc", ".end"]
+    return netlist_part + "\n".join(control) + "\n"
+
+
+def temperatures(corner_temp):
+    """Temperatures of the drift runs other than the corner's own."""
+    return [temp for temp in (REFERENCE_TEMP,) + DRIFT_TEMPS if float(temp) != float(corner_temp)]
+
+
+def short_run(path, vdd):
+    table = spice.read_table(path)
+    time = table["time"]
+    edges = measured_edges(time, table["v(out)"], vdd / 2, SKIP, CYCLES)
+    steps = steps_per_cycle(time, edges)
+    if steps < STEPS:
+        raise MeasurementError(f"{path.name}: {steps:.1f} time steps a cycle")
+    return table, edges
+
+
+def extra(folder, header, netlist, band, corner, stop=SETTLED_STOP):
+    """Mid-code run at the corner, frequencies at 27 C and both temperature ends, and the settled frequency."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner["vdd"]
+    spice.run(extra_deck(header, netlist, vdd, band, corner["temp"], stop), folder, "extra")
+
+    table, edges = short_run(folder / "mid.txt", vdd)
+    start, end = edges[0], edges[-1]
+    mid = {"band": band, "code": MID_CODE, "f": (edges.size - 1) / (end - start),
+           "i_dco": -mean_over(table["time"], table["i(vdco)"], start, end),
+           "i_dac": -mean_over(table["time"], table["i(vdac)"], start, end)}
+    frequencies = {float(corner["temp"]): mid["f"]}
+    for temp in temperatures(corner["temp"]):
+        _, edges = short_run(folder / f"temp_{temp:g}.txt", vdd)
+        frequencies[float(temp)] = (edges.size - 1) / (edges[-1] - edges[0])
+
+    table = spice.read_table(folder / "settled.txt")
+    edges = crossings(table["time"], table["v(out)"], vdd / 2)
+    late, tail = settling_tail(edges, stop)
+    steps = steps_per_cycle(table["time"], edges[edges >= (1 - TAIL_SHARE) * stop])
+    if steps < STEPS:
+        raise MeasurementError(f"settled run: {steps:.1f} time steps a cycle")
+    return mid, frequencies, late, tail
+
+
 def simulate(folder, header, netlist, runs, vdd=None, checks=(), name="dco"):
     """Frequency and currents of each (band, code) run from one ngspice session, and the DAC current at
     each code of checks, at the last run's band."""
@@ -365,8 +488,8 @@ def vdd_of(vdd):
 # BENCH
 
 def sweep_runs():
-    """Every band at full, mid and zero code, fastest first."""
-    return [(band, code) for band in range(BANDS) for code in (FULL_CODE, MID_CODE, 0)]
+    """Every band at full and zero code, fastest first."""
+    return [(band, code) for band in range(BANDS) for code in (FULL_CODE, 0)]
 
 
 def dac_codes():
@@ -384,46 +507,158 @@ def dac_figures(currents):
     return {"dac_lsb_na": lsb * 1e9, "dac_min_step_lsb": min(steps), "dac_max_step_lsb": max(steps)}
 
 
-def figures(results, vdd):
-    table = {(run["band"], run["code"]): run for run in results}
-    low = [table[band, 0]["f"] for band in range(BANDS)]
-    high = [table[band, FULL_CODE]["f"] for band in range(BANDS)]
-    mid = [table[band, MID_CODE]["f"] for band in range(BANDS)]
-    chosen = nearest(mid, TARGET_HZ)
-    gain = slope_at([0, MID_CODE, FULL_CODE], [low[chosen], mid[chosen], high[chosen]], MID_CODE)
-    at_target = table[chosen, MID_CODE]
+def band_ends(results):
+    table = {(run["band"], run["code"]): run["f"] for run in results}
+    missing = [band for band in range(BANDS) if (band, 0) not in table or (band, FULL_CODE) not in table]
+    if missing:
+        raise MeasurementError(f"bands {missing} lack a run at code 0 or full code")
+    low = [table[band, 0] for band in range(BANDS)]
+    high = [table[band, FULL_CODE] for band in range(BANDS)]
+    return low, high
+
+
+def interpolated_mid(low, high):
+    """Mid-code frequency of every band, on the straight line between its ends."""
+    return [f_low + (f_high - f_low) * MID_CODE / FULL_CODE for f_low, f_high in zip(low, high)]
+
+
+def chosen_band(results):
+    low, high = band_ends(results)
+    return nearest(interpolated_mid(low, high), TARGET_HZ)
+
+
+def figures(results, vdd, mid_run):
+    """Range, overlap and span from the band ends; gain, fine range and power from the measured mid-code run."""
+    low, high = band_ends(results)
+    chosen = mid_run["band"]
+    mid = interpolated_mid(low, high)
+    gain = slope_at([0, MID_CODE, FULL_CODE], [low[chosen], mid_run["f"], high[chosen]], MID_CODE)
     return {"f_low_mhz": low[-1] / 1e6,
             "f_high_mhz": high[0] / 1e6,
             "overlap_pct": 100 * band_overlap(low, high),
             "kdco_khz": gain / 1e3,
-            "power_mw": 1e3 * vdd * (at_target["i_dco"] + at_target["i_dac"]),
+            "power_mw": 1e3 * vdd * (mid_run["i_dco"] + mid_run["i_dac"]),
             "band_800": chosen,
-            "fine_pct": 100 * (high[chosen] - low[chosen]) / mid[chosen],
+            "fine_pct": 100 * (high[chosen] - low[chosen]) / mid_run["f"],
             "span": mid[0] / mid[-1],
-            "dco_supply_ua": 1e6 * at_target["i_dco"]}
+            "dco_supply_ua": 1e6 * mid_run["i_dco"]}
+
+
+def window_band(low, high, target):
+    """Band whose window, predicted from the two end bands with 1/f linear in the band, centres nearest the target.
+
+    low and high map band 0 and the last band to their frequencies at the window's ends.
+    """
+    bands = np.arange(BANDS)
+    last = BANDS - 1
+    centre = []
+    for ends in (low, high):
+        if not all(np.isfinite(ends[band]) and ends[band] > 0 for band in (0, last)):
+            raise MeasurementError("window ends must be positive frequencies")
+        inverse = 1 / ends[0] + (1 / ends[last] - 1 / ends[0]) * bands / last
+        centre.append(1 / inverse)
+    return int(np.argmin(np.abs(0.5 * (centre[0] + centre[1]) - target)))
+
+
+def reach(folder, header, netlist, vdd):
+    """The end bands at the window's ends, and the window of the band that holds the middle target."""
+    low_code, high_code = WINDOW
+    measured = {}
+
+    def band_window(band):
+        if band not in measured:
+            runs, _ = simulate(folder / f"band{band}", header, netlist, [(band, high_code), (band, low_code)], vdd,
+                               name="reach")
+            measured[band] = (runs[1]["f"], runs[0]["f"])
+        return measured[band]
+
+    last = BANDS - 1
+    fastest, slowest = band_window(0), band_window(last)
+    low_target, middle_target, high_target = sorted(TARGETS_HZ)
+    found = {"reach_900_pct": 100 * (fastest[1] / high_target - 1),
+             "reach_700_pct": 100 * (1 - slowest[0] / low_target)}
+
+    band = window_band({0: fastest[0], last: slowest[0]}, {0: fastest[1], last: slowest[1]}, middle_target)
+    for _ in range(3):
+        low, high = band_window(band)
+        if low > middle_target and band < last:
+            band += 1
+        elif high < middle_target and band > 0:
+            band -= 1
+        else:
+            break
+    best = max(measured, key=lambda item: reach_margin_pct(middle_target, *measured[item]))
+    found["reach_800_pct"] = reach_margin_pct(middle_target, *measured[best])
+    found["reach_800_band"] = best
+    found["reach_runs"] = 2 * len(measured)
+    return found
+
+
+def crossing(text):
+    """Corner entry from PROCESS,VDD,TEMP,RESCAP, the resistor and capacitor corners taken together."""
+    parts = text.split(",")
+    if len(parts) != 4 or parts[0] not in ("tt", "ss", "ff", "sf", "fs") or parts[3] not in ("low", "high", "typical"):
+        raise MeasurementError(f"crossing {text!r} is not PROCESS,VDD,TEMP,RESCAP")
+    process, vdd, temp, rescap = parts[0], float(parts[1]), float(parts[2]), parts[3]
+    return {"name": f"{process}_{vdd:g}_{temp:g}_{rescap}", "process": process, "vdd": vdd, "temp": temp,
+            "res": rescap, "cap": rescap}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--reach", action="store_true", help="the window figures alone, at the corner's temperature")
+    parser.add_argument("--cross", default=None, metavar="PROCESS,VDD,TEMP,RESCAP",
+                        help="a crossing outside the limits file, for example ss,1.71,-40,low")
     arguments = parser.parse_args()
+    if arguments.cross:
+        entry = crossing(arguments.cross)
+        named = spice.corners
+        spice.corners = lambda: {**named(), entry["name"]: entry}
+        arguments.corner = entry["name"]
     corner = spice.corner(arguments.corner)
-    folder = spice.workdir("dco", corner["name"])
+    folder = spice.workdir("reach" if arguments.reach else "dco", corner["name"])
     header = spice.header(folder, corner["name"])
     netlist = spice.netlist(folder, CELLS)
 
-    results, currents = simulate(folder, header, netlist, sweep_runs(), corner["vdd"], dac_codes())
+    if arguments.reach:
+        found = reach(folder, header, netlist, corner["vdd"])
+    else:
+        found = bench(folder, header, netlist, corner)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
+
+def bench(folder, header, netlist, corner):
+    results, currents = simulate(folder, header, netlist, sweep_runs(), corner["vdd"], dac_codes())
     with open(folder / "bands.csv", "w") as handle:
         handle.write("band,code,f_mhz,i_itune_ua,i_dco_ua,i_dac_ua,steps\n")
         for run in results:
             handle.write(f"{run['band']},{run['code']},{run['f'] / 1e6:.3f},{run['i_itune'] * 1e6:.3f},"
                          f"{run['i_dco'] * 1e6:.2f},{run['i_dac'] * 1e6:.2f},{run['steps']:.1f}\n")
-    found = figures(results, corner["vdd"])
+    band = chosen_band(results)
+    mid_run, frequencies, late, tail = extra(folder / "extra", header, netlist, band, corner)
+    found = figures(results, corner["vdd"], mid_run)
     found.update(dac_figures(currents))
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+
+    # SETTLED RING
+    lsb_hz = found["kdco_khz"] * 1e3
+    found["f_mid_mhz"] = mid_run["f"] / 1e6
+    found["f_settled_mhz"] = late / 1e6
+    found["settle_tail_lsb"] = tail / lsb_hz
+    found["settle_offset_lsb"] = (late - mid_run["f"]) / lsb_hz
+
+    # TEMPERATURE
+    cold, reference, hot = (frequencies[float(temp)] for temp in (DRIFT_TEMPS[0], REFERENCE_TEMP, DRIFT_TEMPS[1]))
+    found["f_cold_mhz"] = cold / 1e6
+    found["f_27_mhz"] = reference / 1e6
+    found["f_hot_mhz"] = hot / 1e6
+    found["drift_pct"] = drift_pct(reference, cold, hot)
+    low, high = band_ends(results)
+    found["step_in_use_pct"] = largest_step_pct(interpolated_mid(low, high), bands_in_use(low, high))
+    found["budget_margin_pct"] = budget_margin_pct(found["fine_pct"], found["drift_pct"], found["step_in_use_pct"])
+    return found
 
 
 if __name__ == "__main__":

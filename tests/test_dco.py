@@ -1,3 +1,4 @@
+import pathlib
 import unittest
 
 import numpy as np
@@ -208,12 +209,29 @@ class Gains(unittest.TestCase):
     def test_figures_from_a_band_table(self):
         low = [1300e6 / (1 + 0.12 * band) for band in range(16)]
         high = [1.2 * f for f in low]
-        found = dco.figures(band_table(low, high), 1.8)
+        results = band_table(low, high)
+        chosen = dco.chosen_band(results)
+        mid = next(run for run in results if (run["band"], run["code"]) == (chosen, dco.MID_CODE))
+        found = dco.figures(results, 1.8, mid)
         self.assertAlmostEqual(found["f_low_mhz"], low[-1] / 1e6, delta=1e-9)
         self.assertAlmostEqual(found["f_high_mhz"], high[0] / 1e6, delta=1e-9)
-        chosen = int(found["band_800"])
+        self.assertEqual(found["band_800"], chosen)
         self.assertAlmostEqual(found["kdco_khz"], (high[chosen] - low[chosen]) / dco.FULL_CODE / 1e3, delta=1e-6)
         self.assertGreater(found["kdco_khz"], 0)
+        self.assertAlmostEqual(found["fine_pct"], 100 * 0.2 / 1.1, delta=0.01)
+
+    def test_chosen_band_by_interpolated_mid(self):
+        low = [1300e6 / (1 + 0.12 * band) for band in range(16)]
+        high = [1.2 * f for f in low]
+        mids = dco.interpolated_mid(low, high)
+        self.assertAlmostEqual(mids[0] / (1.1 * low[0]), 1, delta=1e-3)
+        self.assertEqual(dco.chosen_band(band_table(low, high)), int(np.argmin(np.abs(np.array(mids) - 800e6))))
+
+    def test_band_without_both_ends_fails(self):
+        low = [1300e6 / (1 + 0.12 * band) for band in range(16)]
+        results = [run for run in band_table(low, [1.2 * f for f in low]) if (run["band"], run["code"]) != (5, 0)]
+        with self.assertRaises(dco.MeasurementError):
+            dco.chosen_band(results)
 
 
 class Codes(unittest.TestCase):
@@ -257,6 +275,158 @@ class Timing(unittest.TestCase):
         self.assertEqual(plan[0], (None, None))
         self.assertEqual(plan[1], (0, None))
         self.assertEqual(plan[3], (2, (2, 1)))
+
+
+def chirp_edges(start_hz, end_hz, stop, count=4000):
+    """Rising edges of a clock whose frequency moves linearly from start_hz to end_hz over stop seconds."""
+    time = np.linspace(0, stop, count * 20)
+    phase = start_hz * time + 0.5 * (end_hz - start_hz) * time ** 2 / stop
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+
+class Settling(unittest.TestCase):
+    def test_window_frequency_known_answer(self):
+        edges = np.arange(100) / 800e6
+        self.assertAlmostEqual(dco.window_frequency(edges, 10e-9, 100e-9) / 800e6, 1, delta=1e-9)
+
+    def test_window_without_edges_fails(self):
+        with self.assertRaises(dco.MeasurementError):
+            dco.window_frequency(np.arange(100) / 800e6, 200e-9, 300e-9)
+
+    def test_steady_clock_has_no_tail(self):
+        edges = np.arange(1, 49) / 800e6
+        late, tail = dco.settling_tail(edges, 60e-9)
+        self.assertAlmostEqual(late / 800e6, 1, delta=1e-9)
+        self.assertAlmostEqual(tail, 0, delta=1)
+
+    def test_tail_of_a_rising_clock(self):
+        # 800 to 802 MHz over 60 ns: the last fifth centres on 54 ns and the earlier one on 30 ns
+        late, tail = dco.settling_tail(chirp_edges(800e6, 802e6, 60e-9), 60e-9)
+        self.assertAlmostEqual(tail / (2e6 * 24 / 60), 1, delta=0.1)
+        self.assertAlmostEqual(late / 1e6, 800 + 2 * 54 / 60, delta=0.1)
+
+    def test_tail_keeps_its_sign(self):
+        _, tail = dco.settling_tail(chirp_edges(802e6, 800e6, 60e-9), 60e-9)
+        self.assertLess(tail, -0.5e6)
+
+
+class Temperature(unittest.TestCase):
+    def test_drift_known_answer(self):
+        self.assertAlmostEqual(dco.drift_pct(800e6, 784e6, 808e6), 2.0, delta=1e-9)
+
+    def test_drift_worst_end_in_both_orders(self):
+        self.assertAlmostEqual(dco.drift_pct(800e6, 776e6, 808e6), 3.0, delta=1e-9)
+        self.assertAlmostEqual(dco.drift_pct(800e6, 808e6, 776e6), 3.0, delta=1e-9)
+
+    def test_drift_of_bad_input_fails(self):
+        for values in ((0, 800e6, 800e6), (800e6, float("nan"), 800e6), (800e6, -1, 800e6)):
+            with self.assertRaises(dco.MeasurementError):
+                dco.drift_pct(*values)
+
+    def test_bands_in_use(self):
+        low = [1000e6, 900e6, 800e6, 650e6, 500e6]
+        high = [1200e6, 1050e6, 950e6, 760e6, 600e6]
+        self.assertEqual(dco.bands_in_use(low, high), [1, 2, 3])
+
+    def test_largest_step_in_both_orders(self):
+        mid = [1000e6, 900e6, 800e6, 700e6]
+        self.assertAlmostEqual(dco.largest_step_pct(mid, [1, 2, 3]), 100 * (800 / 700 - 1), delta=1e-9)
+        mid = [1000e6, 960e6, 800e6, 770e6]
+        self.assertAlmostEqual(dco.largest_step_pct(mid, [1, 2, 3]), 20.0, delta=1e-9)
+        with self.assertRaises(dco.MeasurementError):
+            dco.largest_step_pct(mid, [2])
+
+    def test_budget_known_answer(self):
+        # F = 20 %, D = 3 %, S = 8 %: 10 - 3 - 4 - 0.8 - 1 = 1.2 %
+        self.assertAlmostEqual(dco.budget_margin_pct(20, 3, 8), 1.2, delta=1e-9)
+        self.assertLess(dco.budget_margin_pct(20, 6, 8), 0)
+
+    def test_other_temperatures_in_order(self):
+        self.assertEqual(dco.temperatures(27), [-40, 125])
+        self.assertEqual(dco.temperatures(125), [27, -40])
+        self.assertEqual(dco.temperatures(-40.0), [27, 125])
+
+    def test_extra_deck_changes_temperature_and_returns(self):
+        text = dco.extra_deck("header.spice", "cells.spice", 1.71, 7, 125)
+        lines = text.splitlines()
+        options = [line for line in lines if line.startswith("option temp=")]
+        self.assertEqual(options, ["option temp=27", "option temp=-40", "option temp=125"])
+        self.assertIn(f"tran $&step {dco.SETTLED_STOP:.4g} 0 $&step", text)
+        self.assertLess(lines.index("option temp=125"), lines.index("wrdata settled.txt v(out)"))
+        self.assertIn("alter vband3 dc=1.71", text)
+        self.assertIn("alter vcode10 dc=0", text)
+
+
+class Reach(unittest.TestCase):
+    def test_margin_inside_and_outside(self):
+        self.assertAlmostEqual(dco.reach_margin_pct(800e6, 760e6, 880e6), 5.0, delta=1e-9)
+        self.assertAlmostEqual(dco.reach_margin_pct(800e6, 780e6, 900e6), 2.5, delta=1e-9)
+        self.assertLess(dco.reach_margin_pct(900e6, 700e6, 880e6), 0)
+        self.assertLess(dco.reach_margin_pct(700e6, 720e6, 880e6), 0)
+        with self.assertRaises(dco.MeasurementError):
+            dco.reach_margin_pct(800e6, 880e6, 760e6)
+
+    def fake_simulate(self, table):
+        calls = []
+
+        def simulate(folder, header, netlist, runs, vdd=None, checks=(), name="dco"):
+            calls.extend(runs)
+            return [{"f": table(band, code)} for band, code in runs], {}
+        return simulate, calls
+
+    def reach_with(self, table):
+        simulate, calls = self.fake_simulate(table)
+        original = dco.simulate
+        dco.simulate = simulate
+        try:
+            return dco.reach(pathlib.Path("/nonexistent"), "header.spice", "cells.spice", 1.8), calls
+        finally:
+            dco.simulate = original
+
+    def test_window_band_known_answer(self):
+        low = {0: 1000e6, 15: 1000e6 / 4}
+        high = {0: 1200e6, 15: 1200e6 / 4}
+        # 1/f rises by 0.2 of band 0's per band, so band 5 centres on 1100 / 2 = 550 MHz
+        self.assertEqual(dco.window_band(low, high, 550e6), 5)
+        self.assertEqual(dco.window_band(low, high, 2e9), 0)
+        with self.assertRaises(dco.MeasurementError):
+            dco.window_band({0: 0.0, 15: 250e6}, high, 550e6)
+
+    def test_end_bands_and_middle_window(self):
+        def table(band, code):
+            return 1400e6 / (1 + 0.08 * band) * (0.9 + 0.2 * code / 2047)
+        found, calls = self.reach_with(table)
+        self.assertAlmostEqual(found["reach_900_pct"], 100 * (table(0, 1650) / 900e6 - 1), delta=1e-9)
+        self.assertAlmostEqual(found["reach_700_pct"], 100 * (1 - table(15, 400) / 700e6), delta=1e-9)
+        band = int(found["reach_800_band"])
+        self.assertLessEqual(table(band, 400), 800e6)
+        self.assertGreaterEqual(table(band, 1650), 800e6)
+        self.assertAlmostEqual(found["reach_800_pct"],
+                               dco.reach_margin_pct(800e6, table(band, 400), table(band, 1650)), delta=1e-9)
+        self.assertLessEqual(len(calls), 10)
+
+    def test_slow_ring_fails_900_and_a_fast_one_fails_700(self):
+        found, _ = self.reach_with(lambda band, code: 800e6 / (1 + 0.08 * band) * (0.9 + 0.2 * code / 2047))
+        self.assertLess(found["reach_900_pct"], 0)
+        found, _ = self.reach_with(lambda band, code: 2000e6 / (1 + 0.08 * band) * (0.9 + 0.2 * code / 2047))
+        self.assertLess(found["reach_700_pct"], 0)
+
+    def test_gap_between_windows_fails_800(self):
+        # windows of 2 % against steps of 10 %: 800 MHz falls between two bands
+        found, _ = self.reach_with(lambda band, code: 1210e6 / (1 + 0.1 * band) * (0.99 + 0.02 * code / 2047))
+        self.assertLess(found["reach_800_pct"], 0)
+
+class Crossings(unittest.TestCase):
+    def test_crossing_known_answer(self):
+        entry = dco.crossing("ff,1.89,125,high")
+        self.assertEqual((entry["process"], entry["vdd"], entry["temp"], entry["res"], entry["cap"]),
+                         ("ff", 1.89, 125.0, "high", "high"))
+        self.assertNotEqual(entry["name"], dco.crossing("ff,1.89,-40,high")["name"])
+
+    def test_garbled_crossing_fails(self):
+        for text in ("ss,1.71,-40", "nokit,1.8,27,low", "ss,1.71,-40,middle", "ss,volts,-40,low"):
+            with self.assertRaises((dco.MeasurementError, ValueError)):
+                dco.crossing(text)
 
 
 if __name__ == "__main__":

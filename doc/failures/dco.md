@@ -34,3 +34,48 @@
   is a large step, and it is largest where the nfet is slow and the pfet fast.
 - Fix: one unit capacitor always on at each node, which turns the first step into the old second one.
   The same run now gives 40.7 %, and the least of tt, slow, fast and fs at 125 C is 44.8 % (slow).
+
+## Drift with temperature at a fixed band and code
+
+- Seen: with the lines on the beta multiplier alone, tt, band 7 and code 1024 ran at 580, 744 and 927 MHz
+  at -40, 27 and 125 C. After calibration the fine range absorbed only 27 to 40 K of drift.
+- Cause: the beta multiplier's current goes as 1/(mu R^2) and rises with temperature. The lightly starved
+  ring also runs faster when hot at a fixed tuning current (about +0.07 %/K at tt, more at ss and in the
+  fast bands), because its inverters are near threshold and not fully current-limited.
+- Fix: the DCO and DAC lines take most of their current from a threshold reference (gate voltage of a
+  wide nfet over res_high_po), which falls by about 0.15 %/K, and a sixth of a unit from the beta
+  multiplier. The mix was chosen with single runs of band 7 at code 1024, tt, ss (1.71 V, high res) and
+  ff (1.89 V, low res) at the three temperatures:
+
+  | Beta share of the line current | tt, -40 / 125 C | ss | ff |
+  |---|---|---|---|
+  | 0.42 | -9.7 / +10.1 % | | |
+  | 0.16 | -5.2 / +3.7 % | | |
+  | 0.11 | -3.7 / +1.5 % | | |
+  | 0.05 | -2.2 / -1.2 % | -3.0 / +0.9 % | -0.5 / -4.7 % |
+  | 0 | -0.9 / -3.7 % | | |
+
+  ss wants less of the beta current and ff more, and the 800 MHz band sits in band 2 at slow, where the
+  ring drifts most. With 0.08 the DCO bench gave `budget_margin_pct = -1.2` at slow (drift 4.4 %, largest
+  step in use 12.4 %) and 4.7 at fast. A run of band 2 at slow and band 12 at fast with no beta current gave
+  -2.7 / +0.9 % and +1.9 / -8.9 %. We took 0.03, which gives 0.2 at slow and 1.5 at fast.
+
+## Band 15 too fast at the fast corner after the compensation
+
+- Seen: `python3 bench/dco.py --corner fast --reach` gave `reach_700_pct = -4.9`, band 15 at code 400
+  running at 734 MHz.
+- Cause: the signoff corners pair ff with -40 C and ss with 125 C. The uncompensated ring lost about a
+  fifth of its current when cold, which hid the fast process. With the compensation the spread from slow
+  to fast grew from 1.3 to 1.7 at band 0.
+- Fix: band unit capacitors of 1.08 um square (2.3 fF) instead of 1 um, which widens the span from 2.5 to
+  2.7. The same run gives `reach_700_pct = 4.6`, and the slow corner keeps `reach_900_pct = 21.8`.
+
+## Ring creeps after the start
+
+- Seen: an 800 ns run of band 7 at code 1024, tt, rose from 744.36 MHz over cycles 3 to 9 to 745.14 MHz at
+  216 ns and 745.39 MHz at 750 ns, about 0.5 MHz for every decade of time. The tuning mirror, the starving
+  sources and the band plates moved by less than 1 mV after the first 80 ns.
+- Cause: not found. The creep goes on for the whole run, so no run length gives a settled ring.
+- Fix: the bench measures the band table from short runs as before, and reads the 800 MHz band once more
+  at the end of a 60 ns run. It prints the offset between the two (`settle_offset_lsb`) and the change
+  between the fifths of that run that end at 36 and 60 ns (`settle_tail_lsb`).
