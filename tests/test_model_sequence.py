@@ -111,6 +111,24 @@ class ColdStartFigure(unittest.TestCase):
         self.assertEqual(printed.getvalue(), "")
 
 
+class Acquisition(unittest.TestCase):
+
+    def test_gears_settle_from_saturating_starts(self):
+        params = parameters.typical()
+        for error_s, share in ((1e-9, 0.0), (-1e-9, 0.0), (0.0, 0.01), (0.0, -0.01), (1.5e-9, 0.03),
+                               (-1.5e-9, -0.03)):
+            case = sequencer.acquisition(params, error_s, share * 800e6)
+            self.assertIsNotNone(case["settled_cycles"], (error_s, share))
+            self.assertLessEqual(case["settled_cycles"], 160, (error_s, share))
+            self.assertLessEqual(case["lock_cycles"], 200, (error_s, share))
+            self.assertTrue(case["record"]["lock"][-1])
+
+    def test_frequency_error_past_the_gears_does_not_settle(self):
+        # 20 % is far past what the acquisition gears can pull in 600 cycles
+        case = sequencer.acquisition(parameters.typical(), 0.0, 0.2 * 800e6)
+        self.assertIsNone(case["lock_cycles"])
+
+
 class Calibration(unittest.TestCase):
 
     def test_reference_out_of_range_fails_at_both_ends(self):
