@@ -29,6 +29,7 @@ SIZING = (400, 1650)
 FAIL = (256, 1792)
 
 HOLD_CYCLES = 200     # a cold start must stay settled this long before the run ends
+RESET_SYNC = 2        # edges from rst_n to the logic's first edge out of reset
 
 
 # CALIBRATION
@@ -451,14 +452,15 @@ def cold_start(params, phases=8, offsets=(-0.006, -0.004, -0.002, 0.0, 0.002, 0.
                ns=(14, 16, 18), pfd_guard=True):
     """Worst cold start over N, release phases and DCO offsets, with the case that gave it.
 
-    The cold start is the time from the release of reset to the first reference edge after which the
-    phase error at the PFD stays within 30 ps. It is the deterministic part, taken from the noiseless
-    model, because with noise an excursion past 30 ps can come at any time in tracking; the random part
-    around the settled phase is jitter_rms_ps. The release phases span one DCO cycle, and the offsets
-    move the DCO against its table across about one count of the 128-cycle preset count, which sets the
-    residual frequency error at the release. A run that has not stayed settled for HOLD_CYCLES before its
-    end gives infinity. lock_us is the worst time to a lock that holds to the end, over every case.
-    Without pfd_guard the PFD meets the release with UP set.
+    The cold start is the time from the release of rst_n, through the two edges of the reset
+    synchroniser, to the first reference edge after which the phase error at the PFD stays within 30 ps.
+    It is the deterministic part, taken from the noiseless model, because with noise an excursion past
+    30 ps can come at any time in tracking. The random part around the settled phase is jitter_rms_ps.
+    The release phases span one DCO cycle, and the offsets move the DCO against its table across about
+    one count of the 128-cycle preset count, which sets the residual frequency error at the release. A run
+    that has not stayed settled for HOLD_CYCLES before its end gives infinity. lock_us is the worst time
+    to a lock that holds to the end, over every case. Without pfd_guard the PFD meets the release with UP
+    set.
     """
     worst = None
     lock_us = 0.0
@@ -472,9 +474,12 @@ def cold_start(params, phases=8, offsets=(-0.006, -0.004, -0.002, 0.0, 0.002, 0.
                 if settled is None or settled > cycles - HOLD_CYCLES:
                     time_us = math.inf
                 else:
-                    time_us = settled / params["f_ref_hz"] * 1e6
+                    time_us = (settled + RESET_SYNC) / params["f_ref_hz"] * 1e6
                 locked = lock_cycle(record)
-                lock_us = max(lock_us, math.inf if locked is None else locked / params["f_ref_hz"] * 1e6)
+                if locked is None:
+                    lock_us = math.inf
+                else:
+                    lock_us = max(lock_us, (locked + RESET_SYNC) / params["f_ref_hz"] * 1e6)
                 if worst is None or time_us > worst["cold_start_us"]:
                     error, residual = release(record, target)
                     worst = {"cold_start_us": time_us, "n": n, "phase": float(phase), "offset": offset,

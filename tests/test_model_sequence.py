@@ -73,6 +73,8 @@ class ColdStartFigure(unittest.TestCase):
         error, residual = sequencer.release(record, 800e6)
         self.assertAlmostEqual(found["release_ps"], error * 1e12)
         self.assertAlmostEqual(found["residual_pct"], residual * 100)
+        # counted from rst_n, two edges ahead of the logic's first edge out of reset
+        self.assertAlmostEqual(found["cold_start_us"], (sequencer.settled_cycle(record) + 2) / 50)
         # the preset leaves less than a count of the 128-cycle window
         self.assertLess(abs(found["residual_pct"]), 100 / 128)
 
