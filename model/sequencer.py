@@ -533,10 +533,7 @@ def ramp_summary(record, settle_cycles=1500):
 
 
 def temperature_ramp(params, settle_cycles=1500, ramp_cycles=6000, hold_cycles=300):
-    """Ramps between the ends of the drift table both ways, calibrated at each end, in one summary.
-
-    lock_held and lock_at_start hold only if they hold both ways, and the rest is the worst of the two.
-    """
+    """Ramps between the ends of the drift table both ways, calibrated at each end, in one summary."""
     ends = (params["drift"]["temp_c"][0], params["drift"]["temp_c"][-1])
     if ends[0] == ends[1]:
         raise ValueError("the drift table has one temperature, so there is no ramp")
@@ -544,6 +541,11 @@ def temperature_ramp(params, settle_cycles=1500, ramp_cycles=6000, hold_cycles=3
     for start_c, end_c in (ends, ends[::-1]):
         record = ramp_run(params, start_c, end_c, settle_cycles, ramp_cycles, hold_cycles)
         summaries.append(dict(ramp_summary(record, settle_cycles), start_c=start_c, end_c=end_c))
+    return combine(summaries)
+
+
+def combine(summaries):
+    """One summary of ramps: lock held only if held in each, and the worst of the rest."""
     worst = max(summaries, key=lambda summary: summary["worst_error_ps"])
     return {
         "lock_at_start": all(summary["lock_at_start"] for summary in summaries),

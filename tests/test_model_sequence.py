@@ -307,6 +307,18 @@ class TemperatureRamp(unittest.TestCase):
         # raised on the integral before the edge
         self.assertGreaterEqual(record["integral"][np.flatnonzero(record["relock_req"])[0] - 1], 1792)
 
+    def test_summary_is_the_worst_of_both_ways_in_either_order(self):
+        cold = {"lock_at_start": True, "lock_held": True, "band_hops": 0, "relock_req": False, "restarts": 0,
+                "code_range": (600, 900), "worst_error_ps": 12.0, "start_c": -40.0}
+        hot = {"lock_at_start": True, "lock_held": False, "band_hops": 1, "relock_req": True, "restarts": 1,
+               "code_range": (300, 700), "worst_error_ps": 45.0, "start_c": 125.0}
+        for order in ((cold, hot), (hot, cold)):
+            summary = sequencer.combine(order)
+            self.assertEqual((summary["worst_error_ps"], summary["worst_start_c"]), (45.0, 125.0))
+            self.assertFalse(summary["lock_held"])
+            self.assertTrue(summary["relock_req"])
+            self.assertEqual((summary["band_hops"], summary["code_range"]), (1, (300, 900)))
+
     def test_one_temperature_has_no_ramp(self):
         params = dict(parameters.typical(), drift={"temp_c": [27.0], "f_ratio": [1.0]})
         with self.assertRaises(ValueError):
