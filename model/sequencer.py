@@ -50,6 +50,7 @@ class BandSearch:
         self.fail = False
         self.preset = MID_CODE
         self.last_count = 0
+        self.unanswered = False   # a request of a stalled count is still out
 
     def preset_from(self, count):
         """1024 + slope * (128 - count) * 128 / count, with the RTL's clamp of a quotient over 4095."""
@@ -63,6 +64,7 @@ class BandSearch:
         self.phase = "count"
         self.window = window
         self.elapsed = 0
+        self.opening = SETTLE + 1 if not self.unanswered else None
         self.edges = 0
         self.answer = 0
         self.answered = None
@@ -86,7 +88,10 @@ class BandSearch:
 
         if self.phase == "count":
             self.elapsed += 1
-            opened = self.elapsed - SETTLE - 1
+            if self.opening is None:
+                self._wait(fb_edges)
+                return
+            opened = self.elapsed - self.opening
             if 0 < opened <= self.window:
                 self.edges += fb_edges
             elif opened > self.window:
@@ -101,9 +106,25 @@ class BandSearch:
             self.preset = int(np.clip(self.chosen[1], 0, 2047))
             self.busy = False
 
+    def _wait(self, fb_edges):
+        # the counter holds its start until the stalled request comes back, or reads 0 after its time-out
+        waited = self.elapsed - SETTLE - 1
+        if waited <= 0:
+            return
+        self.answer += fb_edges
+        if self.answered is None and self.answer >= ANSWER_EDGES:
+            self.answered = waited
+        if self.answered is not None and waited == self.answered + 2:
+            self.unanswered = False
+            self.opening = self.elapsed
+            self.answer, self.answered = 0, None
+        elif waited == ANSWER_TIMEOUT + 2:
+            self._counted(0)
+
     def _close(self, after, fb_edges):
         # the counter reads 0 if fb never answered in the window, or not within its time-out after it
         if after == 1 and self.edges < ANSWER_EDGES:
+            self.unanswered = True
             self._counted(0)
             return
         if self.answered is None:
@@ -113,6 +134,7 @@ class BandSearch:
         if self.answered is not None and after == self.answered + 3:
             self._counted(self.edges)
         elif self.answered is None and after == ANSWER_TIMEOUT + 2:
+            self.unanswered = True
             self._counted(0)
 
     def _counted(self, count):

@@ -277,6 +277,10 @@ class Search(unittest.TestCase):
         slow = search_with([0.8] * 16)
         self.assertEqual((slow.band, slow.fail, slow.preset), (0, True, 2047))
 
+    def test_stuck_fb_fails_at_band_0(self):
+        stuck = search_with([0.0] * 16)
+        self.assertEqual((stuck.band, stuck.fail, stuck.preset, stuck.last_count), (0, True, 2047, 0))
+
     def test_preset_clamps_as_the_rtl(self):
         search = sequencer.BandSearch(66)
         self.assertEqual(search.preset_from(0), 5119)

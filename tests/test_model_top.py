@@ -47,7 +47,7 @@ module top_driver;
     initial begin
         #17;
         forever begin
-            fb = 1'b1;
+            fb = RUNNING;
             #2 fb = 1'b0;
             #17.394;
         end
@@ -112,12 +112,13 @@ def stimulus(params, seed=11):
     return bits
 
 
-def run_rtl(bits):
+def run_rtl(bits, running=True):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise RuntimeError("Icarus Verilog is not installed")
     with tempfile.TemporaryDirectory() as folder:
         folder = pathlib.Path(folder)
-        (folder / "driver.sv").write_text(DRIVER.replace("STEPS", str(len(bits))))
+        (folder / "driver.sv").write_text(DRIVER.replace("STEPS", str(len(bits)))
+                                           .replace("RUNNING", "1'b1" if running else "1'b0"))
         (folder / "bits.txt").write_text("\n".join(str(bit) for bit in bits) + "\n")
         sources = [str(ROOT / "rtl" / f"{name}.sv") for name in RTL]
         compiled = subprocess.run(["iverilog", "-g2012", "-s", "top_driver", "-o", "driver.vvp", "driver.sv"] + sources,
@@ -150,13 +151,13 @@ def fb_before(time_ps):
     return max(0, (time_ps - FIRST_FB_PS) // FB_PERIOD_PS + 1)
 
 
-def run_model(bits, params):
+def run_model(bits, params, running=True):
     top = sequencer.Logic(params)
     machine = top.sequencer
     rows = []
     for step, bit in enumerate(bits):
         fb_edges = fb_before(FIRST_STEP_PS + 20000 * step) - fb_before(FIRST_STEP_PS + 20000 * (step - 1))
-        code = top.clock(bit, fb_edges)
+        code = top.clock(bit, fb_edges if running else 0)
         outputs = machine.outputs
         state = STATE_CODES.get(machine.state, 4 + machine.gear_index)
         rows.append((outputs["div_rst_n"], outputs["cal"], outputs["pfd_hold"], outputs["range_sel"],
@@ -197,6 +198,12 @@ class WholeLogic(unittest.TestCase):
         # the preset from the count of 132 in 128 cycles
         release = next(index for index, row in enumerate(self.rtl) if row[0] and not row[1])
         self.assertEqual(self.rtl[release][5], 1024 - 66 * 4 * 128 // 132)
+
+    def test_stuck_fb_fails_at_the_same_edge(self):
+        bits = [int(bit) for bit in np.random.default_rng(5).integers(0, 2, 700)]
+        rtl = run_rtl(bits, running=False)
+        self.assertIsNone(first_difference(rtl, run_model(bits, self.params, running=False)))
+        self.assertEqual(rtl[-1][-1], 9)
 
     def test_one_edge_of_gain_delay_less_is_seen(self):
         original = sequencer.Logic._controls
