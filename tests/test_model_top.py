@@ -64,12 +64,20 @@ module top_driver;
             if (step == STEPS)
                 $finish;
             b = bits[step];
+            if (step == WRITE_STEP) begin
+                reg_addr = 4'd1;
+                reg_wdata = 8'd2;
+                reg_we = 1'b1;
+            end
         end
     end
 
+    // the write of n_sel is taken at the edge, and STATUS is read again before the sample
     always @(posedge ref_clk) begin
         if (step >= 0) begin
-            #1 $display("%0d %0d %0d %0d %0d %h %0d %0d %0d %0d %0d", div_rst_n, cal, pfd_hold, range_sel, band, t, d,
+            #0.5 reg_we = 1'b0;
+            reg_addr = 4'd2;
+            #0.5 $display("%0d %0d %0d %0d %0d %h %0d %0d %0d %0d %0d", div_rst_n, cal, pfd_hold, range_sel, band, t, d,
                         lock, cal_fail, relock_req, reg_rdata[7:4]);
         end
     end
@@ -112,13 +120,14 @@ def stimulus(params, seed=11):
     return bits
 
 
-def run_rtl(bits, running=True):
+def run_rtl(bits, running=True, write_step=-1):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise RuntimeError("Icarus Verilog is not installed")
     with tempfile.TemporaryDirectory() as folder:
         folder = pathlib.Path(folder)
         (folder / "driver.sv").write_text(DRIVER.replace("STEPS", str(len(bits)))
-                                           .replace("RUNNING", "1'b1" if running else "1'b0"))
+                                           .replace("RUNNING", "1'b1" if running else "1'b0")
+                                           .replace("WRITE_STEP", str(write_step)))
         (folder / "bits.txt").write_text("\n".join(str(bit) for bit in bits) + "\n")
         sources = [str(ROOT / "rtl" / f"{name}.sv") for name in RTL]
         compiled = subprocess.run(["iverilog", "-g2012", "-s", "top_driver", "-o", "driver.vvp", "driver.sv"] + sources,
@@ -151,13 +160,14 @@ def fb_before(time_ps):
     return max(0, (time_ps - FIRST_FB_PS) // FB_PERIOD_PS + 1)
 
 
-def run_model(bits, params, running=True):
+def run_model(bits, params, running=True, write_step=-1):
     top = sequencer.Logic(params)
     machine = top.sequencer
     rows = []
     for step, bit in enumerate(bits):
         fb_edges = fb_before(FIRST_STEP_PS + 20000 * step) - fb_before(FIRST_STEP_PS + 20000 * (step - 1))
-        code = top.clock(bit, fb_edges if running else 0)
+        # the host's write reaches the sequencer through the register block's restart strobe
+        code = top.clock(bit, fb_edges if running else 0, restart=step == write_step + 1)
         outputs = machine.outputs
         state = STATE_CODES.get(machine.state, 4 + machine.gear_index)
         rows.append((outputs["div_rst_n"], outputs["cal"], outputs["pfd_hold"], outputs["range_sel"],
@@ -204,6 +214,13 @@ class WholeLogic(unittest.TestCase):
         rtl = run_rtl(bits, running=False)
         self.assertIsNone(first_difference(rtl, run_model(bits, self.params, running=False)))
         self.assertEqual(rtl[-1][-1], 9)
+
+    def test_n_sel_write_in_tracking_restarts_at_the_same_edge(self):
+        bits = self.bits[:1000]
+        rtl = run_rtl(bits, write_step=750)
+        self.assertIsNone(first_difference(rtl, run_model(bits, self.params, write_step=750)))
+        self.assertEqual([row[-1] for row in rtl[750:753]], [8, 1, 1])
+        self.assertEqual([row[6] for row in rtl[750:753]], [1, 0, 0])
 
     def test_one_edge_of_gain_delay_less_is_seen(self):
         original = sequencer.Logic._controls
