@@ -125,6 +125,21 @@ def nearest(values, target):
     return int(np.argmin(np.abs(values - target)))
 
 
+def code_at(codes, values, target):
+    """Code at which the parabola through three measured codes meets the target, held to the measured range."""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if codes.shape != (3,) or values.shape != (3,) or len(set(codes)) != 3 or not np.all(np.isfinite(values)):
+        raise MeasurementError("the crossing needs three distinct codes")
+    coefficients = np.polyfit(codes, values, 2)
+    coefficients[-1] -= target
+    roots = [root.real for root in np.roots(coefficients) if abs(root.imag) < 1e-9 * max(1.0, abs(root.real))]
+    inside = [root for root in roots if codes.min() <= root <= codes.max()]
+    if inside:
+        return float(min(inside, key=lambda root: abs(root - np.median(codes))))
+    return float(codes[np.argmin(np.abs(values - target))])
+
+
 def slope_at(codes, values, code):
     """Gain at code from the parabola through three measured codes."""
     codes = np.asarray(codes, dtype=float)
@@ -342,7 +357,7 @@ def deck(header, netlist, vdd, runs, checks=()):
     return "\n".join(lines + control) + "\n"
 
 
-def extra_deck(header, netlist, vdd, band, corner_temp, stop=SETTLED_STOP):
+def target_deck(header, netlist, vdd, band, corner_temp, stop=SETTLED_STOP):
     """One session at the chosen band and mid-code: a short run at the corner, short runs at the other
     temperatures, then the long run back at the corner."""
     netlist_part = deck(header, netlist, vdd, [(band, MID_CODE)]).split(".control")[0]
@@ -382,12 +397,12 @@ def short_run(path, vdd):
     return table, edges
 
 
-def extra(folder, header, netlist, band, corner, stop=SETTLED_STOP):
+def target_runs(folder, header, netlist, band, corner, stop=SETTLED_STOP):
     """Mid-code run at the corner, frequencies at 27 C and both temperature ends, and the settled frequency."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
-    spice.run(extra_deck(header, netlist, vdd, band, corner["temp"], stop), folder, "extra")
+    spice.run(target_deck(header, netlist, vdd, band, corner["temp"], stop), folder, "target")
 
     table, edges = short_run(folder / "mid.txt", vdd)
     start, end = edges[0], edges[-1]
@@ -532,7 +547,8 @@ def figures(results, vdd, mid_run):
     low, high = band_ends(results)
     chosen = mid_run["band"]
     mid = interpolated_mid(low, high)
-    gain = slope_at([0, MID_CODE, FULL_CODE], [low[chosen], mid_run["f"], high[chosen]], MID_CODE)
+    points = ([0, MID_CODE, FULL_CODE], [low[chosen], mid_run["f"], high[chosen]])
+    gain = slope_at(*points, code_at(*points, TARGET_HZ))
     return {"f_low_mhz": low[-1] / 1e6,
             "f_high_mhz": high[0] / 1e6,
             "overlap_pct": 100 * band_overlap(low, high),
@@ -638,7 +654,7 @@ def bench(folder, header, netlist, corner):
             handle.write(f"{run['band']},{run['code']},{run['f'] / 1e6:.3f},{run['i_itune'] * 1e6:.3f},"
                          f"{run['i_dco'] * 1e6:.2f},{run['i_dac'] * 1e6:.2f},{run['steps']:.1f}\n")
     band = chosen_band(results)
-    mid_run, frequencies, late, tail = extra(folder / "extra", header, netlist, band, corner)
+    mid_run, frequencies, late, tail = target_runs(folder / "target", header, netlist, band, corner)
     found = figures(results, corner["vdd"], mid_run)
     found.update(dac_figures(currents))
 

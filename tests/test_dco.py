@@ -166,6 +166,20 @@ class Gains(unittest.TestCase):
         values = [700e6 + 80e3 * code - 5.0 * code ** 2 for code in codes]
         self.assertAlmostEqual(dco.slope_at(codes, values, 1024), 80e3 - 10.0 * 1024, delta=1e-3)
 
+    def test_code_at_known_answer(self):
+        codes = [0, 1024, 2047]
+        self.assertAlmostEqual(dco.code_at(codes, [700e6, 800e6, 900e6 - 100e6 / 1024], 800e6), 1024, delta=1e-6)
+        # f = 700 MHz + 0.1 MHz per code + 2e-5 MHz per code squared crosses 800 MHz at code 854.1
+        values = [700e6 + 0.1e6 * code + 20.0 * code ** 2 for code in codes]
+        self.assertAlmostEqual(dco.code_at(codes, values, 800e6), (-0.1e6 + (0.01e12 + 8e9) ** 0.5) / 40, delta=1e-3)
+
+    def test_code_at_outside_the_band_holds_the_end(self):
+        codes = [0, 1024, 2047]
+        self.assertEqual(dco.code_at(codes, [820e6, 900e6, 980e6], 800e6), 0)
+        self.assertEqual(dco.code_at(codes, [620e6, 700e6, 780e6], 800e6), 2047)
+        with self.assertRaises(dco.MeasurementError):
+            dco.code_at([0, 0, 2047], [620e6, 700e6, 780e6], 800e6)
+
     def test_slope_sign(self):
         self.assertLess(dco.slope_at([0, 1024, 2047], [900e6, 800e6, 700e6], 1024), 0)
         with self.assertRaises(dco.MeasurementError):
@@ -346,8 +360,8 @@ class Temperature(unittest.TestCase):
         self.assertEqual(dco.temperatures(125), [27, -40])
         self.assertEqual(dco.temperatures(-40.0), [27, 125])
 
-    def test_extra_deck_changes_temperature_and_returns(self):
-        text = dco.extra_deck("header.spice", "cells.spice", 1.71, 7, 125)
+    def test_target_deck_changes_temperature_and_returns(self):
+        text = dco.target_deck("header.spice", "cells.spice", 1.71, 7, 125)
         lines = text.splitlines()
         options = [line for line in lines if line.startswith("option temp=")]
         self.assertEqual(options, ["option temp=27", "option temp=-40", "option temp=125"])
