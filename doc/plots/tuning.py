@@ -18,8 +18,8 @@ def read_bands(path):
     with open(path) as handle:
         for row in csv.DictReader(handle):
             bands.setdefault(int(row["band"]), []).append((int(row["code"]), float(row["f_mhz"])))
-    if len(bands) != 16 or any(len(points) != 3 for points in bands.values()):
-        raise SystemExit(f"{path}: expected 16 bands at three codes each")
+    if len(bands) != 16 or any(len(points) < 2 for points in bands.values()):
+        raise SystemExit(f"{path}: expected 16 bands at two or more codes each")
     return {band: sorted(points) for band, points in bands.items()}
 
 
