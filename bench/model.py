@@ -34,8 +34,8 @@ STEPS = 50                 # least time steps a ring cycle for frequency
 SPEEDUP = 1.35             # full code against code 0 at most, for the step taken from the code-0 probe
 START_CYCLES = 3           # left out after the start, which the .ic makes a settled one
 SETTLE_CYCLES = 2          # left out after each step of the DAC current
-CYCLES = 6
-PROBE_STEP = 20e-12
+CYCLES = 4                 # measured at each setting, even because div2 loads alternate cycles differently
+PROBE_STEP = 40e-12         # the probe sets lengths and steps with margins of a cycle and 35 %
 PROBE_STOP = 20e-9         # five rising edges down to 300 MHz
 CURRENT_EDGE = 100e-12
 
