@@ -561,26 +561,18 @@ def divider_delay(folder, header, netlist, vdd):
 # MODEL
 
 def run_model(params):
-    """The model's figures at N = 16, and its cold start at each N, which it gives for the parameters' N."""
+    """The model's figures at N = 16, with its cold start as the worst over N = 14, 16 and 18."""
     try:
         from model import run as model_run
     except ImportError as error:
         raise spice.SimulationError(f"the model can't be loaded: {error}") from None
-    found = {n: model_run.figures(dict(params, n=n)) for n in N_COLD}
+    figures = model_run.figures(dict(params, n=N_JITTER), ns=N_COLD)
     for key in ("jitter_rms_ps", "tie_pp_ps"):
-        if key not in found[N_JITTER] or not np.isfinite(found[N_JITTER][key]):
+        if key not in figures or not np.isfinite(figures[key]):
             raise measure.MeasurementError(f"the model gave no {key}")
-    for n, figures in found.items():
-        if "cold_start_us" not in figures or np.isnan(figures["cold_start_us"]):
-            raise measure.MeasurementError(f"the model gave no cold_start_us at N = {n}")
-    return found[N_JITTER], {n: figures["cold_start_us"] for n, figures in found.items()}
-
-
-def worst_cold_start(starts):
-    """The longest cold start over N, infinite for one that never settled."""
-    if not starts:
-        raise measure.MeasurementError("no cold starts")
-    return max(starts.values())
+    if "cold_start_us" not in figures or np.isnan(figures["cold_start_us"]):
+        raise measure.MeasurementError("the model gave no cold_start_us")
+    return figures
 
 
 def cold_start_figure(value, span_us):
@@ -736,7 +728,7 @@ def main():
     print(f"receiver_slew_v_per_ns = {extras['slew'] * 1e-9:.2f}")
     (folder / "params.json").write_text(json.dumps(params, indent=1))
 
-    figures, starts = run_model(params)
+    figures = run_model(params)
     print("note: the jitter figures are estimates from device noise (.noise at the ring's cycle bias points with "
           "its impulse sensitivity, and at the other blocks' operating points); every transient is noiseless")
     print(f"jitter_rms_ps = {figures['jitter_rms_ps']:.3f}")
@@ -744,11 +736,9 @@ def main():
         if key.startswith("jitter_") and key.endswith("_ps") and key != "jitter_rms_ps":
             print(f"{key} = {figures[key]:.3f}")
     print(f"tie_pp_ps = {figures['tie_pp_ps']:.2f}")
-    span = model_span_us()
-    for n, start in starts.items():
-        value, _ = cold_start_figure(start, span)
-        print(f"cold_start_n{n}_us = {value:.3f}")
-    cold_start, note = cold_start_figure(worst_cold_start(starts), span)
+    if "cold_start_n" in figures:
+        print(f"cold_start_n = {figures['cold_start_n']}")
+    cold_start, note = cold_start_figure(figures["cold_start_us"], model_span_us())
     if note:
         print(note)
     print(f"cold_start_us = {cold_start:.3f}")

@@ -386,29 +386,27 @@ class Model(unittest.TestCase):
     def stand_in(self, jitter, starts):
         package = types.ModuleType("model")
         run = types.ModuleType("model.run")
-        run.figures = lambda params: {"jitter_rms_ps": jitter, "tie_pp_ps": 9.0, "n": params["n"],
-                                      "cold_start_us": starts[params["n"]]}
+
+        def figures(params, ns):
+            worst = max(ns, key=lambda n: starts[n])
+            return {"jitter_rms_ps": jitter, "tie_pp_ps": 9.0, "n": params["n"],
+                    "cold_start_us": starts[worst], "cold_start_n": worst}
+
+        run.figures = figures
         package.run = run
         return mock.patch.dict(sys.modules, {"model": package, "model.run": run})
 
-    def test_figures_at_16_and_cold_start_at_each_n(self):
-        with self.stand_in(3.0, {14: 12.0, 16: 9.0, 18: 15.0}):
-            figures, starts = model.run_model({"n": 16})
-        self.assertEqual((figures["jitter_rms_ps"], figures["n"]), (3.0, 16))
-        self.assertEqual(starts, {14: 12.0, 16: 9.0, 18: 15.0})
-
-    def test_worst_cold_start_either_order(self):
-        self.assertEqual(model.worst_cold_start({14: 12.0, 16: 9.0, 18: 15.0}), 15.0)
-        self.assertEqual(model.worst_cold_start({14: 15.0, 16: 9.0, 18: 12.0}), 15.0)
-        self.assertEqual(model.worst_cold_start({14: float("inf"), 16: 9.0, 18: 12.0}), float("inf"))
-        with self.assertRaises(measure.MeasurementError):
-            model.worst_cold_start({})
+    def test_figures_at_16_and_cold_start_over_every_n(self):
+        for starts in ({14: 12.0, 16: 9.0, 18: 15.0}, {14: 15.0, 16: 9.0, 18: 12.0}):
+            with self.stand_in(3.0, starts):
+                figures = model.run_model({"n": 14})
+            self.assertEqual((figures["jitter_rms_ps"], figures["n"], figures["cold_start_us"]), (3.0, 16, 15.0))
 
     def test_missing_figure_fails(self):
         with self.stand_in(float("nan"), {14: 1.0, 16: 1.0, 18: 1.0}):
             with self.assertRaises(measure.MeasurementError):
                 model.run_model({"n": 16})
-        with self.stand_in(3.0, {14: 1.0, 16: float("nan"), 18: 1.0}):
+        with self.stand_in(3.0, {14: float("nan"), 16: float("nan"), 18: float("nan")}):
             with self.assertRaises(measure.MeasurementError):
                 model.run_model({"n": 16})
 
