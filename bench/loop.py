@@ -1,19 +1,16 @@
 #!/usr/bin/env python3
-"""Closed-loop lock run of ligclk at one corner, in the two-run form of the specification.
-
-Run A (settling) has every block on transistors except the DCO and the dividers, which are the behavioural
-oscillator fitted to the DCO and divider benches at this corner; it runs 140 reference cycles from preset codes
-with the reference 40 ps early. Run B (slice) has every block on transistors and runs ten reference cycles
-started in lock.
-"""
 
 import argparse
+import fcntl
 import json
-from concurrent.futures import ThreadPoolExecutor
+import os
 import pathlib
+import re
 import resource
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -30,20 +27,41 @@ T_REF = 20e-9
 N_DIV = 16
 F_OUT = N_DIV / T_REF
 PHASE_START = 40e-12          # reference early, so the feedback edge is late
+SIGN_STEP = 40e-12            # the second slice's reference moved this much earlier
 LOCK_LIMIT = 30e-12
 SETTLE_CYCLES = 140
+SETTLE_STEP = 200e-12         # largest step of the settling run, from the run at half of it
 SLICE_CYCLES = 10
-SLICE_MEASURED = 8            # the slice's last cycles, for TIE, spur and power
+SLICE_STEPS = 200             # time steps a DCO cycle, for jitter
+SIGN_STEPS = 50               # time steps a DCO cycle, for frequency
+DCO_STEPS = 50
+DCO_SETTLE = 200e-9           # the ring creeps for hundreds of ns after its start
+DCO_RELEASE = 2e-9
+DCO_RELTOL = 1e-3             # the ring run integrates no charge, unlike the detector
 T_RELEASE = 4e-9
-PROBE_EDGE = 1e-9             # the probe run's one reference edge, while the PFD is held
+PROBE_EDGE = 1e-9             # the settling probe's one reference edge, while the PFD is held
 REF_EDGE = 200e-12
+# The package's ringing after every edge doubles the settling run's time points at reltol 1e-4. Its
+# oscillator is behavioural and feels no supply, so the settling run takes ideal pins, and the slices,
+# where spur, TIE and power are judged, take the package.
+SETTLING_PACKAGE = False
+SLICE_RELEASE = 1e-9          # hold and logic reset in a slice
+SLICE_FIRST_FB = 15e-9        # first fb edge of a slice, so that it starts mid-way in a reference cycle
+PROBE_TAIL = 2e-9
 
+# The logic's power comes from its synthesised netlist once that generator lands. Until then the figure
+# of the plan's power budget stands in, drawn as a pulse after every reference edge.
+LOGIC_POWER_STAND_IN = 1.5e-3
+LOGIC_PULSE = {"delay": 0.3e-9, "rise": 0.5e-9, "width": 1e-9, "fall": 1.5e-9}
+
+SUPPLIES = [("vdda", "vssa"), ("vddo", "vsso"), ("vddc", "vssc"), ("vddd", "vssd")]
+ANALOG_SUPPLIES = ["vdda", "vddo", "vddc"]
 CONTROLS = ["band3", "band2", "band1", "band0", "r1", "r0", "cal", "hold", "fast", "n1", "n0"]
 DAC_LINES = [f"t{k}" for k in range(63)] + [f"d{k}" for k in range(5)]
 
 
 class Usage:
-    """CPU time and peak memory of the ngspice runs, from the children's resource usage."""
+    """CPU time of the ngspice runs, from the children's resource usage."""
 
     def __init__(self):
         self.start = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -52,9 +70,38 @@ class Usage:
         now = resource.getrusage(resource.RUSAGE_CHILDREN)
         return (now.ru_utime + now.ru_stime) - (self.start.ru_utime + self.start.ru_stime)
 
-    @staticmethod
-    def peak_mb():
-        return resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
+
+class Slots:
+    """At most count ngspice runs at once, within this process or, with a folder, among every process that
+    shares it."""
+
+    def __init__(self, count, folder=None):
+        self.count = max(1, count)
+        self.folder = pathlib.Path(folder) if folder else None
+        self.local = threading.Semaphore(self.count)
+        self.held = threading.local()
+
+    def __enter__(self):
+        self.local.acquire()
+        if self.folder is None:
+            return self
+        self.folder.mkdir(parents=True, exist_ok=True)
+        while True:
+            for index in range(self.count):
+                handle = open(self.folder / f"slot{index}", "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.held.handle = handle
+                return self
+            time.sleep(2)
+
+    def __exit__(self, *exception):
+        if self.folder is not None:
+            self.held.handle.close()
+        self.local.release()
 
 
 # NETLISTS
@@ -71,12 +118,14 @@ def logical_lines(text):
 
 
 def top_text(oscillator):
-    """The top level as drawn, or with the DCO, dividers and clock driver replaced by the fitted oscillator."""
+    """The top level as drawn, with the fitted oscillator in place of the DCO, dividers and clock driver
+    ("fit"), or without the detector ("dco")."""
     lines = logical_lines((ROOT / "analog" / "ligclk.spice").read_text())
+    dropped = {"fit": ("xdco", "xdiv2", "xdiv", "xdrv", "cw_dco"), "dco": ("xdet",)}.get(oscillator, ())
+    lines = [line for line in lines if not line.split() or line.split()[0] not in dropped]
     if oscillator == "fit":
-        lines = [line for line in lines
-                 if not line.split() or line.split()[0] not in ("xdco", "xdiv2", "xdiv", "xdrv", "cw_dco")]
-        lines.insert(lines.index(".ends ligclk"), "xosc itune div_rst_n fb vddc vssc osc_fit")
+        # The stand-in integrates its phase on nodes against ground, where a mV of bounce would be ps.
+        lines.insert(lines.index(".ends ligclk"), "xosc itune div_rst_n fb vddo 0 osc_fit")
     return "\n".join(lines)
 
 
@@ -91,115 +140,276 @@ def swap_text(text, behavioural):
     return "\n".join(lines)
 
 
-def oscillator_model(fit, divider_delay):
+def subcircuits(text):
+    """Ports, instances and nets of every subcircuit in a netlist."""
+    found = {}
+    current = None
+    for line in logical_lines(text.lower()):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            current = found[words[1]] = {"ports": ports, "instances": [], "nets": set()}
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            if words[0].startswith("x"):
+                nodes = [word for word in words[1:] if "=" not in word]
+                current["instances"].append((words[0], nodes[:-1], nodes[-1]))
+                current["nets"].update(nodes[:-1])
+            elif words[0][0] in "crlvib":
+                current["nets"].update(words[1:3])
+    return found
+
+
+def inner_nodes(library, cell, path):
+    """Every net inside an instance of cell, by its full ngspice name, down through the project's own cells."""
+    entry = library[cell]
+    nodes = [f"{path}.{net}" for net in sorted(entry["nets"] - set(entry["ports"]) - {"0"})]
+    for name, _, child in entry["instances"]:
+        if child in library:
+            nodes += inner_nodes(library, child, f"{path}.{name}")
+    return nodes
+
+
+def state_nodes(cells, part):
+    """Nets whose state a slice takes over: the detector from the settling run, or the ring, dividers and
+    clock driver from the DCO run. The DAC and the bias start from their operating point."""
+    text = "\n".join([pathlib.Path(cells).read_text(), (ROOT / "analog" / "detector.spice").read_text(),
+                      (ROOT / "analog" / "ligclk.spice").read_text()])
+    library = subcircuits(text)
+    top = {name: (nodes, child) for name, nodes, child in library["ligclk"]["instances"]}
+    ports = library["ligclk"]["ports"]
+
+    def outside(net):
+        return net if net in ports else f"xtop.{net}"
+
+    if part == "detector":
+        return inner_nodes(library, "detector", "xtop.xdet") + [outside("b"), outside("bb")]
+    nodes = []
+    for name in ("xdco", "xdiv2", "xdiv", "xdrv"):
+        nodes += inner_nodes(library, top[name][1], f"xtop.{name}")
+    return nodes + [outside(net) for net in ("itune", "dco_out", "div2_q", "div2_qb", "fb")]
+
+
+def oscillator_model(fit, divider_delay, scale=1.0):
     """osc_behav with its table and input fitted at this corner, or with its own table."""
     if fit is None:
         return (".subckt osc_fit itune rst_n fb vdd vss\nxosc itune rst_n fb vdd vss osc_behav "
                 f"n={N_DIV} tdiv={divider_delay:.4g}\n.ends osc_fit\n")
-    points = fit["points"]
     params = [f"n={N_DIV}", f"tdiv={divider_delay:.4g}", f"vth={fit['vth']:.5g}", f"beta={fit['beta']:.5g}", "ibase=0"]
-    for index, (current, frequency) in enumerate(points):
-        params.append(f"i{index}={current:.6g} f{index}={frequency:.7g}")
+    for index, (current, frequency) in enumerate(fit["points"]):
+        params.append(f"i{index}={current:.6g} f{index}={frequency * scale:.7g}")
     return ".subckt osc_fit itune rst_n fb vdd vss\nxosc itune rst_n fb vdd vss osc_behav " + " ".join(params) + \
         "\n.ends osc_fit\n"
 
 
+# DECKS
+
 def driven(name, level, vdd):
     """A static logic line through a real inverter from the logic supply."""
-    return [f"v_{name} {name}_n 0 {0 if level else vdd}", f"x_{name} {name}_n {name} vddd 0 drvinv"]
+    return [f"v_{name} {name}_n 0 {0 if level else vdd}", f"x_{name} {name}_n {name} vddd vssd drvinv"]
 
 
-def deck(run, presets, corner, header, cells, cosim_lines, behavioural, t_ref0, t_stop, t_max, single=False):
+def supply_lines(vdd, package=True):
+    if not package:
+        lines = ["* SUPPLIES, IDEAL AT THE PINS"]
+        for power, ground in SUPPLIES:
+            lines += [f"vsup_{power} {power} 0 {vdd}", f"vsup_{ground} {ground} 0 0"]
+        return lines + [""]
+    lines = ["* SUPPLIES THROUGH THE PACKAGE",
+             "* Each pair has its own pins. The pairs share the p-substrate on the die, which the deck does",
+             "* not model, as every nfet body sits at its own pair's ground."]
+    for power, ground in SUPPLIES:
+        lines += [f"vsup_{power} {power}_board 0 {vdd}",
+                  f"xpkg_{power} {power}_board {power} package",
+                  f"xpkg_{ground} 0 {ground} package"]
+    return lines + [""]
+
+
+def logic_pulse_lines(first_edge, vdd, logic_power, single=False):
+    """The logic's supply current, a trapezoid after every reference edge with the charge of logic_power."""
+    charge = logic_power / vdd * T_REF
+    shape = LOGIC_PULSE
+    peak = charge / (shape["rise"] / 2 + shape["width"] + shape["fall"] / 2)
+    period = 1.0 if single else T_REF
+    return ["* LOGIC SUPPLY CURRENT",
+            f"ilogic vddd vssd PULSE(0 {peak:.5g} {first_edge + shape['delay']:.6g} {shape['rise']:.4g} "
+            f"{shape['fall']:.4g} {shape['width']:.4g} {period:.6g})", ""]
+
+
+def reference_lines(vdd, rise, start_high=False, single=False, static=False):
+    """50 MHz reference behind 50 ohm and the pad, its mid-swing rising edges at rise + k*T_REF."""
+    if static:
+        source = "0"
+    elif start_high:
+        source = (f"PULSE({vdd} 0 {rise - T_REF / 2 - REF_EDGE / 2:.6g} {REF_EDGE:.4g} {REF_EDGE:.4g} "
+                  f"{T_REF / 2 - REF_EDGE:.6g} {T_REF:.6g})")
+    else:
+        source = (f"PULSE(0 {vdd} {rise - REF_EDGE / 2:.6g} {REF_EDGE:.4g} {REF_EDGE:.4g} "
+                  f"{T_REF / 2 - REF_EDGE:.6g} {1.0 if single else T_REF:.6g})")
+    return ["* REFERENCE, 50 OHM AND PAD", f"vref ref_src 0 {source}", "rref ref_src ref_pad 50",
+            "cpad ref_pad 0 1p", ""]
+
+
+def release_lines(vdd, divider_release, hold_release, logic_release):
+    """Divider reset, PFD hold and logic reset, each through a kit inverter; None keeps a line released."""
+    edge = 100e-12
+    lines = ["* RELEASE OF DIVIDER, PFD AND LOGIC"]
+    for source, node, at in (("rel_n", "div_rst_n", divider_release), ("hold_n", "hold", hold_release),
+                             ("lrst_n", "logic_rst_n", logic_release)):
+        high_first = node != "hold"
+        if at is None:
+            lines.append(f"v_{source} {source} 0 {0 if high_first else vdd}")
+        elif high_first:
+            lines.append(f"v_{source} {source} 0 PWL(0 {vdd} {at:.6g} {vdd} {at + edge:.6g} 0)")
+        else:
+            lines.append(f"v_{source} {source} 0 PWL(0 0 {at:.6g} 0 {at + edge:.6g} {vdd})")
+        lines.append(f"x_{source} {source} {node} vddd vssd drvinv")
+    return lines + [""]
+
+
+def dac_levels(code):
+    unary = code >> 5
+    levels = {f"t{k}": int(k < unary) for k in range(63)}
+    levels.update({f"d{k}": code >> k & 1 for k in range(5)})
+    return levels
+
+
+def initial_lines(values):
+    lines = []
+    items = sorted(values.items())
+    for start in range(0, len(items), 4):
+        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in items[start:start + 4]))
+    return lines
+
+
+def deck(kind, corner, header, cells, presets, body, saved, t_stop, t_max, behavioural=(), raw="run.raw",
+         reltol=1e-4):
+    """One lock deck: kind is "settling" (fitted oscillator), "dco" (DCO, dividers and driver alone) or
+    "slice" (every block on transistors). body holds the reference, release, logic and initial lines."""
     vdd = corner["vdd"]
     band = presets["band"]
     levels = {"band3": band >> 3 & 1, "band2": band >> 2 & 1, "band1": band >> 1 & 1, "band0": band & 1,
               "r1": 0, "r0": 0, "cal": 0, "fast": 0, "n1": 0, "n0": 1}
     ports = (["ref_pad", "clk_out", "ref_clk", "fb", "b"] + DAC_LINES + CONTROLS + ["div_rst_n"]
-             + ["vdda", "0", "vddc", "0"])
-    oscillator = "transistor" if run == "slice" else "fit"
+             + [net for pair in SUPPLIES for net in pair])
+    oscillator = {"settling": "fit", "dco": "dco", "slice": "transistor"}[kind]
 
-    lines = [f"ligclk lock run, {run}, {corner['name']}",
+    lines = [f"ligclk lock run, {kind}, {corner['name']}",
              f".include {header}", f".include {cells}",
              f".include {ROOT / 'bench' / 'drivers.spice'}",
              f".include {ROOT / 'bench' / 'behav' / 'osc.spice'}"]
     for name in sorted(set(behavioural)):
         lines.append(f".include {ROOT / 'bench' / 'behav' / (name + '.spice')}")
     detector = (ROOT / "analog" / "detector.spice").read_text()
-    top = top_text(oscillator)
-    lines += ["", swap_text(detector, behavioural), "", swap_text(top, behavioural), ""]
+    lines += ["", swap_text(detector, behavioural), "", swap_text(top_text(oscillator), behavioural), ""]
     if oscillator == "fit":
-        lines.append(oscillator_model(presets["fit"], presets["divider_delay"]))
+        lines.append(oscillator_model(presets["fit"], presets["divider_delay"], presets.get("fit_scale", 1.0)))
 
-    lines += ["* SUPPLIES", f"vdda vdda 0 {vdd}", f"vddc vddc 0 {vdd}", f"vddd vddd 0 {vdd}", ""]
-    lines += ["* REFERENCE, 50 OHM AND PAD",
-              f"vref ref_src 0 PULSE(0 {vdd} {t_ref0:.6g} {REF_EDGE:.4g} {REF_EDGE:.4g} "
-              + (f"{T_REF / 2 - REF_EDGE:.6g} 1)" if single else f"{T_REF / 2 - REF_EDGE:.6g} {T_REF:.6g})"),
-              "rref ref_src ref_pad 50", "cpad ref_pad 0 1p", ""]
+    lines += supply_lines(vdd, package=kind != "settling" or SETTLING_PACKAGE)
+    lines += body
     lines.append("* STATIC LINES")
     for name, level in levels.items():
         lines += driven(name, level, vdd)
-    edge = 100e-12
-    lines += ["* RELEASE OF DIVIDER, PFD AND LOGIC",
-              f"v_rel rel_n 0 PWL(0 {vdd} {T_RELEASE:.6g} {vdd} {T_RELEASE + edge:.6g} 0)",
-              "x_rel rel_n div_rst_n vddd 0 drvinv",
-              f"v_hold hold_n 0 PWL(0 0 {T_RELEASE:.6g} 0 {T_RELEASE + edge:.6g} {vdd})",
-              "x_hold hold_n hold vddd 0 drvinv",
-              "x_rst rel_n logic_rst_n vddd 0 drvinv", ""]
-    lines += ["* LOGIC"] + cosim_lines + [""]
-    lines += ["* LOADS", "cl_clk clk_out 0 200f", "cl_lock lock 0 5f"]
+    lines += ["", "* LOADS", "cl_clk clk_out 0 200f", "cl_lock lock 0 5f"]
     if oscillator == "fit":
         lines.append("r_clk clk_out 0 1meg")
-    lines.append("")
-    lines += ["* IP", "xtop " + " ".join(ports) + " ligclk", ""]
+    if oscillator == "dco":
+        lines += ["r_b b 0 1meg", "r_lock lock 0 1meg"]
+    lines += ["", "* IP", "xtop " + " ".join(ports) + " ligclk", ""]
+    lines += [f".options method=trap reltol={reltol:g}", ""]
 
-    initial = presets["trim"]
-    lines += [f".ic v(xtop.xdet.intp)={initial['intp']:.5g} v(xtop.xdet.intn)={initial['intn']:.5g}"]
-    lines += [".options method=trap reltol=1e-4", ""]
-
-    saved = ["v(ref_clk)", "v(fb)", "v(b)", "v(lock)", "i(vdda)", "i(vddc)"]
-    saved += [f"v({name})" for name in DAC_LINES]
-    if oscillator == "transistor":
-        saved += ["v(xtop.dco_out)", "v(clk_out)"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [".control", "set num_threads=1", "set filetype=binary",
               "save " + " ".join(saved),
               f"tran {t_max:.4g} {t_stop:.6g} 0 {t_max:.4g}",
-              "wrdata waves.txt " + " ".join(saved),
+              f"write {raw}",
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def read_raw(path):
+    """Columns of an ngspice binary raw file of real data, by variable name without v()."""
+    path = pathlib.Path(path)
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise spice.SimulationError(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {line.split(":")[0]: line.split(":", 1)[1].strip() for line in header if ":" in line}
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        first = header.index("Variables:") + 1
+        names = [entry.split()[1] for entry in header[first:first + count]]
+    except (KeyError, ValueError, IndexError) as error:
+        raise spice.SimulationError(f"{path}: garbled header ({error})") from error
+    if "complex" in fields.get("Flags", "") or len(names) != count:
+        raise spice.SimulationError(f"{path}: garbled header")
+    size = count * points * 8
+    start = marker + len(b"Binary:\n")
+    if len(data) - start != size:
+        raise spice.SimulationError(f"{path}: {len(data) - start} bytes of data for {points} points of {count}")
+    values = np.frombuffer(data, dtype="<f8", count=count * points, offset=start)
+    table = values.reshape(points, count)
+    # XSPICE events can repeat a time point; the later sample is the settled one
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise spice.SimulationError(f"{path}: time runs backwards")
+    table = table[np.append(np.diff(time) > 0, True)]
+    columns = {}
+    for index, name in enumerate(names):
+        key = name.lower()
+        match = re.fullmatch(r"v\((.*)\)", key)
+        columns[match.group(1) if match else key] = table[:, index]
+    return columns
+
+
+def snapshot(table, nodes, moment):
+    missing = [node for node in nodes if node not in table]
+    if missing:
+        raise spice.SimulationError(f"no saved data for {', '.join(missing[:5])}")
+    time = table["time"]
+    if not time[0] <= moment <= time[-1]:
+        raise measure.MeasurementError(f"snapshot at {moment:.6g} s is outside the run")
+    return {node: float(np.interp(moment, time, table[node])) for node in nodes}
+
+
 # MEASUREMENTS
 
-def codes_at(table, times, vdd):
-    """DAC code from the DAC lines at the given times."""
-    time_axis = table["time"]
+def cycle_codes(rows, edges):
+    """The filter's code after each reference edge, from the logic's state lines at the falling edges."""
+    times = np.array([row["time"] for row in rows])
     codes = []
-    for moment in times:
-        index = np.searchsorted(time_axis, moment)
-        if index >= len(time_axis):
-            raise measure.MeasurementError(f"code asked at {moment:.3e} s, after the run's end")
-        bits = {name: table[f"v({name})"][index] > vdd / 2 for name in DAC_LINES}
-        unary = sum(bits[f"t{k}"] for k in range(63))
-        codes.append(32 * unary + sum(bits[f"d{k}"] << k for k in range(5)))
+    for edge in edges:
+        inside = np.flatnonzero((times > edge) & (times < edge + T_REF))
+        if inside.size != 1:
+            raise measure.MeasurementError(f"{inside.size} logic state lines in the cycle after {edge:.6g} s")
+        codes.append(rows[inside[0]]["code"])
     return np.array(codes)
 
 
-def loop_figures(table, vdd):
+def cycle_figures(table, rows, vdd):
     time_axis = table["time"]
-    ref_edges = measure.crossings(time_axis, table["v(ref_clk)"], vdd / 2)
-    fb_edges = measure.crossings(time_axis, table["v(fb)"], vdd / 2)
+    ref_edges = measure.crossings(time_axis, table["ref_clk"], vdd / 2)
+    fb_edges = measure.crossings(time_axis, table["fb"], vdd / 2)
     errors = measure.phase_errors(ref_edges, fb_edges, T_REF)
-    locked = measure.lock_flag(time_axis, table["v(lock)"], time_axis[-1], vdd)
     edges = ref_edges[:len(errors)]
-    codes = codes_at(table, edges[edges + 15e-9 < time_axis[-1]] + 15e-9, vdd)
-    codes = np.concatenate([codes, np.full(len(edges) - len(codes), codes[-1])])
-    flags = np.interp(edges, time_axis, table["v(lock)"]) > vdd / 2
-    return edges, errors, bool(locked), codes, flags
+    edges = edges[edges + T_REF / 2 < time_axis[-1]]
+    errors = errors[:len(edges)]
+    flags = measure.lock_flags(time_axis, table["lock"], edges + T_REF / 2, vdd)
+    return edges, errors, flags, cycle_codes(rows, edges)
+
+
+def mean_power_mw(table, supply, start, stop, vdd):
+    current = -table[f"i(vsup_{supply})"] if f"i(vsup_{supply})" in table else -table[f"vsup_{supply}#branch"]
+    return measure.power_mw(table["time"], np.full_like(table["time"], vdd), current, start, stop)
 
 
 # PRESETS
 
-def presets_at(folder, header, cells, corner, behavioural):
+def presets_at(folder, header, cells, corner, behavioural, slots, ring_length=DCO_SETTLE):
     """Band, code, oscillator fit, trim and divider delay from the block benches at this corner.
 
     A stand-in DAC takes the stand-in oscillator's own table, and stand-in detector blocks start from a
@@ -210,21 +420,27 @@ def presets_at(folder, header, cells, corner, behavioural):
         (folder / name).mkdir(exist_ok=True)
     vdd = corner["vdd"]
     detector_blocks = set(DETECTOR) & set(behavioural)
+    chosen = {}
+    chosen_ready = threading.Event()
 
     def oscillator():
-        if "dac" in behavioural:
-            return {"band": 7, "code": 1024, "kdco": 78e3, "fit": None}
-        chosen = dco.preset(folder / "dco", header, cells, f_target_hz=F_OUT, vdd=vdd)
-        fit = dco.fit(folder / "fit", header, cells, chosen["band"], vdd=vdd)
+        try:
+            if "dac" in behavioural:
+                return {"band": 7, "code": 1024, "kdco": 78e3, "fit": None}
+            with slots:
+                chosen.update(dco.preset(folder / "dco", header, cells, f_target_hz=F_OUT, vdd=vdd))
+        finally:
+            chosen_ready.set()
+        with slots:
+            fit = dco.fit(folder / "fit", header, cells, chosen["band"], vdd=vdd)
         # one more step of the interpolation, from the frequency checked at the first code
-        code = round(chosen["code"] + (F_OUT - chosen["f_at_code"]) / chosen["kdco_hz_per_lsb"])
-        return {"band": chosen["band"], "code": int(np.clip(code, 0, 2047)), "kdco": chosen["kdco_hz_per_lsb"],
-                "fit": fit}
+        return {"band": chosen["band"], "code": refined_code(chosen), "kdco": chosen["kdco_hz_per_lsb"], "fit": fit}
 
     def divider_delay():
         if "dac" in behavioural:
             return 400e-12
-        case = divider.run_frequency(folder / "divider", header, cells, F_OUT / 1e6, [N_DIV // 2], vdd)
+        with slots:
+            case = divider.run_frequency(folder / "divider", header, cells, F_OUT / 1e6, [N_DIV // 2], vdd)
         if not case[N_DIV // 2]["ok"]:
             raise spice.SimulationError(f"divider miscounts at {F_OUT / 1e6:g} MHz: {case}")
         return case[N_DIV // 2]["fb_delay"]
@@ -232,29 +448,255 @@ def presets_at(folder, header, cells, corner, behavioural):
     def trim():
         if detector_blocks:
             return {"offset_density": 0.5, "intp": vdd / 2, "intn": vdd / 2}
-        return detector.trim(folder / "trim", header, cells, corner["name"])
+        with slots:
+            return detector.trim(folder / "trim", header, cells, corner["name"])
 
-    # the three preset benches are independent, so they run side by side
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = [pool.submit(oscillator), pool.submit(divider_delay), pool.submit(trim)]
+    def ring():
+        chosen_ready.wait()
+        if "dac" in behavioural or not chosen:
+            return None
+        with slots:
+            return settle_ring(folder / "ring", corner, header, cells, chosen["band"], refined_code(chosen), ring_length)
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        jobs = [pool.submit(job) for job in (oscillator, divider_delay, trim, ring)]
         presets = jobs[0].result()
         presets["divider_delay"] = jobs[1].result()
         presets["trim"] = jobs[2].result()
+        presets["ring"] = jobs[3].result()
     presets["offset"] = int(round((2 * presets["trim"]["offset_density"] - 1) * 256))
+    if presets["ring"]:
+        settle_preset(presets)
     return presets
 
 
+def refined_code(chosen):
+    code = round(chosen["code"] + (F_OUT - chosen["f_at_code"]) / chosen["kdco_hz_per_lsb"])
+    return int(np.clip(code, 0, 2047))
+
+
+def settle_preset(presets):
+    """Scales the fitted table to the settled ring and moves the preset code onto 800 MHz with it."""
+    fit = presets["fit"]
+    ring = presets["ring"]
+    table = np.array(fit["table"], dtype=float)
+    codes, currents, frequencies = table[:, 0], table[:, 1], table[:, 2]
+    current = np.interp(ring["code"], codes, currents)
+    scale = ring["f_settled"] / np.interp(current, currents, frequencies)
+    above = int(np.clip(np.searchsorted(codes, ring["code"]), 1, len(codes) - 1))
+    slope = scale * (frequencies[above] - frequencies[above - 1]) / (codes[above] - codes[above - 1])
+    if slope <= 0:
+        raise measure.MeasurementError("the fitted table falls with the code")
+    presets["fit_scale"] = float(scale)
+    presets["kdco"] = float(slope)
+    presets["code"] = int(np.clip(round(ring["code"] + (F_OUT - ring["f_settled"]) / slope), 0, 2047))
+
+
+def preset_error_hz(presets):
+    """The fitted oscillator's frequency at the preset code less 800 MHz."""
+    table = np.array(presets["fit"]["table"], dtype=float)
+    current = np.interp(presets["code"], table[:, 0], table[:, 1])
+    return float(np.interp(current, table[:, 1], table[:, 2]) * presets.get("fit_scale", 1.0) - F_OUT)
+
+
+def settle_ring(folder, corner, header, cells, band, code, length=DCO_SETTLE):
+    """The DCO, dividers and clock driver alone at a fixed code until the ring has settled: its frequency,
+    the tail of its settling, and the state of every node at the last fb edge less SLICE_FIRST_FB."""
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner["vdd"]
+    presets = {"band": band}
+    # The divider is held through the operating point, which finds no state of a free-running TSPC.
+    body = reference_lines(vdd, 0, static=True) + release_lines(vdd, DCO_RELEASE, None, None)
+    body.append("* DAC CODE")
+    for name, level in dac_levels(code).items():
+        body += driven(name, level, vdd)
+    # the operating point finds no ring state of its own, as in the DCO bench
+    body += ["", ".ic v(xtop.xdco.n1)=0", ""]
+    nodes = state_nodes(cells, "ring")
+    saved = [f"v({node})" for node in nodes] + ["v(xtop.dco_out)", "v(fb)"]
+    t_max = 1 / F_OUT / DCO_STEPS
+    text = deck("dco", corner, header, cells, presets, body, saved, length, t_max, raw="ring.raw", reltol=DCO_RELTOL)
+    usage = []
+    spice.run(text, folder, "ring", usage)
+    table = read_raw(folder / "ring.raw")
+
+    edges = measure.crossings(table["time"], table["xtop.dco_out"], vdd / 2)
+    windows = []
+    window = length / 4
+    for stop in (length - 2 * window, length - window, length):
+        inside = edges[(edges > stop - window) & (edges <= stop)]
+        windows.append((inside.size - 1) / (inside[-1] - inside[0]))
+    fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2)
+    moment = fb_edges[-1] - SLICE_FIRST_FB
+    return {"code": code, "f_settled": windows[-1], "f_windows": windows, "moment": moment,
+            "state": snapshot(table, nodes, moment), "cpu_s": usage[0][0]}
+
+
+# RUNS
+
+class Runner:
+    def __init__(self, folder, corner, header, cells, presets, slots, behavioural, logic_power):
+        self.folder = folder
+        self.corner = corner
+        self.header = header
+        self.cells = cells
+        self.presets = presets
+        self.slots = slots
+        self.behavioural = behavioural
+        self.vdd = corner["vdd"]
+        self.logic_power = logic_power
+
+    def run(self, text, folder, name):
+        usage = []
+        with self.slots:
+            spice.run(text, folder, name, usage)
+        return usage[0][0]
+
+    def settling(self, name, cycles, t_max):
+        """From preset codes with the reference 40 ps early, the logic through d_cosim from its reset."""
+        from bench.cosim import build as cosim
+        vdd = self.vdd
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        logic = cosim.build(folder / "logic", self.presets["code"], self.presets["offset"])
+        logic_lines = cosim.deck_lines(logic, inputs=("ref_clk", "b", "logic_rst_n"), vdd=vdd, supply="vddd",
+                                       ground="vssd")
+        detector_nodes = state_nodes(self.cells, "detector")
+        saved = ["v(ref_clk)", "v(fb)", "v(b)", "v(lock)"] + [f"i(vsup_{supply})" for supply, _ in SUPPLIES]
+        if not set(DETECTOR) & set(self.behavioural):
+            saved += [f"v({node})" for node in detector_nodes]
+        trim = self.presets["trim"]
+        initial = [f".ic v(xtop.xdet.intp)={trim['intp']:.5g} v(xtop.xdet.intn)={trim['intn']:.5g}", ""]
+
+        def body(rise, single):
+            return (reference_lines(vdd, rise, single=single) + release_lines(vdd, T_RELEASE, T_RELEASE, T_RELEASE)
+                    + logic_pulse_lines(rise, vdd, self.logic_power, single) + ["* LOGIC"] + logic_lines + [""] + initial)
+
+        # a short run finds the first feedback edge after release and the reference's delay to the PFD
+        probe = deck("settling", self.corner, self.header, self.cells, self.presets, body(PROBE_EDGE, True), saved,
+                     T_RELEASE + 1.2 * T_REF, t_max, self.behavioural, raw="probe.raw")
+        cpu = self.run(probe, folder, "probe")
+        table = read_raw(folder / "probe.raw")
+        first_fb = measure.crossings(table["time"], table["fb"], vdd / 2)
+        ref_clk = measure.crossings(table["time"], table["ref_clk"], vdd / 2)
+        if len(first_fb) == 0 or len(ref_clk) != 1:
+            raise spice.SimulationError(f"{name}: {len(first_fb)} feedback and {len(ref_clk)} reference edges "
+                                        "in the probe run")
+        delay = ref_clk[0] - PROBE_EDGE
+        rise = first_fb[0] - PHASE_START - delay
+
+        text = deck("settling", self.corner, self.header, self.cells, self.presets, body(rise, False), saved,
+                    rise + cycles * T_REF + 2e-9, t_max, self.behavioural)
+        cpu += self.run(text, folder, "run")
+        table = read_raw(folder / "run.raw")
+        rows = cosim.read_state(folder / "logic_state.txt")
+        return {"table": table, "rows": rows, "delay": delay, "cpu_s": cpu, "nodes": detector_nodes}
+
+    def cut(self, settled):
+        """The slices' start: the state at the settling run's last reference edge, SLICE_FIRST_FB before it."""
+        edges, errors, flags, codes = cycle_figures(settled["table"], settled["rows"], self.vdd)
+        last = len(edges) - 1
+        times = np.array([row["time"] for row in settled["rows"]])
+        before = np.flatnonzero((times > edges[last - 1]) & (times < edges[last]))
+        if before.size != 1:
+            raise measure.MeasurementError(f"{before.size} logic state lines before the last reference edge")
+        row = settled["rows"][before[0]]
+        return {"edge": float(edges[last]), "error": float(errors[last]), "flag": bool(flags[last - 1]),
+                "delay": settled["delay"], "logic": row}
+
+    def slice(self, name, start, steps, shift, settled_table, detector_nodes, cycles=SLICE_CYCLES):
+        """Ten reference cycles on transistors from the settling run's state, the reference moved earlier by
+        shift. A probe of the same deck places the first reference edge against the first fb edge."""
+        from bench.cosim import build as cosim
+        vdd = self.vdd
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        row = start["logic"]
+        state = {key: row[key] for key in ("dac_code", "integral", "residue", "last_bit", "last_valid", "history",
+                                           "lock")}
+        logic = cosim.build(folder / "logic", row["code"], self.presets["offset"], state=state)
+        logic_lines = cosim.deck_lines(logic, inputs=("ref_clk", "b", "logic_rst_n"), vdd=vdd, supply="vddd",
+                                       ground="vssd")
+        ring = self.presets["ring"]["state"]
+        saved = (["v(ref_clk)", "v(fb)", "v(b)", "v(lock)", "v(xtop.dco_out)", "v(clk_out)"]
+                 + [f"i(vsup_{supply})" for supply, _ in SUPPLIES])
+        t_max = 1 / F_OUT / steps
+
+        def text(rise, stop, raw):
+            # slice time 0 is the settling run's time start["edge"] - rise
+            detector = snapshot(settled_table, detector_nodes, start["edge"] - (rise + shift))
+            source = rise - start["delay"]
+            body = (reference_lines(vdd, source, start_high=True)
+                    + release_lines(vdd, None, SLICE_RELEASE, SLICE_RELEASE)
+                    + logic_pulse_lines(source, vdd, self.logic_power) + ["* LOGIC"] + logic_lines + [""]
+                    + ["* STATE FROM THE SETTLING RUN AND THE SETTLED RING"] + initial_lines({**detector, **ring}) + [""])
+            return deck("slice", self.corner, self.header, self.cells, self.presets, body, saved, stop, t_max, raw=raw)
+
+        nominal = SLICE_FIRST_FB - start["error"] - shift
+        cpu = self.run(text(nominal, SLICE_FIRST_FB + PROBE_TAIL, "probe.raw"), folder, "probe")
+        table = read_raw(folder / "probe.raw")
+        first_fb = measure.crossings(table["time"], table["fb"], vdd / 2)
+        if first_fb.size != 1:
+            raise spice.SimulationError(f"{name}: {first_fb.size} feedback edges in the probe run")
+        rise = first_fb[0] - start["error"] - shift
+        cpu += self.run(text(rise, rise + cycles * T_REF + PROBE_TAIL, "run.raw"), folder, "run")
+        table = read_raw(folder / "run.raw")
+        rows = cosim.read_state(folder / "logic_state.txt")
+        return {"table": table, "rows": rows, "rise": rise, "cpu_s": cpu, "cycles": cycles}
+
+
+# FIGURES
+
+def settling_figures(folder, corner, settled, label):
+    edges, errors, flags, codes = cycle_figures(settled["table"], settled["rows"], corner["vdd"])
+    np.savetxt(folder / f"{label}_cycles.txt", np.column_stack([edges, errors, codes, flags]),
+               header=f"{corner['name']} {label} run: ref_edge_s phase_error_s dac_code lock")
+    first = measure.lock_cycle(flags)
+    return {"held_cycles": measure.held_cycles(errors, flags, LOCK_LIMIT),
+            "lock_cycle": -1 if first is None else first,
+            "error_end_ps": errors[-1] * 1e12,
+            "errors": errors, "flags": flags}
+
+
+def slice_figures(result, vdd):
+    table = result["table"]
+    time_axis = table["time"]
+    rise = result["rise"]
+    stop = rise + result["cycles"] * T_REF
+    ref_edges = measure.crossings(time_axis, table["ref_clk"], vdd / 2)
+    fb_edges = measure.crossings(time_axis, table["fb"], vdd / 2)
+    ref_edges = ref_edges[ref_edges < stop - T_REF / 2]
+    errors = measure.phase_errors(ref_edges, fb_edges, T_REF)
+    fb_edges = fb_edges[(fb_edges > rise - T_REF / 2) & (fb_edges < stop + T_REF / 2)]
+    dco_edges = measure.crossings(time_axis, table["xtop.dco_out"], vdd / 2)
+    clock = measure.crossings(time_axis, table["clk_out"], vdd / 2)
+    clock = clock[(clock >= rise) & (clock < stop)]
+    flags = measure.lock_flags(time_axis, table["lock"], ref_edges + T_REF / 2, vdd)
+    codes = cycle_codes(result["rows"], ref_edges)
+    power = {supply: mean_power_mw(table, supply, rise, stop, vdd) for supply, _ in SUPPLIES}
+    return {"counts": measure.cycle_counts(dco_edges, fb_edges), "errors": errors, "clock": clock,
+            "flags": flags, "codes": codes, "power": power}
+
+
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Lock run of ligclk at one corner: settling run and slices")
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--behavioural", default="", help="comma-separated blocks run as stand-ins (run A)")
-    parser.add_argument("--runs", default="settling,slice")
+    parser.add_argument("--behavioural", default="", help="comma-separated blocks run as stand-ins (settling run)")
+    parser.add_argument("--runs", default="settling,slice", help="settling, slice, or both")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES)
+    parser.add_argument("--step", type=float, default=SETTLE_STEP, help="largest step of the settling run, s")
+    parser.add_argument("--step-check", action="store_true", help="also run the settling run at half the step")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--slots", default=os.environ.get("LOOP_SLOTS"),
+                        help="folder of lock files that bounds the ngspice runs of every lock run sharing it")
     parser.add_argument("--name", default="loop", help="run folder under build/run/CORNER")
     parser.add_argument("--presets", help="presets.json of an earlier run at the same corner, instead of the benches")
+    parser.add_argument("--logic-power", choices=["stand-in", "netlist"], default="stand-in",
+                        help="the logic's power: the plan's 1.5 mW, or the synthesised netlist's (bench/rtl/power.py)")
+    parser.add_argument("--model-params", help="the model's parameters at this corner, for step_error_pct")
+    parser.add_argument("--ring-ns", type=float, default=DCO_SETTLE * 1e9, help=argparse.SUPPRESS)
+    parser.add_argument("--slice-cycles", type=int, default=SLICE_CYCLES, help=argparse.SUPPRESS)
     arguments = parser.parse_args()
-
-    from bench.cosim import build as cosim
 
     corner = spice.corner(arguments.corner)
     folder = spice.workdir(arguments.name, corner["name"])
@@ -262,98 +704,141 @@ def main():
     cells = spice.netlist(folder, CELLS)
     vdd = corner["vdd"]
     runs = arguments.runs.split(",")
+    if not set(runs) <= {"settling", "slice"} or not runs:
+        parser.error(f"--runs takes settling and slice, got {arguments.runs}")
     behavioural = [name for name in arguments.behavioural.split(",") if name]
     if behavioural == ["all"]:
         behavioural = BEHAVIOURAL
+    slots = Slots(arguments.jobs, arguments.slots)
 
+    # PRESETS
     clock = Usage()
     if arguments.presets:
         presets = json.loads(pathlib.Path(arguments.presets).read_text())
+        if "slice" in runs and not presets.get("ring"):
+            presets["ring"] = settle_ring(folder / "ring", corner, header, cells, presets["band"], presets["code"],
+                                          arguments.ring_ns * 1e-9)
+            settle_preset(presets)
+        (folder / "presets.json").write_text(json.dumps(presets, indent=1, default=float))
     else:
-        presets = presets_at(folder, header, cells, corner, behavioural)
+        presets = presets_at(folder, header, cells, corner, behavioural, slots, arguments.ring_ns * 1e-9)
+        (folder / "presets.json").write_text(json.dumps(presets, indent=1, default=float))
+    ring = presets.get("ring")
     print(f"preset_band = {presets['band']}")
     print(f"preset_code = {presets['code']}")
     print(f"kdco_khz = {presets['kdco'] / 1e3:.2f}")
     print(f"preset_offset = {presets['offset']}")
+    if ring:
+        windows = ring["f_windows"]
+        print(f"ring_settled_mhz = {windows[-1] / 1e6:.4f}")
+        print(f"ring_tail_ppm = {(windows[-1] / windows[-2] - 1) * 1e6:.1f}")
+        print(f"ring_tail_before_ppm = {(windows[-2] / windows[-3] - 1) * 1e6:.1f}")
+        print(f"fit_scale_ppm = {(presets['fit_scale'] - 1) * 1e6:.0f}")
+        print(f"ring_cpu_s = {ring['cpu_s']:.1f}")
+    if presets.get("fit"):
+        print(f"preset_error_khz = {preset_error_hz(presets) / 1e3:.1f}")
     print(f"presets_cpu_s = {clock.cpu_s():.1f}")
-    (folder / "presets.json").write_text(json.dumps(presets, indent=1, default=float))
+    if arguments.logic_power == "netlist":
+        from bench.rtl import power as logic_power_run
+        logic_figures = logic_power_run.measure(folder / "logic_power")
+        logic_power = logic_figures["logic_power_mw"] * 1e-3
+        logic_source = f"the synthesised netlist's tracking run ({folder / 'logic_power'})"
+    else:
+        logic_power = LOGIC_POWER_STAND_IN
+        logic_source = f"the stand-in figure of {LOGIC_POWER_STAND_IN * 1e3:g} mW"
+    print(f"# logic power from {logic_source}")
+    runner = Runner(folder, corner, header, cells, presets, slots, behavioural, logic_power)
 
-    logic = cosim.build(folder / "logic", presets["code"], presets["offset"])
-    cosim_lines = cosim.xspice_lines(logic, clk="ref_clk", b="b", rst_n="logic_rst_n", vdd=vdd)
-    cosim_lines += [f"x_{name} {name}_n {name} vddd 0 drvinv" for name in cosim.OUTPUTS]
+    # SETTLING RUN
+    start_path = folder / "start.json"
+    detector_nodes = state_nodes(cells, "detector")
+    if "settling" in runs:
+        names = {"settling": arguments.step}
+        if arguments.step_check:
+            names["settling_half"] = arguments.step / 2
+        with ThreadPoolExecutor(max_workers=len(names)) as pool:
+            jobs = {name: pool.submit(runner.settling, name, arguments.cycles, step) for name, step in names.items()}
+            settled = {name: job.result() for name, job in jobs.items()}
+        figures = settling_figures(folder, corner, settled["settling"], "settling")
+        print(f"settling_step_ps = {arguments.step * 1e12:.0f}")
+        print(f"held_cycles = {figures['held_cycles']}")
+        print(f"lock_cycle = {figures['lock_cycle']}")
+        print(f"settling_error_end_ps = {figures['error_end_ps']:.2f}")
+        print(f"settling_cpu_s = {settled['settling']['cpu_s']:.1f}")
+        if arguments.model_params:
+            from model import params as model_params, step
+            parameters = model_params.load(arguments.model_params)
+            errors = figures["errors"]
+            response = step.response(parameters, errors[0], preset_error_hz(presets), presets["code"],
+                                     presets["offset"], len(errors))
+            print(f"step_error_pct = {step.error_pct(response, errors):.1f}")
+        else:
+            print("# step_error_pct needs the model's parameters at this corner (--model-params)")
+        if arguments.step_check:
+            half = settling_figures(folder, corner, settled["settling_half"], "settling_half")
+            count = min(len(half["errors"]), len(figures["errors"]))
+            difference = np.abs(half["errors"][:count] - figures["errors"][:count])
+            print(f"half_step_held_cycles = {half['held_cycles']}")
+            print(f"half_step_lock_cycle = {half['lock_cycle']}")
+            print(f"half_step_error_diff_max_ps = {difference.max() * 1e12:.2f}")
+            print(f"half_step_error_diff_rms_ps = {np.sqrt(np.mean(difference ** 2)) * 1e12:.2f}")
+            print(f"half_step_cpu_s = {settled['settling_half']['cpu_s']:.1f}")
+        start = runner.cut(settled["settling"])
+        settled_table = {key: settled["settling"]["table"][key] for key in ["time"] + detector_nodes}
+        np.savez(folder / "start_state.npz", **settled_table)
+        start_path.write_text(json.dumps(start, indent=1))
+    elif "slice" in runs:
+        start = json.loads(start_path.read_text())
+        archive = np.load(folder / "start_state.npz")
+        settled_table = {key: archive[key] for key in archive.files}
 
-    def simulate(run):
-        cycles = arguments.cycles if run == "settling" else SLICE_CYCLES
-        t_max = 100e-12 if run == "settling" else 1 / F_OUT / 200
-        stand_ins = behavioural if run == "settling" else []
-        run_folder = folder / run
-        run_folder.mkdir(exist_ok=True)
-
-        # a short run finds the first feedback edge after release and the reference's delay to the PFD
-        probe = deck(run, presets, corner, header, cells, cosim_lines, stand_ins,
-                     PROBE_EDGE, T_RELEASE + 1.2 * T_REF, t_max, single=True)
-        spice.run(probe.replace("wrdata waves.txt", "wrdata probe.txt"), run_folder, "probe", usage)
-        table = spice.read_table(run_folder / "probe.txt")
-        first_fb = measure.crossings(table["time"], table["v(fb)"], vdd / 2)
-        ref_clk = measure.crossings(table["time"], table["v(ref_clk)"], vdd / 2)
-        if len(first_fb) == 0 or len(ref_clk) != 1:
-            raise spice.SimulationError(f"{run}: {len(first_fb)} feedback and {len(ref_clk)} reference edges "
-                                        "in the probe run")
-        delay = ref_clk[0] - (PROBE_EDGE + REF_EDGE / 2)
-        t_ref0 = first_fb[0] - PHASE_START - delay - REF_EDGE / 2
-
-        text = deck(run, presets, corner, header, cells, cosim_lines, stand_ins,
-                    t_ref0, t_ref0 + cycles * T_REF + 2e-9, t_max)
-        cost = []
-        spice.run(text, run_folder, "run", cost)
-        usage.extend(cost)
-        return spice.read_table(run_folder / "waves.txt"), cost[0][0]
-
-    # the settling run and the slice need only the presets, so they run side by side
-    usage = []
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        jobs = {run: pool.submit(simulate, run) for run in runs}
-        results = {run: job.result() for run, job in jobs.items()}
-
-    if "settling" in results:
-        table, cpu = results["settling"]
-        edges, errors, locked, codes, flags = loop_figures(table, vdd)
-        held = measure.held_cycles(errors, LOCK_LIMIT, locked)
-        np.savetxt(folder / "settling_cycles.txt", np.column_stack([edges, errors, codes, flags]),
-                   header=f"{corner['name']} settling run: ref_edge_s phase_error_s dac_code lock")
-        print(f"held_cycles = {held}")
-        print(f"settling_lock_end = {int(locked)}")
-        print(f"settling_error_end_ps = {errors[-1] * 1e12:.2f}")
-        print(f"settling_cpu_s = {cpu:.1f}")
-
-    if "slice" in results:
-        table, cpu = results["slice"]
-        edges, errors, locked, codes, flags = loop_figures(table, vdd)
-        np.savetxt(folder / "slice_cycles.txt", np.column_stack([edges, errors, codes, flags]),
-                   header=f"{corner['name']} slice run: ref_edge_s phase_error_s dac_code lock")
-        time_axis = table["time"]
-        dco_edges = measure.crossings(time_axis, table["v(xtop.dco_out)"], vdd / 2)
-        fb_edges = measure.crossings(time_axis, table["v(fb)"], vdd / 2)
-        counts = [int(np.sum((dco_edges > start) & (dco_edges <= stop))) for start, stop in zip(fb_edges, fb_edges[1:])]
-        # the last whole reference cycles of the run
-        first = edges[-SLICE_MEASURED - 1]
-        stop = first + SLICE_MEASURED * T_REF
-        clock = measure.crossings(time_axis, table["v(clk_out)"], vdd / 2)
-        clock = clock[(clock >= first)][:SLICE_MEASURED * N_DIV]
-        power = (measure.power_mw(time_axis, np.full_like(time_axis, vdd), -table["i(vdda)"], first, stop)
-                 + measure.power_mw(time_axis, np.full_like(time_axis, vdd), -table["i(vddc)"], first, stop))
-        print(f"slice_count_min = {min(counts)}")
-        print(f"slice_count_max = {max(counts)}")
-        print(f"slice_code_step = {int(codes[-1]) - presets['code']}")
-        print(f"slice_error_first_ps = {errors[0] * 1e12:.2f}")
-        print(f"slice_error_last_ps = {errors[-1] * 1e12:.2f}")
-        print(f"tie_pp_ps = {measure.tie_pp(clock) * 1e12:.2f}")
-        print(f"spur_dbc = {measure.spur_dbc(clock, F_OUT):.2f}")
-        print(f"power_analog_mw = {power:.3f}")
-        print(f"slice_cpu_s = {cpu:.1f}")
-        steps_full = 76 * N_DIV * 50 + 64 * N_DIV * 200
-        print(f"full_run_estimate_min = {cpu * steps_full / (SLICE_CYCLES * N_DIV * 200) / 60:.1f}")
-    print(f"peak_memory_mb = {max(memory for _, memory in usage):.0f}")
+    # SLICES
+    if "slice" in runs:
+        if not ring:
+            raise spice.SimulationError("the slices need the settled ring of the presets")
+        if not start["flag"] or not start["logic"]["lock"]:
+            print("# the settling run ends without lock, so the slices do not start in lock")
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            main_job = pool.submit(runner.slice, "slice", start, SLICE_STEPS, 0.0, settled_table, detector_nodes,
+                                   arguments.slice_cycles)
+            sign_job = pool.submit(runner.slice, "sign", start, SIGN_STEPS, SIGN_STEP, settled_table, detector_nodes,
+                                   arguments.slice_cycles)
+            main, sign = main_job.result(), sign_job.result()
+        figures = slice_figures(main, vdd)
+        stepped = slice_figures(sign, vdd)
+        np.savetxt(folder / "slice_cycles.txt",
+                   np.column_stack([figures["errors"], figures["codes"], figures["flags"], stepped["errors"],
+                                    stepped["codes"]]),
+                   header=f"{corner['name']} slices: phase_error_s dac_code lock, then with the reference "
+                          f"{SIGN_STEP * 1e12:.0f} ps early")
+        power = figures["power"]
+        analog = sum(power[supply] for supply in ANALOG_SUPPLIES)
+        logic = logic_power * 1e3
+        print(f"slice_start_error_ps = {start['error'] * 1e12:.2f}")
+        print(f"slice_count_min = {figures['counts'].min()}")
+        print(f"slice_count_max = {figures['counts'].max()}")
+        print(f"slice_lock_cycles = {int(figures['flags'].sum())}")
+        print(f"slice_error_first_ps = {figures['errors'][0] * 1e12:.2f}")
+        print(f"slice_error_last_ps = {figures['errors'][-1] * 1e12:.2f}")
+        print(f"slice_error_pp_ps = {np.ptp(figures['errors']) * 1e12:.2f}")
+        print(f"slice_code_min = {figures['codes'].min()}")
+        print(f"slice_code_max = {figures['codes'].max()}")
+        print(f"tie_pp_ps = {measure.tie_pp(figures['clock'], 1 / F_OUT) * 1e12:.2f}")
+        print(f"spur_dbc = {measure.spur_dbc(figures['clock'], F_OUT):.2f}")
+        print(f"sign_error_first_ps = {stepped['errors'][0] * 1e12:.2f}")
+        print(f"sign_code_shift_max = {int((stepped['codes'] - figures['codes']).max())}")
+        print(f"correction_sign = {measure.correction_sign(figures['codes'], stepped['codes'], SIGN_STEP, presets['kdco'])}")
+        for supply, _ in SUPPLIES:
+            print(f"power_{supply}_mw = {power[supply]:.3f}")
+        print(f"power_analog_mw = {analog:.3f}")
+        print(f"power_logic_mw = {logic:.3f}")
+        print(f"power_mw = {analog + logic:.3f}")
+        print(f"# power_mw is the analog pairs of the transistor slice ({folder / 'slice' / 'run.sp'}) plus the "
+              f"logic's {logic:.3f} mW at 50 MHz from {logic_source}; power_vddd_mw is that logic's current pulse "
+              "and the bench's line drivers, drawn in the same slice")
+        print(f"slice_cpu_s = {main['cpu_s']:.1f}")
+        print(f"sign_cpu_s = {sign['cpu_s']:.1f}")
+    print(f"total_cpu_s = {clock.cpu_s():.1f}")
 
 
 if __name__ == "__main__":

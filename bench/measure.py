@@ -3,6 +3,7 @@ import numpy as np
 LOW_THRESHOLD = 0.3    # of vdd
 HIGH_THRESHOLD = 0.7   # of vdd
 MIN_SPUR_PERIODS = 4   # reference periods in a spur window
+WRONG_RATE = 0.01      # edges this far off f_out are another clock
 
 
 class MeasurementError(ValueError):
@@ -103,59 +104,72 @@ def phase_errors(ref_edges, fb_edges, period):
     return fb[first] - ref
 
 
-def held_cycles(errors, limit=30e-12, locked=True):
-    """Reference cycles at the end of the run with |dt| within the limit, counted back from the last."""
+def held_cycles(errors, flags, limit=30e-12):
+    """Reference cycles at the end of the run with |dt| within the limit and lock asserted in that cycle."""
     errors = _vector(errors, "phase errors")
+    flags = np.asarray(flags)
+    if flags.shape != errors.shape:
+        raise MeasurementError(f"{flags.size} lock flags for {errors.size} phase errors")
+    if flags.dtype != bool:
+        raise MeasurementError(f"lock flags must be booleans, got {flags.dtype}")
     limit = _positive(limit, "limit")
-    if not locked:
-        return 0
-    outside = np.flatnonzero(np.abs(errors) > limit)
-    return int(errors.size if outside.size == 0 else errors.size - 1 - outside[-1])
+    held = (np.abs(errors) <= limit) & flags
+    missed = np.flatnonzero(~held)
+    return int(errors.size if missed.size == 0 else errors.size - 1 - missed[-1])
+
+
+def lock_cycle(flags):
+    """First cycle from which lock stays asserted to the end, or None."""
+    flags = np.asarray(flags)
+    if flags.ndim != 1 or flags.size == 0 or flags.dtype != bool:
+        raise MeasurementError("lock flags must be a non-empty 1-D array of booleans")
+    if not flags[-1]:
+        return None
+    low = np.flatnonzero(~flags)
+    return int(0 if low.size == 0 else low[-1] + 1)
+
+
+def lock_flags(t, v, times, vdd):
+    """The lock output at each of the given times, which must find it at a logic level."""
+    t, v = _waveform(t, v, "lock")
+    vdd = _positive(vdd, "vdd")
+    times = _vector(times, "sample times")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasurementError(f"sample times {times.min():.6g} to {times.max():.6g} s are outside the data, "
+                               f"{t[0]:.6g} to {t[-1]:.6g} s")
+    levels = np.interp(times, t, v)
+    between = np.flatnonzero((levels > LOW_THRESHOLD * vdd) & (levels < HIGH_THRESHOLD * vdd))
+    if between.size:
+        index = between[0]
+        raise MeasurementError(f"lock is {levels[index]:.3f} V at {times[index]:.6g} s, between logic thresholds")
+    return levels >= HIGH_THRESHOLD * vdd
 
 
 def lock_flag(t, v, at_time, vdd):
-    t, v = _waveform(t, v, "lock")
-    vdd = _positive(vdd, "vdd")
-    if not t[0] <= at_time <= t[-1]:
-        raise MeasurementError(f"{at_time:.6g} s is outside the data, {t[0]:.6g} to {t[-1]:.6g} s")
-    level = float(np.interp(at_time, t, v))
-    if level >= HIGH_THRESHOLD * vdd:
-        return True
-    if level <= LOW_THRESHOLD * vdd:
-        return False
-    raise MeasurementError(f"lock is {level:.3f} V at {at_time:.6g} s, between logic thresholds")
+    return bool(lock_flags(t, v, [at_time], vdd)[0])
 
 
 # JITTER AND SPUR
 
-def _line(edges, period):
-    index = np.arange(edges.size, dtype=float)
-    if period is None:
-        slope, offset = np.polyfit(index, edges, 1)
-        return offset + slope * index, slope
-    return np.mean(edges - period * index) + period * index, period
-
-
-def tie(edges, period=None):
-    """TIE of rising edges against an ideal clock: fitted by least squares, or of the given period."""
+def tie(edges, period):
+    """TIE of rising edges against an ideal clock of the given period, with only the mean removed."""
     edges = _increasing(edges, "edges", 3)
-    if period is not None:
-        period = _positive(period, "period")
-    _regular(edges, period or float(np.median(np.diff(edges))), "edges")
-    ideal, _ = _line(edges, period)
-    return edges - ideal
+    period = _positive(period, "period")
+    _regular(edges, period, "edges")
+    error = edges - period * np.arange(edges.size)
+    return error - error.mean()
 
 
-def tie_pp(edges, period=None):
+def tie_pp(edges, period):
     error = tie(edges, period)
     return float(error.max() - error.min())
 
 
 def spur_dbc(edges, f_out, f_offset=50e6):
-    """Spur at f_offset from the periodic part of the TIE, as narrowband FM: 20*log10(pi*f_out*A).
+    """Spur at f_offset from the TIE against the ideal period 1/f_out, as narrowband FM: 20*log10(pi*f_out*A).
 
     The edges are taken as samples at the output rate, so their count must span a whole number of
-    f_offset periods.
+    f_offset periods. No line is fitted, so an error of frequency stays in the TIE and raises the figure.
     """
     edges = _increasing(edges, "edges", 3)
     f_out = _positive(f_out, "f_out")
@@ -168,22 +182,50 @@ def spur_dbc(edges, f_out, f_offset=50e6):
     if round(periods) < MIN_SPUR_PERIODS:
         raise MeasurementError(f"{edges.size} edges span {round(periods)} periods, need {MIN_SPUR_PERIODS}")
 
-    _regular(edges, 1 / f_out, "edges")
-    _, period = _line(edges, None)
-    if abs(period * f_out - 1) > 0.01:
+    # a wrong N or f_out is refused; a smaller error of frequency stays in the figure
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    if abs(period * f_out - 1) > WRONG_RATE:
         raise MeasurementError(f"edges run at {1 / period:.6g} Hz, not at f_out {f_out:.6g} Hz")
-
-    # The line and the sinusoid are fitted together, because a line fitted alone over a few
-    # periods takes part of the sine with it.
-    index = np.arange(edges.size, dtype=float)
-    phase = 2 * np.pi * f_offset * index / f_out
-    basis = np.column_stack([np.ones_like(index), index, np.cos(phase), np.sin(phase)])
-    solution, *_ = np.linalg.lstsq(basis, edges, rcond=None)
-    amplitude = float(np.hypot(solution[2], solution[3]))
+    error = tie(edges, 1 / f_out)
+    phase = 2 * np.pi * f_offset * np.arange(edges.size) / f_out
+    amplitude = 2 * abs(np.mean(error * np.exp(-1j * phase)))
     if amplitude == 0:
         return float("-inf")
     beta = 2 * np.pi * f_out * amplitude
     return float(20 * np.log10(beta / 2))
+
+
+# SLICE
+
+def cycle_counts(clock_edges, fb_edges):
+    """Clock edges in each feedback period, (fb[k], fb[k+1]]."""
+    clock = _increasing(clock_edges, "clock edges", 2)
+    fb = _increasing(fb_edges, "fb edges", 2)
+    if clock[0] > fb[0] or clock[-1] < fb[-1]:
+        raise MeasurementError(f"clock edges from {clock[0]:.6g} to {clock[-1]:.6g} s do not span the fb edges "
+                               f"from {fb[0]:.6g} to {fb[-1]:.6g} s")
+    index = np.searchsorted(clock, fb, side="right")
+    return np.diff(index)
+
+
+def correction_sign(codes, codes_stepped, step_s, kdco):
+    """+1 when the code of the stepped run moves against the step's phase error, -1 when with it, 0 if still.
+
+    step_s is the change of phase error (fb minus reference) that the step made, kdco the DCO's gain in
+    Hz per LSB. A late fb (step_s > 0) needs a faster DCO, so the code must rise when kdco > 0.
+    """
+    codes = _vector(codes, "codes")
+    codes_stepped = _vector(codes_stepped, "stepped codes")
+    if codes.size != codes_stepped.size:
+        raise MeasurementError(f"{codes.size} codes against {codes_stepped.size} stepped codes")
+    step_s = float(step_s)
+    kdco = float(kdco)
+    if not np.isfinite(step_s) or step_s == 0:
+        raise MeasurementError(f"step must be a non-zero time, got {step_s}")
+    if not np.isfinite(kdco) or kdco == 0:
+        raise MeasurementError(f"DCO gain must be non-zero, got {kdco}")
+    moved = float(np.sum(codes_stepped - codes))
+    return int(np.sign(moved) * np.sign(step_s) * np.sign(kdco))
 
 
 # POWER

@@ -1,3 +1,5 @@
+import pathlib
+import tempfile
 import unittest
 
 import numpy as np
@@ -101,9 +103,9 @@ class DeckLinesTest(unittest.TestCase):
 class ParametersTest(unittest.TestCase):
     def test_tracking_defaults(self):
         values = build.parameters(1000, 0)
-        self.assertEqual((values["KP"], values["KI"], values["RANGE"]), (77, 59, 0))
-        self.assertAlmostEqual(values["KP"] / 16, 4.8, delta=0.02 * 4.8)
-        self.assertAlmostEqual(values["KI"] / 256, 0.23, delta=0.02 * 0.23)
+        self.assertEqual((values["KP"], values["KI"], values["RANGE"]), (64, 49, 0))
+        self.assertAlmostEqual(values["KP"] / 16, 4.0, delta=0.02 * 4.0)
+        self.assertAlmostEqual(values["KI"] / 256, 0.19, delta=0.02 * 0.19)
 
     def test_offset_and_range(self):
         self.assertEqual(build.parameters(0, 128)["OFFSET"], 128)
@@ -119,9 +121,54 @@ class ParametersTest(unittest.TestCase):
             with self.subTest(arguments=arguments), self.assertRaises(build.BuildError):
                 build.parameters(**arguments)
 
+    def test_state_deposit(self):
+        state = {"dac_code": 995, "integral": 64123, "residue": 17, "last_bit": 0, "last_valid": 1,
+                 "history": 0xAAAD5555, "lock": 1}
+        values = build.parameters(1000, 0, state=state)
+        self.assertEqual(values["DEPOSIT"], 1)
+        self.assertEqual((values["DAC_CODE"], values["INTEGRAL"], values["RESIDUE"]), (995, 64123, 17))
+        self.assertEqual((values["LAST_BIT"], values["LAST_VALID"]), (0, 1))
+        # a decimal history above 2^31 would lose bits in iverilog's -P
+        self.assertEqual(values["HISTORY"], "32'haaad5555")
+        self.assertNotIn("DEPOSIT", build.parameters(1000, 0))
+
+    def test_bad_state_fails(self):
+        state = {"dac_code": 995, "integral": 64123, "residue": 17, "last_bit": 1, "last_valid": 1, "history": 5,
+                 "lock": 1}
+        for key, value in (("residue", 64), ("integral", -1), ("history", 1 << 32), ("lock", 2), ("dac_code", 10.5),
+                           ("last_bit", -1)):
+            with self.subTest(key=key), self.assertRaises(build.BuildError):
+                build.parameters(1000, 0, state={**state, key: value})
+        with self.assertRaises(build.BuildError):
+            build.parameters(1000, 0, state={key: state[key] for key in list(state)[:-1]})
+
     def test_no_build_in_the_source_tree(self):
         with self.assertRaises(build.BuildError):
             build.build(build.ROOT / "rtl", 1000, 0)
+
+
+class ReadStateTest(unittest.TestCase):
+    def write(self, text):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = pathlib.Path(folder.name) / "logic_state.txt"
+        path.write_text(text)
+        return path
+
+    def test_lines(self):
+        rows = build.read_state(self.write("21010 997 1000 64108 24 0 1 2863355221 1 0\n"
+                                           "41010 1002 997 64123 4 1 1 1431743146 0 1\n"))
+        self.assertEqual(len(rows), 2)
+        self.assertAlmostEqual(rows[0]["time"], 21.01e-9, delta=1e-15)
+        self.assertEqual((rows[0]["code"], rows[0]["dac_code"], rows[0]["last_bit"]), (997, 1000, 0))
+        self.assertEqual((rows[1]["history"], rows[1]["lock"], rows[1]["lost"]), (1431743146, 0, 1))
+
+    def test_garbled_or_missing_file_fails(self):
+        for text in ("", "21010 997 1000 64108 24 0 1 2863355221 1\n", "21010 997 1000 64108 24 0 1 x 1 0\n"):
+            with self.subTest(text=text), self.assertRaises(build.BuildError):
+                build.read_state(self.write(text))
+        with self.assertRaises(build.BuildError):
+            build.read_state("/nonexistent/logic_state.txt")
 
 
 if __name__ == "__main__":

@@ -9,6 +9,8 @@ KP_STEP = 1 / 16      # 4.4 unsigned
 KI_STEP = 1 / 256     # 0.8 unsigned
 OFFSET_LIMIT = 256    # o in 1/256 units, the sum of b' over 256 cycles
 GAIN_TOLERANCE = 0.02
+KP_TRACK = 4.0        # LSB, the registers' tracking gains at reset
+KI_TRACK = 0.19
 RANGES = {1: 0, 2: 1, 8: 2, 32: 3}
 
 # XSPICE order of the wrapper's output vector, most significant bit first
@@ -29,29 +31,82 @@ def _gain(value, step, name):
     return code
 
 
-def parameters(preset_code, offset, kp=4.8, ki=0.23, multiplier=1):
-    """Wrapper parameters: offset is o in 1/256 units (an integer), kp and ki are in LSB."""
+def parameters(preset_code, offset, kp=KP_TRACK, ki=KI_TRACK, multiplier=1, state=None):
+    """Wrapper parameters: offset is o in 1/256 units (an integer), kp and ki are in LSB.
+
+    state, a dict with dac_code, integral, residue, last_bit, last_valid, history and lock, is the logic's state
+    that the wrapper deposits at the release of rst_n, with preset_code as the filter's code.
+    """
     if int(preset_code) != preset_code or not 0 <= preset_code <= 2047:
         raise BuildError(f"preset code {preset_code} is not an integer in 0..2047")
     if int(offset) != offset or not -OFFSET_LIMIT <= offset <= OFFSET_LIMIT:
         raise BuildError(f"offset {offset} is not an integer in -256..256 (units of 1/256)")
     if multiplier not in RANGES:
         raise BuildError(f"range multiplier {multiplier} is not one of {sorted(RANGES)}")
-    return {"PRESET_CODE": int(preset_code),
-            "OFFSET": int(offset),
-            "KP": _gain(kp, KP_STEP, "Kp"),
-            "KI": _gain(ki, KI_STEP, "Ki"),
-            "RANGE": RANGES[multiplier]}
+    values = {"PRESET_CODE": int(preset_code),
+              "OFFSET": int(offset),
+              "KP": _gain(kp, KP_STEP, "Kp"),
+              "KI": _gain(ki, KI_STEP, "Ki"),
+              "RANGE": RANGES[multiplier]}
+    if state is not None:
+        values.update(_state(state))
+    return values
 
 
-def build(folder, preset_code, offset, kp=4.8, ki=0.23, multiplier=1):
+STATE_RANGES = {"dac_code": (0, 2047), "integral": (0, (1 << 17) - 1), "residue": (0, 63),
+                "last_bit": (0, 1), "last_valid": (0, 1), "history": (0, (1 << 32) - 1), "lock": (0, 1)}
+
+
+def _state(state):
+    missing = sorted(set(STATE_RANGES) - set(state))
+    if missing:
+        raise BuildError(f"logic state lacks {', '.join(missing)}")
+    for key, (low, high) in STATE_RANGES.items():
+        value = state[key]
+        if int(value) != value or not low <= value <= high:
+            raise BuildError(f"logic state {key} = {value} is not an integer in {low}..{high}")
+    # A decimal above 2^31 loses bits in iverilog's -P, so the history goes as a sized hex literal.
+    return {"DEPOSIT": 1,
+            "DAC_CODE": int(state["dac_code"]),
+            "INTEGRAL": int(state["integral"]),
+            "RESIDUE": int(state["residue"]),
+            "LAST_BIT": int(state["last_bit"]),
+            "LAST_VALID": int(state["last_valid"]),
+            "HISTORY": f"32'h{int(state['history']):08x}",
+            "LOCKED": int(state["lock"])}
+
+
+def read_state(path):
+    """Lines of the wrapper's state file, one a falling clock edge: time in s and the logic's state."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BuildError(f"no logic state file {path}")
+    names = ["time", "code", "dac_code", "integral", "residue", "last_bit", "last_valid", "history", "lock", "lost"]
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != len(names):
+            raise BuildError(f"{path}:{number}: {len(words)} fields, expected {len(names)}")
+        try:
+            values = [int(word) for word in words]
+        except ValueError as error:
+            raise BuildError(f"{path}:{number}: {error}") from error
+        rows.append(dict(zip(names, values)))
+    if not rows:
+        raise BuildError(f"{path} is empty")
+    for row in rows:
+        row["time"] *= 1e-12
+    return rows
+
+
+def build(folder, preset_code, offset, kp=KP_TRACK, ki=KI_TRACK, multiplier=1, state=None):
     """Compiles the wrapper for one run and returns the path of the .vvp file that d_cosim loads."""
     folder = pathlib.Path(folder).resolve()
     inside = folder == ROOT or ROOT in folder.parents
     if inside and (ROOT / "build") not in [folder, *folder.parents]:
         raise BuildError(f"{folder} is in the source tree; compile under build/")
     folder.mkdir(parents=True, exist_ok=True)
-    values = parameters(preset_code, offset, kp, ki, multiplier)
+    values = parameters(preset_code, offset, kp, ki, multiplier, state)
     target = folder / "loop_logic.vvp"
     command = ["iverilog", "-g2012", "-s", "loop_logic", "-o", str(target)]
     command += [f"-Ploop_logic.{key}={value}" for key, value in values.items()]

@@ -131,7 +131,8 @@ def main():
 
     values = build.parameters(PRESET, OFFSET)
     codes = filter_codes([1] * RUN_CYCLES, PRESET, values["OFFSET"], values["KP"], values["KI"])
-    expected = np.array([PRESET] * RESET_CYCLES + codes[:RUN_CYCLES - 1])
+    # the DAC lines take each new code at the edge that samples its bit
+    expected = np.array([PRESET] * (RESET_CYCLES - 1) + codes[:RUN_CYCLES])
 
     failures = []
     if result["unknown"].sum():

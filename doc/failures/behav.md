@@ -87,3 +87,36 @@ written as ({ifeed}+{itrim}).
   lands within 1.1 ps of its expected time and a frequency step within 0.06 ps, so those two limits of the
   check are 2 ps and 0.1 ps. The frequency also follows the current through a 100 ps pole (the starving
   mirror's), and fb is driven through 100 ohm.
+
+## Ring run without an operating point
+
+- Seen: the lock run's DCO deck (DCO, DAC, dividers and driver on the package) spent minutes in gmin and
+  source stepping and then hung in the transient operating point, with or without `.ic v(n1)=0` on the ring.
+- Cause: div789 was released at time zero, so the operating point had to find a state of a free-running
+  TSPC divider clocked by a ring that has none.
+- Fix: the divider is held in reset through the operating point and released at 2 ns. The operating point
+  then converges at once.
+
+## Package ringing in the settling run
+
+- Seen: with every pair behind 1 nH and 0.5 ohm into about 100 pF, the settling run took twice the time
+  points of the run on ideal pins (1259 against 531 in the 28 ns probe at tt), and a reference cycle cost
+  about 25 s of CPU.
+- Cause: each edge rings the package against the decoupling at 250 to 350 MHz with a Q of 3 to 6, and at
+  reltol 1e-4, which the integrator needs, the step control follows the ringing for most of the cycle.
+- Fix: the settling run, whose oscillator is behavioural and feels no supply, takes ideal pins. The DCO
+  run and both slices keep the package.
+
+## Filter products undefined at the release
+
+- Seen: after the loop filter's products became registers loaded on every clock edge, the first code after
+  the release would have been computed from unloaded registers.
+- Cause: on the chip the reference runs through the reset, but the lock decks start the reference after the
+  release.
+- Fix: the d_cosim wrapper loads the product registers from their inputs at the release of rst_n.
+
+## Deposited history lost bits
+
+- Seen: a lock history of 0xaaad5555 passed to iverilog as `-P...=2863355221` came out as 0xaaab5555.
+- Cause: iverilog's -P takes a decimal above 2^31 through a signed 32-bit value.
+- Fix: the history goes as a sized hex literal (32'haaad5555).
