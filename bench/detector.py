@@ -15,14 +15,16 @@ CELLS = ["bias", "refrx", "pfd", "gm", "integ", "fbdac", "comp", "retime"]
 T_REF = 20e-9
 T_FIRST = 2e-9             # first reference edge at the source
 T_SAMPLE = 1e-9            # integrator and bits are read this long before each rising reference edge
-T_MAX_STEP = 400e-12       # 50 steps a reference cycle
+T_MAX_STEP = 2e-9          # few points fall between the edges
 RELTOL = 1e-4              # the integrator sums every Newton error, so the default 1e-3 drifts by ps a cycle
-TRIM_CYCLES = 128
-TRIM_DISCARD = 16
-RUN_CYCLES = 20            # each later run starts from the integrator state that the run before it left
+TRTOL = 7                  # the default; a looser step control bends the transfer
+TRIM_SETTLE = 4            # cycles before the count starts
+TRIM_CYCLES = 256          # the logic's count
+FB_SLIP = 0.005            # fb runs this much slower than the reference during the trim
+RUN_CYCLES = 24            # each later run starts from the integrator state that the run before it left
 RUN_DISCARD = 4
 DT_STEP = 25e-12           # the slope runs sit this far either side of the centre
-T_LSB = 50e-12             # nominal, only to find the centre
+T_LSB = 52.5e-12           # nominal, only to find the centre
 LEAK_VD = 0.16             # two LSB, the swing in lock
 MIN_SPREAD = 0.2           # least spread of the cycle bit averages to fit the LSB step
 
@@ -108,11 +110,39 @@ def transfer_line(dt, density):
     return {"t_lsb": float(1 / slope), "dt_half": float(-offset / slope)}
 
 
-def settling_error(line, offset_density):
-    """dt at which the loop settles when it holds the density at offset_density."""
-    if not 0 <= offset_density <= 1:
-        raise measure.MeasurementError(f"offset density {offset_density:.4g} is outside 0 to 1")
-    return line["dt_half"] + (2 * offset_density - 1) * line["t_lsb"]
+def offset_count(t, ref, b, vdd, skip, count, period=T_REF):
+    """Sum of 2b - 1 over `count` cycles, as the logic's trim takes it.
+
+    The bit of each cycle is read just before the next rising reference edge. The first reading holds
+    the state from before any decision and is never counted, and `skip` more cycles go before the count.
+    """
+    t, ref = measure._waveform(t, ref, "ref")
+    _, b = measure._waveform(t, b, "b")
+    vdd = measure._positive(vdd, "vdd")
+    if skip < 0 or count < 1:
+        raise measure.MeasurementError(f"skip {skip} and count {count}")
+    marks = reference_edges(t, ref, vdd, period) - T_SAMPLE
+    marks = marks[(marks >= t[0]) & (marks <= t[-1])][1 + skip:]
+    if marks.size < count:
+        raise measure.MeasurementError(f"{marks.size} cycles after the first {skip}, need {count}")
+    bits = np.interp(marks[:count], t, b)
+    if np.any((bits > 0.3 * vdd) & (bits < 0.7 * vdd)):
+        raise measure.MeasurementError("b is between logic levels at a sampling point")
+    return int(np.sum(np.where(bits > vdd / 2, 1, -1)))
+
+
+def settling_error(t_lsb, dt, density, offset):
+    """dt at which the loop settles when it holds the mean of 2b - 1 at the trimmed offset.
+
+    The reading (dt, density) should lie near the answer, so that t_lsb only scales a small correction.
+    """
+    if not np.isfinite(t_lsb) or t_lsb <= 0:
+        raise measure.MeasurementError(f"t_lsb of {t_lsb:.4g} s")
+    if not 0 <= density <= 1:
+        raise measure.MeasurementError(f"density {density:.4g} is outside 0 to 1")
+    if not -1 <= offset <= 1:
+        raise measure.MeasurementError(f"offset {offset:.4g} is outside -1 to 1")
+    return dt + (offset - (2 * density - 1)) * t_lsb
 
 
 def larger_magnitude(first, second):
@@ -129,13 +159,13 @@ def circuit(header, cells, vdd, fb_source=None):
 
     fb_source replaces the feedback clock's source; its edges must follow the parameter tdfb.
     """
-    fb_source = fb_source or f"PULSE(0 {{vdd}} {{tdfb}} 100p 100p {T_REF / 2 - 100e-12} {T_REF})"
+    fb_source = fb_source or "PULSE(0 {vdd} {tdfb} 100p 100p {tfb / 2 - 100p} {tfb})"
     return f"""* detector bench
 .include {header}
 .include {cells}
 .include {ROOT / 'analog' / 'detector.spice'}
-.options method=trap reltol={RELTOL}
-.param tdfb={T_FIRST} calv=0 r1v=0 r0v=0 icp={vdd / 2} icn={vdd / 2}
+.options method=trap reltol={RELTOL} trtol={TRTOL}
+.param tdfb={T_FIRST} tfb={T_REF} calv=0 r1v=0 r0v=0 icp={vdd / 2} icn={vdd / 2}
 
 .subckt bench_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -188,33 +218,36 @@ xbit b bload vdd 0 bench_inv
 VECTORS = "v(ref) v(fb) v(b) v(xdet.intp) v(xdet.intn) v(xdet.cmfb)"
 
 
-def control(runs, vdd):
+def control(runs, vdd, max_step=T_MAX_STEP):
     """One .control section for a list of runs (name, cycles, cal, dt, anchor).
 
-    The first run keeps the sources' own delays and measures the skew of fb against ref at the pins.
-    Every later run puts fb at dt from the pins' zero, or from the centre when anchor is "centre",
+    A run with cal set has fb running FB_SLIP slower than the reference, free of it as during band
+    search. The first run keeps the sources' own delays and measures the skew of fb against ref at the
+    pins. Every later run puts fb at dt from the pins' zero, or from the centre when anchor is "centre",
     and starts from the integrator state that the run before it left, read just before a rising
-    reference edge. The centre is the dt at which the last run anchored at the pins would give a
-    density of one half with t_lsb at its nominal value. Skew and centre are kept as variables,
-    because a vector lives only in the plot of its own run.
+    reference edge. The centre is the dt at which the last run anchored at the pins would give a density
+    of one half with t_lsb at its nominal value (a cal run reads dt = 0). Skew and centre are kept as
+    variables, because a vector lives only in the plot of its own run.
     """
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set centre = 0"]
     for index, (name, cycles, cal, dt, anchor) in enumerate(runs):
+        period = T_REF * (1 + FB_SLIP) if cal else T_REF
         if index:
             base = "$fb_zero + $centre" if anchor == "centre" else "$fb_zero"
             lines += [f"let delay_{name} = {base} + {dt:.6e}", f"alterparam tdfb=$&delay_{name}"]
-        lines += [f"alterparam calv={cal}", "reset"]
+        lines += [f"alterparam calv={cal}", f"alterparam tfb={period:.6e}", "reset"]
         stop = T_FIRST + cycles * T_REF + 1.5e-9
-        lines += [f"tran 10p {stop:.6e} 0 {T_MAX_STEP:.3e}", f"wrdata {name}.dat {VECTORS}"]
+        lines += [f"tran 10p {stop:.6e} 0 {max_step:.3e}", f"wrdata {name}.dat {VECTORS}"]
         if index == 0:
             lines += [f"meas tran skew_ref WHEN v(ref)={vdd / 2} RISE=4",
                       f"meas tran skew_fb WHEN v(fb)={vdd / 2} RISE=4",
-                      f"let fb_zero = {T_FIRST} - (skew_fb - skew_ref)",
+                      f"let fb_zero = {T_FIRST} - (skew_fb - skew_ref - {3 * (period - T_REF):.6e})",
                       "set fb_zero = $&fb_zero"]
-        elif anchor == "pins" and not cal:
+        if anchor == "pins":
             begin = T_FIRST + min(RUN_DISCARD, cycles - 1) * T_REF
+            reading = 0.0 if cal or dt is None else dt
             lines += [f"meas tran bits_{name} AVG v(b) FROM={begin:.6e} TO={stop:.6e}",
-                      f"let centre = {dt:.6e} - (bits_{name} / {vdd} - 0.5) * 2 * {T_LSB:.3e}",
+                      f"let centre = {reading:.6e} - (bits_{name} / {vdd} - 0.5) * 2 * {T_LSB:.3e}",
                       "set centre = $&centre"]
         if index < len(runs) - 1:
             mark = T_FIRST + cycles * T_REF - T_SAMPLE
@@ -269,20 +302,34 @@ def end_state(data, vdd):
     return {key: float(np.interp(edge, t, data[f"v(xdet.{key})"])) for key in ("intp", "intn", "cmfb")}
 
 
+def trim_plan():
+    return [("trim", 1 + TRIM_SETTLE + TRIM_CYCLES, 1, None, "pins")]
+
+
+def read_trim(folder, vdd):
+    data = spice.read_table(pathlib.Path(folder) / "trim.dat")
+    count = offset_count(data["time"], data["v(ref)"], data["v(b)"], vdd, TRIM_SETTLE, TRIM_CYCLES)
+    return count, data
+
+
 def trim(folder, header, netlist, corner_name=None):
-    """Offset trim alone: cal high for TRIM_CYCLES; the density and the end state for the lock run."""
+    """Offset trim alone, as the logic takes it; the offset and the end state for the lock run.
+
+    offset is the sum of 2b - 1 over TRIM_CYCLES, and offset_density the same as a density of ones.
+    """
     folder = pathlib.Path(folder)
     vdd = spice.corner(corner_name)["vdd"]
-    plan = [("trim", TRIM_CYCLES, 1, None, "pins")]
-    spice.run(circuit(header, netlist, vdd) + control(plan, vdd), folder, "trim")
-    result, data = read_run(folder / "trim.dat", vdd, TRIM_DISCARD)
+    spice.run(circuit(header, netlist, vdd) + control(trim_plan(), vdd), folder, "trim")
+    count, data = read_trim(folder, vdd)
     state = end_state(data, vdd)
-    return {"offset_density": result["corrected"], **state}
+    return {"offset": count, "offset_density": (1 + count / TRIM_CYCLES) / 2, **state}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
+    parser.add_argument("--step-scale", type=float, default=1.0,
+                        help="scales the largest step, and the step control by its cube, for the step study")
     args = parser.parse_args()
 
     entry = spice.corner(args.corner)
@@ -291,23 +338,30 @@ def main():
     header = spice.header(folder, args.corner)
     cells = spice.netlist(folder, CELLS)
 
-    # one session, so every run sees the same mismatch sample
-    runs = [("zero", 0.0, "pins"), ("late", DT_STEP, "centre"), ("early", -DT_STEP, "centre")]
-    plan = [("trim", TRIM_CYCLES, 1, None, "pins")] + [(name, RUN_CYCLES, 0, dt, anchor) for name, dt, anchor in runs]
-    spice.run(circuit(header, cells, vdd) + control(plan, vdd), folder, "detector")
+    # trapezoidal error goes as the cube of the step
+    deck = circuit(header, cells, vdd)
+    if args.step_scale != 1.0:
+        deck = deck.replace(f"trtol={TRTOL}", f"trtol={TRTOL * args.step_scale ** 3:.6g}")
 
-    trimmed, _ = read_run(folder / "trim.dat", vdd, TRIM_DISCARD)
+    # one session, so every run sees the same mismatch sample
+    # A trimmed loop settles near dt = 0 at the pins, so the zero run reads the static error where it is,
+    # and the line through the three runs only scales what is left.
+    runs = [("zero", 0.0, "pins"), ("late", DT_STEP, "centre"), ("early", -DT_STEP, "centre")]
+    plan = trim_plan() + [(name, RUN_CYCLES, 0, dt, anchor) for name, dt, anchor in runs]
+    spice.run(deck + control(plan, vdd, T_MAX_STEP * args.step_scale), folder, "detector")
+
+    count, _ = read_trim(folder, vdd)
     results = {name: read_run(folder / f"{name}.dat", vdd, RUN_DISCARD)[0] for name, _, _ in runs}
     line = transfer_line([results[name]["skew"] for name, _, _ in runs],
                          [results[name]["corrected"] for name, _, _ in runs])
-    offset = trimmed["corrected"]
+    zero = results["zero"]
+    static = settling_error(line["t_lsb"], zero["skew"], zero["corrected"], count / TRIM_CYCLES)
 
     print(f"t_lsb_ps = {line['t_lsb'] * 1e12:.2f}")
-    print(f"offset_density = {offset:.4f}")
-    print(f"offset_density_raw = {trimmed['raw']:.4f}")
+    print(f"offset_count = {count}")
     print(f"untrimmed_error_ps = {line['dt_half'] * 1e12:.2f}")
-    print(f"static_error_ps = {settling_error(line, offset) * 1e12:.2f}")
-    print(f"lsb_step_mv = {results['zero']['v_lsb'] * 1e3:.1f}")
+    print(f"static_error_ps = {static * 1e12:.2f}")
+    print(f"lsb_step_mv = {np.mean([results[name]['v_lsb'] for name, _, _ in runs]) * 1e3:.1f}")
     for name, _, _ in runs:
         print(f"density_{name} = {results[name]['corrected']:.4f}")
         print(f"dt_{name}_ps = {results[name]['skew'] * 1e12:.2f}")

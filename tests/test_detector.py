@@ -95,6 +95,52 @@ class ModulatorDensity(unittest.TestCase):
             detector.modulator_density(t, ref, VDD - b, vd, VDD, 4)
 
 
+def bit_clock(bits, initial=0, t_first=2e-9):
+    """ref and b for a given bit sequence: bit k is decided at the falling edge of cycle k and
+    reaches b 1 ns later, so the reading before rising edge k + 1 gives it."""
+    times = np.arange(0, t_first + len(bits) * T_REF + 1e-9, STEP)
+    ref = fb_clock(times, 0.0, t_first)
+    cycle = np.floor((times - t_first - T_REF / 2 - 1e-9) / T_REF).astype(int)
+    table = np.r_[bits, bits[-1]]
+    high = np.where(cycle < 0, bool(initial), table[np.clip(cycle, 0, len(bits))] == 1)
+    return times, ref, square(times, high)
+
+
+class OffsetCount(unittest.TestCase):
+    def test_known_bits_both_signs(self):
+        bits = [1, 1, 0, 1, 1, 1, 0, 1, 1, 0, 1, 1]
+        t, ref, b = bit_clock(bits)
+        self.assertEqual(detector.offset_count(t, ref, b, VDD, 0, 12), 6)
+        self.assertEqual(detector.offset_count(t, ref, VDD - b, VDD, 0, 12), -6)
+        self.assertEqual(detector.offset_count(t, ref, b, VDD, 2, 4), 2)
+        self.assertEqual(detector.offset_count(t, ref, b, VDD, 6, 1), -1)
+
+    def test_state_before_the_first_decision_is_never_counted(self):
+        bits = [0, 0, 0, 1]
+        for initial in (0, 1):
+            with self.subTest(initial=initial):
+                t, ref, b = bit_clock(bits, initial)
+                self.assertEqual(detector.offset_count(t, ref, b, VDD, 0, 4), -2)
+
+    def test_modulator_count_follows_its_input(self):
+        for u in (0.25, -0.4):
+            with self.subTest(u=u):
+                t, ref, b, _ = modulator(u, 70)
+                count = detector.offset_count(t, ref, b, VDD, 4, 64)
+                self.assertLessEqual(abs(count - u * 64), 2)
+
+    def test_bad_input_raises(self):
+        t, ref, b = bit_clock([1, 0, 1, 1, 0, 1])
+        cases = {"too few cycles": (t, ref, b, 0, 7), "skip past the end": (t, ref, b, 4, 3),
+                 "no count": (t, ref, b, 0, 0), "negative skip": (t, ref, b, -1, 3),
+                 "mid-level b": (t, ref, np.full_like(b, VDD / 2), 0, 3),
+                 "nan": (t, ref, np.where(np.arange(b.size) == 40, np.nan, b), 0, 3),
+                 "short": (t, ref, b[:-1], 0, 3), "no clock": (t, np.zeros_like(ref), b, 0, 3)}
+        for name, (times, clock, bits, skip, count) in cases.items():
+            with self.subTest(name), self.assertRaises(measure.MeasurementError):
+                detector.offset_count(times, clock, bits, VDD, skip, count)
+
+
 class Skew(unittest.TestCase):
     def test_late_and_early(self):
         t = np.arange(0, 2e-9 + 10 * T_REF, 5e-12)
@@ -122,12 +168,27 @@ class Line(unittest.TestCase):
             self.assertAlmostEqual(line["dt_half"], 5e-12, delta=1e-16)
 
     def test_settling_error_moves_with_the_trim(self):
-        line = {"t_lsb": 50e-12, "dt_half": 5e-12}
-        self.assertAlmostEqual(detector.settling_error(line, 0.5), 5e-12, delta=1e-18)
-        self.assertAlmostEqual(detector.settling_error(line, 0.55), 10e-12, delta=1e-18)
-        self.assertAlmostEqual(detector.settling_error(line, 0.45), 0.0, delta=1e-18)
-        with self.assertRaises(measure.MeasurementError):
-            detector.settling_error(line, 1.2)
+        self.assertAlmostEqual(detector.settling_error(50e-12, 0.0, 0.5, 0.0), 0.0, delta=1e-18)
+        self.assertAlmostEqual(detector.settling_error(50e-12, 0.0, 0.5, 0.1), 5e-12, delta=1e-18)
+        self.assertAlmostEqual(detector.settling_error(50e-12, 0.0, 0.55, 0.0), -5e-12, delta=1e-18)
+        self.assertAlmostEqual(detector.settling_error(50e-12, 2e-12, 0.45, -0.2), -3e-12, delta=1e-18)
+        self.assertAlmostEqual(detector.settling_error(25e-12, 2e-12, 0.45, -0.2), -0.5e-12, delta=1e-18)
+
+    def test_settling_error_on_a_line(self):
+        line = {"t_lsb": 50e-12, "dt_half": 4e-12}
+        for dt in (-10e-12, 3e-12, 12e-12):
+            density = 0.5 + (dt - line["dt_half"]) / (2 * line["t_lsb"])
+            with self.subTest(dt=dt):
+                found = detector.settling_error(line["t_lsb"], dt, density, 0.08)
+                self.assertAlmostEqual(found, line["dt_half"] + 0.08 * line["t_lsb"], delta=1e-18)
+
+    def test_settling_error_bad_input_raises(self):
+        cases = {"offset high": (50e-12, 0.0, 0.5, 1.2), "offset low": (50e-12, 0.0, 0.5, -1.2),
+                 "offset nan": (50e-12, 0.0, 0.5, float("nan")), "density": (50e-12, 0.0, 1.3, 0.0),
+                 "t_lsb": (-50e-12, 0.0, 0.5, 0.0), "t_lsb nan": (float("nan"), 0.0, 0.5, 0.0)}
+        for name, args in cases.items():
+            with self.subTest(name), self.assertRaises(measure.MeasurementError):
+                detector.settling_error(*args)
 
     def test_bad_points_raise(self):
         cases = {"falling": ([-1e-12, 1e-12], [0.7, 0.3]), "equal dt": ([1e-12, 1e-12], [0.4, 0.6]),

@@ -17,3 +17,9 @@
 - Seen: tt, the run at dt = +25 ps at the pins gave 25 equal bits, and no LSB step could be fitted from it.
 - Cause: at dt = 0 the detector already reads about +15 ps, so +25 ps at the pins is near full scale.
 - Fix: the two slope runs are placed 25 ps either side of the centre that the zero run points to.
+
+## Coarse step control bent the transfer
+
+- Seen: with trtol raised to 70 (the step control of the default reltol) and a largest step of 2 ns, t_lsb read 36.2 ps at tt and 67.0 ps at slow. A run at half that step (trtol 8.75, largest step 1 ns) gave 48.9 ps at tt, in line with the transfer sweep.
+- Cause: the pulse and feedback charges need the step control that reltol 1e-4 gives. A looser truncation error changes the charge that each cycle leaves on the integrator by several percent of an LSB.
+- Fix: the detector benches keep the default trtol of 7 with reltol 1e-4. Only the largest step grows, from 400 ps to 2 ns, because few points fall between the edges. At tt a run at half that step (trtol 0.875, largest step 1 ns) gave t_lsb 52.3 ps against 51.7 ps and a static error 0.35 ps apart, for 1.9 times the CPU time.
