@@ -14,7 +14,7 @@ cselb selb vss 1f $ wire estimate, local
 
 * CELL BIASES
 * A unit nfet carries 500 nA (32 LSB) at nunary and about 15.6 nA (1 LSB) at nbinary. The binary diode has
-* 35 units rather than 32. Its reference runs at a higher drain voltage than a unary sink, and with 32 units
+* 36 units rather than 32. Its reference runs at a higher drain voltage than a unary sink, and with 32 units
 * the binary cells came out 7 to 10 % heavy, so that code 32 gave less current than code 31.
 xref1 pref1 nbias_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 10 uA
 xpd1 pref1 pref1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
@@ -23,7 +23,7 @@ xnd1 nunary nunary vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 xref2 pref2 nunary vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one unary cell's current
 xpd2 pref2 pref2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
 xpc2 nbinary pref2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
-xnd2 nbinary nbinary vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=35 $ 35 units, see above
+xnd2 nbinary nbinary vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=36 $ 36 units, see above
 cpref1 pref1 vss 2f $ wire estimate, local
 cpref2 pref2 vss 2f $ wire estimate, local
 cnunary nunary vss 15f $ wire estimate, across the array

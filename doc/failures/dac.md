@@ -32,3 +32,14 @@
 - Fix: the dump node is a copy of the DCO's tuning input (the same diode and 80 uA base current), so it sits
   at itune's voltage near mid-code. The same bench gives +0.5, −0.9 and −0.4 fC, and +1.1 fC for 1023 to
   1024. The copy costs 0.14 mW. What is left is mostly the switches' own gate charge.
+
+## Not monotonic at ff, 1.89 V and 125 C with the compensated lines
+
+- Seen: `python3 bench/dco.py --cross ff,1.89,125,low` gave `dac_min_step_lsb = -0.375`. Code 32 gave
+  0.375 LSB less current than code 31, and code 1024 0.34 LSB less than code 1023.
+- Cause: the DAC line now comes mostly from the threshold reference, whose current falls when hot, and at
+  that lower current the binary line's drain-voltage error grew to about 4.5 % heavy against a unary cell.
+- Fix: 36 units in the binary diode. Operating points of the DAC at the bench's codes (the DCO bench's own
+  check, run alone) gave a least step of 0.52 LSB at that crossing, 0.19 LSB at ff, 1.89 V, 125 C with high
+  resistors, and 0.90 to 0.99 LSB at tt, slow, fast and the other crossings. The largest step grew to 4.5 LSB
+  at ss, 1.71 V and -40 C.
