@@ -27,6 +27,7 @@ SETTLED_STOP = 60e-9   # length of the settled run at the 800 MHz band
 TAIL_SHARE = 0.2       # the settled run's last fifth against the fifth from 40 to 60 % of the run
 DRIFT_TEMPS = (-40, 125)
 REFERENCE_TEMP = 27
+TEMPERATURE_MARGIN = 1.2  # step margin for a ring up to a fifth faster at another temperature
 PRESET_GUARD_PCT = 0.8  # preset count error in the drift budget
 BUDGET_GUARD_PCT = 1.0
 TARGETS_HZ = (700e6, 800e6, 900e6)
@@ -375,8 +376,10 @@ def target_deck(header, netlist, vdd, band, corner_temp, stop=SETTLED_STOP):
     control += short + [f"wrdata mid.txt {vectors}", "destroy all"]
     # The kit's 1.8 V devices and resistors take the temperature in their own models, so an option
     # change between analyses moves them as a header's .temp would.
+    # The ring may run faster at another temperature than at the corner, so those runs take a finer step.
+    finer = ["let step = $period_probe/" + f"{STEP_DIVIDER * TEMPERATURE_MARGIN:.4g}"] + short[1:]
     for temp in temperatures(corner_temp):
-        control += ["", f"option temp={temp:g}"] + short + [f"wrdata temp_{temp:g}.txt v(out)", "destroy all"]
+        control += ["", f"option temp={temp:g}"] + finer + [f"wrdata temp_{temp:g}.txt v(out)", "destroy all"]
     control += ["", f"option temp={corner_temp:g}", "let step = $period_probe/" + str(STEP_DIVIDER),
                 f"tran $&step {stop:.4g} 0 $&step", "wrdata settled.txt v(out)", ".endc", ".end"]
     return netlist_part + "\n".join(control) + "\n"

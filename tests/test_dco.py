@@ -366,6 +366,9 @@ class Temperature(unittest.TestCase):
         options = [line for line in lines if line.startswith("option temp=")]
         self.assertEqual(options, ["option temp=27", "option temp=-40", "option temp=125"])
         self.assertIn(f"tran $&step {dco.SETTLED_STOP:.4g} 0 $&step", text)
+        steps = [line for line in lines if line.startswith("let step = ")]
+        self.assertEqual(steps[1:3], [f"let step = $period_probe/{dco.STEP_DIVIDER * dco.TEMPERATURE_MARGIN:.4g}"] * 2)
+        self.assertEqual(steps[0], steps[-1])
         self.assertLess(lines.index("option temp=125"), lines.index("wrdata settled.txt v(out)"))
         self.assertIn("alter vband3 dc=1.71", text)
         self.assertIn("alter vcode10 dc=0", text)
