@@ -20,3 +20,63 @@ checked at the first code.
 The all-transistor slice at tt counts 16 DCO cycles in every feedback period and raises the code while the
 feedback is late, but its phase drifts from 40 ps to 650 ps late over ten cycles, because the DCO is still
 settling in its first 200 ns.
+
+## Slices started in lock
+
+The slices now start where the settling run ends, so that they show the loop in lock rather than a ring that
+is still settling.
+
+- A DCO run (DCO, DAC, dividers and clock driver on the package, divider held through the operating point)
+  runs 200 ns at the preset code. Its frequency over the last 50 ns scales the fitted oscillator's table, and
+  the preset code is moved once more from it. The state of every node of the ring, the dividers and the
+  driver is kept at the last fb edge less 15 ns.
+- The settling run starts from that preset. Its logic writes its state at every falling reference edge.
+- Each slice starts 15 ns before a reference edge of the settling run's last cycle: the detector's nodes
+  from the settling run at that moment, the ring's from the DCO run, and the filter's integral, residue, last
+  bit, code and lock history deposited into the logic at its release. A short probe of the same deck places
+  the first reference edge against the first fb edge at the settling run's last phase error.
+- The second slice moves the reference 40 ps earlier and runs at 50 steps a DCO cycle. Its code against the
+  first slice's gives the sign of the correction.
+
+The settling run keeps ideal pins, because the package's ringing doubled its time points
+(doc/failures/behav.md). The DCO run and both slices feed every pair through the package.
+
+## Supplies and decoupling
+
+| Pair | Blocks | On-chip decoupling (cap_mim_m3_1, 30 × 30 µm units) |
+|---|---|---|
+| vdda, vssa | bias, reference receiver, detector | 56 units, 101 pF |
+| vddo, vsso | DCO and DAC | 56 units, 101 pF |
+| vddc, vssc | dividers and clock driver | 56 units, 101 pF |
+| vddd, vssd | logic | 112 units, 202 pF |
+
+Each pin is 1 nH and 0.5 Ω. The logic draws a trapezoid after every reference edge (0.3 ns after it, 0.5 ns
+rise, 1 ns flat, 1.5 ns fall) whose charge is its power over 50 MHz and 1.8 V. Until the logic's power comes
+from its synthesised netlist (`--logic-power netlist`), the plan's 1.5 mW stands in. The pairs share the
+p-substrate on the die, which the decks do not model.
+
+## First runs at tt
+
+The runs below were made from the committed cells with `bench/loop.py --corner tt`.
+
+| Run | Figure | Value |
+|---|---|---|
+| DCO run, 200 ns at code 1129 | settled frequency, last 50 ns | 800.125 MHz |
+| | tail, last two 50 ns windows | +194 ppm, then +120 ppm |
+| | CPU | 630 s |
+| presets (DCO bench preset and fit, divider, trim, DCO run) | preset band, code | 6, 1128 |
+| | fitted table against the DCO run | +99 ppm |
+| | CPU | 1133 s |
+| settling run, 140 cycles, 200 ps largest step | held cycles (`held_cycles`) | 108 |
+| | lock asserted from cycle (`lock_cycle`) | 32 |
+| | phase error from cycle 32 to the end | −10.1 to +9.5 ps |
+| | CPU, probe included | 1795 s |
+| settling run, 64 cycles (`--cycles 64 --name cut80`), the slices' start | phase error at its last edge | +7.9 ps |
+
+From cycle 50 on the phase error follows a pattern of about seven cycles between −10 and +8 ps, the
+modulator's idle tone at the density that the trimmed offset sets. The lock transient plot
+(doc/plots/lock_transient.png) is made from the 140-cycle run.
+
+The DCO run's tail shows that 200 ns does not settle the ring. The floating band plates are still pumped
+up by their junctions (plate b2d rose from 0.324 V to 0.373 V between 40 and 200 ns, by less in each window),
+and a slice started there sees a frequency ramp of about 1 ppm a ns.
