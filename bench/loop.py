@@ -45,6 +45,7 @@ REF_EDGE = 200e-12
 # oscillator is behavioural and feels no supply, so the settling run takes ideal pins, and the slices,
 # where spur, TIE and power are judged, take the package.
 SETTLING_PACKAGE = False
+IDEAL_PINS = False            # every deck on ideal pins, to compare with the package
 SLICE_RELEASE = 1e-9          # hold and logic reset in a slice
 SLICE_FIRST_FB = 15e-9        # first fb edge of a slice, so that it starts mid-way in a reference cycle
 PROBE_TAIL = 2e-9
@@ -308,7 +309,7 @@ def deck(kind, corner, header, cells, presets, body, saved, t_stop, t_max, behav
     if oscillator == "fit":
         lines.append(oscillator_model(presets["fit"], presets["divider_delay"], presets.get("fit_scale", 1.0)))
 
-    lines += supply_lines(vdd, package=kind != "settling" or SETTLING_PACKAGE)
+    lines += supply_lines(vdd, package=(kind != "settling" or SETTLING_PACKAGE) and not IDEAL_PINS)
     lines += body
     lines.append("* STATIC LINES")
     for name, level in levels.items():
@@ -696,9 +697,15 @@ def main():
     parser.add_argument("--model-params", help="the model's parameters at this corner, for step_error_pct")
     parser.add_argument("--ring-ns", type=float, default=DCO_SETTLE * 1e9, help=argparse.SUPPRESS)
     parser.add_argument("--slice-cycles", type=int, default=SLICE_CYCLES, help=argparse.SUPPRESS)
+    parser.add_argument("--slice-steps", type=int, default=SLICE_STEPS, help=argparse.SUPPRESS)
+    parser.add_argument("--ideal-pins", action="store_true", help=argparse.SUPPRESS)
     arguments = parser.parse_args()
 
     corner = spice.corner(arguments.corner)
+    if arguments.ideal_pins:
+        global IDEAL_PINS
+        IDEAL_PINS = True
+        print("# every deck on ideal pins")
     folder = spice.workdir(arguments.name, corner["name"])
     header = spice.header(folder, corner["name"])
     cells = spice.netlist(folder, CELLS)
@@ -799,7 +806,7 @@ def main():
         if not start["flag"] or not start["logic"]["lock"]:
             print("# the settling run ends without lock, so the slices do not start in lock")
         with ThreadPoolExecutor(max_workers=2) as pool:
-            main_job = pool.submit(runner.slice, "slice", start, SLICE_STEPS, 0.0, settled_table, detector_nodes,
+            main_job = pool.submit(runner.slice, "slice", start, arguments.slice_steps, 0.0, settled_table, detector_nodes,
                                    arguments.slice_cycles)
             sign_job = pool.submit(runner.slice, "sign", start, SIGN_STEPS, SIGN_STEP, settled_table, detector_nodes,
                                    arguments.slice_cycles)
@@ -836,6 +843,7 @@ def main():
         print(f"# power_mw is the analog pairs of the transistor slice ({folder / 'slice' / 'run.sp'}) plus the "
               f"logic's {logic:.3f} mW at 50 MHz from {logic_source}; power_vddd_mw is that logic's current pulse "
               "and the bench's line drivers, drawn in the same slice")
+        print(f"slice_steps = {arguments.slice_steps}")
         print(f"slice_cpu_s = {main['cpu_s']:.1f}")
         print(f"sign_cpu_s = {sign['cpu_s']:.1f}")
     print(f"total_cpu_s = {clock.cpu_s():.1f}")
