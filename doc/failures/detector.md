@@ -20,6 +20,12 @@
 
 ## Coarse step control bent the transfer
 
-- Seen: with trtol raised to 70 (the step control of the default reltol) and a largest step of 2 ns, t_lsb read 36.2 ps at tt and 67.0 ps at slow. A run at half that step (trtol 8.75, largest step 1 ns) gave 48.9 ps at tt, in line with the transfer sweep.
+- Seen: with trtol raised to 70 (the step control of the default reltol) and a largest step of 2 ns, t_lsb read 36.2 ps at tt and 67.0 ps at slow. A run at half that step (trtol 8.75, largest step 1 ns) gave 48.9 ps at tt, close to the 50.8 ps of the default step control (both with the feedback sizing of the time, four units into 17).
 - Cause: the pulse and feedback charges need the step control that reltol 1e-4 gives. A looser truncation error changes the charge that each cycle leaves on the integrator by several percent of an LSB.
-- Fix: the detector benches keep the default trtol of 7 with reltol 1e-4. Only the largest step grows, from 400 ps to 2 ns, because few points fall between the edges. At tt a run at half that step (trtol 0.875, largest step 1 ns) gave t_lsb 52.3 ps against 51.7 ps and a static error 0.35 ps apart, for 1.9 times the CPU time.
+- Fix: the detector benches keep the default trtol of 7 with reltol 1e-4. Only the largest step grows, from 400 ps to 2 ns, because few points fall between the edges. At tt a run at half that step (trtol 0.875, largest step 1 ns) gave t_lsb 52.0 ps against 51.7 ps, a static error of 0.71 ps against 0.69 ps and an untrimmed error of 1.27 ps against 1.11 ps, for twice the CPU time.
+
+## Free-running fb moves the trim
+
+- Seen: mismatch sample 2 of signoff's draw at tt. With fb 0.5 % slower than the reference during the trim, as during band search, the trim counted -86 and the static error was -6.0 ps. The same sample with fb synchronous during the trim counted -60 and gave -0.3 ps. The untrimmed error was 12.2 and 12.4 ps. At the nominal corners the count was 0.
+- Cause: not found yet. fb keeps switching at the PFD's unselected mux input while cal is set, and an edge near the reference edge seems to disturb the cal path in a way that depends on mismatch.
+- Fix: none yet. The bench keeps fb free during the trim, because the logic trims during band search, so the static error rows show this effect.
