@@ -80,3 +80,31 @@ modulator's idle tone at the density that the trimmed offset sets. The lock tran
 The DCO run's tail shows that 200 ns does not settle the ring. The floating band plates are still pumped
 up by their junctions (plate b2d rose from 0.324 V to 0.373 V between 40 and 200 ns, by less in each window),
 and a slice started there sees a frequency ramp of about 1 ppm a ns.
+
+The slices could not run on the package in the time available: with every pair behind the package a slice
+advanced about 1 ns of circuit time for 20 s of CPU at 50 or 200 steps a DCO cycle, three times the rate on
+ideal pins. The slices below therefore ran on ideal pins, eight reference cycles each, both at 50 steps a DCO
+cycle (`--runs slice --slice-cycles 8 --slice-steps 50 --ideal-pins`), from the 64-cycle run's state. TIE and
+spur at 50 steps are not the 200-step figures that the rows need.
+
+| Figure | Value |
+|---|---|
+| first phase error against the settling run's last (`slice_error_first_ps`, `slice_start_error_ps`) | +7.73 ps against +7.85 ps |
+| DCO cycles in every feedback period (`slice_count_min`, `slice_count_max`) | 16, 16 |
+| lock asserted (`slice_lock_cycles`) | 8 of 8 cycles |
+| phase error over the slice | +7.7 ps, then falling about 31 ps a cycle to −247 ps |
+| code | 1133 at the first edge, down to 1122 |
+| TIE, peak to peak, 128 edges (`tie_pp_ps`) | 282 ps |
+| spur (`spur_dbc`) | −31.1 dBc |
+| second slice, reference 40 ps early: first error, largest code shift (`sign_code_shift_max`) | +47.8 ps, +5 LSB |
+| `correction_sign` | +1 |
+| power of vdda, vddo, vddc (`power_analog_mw`) | 1.349 + 1.014 + 1.110 = 3.473 mW |
+| power with the logic's stand-in (`power_mw`) | 4.973 mW |
+| CPU, slice and second slice, probes included | 1225 s, 1180 s |
+
+The transistor ring in the slice runs at about 801.2 MHz where the DCO run gave 800.1 MHz near the same code,
+so the feedback gains 31 ps a cycle and the loop, whose integral moves 0.19 LSB a cycle, cannot follow in
+eight cycles. The start itself is right (the first error matches the settling run's to 0.1 ps, and the count
+and the sign are right), so the slices stay in lock only once the DCO run and the slice agree on the ring's
+frequency. The DCO run (and the DCO bench's fit) runs at reltol 1e-3 on the package, the slice at reltol
+1e-4 on ideal pins; either may hold the 0.14 %, and the next run checks the DCO run at reltol 1e-4.
