@@ -743,6 +743,17 @@ def main():
         print(note)
     print(f"cold_start_us = {cold_start:.3f}")
 
+    # TEMPERATURE RAMP IN LOCK
+    from model import sequencer
+    ramp = sequencer.temperature_ramp(params)
+    print(f"ramp_lock_held = {int(ramp['lock_at_start'] and ramp['lock_held'])}")
+    print(f"ramp_band_hops = {ramp['band_hops']}")
+    print(f"ramp_restarts = {ramp['restarts']}")
+    print(f"ramp_relock_req = {int(ramp['relock_req'])}")
+    print(f"ramp_code_low = {ramp['code_range'][0]}")
+    print(f"ramp_code_high = {ramp['code_range'][1]}")
+    print(f"ramp_worst_error_ps = {ramp['worst_error_ps']:.1f}")
+
     for name, cpu in sorted(COSTS, key=lambda item: -item[1])[:8]:
         print(f"  {name}: {cpu:.1f} s of CPU")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
