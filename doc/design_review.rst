@@ -2,10 +2,18 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reviewers who read only the specification and
-the plan and worked concrete cases through it by hand and with short cycle models. A second reading of the
-plan and specification brought four more cases (R1 to R4). The plan carries every fix below. This table
-keeps, for each case, the failing case, its severity, the fix, and the test or run that covers it now. A case
-whose run does not exist yet says so.
+the plan and worked concrete cases through it by hand and with short cycle models (cases 1 to 9). A second
+reading of the plan brought four more cases (R1 to R4). The first transistor loop was then read as a design
+review would read it, with short runs of the DCO bench outside the sign-off corners, and the plan changed
+again (cases 10 to 20). The benches and the model found a few more faults while the loop was built (B1 to
+B8). Each row keeps the failing case, its severity, the fix, and the test or run that covers it now. A case
+whose run does not exist yet says so, and the open ones stand in signoff/pending.
+
+Figures marked "design-time" come from runs made while designing, named in the row. CI's ``signoff run``
+repeats every bench row at tt, slow and fast, and its report is the record.
+
+The plan
+--------
 
 .. list-table::
    :header-rows: 1
@@ -21,86 +29,270 @@ whose run does not exist yet says so.
        20 cycles, and the acquisition gear becomes a relay oscillator of about 440 ps peak to peak.
      - high
      - 250 fF integration capacitors, so the clamp is 5 LSB. Clamp leakage below 10 nA at 125 °C.
-     - ``make recovery`` (detector level at tt, 1 ns of error for 10 cycles, then none): the bits leave saturation after 4 cycles. The model's acquisition
-       cases are not run yet (no model).
+     - ``make recovery`` (detector level at tt, 1 ns of error for 10 cycles, then none): the bits leave
+       saturation after 4 cycles (run before the feedback current was raised, not rerun). The model's
+       acquisition cases (tests/test_model_sequence.py) start from ±1 ns, ±1 %, and ±1.5 ns with ±3 % at
+       typical parameters, settle within 30 ps in 70 to 153 cycles and lock by cycle 194.
    * - 2
      - Cold-start pull-in budgeted as slew time alone. The divider release leaves up to 1.5 ns of phase
        offset, which saturates the detector, and settling takes 47 to 52 µs against 20 µs.
      - high
      - Four detector ranges (t_lsb of 50 ps to 1.6 ns at the same charge per LSB) stepped 32, 8, 2 after
        each release, with the gains scaled to hold the bandwidth.
-     - The four ranges are in the gm cell (``bench/detector.py`` runs range 00 only). Not run yet: the
-       model's cold start and the logic bench's sequence.
+     - Row ``cold_start`` on bench ``model``: the noiseless model's worst over N = 14, 16 and 18, eight
+       release phases and seven residuals of the preset count. Design-time model bench runs gave 15.5, 16.0
+       and 12.8 µs at tt, slow and fast. The logic bench's cold starts lock at cycle 674 to 677 at all nine
+       corner and N cases.
    * - 3
      - DCO span and band overlap short of the 700 to 900 MHz range at the slow corner's top, with 20 to 30 %
        overlap.
      - high
      - Span 3.0 across 16 bands at mid-code, 20 % fine range, band table sized at all corners.
-     - DCO bench rows ``range_low``, ``range_high``, ``band_overlap``, met at tt, slow and fast (least overlap 44.8 % at slow). The bench moved the plan to a span of 2.5 and a 40 % DAC full scale, because the ring follows its current less in the fastest band.
+     - DCO bench rows ``range_low``, ``range_high``, ``band_overlap``. The compensated DCO gives 411 to
+       1423 MHz at tt with 49.7 % least overlap, 39.5 % at slow and 58.3 % at fast (design-time
+       ``bench/dco.py``).
    * - 4
      - A div2 that miscounts at the DCO's top band at the fast corner makes band search choose a wrong band.
      - medium
      - div2 and div789 count right up to the DCO's top band at each corner.
-     - ``bench/divider.py`` at tt, slow and fast counts right at 2000, 1500 and 2400 MHz, above the DCO's top band at each corner (rows ``divider_count``, ``divider_release``, ``divider_top_*``).
+     - ``bench/divider.py`` counts right at 2000, 1500 and 2400 MHz at tt, slow and fast. The rows
+       ``divider_top_tt`` and ``divider_top_fast`` follow the compensated DCO's top band (1440 and 1930 MHz);
+       ``divider_top_slow`` keeps its earlier bar of 1250 MHz.
    * - 5
      - A 100-cycle lock run leaves at most 36 held cycles against the row's 64.
      - high
-     - 32-cycle lock window, 140-cycle run (76 to settle, 64 held), a 10-cycle slice timed first, and the
-       two-run form past 30 minutes a corner.
-     - Bench ``loop`` (rows ``lock_tt`` and ``lock``) in the two-run form: the ten-cycle transistor slice took about 16 minutes of CPU at tt, so the whole run would take over two hours. The settling run at tt asserts lock at cycle 76 and holds 81 cycles; slow and fast, from the preset before its refinement, held 57 and 87.
+     - 32-cycle lock window, 140-cycle run, a slice timed first, and the two-run form past 30 minutes a
+       corner.
+     - Bench ``loop`` in the two-run form, rows ``lock_tt``, ``lock`` and ``lock_by_60``. Design-time
+       settling runs at tt and slow lock from cycle 32 and hold 108 cycles.
    * - 6
      - Truncating the integral leaves a 78 kHz drift and about twice the planned deterministic jitter.
      - medium
      - First-order error feedback of the truncated fraction into the next code.
-     - ``make rtl`` checks the error feedback against a reference model of the equations. The model's TIE at
-       ±20 % loop gain is not run yet.
+     - ``make rtl`` checks the error feedback against the model's filter bit for bit. ``make tie-sweep``
+       runs the model over offsets of −8 to +8 ps at K_dco ±20 % and t_lsb 47 to 55 ps: worst TIE 19.8 ps.
    * - 7
      - A gm cell that splits one source between both integrator nodes during the PFD reset overlap joins
        them through triode switches, giving a ±4 to ±7 ps dead zone that the trim cannot see.
      - medium
      - Separate gm_up and gm_dn cells, each touching each integrator node through one switch only.
-     - ``make transfer`` (bit density against Δt, −60 to +60 ps in 2 ps steps, tt, 32 cycles a point): t_lsb 47.0 ps, largest deviation from the line 1.45 ps, and no step flatter than a quarter of the line's over more than one 2 ps step (doc/results/detector_transfer.md). 32 cycles a point leave about ±1.5 ps of quantisation in each point.
+     - ``make transfer`` (bit density against Δt, −60 to +60 ps in 2 ps steps, tt, 32 cycles a point), run
+       before the feedback current was raised 11 %: t_lsb 47.0 ps, largest deviation from the line 1.45 ps
+       (doc/results/detector_transfer.md). Not rerun at the present sizing.
    * - 8
      - Bias noise missing from the jitter budget: direct FM of about −80 dBc/Hz at 1 MHz.
      - high
      - RC low-pass below 20 kHz on the DCO and DAC lines, shorted during the bias wait; a bias noise term
        in the model.
-     - ``bench/bias.py`` prints the filter corner (11.8 kHz DCO line, 10.5 kHz DAC line at tt) and the
-       relative current noise of the lines. The model's noise by source is not run yet.
+     - ``bench/bias.py`` prints the filter corners (9.2 to 15.2 kHz). Bench ``model`` runs ``.noise`` of the
+       bias, the DAC and the DCO's mirror and turns each into FM through the ring's measured gain: the bias
+       lines give 1.0 to 1.5 ps and the DAC 0.7 to 0.8 ps. The planted fault ``dco_filter_bypass_on`` raises
+       the bias term to 40 to 44 ps. The DCO's own mirror gives 33 to 34 ps, so ``jitter_rms`` is open.
    * - 9
      - No way back from an N change or a drift past the fine range, and n_sel entering the div2 domain
        unsynchronised.
      - high
      - A write to n_sel, or a loss of lock with the integral near either end of the DAC, restarts the
-       sequencer from band search; n_sel is taken only while the divider is held in reset.
-     - div789 takes n1 n0 only while rst_n is low (``bench/divider.py``). The sequencer and its logic-bench
-       cases are not built yet.
+       sequencer from band search; n_sel reaches the divider only inside its reset.
+     - ``make rtl``: n_sel write in lock (relock at N = 18), drift past the top of the DAC, a step past the
+       bottom, reference out of range on both sides, and a monitor on n_sel at every release.
+       tests/test_model_top.py runs the logic top against the model's sequencer edge for edge.
+
+A second reading of the plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - R1
      - A die that warms about 7 K after calibration drives the DAC to its end, lock is lost and the ADC
        clock steps through other bands while it relocks. Every row is measured at a fixed temperature.
      - high
-     - Not built yet. An in-lock band hop or a temperature-compensated ring current, sized for −40 to 125 °C,
-       and a temperature ramp in lock in the model runs.
-     - Pending (``drift_in_lock``).
+     - Temperature-compensated DCO and DAC lines (case 10), the drift budget of case 11, and relock_req
+       instead of a band hop (case 12).
+     - Rows ``dco_drift_budget`` on bench ``dco`` and ``ramp_lock_held``, ``ramp_band_hops`` on bench
+       ``model``. Design-time model runs hold lock through the ramp at tt and slow and lose it at fast
+       (pending).
    * - R2
-     - cal_fail raised on a band step of error misses the DAC's reach at both ends: a reachable target can
-       raise it, and an unreachable one can pass silently.
+     - cal_fail raised on a band step of error misses the DAC's reach at both ends.
      - medium
-     - Not built yet. Raise cal_fail when the DAC preset from the 128-cycle count falls outside the usable
-       code range at either end, with both sides of each limit in the logic bench.
-     - Pending (``cal_fail_threshold``).
+     - cal_fail when the DAC preset from the 128-cycle count falls outside codes 256 to 1792.
+     - ``make rtl``: targets at codes 100 and 1950 of the end bands raise cal_fail with no lock; 420 and
+       1630 lock without it. The planted fault ``logic_stale_preset_check`` is caught.
    * - R3
      - The PFD enters the divider release with UP already set, so an early first feedback edge reads as a
        cycle late and saturates the loop.
      - high
-     - The PFD has a hold input that keeps both flip-flops reset while the divider is held.
-     - ``bench/pfd.py`` hold case: with fb 299 ps early after the release, UP minus DN is −302.5 ps at tt (row ``pfd_hold_release`` at every corner). The lock run releases hold with the divider. The model's cold
-       start with the PFD state is not built yet (``release_cold_start``).
+     - The PFD's hold keeps both flip-flops reset while the divider is held, and the logic keeps cal and hold
+       set until the release edge.
+     - Row ``pfd_hold_release``. ``make rtl`` checks every release. The model's cold start with UP set at
+       the release reads a cycle late and settles 63 cycles later than with hold
+       (tests/test_model_sequence.py).
    * - R4
      - The clock driver shares vddd with the logic, whose current pulse at each reference edge moves the
        output edges by about 20 ps, and the lock run cannot show it.
      - high
-     - The dividers and the clock driver have their own supply pair (vddc, vssc), apart from the logic's
-       vddd. The driver's delay sensitivity is 0.6 ps per 10 mV at tt (``bench/clkdrv.py``).
-     - The lock run supplies vddc apart from vddd. A current pulse of the logic through the package's
-       supply impedance is not in the lock run yet (``logic_supply_spur``).
+     - Dividers and clock driver on vddc, DCO and DAC on vddo, logic on vddd; the lock decks draw the
+       logic's current pulse from vddd through the package.
+     - The decks hold the package and the pulse, but CI's slices run on ideal pins for CPU, so the spur is
+       not judged with them yet (``logic_supply_spur``).
+
+The first loop
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The ring's current rises with temperature (580, 744, 927 MHz at −40, 27, 125 °C, tt, band 7, code
+       1024), and the sign-off corners hide it. Band 0 reaches 782 MHz at ss, 1.71 V, −40 °C, and band 15
+       gives 864 MHz at ff, 1.71 V, 125 °C.
+     - high
+     - DCO and DAC lines from a threshold reference (gate voltage over res_high_po) with a small share of the
+       beta multiplier's current; band unit capacitors of 2.3 fF.
+     - Bench ``reach``, rows ``dco_reach_900``, ``dco_reach_700``, ``dco_reach_800`` at −40 and 125 °C at
+       every corner. Design-time least margins 12.0 % (900 MHz, slow, −40 °C), 5.3 % (700 MHz, fast), 2.7 %
+       (800 MHz, slow). The swapped resistor corners meet every reach figure (``make crossings-dco``).
+   * - 11
+     - After calibration the fine range absorbs only 27 to 40 K of drift.
+     - high
+     - D + S/2 + 1.8 % ≤ F/2 at every corner through the compensated ring; relock_req flags a recalibration.
+     - Row ``dco_drift_budget``: +3.5, +0.2 and +1.5 % at tt, slow and fast (design-time). Missed at ff,
+       1.89 V with high resistors (−4.1 and −5.5 %, doc/results/crossings.md). The model's ramp loses lock at
+       fast (``ramp_lock_held``, pending).
+   * - 12
+     - An in-lock band hop needs the band step to within 1 LSB, which the counts cannot give.
+     - high
+     - No silent hop. relock_req rises with the integral within 1/8 of either end and stays until the next
+       sequence.
+     - ``make rtl``: slow drift to each end raises relock_req at codes 1792 and 250 with lock held. Row
+       ``ramp_band_hops`` on bench ``model``.
+   * - 13
+     - cal_fail at 256 and 1792 with a ±66-code preset count: a reachable target can fail and an unreachable
+       one can pass.
+     - high
+     - Sizing window 400 to 1650 with fail thresholds 256 and 1792, and a neighbour count when the preset
+       falls outside the window.
+     - ``make rtl`` cases on both sides of each threshold (see R2); planted fault
+       ``logic_stale_preset_check``.
+   * - 14
+     - held_cycles read the lock flag only at the run's end (lock at cycle 76 of 140 read as 81 held).
+     - high
+     - A held cycle has lock asserted in that very cycle; a closer preset from a settled ring.
+     - tests/test_measure.py (a flag rising late at cycle 76 gives 64). Row ``lock_by_60``.
+   * - 15
+     - TIE against a fitted line and a spur that accepts frequency error; the slice started before the
+       ring settled.
+     - high
+     - TIE and spur against the ideal period over every cycle from lock on; slices started from the
+       settling run's state and a 200 ns DCO run.
+     - tests/test_measure.py (a clean clock 0.5 % off reads a large TIE and fails the spur). The tt slice
+       starts within 0.1 ps of the settling run's end and then drifts 31 ps a cycle, so ``tie_pp`` and
+       ``ref_spur`` are pending.
+   * - 16
+     - The count of N and the sign of the correction were judged by no row.
+     - medium
+     - Rows at every corner.
+     - Rows ``slice_count_low``, ``slice_count_high``, ``correction_sign`` (design-time tt: 16 in every
+       cycle, sign +1).
+   * - 17
+     - The ring shared vdda, and ideal supplies hid the supply steps of every reference edge.
+     - high
+     - DCO and DAC on vddo/vsso; every pair through 1 nH and 0.5 Ω into MIM decoupling (101 pF on vdda, vddo
+       and vddc, 202 pF on vddd).
+     - The DCO run and the slices take the package by default. A slice on the package at 200 steps a cycle
+       costs over an hour of CPU, so CI runs them on ideal pins and the row stays pending.
+   * - 18
+     - The DCO bench read a ring that was still settling (about 11 LSB).
+     - medium
+     - The 800 MHz band is read again at the end of a 60 ns run, and the bench prints the offset and the tail.
+     - ``settle_offset_lsb`` 6.9, 10.1, 1.6 and ``settle_tail_lsb`` 2.5, 6.2, 0.3 at tt, slow and fast
+       (design-time). The ring creeps by about 0.5 MHz a decade of time and has no settled state within
+       800 ns (doc/failures/dco.md).
+   * - 19
+     - The detector bench's trim was not the logic's: 112 cycles plus an analog correction, with fb
+       synchronous to the reference.
+     - medium
+     - The bench trims as the logic does: cal set, fb 0.5 % slower than the reference through the divider's
+       output stage, the sum of 2b − 1 over 256 cycles.
+     - Rows ``static_error`` and ``static_error_untrimmed`` (10 samples at every corner). A free-running fb
+       moves the trim through the cal mux (``pfd_cal_mux``, pending).
+   * - 20
+     - Over the last 64 cycles of the settling runs the phase spans 14 to 33 ps peak to peak in a 17-cycle
+       pattern while the code steps by ±5 LSB.
+     - high
+     - The cause was a second register between the bit and the DAC, with gains sized for 78 kHz per LSB at a
+       measured 94: 38° of phase margin in tracking. The filter's code now leaves at the sampling edge and the
+       gains are 4.0 and 0.19 LSB in tracking.
+     - ``make tie-sweep``: worst model TIE 31.1 ps before, 19.8 ps after, at K_dco ±20 % and t_lsb 47 to
+       55 ps. Phase margin 53.8° at 1.54 MHz in tracking and 43.5° at 2.26 MHz in acquisition.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - t_lsb was 46.7, 48.7 and 47.9 ps at tt, slow and fast, so the bit density was linear over less than
+       ±50 ps.
+     - medium
+     - Feedback current raised 11 % (five nbias units into a diode of 21 in fbdac).
+     - Row ``detector_t_lsb`` (50 to 55 ps): 51.7, 53.0 and 52.4 ps (design-time).
+   * - B2
+     - The loop filter missed timing by 20 ns at ss_100C_1v60, with b arriving 12 ns after the edge.
+     - high
+     - Registered products, rounding before the range shift, and a gate-level select on b.
+     - A Yosys and OpenSTA run of the filter with dac_decode gives +0.1 ns. The whole logic, unsized, is
+       still −3.4 ns at that corner; the flow is not built yet (``slack_slow``).
+   * - B3
+     - A range change in the middle of a run of equal bits kicked the code by m·Kp.
+     - medium
+     - Gear changes wait for a bit change, at most 16 cycles.
+     - ``make rtl``; the model's sequencer follows the same rule (tests/test_model_sequence.py).
+   * - B4
+     - At tt, N = 18, a relay limit cycle of ±110 ps in acquisition delayed lock to cycle 1252 in one seed of 14.
+     - medium
+     - A run of 16 equal bits in acquisition returns to the m = 2 gear, and restarts from band search with
+       the integral at an end of the DAC.
+     - ``make rtl`` and tests/test_model_top.py.
+   * - B5
+     - The DAC was not monotonic at ff, 1.89 V, 125 °C with low resistors (a step of −0.375 LSB).
+     - medium
+     - The binary cells' diode went from 35 to 36 units.
+     - Row ``dac_monotonic`` at every corner; the crossings give a least step of 0.19 LSB.
+   * - B6
+     - The DCO's tuning mirror dominates the integrated jitter through its flicker: 33 to 34 ps of the
+       36 to 37 ps that the model bench estimates.
+     - high
+     - Larger mirror devices; not done yet.
+     - Row ``jitter_rms`` (pending).
+   * - B7
+     - The DCO and DAC line filters return to vssa while the ring's mirror sits on vsso.
+     - medium
+     - Reference the lines to vsso; not done yet.
+     - ``bias_line_return`` (pending).
+   * - B8
+     - With cal set and fb running free, fb's switching at the unselected cal-mux input moves the trim by
+       about 5 ps in one tt mismatch sample.
+     - medium
+     - Not mended yet.
+     - ``pfd_cal_mux`` (pending).
