@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/ligclk.toml
 
 .PHONY: all setup lock test unit rtl cosim behav signoff pending transfer recovery plots \
-        logic-power model tie-sweep \
+        logic-power model tie-sweep crossings crossings-dco \
         bench-dco bench-detector bench-divider bench-bias bench-refrx bench-clkdrv bench-pfd bench-comp clean
 
 all: test
@@ -57,6 +57,17 @@ model:
 
 tie-sweep:
 	$(PYTHON) -m model.run --tie-sweep
+
+# CROSSINGS OUTSIDE CI
+crossings:
+	$(PYTHON) bench/crossings.py
+
+crossings-dco:
+	for cross in ss,1.71,-40,high ss,1.71,125,high ss,1.71,-40,low ss,1.71,125,low \
+	             ff,1.89,-40,low ff,1.89,125,low ff,1.89,-40,high ff,1.89,125,high; do \
+	    $(PYTHON) bench/dco.py --cross $$cross --reach || exit 1; \
+	    $(PYTHON) bench/dco.py --cross $$cross || exit 1; \
+	done
 
 plots: setup
 	$(PYTHON) doc/plots/lock_transient.py

@@ -13,8 +13,8 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 p
 
 * Slow inverter for the strobe delay.
 .subckt retime_slow a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the delay, held past a slow decision at ss cold
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the delay, as xp
 .ends retime_slow
 
 * Transmission gate, on while on is high and onb low.

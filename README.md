@@ -6,10 +6,11 @@ mixed-signal receiver. It multiplies a 50 MHz reference by N = 14, 16 or 18 (700
 
 Its phase detector is a first-order delta-sigma modulator in the phase domain. A tri-state PFD makes a signed
 pulse, two transconductor cells turn it into charge on a pair of 250 fF MIM capacitors that are never reset, and
-a StrongARM comparator reads the integrator once a reference cycle. The bit returns a fixed charge worth 50 ps
-of phase error, so the bit density measures the error linearly over ±50 ps while the loop suppresses the
+a StrongARM comparator reads the integrator once a reference cycle. The bit returns a fixed charge worth about
+52 ps of phase error, so the bit density measures the error linearly over ±50 ps while the loop suppresses the
 comparator's offset and dead zone. A PI filter in the logic drives an 11-bit current-steering DAC that tunes a
-three-stage current-starved ring with 16 switched-capacitor bands.
+three-stage current-starved ring with 16 switched-capacitor bands. The ring and the DAC run from a
+temperature-compensated reference, so a calibrated band holds over the temperature range.
 
 ```
             +------------------------------ detector ------------------------------+
@@ -17,10 +18,11 @@ ref_in -> refrx -+-> pfd (cal mux) -> gm_up, gm_dn -> integ (MIM, clamp) -> comp
                  |        ^  up/dn      ^ range          ^        strobe                       |
                  |        |                              +-- fbdac <---------------------------+
                  |        +--- fb <- div789 <- div2 <----+                                     v
-                 |                  (n_sel, rst_n)       |          logic (50 MHz): loop_filter,
-                 +-> ref_clk (logic clock)               |          lock_detect, dac_decode
-                                                         |            | dac code    | band
-bias (RC-filtered DCO and DAC lines) -> currents         |            v             v
+                 |                  (n_sel, rst_n)       |          logic (50 MHz): sequencer, band
+                 +-> ref_clk (logic clock)               |          search, trim, loop filter, lock,
+                                                         |          registers
+bias (compensated, RC-filtered DCO and DAC lines)        |            | dac code    | band
+                                                         |            v             v
                                        clkdrv <- dco <---+---------- dac --------> dco
                                          |
                                        clk_out (200 fF)
@@ -28,36 +30,55 @@ bias (RC-filtered DCO and DAC lines) -> currents         |            v         
 
 ## Results
 
-Every figure comes from the schematic (hand-written SPICE with junction areas and estimated wire loads); nothing
-is drawn or extracted yet. Corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C) and fast (ff, 1.89 V,
-−40 °C), with the kit's resistor and capacitor corners.
+Every transistor figure comes from the schematic (hand-written SPICE with junction areas and estimated wire
+loads); nothing is drawn or extracted yet. Model figures come from the phase-domain model with parameters that
+its bench measures on the schematic at the same corner. Corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V,
+125 °C, high resistors and capacitors) and fast (ff, 1.89 V, −40 °C, low). The figures below are from runs made
+while designing, named in the last column; CI's `signoff run` repeats every bench at the three corners and its
+report (build/signoff/ligclk/report.json) is the record.
 
-| Figure | Limit | tt | slow | fast | Run |
+| Figure | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
-| DCO lowest frequency (band 15, code 0) | ≤ 700 MHz | 438 | 361 | 556 | `bench/dco.py` |
-| DCO highest frequency (band 0, full code) | ≥ 900 MHz | 1395 | 1249 | 1628 | `bench/dco.py` |
-| Least band overlap | ≥ 25 % | 55.8 | 44.8 | 63.4 | `bench/dco.py` |
-| DCO gain at 800 MHz | (plan 78 kHz) | 94.3 kHz | 83.3 kHz | 103.5 kHz | `bench/dco.py` |
-| Static phase error after trim, 3σ of 10 mismatch samples | ±25 ps | 9.6 ps (mean 0.6, σ 3.2) | 12.1 ps | 7.0 ps | `bench/detector.py` under `signoff sim --samples 10` |
-| t_lsb | (plan 50 ps) | 46.7 ps | 48.7 ps | 47.9 ps | `bench/detector.py`, nominal |
-| Held cycles in lock (`lock_tt`, `lock`) | ≥ 64 | 81 | 57 | 87 | settling run of `bench/loop.py` before the DAC preset was refined; CI runs the refined one |
-| Count of the transistor dividers in the slice | 16 | 16 every cycle | | | slice run of `bench/loop.py` |
-| Correction in the slice (fb late) | code rises | +6 LSB | | | slice run |
-| TIE, peak to peak | ≤ 30 ps | 56 ps (not met) | | | slice run, last 8 cycles, drifting (see below) |
-| Reference spur | ≤ −35 dBc | −55.6 dBc | | | slice run, last 8 cycles |
-| Power of the analog blocks into 200 fF | ≤ 14 mW with logic | 3.48 mW (vdda 2.38, vddc 1.10) | | | slice run; the logic's power is not simulated yet |
-| Integrated jitter, cold start, model agreement | | not built | | | the phase-domain model is not built yet |
+| DCO lowest frequency (band 15, code 0) | ≤ 700 MHz | 411 | 275 | 624 | schematic, `bench/dco.py` |
+| DCO highest frequency (band 0, full code) | ≥ 900 MHz | 1423 | 1095 | 1908 | schematic, `bench/dco.py` |
+| Least band overlap | ≥ 25 % | 49.7 | 39.5 | 58.3 | schematic, `bench/dco.py` |
+| DCO gain at 800 MHz | (plan 78 to 95 kHz) | 98.7 kHz | 85.3 kHz | 102.9 kHz | schematic, `bench/dco.py` |
+| Drift of the 800 MHz band, −40 or 125 °C against 27 °C | (stretch 1.8 %) | 2.4 % | 2.7 % | 6.9 % | schematic, `bench/dco.py` |
+| Drift budget F/2 − D − S/2 − 1.8 % | ≥ 0 | +3.50 % | +0.20 % | +1.47 % | schematic, `bench/dco.py` |
+| Least reach margin, 900 / 700 / 800 MHz, −40 and 125 °C | ≥ 0 | 49.4 / 38.2 / 6.5 % | 12.0 / 58.3 / 2.7 % | 97.9 / 5.3 / 6.2 % | schematic, `bench/dco.py --reach` |
+| t_lsb | 50 to 55 ps | 51.7 ps | 53.0 ps | 52.4 ps | schematic, `bench/detector.py`, nominal |
+| Static phase error after trim, nominal | ±25 ps (3σ of 10 samples) | 0.69 ps | 1.02 ps | 0.58 ps | schematic, `bench/detector.py`; the 10-sample 3σ is CI's |
+| Comparator decision for 1 mV | ≤ 1000 ps | 425 ps | 601 ps | 283 ps | schematic, `bench/comp.py`, before the input pair was widened |
+| Lock asserted from cycle (settling run) | ≤ 60 | 32 | 32 | CI | transistor detector with the fitted oscillator, `bench/loop.py` |
+| Held cycles in lock (`lock_tt`, `lock`) | ≥ 64 | 108 | 108 | CI | settling run of `bench/loop.py` |
+| Count of N in every slice cycle | 16 | 16 | CI | CI | all-transistor slice of `bench/loop.py` |
+| Correction sign, reference 40 ps early | +1 | +1 | CI | CI | second slice of `bench/loop.py` |
+| TIE, peak to peak | ≤ 30 ps | 282 ps (not met) | | | slice on ideal pins at 50 steps a DCO cycle; the slice drifts (below) |
+| Reference spur | ≤ −35 dBc | −31.05 dBc (not met) | | | same slice |
+| Power at 800 MHz into 200 fF | ≤ 14 mW | 5.1 mW | | | analog 3.47 mW from the slice, logic 1.63 mW from `bench/rtl/power.py` |
+| Integrated jitter, 10 kHz to 25 MHz, estimate from device noise | ≤ 15 ps | 36.6 ps (not met) | 36.3 ps | 37.4 ps | model, `bench/model.py` |
+| Cold start, worst of N = 14, 16, 18 | ≤ 20 µs | 15.5 µs | 16.0 µs | 12.8 µs | model, `bench/model.py` |
+| Temperature ramp in lock, −40 to 125 °C and back | lock held | held | held | lost | model, `bench/model.py` |
+| Model against transistors, 40 ps step | ≤ 20 % | 29.1 % | 37.5 % | | model and settling run, worked out after the runs (not in CI) |
+| Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model, `make rtl` |
+| Logic power and area at 50 MHz | (budget 1.5 mW) | 1.63 mW, 41 236 µm² | | | Yosys netlist on the tt library, no wires or clock tree, `bench/rtl/power.py` |
 
-The tt, slow and fast lock figures above come from runs made while designing (`bench/loop.py --name lock_try3`).
-CI's `signoff run` repeats every one of them, and its report (build/signoff/ligclk/report.json) is the record.
-signoff/pending lists what is not met or not built, with the reason.
+The jitter estimate is dominated by the flicker noise of the DCO's tuning mirror, which reaches the ring as
+FM (33 to 34 ps of the total). The ring's own devices give 14 to 15 ps, the modulator's quantisation 4 to 5 ps,
+the bias and DAC lines about 1 ps each. signoff/pending lists every row that is not met or not built, with
+its reason.
+
+CI prints its whole CPU time on its last line (`ci_cpu_minutes`). The lock run takes about 90 CPU-minutes a
+corner (presets 19, settling run 30, two slices 40) and the detector bench about 5 CPU-minutes a mismatch
+sample, so CI needs more than the 200 CPU-minutes that a two-core machine allows; this stands in
+signoff/pending.
 
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off command installed on the design machines, which this project
 needs and does not contain. `signoff run signoff/ligclk.toml` runs every bench at the typical, slow and fast
 corners and holds each figure to the specification's limits (signoff/ligclk.limits.toml, a locked copy) and
-to the project's own block rows (signoff/ligclk.toml). Its last line is the verdict, and only SIGNOFF PASS is
+to the project's own rows (signoff/ligclk.toml). Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of rows not
 met yet and of parts of the specification not built yet, each with its reason.
 
@@ -67,53 +88,91 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the transistor lock run at the typical corner (presets, settling run, transistor slice), printing its figures |
-| `make test` | Unit tests of every measurement, the logic's self-checking Icarus bench, the d_cosim link check and the stand-in checks |
+| `make lock` | The main job: the transistor lock run at the typical corner (presets, settling run, both slices), printing its figures |
+| `make test` | Unit tests of every measurement and of the model, the logic's self-checking bench around the model with its reset test, the d_cosim link check and the stand-in checks |
 
-Other targets run one block bench at one corner (`make bench-dco CORNER=slow`), the whole sign-off
-(`make signoff`), the detector transfer sweep (`make transfer`), the detector's recovery from saturation
-(`make recovery`) and the lock transient plot (`make plots`). CI (.ci/run) installs what it uses, runs
-`make test`, runs `signoff run signoff/ligclk.toml` whole and prints signoff/pending.
+| Other target | What it does |
+|---|---|
+| `make bench-dco CORNER=slow` | One block bench at one corner (dco, detector, divider, bias, refrx, clkdrv, pfd, comp, model) |
+| `make signoff` | The whole sign-off |
+| `make model` | The model's figures at typical parameters |
+| `make tie-sweep` | The model's TIE over offsets, loop gains and t_lsb |
+| `make logic-power` | Synthesis of the logic and its power from a tracking run on the netlist |
+| `make crossings` | Each block's shortest bench at the five crossings of the specification's ranges (doc/results/crossings.md) |
+| `make crossings-dco` | The DCO bench at ss 1.71 V and ff 1.89 V, both temperature ends, both resistor corners |
+| `make transfer`, `make recovery` | The detector's transfer sweep and its recovery from saturation |
+| `make plots` | The lock transient and phase noise plots |
 
-Tools: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, Python 3.11 with numpy and
-matplotlib (requirements.txt), and the sky130A kit under $PDK_ROOT.
+CI (.ci/run) installs what it uses, runs `make test`, runs `signoff run signoff/ligclk.toml` whole, prints
+signoff/pending and its CPU time. Tools: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang,
+OpenSTA, Python 3.11 with numpy, scipy, python-control, matplotlib and cocotb (requirements.txt), and the
+sky130A kit under $PDK_ROOT.
 
 ## The lock run
 
-The lock run (`bench/loop.py`, bench `loop`) measures its presets at the corner that it is given: the band
-and DAC code from short DCO runs (the band nearest 800 MHz at mid-code, the code interpolated and refined
-once), the oscillator's current-to-frequency table in that band, the divider's delay, and the detector's
-offset and integrator voltages from a 128-cycle trim run. It then runs two decks side by side, in the
-two-run form of the specification, because the whole transistor run would take far longer than 30 minutes:
+The lock run (`bench/loop.py`, bench `loop`) is in the two-run form of the specification, because the whole
+transistor run would take hours a corner.
 
-- The settling run has every block on transistors except the DCO and the dividers, which are the behavioural
-  oscillator fitted to the DCO and divider benches at that corner (bench/behav/osc.spice). The logic joins
-  through d_cosim, with a kit inverter after each bridge. The reference arrives through 50 Ω and a 1 pF pad,
-  the divider, PFD and logic are released together, and the reference is 40 ps early. It runs 140 reference
-  cycles and gives held_cycles and the lock transient.
-- The slice has every block on transistors, the clock driver into 200 fF included, and runs ten reference
-  cycles from the same presets at 200 steps a DCO cycle. It gives the divider's count, the sign of the
-  correction, TIE, spur and the analog power.
+- Presets, measured at the corner: band and code from short DCO runs, the oscillator's current-to-frequency
+  table in that band, the divider's delay, and the detector's offset and integrator voltages from a trim done
+  as the logic does it. A 200 ns DCO run at the preset code gives the ring's node voltages and its frequency,
+  which rescales the fitted table and moves the code once more.
+- The settling run has every block on transistors except the DCO and dividers, which are the behavioural
+  oscillator fitted at that corner. The logic joins through d_cosim behind kit inverters. The reference, 40 ps
+  early, arrives through 50 Ω and a 1 pF pad. It runs 140 reference cycles and gives `held_cycles` (a cycle
+  counts only with lock asserted in it and the phase within 30 ps) and `lock_cycle`.
+- Two slices with every block on transistors start from the settling run's end: the detector's nodes from the
+  settling run, the ring's from the DCO run, the filter's integral, residue, last bit, code and lock history
+  deposited into the logic. The first gives the count of N in every cycle, TIE against the ideal period,
+  the spur and the power. The second, with the reference 40 ps earlier, gives the sign of the correction.
 
-At tt the slice took about 16 minutes of CPU for ten cycles. The whole 140-cycle run at 50 and 200 steps a
-cycle would take about 8.3 times as long, over two hours, so the two-run form stands. The settling run took
-1615 s of CPU at tt, the presets 421 s, and ngspice peaked below 1 GB. The tt settling run locks from cycle 76
-and holds the phase error within ±7 ps to the end (doc/plots/lock_transient.png, made by
-`doc/plots/lock_transient.py` from that run).
+The decks can feed every supply pair through the package (1 nH and 0.5 Ω a pin) into the on-chip decoupling
+below, with the logic's current pulse drawn from vddd. A slice on the package at 200 steps a DCO cycle costs
+over an hour of CPU, so CI runs both slices on ideal pins at 50 steps (`--ideal-pins --slice-steps 50`).
 
-The slice does not start in lock in the sense that matters for TIE. Its DCO runs only 24 ns before the
-reference starts, and in that time the ring is about 0.5 % slow (its floating band plates and starving mirror
-are still settling), so the phase drifts by 100 ps a cycle at first and 40 ps a cycle at the end while the
-code rises. The count and the sign are right, but the TIE figure is dominated by that drift and the row stays
-pending until the slice starts from a settled DCO.
+| Pair | Blocks | On-chip decoupling (cap_mim_m3_1) |
+|---|---|---|
+| vdda, vssa | bias, reference receiver, detector | 101 pF |
+| vddo, vsso | DCO and DAC | 101 pF |
+| vddc, vssc | dividers and clock driver | 101 pF |
+| vddd, vssd | logic | 202 pF |
+
+The tt slice starts within 0.1 ps of the settling run's last phase error and then drifts by about 31 ps a
+cycle. Its ring runs 0.14 % above the 200 ns DCO run that set the preset, because the ring is not settled
+after 200 ns (its floating band plates creep for hundreds of ns). TIE and the spur stay pending until the slice's
+ring starts from a settled state.
+
+## Logic
+
+The logic (rtl/, one module a file, sky130_fd_sc_hd at 50 MHz) holds the sequencer, the frequency counter in
+the fb domain behind a two-flop handshake, band search, offset trim, the PI loop filter with its gears, the
+lock detector, the DAC decode and the registers. From reset it waits 64 cycles for the bias, searches the band
+with the DAC at mid-code while it trims the detector's offset, presets the DAC from a 128-cycle count,
+releases the divider on a reference edge with the PFD held, and pulls in through the gears 32, 8 and 2 before
+tracking. cal_fail is raised when the preset falls outside codes 256 to 1792, and relock_req when the integral
+comes within 1/8 of either end of the DAC.
+
+| Addr | Register | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0 | control | r/w | 0x00 | [0] manual start from registers 3 to 7, [1] straight to tracking with manual, [2] restart from band search |
+| 1 | n_sel | r/w | 0x01 | [1:0] 00 N = 14, 01 N = 16, 10 N = 18; a write restarts from band search |
+| 2 | status | r | | [0] lock, [1] cal_fail, [2] relock_req, [3] tracking gear, [7:4] state |
+| 3 | band | r/w | 8 | band for a manual start; reads the live band |
+| 4, 5 | code_low, code_high | r/w | 0x00, 0x04 | DAC preset for a manual start; reads the live code |
+| 6, 7 | offset_low, offset_high | r/w | 0, 0 | offset o for a manual start, 1/256 units; reads o in use |
+| 8, 9 | kp_track, ki_track | r/w | 64, 49 | 4.0 and 0.19 LSB (4.4 and 0.8 fixed point) |
+| 10, 11 | kp_acquire, ki_acquire | r/w | 94, 105 | 5.9 and 0.41 LSB |
+| 12 | slope | r/w | 66 | DAC codes per count of the 128-cycle window |
+| 13, 14 | count_low, count_high | r | 0 | last 128-cycle count |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | analog/ | one subcircuit a file; detector.spice and ligclk.spice are the levels that instantiate them |
-| rtl/ | loop_filter, lock_detect, dac_decode |
-| bench/ | block benches and the lock run (loop.py), measurements (measure.py), behav/ stand-ins, cosim/ d_cosim link, rtl/ logic bench |
+| rtl/ | sequencer, freq_count, band_search, offset_trim, registers, reset_sync, loop_filter, lock_detect, dac_decode and the top ligclk_logic |
+| model/ | the phase-domain model: parameters, the analog plant, the filter and sequencer bit for bit with the RTL, noise and figures |
+| bench/ | block benches, the lock run (loop.py), the model bench (model.py), crossings, measurements (measure.py), behav/ stand-ins, cosim/ d_cosim link, rtl/ logic bench and power |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | unit tests of the measurements |
-| doc/ | design review table, design failure notes, swap notes, plots |
+| tests/ | unit tests; faults/ holds the planted faults |
+| doc/ | design review table, design failure notes, swap notes, crossing results, plots |

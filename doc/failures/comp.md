@@ -1,0 +1,11 @@
+# Comparator failures
+
+## Slow decision at ss, 1.71 V, −40 °C
+
+At the ss_cold crossing (`make crossings`) a 1 mV input took 1049 ps to decide, against 1000 ps, and the
+retime latch's strobe closed 116 ps before the comparator's output arrived, so the bit was lost and the bench
+stopped. The slow corner pairs ss with 125 °C, where the input pair is faster, so the sign-off corners did not
+show it. The input pair went from 2 to 4 µm and the retime strobe's slow inverters from 1 to 1.2 µm of length.
+The comparator bench then gives 731 ps, 0.29 fC of kickback and 8.22 ns of retime margin at ss_cold, and 240,
+518 and 363 ps with 8.95, 8.14 and 8.58 ns at fast, slow and tt. The case stays as the rows
+`comp_decision_cold` and `retime_margin_cold` (slow at −40 °C).
