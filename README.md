@@ -48,7 +48,7 @@ report (build/signoff/ligclk/report.json) is the record.
 | Least reach margin, 900 / 700 / 800 MHz, −40 and 125 °C | ≥ 0 | 49.4 / 38.2 / 6.5 % | 12.0 / 58.3 / 2.7 % | 97.9 / 5.3 / 6.2 % | schematic, `bench/dco.py --reach` |
 | t_lsb | 50 to 55 ps | 51.7 ps | 53.0 ps | 52.4 ps | schematic, `bench/detector.py`, nominal |
 | Static phase error after trim, nominal | ±25 ps (3σ of 10 samples) | 0.69 ps | 1.02 ps | 0.58 ps | schematic, `bench/detector.py`; the 10-sample 3σ is CI's |
-| Comparator decision for 1 mV | ≤ 1000 ps | 425 ps | 601 ps | 283 ps | schematic, `bench/comp.py`, before the input pair was widened |
+| Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 518 ps | 240 ps | schematic, `bench/comp.py` (731 ps at ss, 1.71 V, −40 °C) |
 | Lock asserted from cycle (settling run) | ≤ 60 | 32 | 32 | CI | transistor detector with the fitted oscillator, `bench/loop.py` |
 | Held cycles in lock (`lock_tt`, `lock`) | ≥ 64 | 108 | 108 | CI | settling run of `bench/loop.py` |
 | Count of N in every slice cycle | 16 | 16 | CI | CI | all-transistor slice of `bench/loop.py` |
