@@ -79,3 +79,44 @@
 - Fix: the bench measures the band table from short runs as before, and reads the 800 MHz band once more
   at the end of a 60 ns run. It prints the offset between the two (`settle_offset_lsb`) and the change
   between the fifths of that run that end at 36 and 60 ns (`settle_tail_lsb`).
+
+## Mirror flicker against the jitter limit
+
+- Seen: the model bench at tt (`signoff sim signoff/ligclk.toml model --corner tt`) gives
+  `jitter_rms_ps = 36.7`, with `jitter_mirror_ps = 33.4` and `jitter_ring_ps = 14.1`. Slow and fast give
+  36.3 and 37.4. The device noise of that run's FM sweeps at 1 MHz, scaled by the ring's gains to itune
+  and nstarve, puts 74 % of the mirror's density in xndiode, 20 % in xbase, 4 % in xdiode and 2 % in
+  xpcopy. This split was read from the run's raw files outside bench/.
+- Cause: every mirror device is common to the three stages, so its flicker reaches the ring as FM. The nfet
+  diode is the weakest point. At 10 kHz its noise density into nstarve is 34 times that of the pfet copy,
+  with half its gate area.
+- Tried: three sizings, each on a copy of the tree. The starving devices kept the diode's length in every
+  one, because at equal W/L the nfet diode's gate voltage at 92 uA falls from 873 mV at l=0.3 to 825 mV at
+  0.6 and 786 mV at 1.2. xbase took l=2, with its width set for the base current against the bias block's
+  l=1 diode. In single operating points at -40, 27 and 125 C on tt, ss and ff, that copy stays within
+  about 2 % of its tt value, while an l=3 copy moves by 6 % over temperature at tt. These operating points
+  and the band 0 runs below are design runs outside bench/.
+
+  | Attempt | xbase | xdiode, xpcopy | xps | xndiode | xns | Result at tt |
+  |---|---|---|---|---|---|---|
+  | 1 | 3.1/2 | 4.8/0.6 | 4.8/0.6 | 4.8/1.2 | 4.8/1.2 | band 0 at 2.8 GHz and band 15 near 800 MHz, the model bench stopped on a run with too few edges |
+  | 2 | 3.2/2 | 2.4/0.6 | 1.92/0.6 | 1.2/0.9 | 0.96/0.9 | jitter 21.9 ps (mirror 18.3, ring 10.9), see below |
+  | 3 | 3.2/2 | 2.4/0.6 | 1.92/0.6 | 1.2/1.2 | 0.72/1.2 | band 4 at about 700, 756 and 870 MHz at -40, 27 and 125 C, the model bench stopped in its drift run |
+
+  Sizes are W/L in um. Finger counts (xbase 8, diodes 4, starving devices 8) were kept.
+- Attempt 2 on the DCO bench at tt (`signoff sim signoff/ligclk.toml dco --corner tt`):
+  `overlap_pct = 24.7`, `kdco_khz = 87.8`, `drift_pct = 4.52`, `budget_margin_pct = -0.97`, range 346 to
+  1402 MHz, DAC monotonic. The model bench gave drift of -4.2 and
+  +4.7 % against -1.5 and -2.4 % before. Overlap and the drift budget fail, so slow and fast were not run.
+- What broke: wider starving devices put more junction on sp and sn, and those nodes hand their charge to
+  each edge, so the ring is no longer starved (attempt 1). At equal width the longer copies made band 0 run
+  29 % faster at mid-code (l=0.6 and 0.9, no trim), which we put down to a long copy holding its current
+  through the edge. Narrower copies brought band 0 at code 0 back to 1.17 GHz, but its fine range stayed
+  smaller. The longer mirrors also undo
+  the temperature compensation, which was set on the short ones.
+- Where attempt 2 left it: xndiode still gives 61 % of the mirror's density at 1 MHz and xbase 27 %, so
+  xbase alone stands for about 9.5 ps. The ring's own 10.9 ps and the other 5 ps of the loop leave about
+  9 ps for the whole mirror under 15 ps.
+- Fix: not found, and dco.spice keeps its committed mirror. Sizing in the DCO alone can't reach the limit.
+  xbase can only grow at a longer length if the bias block's DCO diode (xmd2) takes the same length, and
+  long starving devices need the drift compensation set again.
