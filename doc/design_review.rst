@@ -283,7 +283,9 @@ Found while building
      - The DCO's tuning mirror dominates the integrated jitter through its flicker: 33 to 34 ps of the
        36 to 37 ps that the model bench estimates.
      - high
-     - Larger mirror devices; not done yet.
+     - Larger mirror devices. Three sizings were tried (doc/failures/dco.md); the best gave 21.9 ps at tt
+       but missed band overlap and the drift budget, so the mirror keeps its sizes. A longer DCO diode in
+       the bias block and a re-tuned compensation come next.
      - Row ``jitter_rms`` (pending).
    * - B7
      - The DCO and DAC line filters return to vssa while the ring's mirror sits on vsso.
