@@ -3,39 +3,7 @@ import pathlib
 
 import numpy as np
 
-
-class MeasurementError(ValueError):
-    pass
-
-
-# INPUT CHECKS
-
-def _vector(values, name, least=1):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1:
-        raise MeasurementError(f"{name}: expected a 1-D array, got shape {array.shape}")
-    if array.size < least:
-        raise MeasurementError(f"{name}: {array.size} values, need at least {least}")
-    if not np.all(np.isfinite(array)):
-        raise MeasurementError(f"{name}: value that is not finite")
-    return array
-
-
-def _waveform(time, value):
-    time = _vector(time, "time", 3)
-    value = _vector(value, "waveform", 3)
-    if time.size != value.size:
-        raise MeasurementError(f"{time.size} times for {value.size} samples")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time does not increase")
-    return time, value
-
-
-def _positive(value, name):
-    value = float(value)
-    if not np.isfinite(value) or value <= 0:
-        raise MeasurementError(f"{name} must be positive, got {value}")
-    return value
+from bench.measure import MeasurementError, _positive, _vector, _waveform  # noqa: F401
 
 
 # EDGES AND FREQUENCY
