@@ -120,3 +120,12 @@ written as ({ifeed}+{itrim}).
 - Seen: a lock history of 0xaaad5555 passed to iverilog as `-P...=2863355221` came out as 0xaaab5555.
 - Cause: iverilog's -P takes a decimal above 2^31 through a signed 32-bit value.
 - Fix: the history goes as a sized hex literal (32'haaad5555).
+
+## Slice drifted out of lock
+
+The first tt slice started in lock (its first phase error matched the settling run's to 0.1 ps) and then drifted
+by about 31 ps a cycle, so TIE read 282 ps and the spur −31.05 dBc (ideal pins, 50 steps a DCO cycle). Its ring
+ran at about 801.2 MHz where the 200 ns DCO run that set the preset gave 800.1 MHz. Two causes are likely and
+neither is confirmed: the ring is not settled after 200 ns (its floating band plates still move it by about
+120 ppm per 50 ns), and the DCO run uses reltol 1e-3 where the slice uses 1e-4. Not mended yet. The next run
+takes the DCO run at reltol 1e-4 and from a longer settled start; tie_pp and ref_spur stay pending until then.
