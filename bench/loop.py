@@ -29,8 +29,8 @@ F_OUT = N_DIV / T_REF
 PHASE_START = 40e-12          # reference early, so the feedback edge is late
 SIGN_STEP = 40e-12            # the second slice's reference moved this much earlier
 LOCK_LIMIT = 30e-12
-SETTLE_CYCLES = 140
-SETTLE_STEP = 200e-12         # largest step of the settling run, from the run at half of it
+SETTLE_CYCLES = 110           # lock by cycle 36 at tt, 64 held cycles and 10 to spare
+SETTLE_STEP = 400e-12         # largest step of the settling run, from the run at half of it
 SLICE_CYCLES = 10
 SLICE_STEPS = 200             # time steps a DCO cycle, for jitter
 SIGN_STEPS = 50               # time steps a DCO cycle, for frequency
@@ -46,6 +46,12 @@ REF_EDGE = 200e-12
 # where spur, TIE and power are judged, take the package.
 SETTLING_PACKAGE = False
 IDEAL_PINS = False            # every deck on ideal pins, to compare with the package
+# ngspice drops trtol to 1 in a deck with an XSPICE device. The lock decks take the default of 7 back, as
+# the detector bench does.
+TRTOL = 7
+# The settling run bypasses the devices whose voltages stand still, most of them in the DAC and its line
+# drivers. Decks with the ring do not, because bypassed charges stall its floating band plates.
+BYPASS = True
 SLICE_RELEASE = 1e-9          # hold and logic reset in a slice
 SLICE_FIRST_FB = 15e-9        # first fb edge of a slice, so that it starts mid-way in a reference cycle
 PROBE_TAIL = 2e-9
@@ -320,9 +326,11 @@ def deck(kind, corner, header, cells, presets, body, saved, t_stop, t_max, behav
     if oscillator == "dco":
         lines += ["r_b b 0 1meg", "r_lock lock 0 1meg"]
     lines += ["", "* IP", "xtop " + " ".join(ports) + " ligclk", ""]
-    lines += [f".options method=trap reltol={reltol:g}", ""]
+    bypass = " bypass=1" if BYPASS and kind == "settling" else ""
+    lines += [f".options method=trap reltol={reltol:g}{bypass}", ""]
 
-    lines += [".control", "set num_threads=1", "set filetype=binary",
+    trtol = [f"set xtrtol={TRTOL:g}"] if kind != "dco" else []
+    lines += [".control", "set num_threads=1", *trtol, "set filetype=binary",
               "save " + " ".join(saved),
               f"tran {t_max:.4g} {t_stop:.6g} 0 {t_max:.4g}",
               f"write {raw}",
@@ -605,12 +613,10 @@ class Runner:
         return {"edge": float(edges[last]), "error": float(errors[last]), "flag": bool(flags[last - 1]),
                 "delay": settled["delay"], "logic": row}
 
-    def slice(self, name, start, steps, shift, settled_table, detector_nodes, cycles=SLICE_CYCLES):
-        """Ten reference cycles on transistors from the settling run's state, the reference moved earlier by
-        shift. A probe of the same deck places the first reference edge against the first fb edge."""
+    def slice_text(self, folder, start, steps, shift, settled_table, detector_nodes):
+        """The slice deck as a function of the first reference edge, the stop time and the raw file's name."""
         from bench.cosim import build as cosim
         vdd = self.vdd
-        folder = self.folder / name
         folder.mkdir(exist_ok=True)
         row = start["logic"]
         state = {key: row[key] for key in ("dac_code", "integral", "residue", "last_bit", "last_valid", "history",
@@ -633,13 +639,28 @@ class Runner:
                     + ["* STATE FROM THE SETTLING RUN AND THE SETTLED RING"] + initial_lines({**detector, **ring}) + [""])
             return deck("slice", self.corner, self.header, self.cells, self.presets, body, saved, stop, t_max, raw=raw)
 
-        nominal = SLICE_FIRST_FB - start["error"] - shift
-        cpu = self.run(text(nominal, SLICE_FIRST_FB + PROBE_TAIL, "probe.raw"), folder, "probe")
+        return text
+
+    def probe(self, name, start, steps, settled_table, detector_nodes):
+        """The first fb edge of a slice deck whose reference is placed for the settling run's last error."""
+        folder = self.folder / name
+        text = self.slice_text(folder, start, steps, 0.0, settled_table, detector_nodes)
+        cpu = self.run(text(SLICE_FIRST_FB - start["error"], SLICE_FIRST_FB + PROBE_TAIL, "probe.raw"), folder, "probe")
         table = read_raw(folder / "probe.raw")
-        first_fb = measure.crossings(table["time"], table["fb"], vdd / 2)
+        first_fb = measure.crossings(table["time"], table["fb"], self.vdd / 2)
         if first_fb.size != 1:
             raise spice.SimulationError(f"{name}: {first_fb.size} feedback edges in the probe run")
-        rise = first_fb[0] - start["error"] - shift
+        return float(first_fb[0]), cpu
+
+    def slice(self, name, start, steps, shift, settled_table, detector_nodes, cycles=SLICE_CYCLES, probe=None):
+        """Ten reference cycles on transistors from the settling run's state, the reference moved earlier by
+        shift. A probe of the same deck, or the given one (first fb edge, CPU time), places the first
+        reference edge against the first fb edge."""
+        from bench.cosim import build as cosim
+        folder = self.folder / name
+        first_fb, cpu = probe or self.probe(name, start, steps, settled_table, detector_nodes)
+        text = self.slice_text(folder, start, steps, shift, settled_table, detector_nodes)
+        rise = first_fb - start["error"] - shift
         cpu += self.run(text(rise, rise + cycles * T_REF + PROBE_TAIL, "run.raw"), folder, "run")
         table = read_raw(folder / "run.raw")
         rows = cosim.read_state(folder / "logic_state.txt")
@@ -680,6 +701,7 @@ def slice_figures(result, vdd):
 
 
 def main():
+    global TRTOL, BYPASS
     parser = argparse.ArgumentParser(description="Lock run of ligclk at one corner: settling run and slices")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--behavioural", default="", help="comma-separated blocks run as stand-ins (settling run)")
@@ -699,9 +721,13 @@ def main():
     parser.add_argument("--slice-cycles", type=int, default=SLICE_CYCLES, help=argparse.SUPPRESS)
     parser.add_argument("--slice-steps", type=int, default=SLICE_STEPS, help=argparse.SUPPRESS)
     parser.add_argument("--ideal-pins", action="store_true", help=argparse.SUPPRESS)
+    parser.add_argument("--trtol", type=float, default=TRTOL, help=argparse.SUPPRESS)
+    parser.add_argument("--bypass", type=int, choices=[0, 1], default=int(BYPASS), help=argparse.SUPPRESS)
     arguments = parser.parse_args()
 
     corner = spice.corner(arguments.corner)
+    TRTOL, BYPASS = arguments.trtol, bool(arguments.bypass)
+    print(f"# trtol {TRTOL:g} in the decks with XSPICE devices, device bypass {'on' if BYPASS else 'off'} in the settling run")
     if arguments.ideal_pins:
         global IDEAL_PINS
         IDEAL_PINS = True
@@ -805,11 +831,16 @@ def main():
             raise spice.SimulationError("the slices need the settled ring of the presets")
         if not start["flag"] or not start["logic"]["lock"]:
             print("# the settling run ends without lock, so the slices do not start in lock")
+        # The fb edge comes before the first reference edge can move the code, so one probe serves both
+        # slices when their steps agree. Its CPU time is counted in the first slice's.
+        probe = None
+        if arguments.slice_steps == SIGN_STEPS:
+            probe = runner.probe("slice", start, SIGN_STEPS, settled_table, detector_nodes)
         with ThreadPoolExecutor(max_workers=2) as pool:
             main_job = pool.submit(runner.slice, "slice", start, arguments.slice_steps, 0.0, settled_table, detector_nodes,
-                                   arguments.slice_cycles)
+                                   arguments.slice_cycles, probe)
             sign_job = pool.submit(runner.slice, "sign", start, SIGN_STEPS, SIGN_STEP, settled_table, detector_nodes,
-                                   arguments.slice_cycles)
+                                   arguments.slice_cycles, probe and (probe[0], 0.0))
             main, sign = main_job.result(), sign_job.result()
         figures = slice_figures(main, vdd)
         stepped = slice_figures(sign, vdd)
