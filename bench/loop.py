@@ -46,8 +46,8 @@ REF_EDGE = 200e-12
 # where spur, TIE and power are judged, take the package.
 SETTLING_PACKAGE = False
 IDEAL_PINS = False            # every deck on ideal pins, to compare with the package
-# ngspice drops trtol to 1 in a deck with an XSPICE device. The lock decks take the default of 7 back, as
-# the detector bench does.
+# ngspice drops trtol to 1 in a deck with an XSPICE device. The lock decks on the transistor detector take
+# the default of 7 back, as the detector bench does.
 TRTOL = 7
 # The settling run bypasses the devices whose voltages stand still, most of them in the DAC and its line
 # drivers. Decks with the ring do not, because bypassed charges stall its floating band plates.
@@ -329,7 +329,8 @@ def deck(kind, corner, header, cells, presets, body, saved, t_stop, t_max, behav
     bypass = " bypass=1" if BYPASS and kind == "settling" else ""
     lines += [f".options method=trap reltol={reltol:g}{bypass}", ""]
 
-    trtol = [f"set xtrtol={TRTOL:g}"] if kind != "dco" else []
+    # stand-ins of the detector keep the trtol of 1 that their charge needs
+    trtol = [f"set xtrtol={TRTOL:g}"] if kind != "dco" and not set(behavioural) & set(DETECTOR) else []
     lines += [".control", "set num_threads=1", *trtol, "set filetype=binary",
               "save " + " ".join(saved),
               f"tran {t_max:.4g} {t_stop:.6g} 0 {t_max:.4g}",

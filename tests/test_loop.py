@@ -9,13 +9,14 @@ PRESETS = {"band": 5, "fit": None, "divider_delay": 400e-12}
 
 
 class DeckOptions(unittest.TestCase):
-    def deck(self, kind):
+    def deck(self, kind, behavioural=()):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
         path = pathlib.Path(folder.name)
         cells = path / "cells.spice"
         cells.write_text("")
-        return loop.deck(kind, CORNER, path / "header.spice", cells, PRESETS, [], ["v(fb)"], 1e-6, 400e-12)
+        return loop.deck(kind, CORNER, path / "header.spice", cells, PRESETS, [], ["v(fb)"], 1e-6, 400e-12,
+                         behavioural)
 
     def control(self, text):
         return text[text.index(".control"):text.index(".endc")].splitlines()
@@ -27,6 +28,10 @@ class DeckOptions(unittest.TestCase):
                 self.assertIn(f"set xtrtol={loop.TRTOL:g}", lines)
                 self.assertLess(lines.index(f"set xtrtol={loop.TRTOL:g}"),
                                 next(index for index, line in enumerate(lines) if line.startswith("tran")))
+
+    def test_detector_stand_ins_keep_trtol_one(self):
+        self.assertFalse(any("xtrtol" in line for line in self.control(self.deck("settling", ["gm", "integ"]))))
+        self.assertTrue(any("xtrtol" in line for line in self.control(self.deck("settling", ["bias"]))))
 
     def test_ring_deck_keeps_its_own_trtol(self):
         self.assertFalse(any("xtrtol" in line for line in self.control(self.deck("dco"))))
