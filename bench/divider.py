@@ -10,12 +10,13 @@ from bench import spice  # noqa: E402
 MODULI = {7: "00", 8: "01", 9: "10"}  # div789 modulus: n1 n0
 LATER = {7: "10", 8: "00", 9: "01"}   # n1 n0 written while running, which must not take
 TOP_MHZ = {"ff": 2400, "tt": 2000, "ss": 1500}
-SWEEP_MHZ = [500, 800]
+SWEEP_MHZ = [800]      # with the top; 500 MHz passed wherever these two did and changed no answer
 LOCK_MHZ = 800
 LOCK_MODULUS = 8
 LOW_DECADES = 4
 LOW_REFINEMENTS = 2
 HOT_C = 85
+LOW_START_MHZ = 500    # simulated at the hot corner alone, where the low-frequency search starts from it
 RELEASE_CYCLES = 4
 PERIODS = 4
 RESET_CYCLES = 6
@@ -161,7 +162,7 @@ def deck(header, cells, frequency_mhz, moduli, vdd):
     stop = release + 2 * period * (RELEASE_CYCLES + 1 + PERIODS * max(moduli)) + 2 * period
     lines = [f"* div2 and div789 at {frequency_mhz:g} MHz",
              f".include {header}", f".include {cells}",
-             ".options method=trap",
+             ".options method=trap klu",
              f"vdd vdd 0 {vdd}",
              f"vclk clk_src 0 pulse(0 {vdd} 0 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
              f"vrst rst_src 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 100e-12:.6e} 0)"]
@@ -265,7 +266,10 @@ def main():
     cells = spice.netlist(folder, ["div2", "div789"]).resolve()
     moduli = sorted(MODULI)
 
-    sweep = sorted({frequency for frequency in SWEEP_MHZ if frequency < top} | {top, LOCK_MHZ})
+    sweep = {frequency for frequency in SWEEP_MHZ if frequency < top} | {top, LOCK_MHZ}
+    if float(entry["temp"]) >= HOT_C:
+        sweep.add(LOW_START_MHZ)
+    sweep = sorted(sweep)
     results = {}
     print(f"divider at {entry['name']}: {process}, {vdd:g} V, {entry['temp']:g} C, top {top} MHz")
     for frequency in sweep:

@@ -24,3 +24,12 @@
 - Fix: div789 ends in three stages whose last two copy the receiver's stages. The same bench gives 1.41 ps at
   tt, 1.58 ps at slow and 1.10 ps at fast, and `python3 bench/divider.py` still counts right at 2000, 1500
   and 2400 MHz.
+
+## Bench time
+
+The divider bench ran nine decks at tt and fast (N = 14, 16 and 18 at 500 MHz, 800 MHz and the corner's
+top), about 140 s of CPU. In the sign-off runs at tt, slow and fast, 500 MHz passed as 800 MHz and the top
+did, so it changed neither `f_max_ok_mhz` nor the miscount row. It is now simulated at the hot corner alone,
+where the search for the lowest frequency starts from it. `python3 bench/divider.py` at tt and fast gives
+the same lines and figures as before from six decks, 92 s of CPU at fast. The decks also use KLU, which
+leaves every figure as it was.
