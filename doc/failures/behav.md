@@ -129,3 +129,66 @@ ran at about 801.2 MHz where the 200 ns DCO run that set the preset gave 800.1 M
 neither is confirmed: the ring is not settled after 200 ns (its floating band plates still move it by about
 120 ppm per 50 ns), and the DCO run uses reltol 1e-3 where the slice uses 1e-4. Not mended yet. The next run
 takes the DCO run at reltol 1e-4 and from a longer settled start; tie_pp and ref_spur stay pending until then.
+
+## Lock run CPU time
+
+- Seen: the settling run at tt cost 1553 s of CPU for 140 cycles (2237 s in CI), about 11 s a reference cycle
+  where the detector bench takes 2 s for the same detector, and each slice about 2000 s for ten cycles.
+  ngspice's counts (rusage) on six cycles of the settling deck: 520 accepted and 160 rejected time points a
+  cycle, device evaluation 70 % of the transient's time and the matrix factor 16 %, and 21 s a run to expand
+  the kit's device subcircuits. The deck holds about 760 MOSFETs: the DAC 350, the detector 218, the DAC's
+  68 line drivers and the other bench inverters about 160, the bias 24. With trtol 7 and bypass (below), the
+  DAC's stand-in in its place cut the transient's time from 50 s to 19 s and the expansion from 21 s to 7 s,
+  and the bias's stand-in cut the transient's time by 11 %. The fitted oscillator and d_cosim were not
+  measured apart.
+- Cause: ngspice sets trtol to 1 in any deck with an XSPICE device, so the step control kept a step of a few
+  tens of ps for most of each cycle. The DAC's cells and drivers stand still between code changes and were
+  evaluated at every iteration all the same.
+- Fix: the lock decks take back the default trtol of 7 (`set xtrtol=7`), as the detector bench runs, and the
+  settling run bypasses the devices whose voltages stand still (`bypass=1`). With trtol 7 the 200 ps
+  largest step bound only the quiet part of each cycle, so it went to 400 ps, with the 200 ps run as the run at
+  half the step. The lock takes 36 cycles at tt and 32 at slow and fast, so 110 cycles leave 64 held cycles
+  and 10 to spare. The two slices share one probe, because the first fb edge comes before the first
+  reference edge can move the code.
+- Decks with the ring keep bypass off. The DCO run (reltol 1e-3) with bypass read 805.45 MHz and a tail of
+  1180 ppm against 800.95 MHz and 145 ppm without, because a bypassed device keeps its old charges and the
+  floating band plates stall. A slice with bypass drifted 129 ps in ten cycles against 88 ps without.
+
+Settling runs at tt from the same presets (band 5, code 796, offset 0), 140 cycles:
+
+| Settling run | CPU s | held_cycles | lock_cycle | settling_error_end_ps |
+|---|---|---|---|---|
+| trtol 1, 200 ps, as before | 1553 | 104 | 36 | −10.52 |
+| trtol 7, 200 ps | 996 | 104 | 36 | −7.47 |
+| trtol 7, bypass, 200 ps | 797 | 104 | 36 | 7.05 |
+| trtol 7, bypass, 400 ps, kept | 717 | 104 | 36 | −9.86 |
+
+The four runs agree within 2 ps over the first 13 cycles, the acquisition, and part later because the
+modulator's bit pattern in lock differs. Bypass moved the phase by about 0.3 ps a cycle before lock, a
+DAC current about 1e-4 off, which is reltol's own size. The last error is one sample of the limit cycle in lock
+(rms 6.1 to 6.8 ps over the last 64 cycles of every run, mean within 1 ps of zero), so any change of the step
+control moves it by up to 18 ps. The same bench gave −10.52 ps here and 3.08 ps in CI. The first 110 cycles
+of the kept run give held_cycles 74, lock_cycle 36 and a last error of −10.53 ps.
+
+Slices at tt from the settling run with trtol 7 and bypass (start error 7.05 ps), ideal pins, 50 steps a DCO
+cycle, against CI's slices (trtol 1, start error 3.08 ps):
+
+| Slices | CPU s, first + second | counts | correction_sign | power_analog_mw | tie_pp_ps | spur_dbc |
+|---|---|---|---|---|---|---|
+| CI, trtol 1 | 2074 + 2083 | 16, 16 | +1 | 3.602 | 173.80 | −37.14 |
+| trtol 7, one probe | 719 + 611 | 16, 16 | +1 | 3.597 | 95.09 | −43.51 |
+| trtol 7, bypass, one probe | 579 + 487 | 16, 16 | +1 | 3.598 | 143.15 | −39.35 |
+
+The whole lock run at tt (`bench/loop.py --ideal-pins --slice-steps 50 --logic-power netlist`) with the kept
+settings, two ngspice runs at once and the machine loaded, against CI's:
+
+| Lock run at tt | presets | settling run | slices | total CPU s | wall |
+|---|---|---|---|---|---|
+| CI, before | 1169 | 2237 | 2074 + 2083 | 7582 | about 90 min |
+| kept settings | 743 | 578 | 716 + 622 | 2679 | 29 min |
+
+Its figures: held_cycles 74, lock_cycle 36, settling_error_end_ps 1.20, counts 16 and 16, correction_sign +1,
+power_mw 5.209 (CI 5.216), tie_pp_ps 84.71 (CI 173.80), spur_dbc −44.23 (CI −37.14). The presets' CPU time
+includes the block benches' own changes since CI. The DAC's transistors are now the largest share of the
+settling run. Grouping the static unary cells behind one subcircuit multiplier halved the transient's time of six
+settling cycles, but fb ran 25 ps a cycle early against the separate cells, so it is not used.
