@@ -17,23 +17,29 @@ FIT_CODES = (0, 256, 512, 768, 1024, 1280, 1536, 1792, 2047)
 PRESET_CODES = (512, 1536)
 DAC_STEPS = (0, 31, 1023)   # steps checked: the first LSB and the carries into the unary cells
 TARGET_HZ = 800e6
-SKIP = 3               # cycles left out while the ring starts, 0.2 % off after three
-CYCLES = 6             # cycles measured, even because div2 loads alternate cycles differently
+SKIP = 4               # cycles left out while the ring starts; after three, bands 0 and 1 still ran 0.08 % fast at slow
+CYCLES = 4             # cycles measured, even because div2 loads alternate cycles differently
+RUN_LENGTH = SKIP + CYCLES + 1.5  # periods a run asks for, half a cycle over the last edge it needs
 STEPS = 50             # least time steps a cycle
 STEP_DIVIDER = 52      # steps a cycle asked of the simulator, above STEPS for the error of the period estimate
+PROBE_MARGIN = 1.1     # length margin for the run that the probe times, from early cycles of the same run
 STOP_MARGIN = 1.35     # length margin for a run timed from a faster run alone
-RATIO_MARGIN = 1.08    # length margin for a run timed from a faster run and a known ratio
+RATIO_MARGIN = 1.03    # length margin for a run timed from a faster run and a known ratio
+ESTIMATE_MARGIN = 1.05  # length margin for a run timed from a period predicted from the end bands
+MID_MARGIN = 1.04      # step margin for the mid-code period read off the straight line between the band's ends
 SETTLED_STOP = 60e-9   # length of the settled run at the 800 MHz band
 TAIL_SHARE = 0.2       # the settled run's last fifth against the fifth from 40 to 60 % of the run
 DRIFT_TEMPS = (-40, 125)
 REFERENCE_TEMP = 27
-TEMPERATURE_MARGIN = 1.2  # step margin for a ring up to a fifth faster at another temperature
+TEMPERATURE_MARGIN = 1.2  # step and length margin for a ring up to a fifth faster or slower at another temperature
 PRESET_GUARD_PCT = 0.8  # preset count error in the drift budget
 BUDGET_GUARD_PCT = 1.0
 TARGETS_HZ = (700e6, 800e6, 900e6)
 WINDOW = (400, 1650)    # codes that band search may leave a target at
-PROBE_STEP = 20e-12
 PROBE_STOP = 15e-9     # four rising edges down to 300 MHz
+PROBE_STEP = 40e-12    # 15 steps a cycle at 1.7 GHz, enough to time the runs
+TOP_PROBE_STOP = 5e-9  # band 0 at full code or the window's top: down to 800 MHz, far below its own limit
+TOP_PROBE_STEP = 20e-12
 
 # Code bits 0 to 4 drive d0 to d4. Bits 5 to 10 each drive a group of 1, 2, 4, 8, 16 and 32 unary cells,
 # so that eleven bench inverters set any code.
@@ -176,6 +182,14 @@ def nearest_band(mid_frequency, target, bands=BANDS):
     return fast if abs(at(fast) - target) <= abs(at(slow) - target) else slow
 
 
+def opening_edges(edges, skip=SKIP, cycles=CYCLES):
+    """The rising edges that a short run would measure: cycles periods after the first skip edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < skip + cycles + 1:
+        raise MeasurementError(f"{edges.size} rising edges, need {skip + cycles + 1}")
+    return edges[skip:skip + cycles + 1]
+
+
 def window_frequency(edges, start, stop):
     """Frequency over the rising edges that fall between start and stop."""
     edges = np.asarray(edges, dtype=float)
@@ -283,8 +297,13 @@ def timing(runs):
     return plan
 
 
-def deck(header, netlist, vdd, runs, checks=()):
-    """One session: a probe of the first run, every run timed from earlier ones, then DAC operating points."""
+def deck(header, netlist, vdd, runs, checks=(), probe_stop=PROBE_STOP, estimates=None):
+    """One session: a probe of the first run, every run timed from earlier ones, then DAC operating points.
+
+    estimates maps the index of a run to a predicted period, which times that run instead; with one for the
+    first run the probe is left out.
+    """
+    estimates = estimates or {}
     t_lines = [""] * 63
     for bit, group in enumerate(UNARY_GROUPS):
         for index in group:
@@ -292,7 +311,7 @@ def deck(header, netlist, vdd, runs, checks=()):
     dac_ports = " ".join(t_lines + [f"code{bit}" for bit in range(5)])
     level = vdd / 2
 
-    lines = ["* dco bench", f".include {header}", f".include {netlist}", ".options method=trap", "",
+    lines = ["* dco bench", f".include {header}", f".include {netlist}", ".options method=trap klu noopiter", "",
              ".subckt bench_inv a y vdd vss",
              "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
              "xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88",
@@ -333,21 +352,27 @@ def deck(header, netlist, vdd, runs, checks=()):
 
     # Periods are kept in control variables, because a vector made by let belongs to the plot of the
     # last analysis. Each plot is destroyed once written, as the session slows down while they pile up.
+    # A run takes its step from the faster run before it and only its length from the ratio, because the
+    # band table moves by up to 0.05 % when the step follows each run's own period.
     edge = f"trig v(out) val={level:.4g} rise=2 targ v(out) val={level:.4g} rise=4"
-    length = SKIP + CYCLES + 2
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "save v(out) i(vdco) i(vdac) i(vitune) v(itune)"]
-    control += settings(*runs[0])
-    control += [f"tran {PROBE_STEP:.4g} {PROBE_STOP:.4g} 0 {PROBE_STEP:.4g}",
-                f"meas tran twice {edge}", "let period = twice/2", "set period_probe = $&period"]
+    if 0 not in estimates:
+        probe_step = TOP_PROBE_STEP if probe_stop <= TOP_PROBE_STOP else PROBE_STEP
+        control += settings(*runs[0])
+        control += [f"tran {probe_step:.4g} {probe_stop:.4g} 0 {probe_step:.4g}",
+                    f"meas tran twice {edge}", "let period = twice/2", "set period_probe = $&period"]
     for index, ((band, code), (step, ratio)) in enumerate(zip(runs, timing(runs))):
-        source = "probe" if step is None else str(step)
-        if ratio is None:
-            stop = f"$period_{source}*{length * STOP_MARGIN:.4g}"
-        else:
-            stop = f"$period_{source}*$period_{ratio[0]}/$period_{ratio[1]}*{length * RATIO_MARGIN:.4g}"
+        source = "$period_probe" if step is None else f"$period_{step}"
+        length, margin = source, PROBE_MARGIN if index == 0 else STOP_MARGIN
+        if index in estimates:
+            source = length = f"{estimates[index]:.6g}"
+            margin = ESTIMATE_MARGIN
+        elif ratio is not None:
+            length = f"{source}*$period_{ratio[0]}/$period_{ratio[1]}"
+            margin = RATIO_MARGIN
         control += [""] + settings(band, code)
-        control += [f"let step = $period_{source}/{STEP_DIVIDER}", f"let stop = {stop}",
+        control += [f"let step = {source}/{STEP_DIVIDER}", f"let stop = {length}*{RUN_LENGTH * margin:.4g}",
                     "tran $&step $&stop 0 $&step",
                     f"wrdata run{index}.txt v(out) i(vdco) i(vdac) i(vitune) v(itune)",
                     f"meas tran twice {edge}", "let period = twice/2", f"set period_{index} = $&period",
@@ -358,30 +383,32 @@ def deck(header, netlist, vdd, runs, checks=()):
     return "\n".join(lines + control) + "\n"
 
 
-def target_deck(header, netlist, vdd, band, corner_temp, stop=SETTLED_STOP):
-    """One session at the chosen band and mid-code: a short run at the corner, short runs at the other
-    temperatures, then the long run back at the corner."""
+def target_deck(header, netlist, vdd, band, corner_temp, period, stop=SETTLED_STOP):
+    """One session at the chosen band and mid-code: the long run at the corner, whose first cycles give the
+    mid-code frequency, then short runs at the other temperatures.
+
+    period is an estimate of the mid-code period at the corner.
+    """
     netlist_part = deck(header, netlist, vdd, [(band, MID_CODE)]).split(".control")[0]
     level = vdd / 2
     edge = f"trig v(out) val={level:.4g} rise=2 targ v(out) val={level:.4g} rise=4"
-    length = (SKIP + CYCLES + 2) * STOP_MARGIN
-    vectors = "v(out) i(vdco) i(vdac) i(vitune) v(itune)"
-    short = ["let step = $period_probe/" + str(STEP_DIVIDER), f"let stop = $period_probe*{length:.4g}",
-             "tran $&step $&stop 0 $&step"]
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {vectors}"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               "save v(out) i(vdco) i(vdac)"]
     control += [f"alter vband{bit} dc={0 if value else vdd}" for bit, value in enumerate(band_levels(band))]
     control += [f"alter vcode{bit} dc={0 if value else vdd}" for bit, value in enumerate(code_levels(MID_CODE))]
-    control += [f"tran {PROBE_STEP:.4g} {PROBE_STOP:.4g} 0 {PROBE_STEP:.4g}", f"meas tran twice {edge}",
-                "let period = twice/2", "set period_probe = $&period", "destroy all", ""]
-    control += short + [f"wrdata mid.txt {vectors}", "destroy all"]
+    step = period / (STEP_DIVIDER * MID_MARGIN)
+    control += [f"tran {step:.6g} {stop:.4g} 0 {step:.6g}", "wrdata settled.txt v(out) i(vdco) i(vdac)",
+                f"meas tran twice {edge}", "let period = twice/2", "set period_mid = $&period", "destroy all"]
     # The kit's 1.8 V devices and resistors take the temperature in their own models, so an option
     # change between analyses moves them as a header's .temp would.
-    # The ring may run faster at another temperature than at the corner, so those runs take a finer step.
-    finer = ["let step = $period_probe/" + f"{STEP_DIVIDER * TEMPERATURE_MARGIN:.4g}"] + short[1:]
+    # The ring may run faster or slower at another temperature than at the corner, so those runs take a
+    # finer step and a longer run.
     for temp in temperatures(corner_temp):
-        control += ["", f"option temp={temp:g}"] + finer + [f"wrdata temp_{temp:g}.txt v(out)", "destroy all"]
-    control += ["", f"option temp={corner_temp:g}", "let step = $period_probe/" + str(STEP_DIVIDER),
-                f"tran $&step {stop:.4g} 0 $&step", "wrdata settled.txt v(out)", ".endc", ".end"]
+        control += ["", f"option temp={temp:g}",
+                    f"let step = $period_mid/{STEP_DIVIDER * TEMPERATURE_MARGIN:.4g}",
+                    f"let stop = $period_mid*{RUN_LENGTH * TEMPERATURE_MARGIN:.4g}",
+                    "tran $&step $&stop 0 $&step", f"wrdata temp_{temp:g}.txt v(out)", "destroy all"]
+    control += [".endc", ".end"]
     return netlist_part + "\n".join(control) + "\n"
 
 
@@ -400,39 +427,47 @@ def short_run(path, vdd):
     return table, edges
 
 
-def target_runs(folder, header, netlist, band, corner, stop=SETTLED_STOP):
-    """Mid-code run at the corner, frequencies at 27 C and both temperature ends, and the settled frequency."""
+def target_runs(folder, header, netlist, band, corner, estimate_hz, stop=SETTLED_STOP):
+    """Mid-code run at the corner, frequencies at 27 C and both temperature ends, and the settled frequency.
+
+    The mid-code figures come from the first cycles of the long run, which start as a short run would.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
-    spice.run(target_deck(header, netlist, vdd, band, corner["temp"], stop), folder, "target")
-
-    table, edges = short_run(folder / "mid.txt", vdd)
-    start, end = edges[0], edges[-1]
-    mid = {"band": band, "code": MID_CODE, "f": (edges.size - 1) / (end - start),
-           "i_dco": -mean_over(table["time"], table["i(vdco)"], start, end),
-           "i_dac": -mean_over(table["time"], table["i(vdac)"], start, end)}
-    frequencies = {float(corner["temp"]): mid["f"]}
-    for temp in temperatures(corner["temp"]):
-        _, edges = short_run(folder / f"temp_{temp:g}.txt", vdd)
-        frequencies[float(temp)] = (edges.size - 1) / (edges[-1] - edges[0])
+    spice.run(target_deck(header, netlist, vdd, band, corner["temp"], 1 / estimate_hz, stop), folder, "target")
 
     table = spice.read_table(folder / "settled.txt")
-    edges = crossings(table["time"], table["v(out)"], vdd / 2)
+    time = table["time"]
+    edges = crossings(time, table["v(out)"], vdd / 2)
+    opening = opening_edges(edges)
+    start, end = opening[0], opening[-1]
+    steps = steps_per_cycle(time, opening)
+    if steps < STEPS:
+        raise MeasurementError(f"settled run: {steps:.1f} time steps a cycle")
+    mid = {"band": band, "code": MID_CODE, "f": CYCLES / (end - start),
+           "i_dco": -mean_over(time, table["i(vdco)"], start, end),
+           "i_dac": -mean_over(time, table["i(vdac)"], start, end)}
+    frequencies = {float(corner["temp"]): mid["f"]}
+    for temp in temperatures(corner["temp"]):
+        _, edges_at = short_run(folder / f"temp_{temp:g}.txt", vdd)
+        frequencies[float(temp)] = (edges_at.size - 1) / (edges_at[-1] - edges_at[0])
+
     late, tail = settling_tail(edges, stop)
-    steps = steps_per_cycle(table["time"], edges[edges >= (1 - TAIL_SHARE) * stop])
+    steps = steps_per_cycle(time, edges[edges >= (1 - TAIL_SHARE) * stop])
     if steps < STEPS:
         raise MeasurementError(f"settled run: {steps:.1f} time steps a cycle")
     return mid, frequencies, late, tail
 
 
-def simulate(folder, header, netlist, runs, vdd=None, checks=(), name="dco"):
+def simulate(folder, header, netlist, runs, vdd=None, checks=(), name="dco", probe_stop=PROBE_STOP,
+             estimates=None):
     """Frequency and currents of each (band, code) run from one ngspice session, and the DAC current at
     each code of checks, at the last run's band."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = vdd_of(vdd)
-    printed = spice.run(deck(header, netlist, vdd, runs, checks), folder, name)
+    printed = spice.run(deck(header, netlist, vdd, runs, checks, probe_stop, estimates), folder, name)
 
     results = []
     for index, (band, code) in enumerate(runs):
@@ -563,35 +598,46 @@ def figures(results, vdd, mid_run):
             "dco_supply_ua": 1e6 * mid_run["i_dco"]}
 
 
+def band_frequency(ends, band):
+    """Frequency of a band predicted from the two end bands, with 1/f linear in the band.
+
+    ends maps band 0 and the last band to their frequencies at one code.
+    """
+    last = BANDS - 1
+    if not all(np.isfinite(ends[end]) and ends[end] > 0 for end in (0, last)):
+        raise MeasurementError("window ends must be positive frequencies")
+    return 1 / (1 / ends[0] + (1 / ends[last] - 1 / ends[0]) * band / last)
+
+
 def window_band(low, high, target):
-    """Band whose window, predicted from the two end bands with 1/f linear in the band, centres nearest the target.
+    """Band whose window, predicted from the two end bands, centres nearest the target.
 
     low and high map band 0 and the last band to their frequencies at the window's ends.
     """
     bands = np.arange(BANDS)
-    last = BANDS - 1
-    centre = []
-    for ends in (low, high):
-        if not all(np.isfinite(ends[band]) and ends[band] > 0 for band in (0, last)):
-            raise MeasurementError("window ends must be positive frequencies")
-        inverse = 1 / ends[0] + (1 / ends[last] - 1 / ends[0]) * bands / last
-        centre.append(1 / inverse)
-    return int(np.argmin(np.abs(0.5 * (centre[0] + centre[1]) - target)))
+    centre = 0.5 * (band_frequency(low, bands) + band_frequency(high, bands))
+    return int(np.argmin(np.abs(centre - target)))
 
 
 def reach(folder, header, netlist, vdd):
     """The end bands at the window's ends, and the window of the band that holds the middle target."""
     low_code, high_code = WINDOW
+    last = BANDS - 1
     measured = {}
 
     def band_window(band):
         if band not in measured:
+            estimates = None
+            if 0 in measured and last in measured:
+                # bands between the ends are timed from the ends, without a probe
+                ends = [{end: measured[end][side] for end in (0, last)} for side in (1, 0)]
+                estimates = {index: 1 / band_frequency(ends[index], band) for index in (0, 1)}
             runs, _ = simulate(folder / f"band{band}", header, netlist, [(band, high_code), (band, low_code)], vdd,
-                               name="reach")
+                               name="reach", probe_stop=TOP_PROBE_STOP if band == 0 else PROBE_STOP,
+                               estimates=estimates)
             measured[band] = (runs[1]["f"], runs[0]["f"])
         return measured[band]
 
-    last = BANDS - 1
     fastest, slowest = band_window(0), band_window(last)
     low_target, middle_target, high_target = sorted(TARGETS_HZ)
     found = {"reach_900_pct": 100 * (fastest[1] / high_target - 1),
@@ -650,14 +696,17 @@ def main():
 
 
 def bench(folder, header, netlist, corner):
-    results, currents = simulate(folder, header, netlist, sweep_runs(), corner["vdd"], dac_codes())
+    results, currents = simulate(folder, header, netlist, sweep_runs(), corner["vdd"], dac_codes(),
+                                 probe_stop=TOP_PROBE_STOP)
     with open(folder / "bands.csv", "w") as handle:
         handle.write("band,code,f_mhz,i_itune_ua,i_dco_ua,i_dac_ua,steps\n")
         for run in results:
             handle.write(f"{run['band']},{run['code']},{run['f'] / 1e6:.3f},{run['i_itune'] * 1e6:.3f},"
                          f"{run['i_dco'] * 1e6:.2f},{run['i_dac'] * 1e6:.2f},{run['steps']:.1f}\n")
     band = chosen_band(results)
-    mid_run, frequencies, late, tail = target_runs(folder / "target", header, netlist, band, corner)
+    low, high = band_ends(results)
+    mid_run, frequencies, late, tail = target_runs(folder / "target", header, netlist, band, corner,
+                                                   interpolated_mid(low, high)[band])
     found = figures(results, corner["vdd"], mid_run)
     found.update(dac_figures(currents))
 
@@ -674,7 +723,6 @@ def bench(folder, header, netlist, corner):
     found["f_27_mhz"] = reference / 1e6
     found["f_hot_mhz"] = hot / 1e6
     found["drift_pct"] = drift_pct(reference, cold, hot)
-    low, high = band_ends(results)
     found["step_in_use_pct"] = largest_step_pct(interpolated_mid(low, high), bands_in_use(low, high))
     found["budget_margin_pct"] = budget_margin_pct(found["fine_pct"], found["drift_pct"], found["step_in_use_pct"])
     return found

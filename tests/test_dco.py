@@ -360,18 +360,27 @@ class Temperature(unittest.TestCase):
         self.assertEqual(dco.temperatures(125), [27, -40])
         self.assertEqual(dco.temperatures(-40.0), [27, 125])
 
-    def test_target_deck_changes_temperature_and_returns(self):
-        text = dco.target_deck("header.spice", "cells.spice", 1.71, 7, 125)
+    def test_target_deck_runs_long_first_then_other_temperatures(self):
+        text = dco.target_deck("header.spice", "cells.spice", 1.71, 7, 125, 1.25e-9)
         lines = text.splitlines()
         options = [line for line in lines if line.startswith("option temp=")]
-        self.assertEqual(options, ["option temp=27", "option temp=-40", "option temp=125"])
-        self.assertIn(f"tran $&step {dco.SETTLED_STOP:.4g} 0 $&step", text)
+        self.assertEqual(options, ["option temp=27", "option temp=-40"])
+        step = 1.25e-9 / (dco.STEP_DIVIDER * dco.MID_MARGIN)
+        self.assertIn(f"tran {step:.6g} {dco.SETTLED_STOP:.4g} 0 {step:.6g}", text)
+        self.assertLess(lines.index("wrdata settled.txt v(out) i(vdco) i(vdac)"), lines.index("option temp=27"))
         steps = [line for line in lines if line.startswith("let step = ")]
-        self.assertEqual(steps[1:3], [f"let step = $period_probe/{dco.STEP_DIVIDER * dco.TEMPERATURE_MARGIN:.4g}"] * 2)
-        self.assertEqual(steps[0], steps[-1])
-        self.assertLess(lines.index("option temp=125"), lines.index("wrdata settled.txt v(out)"))
+        self.assertEqual(steps, [f"let step = $period_mid/{dco.STEP_DIVIDER * dco.TEMPERATURE_MARGIN:.4g}"] * 2)
         self.assertIn("alter vband3 dc=1.71", text)
         self.assertIn("alter vcode10 dc=0", text)
+
+    def test_opening_edges_of_a_long_run(self):
+        edges = np.concatenate(([0.2e-9, 0.9e-9], 1.6e-9 + np.arange(60) / 800e6))
+        opening = dco.opening_edges(edges)
+        self.assertEqual(opening.size, dco.CYCLES + 1)
+        self.assertAlmostEqual(opening[0], edges[dco.SKIP], delta=1e-18)
+        self.assertAlmostEqual(dco.CYCLES / (opening[-1] - opening[0]) / 800e6, 1, delta=1e-9)
+        with self.assertRaises(dco.MeasurementError):
+            dco.opening_edges(edges[:dco.SKIP + dco.CYCLES])
 
 
 class Reach(unittest.TestCase):
@@ -386,7 +395,8 @@ class Reach(unittest.TestCase):
     def fake_simulate(self, table):
         calls = []
 
-        def simulate(folder, header, netlist, runs, vdd=None, checks=(), name="dco"):
+        def simulate(folder, header, netlist, runs, vdd=None, checks=(), name="dco", probe_stop=dco.PROBE_STOP,
+                     estimates=None):
             calls.extend(runs)
             return [{"f": table(band, code)} for band, code in runs], {}
         return simulate, calls
@@ -408,6 +418,22 @@ class Reach(unittest.TestCase):
         self.assertEqual(dco.window_band(low, high, 2e9), 0)
         with self.assertRaises(dco.MeasurementError):
             dco.window_band({0: 0.0, 15: 250e6}, high, 550e6)
+
+    def test_band_frequency_between_the_ends(self):
+        ends = {0: 1000e6, 15: 250e6}
+        # 1/f rises by 0.2 of band 0's per band
+        self.assertAlmostEqual(dco.band_frequency(ends, 5) / 500e6, 1, delta=1e-12)
+        self.assertAlmostEqual(dco.band_frequency(ends, 15) / 250e6, 1, delta=1e-12)
+        with self.assertRaises(dco.MeasurementError):
+            dco.band_frequency({0: float("nan"), 15: 250e6}, 5)
+
+    def test_deck_timed_from_estimates_has_no_probe(self):
+        text = dco.deck("header.spice", "cells.spice", 1.8, [(6, 1650), (6, 400)], estimates={0: 1e-9, 1: 1.2e-9})
+        self.assertNotIn("period_probe", text)
+        self.assertIn(f"let step = 1e-09/{dco.STEP_DIVIDER}", text)
+        self.assertIn(f"let stop = 1.2e-09*{dco.RUN_LENGTH * dco.ESTIMATE_MARGIN:.4g}", text)
+        probed = dco.deck("header.spice", "cells.spice", 1.8, [(6, 1650), (6, 400)])
+        self.assertIn("let step = $period_probe/", probed)
 
     def test_end_bands_and_middle_window(self):
         def table(band, code):

@@ -120,3 +120,34 @@
 - Fix: not found, and dco.spice keeps its committed mirror. Sizing in the DCO alone can't reach the limit.
   xbase can only grow at a longer length if the bias block's DCO diode (xmd2) takes the same length, and
   long starving devices need the drift compensation set again.
+
+## Bench time
+
+- Seen: `python3 bench/dco.py --corner tt` took 589 s of CPU, and 516 s at slow. Its 31,000 time points
+  all carry the whole DAC, whose 350 devices make a point cost about 14 ms against 2 ms without them.
+  The reach runs took about 145 s each.
+- Cause: every run started with a direct Newton try that failed before gmin stepping, measured 6 to 10
+  cycles where 4 do, and ran about two cycles past its last edge. The mid-code run repeated the first
+  cycles of the 60 ns run and had a probe of its own.
+- Fix: KLU and `noopiter` in the decks, which leave every frequency as it was to seven digits. Runs
+  measure four cycles after four left out and end half a cycle past the last edge they need. Read from
+  the old runs' own waveforms, four cycles after three moved the least overlap by -0.18 points at slow,
+  because bands 0 and 1 start slowly there, and four after four by +0.002. The mid-code figures now come
+  from the first cycles of the 60 ns run, whose step comes from the band's ends with 4 % in hand. The
+  sweep's probe is 5 ns long. In the reach, the band between the end bands is timed from them without a
+  probe, with 1/f straight in the band, which predicted band 5 at tt within 0.3 %.
+- Tried and dropped: a step from each run's own predicted period rather than from the faster run before
+  it. It saved another tenth but moved band 15 at code 0 by -0.044 % at tt and the least overlap by
+  -0.29 points at slow, as the trapezoidal error at 52 steps a cycle is about -0.1 % (a run at half the
+  step read 0.1 % higher). Device bypass cut a point's cost by a quarter and moved the frequencies by up
+  to 0.19 %.
+- Result: 334 s at tt and 317 s at slow on a loaded machine, about 24,000 time points. Against the old
+  runs, tt gives `f_high_mhz = 1423.11` (1423.33), `overlap_pct = 49.667` (49.646), `kdco_khz = 98.692`
+  (98.687), `drift_pct = 2.351` (2.346) and `budget_margin_pct = 3.532` (3.538). Slow gives 1094.22
+  (1094.32), 39.405 (39.427), 85.140 (85.166), 2.632 (2.636) and 0.2236 (0.2231). `f_low_mhz` moved by
+  less than 0.001 %. `settle_offset_lsb` reads 7.55 and 11.22 against 6.81 and 10.45, since the mid-code
+  frequency is now read over four cycles, and `settle_tail_lsb` 2.58 and 6.55 against 2.42 and 6.47, a
+  change of 0.002 % in either window's frequency from the 60 ns run's slightly different step.
+  `python3 bench/dco.py --reach` at -40 C takes 50 s at tt and 52 s at slow against 166 and 157 s, with
+  `reach_900_pct` 49.337 and 12.072 (49.360 and 12.083), `reach_700_pct` as before to 0.001 and
+  `reach_800_pct` 6.492 and 2.659 (6.460 and 2.643).
