@@ -131,13 +131,12 @@ neither is confirmed: the ring is not settled after 200 ns (its floating band pl
 
 About half of the drift was the step control. The DCO run has no XSPICE device, so it ran at trtol 7 while the
 slices ran at 1 (CI at tt: 159 ps in ten cycles). With both at 7 (lock run at tt in the next note) the slice
-drifted 81 ps, TIE read
-84.71 ps and the spur −44.23 dBc. The rest is reltol: the DCO run at reltol 1e-4 read 801.29 MHz against
-800.95 MHz at 1e-3, 429 ppm or 8.6 ps a reference cycle. A lock run at tt from the same block presets with the
-DCO run at reltol 1e-4 (preset code 793 against 796, 351 s of CPU for the DCO run against 184 s) drifted 31 ps
-in ten cycles, with TIE 33.74 ps, spur −55.80 dBc, held_cycles 76, lock_cycle 34, counts 16, correction sign
-+1 and power 5.205 mW. The 3 ps a cycle left matches the ring's own tail (162 ppm per 50 ns). The bench still
-runs the DCO run at reltol 1e-3.
+drifted 81 ps, TIE read 84.71 ps and the spur −44.23 dBc. Most of the rest is reltol: the DCO run at reltol 1e-4 read
+801.29 MHz against 800.95 MHz at 1e-3, 429 ppm or 8.6 ps a reference cycle. A lock run at tt from the same
+block presets with the DCO run at reltol 1e-4 (preset code 793 against 796, 351 s of CPU for the DCO run
+against 184 s) drifted 31 ps in ten cycles, with TIE 33.74 ps, spur −55.80 dBc, held_cycles 76, lock_cycle 34,
+counts 16, correction sign +1 and power 5.205 mW. The 3 ps a cycle left matches the ring's own tail (162 ppm
+per 50 ns). The bench still runs the DCO run at reltol 1e-3.
 
 ## Lock run CPU time
 
