@@ -35,6 +35,8 @@ SPEEDUP = 1.35             # full code against code 0 at most, for the step take
 START_CYCLES = 3           # left out after the start, which the .ic makes a settled one
 SETTLE_CYCLES = 2          # left out after each step of the DAC current
 CYCLES = 4                 # measured at each setting, even because div2 loads alternate cycles differently
+SPARE_CYCLES = 1.5         # at the end of each later band segment, for the probe's error
+START_SPARE = 3            # the first segment's, as the ring's first edge comes up to two periods late at slow
 PROBE_STEP = 40e-12         # the probe sets lengths and steps with margins of a cycle and 35 %
 PROBE_STOP = 20e-9         # five rising edges down to 300 MHz
 CURRENT_EDGE = 100e-12
@@ -157,7 +159,7 @@ def ring_circuit(title, header, netlist, vdd, band, sources):
         "",
         # Every ring node starts low, so that each band plate starts with the charge it holds once settled.
         ".ic v(xdco.n1)=0 v(xdco.n2)=0 v(xdco.n3)=0",
-        ".options method=trap", ""]
+        ".options method=trap klu noopiter", ""]
     return lines
 
 
@@ -169,17 +171,27 @@ def deck(lines, control):
     return "\n".join(lines + control + [".endc", ".end", ""])
 
 
-def probed_run(name, vdd, length, settings, saved):
-    """A probe of the period at the first setting, then the run timed from it through .param unit."""
+def probed_run(name, vdd, length, settings, saved, sources):
+    """A probe of the period at the first setting, then the run timed from it.
+
+    sources maps each PWL source to its (values, bounds); the probe holds each at its first value.
+    """
     # the first two cycles from the all-low start are short
     edge = f"trig v(out) val={vdd / 2:.4g} rise=3 targ v(out) val={vdd / 2:.4g} rise=5"
-    return (["alterparam unit=1", "reset"] + settings
+    held = [held_pwl(source, values[0]) for source, (values, _) in sources.items()]
+    return (settings + held
             + [f"tran {PROBE_STEP:.4g} {PROBE_STOP:.4g} 0 {PROBE_STEP:.4g}", f"meas tran twice {edge}",
                "let period = twice/2", f"set unit_{name} = $&period", f"echo unit_{name} = $unit_{name}",
-               f"alterparam unit=$unit_{name}", "reset"]
-            + settings
-            + [f"let step = $unit_{name}/{STEPS * SPEEDUP:.4g}", f"let stop = $unit_{name}*{length}",
-               "tran $&step $&stop 0 $&step", f"wrdata {name}.txt {' '.join(saved)}", "destroy all"])
+               "destroy all"]
+            + timed_run(name, length, saved, sources))
+
+
+def timed_run(name, length, saved, sources):
+    """The run of a setting whose period is already in the control variable unit_NAME."""
+    unit = f"$unit_{name}"
+    timed = [line for source, (values, bounds) in sources.items() for line in timed_pwl(source, values, bounds, unit)]
+    return timed + [f"let step = {unit}/{STEPS * SPEEDUP:.4g}", f"let stop = {unit}*{length}",
+                    "tran $&step $&stop 0 $&step", f"wrdata {name}.txt {' '.join(saved)}", "destroy all"]
 
 
 def segments(first, later, count):
@@ -192,12 +204,23 @@ def segments(first, later, count):
     return bounds
 
 
-def pwl(values, bounds):
-    """PWL points that hold each value over its segment, with times in units of the parameter unit."""
-    points = [f"0 {values[0]:.6e}"]
-    for previous, value, (start, _) in zip(values, values[1:], bounds[1:]):
-        points += [f"{{unit*{start}}} {previous:.6e}", f"{{unit*{start}+{CURRENT_EDGE:.4g}}} {value:.6e}"]
-    return "pwl(" + " ".join(points) + ")"
+def held_pwl(source, value):
+    """A PWL source's points while it holds one value; the netlist line takes the same points."""
+    return f"alter @{source}[pwl] = [ 0 {value:.6e} 1 {value:.6e} ]"
+
+
+def timed_pwl(source, values, bounds, unit):
+    """Control lines that set a PWL source to hold each value over its segment, in periods of unit.
+
+    Changing the points with alter, rather than a parameter with alterparam, saves the reset and its new
+    parse of the whole netlist before each run.
+    """
+    lines, points = [], [f"0 {values[0]:.6e}"]
+    for index, (previous, value, (start, _)) in enumerate(zip(values, values[1:], bounds[1:])):
+        lines += [f"let {source}_{index} = {unit}*{start}",
+                  f"let {source}_{index}_edge = {unit}*{start}+{CURRENT_EDGE:.4g}"]
+        points += [f"$&{source}_{index} {previous:.6e}", f"$&{source}_{index}_edge {value:.6e}"]
+    return lines + [f"alter @{source}[pwl] = [ {' '.join(points)} ]"]
 
 
 def unit_of(printed, name):
@@ -230,7 +253,8 @@ def dac_deck(header, netlist, vdd, codes, temps, drift_code):
                           f"xdac {ports} itune_dac nbias_dac vdac 0 dac",
                           "vitune itune itune_dac 0",
                           "cw_itune itune 0 30f $ wire estimate, DAC array to ring mirror",
-                          "xdco itune band3 band2 band1 band0 nbias_dco out vdco 0 dco", ""]
+                          "xdco itune band3 band2 band1 band0 nbias_dco out vdco 0 dco",
+                          ".options klu noopiter", ""]
     control = control_start()
 
     def setting(value):
@@ -258,16 +282,40 @@ def dac_currents(folder, header, netlist, vdd, codes, temps, drift_code):
 
 # BAND TABLE
 
-def band_run(folder, header, netlist, vdd, band, currents):
-    """Frequency of one band at each DAC current, lowest first, in one transient."""
-    bounds = segments(START_CYCLES + CYCLES + 3, SETTLE_CYCLES + CYCLES + 2, len(currents))
-    lines = ring_circuit(f"band {band}", header, netlist, vdd, band,
-                         [".param unit=1", f"idac itune 0 {pwl(currents, bounds)}"])
-    name = f"band{band}"
-    control = control_start() + probed_run(name, vdd, bounds[-1][1], [], ["v(out)"])
-    printed = simulate(deck(lines, control), folder, name)
-    table = spice.read_table(folder / f"{name}.txt")
-    return segment_frequencies(table, vdd, unit_of(printed, name), bounds, name)
+def chain_control(vdd, bands, length, sources):
+    control = []
+    for index, band in enumerate(bands):
+        name = f"band{band}"
+        settings = [f"alter vband{bit} dc={0 if level else vdd}" for bit, level in enumerate(levels(band, 4))]
+        if index < 2:
+            control += probed_run(name, vdd, length, settings, ["v(out)"], sources)
+        else:
+            before, earlier = f"$unit_band{bands[index - 1]}", f"$unit_band{bands[index - 2]}"
+            control += settings + [f"let estimate = 2*{before} - {earlier}", f"set unit_{name} = $&estimate",
+                                   f"echo unit_{name} = $unit_{name}"]
+            control += timed_run(name, length, ["v(out)"], sources)
+    return control
+
+
+def band_chain(folder, header, netlist, vdd, bands, currents):
+    """Frequencies of consecutive bands, each at every DAC current, lowest first, from one session.
+
+    The first two bands are probed. Each later band is timed from the two before it, with the period at
+    code 0 straight in the band, which the ring's capacitance is; this saves a probe and a parse of the
+    netlist for each band.
+    """
+    bounds = segments(START_CYCLES + CYCLES + START_SPARE, SETTLE_CYCLES + CYCLES + SPARE_CYCLES, len(currents))
+    sources = {"idac": (list(currents), bounds)}
+    lines = ring_circuit(f"bands {bands[0]} to {bands[-1]}", header, netlist, vdd, bands[0],
+                         [f"idac itune 0 pwl(0 {currents[0]:.6e} 1 {currents[0]:.6e})"])
+    control = control_start() + chain_control(vdd, bands, bounds[-1][1], sources)
+    printed = simulate(deck(lines, control), folder, f"bands{bands[0]}")
+    rows = []
+    for band in bands:
+        name = f"band{band}"
+        table = spice.read_table(folder / f"{name}.txt")
+        rows.append(segment_frequencies(table, vdd, unit_of(printed, name), bounds, name))
+    return rows
 
 
 # DRIFT AND GAIN
@@ -276,14 +324,14 @@ def drift_run(folder, header, netlist, vdd, band, temps, currents):
     """At each temperature the ring at a fixed band and code, then with a test current out of itune, then
     into nstarve."""
     bounds = segments(START_CYCLES + CYCLES + 3, SETTLE_CYCLES + CYCLES + 2, 3)
+    injections = {"iinjit": ([0, INJECTION, 0], bounds), "iinjns": ([0, 0, INJECTION], bounds)}
     lines = ring_circuit("drift", header, netlist, vdd, band,
-                         [".param unit=1", f"idac itune 0 dc {currents[0]:.6e}",
-                          f"iinjit itune 0 {pwl([0, INJECTION, 0], bounds)}",
-                          f"iinjns 0 xdco.nstarve {pwl([0, 0, INJECTION], bounds)}"])
+                         [f"idac itune 0 dc {currents[0]:.6e}", "iinjit itune 0 pwl(0 0 1 0)",
+                          "iinjns 0 xdco.nstarve pwl(0 0 1 0)"])
     control = control_start()
     for index, (temp, current) in enumerate(zip(temps, currents)):
         settings = [f"option temp={temp}", f"alter idac dc={current:.6e}"]
-        control += probed_run(f"drift{index}", vdd, bounds[-1][1], settings, ["v(out)"])
+        control += probed_run(f"drift{index}", vdd, bounds[-1][1], settings, ["v(out)"], injections)
     printed = simulate(deck(lines, control), folder, "drift")
     found = []
     for index in range(len(temps)):
@@ -404,7 +452,7 @@ def dac_check(folder, header, netlist, vdd, band, code, period):
         "* LOADS",
         "xdiv2 out q qb vlogic 0 div2", "cq q 0 50f $ div789 clock tree", "cqb qb 0 2f $ one gate",
         "xdrv out clk_out vlogic 0 clkdrv", "cload clk_out 0 200f $ ADC clock load", "",
-        ".ic v(xdco.n1)=0 v(xdco.n2)=0 v(xdco.n3)=0", ".options method=trap", ""]
+        ".ic v(xdco.n1)=0 v(xdco.n2)=0 v(xdco.n3)=0", ".options method=trap klu noopiter", ""]
     step = period / (STEPS * 1.1)
     stop = period * (START_CYCLES + CYCLES + 3)
     control = control_start() + [f"tran {step:.4g} {stop:.6e} 0 {step:.4g}", "wrdata dac_check.txt v(out)"]
@@ -623,12 +671,13 @@ def measure_corner(corner, folder):
         dac_job = pool.submit(dac_currents, folder / "dac", header, netlist, vdd, list(DAC_CODES), temps, MID_CODE)
         line_job = pool.submit(detector_line, folder / "detector", header, netlist, vdd)
         by_code, by_temp = dac_job.result()
-        band_jobs = [pool.submit(band_run, folder / "bands", header, netlist, vdd, band, by_code)
-                     for band in range(BANDS)]
+        half = BANDS // 2
+        band_jobs = [pool.submit(band_chain, folder / "bands", header, netlist, vdd, list(bands), by_code)
+                     for bands in (range(half), range(half, BANDS))]
         divider_job = pool.submit(divider_delay, folder / "divider", header, netlist, vdd)
         receiver_job = pool.submit(receiver_noise, folder / "receiver", header, netlist, vdd)
         detector_job = pool.submit(detector_noise, folder / "detector_noise", header, netlist, vdd)
-        table = np.array([job.result() for job in band_jobs])
+        table = np.array([row for job in band_jobs for row in job.result()])
 
         # the band nearest the target at mid-code, and the code that reaches it
         middle = DAC_CODES.index(MID_CODE)

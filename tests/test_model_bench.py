@@ -359,12 +359,37 @@ class DetectorInput(unittest.TestCase):
 
 
 class Decks(unittest.TestCase):
-    def test_pwl_holds_each_value(self):
+    def test_timed_pwl_holds_each_value(self):
         bounds = model.segments(10, 9, 3)
         self.assertEqual(bounds, [(0, 10), (10, 19), (19, 28)])
-        text = model.pwl([1e-6, 2e-6, 3e-6], bounds)
-        self.assertEqual(text, "pwl(0 1.000000e-06 {unit*10} 1.000000e-06 {unit*10+1e-10} 2.000000e-06 "
-                               "{unit*19} 2.000000e-06 {unit*19+1e-10} 3.000000e-06)")
+        lines = model.timed_pwl("idac", [1e-6, 2e-6, 3e-6], bounds, "$unit_band0")
+        self.assertEqual(lines[:2], ["let idac_0 = $unit_band0*10", "let idac_0_edge = $unit_band0*10+1e-10"])
+        self.assertEqual(lines[-1], "alter @idac[pwl] = [ 0 1.000000e-06 $&idac_0 1.000000e-06 "
+                                    "$&idac_0_edge 2.000000e-06 $&idac_1 2.000000e-06 $&idac_1_edge 3.000000e-06 ]")
+
+    def test_probe_holds_the_sources_and_the_run_times_them(self):
+        bounds = model.segments(10, 8, 2)
+        lines = model.probed_run("band3", 1.8, 18, ["option temp=27"], ["v(out)"], {"idac": ([1e-6, 2e-6], bounds)})
+        probe = next(index for index, line in enumerate(lines) if line.startswith("tran 4e-11"))
+        held = lines.index(model.held_pwl("idac", 1e-6))
+        timed = lines.index("alter @idac[pwl] = [ 0 1.000000e-06 $&idac_0 1.000000e-06 $&idac_0_edge 2.000000e-06 ]")
+        run = lines.index("tran $&step $&stop 0 $&step")
+        self.assertLess(lines.index("option temp=27"), held)
+        self.assertTrue(held < probe < timed < run)
+        self.assertNotIn("reset", lines)
+
+    def test_chain_probes_two_bands_and_times_the_rest(self):
+        bounds = model.segments(8.5, 7.5, 2)
+        lines = model.chain_control(1.8, [4, 5, 6], 16, {"idac": ([1e-6, 2e-6], bounds)})
+        probes = [index for index, line in enumerate(lines) if line.startswith(f"tran {model.PROBE_STEP:.4g}")]
+        runs = [index for index, line in enumerate(lines) if line == "tran $&step $&stop 0 $&step"]
+        self.assertEqual(len(probes), 2)
+        self.assertEqual(len(runs), 3)
+        self.assertLess(probes[1], runs[1])
+        self.assertIn("let estimate = 2*$unit_band5 - $unit_band4", lines[runs[1]:runs[2]])
+        # band 6 sets bits 1 and 2, whose inverters take a low input
+        self.assertIn("alter vband1 dc=0", lines[runs[1]:runs[2]])
+        self.assertIn("alter vband0 dc=1.8", lines[runs[1]:runs[2]])
 
     def test_code_levels(self):
         self.assertEqual(model.levels(1029, 11), [1, 0, 1, 0, 0, 0, 0, 0, 0, 0, 1])

@@ -32,3 +32,30 @@ The period of each run was first probed from the second to the fourth rising edg
 the first cycle is short (1750 MHz at 125 °C), so the probe read 800 MHz for a ring at 786 MHz, and the
 segments held too few cycles. Fix: the probe uses the third to the fifth edge, and every segment keeps a
 cycle in hand.
+
+## Bench time
+
+The bench took 305 s of CPU at tt (`python3 bench/model.py --corner tt`, two workers). The detector's
+transfer runs took 68 s and the model's own Python about 21 s. The 16 band runs took about 120 s, of which
+a third went on parsing the netlist three times in each (once at the start, and at each `reset` that
+`alterparam unit` needs) and on a probe for every band.
+
+- The PWL sources now take their segment times with `alter @source[pwl]` from the probe's period, so no
+  run needs `alterparam` and `reset`.
+- The bands run in two sessions of eight. The first two bands of each are probed, and each later band's
+  period at code 0 is taken as straight in the band from the two before it. These estimates came within
+  0.8 % of the measured periods at tt and 1.6 % at slow, and every segment still had the 50 steps a
+  cycle that the bench checks.
+- Every band segment after the first ends 1.5 cycles after the last edge it needs, where it had 2. The
+  first keeps 3, because at slow the ring's first edge from the all-low start comes up to two periods
+  late; with 1.5 the first segment of band 3 held only seven edges.
+- KLU and `noopiter` in the ring transients and the DAC's operating points, which leave their results as
+  they were.
+
+In the run at tt the bands took 57 s, the kicks 32 s, the DAC check 10 s, the drift run 9 s and the DAC's
+operating points 6 s, against 120, 36, 14, 12 and 8 s before. Against the old runs, tt gives
+`f_high_mhz = 1440.17` (1440.10), `kdco_khz = 97.15` (97.13), `jitter_rms_ps = 37.370` (37.373) and
+`cold_start_us = 15.58` (15.66), and slow gives 1108.16 (1108.08), 87.82 (87.78), 36.325 (36.333) and
+16.16 (16.24). At fast the jitter reads 37.597 (37.609) and the cold start 12.82 µs (12.88), now at
+N = 16 rather than 14, whose starts differ by less than the change. The ramp flags are as they were at all
+three corners.
