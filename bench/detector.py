@@ -18,6 +18,7 @@ T_SAMPLE = 1e-9            # integrator and bits are read this long before each 
 T_MAX_STEP = 2e-9          # few points fall between the edges
 RELTOL = 1e-4              # the integrator sums every Newton error, so the default 1e-3 drifts by ps a cycle
 TRTOL = 7                  # the default; a looser step control bends the transfer
+SOLVER = "klu"             # loads and factors faster than the default Sparse 1.3, on the same time points
 TRIM_SETTLE = 4            # cycles before the count starts
 TRIM_CYCLES = 256          # the logic's count
 FB_SLIP = 0.005            # fb runs this much slower than the reference during the trim
@@ -154,6 +155,9 @@ def larger_magnitude(first, second):
 
 # DECK
 
+VECTORS = "v(ref) v(fb) v(b) v(xdet.intp) v(xdet.intn) v(xdet.cmfb)"
+
+
 def circuit(header, cells, vdd, fb_source=None):
     """Detector with its bias, the reference through the receiver and fb through a divider output stage.
 
@@ -164,7 +168,7 @@ def circuit(header, cells, vdd, fb_source=None):
 .include {header}
 .include {cells}
 .include {ROOT / 'analog' / 'detector.spice'}
-.options method=trap reltol={RELTOL} trtol={TRTOL}
+.options method=trap reltol={RELTOL} trtol={TRTOL} {SOLVER}
 .param tdfb={T_FIRST} tfb={T_REF} calv=0 r1v=0 r0v=0 icp={vdd / 2} icn={vdd / 2}
 
 .subckt bench_inv a y vdd vss
@@ -212,10 +216,10 @@ xdet ref fb cal hold r1 r0 b bb nbias pbias vdd 0 detector
 cwb b 0 10f
 xbit b bload vdd 0 bench_inv
 .ic v(xdet.intp)={{icp}} v(xdet.intn)={{icn}}
+
+* SAVED, ONLY WHAT THE RUNS READ
+.save {VECTORS}
 """
-
-
-VECTORS = "v(ref) v(fb) v(b) v(xdet.intp) v(xdet.intn) v(xdet.cmfb)"
 
 
 def control(runs, vdd, max_step=T_MAX_STEP):

@@ -1,3 +1,4 @@
+import re
 import unittest
 
 import numpy as np
@@ -253,6 +254,17 @@ class Leak(unittest.TestCase):
         self.assertEqual(detector.larger_magnitude(-5e-9, 2e-9), 5e-9)
         with self.assertRaises(measure.MeasurementError):
             detector.larger_magnitude(float("nan"), 1e-9)
+
+
+class Deck(unittest.TestCase):
+    def test_saved_vectors_hold_every_vector_the_runs_read(self):
+        deck = detector.circuit("header.spice", "cells.spice", VDD)
+        saved = [line.split()[1:] for line in deck.splitlines() if line.startswith(".save")]
+        self.assertEqual(len(saved), 1)
+        plan = detector.trim_plan() + [("zero", 24, 0, 0.0, "pins"), ("late", 24, 0, 25e-12, "centre")]
+        read = set(re.findall(r"v\([^)]*\)", detector.control(plan, VDD)))
+        self.assertIn("v(xdet.intp)", read)
+        self.assertLessEqual(read, set(saved[0]))
 
 
 class Recovery(unittest.TestCase):

@@ -29,3 +29,24 @@
 - Seen: mismatch sample 2 of signoff's draw at tt. With fb 0.5 % slower than the reference during the trim, as during band search, the trim counted -86 and the static error was -6.0 ps. The same sample with fb synchronous during the trim counted -60 and gave -0.3 ps. The untrimmed error was 12.2 and 12.4 ps. At the nominal corners the count was 0.
 - Cause: not found yet. fb keeps switching at the PFD's unselected mux input while cal is set, and an edge near the reference edge seems to disturb the cal path in a way that depends on mismatch.
 - Fix: none yet. The bench keeps fb free during the trim, because the logic trims during band search, so the static error rows show this effect.
+
+## Bench CPU time
+
+- Seen: the bench took 664 CPU-s at tt in CI, and its trim run (261 reference cycles) about 78 % of that. Over 20 trim cycles at tt, ngspice counted 4700 accepted and 1630 rejected time points (about 235 a cycle, nearly all within 2 ns after the reference edges and around the fb edges) and 3.9 Newton iterations a point. About 65 % of the time went into the device load.
+- Cause: the PFD, gm and fb edges must be timed to a fraction of a ps, so the truncation error control keeps steps of a few ps at every edge. The rejected points are truncation rejections, because itl4=40 left the counts unchanged.
+- Fix: the decks use the KLU solver and save only the six vectors that the runs read. With the .save in both, KLU took 20 trim cycles at tt from 34.8 to 28.7 CPU-s. Two whole benches at tt, run side by side on a shared machine, took 492 CPU-s before and 440 CPU-s after. The .save alone left every figure of tt exactly as before, and with KLU the figures against CI's (in parentheses) were:
+
+| Run | t_lsb (ps) | Count | Untrimmed error (ps) | Static error (ps) |
+|---|---|---|---|---|
+| tt | 51.68 (51.69) | 0 (0) | 1.13 (1.13) | 0.74 (0.73) |
+| slow | 54.08 (54.08) | 0 (0) | 1.81 (1.82) | 1.24 (1.24) |
+| tt, sample 1 of signoff's draw | 53.34 (53.33) | -28 (-28) | 9.72 (9.72) | 3.56 (3.56) |
+
+We tried these as well and kept none of them:
+
+- reltol 1e-3 with trtol 0.7, which keeps the step control, saved only 5 % of the iterations, so reltol stays 1e-4.
+- trtol 28 and chgtol 1e-13 saved 37 and 45 % of the iterations over 20 trim cycles. At sample 1 of tt, these two and chgtol 4e-14 counted -30, -30 and -32 against -28 and gave t_lsb 52.21, 54.32 and 51.34 ps against 53.33 ps. chgtol 1e-13 also gave an untrimmed error of 4.66 ps against 9.72 ps.
+- Driving the divider stage straight from the pulse source saved 1 % of the iterations, and a smooth reference edge without breakpoints cost 25 % more.
+- Device bypass (bypass=1) saved another third of the CPU time over 20 trim cycles. Counts and errors stayed within 0.2 ps at tt, slow and sample 1, and t_lsb within 0.1 ps at slow and sample 1, but t_lsb at tt read 50.60 ps against 51.69 ps.
+
+A small change of the numerics, such as bypass, can move t_lsb by about 1 ps. The bit patterns of the 20-cycle slope runs then shift in phase, and each cycle's integrator step depends on the level at its start (a linear fit gives 6 to 9 % of the level a cycle), so the mean level of the window, and with it the density, follows the pattern. The slope runs need a density that does not depend on the window's level, or more cycles, before bypass or a looser step control can be judged on t_lsb.
