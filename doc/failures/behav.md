@@ -198,6 +198,7 @@ settings, two ngspice runs at once and the machine loaded, against CI's:
 Its figures: held_cycles 74, lock_cycle 36, settling_error_end_ps 1.20, counts 16 and 16, correction_sign +1,
 power_mw 5.209 (CI 5.216), tie_pp_ps 84.71 (CI 173.80), spur_dbc −44.23 (CI −37.14). The presets' CPU time
 includes the block benches' own changes since CI. At slow the settling run alone with the kept settings took
-488 s (CI 2217 s), with held_cycles 78, lock_cycle 32 and settling_error_end_ps 2.99 (CI 108, 32 and 4.96). The DAC's transistors are now the largest share of the
-settling run. Grouping the static unary cells behind one subcircuit multiplier halved the transient's time of six
-settling cycles, but fb ran 25 ps a cycle early against the separate cells, so it is not used.
+488 s (CI 2217 s), with held_cycles 78, lock_cycle 32 and settling_error_end_ps 2.99 (CI 108, 32 and 4.96).
+The DAC's transistors are now the largest share of the settling run. Grouping the static unary cells behind
+one subcircuit multiplier halved the transient's time of six settling cycles, but fb ran 25 ps a cycle early
+against the separate cells, so it is not used.
