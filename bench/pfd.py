@@ -17,8 +17,8 @@ DT_CAL = 200e-12               # fb late while cal is high, which the mux must h
 DT_HOLD = -300e-12             # first fb edge after release, early
 T_HOLD_FALL = T_EDGE + 1e-9    # hold falls while ref is still high after an edge it held off
 LOAD = 13e-15                  # gm switch gate and wire on each output
-T_STOP = T_MEASURED + 2e-9
-T_STEP = 5e-12
+T_STOP = T_MEASURED + 1.6e-9   # the measured pulses end within 1.5 ns of their edge
+T_STEP = 7e-12                 # 0.2 % on the reset pulse against the 5 ps step it replaced
 
 
 # MEASUREMENTS
@@ -98,7 +98,7 @@ vref refsrc 0 PULSE(0 {vdd} """ + f"{T_EDGE:.6e} 100p 100p {T_REF / 2 - 100e-12:
     for name in case_names():
         vectors += [f"v(ref_{name})", f"v(fb_{name})", f"v(up_{name})", f"v(dn_{name})"]
     parts.append(f"""
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 tran {T_STEP:.3e} {T_STOP:.6e} 0 {T_STEP:.3e}

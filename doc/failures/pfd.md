@@ -27,3 +27,19 @@
   not settled by the end of a 150 ps pulse, so the shorter of up and dn fell early.
 - Fix: a 3.36/1.68 um first stage with a lighter middle stage. The same run gives -3.15 ps. A shorter
   reset pulse makes this error grow, which is part of why the reset is not cut below 150 ps.
+
+## Bench time
+
+The bench took 94 s of CPU at tt (`python3 bench/pfd.py --corner tt`), nearly all of it in one transient
+of the seven PFD copies at a fixed 5 ps step. It now takes 51 s at tt and slow and 60 s at fast on a
+loaded machine:
+
+- KLU as the solver. The waveforms agree with the default solver's to 0.3 µV, and a fifth of the time goes.
+- A 7 ps step. Against the 5 ps step the reset pulse reads 154.5, 200.9 and 122.8 ps at tt, slow and fast
+  instead of 154.2, 200.7 and 122.7, the hold case -302.5, -303.2 and -302.0 ps instead of -302.5,
+  -303.2 and -302.2, and every point of the dt sweep moves by 0.11 ps or less. The worst tracking error
+  reads -3.17 and -4.01 ps at tt and slow (-3.15 and -3.99). At fast the errors at -200 and +200 ps are
+  equal within 0.05 ps, so the printed worst changed sign, 2.64 against -2.65 ps. At 8 ps it changed sign
+  at tt as well.
+- The run ends 1.6 ns after the measured edge instead of 2 ns, since every pulse is read within 1.5 ns
+  of it.
