@@ -37,7 +37,9 @@ SIGN_STEPS = 50               # time steps a DCO cycle, for frequency
 DCO_STEPS = 50
 DCO_SETTLE = 200e-9           # the ring creeps for hundreds of ns after its start
 DCO_RELEASE = 2e-9
-DCO_RELTOL = 1e-3             # the ring run integrates no charge, unlike the detector
+# The ring run's frequency sets the slices' preset, and at reltol 1e-3 it read 429 ppm below a ring at the
+# slices' own 1e-4, which drifted 8.6 ps a reference cycle out of lock.
+DCO_RELTOL = 1e-4
 T_RELEASE = 4e-9
 PROBE_EDGE = 1e-9             # the settling probe's one reference edge, while the PFD is held
 REF_EDGE = 200e-12
