@@ -32,4 +32,5 @@ top), about 140 s of CPU. In the sign-off runs at tt, slow and fast, 500 MHz pas
 did, so it changed neither `f_max_ok_mhz` nor the miscount row. It is now simulated at the hot corner alone,
 where the search for the lowest frequency starts from it. `python3 bench/divider.py` at tt and fast gives
 the same lines and figures as before from six decks, 92 s of CPU at fast. The decks also use KLU, which
-leaves every figure as it was.
+leaves every figure as it was. At slow the bench took 224 s and gave the same figures, `f_min_mhz = 5`
+included; only the wrong counts printed for the failing runs at 0.5 and 1.58 MHz differ.
