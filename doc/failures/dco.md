@@ -150,4 +150,6 @@
   change of 0.002 % in either window's frequency from the 60 ns run's slightly different step.
   `python3 bench/dco.py --reach` at -40 C takes 50 s at tt and 52 s at slow against 166 and 157 s, with
   `reach_900_pct` 49.337 and 12.072 (49.360 and 12.083), `reach_700_pct` as before to 0.001 and
-  `reach_800_pct` 6.492 and 2.659 (6.460 and 2.643).
+  `reach_800_pct` 6.492 and 2.659 (6.460 and 2.643). At fast the bench takes 310 s against 628 s, with
+  1907.33 MHz (1907.60), 58.349 % (58.319), 102.845 kHz (102.817), 6.824 % (6.821) and 1.497 (1.500), and
+  the reach at -40 C 70 s against 146 s, with 104.537, 5.321 and 6.234 (104.567, 5.320 and 6.199).
