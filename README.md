@@ -68,10 +68,11 @@ FM (33 to 34 ps of the total). The ring's own devices give 14 to 15 ps, the modu
 the bias and DAC lines about 1 ps each. signoff/pending lists every row that is not met or not built, with
 its reason.
 
-CI prints its whole CPU time on its last line (`ci_cpu_minutes`). The lock run takes about 90 CPU-minutes a
-corner (presets 19, settling run 30, two slices 40) and the detector bench about 5 CPU-minutes a mismatch
-sample, so CI needs more than the 200 CPU-minutes that a two-core machine allows; this stands in
-signoff/pending.
+CI prints its whole CPU time on its last line (`ci_cpu_minutes`). At design time the lock run took about 45
+CPU-minutes at tt (presets 12, settling run 10, two slices side by side 22) and about 30 minutes of wall time,
+and the detector bench 7 to 9 CPU-minutes a run, most of it the 256-cycle trim, in 33 runs (three corners and
+ten mismatch samples at each). CI therefore needs about twice the 200 CPU-minutes that a two-core machine
+allows; this stands in signoff/pending, with the attempts in doc/failures/detector.md.
 
 ## Sign-off
 
@@ -119,7 +120,7 @@ transistor run would take hours a corner.
   which rescales the fitted table and moves the code once more.
 - The settling run has every block on transistors except the DCO and dividers, which are the behavioural
   oscillator fitted at that corner. The logic joins through d_cosim behind kit inverters. The reference, 40 ps
-  early, arrives through 50 Ω and a 1 pF pad. It runs 140 reference cycles and gives `held_cycles` (a cycle
+  early, arrives through 50 Ω and a 1 pF pad. It runs 110 reference cycles and gives `held_cycles` (a cycle
   counts only with lock asserted in it and the phase within 30 ps) and `lock_cycle`.
 - Two slices with every block on transistors start from the settling run's end: the detector's nodes from the
   settling run, the ring's from the DCO run, the filter's integral, residue, last bit, code and lock history
@@ -137,10 +138,10 @@ over an hour of CPU, so CI runs both slices on ideal pins at 50 steps (`--ideal-
 | vddc, vssc | dividers and clock driver | 101 pF |
 | vddd, vssd | logic | 202 pF |
 
-The tt slice starts within 0.1 ps of the settling run's last phase error and then drifts by about 31 ps a
-cycle. Its ring runs 0.14 % above the 200 ns DCO run that set the preset, because the ring is not settled
-after 200 ns (its floating band plates creep for hundreds of ns). TIE and the spur stay pending until the slice's
-ring starts from a settled state.
+The slices drifted out of lock while the DCO run that sets their preset ran at reltol 1e-3 and the slices at
+1e-4: the two rings differ by about 430 ppm, 8.6 ps a reference cycle. The DCO run now takes the slices'
+reltol; a design-time run at tt then drifted 31 ps in ten cycles, with a TIE of 33.7 ps and a spur of
+−55.8 dBc (doc/failures/behav.md). What is left matches the ring's own creep after 200 ns.
 
 ## Logic
 
