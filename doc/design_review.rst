@@ -6,7 +6,7 @@ the plan and worked concrete cases through it by hand and with short cycle model
 reading of the plan brought four more cases (R1 to R4). The first transistor loop was then read as a design
 review would read it, with short runs of the DCO bench outside the sign-off corners, and the plan changed
 again (cases 10 to 20). The benches and the model found a few more faults while the loop was built (B1 to
-B8). Each row keeps the failing case, its severity, the fix, and the test or run that covers it now. A case
+B9). Each row keeps the failing case, its severity, the fix, and the test or run that covers it now. A case
 whose run does not exist yet says so, and the open ones stand in signoff/pending.
 
 Figures marked "design-time" come from runs made while designing, named in the row. CI's ``signoff run``
@@ -198,9 +198,10 @@ The first loop
      - high
      - TIE and spur against the ideal period over every cycle from lock on; slices started from the
        settling run's state and a 200 ns DCO run.
-     - tests/test_measure.py (a clean clock 0.5 % off reads a large TIE and fails the spur). The tt slice
-       starts within 0.1 ps of the settling run's end and then drifts 31 ps a cycle, so ``tie_pp`` and
-       ``ref_spur`` are pending.
+     - tests/test_measure.py (a clean clock 0.5 % off reads a large TIE and fails the spur). The slices
+       drifted out of lock because the DCO run that sets their preset ran at reltol 1e-3 and trtol 7, the
+       slices at 1e-4 and 1; with both runs alike, a design-time tt run drifted 31 ps in ten cycles (TIE
+       33.7 ps, spur −55.8 dBc). Rows ``tie_pp`` and ``ref_spur``; pending until CI meets them.
    * - 16
      - The count of N and the sign of the correction were judged by no row.
      - medium
@@ -298,3 +299,12 @@ Found while building
      - medium
      - Not mended yet.
      - ``pfd_cal_mux`` (pending).
+   * - B9
+     - CI on a clean clone ran past its 120 minutes: the lock run took about 126 CPU-minutes a corner and
+       90 minutes of wall time, and the detector bench about 10 CPU-minutes in each of 33 runs.
+     - high
+     - ngspice sets trtol to 1 in any deck with an XSPICE device, so the lock decks set it back to 7. The
+       settling run bypasses still devices and takes a 400 ps step against the run at 200 ps, over 110
+       cycles. The benches use the KLU solver and shorter windows where their figures allow.
+     - The failure notes of the lock run, detector, DCO, model bench, divider and PFD give each change with
+       its figures before and after. CI's CPU time stays over 200 minutes (``ci_cpu``, pending).
