@@ -104,7 +104,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make transfer`, `make recovery` | The detector's transfer sweep and its recovery from saturation |
 | `make plots` | The lock transient and phase noise plots |
 
-CI (.ci/run) installs what it uses, runs `make test`, runs `signoff run signoff/ligclk.toml` whole, prints
+CI (.ci/run) installs what it uses, runs `make test`, runs `signoff run signoff/ligclk.toml` whole with twice as many runs as cores, prints
 signoff/pending and its CPU time. Tools: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang,
 OpenSTA, Python 3.11 with numpy, scipy, python-control, matplotlib and cocotb (requirements.txt), and the
 sky130A kit under $PDK_ROOT.
