@@ -6,7 +6,7 @@ the plan and worked concrete cases through it by hand and with short cycle model
 reading of the plan brought four more cases (R1 to R4). The first transistor loop was then read as a design
 review would read it, with short runs of the DCO bench outside the sign-off corners, and the plan changed
 again (cases 10 to 20). The benches and the model found a few more faults while the loop was built (B1 to
-B9). Each row keeps the failing case, its severity, the fix, and the test or run that covers it now. A case
+B10). Each row keeps the failing case, its severity, the fix, and the test or run that covers it now. A case
 whose run does not exist yet says so, and the open ones stand in signoff/pending.
 
 Figures marked "design-time" come from runs made while designing, named in the row. CI's ``signoff run``
@@ -308,3 +308,11 @@ Found while building
        cycles. The benches use the KLU solver and shorter windows where their figures allow.
      - The failure notes of the lock run, detector, DCO, model bench, divider and PFD give each change with
        its figures before and after. CI's CPU time stays over 200 minutes (``ci_cpu``, pending).
+   * - B10
+     - At the crossings the detector's t_lsb spans 50.35 to 56.04 ps (ss at 1.71 V and -40 °C against ss
+       with low resistors and capacitors), wider than the 50 to 55 ps window, and reads 55.21 and 56.04 ps
+       at ff_hot_low and ss_low_rc.
+     - medium
+     - The feedback charge must track the transconductor's current over the resistor and capacitor corners;
+       not done yet.
+     - ``make crossings`` (doc/results/crossings.md); ``corner_crossings`` (pending).
