@@ -201,7 +201,8 @@ The first loop
      - tests/test_measure.py (a clean clock 0.5 % off reads a large TIE and fails the spur). The slices
        drifted out of lock because the DCO run that sets their preset ran at reltol 1e-3 and trtol 7, the
        slices at 1e-4 and 1; with both runs alike, a design-time tt run drifted 31 ps in ten cycles (TIE
-       33.7 ps, spur −55.8 dBc). Rows ``tie_pp`` and ``ref_spur``; pending until CI meets them.
+       33.7 ps, spur −55.8 dBc). CI on a clean clone of 2a61534 meets ``ref_spur`` (−59.0, −43.0 and
+       −57.6 dBc) and misses ``tie_pp`` at tt and slow (37.2 and 96.4 ps; 25.8 ps at fast), pending.
    * - 16
      - The count of N and the sign of the correction were judged by no row.
      - medium
@@ -307,7 +308,8 @@ Found while building
        settling run bypasses still devices and takes a 400 ps step against the run at 200 ps, over 110
        cycles. The benches use the KLU solver and shorter windows where their figures allow.
      - The failure notes of the lock run, detector, DCO, model bench, divider and PFD give each change with
-       its figures before and after. CI's CPU time stays over 200 minutes (``ci_cpu``, pending).
+       its figures before and after. CI on a clean clone of 2a61534 took 105 minutes and 654 CPU-minutes,
+       over the project's 60 and 200 (``ci_cpu``, pending).
    * - B10
      - At the crossings the detector's t_lsb spans 50.35 to 56.04 ps (ss at 1.71 V and -40 °C against ss
        with low resistors and capacitors), wider than the 50 to 55 ps window, and reads 55.21 and 56.04 ps

@@ -137,6 +137,8 @@ def logic(folder, cases="all", sources=None, toplevel="ligclk_logic", extra_env=
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--cases", choices=CASES, default="all")
+    parser.add_argument("--figures", action="store_true",
+                        help="exit 0 once the figures are printed, so that the sign-off rows judge the failures")
     arguments = parser.parse_args(argv)
 
     folder = spice.workdir("rtl")
@@ -153,6 +155,8 @@ def main(argv=None):
     for name in FIGURES:
         print(f"{name} = {blocks[name] + whole[name]}")
     print(f"cpu_seconds = {cpu:.1f}")
+    if arguments.figures:
+        return 0
     return 1 if blocks["failures"] or blocks["unknown_outputs"] or whole["failures"] or whole["unknown_outputs"] else 0
 
 

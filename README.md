@@ -33,46 +33,47 @@ bias (compensated, RC-filtered DCO and DAC lines)        |            | dac code
 Every transistor figure comes from the schematic (hand-written SPICE with junction areas and estimated wire
 loads); nothing is drawn or extracted yet. Model figures come from the phase-domain model with parameters that
 its bench measures on the schematic at the same corner. Corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V,
-125 °C, high resistors and capacitors) and fast (ff, 1.89 V, −40 °C, low). The figures below are from runs made
-while designing, named in the last column; CI's `signoff run` repeats every bench at the three corners and its
-report (build/signoff/ligclk/report.json) is the record.
+125 °C, high resistors and capacitors) and fast (ff, 1.89 V, −40 °C, low).
+
+The figures below come from CI's `signoff run` on a clean clone of commit 2a61534 (2026-12-20, 8 cores),
+except where the last column names another run. Its report (build/signoff/ligclk/report.json) is the record.
 
 | Figure | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
 | DCO lowest frequency (band 15, code 0) | ≤ 700 MHz | 411 | 275 | 624 | schematic, `bench/dco.py` |
-| DCO highest frequency (band 0, full code) | ≥ 900 MHz | 1423 | 1095 | 1908 | schematic, `bench/dco.py` |
-| Least band overlap | ≥ 25 % | 49.7 | 39.5 | 58.3 | schematic, `bench/dco.py` |
-| DCO gain at 800 MHz | (plan 78 to 95 kHz) | 98.7 kHz | 85.3 kHz | 102.9 kHz | schematic, `bench/dco.py` |
-| Drift of the 800 MHz band, −40 or 125 °C against 27 °C | (stretch 1.8 %) | 2.4 % | 2.7 % | 6.9 % | schematic, `bench/dco.py` |
-| Drift budget F/2 − D − S/2 − 1.8 % | ≥ 0 | +3.50 % | +0.20 % | +1.47 % | schematic, `bench/dco.py` |
-| Least reach margin, 900 / 700 / 800 MHz, −40 and 125 °C | ≥ 0 | 49.4 / 38.2 / 6.5 % | 12.0 / 58.3 / 2.7 % | 97.9 / 5.3 / 6.2 % | schematic, `bench/dco.py --reach` |
-| t_lsb | 50 to 55 ps | 51.7 ps | 53.0 ps | 52.4 ps | schematic, `bench/detector.py`, nominal |
-| Static phase error after trim, nominal | ±25 ps (3σ of 10 samples) | 0.69 ps | 1.02 ps | 0.58 ps | schematic, `bench/detector.py`; the 10-sample 3σ is CI's |
-| Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 518 ps | 240 ps | schematic, `bench/comp.py` (731 ps at ss, 1.71 V, −40 °C) |
-| Lock asserted from cycle (settling run) | ≤ 60 | 32 | 32 | CI | transistor detector with the fitted oscillator, `bench/loop.py` |
-| Held cycles in lock (`lock_tt`, `lock`) | ≥ 64 | 108 | 108 | CI | settling run of `bench/loop.py` |
-| Count of N in every slice cycle | 16 | 16 | CI | CI | all-transistor slice of `bench/loop.py` |
-| Correction sign, reference 40 ps early | +1 | +1 | CI | CI | second slice of `bench/loop.py` |
-| TIE, peak to peak | ≤ 30 ps | 282 ps (not met) | | | slice on ideal pins at 50 steps a DCO cycle; the slice drifts (below) |
-| Reference spur | ≤ −35 dBc | −31.05 dBc (not met) | | | same slice |
-| Power at 800 MHz into 200 fF | ≤ 14 mW | 5.1 mW | | | analog 3.47 mW from the slice, logic 1.63 mW from `bench/rtl/power.py` |
-| Integrated jitter, 10 kHz to 25 MHz, estimate from device noise | ≤ 15 ps | 36.6 ps (not met) | 36.3 ps | 37.4 ps | model, `bench/model.py` |
-| Cold start, worst of N = 14, 16, 18 | ≤ 20 µs | 15.5 µs | 16.0 µs | 12.8 µs | model, `bench/model.py` |
+| DCO highest frequency (band 0, full code) | ≥ 900 MHz | 1423 | 1094 | 1907 | schematic, `bench/dco.py` |
+| Least band overlap | ≥ 25 % | 49.7 | 39.4 | 58.3 | schematic, `bench/dco.py` |
+| DCO gain at 800 MHz | (plan 78 to 95 kHz) | 98.7 kHz | 85.1 kHz | 102.8 kHz | schematic, `bench/dco.py` |
+| Drift of the 800 MHz band, −40 or 125 °C against 27 °C | (stretch 1.8 %) | 2.35 % | 2.63 % | 6.82 % | schematic, `bench/dco.py` |
+| Drift budget F/2 − D − S/2 − 1.8 % | ≥ 0 | +3.53 % | +0.22 % | +1.50 % | schematic, `bench/dco.py` |
+| Reach rows, 900 / 700 / 800 MHz at −40 and 125 °C | ≥ 0 | met | met | met | schematic, `bench/dco.py --reach` |
+| t_lsb | 50 to 55 ps | 51.7 ps | 54.1 ps | 52.9 ps | schematic, `bench/detector.py`, nominal |
+| Static phase error after trim, nominal | ±25 ps (3σ of 10 samples) | 0.74 ps | 1.24 ps | 0.52 ps | schematic, `bench/detector.py`; the 3σ rows are met in the same run |
+| Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 519 ps | 240 ps | schematic, `bench/comp.py` (731 ps at ss, 1.71 V, −40 °C) |
+| Lock asserted from cycle (settling run) | ≤ 60 | 32 | 32 | 32 | transistor detector with the fitted oscillator, `bench/loop.py` |
+| Held cycles in lock (`lock_tt`, `lock`), 110 cycles | ≥ 64 | 78 | 78 | 78 | settling run of `bench/loop.py` |
+| Count of N in every slice cycle | 16 | 16 | 16 | 16 | all-transistor slice of `bench/loop.py` |
+| Correction sign, reference 40 ps early | +1 | +1 | +1 | +1 | second slice of `bench/loop.py` |
+| TIE, peak to peak | ≤ 30 ps | 37.2 ps (not met) | 96.4 ps (not met) | 25.8 ps | slice on ideal pins at 50 steps a DCO cycle; the slice drifts (below) |
+| Reference spur | ≤ −35 dBc | −59.0 dBc | −43.0 dBc | −57.6 dBc | same slice |
+| Power at 800 MHz into 200 fF | ≤ 14 mW | 5.21 mW | 4.80 mW | 5.77 mW | analog from the slice, logic 1.61 mW from `bench/rtl/power.py`; the row is judged at tt |
+| Integrated jitter, 10 kHz to 25 MHz, estimate from device noise | ≤ 15 ps | 37.4 ps (not met) | 36.3 ps (not met) | 37.6 ps (not met) | model, `bench/model.py` |
+| Cold start, worst of N = 14, 16, 18 | ≤ 20 µs | 15.6 µs | 16.2 µs | 12.8 µs | model, `bench/model.py` |
 | Temperature ramp in lock, −40 to 125 °C and back | lock held | held | held | lost | model, `bench/model.py` |
-| Model against transistors, 40 ps step | ≤ 20 % | 29.1 % | 37.5 % | | model and settling run, worked out after the runs (not in CI) |
+| Model against transistors, 40 ps step | ≤ 20 % | 29.1 % | 37.5 % | | model and an earlier settling run, worked out after the runs (not in CI) |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model, `make rtl` |
-| Logic power and area at 50 MHz | (budget 1.5 mW) | 1.63 mW, 41 236 µm² | | | Yosys netlist on the tt library, no wires or clock tree, `bench/rtl/power.py` |
+| Logic power and area at 50 MHz | (budget 1.5 mW) | 1.61 mW, 41 236 µm² | | | Yosys netlist on the tt library, no wires or clock tree, `bench/rtl/power.py` |
 
 The jitter estimate is dominated by the flicker noise of the DCO's tuning mirror, which reaches the ring as
 FM (33 to 34 ps of the total). The ring's own devices give 14 to 15 ps, the modulator's quantisation 4 to 5 ps,
 the bias and DAC lines about 1 ps each. signoff/pending lists every row that is not met or not built, with
 its reason.
 
-CI prints its whole CPU time on its last line (`ci_cpu_minutes`). At design time the lock run took about 45
-CPU-minutes at tt (presets 12, settling run 10, two slices side by side 22) and about 30 minutes of wall time,
-and the detector bench 7 to 9 CPU-minutes a run, most of it the 256-cycle trim, in 33 runs (three corners and
-ten mismatch samples at each). CI therefore needs about twice the 200 CPU-minutes that a two-core machine
-allows; this stands in signoff/pending, with the attempts in doc/failures/detector.md.
+CI prints its whole CPU time on its last line (`ci_cpu_minutes`). The run above took 105 minutes of wall time
+and 654 CPU-minutes: the lock run 69 to 81 CPU-minutes a corner on the loaded machine, and the detector bench 11
+to 12 in each of its 33 runs (three corners and ten mismatch samples at each), most of it the 256-cycle trim.
+This is over the 60 minutes and the 200 CPU-minutes that the project allows, and stands in signoff/pending
+(`ci_cpu`), with the detector's attempts in doc/failures/detector.md.
 
 ## Sign-off
 
@@ -140,8 +141,9 @@ over an hour of CPU, so CI runs both slices on ideal pins at 50 steps (`--ideal-
 
 The slices drifted out of lock while the DCO run that sets their preset ran at reltol 1e-3 and the slices at
 1e-4: the two rings differ by about 430 ppm, 8.6 ps a reference cycle. The DCO run now takes the slices'
-reltol; a design-time run at tt then drifted 31 ps in ten cycles, with a TIE of 33.7 ps and a spur of
-−55.8 dBc (doc/failures/behav.md). What is left matches the ring's own creep after 200 ns.
+reltol. In CI's run above the slices still drift by 34, 88 and 16 ps over ten cycles at tt, slow and fast,
+because the ring keeps creeping after the 200 ns DCO run (its last quarter moved 146, 343 and 31 ppm), so TIE
+stays pending while the spur is met (doc/failures/behav.md).
 
 ## Logic
 

@@ -29,3 +29,12 @@ cycle later than the RTL run and then drifted apart. The netlist itself was righ
 gave the same outputs from both over the first 70 cycles. The bench read the outputs at the rising edge, before
 the flops' outputs had moved, so the plant saw every control one cycle late. It now reads them 1 ns after the
 edge, and a 900-cycle cold start at tt then gives the same outputs from the RTL and the netlist in every cycle.
+
+## Planted preset fault read as a bench error
+
+- Seen: in CI on a clean clone of 2a61534 the fault `logic_stale_preset_check` made the logic bench print
+  `failures = 7`, but sign-off read no value and called the fault not caught.
+- Cause: bench/rtl/run.py exits 1 whenever a check fails, which `make rtl` needs, and sign-off takes a
+  command's non-zero exit as a run that gave no figures.
+- Fix: the sign-off bench runs `bench/rtl/run.py --figures`, which exits 0 once the figures are printed and
+  leaves the failures to the row `logic_bench`. A run that can't finish still exits 2.
