@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import pathlib
 import resource
 import sys
@@ -21,6 +22,7 @@ TRTOL = 7                  # the default; a looser step control bends the transf
 SOLVER = "klu"             # loads and factors faster than Sparse 1.3; the figures move only by round-off
 TRIM_SETTLE = 4            # cycles before the count starts
 TRIM_CYCLES = 256          # the logic's count
+TRIM_BYPASS = 1            # device bypass in the trim run only: a fifth less CPU, the same counts
 FB_SLIP = 0.005            # fb runs this much slower than the reference during the trim
 RUN_CYCLES = 24            # each later run starts from the integrator state that the run before it left
 RUN_DISCARD = 4
@@ -225,13 +227,14 @@ xbit b bload vdd 0 bench_inv
 def control(runs, vdd, max_step=T_MAX_STEP):
     """One .control section for a list of runs (name, cycles, cal, dt, anchor).
 
-    A run with cal set has fb running FB_SLIP slower than the reference, free of it as during band
-    search. The first run keeps the sources' own delays and measures the skew of fb against ref at the
-    pins. Every later run puts fb at dt from the pins' zero, or from the centre when anchor is "centre",
-    and starts from the integrator state that the run before it left, read just before a rising
-    reference edge. The centre is the dt at which the last run anchored at the pins would give a density
-    of one half with t_lsb at its nominal value (a cal run reads dt = 0). Skew and centre are kept as
-    variables, because a vector lives only in the plot of its own run.
+    A run with cal set has fb running FB_SLIP slower than the reference, free of it as during band search,
+    and device bypass, which left the count of every run tried as it was but moves t_lsb by about 1 ps in
+    the slope runs (doc/failures/detector.md). The first run keeps the sources' own delays and measures the
+    skew of fb against ref at the pins. Every later run puts fb at dt from the pins' zero, or from the
+    centre when anchor is "centre", and starts from the integrator state that the run before it left, read
+    just before a rising reference edge. The centre is the dt at which the last run anchored at the pins
+    would give a density of one half with t_lsb at its nominal value (a cal run reads dt = 0). Skew and
+    centre are kept as variables, because a vector lives only in the plot of its own run.
     """
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set centre = 0"]
     for index, (name, cycles, cal, dt, anchor) in enumerate(runs):
@@ -239,7 +242,8 @@ def control(runs, vdd, max_step=T_MAX_STEP):
         if index:
             base = "$fb_zero + $centre" if anchor == "centre" else "$fb_zero"
             lines += [f"let delay_{name} = {base} + {dt:.6e}", f"alterparam tdfb=$&delay_{name}"]
-        lines += [f"alterparam calv={cal}", f"alterparam tfb={period:.6e}", "reset"]
+        lines += [f"alterparam calv={cal}", f"alterparam tfb={period:.6e}", "reset",
+                  f"option bypass={TRIM_BYPASS if cal else 0}"]
         stop = T_FIRST + cycles * T_REF + 1.5e-9
         lines += [f"tran 10p {stop:.6e} 0 {max_step:.3e}", f"wrdata {name}.dat {VECTORS}"]
         if index == 0:
@@ -382,7 +386,10 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        # With DETECTOR_SLOTS, a folder of lock files, at most one run a core among every bench that shares it
+        # runs at once; the others wait without loading the machine.
+        with spice.Slots(os.cpu_count() or 1, os.environ.get("DETECTOR_SLOTS")):
+            main()
     except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"detector: {error}", file=sys.stderr)
         sys.exit(1)

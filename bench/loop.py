@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 
 import argparse
-import fcntl
 import json
 import os
 import pathlib
@@ -9,7 +8,6 @@ import re
 import resource
 import sys
 import threading
-import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -78,39 +76,6 @@ class Usage:
     def cpu_s(self):
         now = resource.getrusage(resource.RUSAGE_CHILDREN)
         return (now.ru_utime + now.ru_stime) - (self.start.ru_utime + self.start.ru_stime)
-
-
-class Slots:
-    """At most count ngspice runs at once, within this process or, with a folder, among every process that
-    shares it."""
-
-    def __init__(self, count, folder=None):
-        self.count = max(1, count)
-        self.folder = pathlib.Path(folder) if folder else None
-        self.local = threading.Semaphore(self.count)
-        self.held = threading.local()
-
-    def __enter__(self):
-        self.local.acquire()
-        if self.folder is None:
-            return self
-        self.folder.mkdir(parents=True, exist_ok=True)
-        while True:
-            for index in range(self.count):
-                handle = open(self.folder / f"slot{index}", "w")
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    handle.close()
-                    continue
-                self.held.handle = handle
-                return self
-            time.sleep(2)
-
-    def __exit__(self, *exception):
-        if self.folder is not None:
-            self.held.handle.close()
-        self.local.release()
 
 
 # NETLISTS
@@ -745,7 +710,7 @@ def main():
     behavioural = [name for name in arguments.behavioural.split(",") if name]
     if behavioural == ["all"]:
         behavioural = BEHAVIOURAL
-    slots = Slots(arguments.jobs, arguments.slots)
+    slots = spice.Slots(arguments.jobs, arguments.slots)
 
     # PRESETS
     clock = Usage()

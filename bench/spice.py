@@ -1,9 +1,12 @@
 """ngspice runs for the benches, at the corner that signoff gives or at one named on the command line."""
 
+import fcntl
 import os
 import pathlib
 import re
 import subprocess
+import threading
+import time
 import tomllib
 
 import numpy as np
@@ -113,6 +116,39 @@ def figures(text):
         if match:
             found[match.group(1).lower()] = float(match.group(2))
     return found
+
+
+class Slots:
+    """At most count ngspice runs at once, within this process or, with a folder, among every process that
+    shares it."""
+
+    def __init__(self, count, folder=None):
+        self.count = max(1, count)
+        self.folder = pathlib.Path(folder) if folder else None
+        self.local = threading.Semaphore(self.count)
+        self.held = threading.local()
+
+    def __enter__(self):
+        self.local.acquire()
+        if self.folder is None:
+            return self
+        self.folder.mkdir(parents=True, exist_ok=True)
+        while True:
+            for index in range(self.count):
+                handle = open(self.folder / f"slot{index}", "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.held.handle = handle
+                return self
+            time.sleep(2)
+
+    def __exit__(self, *exception):
+        if self.folder is not None:
+            self.held.handle.close()
+        self.local.release()
 
 
 def run(deck, folder, name="deck", usage=None):

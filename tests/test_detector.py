@@ -266,6 +266,15 @@ class Deck(unittest.TestCase):
         self.assertIn("v(xdet.intp)", read)
         self.assertLessEqual(read, set(saved[0]))
 
+    def test_bypass_in_the_trim_run_alone(self):
+        plan = detector.trim_plan() + [("zero", 24, 0, 0.0, "pins"), ("late", 24, 0, 25e-12, "centre")]
+        lines = detector.control(plan, VDD).splitlines()
+        resets = [index for index, line in enumerate(lines) if line == "reset"]
+        self.assertEqual(len(resets), 3)
+        self.assertEqual([lines[index + 1] for index in resets],
+                         [f"option bypass={detector.TRIM_BYPASS}", "option bypass=0", "option bypass=0"])
+        self.assertEqual(detector.TRIM_BYPASS, 1)
+
 
 class Recovery(unittest.TestCase):
     def test_count_after_saturation(self):

@@ -50,3 +50,9 @@ We tried these as well and kept none of them:
 - Device bypass (bypass=1) saved another third of the CPU time over 20 trim cycles. Counts and errors stayed within 0.2 ps at tt, slow and sample 1, and t_lsb within 0.1 ps at slow and sample 1, but t_lsb at tt read 50.60 ps against 51.69 ps.
 
 A small change of the numerics, such as bypass, can move t_lsb by about 1 ps. The bit patterns of the 20-cycle slope runs then shift in phase, and each cycle's integrator step depends on the level at its start (a linear fit gives 6 to 9 % of the level a cycle), so the mean level of the window, and with it the density, follows the pattern. The slope runs need a density that does not depend on the window's level, or more cycles, before bypass or a looser step control can be judged on t_lsb.
+
+### Trim run on its own numerics
+
+- Seen: CI of a70d8d6 ran past its two hours. In the clean-clone CI of 2a61534 the bench's 33 runs took 537 to 757 CPU-s each, 78 % of it in the trim run.
+- Tried: the trim run alone with device bypass, trtol 28 and chgtol 1e-13, which took 20 trim cycles at tt from 38.0 to 10.3 s. Over the whole trim, at the run folders of CI's clean clone of 2a61534 with signoff's start-up file, it counted 0, -12 and 112 at tt, slow and fast against 0, 0 and 0, and -52, -36, -204, 76 and 18 at tt samples 1 and 2, slow samples 2 and 9 and fast sample 6 against -28, -86, -108, 30 and 42. Not kept.
+- Kept: device bypass alone in the trim run (option bypass=1 after its reset, and bypass=0 after the reset of every slope run). At slow, tt samples 1 and 2, slow sample 2 and fast sample 6 it counted 0, -28, -86, -108 and 42, each as CI counted without it, and at tt sample 1 the trim took 376 CPU-s against 474 CPU-s without it, both run side by side with five others.
