@@ -1,0 +1,192 @@
+# StrongARM comparator: nfet row over the vss side of the guard ring, pfet row under the vdd tap, and a
+# routing channel between them. Coordinates are in um from the cell's axis (x) and the ring's bottom (y).
+
+# DRAWING HELPERS
+set origin {12.25 0.25}
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    lassign $::origin dx dy
+    box values [um [expr {$x1 + $dx}]] [um [expr {$y1 + $dy}]] [um [expr {$x2 + $dx}]] [um [expr {$y2 + $dy}]]
+    paint $layer
+}
+
+proc via12 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via23 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# A tap strip along x or y: diffusion 0.4 wide, metal1 0.5 wide, contacts kept 0.5 from the ends.
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {lassign {psd psc} diffusion contact} else {lassign {nsd nsc} diffusion contact}
+    set horizontal [expr {($x2 - $x1) > ($y2 - $y1)}]
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    if {$horizontal} {
+        rect $diffusion $x1 [expr {$yc - 0.2}] $x2 [expr {$yc + 0.2}]
+        rect li $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
+        rect m1 $x1 [expr {$yc - 0.25}] $x2 [expr {$yc + 0.25}]
+        rect $contact [expr {$x1 + 0.5}] [expr {$yc - 0.085}] [expr {$x2 - 0.5}] [expr {$yc + 0.085}]
+        rect mcon [expr {$x1 + 0.5}] [expr {$yc - 0.085}] [expr {$x2 - 0.5}] [expr {$yc + 0.085}]
+    } else {
+        rect $diffusion [expr {$xc - 0.2}] $y1 [expr {$xc + 0.2}] $y2
+        rect li [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
+        rect m1 [expr {$xc - 0.25}] $y1 [expr {$xc + 0.25}] $y2
+        rect $contact [expr {$xc - 0.085}] [expr {$y1 + 0.5}] [expr {$xc + 0.085}] [expr {$y2 - 0.5}]
+        rect mcon [expr {$xc - 0.085}] [expr {$y1 + 0.5}] [expr {$xc + 0.085}] [expr {$y2 - 0.5}]
+    }
+}
+
+# DEVICES
+# fet places one generator device by the centre of its diffusion and wires its three terminals: a rail net
+# gets a metal1 strap to the row's rail, any other net a via to metal2 and an entry in ::stubs for its track.
+# The generator's origin sits 0.155 um (nfet) or 0.18 um (pfet) off the diffusion centre, towards the gate
+# contact, because only one gate contact is drawn.
+proc fet {kind w l x y left gate right {gatecontact ""}} {
+    global rails stubs
+    if {$kind eq "n"} {set type nfet; set side top} else {set type pfet; set side bottom}
+    if {$gatecontact ne ""} {set side $gatecontact}
+    if {$side eq "top"} {lassign {1 0} topc botc} else {lassign {0 1} topc botc}
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+        w $w l $l nf 1 m 1 guard 0 topc $topc botc $botc]
+    set offset [expr {$kind eq "n" ? 0.155 : 0.18}]
+    set yorigin [expr {$side eq "top" ? $y + $offset : $y - $offset}]
+    lassign $::origin dx dy
+    box values [um [expr {$x + $dx}]] [um [expr {$yorigin + $dy}]] [um [expr {$x + $dx}]] [um [expr {$yorigin + $dy}]]
+    getcell $cell child 0 0
+
+    set strip [expr {$l / 2.0 + 0.145}]
+    set column [expr {$strip + 0.28}]
+    set top [expr {$y + $w / 2.0}]
+    set bottom [expr {$y - $w / 2.0}]
+    foreach net [list $left $right] sign {-1 1} {
+        set xs [expr {$x + $sign * $strip}]
+        if {[dict exists $rails $net]} {
+            set rail [dict get $rails $net]
+            set ya [expr {min($rail, $y)}]
+            set yb [expr {max($rail, $y)}]
+            rect m1 [expr {$xs - 0.115}] $ya [expr {$xs + 0.115}] $yb
+        } else {
+            set xv [expr {$x + $sign * $column}]
+            rect m1 [expr {min($xs, $xv)}] [expr {$y - 0.16}] [expr {max($xs, $xv)}] [expr {$y + 0.16}]
+            via12 $xv $y
+            lappend stubs $net $xv $y
+        }
+    }
+    set yg [expr {$side eq "top" ? $top + 0.36 : $bottom - 0.36}]
+    if {[dict exists $rails $gate]} {
+        set rail [dict get $rails $gate]
+        rect m1 [expr {$x - $strip - 0.115}] [expr {min($rail, $y)}] [expr {$x + $strip + 0.115}] $y
+    } else {
+        via12 $x $yg
+        lappend stubs $gate $x $yg
+    }
+}
+
+# A dummy keeps the outer input devices in the same surroundings as the inner ones; every terminal is on
+# vss, so LVS drops it.
+proc dummy {w x y} {
+    fet n $w 0.15 $x $y vss vss vss bottom
+}
+
+# TRACKS
+# One metal3 track a net in the channel, nfet nets nearest the nfets: where an nfet and a pfet use the same
+# column, the nfet's track must lie below the pfet's.
+proc tracks {order ybase pitch} {
+    global stubs
+    set y $ybase
+    foreach net $order {
+        set xs {}
+        foreach {name x yv} $stubs {
+            if {$name ne $net} continue
+            rect m2 [expr {$x - 0.1}] [expr {min($yv, $y)}] [expr {$x + 0.1}] [expr {max($yv, $y)}]
+            via23 $x $y
+            lappend xs $x
+        }
+        if {[llength $xs] == 0} {error "net $net has no terminal"}
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+        rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+        dict set ::track $net [list [expr {($x1 + $x2) / 2.0}] $y]
+        set y [expr {$y + $pitch}]
+    }
+    foreach {name x yv} $stubs {
+        if {![dict exists $::track $name]} {error "net $name has no track"}
+    }
+}
+
+proc pin {name layer {x ""} {y ""}} {
+    if {$x eq ""} {lassign [dict get $::track $name] x y}
+    lassign $::origin dx dy
+    box values [um [expr {$x + $dx - 0.1}]] [um [expr {$y + $dy - 0.1}]] [um [expr {$x + $dx + 0.1}]] [um [expr {$y + $dy + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+# CELL
+load comp
+set rails [dict create vss 0.0 vdd 13.5]
+set stubs {}
+set track {}
+
+# guard ring, vss
+tap p -12.0 0.0 12.0 0.0
+tap p -12.0 14.7 12.0 14.7
+tap p -12.0 -0.2 -12.0 14.9
+tap p 12.0 -0.2 12.0 14.9
+
+# nfet row, diffusion bottoms at 0.8
+# clock inverter and tail are split in two halves, one on each side of the axis
+fet n 0.5 0.15 -10.4 1.05 vss clk ck
+fet n 0.42 0.15 -8.8 1.01 vss latp outp
+fet n 1 0.15 -7.2 1.3 sidep latn latp
+fet n 1 0.15 -5.6 1.3 vss ck tail
+dummy 2 -4.0 1.8
+fet n 2 0.15 -2.4 1.8 tail inp sidep
+fet n 2 0.15 -0.8 1.8 tail inn siden
+fet n 2 0.15 0.8 1.8 siden inn tail
+fet n 2 0.15 2.4 1.8 sidep inp tail
+dummy 2 4.0 1.8
+fet n 1 0.15 5.6 1.3 tail ck vss
+fet n 1 0.15 7.2 1.3 latn latp siden
+fet n 0.42 0.15 8.8 1.01 outn latn vss
+fet n 0.5 0.15 10.4 1.05 ck clk vss
+
+# pfet row under the vdd tap, diffusion tops at 12.8
+tap n -9.6 13.5 9.6 13.5
+rect nwell -9.9 11.2 9.9 14.0
+fet p 0.84 0.15 -8.8 12.38 vdd latp outp
+fet p 1 0.15 -7.2 12.3 vdd latn latp
+fet p 0.84 0.15 -5.6 12.38 vdd ck latp
+fet p 1 0.15 -4.0 12.3 vdd clk ck
+fet p 0.84 0.15 -2.4 12.38 vdd ck sidep
+fet p 0.84 0.15 2.4 12.38 siden ck vdd
+fet p 1 0.15 4.0 12.3 ck clk vdd
+fet p 0.84 0.15 5.6 12.38 latn ck vdd
+fet p 1 0.15 7.2 12.3 latn latp vdd
+fet p 0.84 0.15 8.8 12.38 outn latn vdd
+
+# channel
+tracks {inp inn tail sidep siden outp outn latp latn ck clk} 3.7 0.7
+
+# PORTS
+pin inp m3
+pin inn m3
+pin clk m3
+pin outp m3
+pin outn m3
+pin vdd m1 0.0 13.5
+pin vss m1 0.0 0.0
+
+gds write comp.gds
+quit -noprompt
