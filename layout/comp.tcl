@@ -100,28 +100,46 @@ proc dummy {w x y} {
 }
 
 # TRACKS
-# One metal3 track a net in the channel, nfet nets nearest the nfets: where an nfet and a pfet use the same
-# column, the nfet's track must lie below the pfet's.
-proc tracks {order ybase pitch} {
-    global stubs
+# Each row of the channel holds the metal3 tracks of nets whose spans do not overlap. Where an nfet and a
+# pfet use the same column for different nets, the nfet's net must sit in the lower row.
+proc tracks {rows ybase pitch} {
+    global stubs track
     set y $ybase
-    foreach net $order {
-        set xs {}
-        foreach {name x yv} $stubs {
-            if {$name ne $net} continue
-            rect m2 [expr {$x - 0.1}] [expr {min($yv, $y)}] [expr {$x + 0.1}] [expr {max($yv, $y)}]
-            via23 $x $y
-            lappend xs $x
+    foreach row $rows {
+        set spans {}
+        foreach net $row {
+            set xs {}
+            foreach {name x yv} $stubs {
+                if {$name ne $net} continue
+                rect m2 [expr {$x - 0.1}] [expr {min($yv, $y)}] [expr {$x + 0.1}] [expr {max($yv, $y)}]
+                via23 $x $y
+                lappend xs $x
+            }
+            if {[llength $xs] == 0} {error "net $net has no terminal"}
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+            foreach {a b} $spans {
+                if {$x1 < $b + 0.3 && $x2 > $a - 0.3} {error "track of $net overlaps another in its row"}
+            }
+            lappend spans $x1 $x2
+            rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+            dict set track $net [list [expr {($x1 + $x2) / 2.0}] $y]
         }
-        if {[llength $xs] == 0} {error "net $net has no terminal"}
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
-        rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-        dict set ::track $net [list [expr {($x1 + $x2) / 2.0}] $y]
         set y [expr {$y + $pitch}]
     }
+
+    # stubs sharing a column must not meet
     foreach {name x yv} $stubs {
-        if {![dict exists $::track $name]} {error "net $name has no track"}
+        if {![dict exists $track $name]} {error "net $name has no track"}
+        set span($name,$x,$yv) [lsort -real [list $yv [lindex [dict get $track $name] 1]]]
+    }
+    foreach {name x yv} $stubs {
+        foreach {other xo yo} $stubs {
+            if {$other eq $name || abs($x - $xo) > 0.45} continue
+            lassign $span($name,$x,$yv) a1 a2
+            lassign $span($other,$xo,$yo) b1 b2
+            if {$a1 < $b2 + 0.55 && $b1 < $a2 + 0.55} {error "stubs of $name and $other meet at x = $x"}
+        }
     }
 }
 
