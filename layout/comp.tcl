@@ -100,12 +100,11 @@ proc dummy {w x y} {
 }
 
 # TRACKS
-# Each row of the channel holds the metal3 tracks of nets whose spans do not overlap. Where an nfet and a
-# pfet use the same column for different nets, the nfet's net must sit in the lower row.
-proc tracks {rows ybase pitch} {
+# Each row (a height and its nets) holds the metal3 tracks of nets whose spans do not overlap. Where an
+# nfet and a pfet use the same column for different nets, the nfet's net must sit in the lower row.
+proc tracks {rows} {
     global stubs track
-    set y $ybase
-    foreach row $rows {
+    foreach {y row} $rows {
         set spans {}
         foreach net $row {
             set xs {}
@@ -125,7 +124,6 @@ proc tracks {rows ybase pitch} {
             rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
             dict set track $net [list [expr {($x1 + $x2) / 2.0}] $y]
         }
-        set y [expr {$y + $pitch}]
     }
 
     # stubs sharing a column must not meet
@@ -153,49 +151,66 @@ proc pin {name layer {x ""} {y ""}} {
 
 # CELL
 load comp
-set rails [dict create vss 0.0 vdd 13.5]
+set rails [dict create vss 0.0 vdd 13.2]
 set stubs {}
 set track {}
 
 # guard ring, vss
 tap p -12.0 0.0 12.0 0.0
-tap p -12.0 14.7 12.0 14.7
-tap p -12.0 -0.2 -12.0 14.9
-tap p 12.0 -0.2 12.0 14.9
+tap p -12.0 14.4 12.0 14.4
+tap p -12.0 -0.2 -12.0 14.6
+tap p 12.0 -0.2 12.0 14.6
 
-# nfet row, diffusion bottoms at 0.8
-# clock inverter and tail are split in two halves, one on each side of the axis
-fet n 0.5 0.15 -10.4 1.05 vss clk ck
-fet n 0.42 0.15 -8.8 1.01 vss latp outp
-fet n 1 0.15 -7.2 1.3 sidep latn latp
-fet n 1 0.15 -5.6 1.3 vss ck tail
-dummy 2 -4.0 1.8
-fet n 2 0.15 -2.4 1.8 tail inp sidep
-fet n 2 0.15 -0.8 1.8 tail inn siden
-fet n 2 0.15 0.8 1.8 siden inn tail
-fet n 2 0.15 2.4 1.8 sidep inp tail
-dummy 2 4.0 1.8
-fet n 1 0.15 5.6 1.3 tail ck vss
-fet n 1 0.15 7.2 1.3 latn latp siden
-fet n 0.42 0.15 8.8 1.01 outn latn vss
-fet n 0.5 0.15 10.4 1.05 ck clk vss
+# NFET ROW
+# Diffusion bottoms at 3.1. The clock inverter and the tail are split in two halves, one each side of the
+# axis. The input pair takes its gate contacts at the bottom, next to its own channel.
+fet n 0.5 0.15 -10.4 3.35 vss clk ck
+fet n 0.42 0.15 -8.8 3.31 vss latp outp
+fet n 1 0.15 -7.2 3.6 sidep latn latp
+fet n 1 0.15 -5.6 3.6 tail ck vss
+dummy 2 -4.0 4.1
+fet n 2 0.15 -2.4 4.1 tail inp sidep bottom
+fet n 2 0.15 -0.8 4.1 tail inn siden bottom
+fet n 2 0.15 0.8 4.1 siden inn tail bottom
+fet n 2 0.15 2.4 4.1 sidep inp tail bottom
+dummy 2 4.0 4.1
+fet n 1 0.15 5.6 3.6 vss ck tail
+fet n 1 0.15 7.2 3.6 latn latp siden
+fet n 0.42 0.15 8.8 3.31 outn latn vss
+fet n 0.5 0.15 10.4 3.35 ck clk vss
 
-# pfet row under the vdd tap, diffusion tops at 12.8
-tap n -9.6 13.5 9.6 13.5
-rect nwell -9.9 11.2 9.9 14.0
-fet p 0.84 0.15 -8.8 12.38 vdd latp outp
-fet p 1 0.15 -7.2 12.3 vdd latn latp
-fet p 0.84 0.15 -5.6 12.38 vdd ck latp
-fet p 1 0.15 -4.0 12.3 vdd clk ck
-fet p 0.84 0.15 -2.4 12.38 vdd ck sidep
-fet p 0.84 0.15 2.4 12.38 siden ck vdd
-fet p 1 0.15 4.0 12.3 ck clk vdd
-fet p 0.84 0.15 5.6 12.38 latn ck vdd
-fet p 1 0.15 7.2 12.3 latn latp vdd
-fet p 0.84 0.15 8.8 12.38 outn latn vdd
+# PFET ROW
+# Under the vdd tap, diffusion tops at 12.5.
+tap n -9.6 13.2 9.6 13.2
+rect nwell -9.9 10.9 9.9 13.7
+fet p 0.84 0.15 -8.8 12.08 vdd latp outp
+fet p 1 0.15 -7.2 12.0 vdd latn latp
+fet p 0.84 0.15 -5.6 12.08 vdd ck latp
+fet p 1 0.15 -4.0 12.0 vdd clk ck
+fet p 0.84 0.15 -2.4 12.08 vdd ck sidep
+fet p 0.84 0.15 2.4 12.08 siden ck vdd
+fet p 1 0.15 4.0 12.0 ck clk vdd
+fet p 0.84 0.15 5.6 12.08 latn ck vdd
+fet p 1 0.15 7.2 12.0 latn latp vdd
+fet p 0.84 0.15 8.8 12.08 outn latn vdd
 
-# channel
-tracks {inp inn tail sidep siden outp outn latp latn ck clk} 3.7 0.7
+# CHANNELS
+# The input pair's own nets run under the nfets, so the channel between the rows, and with it every latch
+# node, stays short. Both orders mirror about the axis of the pair: each net of a pair has the twin of the
+# other's neighbours, and the clocks are kept off the latch nodes.
+tracks {
+    0.8 inp
+    1.5 tail
+    2.2 inn
+    5.5 clk
+    6.2 outp
+    6.9 latp
+    7.6 sidep
+    8.3 siden
+    9.0 latn
+    9.7 outn
+    10.4 ck
+}
 
 # PORTS
 pin inp m3
@@ -203,7 +218,7 @@ pin inn m3
 pin clk m3
 pin outp m3
 pin outn m3
-pin vdd m1 0.0 13.5
+pin vdd m1 0.0 13.2
 pin vss m1 0.0 0.0
 
 gds write comp.gds

@@ -102,12 +102,11 @@ proc link {x from to} {
 }
 
 # TRACKS
-# Each row of the channel holds the metal3 tracks of nets whose spans do not overlap. Where an nfet and a
-# pfet use the same column for different nets, the nfet's net must sit in the lower row.
-proc tracks {rows ybase pitch} {
+# Each row (a height and its nets) holds the metal3 tracks of nets whose spans do not overlap. Where an
+# nfet and a pfet use the same column for different nets, the nfet's net must sit in the lower row.
+proc tracks {rows} {
     global stubs track
-    set y $ybase
-    foreach row $rows {
+    foreach {y row} $rows {
         set spans {}
         foreach net $row {
             set xs {}
@@ -127,7 +126,6 @@ proc tracks {rows ybase pitch} {
             rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
             dict set track $net [list [expr {($x1 + $x2) / 2.0}] $y]
         }
-        set y [expr {$y + $pitch}]
     }
 
     # stubs sharing a column must not meet
@@ -236,14 +234,14 @@ fet p 1.68 0.15 28.0 8.66 vdd sb bb
 
 # CHANNEL
 tracks {
-    {clk ck}
-    {s1 ckb}
-    {strobe ck_high b}
-    {q mk sk bb}
-    {outn qb m s}
-    {mid1 mid2 mb sb}
-    {outp}
-} 2.6 0.7
+    2.6 {clk ck}
+    3.3 {s1 ckb}
+    4.0 {strobe ck_high b}
+    4.7 {q mk sk bb}
+    5.4 {outn qb m s}
+    6.1 {mid1 mid2 mb sb}
+    6.8 outp
+}
 link 6.1 ck ck_high
 
 # PORTS
