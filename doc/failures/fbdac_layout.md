@@ -4,7 +4,7 @@
 
 - Seen: Magic's extraction left the drains of the pfet diode units and the gates of the pfet dummies on
   nets of their own, and met1.2 (first-metal spacing) flagged 0.02 um gaps under every pfet.
-- Cause: with the gate contact below, the drain column ends 0.68 um above the contact's centre, and the
+- Cause: with the gate contact below, the drain column starts 0.32 um above the contact's centre, and the
   tie from the contact stopped 0.3 um above it.
 - Fix: the ties run 0.42 um from the contact's centre towards the diffusion, in both rows.
 
