@@ -141,6 +141,36 @@ proc tracks {rows} {
     }
 }
 
+# Joins two tracks of one net in a column that no other stub uses.
+proc link {x from to} {
+    set y1 [lindex [dict get $::track $from] 1]
+    set y2 [lindex [dict get $::track $to] 1]
+    rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+    via23 $x $y1
+    via23 $x $y2
+}
+
+# Lengthens a track to a given span, so that it matches its twin.
+proc extend {net x1 x2} {
+    set y [lindex [dict get $::track $net] 1]
+    rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+}
+
+# A net whose terminals all lie in one column is joined in that column, with no track.
+proc column {net} {
+    global stubs track
+    set ys {}
+    foreach {name xv yv} $stubs {
+        if {$name ne $net} continue
+        set x $xv
+        lappend ys $yv
+    }
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    rect m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    dict set track $net [list $x [expr {($y1 + $y2) / 2.0}]]
+}
+
 proc pin {name layer {x ""} {y ""}} {
     if {$x eq ""} {lassign [dict get $::track $name] x y}
     lassign $::origin dx dy
@@ -151,15 +181,15 @@ proc pin {name layer {x ""} {y ""}} {
 
 # CELL
 load comp
-set rails [dict create vss 0.0 vdd 13.2]
+set rails [dict create vss 0.0 vdd 11.1]
 set stubs {}
 set track {}
 
 # guard ring, vss
 tap p -12.0 0.0 12.0 0.0
-tap p -12.0 14.4 12.0 14.4
-tap p -12.0 -0.2 -12.0 14.6
-tap p 12.0 -0.2 12.0 14.6
+tap p -12.0 12.3 12.0 12.3
+tap p -12.0 -0.2 -12.0 12.5
+tap p 12.0 -0.2 12.0 12.5
 
 # NFET ROW
 # Diffusion bottoms at 3.1. The clock inverter and the tail are split in two halves, one each side of the
@@ -180,45 +210,49 @@ fet n 0.42 0.15 8.8 3.31 outn latn vss
 fet n 0.5 0.15 10.4 3.35 ck clk vss
 
 # PFET ROW
-# Under the vdd tap, diffusion tops at 12.5.
-tap n -9.6 13.2 9.6 13.2
-rect nwell -9.9 10.9 9.9 13.7
-fet p 0.84 0.15 -8.8 12.08 vdd latp outp
-fet p 1 0.15 -7.2 12.0 vdd latn latp
-fet p 0.84 0.15 -5.6 12.08 vdd ck latp
-fet p 1 0.15 -4.0 12.0 vdd clk ck
-fet p 0.84 0.15 -2.4 12.08 vdd ck sidep
-fet p 0.84 0.15 2.4 12.08 siden ck vdd
-fet p 1 0.15 4.0 12.0 ck clk vdd
-fet p 0.84 0.15 5.6 12.08 latn ck vdd
-fet p 1 0.15 7.2 12.0 latn latp vdd
-fet p 0.84 0.15 8.8 12.08 outn latn vdd
+# Under the vdd tap, diffusion tops at 10.4.
+tap n -9.6 11.1 9.6 11.1
+rect nwell -9.9 8.8 9.9 11.6
+fet p 0.84 0.15 -8.8 9.98 vdd latp outp
+fet p 1 0.15 -7.2 9.9 vdd latn latp
+fet p 0.84 0.15 -5.6 9.98 vdd ck latp
+fet p 1 0.15 -4.0 9.9 vdd clk_upper ck
+fet p 0.84 0.15 -2.4 9.98 vdd ck sidep
+fet p 0.84 0.15 2.4 9.98 siden ck vdd
+fet p 1 0.15 4.0 9.9 ck clk_upper vdd
+fet p 0.84 0.15 5.6 9.98 latn ck vdd
+fet p 1 0.15 7.2 9.9 latn latp vdd
+fet p 0.84 0.15 8.8 9.98 outn latn vdd
 
 # CHANNELS
-# The input pair's own nets run under the nfets, so the channel between the rows, and with it every latch
-# node, stays short. Both orders mirror about the axis of the pair: each net of a pair has the twin of the
-# other's neighbours, and the clocks are kept off the latch nodes.
+# Only nets that join the two rows use the channel between them, so the latch nodes stay short. The
+# input pair's nets run under the nfets, between two tracks of clk. Both orders mirror about the pair's
+# axis, so each net of a pair has the twin of the other's neighbours.
+column outp
+column outn
 tracks {
+    0.1 clk
     0.8 inp
     1.5 tail
     2.2 inn
-    5.5 clk
-    6.2 outp
-    6.9 latp
-    7.6 sidep
-    8.3 siden
-    9.0 latn
-    9.7 outn
-    10.4 ck
+    2.9 clk_upper
+    5.5 latp
+    6.2 sidep
+    6.9 ck
+    7.6 siden
+    8.3 latn
 }
+link -4.0 clk_upper clk
+link 4.0 clk_upper clk
+extend inn -2.9 2.9
 
 # PORTS
 pin inp m3
 pin inn m3
 pin clk m3
-pin outp m3
-pin outn m3
-pin vdd m1 0.0 13.2
+pin outp m2
+pin outn m2
+pin vdd m1 0.0 11.1
 pin vss m1 0.0 0.0
 
 gds write comp.gds

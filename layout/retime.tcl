@@ -99,6 +99,8 @@ proc link {x from to} {
     set y1 [lindex [dict get $::track $from] 1]
     set y2 [lindex [dict get $::track $to] 1]
     rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+    via23 $x $y1
+    via23 $x $y2
 }
 
 # TRACKS
