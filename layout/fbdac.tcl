@@ -224,7 +224,7 @@ wire m2 0.3 63.0 $prow 63.0 9.0
 wire m2 0.3 63.0 9.0 64.6 9.0
 
 # STEERING
-# Sources face each other and share a bridge to the tail; drains on the outer columns.
+# Sources face each other and share a bridge to the tail. Drains on the outer columns.
 mos xnp nfet $steerp $nrow top w 0.42 l 0.15
 mos xnn nfet $steern $nrow top w 0.42 l 0.15
 mos xpp pfet $steerp $prow bottom w 0.42 l 0.15

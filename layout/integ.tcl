@@ -85,7 +85,7 @@ proc port_label {name layer x y index} {
 }
 
 # FLOORPLAN
-# Capacitors and clamp block in the top row, mirrored about the middle; resistors, sense pair
+# Capacitors and clamp block in the top row, mirrored about the middle. Resistors, sense pair
 # and loads in the bottom row. Lengths in um.
 set width 44.0
 set height 24.3

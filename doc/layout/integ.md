@@ -14,6 +14,8 @@ The integrator is drawn by layout/integ.tcl from the kit's device generators. Th
   sense gates there. Along the left, right and bottom edges only vss, vdd and cmfb run, so the PFD outputs
   and b can be routed past those edges. The capacitors' bottom plates (vss) lie under the top plates and
   between them and the side edges.
+- A wire on third metal or below that crosses a capacitor sees only its bottom plate, but one on fifth
+  metal would couple to a top plate, so the PFD outputs and b must not cross the capacitors on fifth metal.
 
 ## Matching
 
