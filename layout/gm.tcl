@@ -101,13 +101,14 @@ proc extend {net y} {
 }
 
 # MIRROR ROWS
-# A row is a list of strips {centre nf diffusion-nets gate-nets}, all of unit fingers of
-# length 1 at a pitch of 1.29. The rail takes the sources, the dummies and their gates.
-# Other diffusions drop to their net's second-metal track, and a diode's drain also runs
-# up into the gate bar. The gate bar is the first metal over the top poly contacts.
+# A row is a list of strips {centre nf diffusion-nets gate-nets} of unit fingers (l = 1).
+# Sources and dummies go down to the rail bar, a diode's drain up into the gate bar, and
+# every other drain to its net's second-metal track. A dummy's gate net is "-".
 set pitch 1.29
 proc mirror_row {device w y strips rail gate track side} {
-    global pitch
+    global pitch ring_of
+    set nearest [expr {$side eq "left" ? "min" : "max"}]
+    set farthest [expr {$side eq "left" ? "max" : "min"}]
     set half [expr {$w / 2.0}]
     set pad [expr {$y + $half + ($device eq "pfet" ? 0.32 : 0.275)}]
     set fingers {}
@@ -156,15 +157,13 @@ proc mirror_row {device w y strips rail gate track side} {
     }
 
     # rail bar, from ring side to ring side
-    global ring_of
     lassign $ring_of($device) left right
     rect m1 $left [expr {$y - $half - 0.35}] $right [expr {$y - $half - 0.75}]
 
     # tracks to the buses on the cell's own side
     dict for {net xs} $vias {
         set ytrack [expr {$y + [dict get $track $net]}]
-        set far [tcl::mathfunc::[expr {$side eq "left" ? "max" : "min"}] {*}$xs]
-        tobus $net $far $ytrack 0.3
+        tobus $net [tcl::mathfunc::$farthest {*}$xs] $ytrack 0.3
     }
 
     # gate bar to its bus from the finger nearest that side
@@ -172,7 +171,7 @@ proc mirror_row {device w y strips rail gate track side} {
     foreach finger $fingers {
         if {[lindex $finger 1] eq $gate} { lappend real [lindex $finger 0] }
     }
-    set xg [tcl::mathfunc::[expr {$side eq "left" ? "min" : "max"}] {*}$real]
+    set xg [tcl::mathfunc::$nearest {*}$real]
     via1 $xg $pad h h
     tobus $gate $xg $pad
 }
@@ -183,8 +182,6 @@ proc pairs {sequence rail} {
     foreach net $sequence { lappend nets $net $rail }
     return $nets
 }
-
-proc repeat {count item} { return [lrepeat $count $item] }
 
 # BUSES
 # Third metal, the pfet mirror's nets on the left and the nfet mirror's on the right.
@@ -209,13 +206,13 @@ set yp {28.0 33.6 39.2}
 
 proc outer_pfet_row {sequence} {
     set nets [concat {vdd vdd vdd} [pairs $sequence vdd] {vdd vdd}]
-    set gates [concat {- -} [repeat 28 pgate] {- -}]
+    set gates [concat {- -} [lrepeat 28 pgate] {- -}]
     return [list [list 0 32 $nets $gates]]
 }
 set pmiddle [list \
-    [list -15.48 8 [concat {vdd vdd} [pairs $pa vdd] pgate] [concat - [repeat 7 pgate]]] \
-    [list 0 14 [concat {pd1 vdd} [pairs [concat $pb [lreverse $pb]] vdd] pd1] [repeat 14 pgate]] \
-    [list 15.48 8 [concat {pgate vdd} [pairs [lreverse $pa] vdd] vdd] [concat [repeat 7 pgate] -]]]
+    [list -15.48 8 [concat {vdd vdd} [pairs $pa vdd] pgate] [concat - [lrepeat 7 pgate]]] \
+    [list 0 14 [concat {pd1 vdd} [pairs [concat $pb [lreverse $pb]] vdd] pd1] [lrepeat 14 pgate]] \
+    [list 15.48 8 [concat {pgate vdd} [pairs [lreverse $pa] vdd] vdd] [concat [lrepeat 7 pgate] -]]]
 
 mirror_row pfet 4 [lindex $yp 0] [outer_pfet_row $prow] vdd pgate $ptrack left
 mirror_row pfet 4 [lindex $yp 1] $pmiddle vdd pgate $ptrack left
@@ -234,13 +231,13 @@ set yn {0.0 3.6 7.2}
 
 proc outer_nfet_row {sequence} {
     set nets [concat {vss vss} [pairs $sequence vss] vss]
-    set gates [concat - [repeat 28 ngate] -]
+    set gates [concat - [lrepeat 28 ngate] -]
     return [list [list 0 30 $nets $gates]]
 }
 set nmiddle [list \
-    [list -14.19 8 [concat {vss vss} [pairs $na vss] ngate] [concat - [repeat 7 ngate]]] \
-    [list 0 12 [concat {nd1 vss} [pairs [concat $nb ntail [lreverse $nb]] vss] nd1] [repeat 12 ngate]] \
-    [list 14.19 8 [concat {ngate vss} [pairs [lreverse $na] vss] vss] [concat [repeat 7 ngate] -]]]
+    [list -14.19 8 [concat {vss vss} [pairs $na vss] ngate] [concat - [lrepeat 7 ngate]]] \
+    [list 0 12 [concat {nd1 vss} [pairs [concat $nb ntail [lreverse $nb]] vss] nd1] [lrepeat 12 ngate]] \
+    [list 14.19 8 [concat {ngate vss} [pairs [lreverse $na] vss] vss] [concat [lrepeat 7 ngate] -]]]
 
 mirror_row nfet 2 [lindex $yn 0] [outer_nfet_row $nrow] vss ngate $ntrack right
 mirror_row nfet 2 [lindex $yn 1] $nmiddle vss ngate $ntrack right
