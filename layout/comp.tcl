@@ -1,7 +1,5 @@
-# StrongARM comparator: nfet row over the vss side of the guard ring, pfet row under the vdd tap, and a
-# routing channel between them. Coordinates are in um from the cell's axis (x) and the ring's bottom (y).
-
 # DRAWING HELPERS
+# Coordinates below are in um from the cell's axis (x) and the middle of the ring's bottom side (y).
 set origin {12.25 0.25}
 
 proc um {value} {

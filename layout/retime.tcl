@@ -1,8 +1,5 @@
-# Retiming flop, drawn flat: each gate's nfet under its pfet in one column, signal flow from the strobe
-# delay on the left through the set-reset latch, master and slave to the output drivers on the right.
-# Coordinates are in um from the first column (x) and the ring's bottom (y).
-
 # DRAWING HELPERS
+# Coordinates below are in um from the first column (x) and the middle of the ring's bottom side (y).
 set origin {2.45 0.25}
 
 proc um {value} {
@@ -145,6 +142,21 @@ proc tracks {rows} {
     }
 }
 
+# A net whose terminals all lie in one column is joined in that column, with no track.
+proc column {net} {
+    global stubs track
+    set ys {}
+    foreach {name xv yv} $stubs {
+        if {$name ne $net} continue
+        set x $xv
+        lappend ys $yv
+    }
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    rect m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    dict set track $net [list $x [expr {($y1 + $y2) / 2.0}]]
+}
+
 proc pin {name layer {x ""} {y ""}} {
     if {$x eq ""} {lassign [dict get $::track $name] x y}
     lassign $::origin dx dy
@@ -163,19 +175,19 @@ proc pin {name layer {x ""} {y ""}} {
 
 # CELL
 load retime
-set rails [dict create vss 0.0 vdd 10.2]
+set rails [dict create vss 0.0 vdd 9.5]
 set stubs {}
 set track {}
 
 # guard ring, vss
 tap p -2.2 0.0 30.2 0.0
-tap p -2.2 11.4 30.2 11.4
-tap p -2.2 -0.2 -2.2 11.6
-tap p 30.2 -0.2 30.2 11.6
+tap p -2.2 10.7 30.2 10.7
+tap p -2.2 -0.2 -2.2 10.9
+tap p 30.2 -0.2 30.2 10.9
 
 # vdd tap and n-well over the pfet row
-tap n -1.2 10.2 29.2 10.2
-rect nwell -1.5 7.3 29.5 10.7
+tap n -1.2 9.5 29.2 9.5
+rect nwell -1.5 6.6 29.5 10.0
 
 # NFETS
 # Diffusion bottoms at 0.8. A transmission gate's nfet takes ck where its pfet takes ckb, and the reverse
@@ -210,49 +222,52 @@ fet n 0.84 0.15 26.4 1.22 vss s b
 fet n 0.84 0.15 28.0 1.22 vss sb bb
 
 # PFETS
-# Diffusion tops at 9.5, each above its nfet.
-fet p 0.84 1.2 0.0 9.08 vdd clk s1
-fet p 0.84 1.2 2.2 9.08 vdd s1 strobe
-fet p 0.84 0.15 4.0 9.08 vdd strobe ckb
-fet p 0.84 0.15 5.6 9.08 vdd ckb ck_high
+# Diffusion tops at 8.8, each above its nfet.
+fet p 0.84 1.2 0.0 8.38 vdd clk s1
+fet p 0.84 1.2 2.2 8.38 vdd s1 strobe
+fet p 0.84 0.15 4.0 8.38 vdd strobe ckb
+fet p 0.84 0.15 5.6 8.38 vdd ckb ck_high
 
-fet p 1.26 0.15 7.2 8.87 vdd outn mid1
-fet p 1.26 0.15 8.8 8.87 mid1 qb q
-fet p 1.26 0.15 10.4 8.87 vdd outp mid2
-fet p 1.26 0.15 12.0 8.87 mid2 q qb
+fet p 1.26 0.15 7.2 8.17 vdd outn mid1
+fet p 1.26 0.15 8.8 8.17 mid1 qb q
+fet p 1.26 0.15 10.4 8.17 vdd outp mid2
+fet p 1.26 0.15 12.0 8.17 mid2 q qb
 
-fet p 0.84 0.15 13.6 9.08 q ckb m
-fet p 0.84 0.15 15.2 9.08 vdd m mb
-fet p 0.84 0.15 16.8 9.08 vdd mb mk
-fet p 0.84 0.15 18.4 9.08 mk ck_high m
+fet p 0.84 0.15 13.6 8.38 q ckb m
+fet p 0.84 0.15 15.2 8.38 vdd m mb
+fet p 0.84 0.15 16.8 8.38 vdd mb mk
+fet p 0.84 0.15 18.4 8.38 mk ck_high m
 
-fet p 0.84 0.15 20.0 9.08 mb ck_high s
-fet p 0.84 0.15 21.6 9.08 vdd s sb
-fet p 0.84 0.15 23.2 9.08 vdd sb sk
-fet p 0.84 0.15 24.8 9.08 sk ckb s
+fet p 0.84 0.15 20.0 8.38 mb ck_high s
+fet p 0.84 0.15 21.6 8.38 vdd s sb
+fet p 0.84 0.15 23.2 8.38 vdd sb sk
+fet p 0.84 0.15 24.8 8.38 sk ckb s
 
-fet p 1.68 0.15 26.4 8.66 vdd s b
-fet p 1.68 0.15 28.0 8.66 vdd sb bb
+fet p 1.68 0.15 26.4 7.96 vdd s b
+fet p 1.68 0.15 28.0 7.96 vdd sb bb
 
 # CHANNEL
+# Nets that share a row have spans apart. The two tracks of ck meet in the output column of xck.
+foreach net {clk outn outp b bb} {
+    column $net
+}
 tracks {
-    2.6 {clk ck}
+    2.6 ck
     3.3 {s1 ckb}
-    4.0 {strobe ck_high b}
-    4.7 {q mk sk bb}
-    5.4 {outn qb m s}
+    4.0 {strobe ck_high}
+    4.7 {q mk sk}
+    5.4 {qb m s}
     6.1 {mid1 mid2 mb sb}
-    6.8 outp
 }
 link 6.1 ck ck_high
 
 # PORTS
-pin outp m3
-pin outn m3
-pin clk m3
-pin b m3
-pin bb m3
-pin vdd m1 14.0 10.2
+pin outp m2
+pin outn m2
+pin clk m2
+pin b m2
+pin bb m2
+pin vdd m1 14.0 9.5
 pin vss m1 14.0 0.0
 
 gds write retime.gds
