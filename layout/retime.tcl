@@ -91,15 +91,6 @@ proc fet {kind w l x y left gate right {gatecontact ""}} {
     }
 }
 
-# Joins two tracks of one net in a column that no other stub uses.
-proc link {x from to} {
-    set y1 [lindex [dict get $::track $from] 1]
-    set y2 [lindex [dict get $::track $to] 1]
-    rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
-    via23 $x $y1
-    via23 $x $y2
-}
-
 # TRACKS
 # Each row (a height and its nets) holds the metal3 tracks of nets whose spans do not overlap. Where an
 # nfet and a pfet use the same column for different nets, the nfet's net must sit in the lower row.
@@ -142,6 +133,15 @@ proc tracks {rows} {
     }
 }
 
+# Joins two tracks of one net in a column that no other stub uses.
+proc link {x from to} {
+    set y1 [lindex [dict get $::track $from] 1]
+    set y2 [lindex [dict get $::track $to] 1]
+    rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+    via23 $x $y1
+    via23 $x $y2
+}
+
 # A net whose terminals all lie in one column is joined in that column, with no track.
 proc column {net} {
     global stubs track
@@ -155,14 +155,6 @@ proc column {net} {
     set y2 [tcl::mathfunc::max {*}$ys]
     rect m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
     dict set track $net [list $x [expr {($y1 + $y2) / 2.0}]]
-}
-
-proc pin {name layer {x ""} {y ""}} {
-    if {$x eq ""} {lassign [dict get $::track $name] x y}
-    lassign $::origin dx dy
-    box values [um [expr {$x + $dx - 0.1}]] [um [expr {$y + $dy - 0.1}]] [um [expr {$x + $dx + 0.1}]] [um [expr {$y + $dy + 0.1}]]
-    label $name c $layer
-    port make
 }
 
 proc pin {name layer {x ""} {y ""}} {
