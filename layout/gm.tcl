@@ -103,10 +103,12 @@ proc extend {net y} {
 # MIRROR ROWS
 # A row is a list of strips {centre nf diffusion-nets gate-nets} of unit fingers (l = 1).
 # Sources and dummies go down to the rail bar, a diode's drain up into the gate bar, and
-# every other drain to its net's second-metal track. A dummy's gate net is "-".
+# every other drain to its net's track. A dummy's gate net is "-".
+# The tails run on third metal, away from the other tracks, to keep their load small.
+set tails {ptail ntail}
 set pitch 1.29
 proc mirror_row {device w y strips rail gate track side} {
-    global pitch ring_of
+    global pitch ring_of tails bus
     set nearest [expr {$side eq "left" ? "min" : "max"}]
     set farthest [expr {$side eq "left" ? "max" : "min"}]
     set half [expr {$w / 2.0}]
@@ -125,7 +127,7 @@ proc mirror_row {device w y strips rail gate track side} {
                 rect m1 [expr {$x - 0.115}] [expr {$y + $half}] [expr {$x + 0.115}] $pad
             } else {
                 set ytrack [expr {$y + [dict get $track $net]}]
-                via1 $x $ytrack
+                if {$net in $tails} { stack $x $ytrack } else { via1 $x $ytrack }
                 dict lappend vias $net $x
             }
         }
@@ -163,7 +165,13 @@ proc mirror_row {device w y strips rail gate track side} {
     # tracks to the buses on the cell's own side
     dict for {net xs} $vias {
         set ytrack [expr {$y + [dict get $track $net]}]
-        tobus $net [tcl::mathfunc::$farthest {*}$xs] $ytrack 0.3
+        set x [tcl::mathfunc::$farthest {*}$xs]
+        if {$net in $tails} {
+            wire m3 0.3 $x $ytrack $bus($net) $ytrack
+            extend $net $ytrack
+        } else {
+            tobus $net $x $ytrack 0.3
+        }
     }
 
     # gate bar to its bus from the finger nearest that side
@@ -201,7 +209,7 @@ array set ring_of {pfet {-22.0 22.0} nfet {-20.7 20.7}}
 set prow {pd3 pd3 ptail pd3 pd2 pd3 ptail pd3 pd3 pd2 pd3 ptail pd3 pd3}
 set pa {pd3 ptail pd3}
 set pb {pd2 ptail pd3}
-set ptrack {pd3 -1.2 ptail -0.6 pd2 0.0 pd1 0.6}
+set ptrack {pd3 -1.5 pd2 -0.9 pd1 -0.3 ptail 1.3}
 set yp {28.0 33.6 39.2}
 
 proc outer_pfet_row {sequence} {
@@ -226,7 +234,7 @@ ring nsubdiff nsubdiffcont -22.0 24.7 22.0 42.2
 set nrow {nd3 nd3 ntail nd3 nd2 nd3 ntail nd3 nd3 nd2 nd3 ntail nd3 nd3}
 set na {nd3 ntail nd3}
 set nb {nd2 nd3}
-set ntrack {nd3 -0.675 ntail -0.225 nd2 0.225 nd1 0.675}
+set ntrack {nd3 -0.75 nd2 -0.3 nd1 0.15 ntail 0.65}
 set yn {0.0 3.6 7.2}
 
 proc outer_nfet_row {sequence} {
@@ -324,18 +332,16 @@ via1 15.5 24.7 h v
 device sky130_fd_pr__pfet_01v8 -6.0 $yc w 8 l 0.15 nf 2 guard 0
 rect nwell -8.3 11.1 -3.7 22.5
 ring nsubdiff nsubdiffcont -7.8 11.6 -4.2 22.0
-stack -6.0 17.5
-stack -7.8 17.5 h
-wire m3 0.4 $bus(ptail) 17.5 -6.0 17.5
-via2 $bus(ptail) 17.5
-extend ptail 17.5
+stack -6.0 19.6
+stack -7.8 19.6 h
+wire m3 0.4 $bus(ptail) 19.6 -6.0 19.6
+extend ptail 19.6
 
 # xndum and xnout: dummy | ntail | outn, enb below and en above
 device sky130_fd_pr__nfet_01v8 0.0 $yc w 3 l 0.15 nf 2 guard 0
-stack 0.0 17.5
-wire m3 0.4 0.0 17.5 $bus(ntail) 17.5
-via2 $bus(ntail) 17.5
-extend ntail 17.5
+stack 0.0 17.9
+wire m3 0.4 0.0 17.9 $bus(ntail) 17.9
+extend ntail 17.9
 
 via1 -5.76 21.12 h h
 via1 0.24 18.575 h h
@@ -381,8 +387,8 @@ port_label en m2 -3.0 20.99 -2.6 21.25
 port_label enb m2 -3.0 12.35 -2.6 12.61
 port_label r1 m1 -10.0 10.7 -9.6 11.0
 port_label r0 m1 -10.0 22.55 -9.6 22.85
-via1 -6.48 19.5
-wire m2 0.26 -6.48 19.5 -6.48 23.3
+via1 -6.48 20.3
+wire m2 0.26 -6.48 20.3 -6.48 23.3
 port_label outp m2 -6.61 23.0 -6.35 23.3
 via1 0.48 16.0
 port_label outn m2 0.35 15.87 0.61 16.13

@@ -10,9 +10,10 @@ The transconductor cell is drawn by layout/gm.tcl from the kit's device generato
 - The band between them holds, from left to right, the pgate range switches, xpfeed, the steering pfets,
   the steering nfets, the ngate range switches and the xnfeed and xntrim pfets. xrdu and xrdd stand side by
   side on the right edge.
-- The mirror nets leave each row on second-metal tracks over the diffusion and climb to third-metal buses,
-  the pfet mirror's on the left and the nfet mirror's on the right. ptail and ntail are the innermost buses
-  and cross the band on third metal to the steering pairs.
+- The mirror nets leave each row on tracks over the diffusion and climb to third-metal buses, the pfet
+  mirror's on the left and the nfet mirror's on the right. The drain tracks are second metal. ptail and ntail
+  run on third metal, apart from the drain tracks, and their buses are the innermost ones, so they cross the
+  band to the steering pairs without meeting another bus.
 - r1 and r0 are first-metal lines below and above the band. Every short-gate switch strip has r1 on its lower
   gate contacts and r0 on its upper ones.
 
@@ -46,16 +47,18 @@ The extraction gives these node loads in the sign-off run below, against the sch
 
 | Node | Extracted (fF) | Estimate in the schematic (fF) |
 |---|---|---|
-| pgate | 105.0 | 5 |
-| ngate | 79.1 | 5 |
-| ptail | 53.9 | 2 |
-| ntail | 39.6 | 2 |
-| dummy | 8.4 | 2 |
+| pgate | 109.4 | 5 |
+| ngate | 81.1 | 5 |
+| ptail | 43.4 | 2 |
+| ntail | 24.8 | 2 |
+| dummy | 8.3 | 2 |
 | outp | 2.6 | |
 | outn | 0.9 | |
 
-Most of the tail load is coupling to the neighbouring drain tracks of the mirror (pd3, pd2, nd3, nd2),
-because the tail fingers are spread over the whole array.
+The tail fingers are spread over the whole array, so the tail tracks cross every row. With the tails on
+second metal beside the drain tracks, ptail came to 53.9 fF and ntail to 39.6 fF, mostly coupling to pd3,
+pd2, nd3 and nd2. On third metal most of what is left is coupling to the gates under the tracks (13.2 fF
+from ptail to pgate, 8.7 fF from ntail to ngate) and to the rails.
 
 ## Verification
 
@@ -64,7 +67,7 @@ because the tail fingers are spread over the whole array.
 | Check | Result |
 |---|---|
 | drc | no violation (KLayout deck and Magic's full rules) |
-| lvs | 40 devices, 24 nets and 11 ports match uniquely |
-| pex | 457.0 fF and 0 resistors of wiring |
+| lvs | 29 devices and 11 ports match (netgen: 40 devices and 24 nets after the dummies are dropped) |
+| pex | 449.8 fF and 0 resistors of wiring |
 
 `signoff extract signoff/detector.toml gm` writes the extracted netlist to build/extracted/gm.spice.
