@@ -67,7 +67,7 @@ from ptail to pgate, 8.7 fF from ntail to ngate) and to the rails.
 | Check | Result |
 |---|---|
 | drc | no violation (KLayout deck and Magic's full rules) |
-| lvs | 29 devices and 11 ports match (netgen: 40 devices and 24 nets after the dummies are dropped) |
+| lvs | 29 devices and 11 ports match, the dummies dropped |
 | pex | 449.8 fF and 0 resistors of wiring |
 
 `signoff extract signoff/detector.toml gm` writes the extracted netlist to build/extracted/gm.spice.
