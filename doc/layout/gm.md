@@ -24,9 +24,10 @@ The transconductor cell is drawn by layout/gm.tcl from the kit's device generato
   in itself. Every device of a mirror therefore has its centroid at the array centre.
 - The pattern of each outer row, in pairs, is 3 3 S 3 2 3 S 3 3 2 3 S 3 3 (3 for xpd3 or xnd3, 2 for xpd2 or
   xnd2, S for xpsrc or xnsnk).
-- The two-unit devices are single fingers. The middle row is broken twice, and each break has the diode
-  (xpd0, xnd0) on its outer side and xpd1 or xnd1 on its inner side, so both form a cross quad about the centre.
-  The diode's drain runs up into the gate bar.
+- The two-unit devices are single fingers. The middle row is broken at two places the same distance either
+  side of the centre, and each break has the diode (xpd0, xnd0) on its outer side and xpd1 or xnd1 on its
+  inner side, so both devices are centred and see a diffusion end alike. The diode's drain runs up into the
+  gate bar.
 - xnsnk has an odd number of pairs (9), so one of them sits at the centre of the nfet middle row.
 - Every row ends in dummies. The pfet outer rows have two at each end, so that they reach as far as the
   middle row with its two breaks, and the other rows have one. A dummy's gate, source and drain are on the
