@@ -1,10 +1,11 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt
 CONFIG := signoff/ligclk.toml
 
 .PHONY: all setup lock test unit rtl cosim behav signoff pending transfer recovery plots \
         logic-power model tie-sweep crossings crossings-dco \
-        bench-dco bench-detector bench-divider bench-bias bench-refrx bench-clkdrv bench-pfd bench-comp clean
+        layout layout-plot signoff-detector bench-dco bench-detector bench-divider bench-bias bench-refrx bench-clkdrv bench-pfd bench-comp clean
 
 all: test
 
@@ -33,6 +34,26 @@ behav:
 # SIGN-OFF
 signoff:
 	signoff run $(CONFIG)
+
+signoff-detector: layout
+	signoff run signoff/detector.toml
+
+# DETECTOR LAYOUT
+DRAWN := pfd gm integ fbdac comp retime
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl analog/%.spice layout/schematic.py
+	mkdir -p build/layout
+	$(PYTHON) layout/schematic.py $*
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >$*.magic.log 2>&1 \
+		|| { cat $*.magic.log; exit 1; }
+	test -s $@ || { cat build/layout/$*.magic.log; echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/plots/layout.py
 
 pending:
 	@cat signoff/pending

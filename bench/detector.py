@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from bench import measure, spice  # noqa: E402
 
 CELLS = ["bias", "refrx", "pfd", "gm", "integ", "fbdac", "comp", "retime"]
+CONTEXT = ["bias", "refrx"]   # the detector's surroundings on the bench, not part of the drawn block
 T_REF = 20e-9
 T_FIRST = 2e-9             # first reference edge at the source
 T_SAMPLE = 1e-9            # integrator and bits are read this long before each rising reference edge
@@ -22,9 +23,10 @@ TRTOL = 7                  # the default; a looser step control bends the transf
 SOLVER = "klu"             # loads and factors faster than Sparse 1.3; the figures move only by round-off
 TRIM_SETTLE = 4            # cycles before the count starts
 TRIM_CYCLES = 256          # the logic's count
-TRIM_BYPASS = 1            # device bypass in the trim run only: a fifth less CPU, the same counts
+TRIM_BYPASS = 1            # device bypass in the trim run only: a third less CPU, counts within one step
 FB_SLIP = 0.005            # fb runs this much slower than the reference during the trim
 RUN_CYCLES = 24            # each later run starts from the integrator state that the run before it left
+START_CYCLES = 6           # the short start run that stands in for the trim with --no-trim
 RUN_DISCARD = 4
 DT_STEP = 25e-12           # the slope runs sit this far either side of the centre
 T_LSB = 52.5e-12           # nominal, only to find the centre
@@ -228,13 +230,13 @@ def control(runs, vdd, max_step=T_MAX_STEP):
     """One .control section for a list of runs (name, cycles, cal, dt, anchor).
 
     A run with cal set has fb running FB_SLIP slower than the reference, free of it as during band search,
-    and device bypass, which left the count of every run tried as it was but moves t_lsb by about 1 ps in
-    the slope runs (doc/failures/detector.md). The first run keeps the sources' own delays and measures the
-    skew of fb against ref at the pins. Every later run puts fb at dt from the pins' zero, or from the
-    centre when anchor is "centre", and starts from the integrator state that the run before it left, read
-    just before a rising reference edge. The centre is the dt at which the last run anchored at the pins
-    would give a density of one half with t_lsb at its nominal value (a cal run reads dt = 0). Skew and
-    centre are kept as variables, because a vector lives only in the plot of its own run.
+    and device bypass, which moved 3 of CI's 33 counts by one step. The other runs keep bypass off, because
+    there it moves t_lsb by about 1 ps (doc/failures/detector.md). The first run keeps the sources' own
+    delays and measures the skew of fb against ref at the pins. Every later run puts fb at dt from the pins'
+    zero, or from the centre when anchor is "centre", and starts from the integrator state that the run
+    before it left, read just before a rising reference edge. The centre is the dt at which the last run
+    anchored at the pins would give a density of one half with t_lsb at its nominal value (a cal run reads
+    dt = 0). Skew and centre are kept as variables, because a vector lives only in the plot of its own run.
     """
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set centre = 0"]
     for index, (name, cycles, cal, dt, anchor) in enumerate(runs):
@@ -338,13 +340,23 @@ def main():
     parser.add_argument("--corner")
     parser.add_argument("--step-scale", type=float, default=1.0,
                         help="scales the largest step, and the step control by its cube, for the step study")
+    parser.add_argument("--no-trim", action="store_true",
+                        help="the transfer line alone, after a short start run in place of the trim")
+    parser.add_argument("--context-schematics", action="store_true",
+                        help="the bias and the receiver from analog/, where the netlist holds only the detector's cells")
     args = parser.parse_args()
 
     entry = spice.corner(args.corner)
     vdd = entry["vdd"]
     folder = spice.workdir("detector", args.corner)
     header = spice.header(folder, args.corner)
-    cells = spice.netlist(folder, CELLS)
+    if args.context_schematics:
+        own = spice.netlist(folder, [cell for cell in CELLS if cell not in CONTEXT])
+        cells = folder / "cells_with_context.spice"
+        cells.write_text(own.read_text() + "\n" + "".join((ROOT / "analog" / f"{cell}.spice").read_text() + "\n"
+                                                          for cell in CONTEXT))
+    else:
+        cells = spice.netlist(folder, CELLS)
 
     # trapezoidal error goes as the cube of the step
     deck = circuit(header, cells, vdd)
@@ -355,20 +367,21 @@ def main():
     # A trimmed loop settles near dt = 0 at the pins, so the zero run reads the static error where it is,
     # and the line through the three runs only scales what is left.
     runs = [("zero", 0.0, "pins"), ("late", DT_STEP, "centre"), ("early", -DT_STEP, "centre")]
-    plan = trim_plan() + [(name, RUN_CYCLES, 0, dt, anchor) for name, dt, anchor in runs]
+    first = [("start", START_CYCLES, 0, None, "pins")] if args.no_trim else trim_plan()
+    plan = first + [(name, RUN_CYCLES, 0, dt, anchor) for name, dt, anchor in runs]
     spice.run(deck + control(plan, vdd, T_MAX_STEP * args.step_scale), folder, "detector")
 
-    count, _ = read_trim(folder, vdd)
     results = {name: read_run(folder / f"{name}.dat", vdd, RUN_DISCARD)[0] for name, _, _ in runs}
     line = transfer_line([results[name]["skew"] for name, _, _ in runs],
                          [results[name]["corrected"] for name, _, _ in runs])
-    zero = results["zero"]
-    static = settling_error(line["t_lsb"], zero["skew"], zero["corrected"], count / TRIM_CYCLES)
-
     print(f"t_lsb_ps = {line['t_lsb'] * 1e12:.2f}")
-    print(f"offset_count = {count}")
     print(f"untrimmed_error_ps = {line['dt_half'] * 1e12:.2f}")
-    print(f"static_error_ps = {static * 1e12:.2f}")
+    if not args.no_trim:
+        count, _ = read_trim(folder, vdd)
+        zero = results["zero"]
+        static = settling_error(line["t_lsb"], zero["skew"], zero["corrected"], count / TRIM_CYCLES)
+        print(f"offset_count = {count}")
+        print(f"static_error_ps = {static * 1e12:.2f}")
     print(f"lsb_step_mv = {np.mean([results[name]['v_lsb'] for name, _, _ in runs]) * 1e3:.1f}")
     for name, _, _ in runs:
         print(f"density_{name} = {results[name]['corrected']:.4f}")

@@ -6,7 +6,7 @@ the plan and worked concrete cases through it by hand and with short cycle model
 reading of the plan brought four more cases (R1 to R4). The first transistor loop was then read as a design
 review would read it, with short runs of the DCO bench outside the sign-off corners, and the plan changed
 again (cases 10 to 20). The benches and the model found a few more faults while the loop was built (B1 to
-B10). Each row keeps the failing case, its severity, the fix, and the test or run that covers it now. A case
+B11). Each row keeps the failing case, its severity, the fix, and the test or run that covers it now. A case
 whose run does not exist yet says so, and the open ones stand in signoff/pending.
 
 Figures marked "design-time" come from runs made while designing, named in the row. CI's ``signoff run``
@@ -318,3 +318,35 @@ Found while building
      - The feedback charge must track the transconductor's current over the resistor and capacitor corners;
        not done yet.
      - ``make crossings`` (doc/results/crossings.md); ``corner_crossings`` (pending).
+   * - B11
+     - CI of a70d8d6 ran past its 120 minutes again. signoff starts runs in the order of the locked rows, so
+       the lock runs' chains (about 50 minutes each) waited 36 minutes behind the detector's 33 runs and then
+       shared the cores with them.
+     - high
+     - Every run starts at once. The lock runs keep their cores, the block benches run at nice 5 and the
+       detector's runs at nice 15, one a core from a pool of slots. The detector's trim run takes device
+       bypass, which moved 3 of the 33 counts by one step (doc/failures/detector.md).
+     - CI on a clean clone of 13a1ee6: SIGNOFF OPEN in 84 minutes and 587 CPU-minutes, still over the
+       project's 60 and 200 (``ci_cpu``, pending).
+
+The drawn detector
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - On the extracted leaf cells t_lsb reads 56.85, 56.88 and 57.27 ps at tt, slow and fast against 50.65,
+       54.07 and 52.94 ps on the schematic. The drawn wiring is heavier than the estimates: the
+       transconductor's ptail and ntail carry 43 and 25 fF against 2 fF, its gate lines 109 and 81 fF against
+       5 fF, and the comparator's latch nodes 8.3 and 7.7 fF against 1 fF.
+     - high
+     - The feedback charge and the transconductor current are to be re-balanced on the extraction when
+       ligclk.toml takes the drawn cells; not done yet.
+     - Row ``t_lsb_extracted`` of signoff/detector.toml (pending), and ``extracted_in_loop`` (pending).

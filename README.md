@@ -30,12 +30,13 @@ bias (compensated, RC-filtered DCO and DAC lines)        |            | dac code
 
 ## Results
 
-Every transistor figure comes from the schematic (hand-written SPICE with junction areas and estimated wire
-loads); nothing is drawn or extracted yet. Model figures come from the phase-domain model with parameters that
+Every transistor figure of the table comes from the schematic (hand-written SPICE with junction areas and
+estimated wire loads). The detector's leaf cells are drawn and extracted (see Layout), but only the row
+t_lsb_extracted runs on them yet. Model figures come from the phase-domain model with parameters that
 its bench measures on the schematic at the same corner. Corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V,
 125 °C, high resistors and capacitors) and fast (ff, 1.89 V, −40 °C, low).
 
-The figures below come from CI's `signoff run` on a clean clone of commit 2a61534 (2026-12-20, 8 cores),
+The figures below come from CI's `signoff run` on a clean clone of commit 13a1ee6 (2026-12-21, 8 cores),
 except where the last column names another run. Its report (build/signoff/ligclk/report.json) is the record.
 
 | Figure | Limit | tt | slow | fast | Source, run |
@@ -47,15 +48,15 @@ except where the last column names another run. Its report (build/signoff/ligclk
 | Drift of the 800 MHz band, −40 or 125 °C against 27 °C | (stretch 1.8 %) | 2.35 % | 2.63 % | 6.82 % | schematic, `bench/dco.py` |
 | Drift budget F/2 − D − S/2 − 1.8 % | ≥ 0 | +3.53 % | +0.22 % | +1.50 % | schematic, `bench/dco.py` |
 | Reach rows, 900 / 700 / 800 MHz at −40 and 125 °C | ≥ 0 | met | met | met | schematic, `bench/dco.py --reach` |
-| t_lsb | 50 to 55 ps | 51.7 ps | 54.1 ps | 52.9 ps | schematic, `bench/detector.py`, nominal |
-| Static phase error after trim, nominal | ±25 ps (3σ of 10 samples) | 0.74 ps | 1.24 ps | 0.52 ps | schematic, `bench/detector.py`; the 3σ rows are met in the same run |
-| Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 519 ps | 240 ps | schematic, `bench/comp.py` (731 ps at ss, 1.71 V, −40 °C) |
+| t_lsb | 50 to 55 ps | 50.7 ps | 54.1 ps | 52.9 ps | schematic, `bench/detector.py`, nominal |
+| Static phase error after trim, nominal | ±25 ps (3σ of 10 samples) | 0.93 ps | 1.19 ps | 0.59 ps | schematic, `bench/detector.py`; the 3σ rows are met in the same run |
+| Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 519 ps | 240 ps | schematic, `bench/comp.py` (732 ps at ss, 1.71 V, −40 °C) |
 | Lock asserted from cycle (settling run) | ≤ 60 | 32 | 32 | 32 | transistor detector with the fitted oscillator, `bench/loop.py` |
 | Held cycles in lock (`lock_tt`, `lock`), 110 cycles | ≥ 64 | 78 | 78 | 78 | settling run of `bench/loop.py` |
 | Count of N in every slice cycle | 16 | 16 | 16 | 16 | all-transistor slice of `bench/loop.py` |
 | Correction sign, reference 40 ps early | +1 | +1 | +1 | +1 | second slice of `bench/loop.py` |
-| TIE, peak to peak | ≤ 30 ps | 37.2 ps (not met) | 96.4 ps (not met) | 25.8 ps | slice on ideal pins at 50 steps a DCO cycle; the slice drifts (below) |
-| Reference spur | ≤ −35 dBc | −59.0 dBc | −43.0 dBc | −57.6 dBc | same slice |
+| TIE, peak to peak | ≤ 30 ps | 41.8 ps (not met) | 100.4 ps (not met) | 20.1 ps | slice on ideal pins at 50 steps a DCO cycle; the slice drifts (below) |
+| Reference spur | ≤ −35 dBc | −53.8 dBc | −42.7 dBc | −63.1 dBc | same slice |
 | Power at 800 MHz into 200 fF | ≤ 14 mW | 5.21 mW | 4.80 mW | 5.77 mW | analog from the slice, logic 1.61 mW from `bench/rtl/power.py`; the row is judged at tt |
 | Integrated jitter, 10 kHz to 25 MHz, estimate from device noise | ≤ 15 ps | 37.4 ps (not met) | 36.3 ps (not met) | 37.6 ps (not met) | model, `bench/model.py` |
 | Cold start, worst of N = 14, 16, 18 | ≤ 20 µs | 15.6 µs | 16.2 µs | 12.8 µs | model, `bench/model.py` |
@@ -69,11 +70,13 @@ FM (33 to 34 ps of the total). The ring's own devices give 14 to 15 ps, the modu
 the bias and DAC lines about 1 ps each. signoff/pending lists every row that is not met or not built, with
 its reason.
 
-CI prints its whole CPU time on its last line (`ci_cpu_minutes`). The run above took 105 minutes of wall time
-and 654 CPU-minutes: the lock run 69 to 81 CPU-minutes a corner on the loaded machine, and the detector bench 11
-to 12 in each of its 33 runs (three corners and ten mismatch samples at each), most of it the 256-cycle trim.
-This is over the 60 minutes and the 200 CPU-minutes that the project allows, and stands in signoff/pending
-(`ci_cpu`), with the detector's attempts in doc/failures/detector.md.
+CI prints its whole CPU time on its last line (`ci_cpu_minutes`). The run above took 84 minutes of wall time
+and 587 CPU-minutes: the lock run 70 to 81 CPU-minutes a corner, and the detector bench 7 to 9 in each of its
+33 runs (three corners and ten mismatch samples at each), most of it the 256-cycle trim. Every run starts at
+once; the lock runs keep their cores while the other long benches run niced, and the detector's runs take one
+core each from a pool of as many slots as cores. This is over the 60 minutes and the 200 CPU-minutes that the
+project allows, and stands in signoff/pending (`ci_cpu`), with the detector's attempts in
+doc/failures/detector.md.
 
 ## Sign-off
 
@@ -104,9 +107,12 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make crossings-dco` | The DCO bench at ss 1.71 V and ff 1.89 V, both temperature ends, both resistor corners |
 | `make transfer`, `make recovery` | The detector's transfer sweep and its recovery from saturation |
 | `make plots` | The lock transient and phase noise plots |
+| `make layout`, `make signoff-detector` | The detector's leaf cells from layout/*.tcl into build/layout, and their sign-off |
+| `make layout-plot` | doc/plots/layout.png from the built cells, with the klayout module of $PYTHON_EXE |
 
-CI (.ci/run) installs what it uses, runs `make test`, runs `signoff run signoff/ligclk.toml` whole with twice as many runs as cores, prints
-signoff/pending and its CPU time. Tools: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang,
+CI (.ci/run) installs what it uses, runs `make test` and `make layout`, runs `signoff run signoff/ligclk.toml`
+whole with every run started at once and `signoff run signoff/detector.toml` beside it, prints signoff/pending
+and its CPU time. Tools: ngspice 45 with d_cosim, Magic, Netgen, KLayout, Icarus Verilog 13, Yosys with read_slang,
 OpenSTA, Python 3.11 with numpy, scipy, python-control, matplotlib and cocotb (requirements.txt), and the
 sky130A kit under $PDK_ROOT.
 
@@ -141,9 +147,35 @@ over an hour of CPU, so CI runs both slices on ideal pins at 50 steps (`--ideal-
 
 The slices drifted out of lock while the DCO run that sets their preset ran at reltol 1e-3 and the slices at
 1e-4: the two rings differ by about 430 ppm, 8.6 ps a reference cycle. The DCO run now takes the slices'
-reltol. In CI's run above the slices still drift by 34, 88 and 16 ps over ten cycles at tt, slow and fast,
+reltol. In CI's run above the slices still drift by 36, 90 and 11 ps over ten cycles at tt, slow and fast,
 because the ring keeps creeping after the 200 ns DCO run (its last quarter moved 146, 343 and 31 ppm), so TIE
 stays pending while the spur is met (doc/failures/behav.md).
+
+## Layout
+
+The detector's six leaf cells are drawn by one Magic Tcl script each in layout/ (`make layout`), which places
+the kit's device generators at coordinates and wires them. The detector level (analog/detector.spice) is still
+a schematic that instantiates them. `signoff run signoff/detector.toml` runs DRC in the kit's KLayout deck and
+Magic's full rules, LVS against each schematic without its estimated capacitors (layout/schematic.py), a
+capacitance-only extraction, the planted layout fault, and the detector bench on the extracted cells at tt,
+slow and fast with the bias and receiver from their schematics. CI runs it beside the main sign-off. The notes
+in doc/layout/ say how each cell was drawn, and doc/plots/layout.png shows the cells (`make layout-plot`).
+
+| Cell | Size (µm) | Area (µm²) | Extracted wiring (fF) | Drawn as |
+|---|---|---|---|---|
+| pfd | 27.6 × 32.8 | 906 | 185 | ref and fb paths as mirror-image rows |
+| gm (two in the detector) | 57.5 × 47.8 | 2746 | 450 | mirrors in point-symmetric rows with dummies, steering pfets in a ptail well |
+| integ | 43.2 × 23.5 | 1016 | 94 | capacitors as mirror images, clamp nfets in isolated p-wells over deep n-well |
+| fbdac | 66.6 × 11.2 | 747 | 145 | common-centroid rows with dummies |
+| comp | 24.6 × 12.9 | 319 | 50 | input pair ABBA with dummies, latch symmetric about the axis |
+| retime | 33.1 × 11.3 | 375 | 67 | one row pair, flat |
+
+The leaf cells take 8855 µm² with gm counted twice; the detector's own floorplan is not drawn yet. Areas and
+wiring come from a design-time `signoff run signoff/detector.toml` (2026-12-21), in which every cell passed DRC
+and LVS and the fault (a missing via stack on the steering pfets' source) was caught by LVS. On the extracted
+cells t_lsb reads 56.85, 56.88 and 57.27 ps at tt, slow and fast, above its 50 to 55 ps window, because the
+drawn wiring is heavier than the estimates (the transconductor's tails 43 and 25 fF against 2 fF). This row,
+and the move of the lock run, the block rows and the model onto the extraction, stand in signoff/pending.
 
 ## Logic
 
@@ -173,6 +205,7 @@ comes within 1/8 of either end of the DAC.
 | Folder | Contents |
 |---|---|
 | analog/ | one subcircuit a file; detector.spice and ligclk.spice are the levels that instantiate them |
+| layout/ | one Magic Tcl script for each drawn cell of the detector, and the LVS netlist writer |
 | rtl/ | sequencer, freq_count, band_search, offset_trim, registers, reset_sync, loop_filter, lock_detect, dac_decode and the top ligclk_logic |
 | model/ | the phase-domain model: parameters, the analog plant, the filter and sequencer bit for bit with the RTL, noise and figures |
 | bench/ | block benches, the lock run (loop.py), the model bench (model.py), crossings, measurements (measure.py), behav/ stand-ins, cosim/ d_cosim link, rtl/ logic bench and power |

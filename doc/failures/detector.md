@@ -56,3 +56,4 @@ A small change of the numerics, such as bypass, can move t_lsb by about 1 ps. Th
 - Seen: CI of a70d8d6 ran past its two hours. In the clean-clone CI of 2a61534 the bench's 33 runs took 537 to 757 CPU-s each, 78 % of it in the trim run.
 - Tried: the trim run alone with device bypass, trtol 28 and chgtol 1e-13, which took 20 trim cycles at tt from 38.0 to 10.3 s. Over the whole trim, at the run folders of CI's clean clone of 2a61534 with signoff's start-up file, it counted 0, -12 and 112 at tt, slow and fast against 0, 0 and 0, and -52, -36, -204, 76 and 18 at tt samples 1 and 2, slow samples 2 and 9 and fast sample 6 against -28, -86, -108, 30 and 42. Not kept.
 - Kept: device bypass alone in the trim run (option bypass=1 after its reset, and bypass=0 after the reset of every slope run). At slow, tt samples 1 and 2, slow sample 2 and fast sample 6 it counted 0, -28, -86, -108 and 42, each as CI counted without it, and at tt sample 1 the trim took 376 CPU-s against 474 CPU-s without it, both run side by side with five others.
+- In CI on a clean clone of 13a1ee6 the 33 runs took 405 to 564 CPU-s (16 295 in all, against 21 450 before), and 27 of the 30 mismatch samples counted as before. Slow sample 9 counted 32 against 30, and fast samples 4 and 9 counted 20 and 18 against 22 and 20, one step of the count (about 0.4 ps of static error). The nominal t_lsb read 50.65, 54.07 and 52.94 ps at tt, slow and fast against 51.68, 54.08 and 52.93 ps, because the slope runs start from the integrator state that the trim leaves, and at tt that moved the bit pattern of the 20-cycle windows (see the paragraph above on bypass). tt is now 0.65 ps inside its window.
