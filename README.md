@@ -111,7 +111,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make layout-plot` | doc/plots/layout.png from the built cells, with the klayout module of $PYTHON_EXE |
 
 CI (.ci/run) installs what it uses, runs `make test` and `make layout`, runs `signoff run signoff/ligclk.toml`
-whole with every run started at once and `signoff run signoff/detector.toml` beside it, prints signoff/pending
+whole with every run started at once and the drawn detector's DRC, LVS and extraction beside it, prints signoff/pending
 and its CPU time. Tools: ngspice 45 with d_cosim, Magic, Netgen, KLayout, Icarus Verilog 13, Yosys with read_slang,
 OpenSTA, Python 3.11 with numpy, scipy, python-control, matplotlib and cocotb (requirements.txt), and the
 sky130A kit under $PDK_ROOT.
@@ -158,7 +158,9 @@ the kit's device generators at coordinates and wires them. The detector level (a
 a schematic that instantiates them. `signoff run signoff/detector.toml` runs DRC in the kit's KLayout deck and
 Magic's full rules, LVS against each schematic without its estimated capacitors (layout/schematic.py), a
 capacitance-only extraction, the planted layout fault, and the detector bench on the extracted cells at tt,
-slow and fast with the bias and receiver from their schematics. CI runs it beside the main sign-off. The notes
+slow and fast with the bias and receiver from their schematics. CI runs its DRC, LVS and extraction beside the
+main sign-off; the row and the fault take about 25 CPU-minutes more and run with `make signoff-detector`
+(detector_signoff in signoff/pending). The notes
 in doc/layout/ say how each cell was drawn, and doc/plots/layout.png shows the cells (`make layout-plot`).
 
 | Cell | Size (µm) | Area (µm²) | Extracted wiring (fF) | Drawn as |
