@@ -508,8 +508,8 @@ def detector_line(folder, header, netlist, vdd):
     """t_lsb, the untrimmed offset and the LSB step from the detector bench's runs, without its trim."""
     from bench import detector
     runs = [("zero", 0.0, "pins"), ("late", detector.DT_STEP, "centre"), ("early", -detector.DT_STEP, "centre")]
-    plan = [("start", 6, 0, None, "pins")] + [(name, DETECTOR_CYCLES, 0, dt, anchor)
-                                              for name, dt, anchor in runs]
+    plan = [("start", detector.START_CYCLES, 0, None, "pins")] + [(name, DETECTOR_CYCLES, 0, dt, anchor)
+                                                                   for name, dt, anchor in runs]
     simulate(detector.circuit(header, netlist, vdd) + detector.control(plan, vdd), folder, "detector")
     results = {name: detector.read_run(folder / f"{name}.dat", vdd, detector.RUN_DISCARD)[0] for name, _, _ in runs}
     line = detector.transfer_line([results[name]["skew"] for name, _, _ in runs],
