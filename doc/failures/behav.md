@@ -202,3 +202,9 @@ includes the block benches' own changes since CI. At slow the settling run alone
 The DAC's transistors are now the largest share of the settling run. Grouping the static unary cells behind
 one subcircuit multiplier halved the transient's time of six settling cycles, but fb ran 25 ps a cycle early
 against the separate cells, so it is not used.
+
+## Lock runs queued behind the detector's runs
+
+- Seen: CI of a70d8d6 ran past its 120 minutes. In the clean-clone CI of 2a61534 the lock runs started 36 minutes into the sign-off and then took about 60 minutes of wall time for about 50 minutes of CPU time a corner.
+- Cause: signoff starts runs in the order of the locked rows, and the detector's 33 runs come before the lock runs. With twice as many runs as cores, the lock runs' chains (presets, ring, settling run, slices) waited for those runs and then shared the cores with them.
+- Fix: .ci/run starts every run at once. The lock runs keep their priority, the block benches run at nice 5, and the detector's runs at nice 15, each waiting for one of as many slots as cores (DETECTOR_SLOTS). CI on a clean clone of 13a1ee6 took 84 minutes against 105.

@@ -57,3 +57,9 @@ A small change of the numerics, such as bypass, can move t_lsb by about 1 ps. Th
 - Tried: the trim run alone with device bypass, trtol 28 and chgtol 1e-13, which took 20 trim cycles at tt from 38.0 to 10.3 s. Over the whole trim, at the run folders of CI's clean clone of 2a61534 with signoff's start-up file, it counted 0, -12 and 112 at tt, slow and fast against 0, 0 and 0, and -52, -36, -204, 76 and 18 at tt samples 1 and 2, slow samples 2 and 9 and fast sample 6 against -28, -86, -108, 30 and 42. Not kept.
 - Kept: device bypass alone in the trim run (option bypass=1 after its reset, and bypass=0 after the reset of every slope run). At slow, tt samples 1 and 2, slow sample 2 and fast sample 6 it counted 0, -28, -86, -108 and 42, each as CI counted without it, and at tt sample 1 the trim took 376 CPU-s against 474 CPU-s without it, both run side by side with five others.
 - In CI on a clean clone of 13a1ee6 the 33 runs took 405 to 564 CPU-s (16 295 in all, against 21 450 before), and 27 of the 30 mismatch samples counted as before. Slow sample 9 counted 32 against 30, and fast samples 4 and 9 counted 20 and 18 against 22 and 20, one step of the count (about 0.4 ps of static error). The nominal t_lsb read 50.65, 54.07 and 52.94 ps at tt, slow and fast against 51.68, 54.08 and 52.93 ps, because the slope runs start from the integrator state that the trim leaves, and at tt that moved the bit pattern of the 20-cycle windows (see the paragraph above on bypass). tt is now 0.65 ps inside its window.
+
+## t_lsb above its window on the extracted cells
+
+- Seen: a `signoff run signoff/detector.toml` on the six drawn cells read t_lsb of 56.85, 56.88 and 57.27 ps at tt, slow and fast, against 50.65, 54.07 and 52.94 ps on the schematic, with an LSB step of 68.0, 62.4 and 77.6 mV against 71.0, 64.0 and 80.7 mV.
+- Cause: the drawn wiring is heavier than the schematic's estimates, most of all on the transconductor's tails (ptail 43 fF and ntail 25 fF against 2 fF), so a pulse delivers about a tenth less charge per ps of phase error.
+- Fix: not done yet. The feedback charge and the transconductor current are to be re-balanced on the extraction, together with the move of ligclk.toml onto the drawn cells (signoff/pending, t_lsb_extracted and extracted_in_loop).
