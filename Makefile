@@ -1,11 +1,12 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= tt
+SAMPLES ?= 0
 CONFIG := signoff/ligclk.toml
 
 .PHONY: all setup lock test unit rtl cosim behav signoff pending transfer recovery plots \
         logic-power model tie-sweep crossings crossings-dco \
-        layout layout-plot signoff-detector bench-dco bench-detector bench-divider bench-bias bench-refrx bench-clkdrv bench-pfd bench-comp clean
+        layout extract layout-plot signoff-detector clean
 
 all: test
 
@@ -13,8 +14,9 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # MAIN JOB
-lock: setup
-	$(PYTHON) bench/loop.py --corner $(CORNER)
+# The lock run as the sign-off runs it, on the drawn detector's extraction
+lock: setup extract
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # TESTS
 test: setup unit rtl cosim behav
@@ -32,10 +34,10 @@ behav:
 	$(PYTHON) bench/behav/check.py
 
 # SIGN-OFF
-signoff:
+signoff: extract
 	signoff run $(CONFIG)
 
-signoff-detector: layout
+signoff-detector: extract
 	signoff run signoff/detector.toml
 
 # DETECTOR LAYOUT
@@ -44,13 +46,17 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl analog/%.spice layout/schematic.py
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	$(PYTHON) layout/schematic.py $*
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null >$*.magic.log 2>&1 \
 		|| { cat $*.magic.log; exit 1; }
 	test -s $@ || { cat build/layout/$*.magic.log; echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+# Magic's extraction of each cell, with its parallel units merged for simulation
+extract: layout
+	signoff extract -D simulated= signoff/detector.toml $(DRAWN)
+	$(PYTHON) layout/merge.py $(DRAWN)
 
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/layout.py
@@ -59,8 +65,12 @@ pending:
 	@cat signoff/pending
 
 # BLOCK BENCHES, ONE CORNER
-bench-%:
-	$(PYTHON) bench/$*.py --corner $(CORNER)
+# Nominal only unless SAMPLES is set, on the drawn detector's extraction
+BENCHES := dco reach detector divider bias refrx clkdrv pfd comp model
+.PHONY: $(BENCHES:%=bench-%)
+
+$(BENCHES:%=bench-%): bench-%: extract
+	signoff sim $(CONFIG) $* --corner $(CORNER) --samples $(SAMPLES)
 
 # SWEEPS OUTSIDE CI
 transfer:

@@ -24,4 +24,11 @@ cwoutp outp vss 2f $ wire estimate, local
 cwoutn outn vss 2f $ wire estimate, local
 cwb b vss 5f $ wire estimate, retime to fbdac
 cwbb bb vss 5f $ wire estimate, retime to fbdac
+cwcmfb cmfb vss 10f $ wire estimate, integrator to both gm cells
+
+* WELL ESTIMATES
+* The integrator's clamp nfets sit in isolated p-wells at intp and intn, over deep n-well; the extraction
+* gives no junction capacitance for that well.
+cwellp intp vss 8f $ estimate, isolated p-well to deep n-well
+cwelln intn vss 8f $ estimate, as cwellp
 .ends detector

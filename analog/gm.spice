@@ -45,11 +45,4 @@ xndum dummy enb ntail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 * common mode, so ntail moves little when the sink returns to an integrator node.
 xrdu vdd dummy vss sky130_fd_pr__res_high_po w=0.35 l=21 $ 20 kohm, 10 kohm source for the few uA left between source and sink
 xrdd dummy vss vss sky130_fd_pr__res_high_po w=0.35 l=21 $ as xrdu
-
-* WIRE ESTIMATES
-cwpg pgate vss 5f $ wire estimate, gate line across the mirror
-cwng ngate vss 5f $ wire estimate, gate line across the mirror
-cwpt ptail vss 2f $ wire estimate, local
-cwnt ntail vss 2f $ wire estimate, local
-cwdum dummy vss 2f $ wire estimate, local
 .ends gm

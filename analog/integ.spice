@@ -9,8 +9,6 @@ xcn intn vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ as xcp
 * body lowers the threshold, so the pair clamps near 0.4 V differential where plain diodes need 0.6 V.
 xclp intp intp intn intp sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 uA at 0.4 V, 2.5 nA at 0.16 V and 125 C
 xcln intn intn intp intn sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xclp
-cwellp intp vss 8f $ estimate, isolated p-well to deep n-well
-cwelln intn vss 8f $ estimate, isolated p-well to deep n-well
 
 * COMMON-MODE SENSE
 * intp and intn each drive one gate of side a, against vref on two gates of side b. Only gates touch the
@@ -23,9 +21,4 @@ xsbr sideb vref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xrtail tail vss vss sky130_fd_pr__res_high_po w=0.35 l=21 $ 20 kohm, 10 uA tail at vdd/2
 xla cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ two units, each gm trim device is one
 xlb sideb sideb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ matches side a
-
-* WIRE ESTIMATES
-cwref vref vss 2f $ wire estimate, local
-cwtail tail vss 2f $ wire estimate, local
-cwcmfb cmfb vss 10f $ wire estimate, to both gm cells
 .ends integ

@@ -92,12 +92,4 @@ xrstp rst bothb vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.
 xrstph rst holdb vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ hold, same size
 xrstn rst bothb rstmid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falling edge is not timed
 xrstnh rstmid holdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ falling edge is not timed
-
-* WIRE ESTIMATES
-cwref refm vss 2f $ wire estimate, mux to edge cell
-cwfb fbm vss 2f $ wire estimate, mux to edge cell
-cwdummy dummy vss 2f $ wire estimate, as refm
-cwrst rst vss 3f $ wire estimate, reset across both edge cells
-cwyup yup vss 1f $ wire estimate, local
-cwydn ydn vss 1f $ wire estimate, local
 .ends pfd

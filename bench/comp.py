@@ -184,11 +184,32 @@ wrdata {table} {' '.join(vectors)}
     return "".join(parts)
 
 
-def noise_deck(header, cells, vdd):
+def input_pair(schematic):
+    """The comp_pair subcircuit of the comparator's schematic.
+
+    The drawn comparator is extracted flat, so the pair has no subcircuit of its own there. Its devices are
+    the same, and a capacitance-only extraction adds no noise source, so the noise run takes the schematic's."""
+    text = schematic.read_text()
+    start = text.find(".subckt comp_pair")
+    end = text.find(".ends comp_pair", start)
+    if start < 0 or end < 0:
+        raise measure.MeasurementError(f"{schematic}: no comp_pair subcircuit")
+    return text[start:end + len(".ends comp_pair")] + "\n"
+
+
+def pair_netlist(folder):
+    """The schematic's input pair, written into the run folder for the noise run."""
+    path = pathlib.Path(folder) / "comp_pair.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(input_pair(ROOT / "analog" / "comp.spice"))
+    return path
+
+
+def noise_deck(header, pair, vdd):
     """The input pair alone at the start of evaluation: tail on, drains at vdd through noiseless chokes."""
     return f"""* comparator input pair noise
 .include {header}
-.include {cells}
+.include {pair}
 vdd vdd 0 {{vdd}}
 vck ck 0 {{vdd}}
 vcm cm 0 {{vdd/2}}
@@ -254,7 +275,7 @@ def main():
     print(f"retime_b_margin_ns = {margin * 1e9:.3f}")
 
     # noise: white input-referred density, averaged over the integration phase
-    noise = spice.run(noise_deck(header, cells, vdd), folder, "noise")
+    noise = spice.run(noise_deck(header, pair_netlist(folder), vdd), folder, "noise")
     if "density" not in noise:
         raise spice.SimulationError("noise run printed no density")
     density = noise["density"]

@@ -558,9 +558,9 @@ def detector_noise(folder, header, netlist, vdd):
         "feedback": measure.continuous_current_to_time(continuous, T_REF, gm_current)}, gm_current
 
 
-def comparator_noise(folder, header, netlist, vdd, frequencies, t_lsb, v_lsb):
+def comparator_noise(folder, header, vdd, frequencies, t_lsb, v_lsb):
     from bench import comp
-    printed = simulate(comp.noise_deck(header, netlist, vdd), folder, "comparator_noise")
+    printed = simulate(comp.noise_deck(header, comp.pair_netlist(folder), vdd), folder, "comparator_noise")
     if "density" not in printed:
         raise spice.SimulationError("the comparator noise run printed no density")
     sigma = comp.integrated_noise(printed["density"], COMP_WINDOW)
@@ -688,7 +688,7 @@ def measure_corner(corner, folder):
         drift_job = pool.submit(drift_run, folder / "drift", header, netlist, vdd, band, temps, by_temp)
         kick_job = pool.submit(kick_run, folder / "kicks", header, netlist, vdd, band, current, 1 / TARGET_HZ)
         line = line_job.result()
-        comparator_job = pool.submit(comparator_noise, folder / "comparator", header, netlist, vdd,
+        comparator_job = pool.submit(comparator_noise, folder / "comparator", header, vdd,
                                      np.logspace(3, 8, 26), line["t_lsb"], line["v_lsb"])
         kicks = kick_job.result()
         ring_job = pool.submit(ring_noise, folder / "ring_noise", header, netlist, vdd, band, current, kicks)

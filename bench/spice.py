@@ -94,14 +94,41 @@ def header(folder, corner_name=None):
     return path
 
 
+def included(path, depth=0):
+    """A netlist's text with its .include lines replaced by the files they name."""
+    path = pathlib.Path(path)
+    if depth > 4:
+        raise SimulationError(f"{path}: includes nested deeper than four")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"netlist {path}: {error.strerror}") from None
+    lines = []
+    for line in text.splitlines():
+        words = line.split(maxsplit=1)
+        if words and words[0].lower() == ".include":
+            if len(words) < 2:
+                raise SimulationError(f"{path}: .include without a file")
+            name = pathlib.Path(words[1].strip().strip("\"'"))
+            lines.append(included(name if name.is_absolute() else path.parent / name, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def netlist(folder, cells):
-    """Leaf cells: signoff's netlist when it runs the bench, else analog/CELL.spice."""
+    """Leaf cells: signoff's netlist when it runs the bench, else analog/CELL.spice.
+
+    signoff includes a drawn cell's extraction by an .include line, and the benches that read the netlist's
+    nets need the text, so the cells are written out whole into the run folder."""
     if os.environ.get("SIGNOFF_NETLIST"):
-        path = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        text = path.read_text().lower()
-        missing = [cell for cell in cells if f".subckt {cell.lower()} " not in text]
+        source = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        text = included(source)
+        missing = [cell for cell in cells if f".subckt {cell.lower()} " not in text.lower()]
         if missing:
-            raise SimulationError(f"{path} lacks the cells {', '.join(missing)}")
+            raise SimulationError(f"{source} lacks the cells {', '.join(missing)}")
+        path = pathlib.Path(folder) / "cells_whole.spice"
+        path.write_text(text)
         return path
     text = "".join((ROOT / "analog" / f"{cell}.spice").read_text() + "\n" for cell in cells)
     path = pathlib.Path(folder) / "cells.spice"

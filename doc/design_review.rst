@@ -347,6 +347,62 @@ The drawn detector
        transconductor's ptail and ntail carry 43 and 25 fF against 2 fF, its gate lines 109 and 81 fF against
        5 fF, and the comparator's latch nodes 8.3 and 7.7 fF against 1 fF.
      - high
-     - The feedback charge and the transconductor current are to be re-balanced on the extraction when
-       ligclk.toml takes the drawn cells; not done yet.
-     - Row ``t_lsb_extracted`` of signoff/detector.toml (pending), and ``extracted_in_loop`` (pending).
+     - The feedback source's local diode grew from 21 to 23 units, and its feed units are 1.5 % wider than
+       the bias unit, so the feedback charge fell by about 7 %. The in-cell wire estimates left the
+       schematics, because every bench now simulates the extraction.
+     - Row ``t_lsb_extracted`` of signoff/detector.toml, in CI. Design-time
+       ``signoff sim signoff/detector.toml detector --corner tt,slow,fast``: 51.84, 52.94 and 52.68 ps.
+   * - L2
+     - Magic extracts every unit of a mirror as a transistor of its own, so the detector holds 653
+       transistors against 180 on the schematic, and the detector bench without its trim took 373 CPU-s
+       at tt against about 110.
+     - high
+     - layout/merge.py merges each group of parallel units into one device with m and mult equal to its
+       count (mult keeps the kit's mismatch scaling) and drops the shorted dummies. signoff matches the
+       merged netlist against the schematic (``extracted`` in signoff/detector.toml), and ligclk.toml
+       simulates the same files.
+     - tests/test_layout_merge.py. The same bench at tt took 129 CPU-s on the merged netlist, with t_lsb
+       51.59 against 51.78 ps.
+   * - L3
+     - The comparator's noise run biases the input pair's own subcircuit (comp_pair), which the flat
+       extraction no longer holds, so the comparator and model benches stopped with an unknown subcircuit.
+     - medium
+     - The noise run takes comp_pair from the schematic. The drawn pair has the same devices, and the
+       capacitance-only extraction adds no noise source. The integration window still comes from the
+       extracted comparator's transient.
+     - tests/test_comp.py (InputPair); the comparator and model benches in CI.
+   * - L4
+     - signoff includes each drawn cell's netlist by an .include line, and the lock run reads the
+       netlist's subcircuits to find the detector's inner nets for its slices, so the benches no longer
+       found the leaf cells.
+     - medium
+     - bench/spice.py writes the cells whole into each run folder, with the included files in place.
+     - tests/test_spice_netlist.py; every bench in CI.
+   * - L5
+     - On the first comparator layout the extraction decided +1 mV and -1 mV the same way, an offset of
+       -1.83 mV at tt. The side and latch nodes coupled unequally to the tail, the clock and each other
+       (5 to 13 mV of offset for each fF of difference).
+     - medium
+     - The comparator is drawn as its own mirror image, with the latch and side nodes twisted so that each
+       net of a pair has the other's neighbours. The offset is +0.09 mV at tt on the extraction.
+     - doc/layout/comp.md (offset deck and figures); rows ``comp_decision`` and ``comp_decision_cold``.
+   * - L6
+     - On the extraction the comparator decided 1 mV in 787 ps at tt and 1103 ps at slow (limit 1000 ps),
+       against 345 ps on the schematic. The input pair, with little overdrive at vdd/2, could not pull the
+       side and latch nodes (7 and 9 fF of wiring) down quickly, least of all at -40 °C.
+     - high
+     - The input pair and tail are 8 µm low-Vt nfets, and the latch nfets are low-Vt at 2 µm, with a
+       stronger clock inverter. ``signoff sim signoff/ligclk.toml comp``: 363, 499 and 267 ps at tt, slow
+       and fast, and 614 ps at ss, 1.71 V, -40 °C.
+     - Rows ``comp_decision`` and ``comp_decision_cold`` in CI. The mismatch of the low-Vt pair is not
+       run on the comparator alone; the detector's trim takes it out, and the static error rows hold it.
+   * - L7
+     - The retiming flop's extracted clock lines (ck 11.9 fF, ckb 10.9 fF) slowed b to 2.92 ns after the
+       strobing edge at slow (margin 7.08 ns against 8), and at ss, 1.71 V, -40 °C the strobe came before
+       the slower comparator's decision, so b did not move.
+     - high
+     - A shorter strobe delay (one long-channel inverter with a narrow pfet, then a short one) and wider
+       clock inverters, transmission gates and set-reset gates. Margins of 8.65, 8.19 and 8.98 ns at tt,
+       slow and fast and 8.15 ns at ss, -40 °C; the master still takes a decision up to about 785 ps at
+       ss, -40 °C, 170 ps after the comparator's.
+     - Rows ``retime_margin`` and ``retime_margin_cold`` in CI; doc/layout/retime.md.

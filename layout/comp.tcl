@@ -52,12 +52,16 @@ proc tap {kind x1 y1 x2 y2} {
 # contact, because only one gate contact is drawn.
 proc fet {kind w l x y left gate right {gatecontact ""}} {
     global rails stubs
-    if {$kind eq "n"} {set type nfet; set side top} else {set type pfet; set side bottom}
+    switch $kind {
+        n {set type nfet_01v8; set side top}
+        nlvt {set type nfet_01v8_lvt; set side top}
+        p {set type pfet_01v8; set side bottom}
+    }
     if {$gatecontact ne ""} {set side $gatecontact}
     if {$side eq "top"} {lassign {1 0} topc botc} else {lassign {0 1} topc botc}
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${type} \
         w $w l $l nf 1 m 1 guard 0 topc $topc botc $botc]
-    set offset [expr {$kind eq "n" ? 0.155 : 0.18}]
+    set offset [expr {$kind eq "p" ? 0.18 : 0.155}]
     set yorigin [expr {$side eq "top" ? $y + $offset : $y - $offset}]
     lassign $::origin dx dy
     box values [um [expr {$x + $dx}]] [um [expr {$yorigin + $dy}]] [um [expr {$x + $dx}]] [um [expr {$yorigin + $dy}]]
@@ -94,41 +98,38 @@ proc fet {kind w l x y left gate right {gatecontact ""}} {
 # A dummy keeps the outer input devices in the same surroundings as the inner ones; every terminal is on
 # vss, so LVS drops it.
 proc dummy {w x y} {
-    fet n $w 0.15 $x $y vss vss vss bottom
+    fet nlvt $w 0.15 $x $y vss vss vss bottom
 }
 
 # TRACKS
-# Each row (a height and its nets) holds the metal3 tracks of nets whose spans do not overlap. Where an
-# nfet and a pfet use the same column for different nets, the nfet's net must sit in the lower row.
-proc tracks {rows} {
-    global stubs track
-    foreach {y row} $rows {
-        set spans {}
-        foreach net $row {
-            set xs {}
-            foreach {name x yv} $stubs {
-                if {$name ne $net} continue
-                rect m2 [expr {$x - 0.1}] [expr {min($yv, $y)}] [expr {$x + 0.1}] [expr {max($yv, $y)}]
-                via23 $x $y
-                lappend xs $x
+# Each entry of route is a metal3 track: net, height and span. A terminal joins the track of its net that
+# spans its x and lies nearest in height, through a metal2 stub in its own column.
+proc route {entries} {
+    global stubs
+    set tracks {}
+    foreach {net y x1 x2} $entries {
+        foreach {other yo a b} $tracks {
+            if {abs($y - $yo) < 0.01 && $x1 < $b + 0.3 - 1e-6 && $x2 > $a - 0.3 + 1e-6} {
+                error "track of $net overlaps $other's at y = $y"
             }
-            if {[llength $xs] == 0} {error "net $net has no terminal"}
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
-            foreach {a b} $spans {
-                if {$x1 < $b + 0.3 && $x2 > $a - 0.3} {error "track of $net overlaps another in its row"}
-            }
-            lappend spans $x1 $x2
-            rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-            dict set track $net [list [expr {($x1 + $x2) / 2.0}] $y]
         }
+        lappend tracks $net $y $x1 $x2
+        rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    }
+
+    foreach {name x yv} $stubs {
+        set best ""
+        foreach {net y x1 x2} $tracks {
+            if {$net ne $name || $x < $x1 + 0.17 || $x > $x2 - 0.17} continue
+            if {$best eq "" || abs($y - $yv) < abs($best - $yv)} {set best $y}
+        }
+        if {$best eq ""} {error "terminal of $name at x = $x has no track"}
+        rect m2 [expr {$x - 0.1}] [expr {min($yv, $best)}] [expr {$x + 0.1}] [expr {max($yv, $best)}]
+        via23 $x $best
+        set span($name,$x,$yv) [lsort -real [list $yv $best]]
     }
 
     # stubs sharing a column must not meet
-    foreach {name x yv} $stubs {
-        if {![dict exists $track $name]} {error "net $name has no track"}
-        set span($name,$x,$yv) [lsort -real [list $yv [lindex [dict get $track $name] 1]]]
-    }
     foreach {name x yv} $stubs {
         foreach {other xo yo} $stubs {
             if {$other eq $name || abs($x - $xo) > 0.45} continue
@@ -139,30 +140,40 @@ proc tracks {rows} {
     }
 }
 
+# A twist swaps two nets between the rows low and high. The straight net turns between the rows in a
+# metal3 column at x = middle. The bridged net goes down to metal2 at (from, low), passes under the straight
+# one and comes back up at (to, high), running along the row named by run.
+proc twist {low high middle from to run} {
+    rect m3 [expr {$middle - 0.17}] [expr {$low - 0.17}] [expr {$middle + 0.17}] [expr {$high + 0.17}]
+    via23 $from $low
+    via23 $to $high
+    set y [expr {$run eq "low" ? $low : $high}]
+    set x [expr {$run eq "low" ? $to : $from}]
+    rect m2 [expr {min($from, $to) - 0.1}] [expr {$y - 0.1}] [expr {max($from, $to) + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+}
+
 # Joins two tracks of one net in a column that no other stub uses.
-proc link {x from to} {
-    set y1 [lindex [dict get $::track $from] 1]
-    set y2 [lindex [dict get $::track $to] 1]
+proc link {x y1 y2} {
     rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
     via23 $x $y1
     via23 $x $y2
-}
-
-# Lengthens a track to a given span, so that it matches its twin.
-proc extend {net x1 x2} {
-    set y [lindex [dict get $::track $net] 1]
-    rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
 }
 
 # A net whose terminals all lie in one column is joined in that column, with no track.
 proc column {net} {
     global stubs track
     set ys {}
+    set kept {}
     foreach {name xv yv} $stubs {
-        if {$name ne $net} continue
+        if {$name ne $net} {
+            lappend kept $name $xv $yv
+            continue
+        }
         set x $xv
         lappend ys $yv
     }
+    set stubs $kept
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
     rect m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
@@ -179,78 +190,101 @@ proc pin {name layer {x ""} {y ""}} {
 
 # CELL
 load comp
-set rails [dict create vss 0.0 vdd 11.1]
+set rails [dict create vss 0.0 vdd 13.1]
 set stubs {}
 set track {}
 
 # guard ring, vss
 tap p -12.0 0.0 12.0 0.0
-tap p -12.0 12.3 12.0 12.3
-tap p -12.0 -0.2 -12.0 12.5
-tap p 12.0 -0.2 12.0 12.5
+tap p -12.0 14.3 12.0 14.3
+tap p -12.0 -0.2 -12.0 14.5
+tap p 12.0 -0.2 12.0 14.5
 
 # NFET ROW
 # Diffusion bottoms at 3.1. The clock inverter and the tail are split in two halves, one each side of the
-# axis. The input pair takes its gate contacts at the bottom, next to its own channel.
-fet n 0.5 0.15 -10.4 3.35 vss clk ck
+# axis. The input pair takes its gate contacts at the bottom, next to its own channel. Each half of the pair
+# has its drains on the inside, so sidep and siden face each other and the tails face the dummy and the
+# other half. The pair, its dummies, the tail and the latch nfets are low-Vt devices, because at ss, 1.71 V,
+# -40 C the regular ones have too little overdrive at an input common mode of vdd/2.
+fet n 1 0.15 -10.4 3.6 vss clk ck
 fet n 0.42 0.15 -8.8 3.31 vss latp outp
-fet n 1 0.15 -7.2 3.6 sidep latn latp
-fet n 1 0.15 -5.6 3.6 tail ck vss
-dummy 2 -4.0 4.1
-fet n 2 0.15 -2.4 4.1 tail inp sidep bottom
-fet n 2 0.15 -0.8 4.1 tail inn siden bottom
-fet n 2 0.15 0.8 4.1 siden inn tail bottom
-fet n 2 0.15 2.4 4.1 sidep inp tail bottom
-dummy 2 4.0 4.1
-fet n 1 0.15 5.6 3.6 vss ck tail
-fet n 1 0.15 7.2 3.6 latn latp siden
+fet nlvt 2 0.15 -7.2 4.1 sidep latn latp
+fet nlvt 4 0.15 -5.6 5.1 tail ck vss
+dummy 4 -4.0 5.1
+fet nlvt 4 0.15 -2.4 5.1 tail inp sidep bottom
+fet nlvt 4 0.15 -0.8 5.1 siden inn tail bottom
+fet nlvt 4 0.15 0.8 5.1 tail inn siden bottom
+fet nlvt 4 0.15 2.4 5.1 sidep inp tail bottom
+dummy 4 4.0 5.1
+fet nlvt 4 0.15 5.6 5.1 vss ck tail
+fet nlvt 2 0.15 7.2 4.1 latn latp siden
 fet n 0.42 0.15 8.8 3.31 outn latn vss
-fet n 0.5 0.15 10.4 3.35 ck clk vss
+fet n 1 0.15 10.4 3.6 ck clk vss
 
 # PFET ROW
-# Under the vdd tap, diffusion tops at 10.4.
-tap n -9.6 11.1 9.6 11.1
-rect nwell -9.9 8.8 9.9 11.6
-fet p 0.84 0.15 -8.8 9.98 vdd latp outp
-fet p 1 0.15 -7.2 9.9 vdd latn latp
-fet p 0.84 0.15 -5.6 9.98 vdd ck latp
-fet p 1 0.15 -4.0 9.9 vdd clk_upper ck
-fet p 0.84 0.15 -2.4 9.98 vdd ck sidep
-fet p 0.84 0.15 2.4 9.98 siden ck vdd
-fet p 1 0.15 4.0 9.9 ck clk_upper vdd
-fet p 0.84 0.15 5.6 9.98 latn ck vdd
-fet p 1 0.15 7.2 9.9 latn latp vdd
-fet p 0.84 0.15 8.8 9.98 outn latn vdd
+# Under the vdd tap, diffusion tops at 12.4. The clock inverter's pfet halves stand over its nfet halves, so
+# clk and ck each join them in one column at the ends of the cell. The side resets stand over the dummies
+# with their drains on the inside. The output pfets sit lower, with their gate vias on the latch tracks,
+# because a via 0.38 um off the track leaves a metal2 notch.
+tap n -11.0 13.1 11.0 13.1
+rect nwell -11.3 10.0 11.3 13.6
+fet p 2 0.15 -10.4 11.4 vdd clk ck
+fet p 1.26 0.15 -8.8 11.39 vdd latp outp
+fet p 2 0.15 -7.2 11.4 vdd latn latp
+fet p 0.84 0.15 -5.6 11.98 vdd ck latp
+fet p 0.84 0.15 -4.0 11.98 vdd ck sidep
+fet p 0.84 0.15 4.0 11.98 siden ck vdd
+fet p 0.84 0.15 5.6 11.98 latn ck vdd
+fet p 2 0.15 7.2 11.4 latn latp vdd
+fet p 1.26 0.15 8.8 11.39 outn latn vdd
+fet p 2 0.15 10.4 11.4 ck clk vdd
 
 # CHANNELS
-# Only nets that join the two rows use the channel between them, so the latch nodes stay short. The
-# input pair's nets run under the nfets, between two tracks of clk. Both orders mirror about the pair's
-# axis, so each net of a pair has the twin of the other's neighbours.
+# The cell is the mirror image of itself about the axis, with each p net in the place of its n twin. Each
+# net of the side and latch pairs runs on one row over its own half and on the next row over the other
+# half, and the two nets of a pair change rows in a twist near the axis. ck runs between the side nodes and
+# the latch nodes, and the twists sit off the axis so that the rows next to ck stay mirror images. The
+# input pair's nets run under the nfets between two tracks of tail, and clk runs along the bottom and up
+# the end columns.
 column outp
 column outn
-tracks {
-    0.1 clk
-    0.8 inp
-    1.5 tail
-    2.2 inn
-    2.9 clk_upper
-    5.5 latp
-    6.2 sidep
-    6.9 ck
-    7.6 siden
-    8.3 latn
+route {
+    clk   0.1 -10.9 10.9
+    tail  0.8  -6.6  6.6
+    inn   1.5  -2.9  2.9
+    inp   2.2  -2.9  2.9
+    tail  2.9  -6.6  6.6
+    siden 6.5  -2.4 -0.79
+    sidep 6.5 -0.49  2.07
+    sidep 7.4  -8.2 -0.15
+    siden 7.4  0.15  8.2
+    ck    8.4 -10.4 10.4
+    latn  9.4  -7.7 -0.15
+    latp  9.4  0.15  7.7
+    latp  10.4 -9.3  0.49
+    latn  10.4 0.79  9.3
 }
-link -4.0 clk_upper clk
-link 4.0 clk_upper clk
-extend inn -2.9 2.9
+link -6.1 0.8 2.9
+link 6.1 0.8 2.9
+
+# twists
+# Both bridged nets are n nets, so that the bridges' coupling falls between latn and siden and not
+# across the pairs.
+twist 6.5 7.4 -0.32 -1.3 0.32 low
+twist 9.4 10.4 0.32 -0.32 0.96 high
+
+# The reset drains reach down beside the pair, so that the pair's outer drain columns face a side node on
+# both sides and not the ck columns of the tail.
+rect m2 -3.6 5.1 -3.4 7.4
+rect m2 3.4 5.1 3.6 7.4
 
 # PORTS
-pin inp m3
-pin inn m3
-pin clk m3
+pin inp m3 0.0 2.2
+pin inn m3 0.0 1.5
+pin clk m3 0.0 0.1
 pin outp m2
 pin outn m2
-pin vdd m1 0.0 11.1
+pin vdd m1 0.0 13.1
 pin vss m1 0.0 0.0
 
 gds write comp.gds

@@ -90,21 +90,21 @@ proc port_label {name layer x y index} {
 
 # FLOORPLAN
 # An nfet row at the bottom and a pfet row above it, with the gate buses in the channel between
-# them. Each row holds five feed units, a dummy, the 25 mirror units and a dummy, and ends in the
+# them. Each row holds five feed units, a dummy, the 27 mirror units and a dummy, and ends in the
 # steering switches. Lengths in um.
-set width 67.4
+set width 71.2
 set height 12.0
 set pitch 1.9
 set first 2.2
 set nrow 2.5
 set prow 8.0
-set steerp 64.0
-set steern 65.2
+set steerp 67.8
+set steern 69.0
 proc unit {i} { global first pitch; return [expr {$first + $pitch * $i}] }
 
-# Mirror units: 25 from index 6, with the stack at mirror positions 3, 9, 15 and 21, whose
+# Mirror units: 27 from index 6, with the stack at mirror positions 4, 10, 16 and 22, whose
 # centroid is the array's middle
-set stack {9 15 21 27}
+set stack {10 16 22 28}
 
 # GUARD RING
 box values [grid 0.6] [grid 0.6] [grid [expr {$width - 0.6}]] [grid [expr {$height - 0.6}]]
@@ -122,21 +122,21 @@ rect m1 [expr {$width - 0.8}] 0.4 [expr {$width - 0.4}] [expr {$height - 0.4}]
 
 # SINK ROW
 # Sources on the left column, drains on the right, gate contacts on top
-for {set i 0} {$i < 32} {incr i} {
+for {set i 0} {$i < 34} {incr i} {
     set x [unit $i]
     set chain [lsearch $stack $i]
     if {$i < 5} {
         set name xpfeed[expr {$i + 1}]
-    } elseif {$i == 5 || $i == 31} {
+    } elseif {$i == 5 || $i == 33} {
         set name xndummy$i
     } elseif {$chain >= 0} {
         set name xns[expr {$chain + 1}]
     } else {
         set name xnd$i
     }
-    mos $name nfet $x $nrow top w 2 l 1
+    mos $name nfet $x $nrow top w [expr {$i < 5 ? 2.03 : 2}] l 1
     set gate [expr {$nrow + 1.275}]
-    if {$i == 5 || $i == 31} {
+    if {$i == 5 || $i == 33} {
         rect m1 [expr {$x - 0.76}] [expr {$gate - 0.42}] [expr {$x - 0.2}] [expr {$gate + 0.115}]
         rect m1 [expr {$x + 0.53}] 0.6 [expr {$x + 0.76}] [expr {$nrow - 1.0}]
     } else {
@@ -145,28 +145,28 @@ for {set i 0} {$i < 32} {incr i} {
     if {$chain <= 0} {
         rect m1 [expr {$x - 0.76}] 0.6 [expr {$x - 0.53}] [expr {$nrow - 1.0}]
     }
-    if {$i > 5 && $i < 31 && $chain < 0} {
+    if {$i > 5 && $i < 33 && $chain < 0} {
         rect m1 [expr {$x + 0.2}] [expr {$gate - 0.42}] [expr {$x + 0.76}] [expr {$gate + 0.115}]
     }
 }
 
 # SOURCE ROW
 # Sources on the left column, drains on the right, gate contacts below
-for {set i 0} {$i < 32} {incr i} {
+for {set i 0} {$i < 34} {incr i} {
     set x [unit $i]
     set chain [lsearch $stack $i]
     if {$i < 5} {
         set name xnfeed[expr {$i + 1}]
-    } elseif {$i == 5 || $i == 31} {
+    } elseif {$i == 5 || $i == 33} {
         set name xpdummy$i
     } elseif {$chain >= 0} {
         set name xps[expr {$chain + 1}]
     } else {
         set name xpd$i
     }
-    mos $name pfet $x $prow bottom w 4 l 1
+    mos $name pfet $x $prow bottom w [expr {$i < 5 ? 4.06 : 4}] l 1
     set gate [expr {$prow - 2.32}]
-    if {$i == 5 || $i == 31} {
+    if {$i == 5 || $i == 33} {
         rect m1 [expr {$x - 0.76}] [expr {$gate - 0.115}] [expr {$x - 0.2}] [expr {$gate + 0.42}]
         rect m1 [expr {$x + 0.53}] [expr {$prow + 2.0}] [expr {$x + 0.76}] 10.75
     } else {
@@ -175,22 +175,22 @@ for {set i 0} {$i < 32} {incr i} {
     if {$chain <= 0} {
         rect m1 [expr {$x - 0.76}] [expr {$prow + 2.0}] [expr {$x - 0.53}] 10.75
     }
-    if {$i > 5 && $i < 31 && $chain < 0} {
+    if {$i > 5 && $i < 33 && $chain < 0} {
         rect m1 [expr {$x + 0.2}] [expr {$gate - 0.115}] [expr {$x + 0.76}] [expr {$gate + 0.42}]
     }
 }
 
 # N-WELL AND TAPS
-rect nwell 1.0 5.0 66.0 10.9
-tap nsc nsd 1.6 10.515 65.4 10.685
-strap 1.7 10.515 65.3 10.685
+rect nwell 1.0 5.0 69.8 10.9
+tap nsc nsd 1.6 10.515 69.2 10.685
+strap 1.7 10.515 69.1 10.685
 
 # GATE BUSES
 set feedend [expr {[unit 4] + 0.48}]
 wire m1 0.3 [expr {[unit 0] - 0.33}] 4.4 [expr {$feedend - 0.15}] 4.4
 wire m1 0.3 [expr {[unit 0] - 0.33}] 5.1 [expr {$feedend - 0.15}] 5.1
-wire m1 0.3 12.2 4.4 [expr {[unit 30] + 0.33}] 4.4
-wire m1 0.3 11.2 5.1 [expr {[unit 30] + 0.33}] 5.1
+wire m1 0.3 12.2 4.4 [expr {[unit 32] + 0.33}] 4.4
+wire m1 0.3 11.2 5.1 [expr {[unit 32] + 0.33}] 5.1
 
 # FEED DRAINS
 # xpfeed pulls pg down from the sink row, xnfeed pushes ng up from the source row
@@ -208,20 +208,20 @@ stack 12.2 4.4 1 2
 # STACKS
 # n1 to n3 and p1 to p3 on second metal along each row, then ntail and ptail to the switches
 foreach y [list $nrow $prow] {
-    foreach {from to} [list 9 15 15 21 21 27] {
+    foreach {from to} [list 10 16 16 22 22 28] {
         set x1 [expr {[unit $from] + 0.645}]
         set x2 [expr {[unit $to] - 0.645}]
         stack $x1 $y 1 2
         stack $x2 $y 1 2
         wire m2 0.3 $x1 $y $x2 $y
     }
-    stack [expr {[unit 27] + 0.645}] $y 1 2
-    wire m2 0.3 [expr {[unit 27] + 0.645}] $y 63.0 $y
+    stack [expr {[unit 28] + 0.645}] $y 1 2
+    wire m2 0.3 [expr {[unit 28] + 0.645}] $y 66.8 $y
 }
-wire m2 0.3 63.0 $nrow 63.0 1.5
-wire m2 0.3 63.0 1.5 64.6 1.5
-wire m2 0.3 63.0 $prow 63.0 9.0
-wire m2 0.3 63.0 9.0 64.6 9.0
+wire m2 0.3 66.8 $nrow 66.8 1.5
+wire m2 0.3 66.8 1.5 68.4 1.5
+wire m2 0.3 66.8 $prow 66.8 9.0
+wire m2 0.3 66.8 9.0 68.4 9.0
 
 # STEERING
 # Sources face each other and share a bridge to the tail. Drains on the outer columns.
@@ -231,8 +231,8 @@ mos xpp pfet $steerp $prow bottom w 0.42 l 0.15
 mos xpn pfet $steern $prow bottom w 0.42 l 0.15
 foreach {y tap} [list $nrow 1.5 $prow 9.0] {
     rect m1 [expr {$steerp + 0.105}] [expr {$y - 0.21}] [expr {$steern - 0.105}] [expr {$y + 0.21}]
-    wire m1 0.3 64.6 $y 64.6 $tap
-    stack 64.6 $tap 1 2
+    wire m1 0.3 68.4 $y 68.4 $tap
+    stack 68.4 $tap 1 2
     stack [expr {$steerp - 0.22}] $y 1 2
     stack [expr {$steern + 0.22}] $y 1 2
 }
@@ -249,8 +249,8 @@ port_label intp m2 [expr {$steerp - 0.22}] 5.2 3
 port_label intn m2 [expr {$steern + 0.22}] 5.2 4
 port_label nbias m1 [unit 2] 4.4 5
 port_label pbias m1 [unit 2] 5.1 6
-port_label vdd m1 33.0 10.6 7
-port_label vss m1 33.0 0.6 8
+port_label vdd m1 35.0 10.6 7
+port_label vss m1 35.0 0.6 8
 
 select top cell
 gds write fbdac.gds

@@ -187,24 +187,24 @@ rect nwell -1.5 6.6 29.5 10.0
 
 # strobe delay and clock buffers
 fet n 0.42 1.2 0.0 1.01 vss clk s1
-fet n 0.42 1.2 2.2 1.01 vss s1 strobe
-fet n 0.42 0.15 4.0 1.01 vss strobe ckb
-fet n 0.42 0.15 5.6 1.01 vss ckb ck
+fet n 0.42 0.15 2.2 1.01 vss s1 strobe
+fet n 0.84 0.15 4.0 1.22 vss strobe ckb
+fet n 0.84 0.15 5.6 1.22 vss ckb ck
 
 # set-reset latch
-fet n 0.42 0.15 7.2 1.01 vss outn q
-fet n 0.42 0.15 8.8 1.01 q qb vss
-fet n 0.42 0.15 10.4 1.01 vss outp qb
-fet n 0.42 0.15 12.0 1.01 qb q vss
+fet n 0.84 0.15 7.2 1.22 vss outn q
+fet n 0.84 0.15 8.8 1.22 q qb vss
+fet n 0.84 0.15 10.4 1.22 vss outp qb
+fet n 0.84 0.15 12.0 1.22 qb q vss
 
 # master
-fet n 0.42 0.15 13.6 1.01 q ck m
-fet n 0.42 0.15 15.2 1.01 vss m mb
+fet n 0.84 0.15 13.6 1.22 q ck m
+fet n 0.84 0.15 15.2 1.22 vss m mb
 fet n 0.42 0.15 16.8 1.01 vss mb mk
 fet n 0.42 0.15 18.4 1.01 mk ckb m
 
 # slave
-fet n 0.42 0.15 20.0 1.01 mb ckb s
+fet n 0.84 0.15 20.0 1.22 mb ckb s
 fet n 0.42 0.15 21.6 1.01 vss s sb
 fet n 0.42 0.15 23.2 1.01 vss sb sk
 fet n 0.42 0.15 24.8 1.01 sk ck s
@@ -215,22 +215,22 @@ fet n 0.84 0.15 28.0 1.22 vss sb bb
 
 # PFETS
 # Diffusion tops at 8.8, each above its nfet.
-fet p 0.84 1.2 0.0 8.38 vdd clk s1
-fet p 0.84 1.2 2.2 8.38 vdd s1 strobe
-fet p 0.84 0.15 4.0 8.38 vdd strobe ckb
-fet p 0.84 0.15 5.6 8.38 vdd ckb ck_high
+fet p 0.5 1.2 0.0 8.55 vdd clk s1
+fet p 0.84 0.15 2.2 8.38 vdd s1 strobe
+fet p 1.68 0.15 4.0 7.96 vdd strobe ckb
+fet p 1.68 0.15 5.6 7.96 vdd ckb ck_high
 
-fet p 1.26 0.15 7.2 8.17 vdd outn mid1
-fet p 1.26 0.15 8.8 8.17 mid1 qb q
-fet p 1.26 0.15 10.4 8.17 vdd outp mid2
-fet p 1.26 0.15 12.0 8.17 mid2 q qb
+fet p 1.68 0.15 7.2 7.96 vdd outn mid1
+fet p 1.68 0.15 8.8 7.96 mid1 qb q
+fet p 1.68 0.15 10.4 7.96 vdd outp mid2
+fet p 1.68 0.15 12.0 7.96 mid2 q qb
 
-fet p 0.84 0.15 13.6 8.38 q ckb m
-fet p 0.84 0.15 15.2 8.38 vdd m mb
+fet p 1.68 0.15 13.6 7.96 q ckb m
+fet p 1.68 0.15 15.2 7.96 vdd m mb
 fet p 0.84 0.15 16.8 8.38 vdd mb mk
 fet p 0.84 0.15 18.4 8.38 mk ck_high m
 
-fet p 0.84 0.15 20.0 8.38 mb ck_high s
+fet p 1.68 0.15 20.0 7.96 mb ck_high s
 fet p 0.84 0.15 21.6 8.38 vdd s sb
 fet p 0.84 0.15 23.2 8.38 vdd sb sk
 fet p 0.84 0.15 24.8 8.38 sk ckb s

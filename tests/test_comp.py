@@ -1,4 +1,6 @@
 import math
+import pathlib
+import tempfile
 import unittest
 
 import numpy as np
@@ -139,6 +141,33 @@ class BitTiming(unittest.TestCase):
         b = self.bit([2.5e-9, 23.0e-9, 43.2e-9])
         with self.assertRaises(measure.MeasurementError):
             comp.bit_timing(self.time, self.clk, b, VDD / 2, 1.5e-9, [0, 1, 0])
+
+
+class InputPair(unittest.TestCase):
+    def write(self, text):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        path = folder / "comp.spice"
+        path.write_text(text)
+        return path
+
+    def test_pair_alone_is_taken(self):
+        path = self.write(".subckt comp_pair a b\nxm a b 0 0 nmos\n.ends comp_pair\n\n.subckt comp x\n.ends comp\n")
+        pair = comp.input_pair(path)
+        self.assertTrue(pair.startswith(".subckt comp_pair"))
+        self.assertIn(".ends comp_pair", pair)
+        self.assertNotIn(".subckt comp x", pair)
+
+    def test_schematic_of_the_project(self):
+        pair = comp.input_pair(pathlib.Path(comp.ROOT) / "analog" / "comp.spice")
+        self.assertEqual(pair.count("sky130_fd_pr__nfet_01v8"), 3)
+
+    def test_missing_pair_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            comp.input_pair(self.write(".subckt comp x\n.ends comp\n"))
+
+    def test_unclosed_pair_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            comp.input_pair(self.write(".subckt comp_pair a b\nxm a b 0 0 nmos\n"))
 
 
 if __name__ == "__main__":

@@ -30,10 +30,10 @@ bias (compensated, RC-filtered DCO and DAC lines)        |            | dac code
 
 ## Results
 
-Every transistor figure of the table comes from the schematic (hand-written SPICE with junction areas and
-estimated wire loads). The detector's leaf cells are drawn and extracted (see Layout), but only the row
-t_lsb_extracted runs on them yet. Model figures come from the phase-domain model with parameters that
-its bench measures on the schematic at the same corner. Corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V,
+Every bench now simulates the detector's six leaf cells from their extracted layout (see Layout), and the
+other blocks from their schematics (hand-written SPICE with junction areas and estimated wire loads). The
+table below still holds the figures of CI's last run on the schematics, before that move. Model figures come
+from the phase-domain model with parameters that its bench measures at the same corner. Corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V,
 125 °C, high resistors and capacitors) and fast (ff, 1.89 V, −40 °C, low).
 
 The figures below come from CI's `signoff run` on a clean clone of commit 13a1ee6 (2026-12-21, 8 cores),
@@ -93,26 +93,26 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the transistor lock run at the typical corner (presets, settling run, both slices), printing its figures |
+| `make lock` | The main job: the transistor lock run at the typical corner (presets, settling run, both slices) on the drawn detector's extraction, as the sign-off runs it, printing its figures and rows |
 | `make test` | Unit tests of every measurement and of the model, the logic's self-checking bench around the model with its reset test, the d_cosim link check and the stand-in checks |
 
 | Other target | What it does |
 |---|---|
-| `make bench-dco CORNER=slow` | One block bench at one corner (dco, detector, divider, bias, refrx, clkdrv, pfd, comp, model) |
+| `make bench-dco CORNER=slow` | One bench at one corner through `signoff sim`, nominal unless SAMPLES is set (dco, reach, detector, divider, bias, refrx, clkdrv, pfd, comp, model) |
 | `make signoff` | The whole sign-off |
 | `make model` | The model's figures at typical parameters |
 | `make tie-sweep` | The model's TIE over offsets, loop gains and t_lsb |
 | `make logic-power` | Synthesis of the logic and its power from a tracking run on the netlist |
-| `make crossings` | Each block's shortest bench at the five crossings of the specification's ranges (doc/results/crossings.md) |
+| `make crossings` | Each block's shortest bench at the five crossings of the specification's ranges, on the schematics (doc/results/crossings.md) |
 | `make crossings-dco` | The DCO bench at ss 1.71 V and ff 1.89 V, both temperature ends, both resistor corners |
-| `make transfer`, `make recovery` | The detector's transfer sweep and its recovery from saturation |
+| `make transfer`, `make recovery` | The detector's transfer sweep and its recovery from saturation, on the schematics |
 | `make plots` | The lock transient and phase noise plots |
-| `make layout`, `make signoff-detector` | The detector's leaf cells from layout/*.tcl into build/layout, and their sign-off |
+| `make layout`, `make extract`, `make signoff-detector` | The detector's leaf cells from layout/*.tcl into build/layout, their merged extraction, and their sign-off |
 | `make layout-plot` | doc/plots/layout.png from the built cells, with the klayout module of $PYTHON_EXE |
 
-CI (.ci/run) installs what it uses, runs `make test` and `make layout`, runs `signoff run signoff/ligclk.toml`
-whole with every run started at once and the drawn detector's DRC, LVS and extraction beside it, prints signoff/pending
-and its CPU time. Tools: ngspice 45 with d_cosim, Magic, Netgen, KLayout, Icarus Verilog 13, Yosys with read_slang,
+CI (.ci/run) installs what it uses, runs `make test` and `make extract`, runs `signoff run signoff/ligclk.toml`
+whole with every run started at once and `signoff run signoff/detector.toml` whole beside it, prints
+signoff/pending and its CPU time. Tools: ngspice 45 with d_cosim, Magic, Netgen, KLayout, Icarus Verilog 13, Yosys with read_slang,
 OpenSTA, Python 3.11 with numpy, scipy, python-control, matplotlib and cocotb (requirements.txt), and the
 sky130A kit under $PDK_ROOT.
 
@@ -155,29 +155,28 @@ stays pending while the spur is met (doc/failures/behav.md).
 
 The detector's six leaf cells are drawn by one Magic Tcl script each in layout/ (`make layout`), which places
 the kit's device generators at coordinates and wires them. The detector level (analog/detector.spice) is still
-a schematic that instantiates them. `signoff run signoff/detector.toml` runs DRC in the kit's KLayout deck and
-Magic's full rules, LVS against each schematic without its estimated capacitors (layout/schematic.py), a
-capacitance-only extraction, the planted layout fault, and the detector bench on the extracted cells at tt,
-slow and fast with the bias and receiver from their schematics. CI runs its DRC, LVS and extraction beside the
-main sign-off; the row and the fault take about 25 CPU-minutes more and run with `make signoff-detector`
-(detector_signoff in signoff/pending). The notes
-in doc/layout/ say how each cell was drawn, and doc/plots/layout.png shows the cells (`make layout-plot`).
+a schematic that instantiates them, with the estimates of the wires between the cells and of the clamp's
+isolated p-well. `make extract` takes Magic's capacitance-only extraction of each cell and merges the unit
+transistors of every parallel group into one device (layout/merge.py), because the units extracted one by
+one made the detector bench three times slower. Every bench of both configurations simulates these netlists.
+
+`signoff run signoff/detector.toml` runs DRC in the kit's KLayout deck and Magic's full rules, LVS against
+each schematic, the match of the merged netlists against the schematics, the planted layout fault and the
+detector bench on the extracted cells at tt, slow and fast with the bias and receiver from their
+schematics. CI runs it whole beside the main sign-off. The notes in doc/layout/ say how each cell was drawn,
+and doc/plots/layout.png shows the cells (`make layout-plot`).
 
 | Cell | Size (µm) | Area (µm²) | Extracted wiring (fF) | Drawn as |
 |---|---|---|---|---|
 | pfd | 27.6 × 32.8 | 906 | 185 | ref and fb paths as mirror-image rows |
 | gm (two in the detector) | 57.5 × 47.8 | 2746 | 450 | mirrors in point-symmetric rows with dummies, steering pfets in a ptail well |
 | integ | 43.2 × 23.5 | 1016 | 94 | capacitors as mirror images, clamp nfets in isolated p-wells over deep n-well |
-| fbdac | 66.6 × 11.2 | 747 | 145 | common-centroid rows with dummies |
-| comp | 24.6 × 12.9 | 319 | 50 | input pair ABBA with dummies, latch symmetric about the axis |
-| retime | 33.1 × 11.3 | 375 | 67 | one row pair, flat |
+| fbdac | 70.4 × 11.2 | 790 | 153 | common-centroid rows with dummies |
+| comp | 24.7 × 15.0 | 369 | 59 | the whole cell a mirror image, input pair ABBA with dummies, latch and side nodes twisted |
+| retime | 33.1 × 11.4 | 375 | 68 | one row pair, flat |
 
-The leaf cells take 8855 µm² with gm counted twice; the detector's own floorplan is not drawn yet. Areas and
-wiring come from a design-time `signoff run signoff/detector.toml` (2026-12-21), in which every cell passed DRC
-and LVS and the fault (a missing via stack on the steering pfets' source) was caught by LVS. On the extracted
-cells t_lsb reads 56.85, 56.88 and 57.27 ps at tt, slow and fast, above its 50 to 55 ps window, because the
-drawn wiring is heavier than the estimates (the transconductor's tails 43 and 25 fF against 2 fF). This row,
-and the move of the lock run, the block rows and the model onto the extraction, stand in signoff/pending.
+The leaf cells take 8 950 µm² with gm counted twice; the detector's own floorplan is not drawn yet. Areas and
+wiring come from `signoff run signoff/detector.toml --only drc,lvs,pex` on the commit of this README.
 
 ## Logic
 
@@ -207,7 +206,7 @@ comes within 1/8 of either end of the DAC.
 | Folder | Contents |
 |---|---|
 | analog/ | one subcircuit a file; detector.spice and ligclk.spice are the levels that instantiate them |
-| layout/ | one Magic Tcl script for each drawn cell of the detector, and the LVS netlist writer |
+| layout/ | one Magic Tcl script for each drawn cell of the detector, and the merge of the extracted units (merge.py) |
 | rtl/ | sequencer, freq_count, band_search, offset_trim, registers, reset_sync, loop_filter, lock_detect, dac_decode and the top ligclk_logic |
 | model/ | the phase-domain model: parameters, the analog plant, the filter and sequencer bit for bit with the RTL, noise and figures |
 | bench/ | block benches, the lock run (loop.py), the model bench (model.py), crossings, measurements (measure.py), behav/ stand-ins, cosim/ d_cosim link, rtl/ logic bench and power |

@@ -62,4 +62,10 @@ A small change of the numerics, such as bypass, can move t_lsb by about 1 ps. Th
 
 - Seen: a `signoff run signoff/detector.toml` on the six drawn cells read t_lsb of 56.85, 56.88 and 57.27 ps at tt, slow and fast, against 50.65, 54.07 and 52.94 ps on the schematic, with an LSB step of 68.0, 62.4 and 77.6 mV against 71.0, 64.0 and 80.7 mV.
 - Cause: the drawn wiring is heavier than the schematic's estimates, most of all on the transconductor's tails (ptail 43 fF and ntail 25 fF against 2 fF), so a pulse delivers about a tenth less charge per ps of phase error.
-- Fix: not done yet. The feedback charge and the transconductor current are to be re-balanced on the extraction, together with the move of ligclk.toml onto the drawn cells (signoff/pending, t_lsb_extracted and extracted_in_loop).
+- Fix: the feedback source's local diode grew from 21 to 23 units (the stack of four is unchanged), so the feedback charge fell by 8.7 %. The in-cell wire estimates left the schematics, because every bench now simulates the extraction; the estimates of the wires between the cells and of the clamp's p-well stay at the detector level. `signoff sim signoff/detector.toml detector --corner tt,slow,fast` then read t_lsb of 51.78, 51.35 and 52.83 ps, with LSB steps of 61.1, 55.6 and 68.8 mV.
+
+## Extraction simulated unit by unit
+
+- Seen: with the drawn cells in place of the schematics, the detector bench without its trim took 373 CPU-s at tt against about 110 on the schematic, and the whole bench with its trim ran well past its usual 8 minutes.
+- Cause: Magic extracts every unit of a mirror as a transistor of its own, so the detector held 653 transistors against 180 (the transconductor's 48-unit range diodes, its 20-unit source, the feedback source's 23-unit diodes), and device evaluation is most of the bench's time.
+- Fix: layout/merge.py merges each group of parallel units (same model, gate, body, size and drain and source pair) into one device with m and mult equal to its count and drops the shorted dummies (make extract). signoff matches the merged netlists against the schematics. At tt the bench without its trim then took 129 CPU-s, with t_lsb 51.59 against 51.78 ps, and the whole bench 514 CPU-s.

@@ -1,12 +1,12 @@
 # fbdac layout
 
-The feedback source is drawn by layout/fbdac.tcl from the kit's device generators. The cell is 66.6 × 11.2 um
-(747 um²) inside its own p+ guard ring.
+The feedback source is drawn by layout/fbdac.tcl from the kit's device generators. The cell is 70.4 × 11.2 um
+(790 um²) inside its own p+ guard ring.
 
 ## Floorplan
 
-- The sink's nfets form the lower row and the source's pfets the upper row, 32 units each at a pitch of
-  1.9 um. From the left, each row holds the five feed units (xpfeed below, xnfeed above), a dummy, the 25
+- The sink's nfets form the lower row and the source's pfets the upper row, 34 units each at a pitch of
+  1.9 um. From the left, each row holds the five feed units (xpfeed below, xnfeed above), a dummy, the 27
   mirror units and a dummy. The steering switches sit at the right end, pfets above nfets.
 - The nfet gate contacts face up and the pfet gate contacts face down, so both gate buses run in the channel
   between the rows: ng and nbias on the lower track, pg and pbias on the upper one. Each feed group's drains
@@ -19,8 +19,8 @@ The feedback source is drawn by layout/fbdac.tcl from the kit's device generator
 
 ## Matching
 
-- In each mirror the 25 units are the 21 diode units and the four stack units, and the stack units sit at
-  mirror positions 3, 9, 15 and 21 (counting from 0). Their centroid is position 12, the middle of the
+- In each mirror the 27 units are the 23 diode units and the four stack units, and the stack units sit at
+  mirror positions 4, 10, 16 and 22 (counting from 0). Their centroid is position 13, the middle of the
   array, which is also the centroid of the diode units.
 - A dummy closes each end of the mirror array in both rows. Dummies have gate, source and drain on their own
   rail (vss for the nfets, vdd for the pfets).
@@ -39,4 +39,4 @@ The feedback source is drawn by layout/fbdac.tcl from the kit's device generator
 |---|---|
 | drc | no violation (KLayout deck and Magic's full rules) |
 | lvs | 16 devices and 8 ports match |
-| pex | 144.5 fF and 0 resistors of wiring |
+| pex | 152.7 fF and 0 resistors of wiring |
