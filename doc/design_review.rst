@@ -351,7 +351,7 @@ The drawn detector
        the bias unit, so the feedback charge fell by about 7 %. The in-cell wire estimates left the
        schematics, because every bench now simulates the extraction.
      - Row ``t_lsb_extracted`` of signoff/detector.toml, in CI. Design-time
-       ``signoff sim signoff/detector.toml detector --corner tt,slow,fast``: 51.84, 52.94 and 52.68 ps.
+       ``signoff sim signoff/detector.toml detector --corner tt,slow,fast``: 51.84, 52.94 and 52.68 ps; CI on a clean clone of d1c07c2: 51.61, 52.21 and 52.61 ps.
    * - L2
      - Magic extracts every unit of a mirror as a transistor of its own, so the detector holds 653
        transistors against 180 on the schematic, and the detector bench without its trim took 373 CPU-s
@@ -406,3 +406,11 @@ The drawn detector
        slow and fast and 8.15 ns at ss, -40 °C; the master still takes a decision up to about 785 ps at
        ss, -40 °C, 170 ps after the comparator's.
      - Rows ``retime_margin`` and ``retime_margin_cold`` in CI; doc/layout/retime.md.
+   * - L8
+     - On the extracted detector the static error after the trim, mean ± 3σ of ten samples, reads -31.0 and
+       +28.0 ps at slow against ±25 ps (CI on a clean clone of d1c07c2). In some samples the trim makes the
+       error larger: slow sample 10 has 2.1 ps before the trim, counts -108 and is left at -21.5 ps.
+     - high
+     - Not mended yet. The likely cause is that each cal mux passes ref through its other NAND leg in
+       calibration, so the mismatch between the legs enters the trim; not yet isolated by a run.
+     - Row ``static_error`` (pending), and ``pfd_cal_mux`` (pending).

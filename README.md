@@ -30,14 +30,17 @@ bias (compensated, RC-filtered DCO and DAC lines)        |            | dac code
 
 ## Results
 
-Every bench now simulates the detector's six leaf cells from their extracted layout (see Layout), and the
-other blocks from their schematics (hand-written SPICE with junction areas and estimated wire loads). The
-table below still holds the figures of CI's last run on the schematics, before that move. Model figures come
-from the phase-domain model with parameters that its bench measures at the same corner. Corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V,
+Every bench simulates the detector's six leaf cells from their extracted layout (see Layout) and the other
+blocks from their schematics (hand-written SPICE with junction areas and estimated wire loads). In the last
+column, "extracted detector" marks a figure that the drawn cells bear on, and "schematic" one of a bench
+without them. Model figures come from the phase-domain model with parameters that its bench measures at the
+same corner, t_lsb and the offset on the extracted detector. Corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V,
 125 °C, high resistors and capacitors) and fast (ff, 1.89 V, −40 °C, low).
 
-The figures below come from CI's `signoff run` on a clean clone of commit 13a1ee6 (2026-12-21, 8 cores),
+The figures below come from CI's `signoff run` on a clean clone of commit d1c07c2 (2026-12-21, 8 cores),
 except where the last column names another run. Its report (build/signoff/ligclk/report.json) is the record.
+That run ended SIGNOFF FAIL, because the static error at slow, new on the extracted detector, was not yet
+listed in signoff/pending. The commit after it lists the row and changes nothing else that CI runs.
 
 | Figure | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
@@ -48,30 +51,34 @@ except where the last column names another run. Its report (build/signoff/ligclk
 | Drift of the 800 MHz band, −40 or 125 °C against 27 °C | (stretch 1.8 %) | 2.35 % | 2.63 % | 6.82 % | schematic, `bench/dco.py` |
 | Drift budget F/2 − D − S/2 − 1.8 % | ≥ 0 | +3.53 % | +0.22 % | +1.50 % | schematic, `bench/dco.py` |
 | Reach rows, 900 / 700 / 800 MHz at −40 and 125 °C | ≥ 0 | met | met | met | schematic, `bench/dco.py --reach` |
-| t_lsb | 50 to 55 ps | 50.7 ps | 54.1 ps | 52.9 ps | schematic, `bench/detector.py`, nominal |
-| Static phase error after trim, nominal | ±25 ps (3σ of 10 samples) | 0.93 ps | 1.19 ps | 0.59 ps | schematic, `bench/detector.py`; the 3σ rows are met in the same run |
-| Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 519 ps | 240 ps | schematic, `bench/comp.py` (732 ps at ss, 1.71 V, −40 °C) |
-| Lock asserted from cycle (settling run) | ≤ 60 | 32 | 32 | 32 | transistor detector with the fitted oscillator, `bench/loop.py` |
+| t_lsb, detector sign-off (row t_lsb_extracted) | 50 to 55 ps | 51.6 ps | 52.2 ps | 52.6 ps | extracted detector, `bench/detector.py --no-trim` in `signoff run signoff/detector.toml` (SIGNOFF PASS) |
+| t_lsb after the trim run, nominal | 50 to 55 ps | 51.3 ps | 50.9 ps | 52.2 ps | extracted detector, `bench/detector.py` |
+| Static phase error after trim, mean ± 3σ of 10 samples | ±25 ps | −20.0, +19.1 ps | −31.0, +28.0 ps (not met) | −16.5, +15.9 ps | extracted detector, `bench/detector.py`; nominal 3.08, 4.56 and 2.24 ps |
+| Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 499 ps | 267 ps | extracted comparator and flop, `bench/comp.py` (614 ps at ss, 1.71 V, −40 °C) |
+| b settled before the next rising edge | ≥ 8 ns | 8.65 ns | 8.19 ns | 8.98 ns | same run (8.15 ns at ss, 1.71 V, −40 °C) |
+| PFD reset pulse | ≥ 100 ps | 249 ps | 320 ps | 201 ps | extracted PFD, `bench/pfd.py` |
+| Lock asserted from cycle (settling run) | ≤ 60 | 32 | 32 | 32 | extracted detector with the fitted oscillator, `bench/loop.py` |
 | Held cycles in lock (`lock_tt`, `lock`), 110 cycles | ≥ 64 | 78 | 78 | 78 | settling run of `bench/loop.py` |
-| Count of N in every slice cycle | 16 | 16 | 16 | 16 | all-transistor slice of `bench/loop.py` |
+| Count of N in every slice cycle | 16 | 16 | 16 | 16 | slice of `bench/loop.py`, every block on transistors, the detector extracted |
 | Correction sign, reference 40 ps early | +1 | +1 | +1 | +1 | second slice of `bench/loop.py` |
-| TIE, peak to peak | ≤ 30 ps | 41.8 ps (not met) | 100.4 ps (not met) | 20.1 ps | slice on ideal pins at 50 steps a DCO cycle; the slice drifts (below) |
-| Reference spur | ≤ −35 dBc | −53.8 dBc | −42.7 dBc | −63.1 dBc | same slice |
-| Power at 800 MHz into 200 fF | ≤ 14 mW | 5.21 mW | 4.80 mW | 5.77 mW | analog from the slice, logic 1.61 mW from `bench/rtl/power.py`; the row is judged at tt |
-| Integrated jitter, 10 kHz to 25 MHz, estimate from device noise | ≤ 15 ps | 37.4 ps (not met) | 36.3 ps (not met) | 37.6 ps (not met) | model, `bench/model.py` |
-| Cold start, worst of N = 14, 16, 18 | ≤ 20 µs | 15.6 µs | 16.2 µs | 12.8 µs | model, `bench/model.py` |
+| TIE, peak to peak | ≤ 30 ps | 42.3 ps (not met) | 99.9 ps (not met) | 19.5 ps | slice on ideal pins at 50 steps a DCO cycle; the slice drifts (below) |
+| Reference spur | ≤ −35 dBc | −52.8 dBc | −42.6 dBc | −62.7 dBc | same slice |
+| Power at 800 MHz into 200 fF | ≤ 14 mW | 5.24 mW | 4.83 mW | 5.81 mW | analog from the slice, logic 1.61 mW from `bench/rtl/power.py`; the row is judged at tt |
+| Integrated jitter, 10 kHz to 25 MHz, estimate from device noise | ≤ 15 ps | 37.6 ps (not met) | 36.5 ps (not met) | 37.4 ps (not met) | model, `bench/model.py` |
+| Cold start, worst of N = 14, 16, 18 | ≤ 20 µs | 15.6 µs | 15.7 µs | 12.8 µs | model, `bench/model.py` |
 | Temperature ramp in lock, −40 to 125 °C and back | lock held | held | held | lost | model, `bench/model.py` |
-| Model against transistors, 40 ps step | ≤ 20 % | 29.1 % | 37.5 % | | model and an earlier settling run, worked out after the runs (not in CI) |
+| Model against transistors, 40 ps step | ≤ 20 % | 29.1 % | 37.5 % | | model and an earlier settling run on the schematics, worked out after the runs (not in CI) |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model, `make rtl` |
 | Logic power and area at 50 MHz | (budget 1.5 mW) | 1.61 mW, 41 236 µm² | | | Yosys netlist on the tt library, no wires or clock tree, `bench/rtl/power.py` |
 
-The jitter estimate is dominated by the flicker noise of the DCO's tuning mirror, which reaches the ring as
+The static error misses at slow because the trim takes out an offset that calibration shows and operation
+does not, most likely the mismatch between the two legs of each cal mux (signoff/pending). The jitter estimate is dominated by the flicker noise of the DCO's tuning mirror, which reaches the ring as
 FM (33 to 34 ps of the total). The ring's own devices give 14 to 15 ps, the modulator's quantisation 4 to 5 ps,
 the bias and DAC lines about 1 ps each. signoff/pending lists every row that is not met or not built, with
 its reason.
 
-CI prints its whole CPU time on its last line (`ci_cpu_minutes`). The run above took 84 minutes of wall time
-and 587 CPU-minutes: the lock run 70 to 81 CPU-minutes a corner, and the detector bench 7 to 9 in each of its
+CI prints its whole CPU time on its last line (`ci_cpu_minutes`). The run above took 95 minutes of wall time
+and 684 CPU-minutes: the lock run 81 to 96 CPU-minutes a corner, and the detector bench 7 to 11 in each of its
 33 runs (three corners and ten mismatch samples at each), most of it the 256-cycle trim. Every run starts at
 once; the lock runs keep their cores while the other long benches run niced, and the detector's runs take one
 core each from a pool of as many slots as cores. This is over the 60 minutes and the 200 CPU-minutes that the
@@ -85,7 +92,9 @@ needs and does not contain. `signoff run signoff/ligclk.toml` runs every bench a
 corners and holds each figure to the specification's limits (signoff/ligclk.limits.toml, a locked copy) and
 to the project's own rows (signoff/ligclk.toml). Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of rows not
-met yet and of parts of the specification not built yet, each with its reason.
+met yet and of parts of the specification not built yet, each with its reason. `signoff run signoff/detector.toml`
+signs off the drawn detector on its own: DRC, LVS, the extraction, its row t_lsb_extracted and its planted
+layout fault.
 
 ## Commands
 
@@ -147,7 +156,7 @@ over an hour of CPU, so CI runs both slices on ideal pins at 50 steps (`--ideal-
 
 The slices drifted out of lock while the DCO run that sets their preset ran at reltol 1e-3 and the slices at
 1e-4: the two rings differ by about 430 ppm, 8.6 ps a reference cycle. The DCO run now takes the slices'
-reltol. In CI's run above the slices still drift by 36, 90 and 11 ps over ten cycles at tt, slow and fast,
+reltol. In CI's run above the slices still drift by 33, 88 and 14 ps over ten cycles at tt, slow and fast,
 because the ring keeps creeping after the 200 ns DCO run (its last quarter moved 146, 343 and 31 ppm), so TIE
 stays pending while the spur is met (doc/failures/behav.md).
 
@@ -176,7 +185,10 @@ and doc/plots/layout.png shows the cells (`make layout-plot`).
 | retime | 33.1 × 11.4 | 375 | 68 | one row pair, flat |
 
 The leaf cells take 8 950 µm² with gm counted twice; the detector's own floorplan is not drawn yet. Areas and
-wiring come from `signoff run signoff/detector.toml --only drc,lvs,pex` on the commit of this README.
+wiring come from CI's `signoff run signoff/detector.toml` on a clean clone of d1c07c2, which ended SIGNOFF
+PASS: every cell passed DRC and LVS, the merged netlists matched their schematics, t_lsb_extracted read
+51.61, 52.21 and 52.61 ps at tt, slow and fast, and LVS caught the planted fault (a missing via stack on the
+transconductor's steering pfets' source).
 
 ## Logic
 

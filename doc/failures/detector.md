@@ -69,3 +69,9 @@ A small change of the numerics, such as bypass, can move t_lsb by about 1 ps. Th
 - Seen: with the drawn cells in place of the schematics, the detector bench without its trim took 373 CPU-s at tt against about 110 on the schematic, and the whole bench with its trim ran well past its usual 8 minutes.
 - Cause: Magic extracts every unit of a mirror as a transistor of its own, so the detector held 653 transistors against 180 (the transconductor's 48-unit range diodes, its 20-unit source, the feedback source's 23-unit diodes), and device evaluation is most of the bench's time.
 - Fix: layout/merge.py merges each group of parallel units (same model, gate, body, size and drain and source pair) into one device with m and mult equal to its count and drops the shorted dummies (make extract). signoff matches the merged netlists against the schematics. At tt the bench without its trim then took 129 CPU-s, with t_lsb 51.59 against 51.78 ps, and the whole bench 514 CPU-s.
+
+## Static error after the trim at slow, on the extraction
+
+- Seen: CI on a clean clone of d1c07c2 gave a static error after the trim of -31.0 and +28.0 ps (mean ± 3σ of ten samples) at slow, against ±25 ps, and -20.0, +19.1 ps at tt and -16.5, +15.9 ps at fast. The counts of the trim run from -110 to +154, while the errors before the trim lie within ±25 ps. Slow sample 10 read 2.1 ps before the trim, counted -108 and was left at -21.5 ps.
+- Cause: not isolated yet. In calibration each cal mux passes ref through the NAND leg that operation leaves idle, so the trim measures an offset that includes the mismatch between the legs, which operation does not see. The merged extraction also draws the samples' mismatch on other devices than the schematic did, so these ten samples are not the schematic's ten.
+- Fix: not done. The muxes must present the same devices to ref in calibration and in operation (signoff/pending, static_error and pfd_cal_mux).
