@@ -80,21 +80,10 @@ class Usage:
 
 # NETLISTS
 
-def logical_lines(text):
-    """SPICE lines with their continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def top_text(oscillator):
     """The top level as drawn, with the fitted oscillator in place of the DCO, dividers and clock driver
     ("fit"), or without the detector ("dco")."""
-    lines = logical_lines((ROOT / "analog" / "ligclk.spice").read_text())
+    lines = spice.logical_lines((ROOT / "analog" / "ligclk.spice").read_text())
     dropped = {"fit": ("xdco", "xdiv2", "xdiv", "xdrv", "cw_dco"), "dco": ("xdet",)}.get(oscillator, ())
     lines = [line for line in lines if not line.split() or line.split()[0] not in dropped]
     if oscillator == "fit":
@@ -106,7 +95,7 @@ def top_text(oscillator):
 def swap_text(text, behavioural):
     """Replaces the named leaf blocks by their stand-ins, for the behavioural loop and its swaps."""
     lines = []
-    for line in logical_lines(text):
+    for line in spice.logical_lines(text):
         words = line.split()
         if words and words[0].lower().startswith("x") and words[-1] in behavioural:
             line = line.rstrip() + "_behav"
@@ -118,7 +107,7 @@ def subcircuits(text):
     """Ports, instances and nets of every subcircuit in a netlist."""
     found = {}
     current = None
-    for line in logical_lines(text.lower()):
+    for line in spice.logical_lines(text.lower()):
         words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue

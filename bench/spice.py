@@ -94,6 +94,17 @@ def header(folder, corner_name=None):
     return path
 
 
+def logical_lines(text):
+    """SPICE lines with their continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def included(path, depth=0):
     """A netlist's text with its .include lines replaced by the files they name."""
     path = pathlib.Path(path)

@@ -8,6 +8,10 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bench import spice  # noqa: E402
+
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_")
 JUNCTIONS = ("ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
@@ -15,19 +19,6 @@ SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 class NetlistError(ValueError):
     pass
-
-
-def logical_lines(text):
-    """The netlist's lines with SPICE continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("a continuation line before any element")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def transistor(line):
@@ -63,7 +54,9 @@ def merged(text):
     drawn the other way round has its drain and source, and their junctions, exchanged first. The group
     becomes one instance with m and mult equal to its count (m multiplies the device, mult scales the kit's
     mismatch), carrying the mean junction of its units, so every junction's total is kept."""
-    lines = logical_lines(text)
+    lines = spice.logical_lines(text)
+    if lines and lines[0].startswith("+"):
+        raise NetlistError("a continuation line before any element")
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no subcircuit in the extraction")
     out, groups, order = [], {}, []

@@ -86,6 +86,10 @@ class Merge(unittest.TestCase):
         self.assertEqual(len(found), 1)
         self.assertEqual(count(found[0][2]), 2)
 
+    def test_continuation_before_any_element_fails(self):
+        with self.assertRaises(merge.NetlistError):
+            merge.merged("+ w=2 l=1\n" + cell())
+
     def test_devices_stay_inside_their_subcircuit(self):
         text = merge.merged(cell(f"X0 a a vss vss {NFET} ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=1"))
         lines = text.splitlines()

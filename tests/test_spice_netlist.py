@@ -17,6 +17,10 @@ class Netlist(unittest.TestCase):
         self.top.write_text(f'* cells\n.include "{self.folder / "drawn" / "gm.spice"}"\n.include pfd.spice\n'
                             ".subckt bias n p\n.ends\n")
 
+    def test_continuations_are_joined(self):
+        lines = spice.logical_lines("x1 a b\n+ w=2\n+ l=1\n* note\nc1 a 0 1f\n")
+        self.assertEqual(lines, ["x1 a b w=2 l=1", "* note", "c1 a 0 1f"])
+
     def test_includes_are_written_out_whole(self):
         text = spice.included(self.top)
         self.assertIn(".subckt gm a b", text)
