@@ -208,3 +208,15 @@ against the separate cells, so it is not used.
 - Seen: CI of a70d8d6 ran past its 120 minutes. In the clean-clone CI of 2a61534 the lock runs started 36 minutes into the sign-off and then took about 60 minutes of wall time for about 50 minutes of CPU time a corner.
 - Cause: signoff starts runs in the order of the locked rows, and the detector's 33 runs come before the lock runs. With twice as many runs as cores, the lock runs' chains (presets, ring, settling run, slices) waited for those runs and then shared the cores with them.
 - Fix: .ci/run starts every run at once. The lock runs keep their priority, the block benches run at nice 5, and the detector's runs at nice 15, each waiting for one of as many slots as cores (DETECTOR_SLOTS). CI on a clean clone of 13a1ee6 took 84 minutes against 105.
+
+## Drawn cells missing from the lock run's netlist
+
+- Seen: with the drawn cells in ligclk.toml, the loop and detector benches stopped at once with `cells.spice lacks the cells pfd, gm, integ, fbdac, comp, retime`.
+- Cause: signoff includes a netlist of the project's own by an .include line, and bench/spice.py looked for the subcircuits in the text of signoff's file alone. The loop bench also reads that text for the detector's inner nets, which its slices take over from the settling run.
+- Fix: bench/spice.py writes the cells whole into the run folder with every .include expanded, and the benches read that file. The slices then find 119 nets in the detector, the leaf cells' included.
+
+## Block bench targets that never ran
+
+- Seen: `make bench-dco CORNER=slow` printed `Nothing to be done` and ran no bench.
+- Cause: the bench-% targets were listed in .PHONY, and make applies no pattern rule to a phony target.
+- Fix: a static pattern rule over the list of benches, each through `signoff sim` at the corner asked for.

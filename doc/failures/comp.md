@@ -9,3 +9,9 @@ show it. The input pair went from 2 to 4 µm and the retime strobe's slow invert
 The comparator bench then gives 731 ps, 0.29 fC of kickback and 8.22 ns of retime margin at ss_cold, and 240,
 518 and 363 ps with 8.95, 8.14 and 8.58 ns at fast, slow and tt. The case stays as the rows
 `comp_decision_cold` and `retime_margin_cold` (slow at −40 °C).
+
+## Noise run without its input pair on the extraction
+
+- Seen: on the extracted comparator the comparator and model benches stopped with `unknown subckt: xpair ... comp_pair` in their noise runs.
+- Cause: Magic extracts the comparator flat, so comp_pair, which the noise run biases on its own, is no subcircuit of the drawn netlist.
+- Fix: the noise run takes comp_pair from analog/comp.spice (bench/comp.py, pair_netlist). The drawn pair has the same devices and the capacitance-only extraction adds no noise source; the integration window still comes from the extracted comparator's transient.
