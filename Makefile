@@ -103,6 +103,7 @@ crossings-dco:
 plots: setup
 	$(PYTHON) doc/plots/lock_transient.py
 	$(PYTHON) doc/plots/phase_noise.py
+	$(PYTHON) doc/plots/startup.py
 
 clean:
 	rm -rf build
