@@ -1,4 +1,4 @@
-.subckt bias fast nbias pbias nbias_dco nbias_dac vdd vss
+.subckt bias fast nbias pbias nbias_dco nbias_dac vdd vss vss_dco
 
 * BETA MULTIPLIER
 xm1 ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit nfet, so ncore is a unit gate voltage
@@ -45,14 +45,20 @@ ctgate tgate vss 2f  $ wire estimate
 ctzero tzero vss 2f  $ wire estimate
 
 * NBIAS_DCO
-* Both lines mix a sixteenth of a beta unit current, which rises with temperature, with 1.95 units of the
-* threshold reference, which falls. The ring at ss wants less of the beta current and at ff more, so the
-* share was set between them on the DCO bench's drift budget at the slow and fast corners.
+* Both lines mix a sixteenth of a beta unit current by drawn size, which rises with temperature, with 1.95
+* units of the threshold reference, which falls. The narrow copy carries about 0.11 of a unit at tt and 27 C,
+* and its share falls with temperature, more at ss than at ff. The ring at ss wants less of the beta current
+* and at ff more, so the share was set between them on the DCO bench's drift budget at the slow and fast
+* corners.
 * Releasing fast lowers each filtered line by about 0.4 % of its current, the bypass switch's charge,
 * which the filter's own 13 us time constant then restores.
+* The diodes and filter capacitors of both lines return to vss_dco, the ground of the ring's mirror and the
+* DAC's cells, so that a bounce between vssa and vsso leaves those mirrors' gate-source voltage alone. The
+* diodes and bypass switches sit in an isolated p-well on vss_dco, since with their body on vssa the body
+* effect still passed about a quarter of the bounce to the ring current.
 xmd1 ndco pcore vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.7 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ beta share of the mix
 xmd4 ndco tmirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=1 nf=1 ad=1.13 as=1.13 pd=8.38 ps=8.38 m=2  $ threshold share, twice for the filter's slew
-xmd2 ndco ndco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two unit diodes
+xmd2 ndco ndco vss_dco vss_dco sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two unit diodes, on the ground of the mirror they copy into
 xrd1 ndco rd1 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ 2.2 Mohm in ten bars for a corner near 12 kHz
 xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
@@ -63,14 +69,15 @@ xrd7 rd6 rd7 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xrd8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xrd9 rd8 rd9 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xrd10 rd9 nbias_dco vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
-xmd3 ndco fast nbias_dco vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ filter bypass, wide because it is near threshold at ss cold
-xcd nbias_dco vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4  $ 5 pF, with the 1 pF load near 12 kHz
+xmd3 ndco fast nbias_dco vss_dco sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ filter bypass, wide because it is near threshold at ss cold
+xcd nbias_dco vss_dco sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4  $ 5 pF, with the 1 pF load near 12 kHz
 cdco ndco vss 2f  $ wire estimate
+cwell_dco vss_dco vdd 20f  $ well estimate, isolated p-well of xmd2 and xmd3 against its deep n-well on vdd
 
 * NBIAS_DAC
 xma1 ndac pcore vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.7 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ beta share of the mix
 xma4 ndac tmirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=1 nf=1 ad=1.13 as=1.13 pd=8.38 ps=8.38 m=2  $ threshold share, twice for the filter's slew
-xma2 ndac ndac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two unit diodes
+xma2 ndac ndac vss_dco vss_dco sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two unit diodes, on the ground of the mirrors they copy into
 xra1 ndac ra1 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ 2.2 Mohm in ten bars for a corner near 12 kHz
 xra2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xra3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
@@ -81,8 +88,10 @@ xra7 ra6 ra7 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xra8 ra7 ra8 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xra9 ra8 ra9 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xra10 ra9 nbias_dac vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
-xma3 ndac fast nbias_dac vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ filter bypass, wide because it is near threshold at ss cold
-xca nbias_dac vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=3  $ 3.8 pF, with the 3 pF load near 11 kHz
+xma3 ndac fast nbias_dac vss_dco sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ filter bypass, wide because it is near threshold at ss cold
+xca nbias_dac vss_dco sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=3  $ 3.8 pF, with the 3 pF load near 11 kHz
 cdac ndac vss 2f  $ wire estimate
+cwell_dac vss_dco vdd 20f  $ well estimate, isolated p-well of xma2 and xma3 against its deep n-well on vdd
+cwell_deep vdd vss 40f  $ well estimate, both deep n-wells against the substrate
 
 .ends bias

@@ -4,7 +4,7 @@
 + vdda vssa vddo vsso vddc vssc vddd vssd
 
 * BIAS AND REFERENCE
-xbias fast nbias pbias nbias_dco nbias_dac vdda vssa bias
+xbias fast nbias pbias nbias_dco nbias_dac vdda vssa vsso bias
 xrx ref_pad ref_clk vdda vssa refrx
 
 * DETECTOR

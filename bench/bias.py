@@ -81,7 +81,7 @@ xfn fast fastin 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xfp fast fastin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 cfast fast 0 5f  $ wire estimate
 
-xbias fast nbias pbias nbias_dco nbias_dac vddc 0 bias
+xbias fast nbias pbias nbias_dco nbias_dac vddc 0 0 bias
 
 * LINE LOADS
 * Gate loads are assumptions until the blocks exist: gm and fbdac mirrors about 2 pF on nbias and pbias,

@@ -320,7 +320,7 @@ def deck(header, netlist, vdd, runs, checks=(), probe_stop=PROBE_STOP, estimates
              f"vdco vdco 0 {vdd}", f"vdac vdac 0 {vdd}", f"vbias vbias 0 {vdd}", f"vlogic vlogic 0 {vdd}", "",
              "* BIAS",
              f"vfast fast_n 0 {vdd}", "xfast fast_n fast vlogic 0 bench_inv",
-             "xbias fast nbias pbias nbias_dco nbias_dac vbias 0 bias",
+             "xbias fast nbias pbias nbias_dco nbias_dac vbias 0 0 bias",
              "cnbias nbias 0 10f $ wire estimate, line to the detector",
              "cpbias pbias 0 10f $ wire estimate, line to the detector", "",
              "* BAND AND CODE LINES FROM DC LEVELS"]

@@ -182,7 +182,7 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps
 
 * SUPPLY AND BIAS
 vdd vdd 0 {{vdd}}
-xbias 0 nbias pbias nbias_dco nbias_dac vdd 0 bias
+xbias 0 nbias pbias nbias_dco nbias_dac vdd 0 0 bias
 cdco nbias_dco 0 1p
 cdac nbias_dac 0 3p
 

@@ -114,7 +114,7 @@ def head(title, header, netlist, vdd):
 
 def bias_lines(vdd, dac_load=True):
     lines = ["* BIAS"] + driven("fast", 0, vdd) + [
-        "xbias fast nbias pbias nbias_dco nbias_dac vbias 0 bias",
+        "xbias fast nbias pbias nbias_dco nbias_dac vbias 0 0 bias",
         "cnbias nbias 0 10f $ wire estimate, line to the detector",
         "cpbias pbias 0 10f $ wire estimate, line to the detector"]
     if dac_load:

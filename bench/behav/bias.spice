@@ -1,4 +1,4 @@
-.subckt bias_behav fast nbias pbias nbias_dco nbias_dac vdd vss
+.subckt bias_behav fast nbias pbias nbias_dco nbias_dac vdd vss vss_dco
 + params: iunit=10u tstart=0 rfilt=2meg cfilt=5p
 .func on(x) {0.5*(1+tanh(x/0.02))}
 .func lvl(v, s) {on(v/s-0.5)}
@@ -17,12 +17,14 @@ xmn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 xmp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
 
 * FILTERED LINES
+* Both lines copy nbias onto vss_dco, the ground of the mirrors they feed.
 * fast drives each filtered line from a 100 ohm copy of nbias, so the filter
 * capacitors do not load the unit device while they charge.
-Rdco nbias nbias_dco {rfilt}
-Cdco nbias_dco vss {cfilt}
-Bdco vss nbias_dco I = lvl(V(fast,vss), V(vdd,vss))*V(nbias,nbias_dco)/100
-Rdac nbias nbias_dac {rfilt}
-Cdac nbias_dac vss {cfilt}
-Bdac vss nbias_dac I = lvl(V(fast,vss), V(vdd,vss))*V(nbias,nbias_dac)/100
+Eline line vss_dco nbias vss 1
+Rdco line nbias_dco {rfilt}
+Cdco nbias_dco vss_dco {cfilt}
+Bdco vss_dco nbias_dco I = lvl(V(fast,vss), V(vdd,vss))*V(line,nbias_dco)/100
+Rdac line nbias_dac {rfilt}
+Cdac nbias_dac vss_dco {cfilt}
+Bdac vss_dco nbias_dac I = lvl(V(fast,vss), V(vdd,vss))*V(line,nbias_dac)/100
 .ends

@@ -431,8 +431,8 @@ def check_clkdrv():
 
 def check_bias():
     body = [f"Vfast fast_source 0 PULSE({VDD} 0 1u 100p 100p 1 2)", "Rfast fast_source fast 50",
-            "xquick fast nq pq dcoq dacq vdd 0 bias_behav tstart=200n",
-            "xslow 0 ns ps dcos dacs vdd 0 bias_behav tstart=200n",
+            "xquick fast nq pq dcoq dacq vdd 0 0 bias_behav tstart=200n",
+            "xslow 0 ns ps dcos dacs vdd 0 0 bias_behav tstart=200n",
             f"Vdn dn 0 {MID}", f"Vdp dp 0 {MID}", f"Vline line 0 {MID}",
             "xmn dn nq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit nfet",
             "xmp dp pq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet",
@@ -499,7 +499,7 @@ def check_chain():
     release = 10 * NS
     body = clock("pad", "pad", T_REF)
     body += ["Cpad pad 0 1p",
-             "xbias vdd nbias pbias nbias_dco nbias_dac vdd 0 bias_behav",
+             "xbias vdd nbias pbias nbias_dco nbias_dac vdd 0 0 bias_behav",
              "xrx pad ref_chain vdd 0 refrx_behav"]
     body += [line for line in detector_lines("chain", 0) if not line.startswith(("Vrchain", "Rrchain", "Vfchain", "Rfchain"))]
     body += [f"Vrst rst_source 0 PWL(0 0 {release:.6g} 0 {release + 100 * PS:.6g} {VDD})",

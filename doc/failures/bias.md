@@ -46,3 +46,22 @@
 - Fix: 3.8 pF across xt1 (tgate to tdrain) with 5 kohm in series. The loop test gives about 90 degrees of
   phase margin and 17 to 23 dB of gain margin from ss at -40 C to ff at 125 C, and the bias bench settles in
   437 ns at tt and 686 ns at ss_cold.
+
+## Oscillator lines returned to the analog ground
+
+- Seen: the DCO and DAC lines were made by diodes on vssa and filtered by capacitors to vssa, while the
+  ring's mirror (xbase) and the DAC's cell biases take their gate-source voltage against vsso. A bounce
+  between the two grounds therefore reached the ring current in full. `python3 bench/line_return.py
+  --corner tt`, which steps vsso and vddo by 10 mV against vssa at code 1024, gives
+  `ring_step_vssa_pct = -8.79` with the lines on vssa, out of 98.2 uA.
+- Cause: the lines were referenced to the supply of the block that makes them, not to that of the devices
+  they feed.
+- Fix: the bias takes a third ground, vss_dco, which the top ties to vsso. The diodes xmd2 and xma2 and
+  the filter capacitors xcd and xca return to it, and the diodes and bypass switches sit in an isolated
+  p-well on vss_dco, with its well capacitance among the estimates. The same check gives
+  `ring_step_vsso_pct = -0.026`. A design run of it with the bodies of the diodes and switches left on
+  vssa gave +1.99 %, from the diodes' body effect alone. The bias bench is unchanged, since
+  it ties vss_dco to its ground: `signoff sim signoff/ligclk.toml bias --corner tt --out build/dco-bias` gives
+  `fc_dco_khz = 11.79`, `fc_dac_khz = 10.47` and `settle_10ns_ns = 449`, as before the change, and the
+  DCO bench at tt (`signoff sim signoff/ligclk.toml dco --corner tt --out build/dco-dco-tt`) gives the same
+  figures as CI's, with `budget_margin_pct = 3.532` and `overlap_pct = 49.667`.

@@ -153,3 +153,67 @@
   `reach_800_pct` 6.492 and 2.659 (6.460 and 2.643). At fast the bench takes 310 s against 628 s, with
   1907.33 MHz (1907.60), 58.349 % (58.319), 102.845 kHz (102.817), 6.824 % (6.821) and 1.497 (1.500), and
   the reach at -40 C 70 s against 146 s, with 104.537, 5.321 and 6.234 (104.567, 5.320 and 6.199).
+
+## Temperature ramp loses lock at fast
+
+- Seen: the model bench at fast (`signoff sim signoff/ligclk.toml model --corner fast --out
+  build/dco-model-fast`) gives `ramp_lock_held = 0`. Band 12 at code 1024 drifts by +0.86 % at -40 C and
+  -6.86 % at 125 C against 27 C, and the run prints `ramp_relock_req = 1`, `ramp_worst_error_ps = 56.8` and
+  `jitter_rms_ps = 37.387`. CI's model benches give the same figures at fast and hold lock at tt and
+  slow.
+- Cause: the loop runs out of tracking rate, not out of range. On the ramp from -40 C, lock falls at
+  118.8 C with the code near 1100 in band 11, well inside the relock window of 256 to 1792. Between 27 and
+  125 C the band falls by 0.07 %/K, so the integral path has to move about 0.15 LSB a cycle against a Ki of
+  0.19 LSB. b then holds one value for 32 cycles, which the lock detector reads as a loss.
+- Fix: not found. dco.spice and bias.spice keep the committed mix.
+
+Attempt 1 changed nothing in the design. The ramp alone (`model.sequencer.temperature_ramp`) was run on
+that bench run's params.json with the 125 C entry of the drift table set to other values. This was a design
+run outside bench/.
+
+| Drift at 125 C | Lock held | relock_req | Code range | Worst error |
+|---|---|---|---|---|
+| -6.86 % | no | yes | 185 to 1147 | 56.5 ps |
+| -6.6 % | yes | yes | 185 to 1122 | 54.1 ps |
+| -6.0 % | yes | yes | 185 to 1069 | 49.9 ps |
+| -5.0 % | yes | yes | 185 to 984 | 41.6 ps |
+| -4.5 % | yes | no | 517 to 942 | 38.2 ps |
+
+Neither the band search's sizing window (400 to 1650) nor the loop's range decides the outcome. A drift
+of at most about 6.6 % at fast holds lock, and 5 % leaves some margin.
+
+Attempts 2 and 3 raised the beta share of both lines, xmd1 and xma1 from 0.42/1.7 to 0.42/1.05. In
+operating points of the copies alone (a design run outside bench/), that takes the share from 0.110 to
+0.187 of a beta unit at tt and 27 C. The narrow copies lose share as they warm. From -40 to 125 C,
+0.42/1.05 falls by 10 % at ff and 25 % at ss, against 7 % and 9 % for a 1.26/2.2 copy, so the narrow copy
+gives ff more of the rising current than ss. Both corners want that.
+
+| | Committed | Attempt 2 | Attempt 3 |
+|---|---|---|---|
+| Beta share, xmd1 and xma1 | 0.42/1.7 | 0.42/1.05 | 0.42/1.05 |
+| Threshold share, xmd4 and xma4 | 3.9/1 | 3.82/1 | 3.76/1, to hold the line current at fast and -40 C |
+| Model bench at fast: band, code | 12, 871 | 13, 1136 | 12, 874 |
+| Drift at -40 / 125 C | +0.86 / -6.86 % | -0.06 / -5.17 % | -0.13 / -5.17 % |
+| `ramp_lock_held`, worst error | 0, 56.8 ps | 1, 44.6 ps | 1, 42.3 ps |
+| `kdco_khz` | 101.43 | 98.23 | 101.40 |
+| `jitter_rms_ps` | 37.387 | 37.756 | 37.395 |
+| DCO bench at fast: `budget_margin_pct`, `drift_pct` | 1.50, 6.82 | 3.20, 5.14 | 3.18, 5.14 |
+| DCO bench at slow: `budget_margin_pct`, `drift_pct` | 0.224, 2.63 | 0.179, 3.15 | -0.375, 3.21 |
+| Step in use at slow | 13.67 % | 12.53 % | 13.62 % |
+
+The commands were `signoff sim signoff/ligclk.toml model --corner fast --out build/dco-model-fast-a2`
+(`-a3`) and `signoff sim signoff/ligclk.toml dco --corner fast --out build/dco-dco-fast-a2` (`-a3`, and
+`--corner slow` into `build/dco-dco-slow-a2` and `-a3`). The committed column's model figures come from
+`--out build/dco-model-fast`, and its DCO bench figures from CI's DCO benches of the committed netlist.
+The DCO bench at tt was not run on either attempt.
+
+- What broke: attempt 2 also raised the line current by about 2 %. That moved the fast corner's 800 MHz
+  band from 12 to 13, with 98.2 against 101.4 kHz per LSB, and the jitter rose by 0.37 ps, most of it in
+  `jitter_mirror_ps` (34.75 against 34.29). At slow the same shift moved 800 MHz within band 2 to where the
+  largest step in use is smaller, which hid the larger drift. Attempt 3 held the current, which kept band
+  12 and the jitter within 0.008 ps, but slow's cold drift of -3.2 % then breaks the drift budget.
+- Where it stands: at fast, 800 MHz sits at the boundary between bands 12 and 13 (815.9 and 781.6 MHz at
+  mid-code and -40 C). A change of more than about 0.2 % in the line current moves it to band 13.
+  Slow's margin of 0.22 % leaves no room for more of the beta current at the same band positions. The
+  ramp at fast wants either a compensation that separates ff from ss further than the narrow copy does,
+  or more tracking rate in the loop.
