@@ -657,6 +657,58 @@ def slice_figures(result, vdd):
             "flags": flags, "codes": codes, "power": power}
 
 
+def step_parameters(folder, header, cells, corner, presets, slots):
+    """The model's parameters at this corner from the model bench's runs, and their CPU seconds."""
+    from bench import model as model_bench
+    from model import params as model_params
+    start = len(model_bench.COSTS)
+    parameters = model_bench.step_parameters(corner, folder, header, cells, presets["divider_delay"], slots)
+    model_params.save(parameters, folder / "params.json")
+    return parameters, sum(cpu for _, cpu in model_bench.COSTS[start:])
+
+
+def locked_code(rows, least=32):
+    """The code at which the oscillator runs at 800 MHz: the filter's integral, in LSB, averaged over the
+    cycles in which the logic reports lock."""
+    try:
+        integrals = [row["integral"] / 64 for row in rows if row["lock"]]
+    except (KeyError, TypeError) as error:
+        raise measure.MeasurementError(f"a logic state line without {error}") from None
+    if len(integrals) < least:
+        raise measure.MeasurementError(f"{len(integrals)} cycles in lock, need {least} for the code at 800 MHz")
+    return float(np.mean(integrals))
+
+
+def step_figures(folder, parameters, presets, errors, code_at_target):
+    """The model's response from the settling run's start (band, preset code, trimmed offset, first phase
+    error and the oscillator's frequency error at the preset code) against the settling run's, and the
+    model's gain figures at that start.
+
+    The presets' frequency error comes from the fitted table, which misses the DAC's own current at the
+    code by about an LSB, so the model starts from the error that the settling run's lock shows instead:
+    the code at 800 MHz less the preset code, at the model's gain.
+    """
+    from bench.cosim import build as cosim
+    from model import logic, params as model_params, step
+    registers = cosim.parameters(presets["code"], presets["offset"])
+    gains = logic.gains(parameters, "tracking")
+    if (registers["KP"], registers["KI"]) != tuple(gains):
+        raise measure.MeasurementError(f"the settling run's logic runs at Kp, Ki codes {registers['KP']}, "
+                                       f"{registers['KI']} and the model at {gains[0]}, {gains[1]}")
+    kdco = model_params.kdco(parameters, presets["band"], presets["code"])
+    frequency_error = (presets["code"] - code_at_target) * kdco
+    response = step.response(parameters, errors[0], frequency_error, presets["code"], presets["offset"],
+                             len(errors), band=presets["band"])
+    np.savetxt(folder / "step.txt", np.column_stack([errors, response]),
+               header="phase error at each reference edge, s: settling run, model")
+    return {"model_t_lsb_ps": parameters["t_lsb_s"] * 1e12,
+            "model_offset_ps": parameters["offset_s"] * 1e12,
+            "model_kdco_khz": kdco / 1e3,
+            "step_code_at_800_lsb": code_at_target,
+            "step_freq_error_khz": frequency_error / 1e3,
+            "step_error_pct": step.error_pct(response, errors)}
+
+
 def main():
     global TRTOL, BYPASS
     parser = argparse.ArgumentParser(description="Lock run of ligclk at one corner: settling run and slices")
@@ -728,6 +780,14 @@ def main():
     if presets.get("fit"):
         print(f"preset_error_khz = {preset_error_hz(presets) / 1e3:.1f}")
     print(f"presets_cpu_s = {clock.cpu_s():.1f}")
+
+    # MODEL PARAMETERS
+    # The model's parameters of this corner come from the model bench's DAC, band and detector runs, made here
+    # beside the settling run, and the divider's delay from the presets.
+    model_pool = ThreadPoolExecutor(max_workers=1)
+    model_job = None
+    if "settling" in runs and not arguments.model_params and presets.get("fit"):
+        model_job = model_pool.submit(step_parameters, folder / "model", header, cells, corner, presets, slots)
     if arguments.logic_power == "netlist":
         from bench.rtl import power as logic_power_run
         logic_figures = logic_power_run.measure(folder / "logic_power")
@@ -755,15 +815,26 @@ def main():
         print(f"lock_cycle = {figures['lock_cycle']}")
         print(f"settling_error_end_ps = {figures['error_end_ps']:.2f}")
         print(f"settling_cpu_s = {settled['settling']['cpu_s']:.1f}")
-        if arguments.model_params:
-            from model import params as model_params, step
-            parameters = model_params.load(arguments.model_params)
-            errors = figures["errors"]
-            response = step.response(parameters, errors[0], preset_error_hz(presets), presets["code"],
-                                     presets["offset"], len(errors))
-            print(f"step_error_pct = {step.error_pct(response, errors):.1f}")
+        if model_job or arguments.model_params:
+            # A failed comparison leaves step_error_pct out, which fails its row, and the lock run goes on to
+            # the slices' rows.
+            from model import params as model_params
+            try:
+                if model_job:
+                    parameters, model_cpu = model_job.result()
+                    print(f"model_params_cpu_s = {model_cpu:.1f}")
+                else:
+                    parameters = model_params.load(arguments.model_params)
+                code_at_target = locked_code(settled["settling"]["rows"])
+                comparison = step_figures(folder, parameters, presets, figures["errors"], code_at_target)
+            except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
+                print(f"# step_error_pct not measured: {error}")
+                print(f"loop: step comparison: {error}", file=sys.stderr)
+            else:
+                for name, value in comparison.items():
+                    print(f"{name} = {value:.2f}")
         else:
-            print("# step_error_pct needs the model's parameters at this corner (--model-params)")
+            print("# step_error_pct needs the fitted oscillator and the model's parameters at this corner")
         if arguments.step_check:
             half = settling_figures(folder, corner, settled["settling_half"], "settling_half")
             count = min(len(half["errors"]), len(figures["errors"]))
@@ -834,6 +905,7 @@ def main():
         print(f"slice_steps = {arguments.slice_steps}")
         print(f"slice_cpu_s = {main['cpu_s']:.1f}")
         print(f"sign_cpu_s = {sign['cpu_s']:.1f}")
+    model_pool.shutdown()
     print(f"total_cpu_s = {clock.cpu_s():.1f}")
 
 

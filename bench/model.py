@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 from concurrent.futures import ThreadPoolExecutor
+import contextlib
 import json
 import math
 import pathlib
@@ -514,7 +515,9 @@ def detector_line(folder, header, netlist, vdd):
     results = {name: detector.read_run(folder / f"{name}.dat", vdd, detector.RUN_DISCARD)[0] for name, _, _ in runs}
     line = detector.transfer_line([results[name]["skew"] for name, _, _ in runs],
                                   [results[name]["corrected"] for name, _, _ in runs])
-    return {"t_lsb": line["t_lsb"], "offset": line["dt_half"], "v_lsb": results["zero"]["v_lsb"]}
+    # The model adds offset_s to the phase error, and the detector reads zero at dt_half, so the offset is
+    # its negative, which the trim's count also gives (o / 256 = -dt_half / t_lsb).
+    return {"t_lsb": line["t_lsb"], "offset": -line["dt_half"], "v_lsb": results["zero"]["v_lsb"]}
 
 
 def detector_noise_deck(header, netlist, vdd):
@@ -729,6 +732,38 @@ def measure_corner(corner, folder):
               "comparator_sigma": comparator_sigma, "slew": slew, "kicks": len(kicks["isf"]),
               "dac_check": with_dac / kicks["frequency"] - 1}
     return params, extras
+
+
+def step_parameters(corner, folder, header, netlist, divider_delay_s, slots=contextlib.nullcontext()):
+    """The model's parameters for a noiseless step at the corner's temperature, from this bench's DAC,
+    band and detector runs: the drift table holds that temperature alone and the noise list is empty.
+
+    slots bounds the ngspice runs, of which two at most run at once, so that a caller's own run beside them
+    keeps a slot of three. The divider's delay comes from the caller's own run.
+    """
+    vdd = corner["vdd"]
+    temp = float(corner["temp"])
+    for name in ("dac", "bands", "detector"):
+        (folder / name).mkdir(parents=True, exist_ok=True)
+
+    def bounded(function, *arguments):
+        with slots:
+            return function(*arguments)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        line_job = pool.submit(bounded, detector_line, folder / "detector", header, netlist, vdd)
+        by_code, _ = bounded(dac_currents, folder / "dac", header, netlist, vdd, list(DAC_CODES), [temp], MID_CODE)
+        half = BANDS // 2
+        band_jobs = [pool.submit(bounded, band_chain, folder / "bands", header, netlist, vdd, list(bands), by_code)
+                     for bands in (range(half), range(half, BANDS))]
+        table = np.array([row for job in band_jobs for row in job.result()])
+        line = line_job.result()
+    return {"corner": corner["name"], "temp_c": temp, "vdd": vdd, "f_ref_hz": F_REF, "n": N_JITTER,
+            "dac_codes": list(DAC_CODES), "band_f_hz": table.tolist(),
+            "t_lsb_s": line["t_lsb"], "offset_s": line["offset"], "divider_delay_s": divider_delay_s,
+            "loop_delay_cycles": LOGIC_DELAY_CYCLES,
+            "drift": {"temp_c": [temp], "f_ratio": [1.0]},
+            "noise": []}
 
 
 def temperature_name(temp):

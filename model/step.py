@@ -6,14 +6,15 @@ from model import params as parameters
 WINDOW = 12   # reference cycles compared, about 1.7 time constants at 1.5 MHz
 
 
-def response(params, start_error_s, freq_error_hz, preset_code, offset, cycles):
+def response(params, start_error_s, freq_error_hz, preset_code, offset, cycles, band=None):
     """Phase error at each reference edge (s) after a step, in the tracking gear.
 
-    The loop starts at preset_code with its integral there, the integrator balanced, and the first fb edge
-    start_error_s after the first reference edge (positive when fb is late). offset is the trimmed o in
-    1/256 units.
+    The loop starts in band (the operating point's if None) at preset_code with its integral there, the
+    integrator balanced, and the first fb edge start_error_s after the first reference edge (positive when
+    fb is late). freq_error_hz is the DCO's error at preset_code, and offset the trimmed o in 1/256 units.
     """
-    band, _ = parameters.operating_point(params)
+    if band is None:
+        band, _ = parameters.operating_point(params)
     record = loop.simulate(params, cycles, error_s=start_error_s, freq_error_hz=freq_error_hz,
                            code=int(preset_code), band=band, offset=int(offset))
     return record["error_s"]

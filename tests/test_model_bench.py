@@ -457,5 +457,67 @@ class Model(unittest.TestCase):
             model.entries("bias", "fm", [1e3, 1e4], [1e-14])
 
 
+class StepParameters(unittest.TestCase):
+    """The parameters that the loop bench measures for its step comparison."""
+
+    T_LSB = 50e-12
+    DT_HALF = 3e-12
+
+    def line(self):
+        """detector_line on transfer runs whose density is one half at dt = DT_HALF."""
+        def read_run(path, vdd, discard):
+            skew = {"zero": 0.0, "late": 25e-12, "early": -25e-12}[pathlib.Path(path).stem]
+            return {"skew": skew, "corrected": 0.5 + (skew - self.DT_HALF) / (2 * self.T_LSB), "v_lsb": 0.08}, {}
+
+        with mock.patch.object(model, "simulate"), mock.patch("bench.detector.read_run", side_effect=read_run):
+            return model.detector_line(pathlib.Path("."), "header", "cells", 1.8)
+
+    def test_offset_is_the_negative_of_the_half_density_point(self):
+        line = self.line()
+        self.assertAlmostEqual(line["t_lsb"] / self.T_LSB, 1.0, places=9)
+        self.assertAlmostEqual(line["offset"] / -self.DT_HALF, 1.0, places=9)
+
+    def test_the_model_settles_where_the_trim_puts_the_detector(self):
+        from model import loop as model_loop, params as parameters
+        line = self.line()
+        params = dict(parameters.typical(), t_lsb_s=line["t_lsb"], offset_s=line["offset"])
+        # the trim's count with both inputs at the reference, o / 256 = -dt_half / t_lsb
+        trimmed = round(-self.DT_HALF / self.T_LSB * 256)
+        record = model_loop.simulate(params, 600, error_s=0.0, offset=trimmed)
+        self.assertLess(abs(np.mean(record["error_s"][-256:])), 2e-12)
+        swapped = model_loop.simulate(dict(params, offset_s=-line["offset"]), 600, error_s=0.0, offset=trimmed)
+        self.assertGreater(abs(np.mean(swapped["error_s"][-256:])), 4e-12)
+
+    def measured(self, chain=None):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        codes = [0, 512, 1024, 1536, 2047]
+        table = [[400e6 + 1e5 * code + 3e7 * (15 - band) for code in codes] for band in range(16)]
+        dac = mock.Mock(return_value=(np.array([0.0, 5e-6, 10e-6, 15e-6, 20e-6]), np.array([10e-6])))
+        chain = chain or mock.Mock(side_effect=lambda folder, header, netlist, vdd, bands, currents:
+                                   [table[band] for band in bands])
+        line = {"t_lsb": 52e-12, "offset": -1e-12, "v_lsb": 0.08}
+        with mock.patch.object(model, "dac_currents", dac), mock.patch.object(model, "band_chain", chain), \
+                mock.patch.object(model, "detector_line", return_value=line):
+            params = model.step_parameters({"name": "slow", "vdd": 1.71, "temp": 125}, pathlib.Path(folder.name),
+                                           "header", "cells", 410e-12)
+        return params, dac, table
+
+    def test_parameters_from_the_runs(self):
+        from model import params as parameters
+        params, dac, table = self.measured()
+        parameters.check(params)
+        self.assertEqual(params["band_f_hz"], table)
+        self.assertEqual((params["t_lsb_s"], params["offset_s"], params["divider_delay_s"]), (52e-12, -1e-12, 410e-12))
+        self.assertEqual((params["corner"], params["vdd"], params["temp_c"]), ("slow", 1.71, 125.0))
+        self.assertEqual(params["drift"], {"temp_c": [125.0], "f_ratio": [1.0]})
+        self.assertEqual(dac.call_args.args[5], [125.0])
+
+    def test_a_failed_band_run_fails(self):
+        chain = mock.Mock(side_effect=measure.MeasurementError("band3, segment 0: 41.0 time steps a cycle"))
+        with self.assertRaises(measure.MeasurementError):
+            self.measured(chain)
+
+
 if __name__ == "__main__":
     unittest.main()
