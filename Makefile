@@ -5,7 +5,7 @@ SAMPLES ?= 0
 CONFIG := signoff/ligclk.toml
 
 .PHONY: all setup lock test unit rtl cosim behav signoff pending transfer recovery plots \
-        logic-power model tie-sweep crossings crossings-dco \
+        logic-power flow model tie-sweep crossings crossings-dco \
         layout extract layout-plot signoff-detector clean
 
 all: test
@@ -82,6 +82,10 @@ recovery:
 # LOGIC AND MODEL
 logic-power:
 	$(PYTHON) bench/rtl/power.py
+
+# Stock flow of the logic and its report, in build/flow
+flow:
+	bash flow/run.sh --record
 
 model:
 	$(PYTHON) -m model.run

@@ -74,6 +74,7 @@ module ligclk_logic (
     logic [7:0]        ki;
     logic signed [9:0] offset;
     logic [10:0]       code;
+    logic [10:0]       code_held;
     logic [16:0]       integral;
 
     assign clk = ref_clk;
@@ -86,7 +87,7 @@ module ligclk_logic (
         .clk, .rst_n(reset_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .track_only, .n_sel(n_sel_set), .band_set, .code_set, .offset_set, .kp_track, .ki_track, .kp_acquire,
         .ki_acquire, .slope, .manual_start, .restart,
-        .lock, .cal_fail, .relock_req, .tracking, .state_code, .band, .code, .offset, .count(search_count)
+        .lock, .cal_fail, .relock_req, .tracking, .state_code, .band, .code(code_held), .offset, .count(search_count)
     );
 
     // SEQUENCER
@@ -151,9 +152,11 @@ module ligclk_logic (
     end
 
     // LOOP
+    // The registers read the code on the DAC lines. The next edge's code
+    // settles late in the cycle, after the filter's arithmetic and b.
     loop_filter #(.RESET_CODE(11'd1024)) filter (
         .clk, .rst_n(reset_n), .enable(filter_enable), .preset(preset_applied), .preset_code, .b, .offset, .kp, .ki,
-        .range_sel, .code, .integral
+        .range_sel, .code, .code_held, .integral
     );
 
     // lock_detect clears its flag one edge after enable falls, so the

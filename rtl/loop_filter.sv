@@ -13,6 +13,7 @@ module loop_filter #(
     input  logic [7:0]        ki,          // 0.8 unsigned, LSB, taken one edge late
     input  logic [1:0]        range_sel,   // m = 1, 2, 8, 32
     output logic [10:0]       code,        // the DAC's code from the next edge on
+    output logic [10:0]       code_held,   // code on the DAC lines since the last edge
     output logic [16:0]       integral     // c_i, 11.6 unsigned
 );
 
@@ -27,7 +28,6 @@ module loop_filter #(
         logic [16:0] integral;
     } step_t;
 
-    logic [10:0] code_held;    // code on the DAC lines since the last edge
     logic [5:0]  residue;      // truncated fraction, fed into the next code
     logic        last_bit;     // b at the last enabled edge
     logic        last_valid;   // low after reset and preset, where e[n-1] is 0

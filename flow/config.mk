@@ -1,0 +1,31 @@
+export DESIGN_NAME = ligclk_logic
+export DESIGN_NICKNAME = ligclk_logic
+export PLATFORM = sky130hd
+
+FLOW_SOURCES := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
+export VERILOG_FILES = $(sort $(wildcard $(FLOW_SOURCES)/../rtl/*.sv))
+export SDC_FILE = $(FLOW_SOURCES)/constraint.sdc
+export LIGCLK_SDC = $(SDC_FILE)
+export SYNTH_HDL_FRONTEND = slang
+
+# The kit's full adders chained the filter's sums at 0.7 to 1.1 ns a bit at
+# the slow corner. Left to ABC, the adders are mapped for speed.
+export ADDER_MAP_FILE :=
+
+# CORNERS
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# The tree is repaired once the SDC has been read again with the tree's latencies.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_SOURCES)/post_cts.tcl
+
+# FLOORPLAN
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.55

@@ -1,0 +1,18 @@
+#!/bin/bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+
+# Every run starts from the RTL, since make would keep an older run's steps.
+rm -rf "$work"
+mkdir -p "$work"
+
+if ! nice -n 10 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
+        finish >"$work/make.log" 2>&1; then
+    tail -n 40 "$work/make.log" >&2
+    echo "error: the flow failed, see $work/make.log" >&2
+    exit 1
+fi
+
+exec python3 "$root/flow/report.py" --work "$work" "$@"
