@@ -723,8 +723,8 @@ def main():
                         help="folder of lock files that bounds the ngspice runs of every lock run sharing it")
     parser.add_argument("--name", default="loop", help="run folder under build/run/CORNER")
     parser.add_argument("--presets", help="presets.json of an earlier run at the same corner, instead of the benches")
-    parser.add_argument("--logic-power", choices=["stand-in", "netlist"], default="stand-in",
-                        help="the logic's power: the plan's 1.5 mW, or the synthesised netlist's (bench/rtl/power.py)")
+    parser.add_argument("--logic-power", choices=["stand-in", "netlist", "routed"], default="stand-in",
+                        help="the logic's power: the plan's 1.5 mW, the synthesised netlist's (bench/rtl/power.py), or the routed record (flow/routed.txt)")
     parser.add_argument("--model-params", help="the model's parameters at this corner, for step_error_pct")
     parser.add_argument("--ring-ns", type=float, default=DCO_SETTLE * 1e9, help=argparse.SUPPRESS)
     parser.add_argument("--slice-cycles", type=int, default=SLICE_CYCLES, help=argparse.SUPPRESS)
@@ -788,7 +788,11 @@ def main():
     model_job = None
     if "settling" in runs and not arguments.model_params and presets.get("fit"):
         model_job = model_pool.submit(step_parameters, folder / "model", header, cells, corner, presets, slots)
-    if arguments.logic_power == "netlist":
+    if arguments.logic_power == "routed":
+        from flow import report as flow_report
+        logic_power = flow_report.read_record()["logic_power_mw"] * 1e-3
+        logic_source = f"the routed logic's record ({flow_report.RECORD.relative_to(ROOT)}, make flow)"
+    elif arguments.logic_power == "netlist":
         from bench.rtl import power as logic_power_run
         logic_figures = logic_power_run.measure(folder / "logic_power")
         logic_power = logic_figures["logic_power_mw"] * 1e-3
