@@ -33,7 +33,16 @@ SLICE_CYCLES = 10
 SLICE_STEPS = 200             # time steps a DCO cycle, for jitter
 SIGN_STEPS = 50               # time steps a DCO cycle, for frequency
 DCO_STEPS = 50
-DCO_SETTLE = 200e-9           # the ring creeps for hundreds of ns after its start
+# The ring's operating point holds one node high with its floating band plates at vss, so those plates
+# start about 0.9 vdd below their level and were still 0.35 V short after 200 ns. A first run finds the
+# level from the plates of the other nodes, which start settled, and a second run from the levelled
+# plates gives the preset.
+DCO_START = 100e-9
+DCO_SETTLE = 100e-9
+PLATES = "abcd"               # plate of band bit 0 to 3 on every ring node
+PLATE_CYCLES = 8              # ring cycles over which a plate's level is taken
+PLATE_AGREEMENT = 10e-3       # settled twins closer than this
+RING_MOVES = 1                # ring runs at codes moved onto 800 MHz
 DCO_RELEASE = 2e-9
 # The ring run's frequency sets the slices' preset, and at reltol 1e-3 it read 429 ppm below a ring at the
 # slices' own 1e-4, which drifted 8.6 ps a reference cycle out of lock.
@@ -422,7 +431,8 @@ def presets_at(folder, header, cells, corner, behavioural, slots, ring_length=DC
         if "dac" in behavioural or not chosen:
             return None
         with slots:
-            return settle_ring(folder / "ring", corner, header, cells, chosen["band"], refined_code(chosen), ring_length)
+            return settle_ring(folder / "ring", corner, header, cells, chosen["band"], refined_code(chosen),
+                               chosen["kdco_hz_per_lsb"], ring_length)
 
     with ThreadPoolExecutor(max_workers=4) as pool:
         jobs = [pool.submit(job) for job in (oscillator, divider_delay, trim, ring)]
@@ -465,37 +475,143 @@ def preset_error_hz(presets):
     return float(np.interp(current, table[:, 1], table[:, 2]) * presets.get("fit_scale", 1.0) - F_OUT)
 
 
-def settle_ring(folder, corner, header, cells, band, code, length=DCO_SETTLE):
-    """The DCO, dividers and clock driver alone at a fixed code until the ring has settled: its frequency,
-    the tail of its settling, and the state of every node at the last fb edge less SLICE_FIRST_FB."""
-    folder.mkdir(parents=True, exist_ok=True)
+def level_plates(table, state, band, vdd, moment, cycles=PLATE_CYCLES):
+    """The ring state at moment with the floating band plates of every node that was high in the operating
+    point moved onto the level of their twins on the nodes that were low, and the shift of each plate.
+
+    A plate follows its node as plate = k * node + q, and q holds while no junction conducts. The nodes low
+    in the operating point start with the plates at vss and q already settled.
+    """
+    time = table["time"]
+    stages = [f"xtop.xdco.n{stage}" for stage in (1, 2, 3)]
+    off = [PLATES[bit] for bit in range(4) if not band >> bit & 1]
+    wanted = stages + ["xtop.dco_out"] + [f"xtop.xdco.b{stage}{plate}" for stage in (1, 2, 3) for plate in off]
+    missing = [node for node in wanted if node not in table]
+    if missing:
+        raise spice.SimulationError(f"no saved data for {', '.join(missing)}")
+    edges = measure.crossings(time, table["xtop.dco_out"], vdd / 2)
+    edges = edges[edges <= moment]
+    if edges.size < cycles + 1:
+        raise measure.MeasurementError(f"{edges.size} ring edges before {moment:.6g} s, need {cycles + 1}")
+    inside = (time >= edges[-cycles - 1]) & (time <= edges[-1])
+
+    def level(node):
+        return np.trapezoid(table[node][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+    low = [index for index, node in enumerate(stages) if table[node][0] < vdd / 2]
+    if not low:
+        raise measure.MeasurementError("no ring node was low in the operating point")
+    levelled = dict(state)
+    shifts = {}
+    for plate in off:
+        gains, offsets = [], []
+        for index in low:
+            node, twin = stages[index], f"xtop.xdco.b{index + 1}{plate}"
+            gain = np.polyfit(table[node][inside], table[twin][inside], 1)[0]
+            gains.append(gain)
+            offsets.append(level(twin) - gain * level(node))
+        if np.ptp(offsets) > PLATE_AGREEMENT:
+            raise measure.MeasurementError(f"plates {plate} of the low nodes differ by {np.ptp(offsets) * 1e3:.1f} mV")
+        gain, offset = np.mean(gains), np.mean(offsets)
+        for index in set(range(3)) - set(low):
+            name = f"xtop.xdco.b{index + 1}{plate}"
+            shifts[name] = float(offset + gain * level(stages[index]) - level(name))
+            levelled[name] = state[name] + shifts[name]
+    return levelled, shifts
+
+
+def fb_cycle_frequencies(table, vdd):
+    """The ring's frequency over each whole fb cycle after the first, which holds the start's transient.
+    Windows of whole fb cycles see the dividers' load alike and agree within a few ppm."""
+    fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2)
+    if fb_edges.size < 4:
+        raise measure.MeasurementError(f"{fb_edges.size} fb edges in the ring run, need 4")
+    dco_edges = measure.crossings(table["time"], table["xtop.dco_out"], vdd / 2)
+    counts = measure.cycle_counts(dco_edges, fb_edges)
+    if np.any(counts != N_DIV):
+        raise measure.MeasurementError(f"{counts.tolist()} ring edges in the fb cycles, not {N_DIV}")
+    return (N_DIV / np.diff(fb_edges))[1:]
+
+
+def ring_run(folder, name, corner, header, cells, band, code, length, state=None):
+    """The DCO, dividers and clock driver alone at a fixed code, from the operating point or from a state,
+    as a table of the nodes that a slice takes over, and the run's CPU time."""
     vdd = corner["vdd"]
-    presets = {"band": band}
-    # The divider is held through the operating point, which finds no state of a free-running TSPC.
-    body = reference_lines(vdd, 0, static=True) + release_lines(vdd, DCO_RELEASE, None, None)
-    body.append("* DAC CODE")
-    for name, level in dac_levels(code).items():
-        body += driven(name, level, vdd)
-    # the operating point finds no ring state of its own, as in the DCO bench
-    body += ["", ".ic v(xtop.xdco.n1)=0", ""]
     nodes = state_nodes(cells, "ring")
     saved = [f"v({node})" for node in nodes] + ["v(xtop.dco_out)", "v(fb)"]
-    t_max = 1 / F_OUT / DCO_STEPS
-    text = deck("dco", corner, header, cells, presets, body, saved, length, t_max, raw="ring.raw", reltol=DCO_RELTOL)
+    body = reference_lines(vdd, 0, static=True)
+    if state is None:
+        # The divider is held through the operating point, which finds no state of a free-running TSPC,
+        # and the operating point finds no ring state of its own, as in the DCO bench.
+        body += release_lines(vdd, DCO_RELEASE, None, None)
+        initial = [".ic v(xtop.xdco.n1)=0"]
+    else:
+        body += release_lines(vdd, None, None, None)
+        initial = initial_lines(state)
+    body.append("* DAC CODE")
+    for line, level in dac_levels(code).items():
+        body += driven(line, level, vdd)
+    body += [""] + initial + [""]
+    text = deck("dco", corner, header, cells, {"band": band}, body, saved, length, 1 / F_OUT / DCO_STEPS,
+                raw=f"{name}.raw", reltol=DCO_RELTOL)
     usage = []
-    spice.run(text, folder, "ring", usage)
-    table = read_raw(folder / "ring.raw")
+    spice.run(text, folder, name, usage)
+    return read_raw(folder / f"{name}.raw"), usage[0][0]
 
-    edges = measure.crossings(table["time"], table["xtop.dco_out"], vdd / 2)
-    windows = []
-    window = length / 4
-    for stop in (length - 2 * window, length - window, length):
-        inside = edges[(edges > stop - window) & (edges <= stop)]
-        windows.append((inside.size - 1) / (inside[-1] - inside[0]))
+
+def ring_state(table, cells, vdd):
+    """The moment SLICE_FIRST_FB before the run's last fb edge, and every node's state there."""
     fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2)
     moment = fb_edges[-1] - SLICE_FIRST_FB
-    return {"code": code, "f_settled": windows[-1], "f_windows": windows, "moment": moment,
-            "state": snapshot(table, nodes, moment), "cpu_s": usage[0][0]}
+    return moment, snapshot(table, state_nodes(cells, "ring"), moment)
+
+
+def settle_ring(folder, corner, header, cells, band, code, slope, length=DCO_SETTLE, start_length=DCO_START):
+    """The ring at 800 MHz with its band plates settled: a run from the operating point, a run from the
+    levelled plates at the given code, and a run at the code moved onto 800 MHz by slope in Hz per LSB.
+    Gives the ring's frequency in each fb cycle of the last run, the step measured between the two codes,
+    and the state of every node at the last run's last fb edge less SLICE_FIRST_FB."""
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner["vdd"]
+
+    # START FROM THE OPERATING POINT
+    table, cpu = ring_run(folder, "start", corner, header, cells, band, code, start_length)
+    moment, state = ring_state(table, cells, vdd)
+    state, shifts = level_plates(table, state, band, vdd, moment)
+
+    # LEVELLED PLATES AT THE GIVEN CODE
+    table, used = ring_run(folder, "levelled", corner, header, cells, band, code, length, state)
+    ring = move_ring(folder, corner, header, cells, band, code, table, slope, length)
+    ring.update(plate_shifts=shifts, cpu_s=ring["cpu_s"] + cpu + used)
+    return ring
+
+
+def move_ring(folder, corner, header, cells, band, code, table, slope, length=DCO_SETTLE):
+    """From a settled ring run at code, up to RING_MOVES runs at codes moved onto 800 MHz."""
+    vdd = corner["vdd"]
+    windows = fb_cycle_frequencies(table, vdd)
+    moment, state = ring_state(table, cells, vdd)
+    codes, frequencies = [code], [float(windows.mean())]
+    cpu = 0.0
+    # The levelled ring at slow needs 79 LSB less than the code it was run at, and an error of 2 % in the
+    # fitted table's step would leave it 3 ps a reference cycle off, so the ring runs again at the moved code.
+    for move in range(RING_MOVES):
+        target = int(np.clip(round(codes[-1] + (F_OUT - frequencies[-1]) / slope), 0, 2047))
+        if target == codes[-1]:
+            break
+        table, used = ring_run(folder, f"moved{move + 1}", corner, header, cells, band, target, length, state)
+        cpu += used
+        windows = fb_cycle_frequencies(table, vdd)
+        moment, state = ring_state(table, cells, vdd)
+        codes.append(target)
+        frequencies.append(float(windows.mean()))
+        slope = (frequencies[-1] - frequencies[-2]) / (codes[-1] - codes[-2])
+        if slope <= 0:
+            raise measure.MeasurementError(f"the ring falls from {frequencies[-2]:.6g} to {frequencies[-1]:.6g} Hz "
+                                           f"between codes {codes[-2]} and {codes[-1]}")
+    return {"code": codes[-1], "f_settled": frequencies[-1], "f_windows": windows.tolist(), "codes": codes,
+            "frequencies": frequencies, "kdco_measured": slope if len(codes) > 1 else None, "moment": moment,
+            "state": state, "cpu_s": cpu}
 
 
 # RUNS
@@ -707,7 +823,7 @@ def main():
         presets = json.loads(pathlib.Path(arguments.presets).read_text())
         if "slice" in runs and not presets.get("ring"):
             presets["ring"] = settle_ring(folder / "ring", corner, header, cells, presets["band"], presets["code"],
-                                          arguments.ring_ns * 1e-9)
+                                          presets["kdco"], arguments.ring_ns * 1e-9)
             settle_preset(presets)
         (folder / "presets.json").write_text(json.dumps(presets, indent=1, default=float))
     else:
@@ -720,11 +836,18 @@ def main():
     print(f"preset_offset = {presets['offset']}")
     if ring:
         windows = ring["f_windows"]
-        print(f"ring_settled_mhz = {windows[-1] / 1e6:.4f}")
+        print(f"ring_settled_mhz = {ring['f_settled'] / 1e6:.4f}")
         print(f"ring_tail_ppm = {(windows[-1] / windows[-2] - 1) * 1e6:.1f}")
         print(f"ring_tail_before_ppm = {(windows[-2] / windows[-3] - 1) * 1e6:.1f}")
         print(f"fit_scale_ppm = {(presets['fit_scale'] - 1) * 1e6:.0f}")
         print(f"ring_cpu_s = {ring['cpu_s']:.1f}")
+        shifts = ring.get("plate_shifts", {})
+        print(f"# band plates of {', '.join(sorted(shifts)) or 'no node'} levelled by up to "
+              f"{max((abs(value) for value in shifts.values()), default=0) * 1e3:.0f} mV before the ring run")
+        if ring.get("kdco_measured"):
+            print("# ring runs at codes " + ", ".join(f"{code} ({frequency / 1e6:.4f} MHz)" for code, frequency
+                                                    in zip(ring["codes"], ring["frequencies"]))
+                  + f", {ring['kdco_measured'] / 1e3:.2f} kHz a code between the last two")
     if presets.get("fit"):
         print(f"preset_error_khz = {preset_error_hz(presets) / 1e3:.1f}")
     print(f"presets_cpu_s = {clock.cpu_s():.1f}")

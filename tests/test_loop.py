@@ -2,7 +2,9 @@ import pathlib
 import tempfile
 import unittest
 
-from bench import loop
+import numpy as np
+
+from bench import loop, measure, spice
 
 CORNER = {"name": "tt", "vdd": 1.8}
 PRESETS = {"band": 5, "fit": None, "divider_delay": 400e-12}
@@ -43,6 +45,134 @@ class DeckOptions(unittest.TestCase):
                 self.assertEqual(len(options), 1)
                 self.assertEqual("bypass=1" in options[0], expected)
 
+
+def ring_table(phases, gain=0.9, settled=(-0.05, -0.06, -0.04), short=0.35, band=2, node_offset=0.02):
+    """Three ring nodes as raised cosines with their plates as gain * node + offset, the plates of every node
+    that starts high short by the given voltage, and dco_out as the first node."""
+    time = np.arange(0, 40e-9, 10e-12)
+    table = {"time": time}
+    for stage, phase in enumerate(phases, start=1):
+        node = 0.9 * (1 - np.cos(2 * np.pi * 800e6 * time + phase))
+        node += node_offset * (stage == 2)
+        table[f"xtop.xdco.n{stage}"] = node
+        low = node[0] < 0.9
+        for bit, plate in enumerate(loop.PLATES):
+            if band >> bit & 1:
+                table[f"xtop.xdco.b{stage}{plate}"] = np.zeros_like(time)
+            else:
+                offset = settled[min(bit, 2)] - (0 if low else short)
+                table[f"xtop.xdco.b{stage}{plate}"] = gain * node + offset
+    table["xtop.dco_out"] = table["xtop.xdco.n1"]
+    return table
+
+
+class Plates(unittest.TestCase):
+    MOMENT = 30e-9
+
+    def level(self, table, band=2):
+        state = {node: float(np.interp(self.MOMENT, table["time"], values)) for node, values in table.items()
+                 if node.startswith("xtop.xdco.b")}
+        return state, loop.level_plates(table, state, band, 1.8, self.MOMENT)
+
+    def test_plates_of_the_high_node_take_their_twins_level(self):
+        state, (levelled, shifts) = self.level(ring_table([0, np.pi, 0.3]))
+        self.assertEqual(sorted(shifts), ["xtop.xdco.b2a", "xtop.xdco.b2c", "xtop.xdco.b2d"])
+        for name, shift in shifts.items():
+            # without the node's gain the 20 mV offset of node 2 would read 18 mV short
+            self.assertAlmostEqual(shift, 0.35, delta=1e-3)
+            self.assertAlmostEqual(levelled[name] - state[name], shift, delta=1e-12)
+        for name in ("xtop.xdco.b1a", "xtop.xdco.b3c", "xtop.xdco.b2b"):
+            self.assertEqual(levelled[name], state[name])
+
+    def test_the_high_node_is_found_in_either_order(self):
+        _, (_, shifts) = self.level(ring_table([np.pi, 0, 0.3], band=5), band=5)
+        self.assertEqual(sorted(shifts), ["xtop.xdco.b1b", "xtop.xdco.b1d"])
+        for shift in shifts.values():
+            self.assertAlmostEqual(shift, 0.35, delta=1e-3)
+
+    def test_every_node_low_needs_no_shift(self):
+        _, (_, shifts) = self.level(ring_table([0, 0.3, -0.3]))
+        self.assertEqual(shifts, {})
+
+    def test_unusable_rings_raise(self):
+        table = ring_table([0, np.pi, 0.3])
+        del table["xtop.xdco.b3d"]
+        with self.assertRaises(spice.SimulationError):
+            self.level(table)
+        with self.assertRaises(measure.MeasurementError):
+            self.level(ring_table([np.pi, np.pi - 0.3, np.pi + 0.3]))
+        twins = ring_table([0, np.pi, 0.3])
+        twins["xtop.xdco.b3a"] = twins["xtop.xdco.b3a"] + 0.02
+        with self.assertRaises(measure.MeasurementError):
+            self.level(twins)
+        table = ring_table([0, np.pi, 0.3])
+        state = {node: 0.0 for node in table if node.startswith("xtop.xdco.b")}
+        with self.assertRaises(measure.MeasurementError):
+            loop.level_plates(table, state, 2, 1.8, 5e-9)
+
+
+class RingFrequency(unittest.TestCase):
+    def ring(self, rate, modulus=loop.N_DIV):
+        time = np.arange(0, 100e-9, 5e-12)
+        phase = 2 * np.pi * np.cumsum(rate(time)) * 5e-12
+        return {"time": time, "xtop.dco_out": 0.9 - 0.9 * np.cos(phase), "fb": 0.9 - 0.9 * np.cos(phase / modulus)}
+
+    def test_each_fb_cycle_after_the_first(self):
+        rising = self.ring(lambda time: 800e6 * (1 + 1e-3 * time / 100e-9))
+        frequencies = loop.fb_cycle_frequencies(rising, 1.8)
+        self.assertGreaterEqual(frequencies.size, 1)
+        self.assertTrue(np.all(np.diff(frequencies) > 0))
+        self.assertTrue(np.all(np.abs(frequencies / 800e6 - 1) < 1.1e-3))
+        steady = loop.fb_cycle_frequencies(self.ring(lambda time: np.full_like(time, 806.8e6)), 1.8)
+        np.testing.assert_allclose(steady, 806.8e6, rtol=2e-5)
+
+    def test_wrong_modulus_and_short_runs_raise(self):
+        with self.assertRaises(measure.MeasurementError):
+            loop.fb_cycle_frequencies(self.ring(lambda time: np.full_like(time, 800e6), modulus=8), 1.8)
+        with self.assertRaises(measure.MeasurementError):
+            loop.fb_cycle_frequencies(self.ring(lambda time: np.full_like(time, 100e6)), 1.8)
+
+
+class MovedRing(unittest.TestCase):
+    """move_ring with the ring's runs replaced by a ring of known frequency against code."""
+
+    def move(self, frequency, slope):
+        def table(code):
+            time = np.arange(0, 100e-9, 5e-12)
+            phase = 2 * np.pi * frequency(code) * time
+            return {"time": time, "xtop.dco_out": 0.9 - 0.9 * np.cos(phase),
+                    "fb": 0.9 - 0.9 * np.cos(phase / loop.N_DIV)}
+
+        runs = []
+
+        def ring_run(folder, name, corner, header, cells, band, code, length, state=None):
+            runs.append(code)
+            return table(code), 10.0
+
+        originals = loop.ring_run, loop.ring_state
+        loop.ring_run, loop.ring_state = ring_run, lambda table, cells, vdd: (90e-9, {"xtop.fb": 0.0})
+        self.addCleanup(setattr, loop, "ring_run", originals[0])
+        self.addCleanup(setattr, loop, "ring_state", originals[1])
+        ring = loop.move_ring(pathlib.Path("."), CORNER, None, None, 2, 1278, table(1278), slope)
+        return ring, runs
+
+    def test_the_code_moves_onto_800_mhz_by_the_slope(self):
+        ring, runs = self.move(lambda code: 800.4e6 + 81.4e3 * (code - 1199), 86.7e3)
+        self.assertEqual(runs, [1199])
+        self.assertEqual(ring["code"], 1199)
+        self.assertAlmostEqual(ring["f_settled"] / 800.4e6, 1, delta=2e-5)
+        self.assertAlmostEqual(ring["kdco_measured"] / 81.4e3, 1, delta=1e-2)
+        self.assertEqual(ring["cpu_s"], 10.0)
+
+    def test_a_ring_on_frequency_is_not_run_again(self):
+        ring, runs = self.move(lambda code: 800e6 + 86e3 * (code - 1278), 86e3)
+        self.assertEqual(runs, [])
+        self.assertEqual(ring["code"], 1278)
+        self.assertIsNone(ring["kdco_measured"])
+
+    def test_a_ring_that_falls_with_the_code_raises(self):
+        with self.assertRaises(measure.MeasurementError):
+            self.move(lambda code: 806.8e6 - 86e3 * (code - 1278), 86e3)
 
 if __name__ == "__main__":
     unittest.main()

@@ -220,3 +220,64 @@ against the separate cells, so it is not used.
 - Seen: `make bench-dco CORNER=slow` printed `Nothing to be done` and ran no bench.
 - Cause: the bench-% targets were listed in .PHONY, and make applies no pattern rule to a phony target.
 - Fix: a static pattern rule over the list of benches, each through `signoff sim` at the corner asked for.
+
+## Band plates left short by the ring's operating point
+
+- Seen: the slices drifted by 33, 88 and 14 ps over ten cycles at tt, slow and fast, and tie_pp read 42.3,
+  99.9 and 19.5 ps against 30 ps. In a design-time tt lock run (`signoff sim signoff/ligclk.toml loop --corner
+  tt`, ideal pins, 50 steps a DCO cycle) the code dithered between 793 and 794 as in the settling run, while
+  fb drifted from +6.5 to −29.4 ps. Taken back to code 793 at 98.4 kHz an LSB, the ring ran 800.13 MHz in the
+  first cycle and 800.32 MHz in the ninth, a rise of 240 ppm. With a quadratic taken out, that slice's TIE is
+  12.8 ps peak to peak, so the loop's limit cycle is not what misses the row.
+- Cause: the ring's operating point holds n1 at 0 (`.ic`), so n2 sits at vdd, and every floating band plate
+  starts at vss. The plates of n1 and n3 thus start at their settled level, while those of n2 start about
+  0.9 vdd low and are pumped up only by the off switch's junction and channel on each low swing. In the
+  200 ns ring run of the sign-off's lock run of 30f42fa at slow (band 2, code 1278), the cycle means of n2's
+  off plates rose from 0.20 to 0.41 V while their twins on n1 and n3 held 0.756 V from the first cycles, and
+  the ring rose from 800.38 to 802.30 MHz with them, still 130 ppm an fb cycle at the end. The tt run (band 5)
+  and the fast run (band 12) show the same, 0.21 to 0.37 V against 0.77 V and 0.25 to 0.36 V against 0.78 V.
+  itune and nstarve hold their level to 0.1 mV from the start. The slices start from that run's state and
+  creep on, which the settling run's fitted oscillator never does. On the chip a plate switched off while its
+  node is high starts short in the same way, so the ring also creeps after each band change of the band
+  search. No run judges how far it has settled by the preset's count.
+- Fix: the ring run is split (bench/loop.py, `settle_ring`). A 100 ns run from the operating point gives the
+  settled plates of the nodes that were low there, and the plates of the other node are moved onto them
+  (each plate as gain × node + offset, fitted on its twins over eight ring cycles). A 100 ns run from that
+  state at the same code gives the settled frequency, and a 100 ns run at the code moved onto 800 MHz by the
+  fitted table's step gives the preset's frequency and the slices' state. The frequencies are taken over
+  whole fb cycles after the first, because windows that cut fb cycles differed by up to 30 ppm from the
+  dividers' load alone.
+
+The runs below are at slow, from the block presets of the lock run of 30f42fa (band 2, code 1278). A script
+in the run folder, not kept, called `ring_run`, `level_plates` and `move_ring`, then `settle_preset`,
+`Runner.settling` (110 cycles) and `Runner.slice` for the first slice only, which is the chain of
+`python3 bench/loop.py --corner slow --ideal-pins --slice-steps 50 --logic-power netlist` without the block
+benches, the second slice and the logic's synthesis (its 1.614 mW was taken from the same lock run). That
+command itself was not run.
+
+| Ring run | Code | Frequency an fb cycle (MHz) | Change an fb cycle |
+|---|---|---|---|
+| 200 ns from the operating point, ideal pins (the lock run's) | 1278 | 801.03 to 802.26 | +412 to +129 ppm |
+| 100 ns from the operating point, package | 1278 | 800.94, 801.26, 801.51 | +402, +310 ppm |
+| 100 ns from the levelled plates, n2's moved by 384 to 392 mV, package | 1278 | 806.845, 806.844, 806.832 | −2, −15 ppm |
+| 100 ns at the moved code, from the run above, package | 1199 | 800.113, 800.115, 800.110 | +3, −6 ppm |
+| 100 ns at the moved code, from the same state, ideal pins | 1199 | 800.408, 800.407, 800.403 | −2, −5 ppm |
+
+The settled ring runs 0.58 % above the 802.19 MHz that the creeping run gave at code 1278, and the preset
+moves from 1253 to 1194. The attempts, with the first slice alone:
+
+| Attempt | Change | Ring and slice | Slice CPU s | Phase error over the slice (ps) | tie_pp_ps | spur_dbc |
+|---|---|---|---|---|---|---|
+| CI of d1c07c2 | none | ideal pins | | drift of 88 | 99.9 | |
+| 1 | plates levelled, preset moved 79 LSB by the fitted table without a run at the moved code | package | 1249 | +2.3 to −232.1 | 256.64 | −34.36 |
+| 2 | as 1, with the ring run at the moved code | ideal pins, as CI | 705 | +8.2 to +7.7 | 7.08 | −64.54 |
+
+Attempt 1 ran the ring and the slice on the package by a slip of the script. Its slice's ring held its
+frequency, 801.35 to 801.47 MHz taken back to code 1199, so the creep was gone, but it ran 1.3 MHz above the
+ring run on the package at the same code. The likely cause is the detector's current on vssa under the bias
+lines (signoff/pending, `bias_line_return`), which the ring run without the detector does not see; no run
+isolated it. Attempt 2 started from attempt 1's levelled run, whose start and levelled runs were on the
+package, and ran the moved code, the settling run (held_cycles 78, lock_cycle 32, 616 s) and the slice on ideal pins. Its slice holds
+the phase within 0.7 ps for ten cycles with the code at 1193, 1194 and 1198 (counts 16, lock in every cycle).
+The ring runs took 1214 s for the two on the package and 176 s for the one on ideal pins. tt and fast were
+not rerun, and no slice ran at 200 steps a DCO cycle.
