@@ -112,6 +112,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make model` | The model's figures at typical parameters |
 | `make tie-sweep` | The model's TIE over offsets, loop gains and t_lsb |
 | `make logic-power` | Synthesis of the logic and its power from a tracking run on the netlist |
+| `make flow` | The logic through the stock OpenROAD flow (flow/run.sh) and its report, which rewrites flow/routed.txt |
 | `make crossings` | Each block's shortest bench at the five crossings of the specification's ranges, on the schematics (doc/results/crossings.md) |
 | `make crossings-dco` | The DCO bench at ss 1.71 V and ff 1.89 V, both temperature ends, both resistor corners |
 | `make transfer`, `make recovery` | The detector's transfer sweep and its recovery from saturation, on the schematics |
@@ -122,7 +123,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 CI (.ci/run) installs what it uses, runs `make test` and `make extract`, runs `signoff run signoff/ligclk.toml`
 whole with every run started at once and `signoff run signoff/detector.toml` whole beside it, prints
 signoff/pending and its CPU time. Tools: ngspice 45 with d_cosim, Magic, Netgen, KLayout, Icarus Verilog 13, Yosys with read_slang,
-OpenSTA, Python 3.11 with numpy, scipy, python-control, matplotlib and cocotb (requirements.txt), and the
+OpenSTA, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Python 3.11 with numpy, scipy, python-control, matplotlib and cocotb (requirements.txt), and the
 sky130A kit under $PDK_ROOT.
 
 ## The lock run
@@ -213,6 +214,12 @@ comes within 1/8 of either end of the DAC.
 | 12 | slope | r/w | 66 | DAC codes per count of the 128-cycle window |
 | 13, 14 | count_low, count_high | r | 0 | last 128-cycle count |
 
+The logic is placed and routed by the kit's stock OpenROAD flow for sky130hd (`make flow`, doc/flow.md), with
+ref_clk at 20 ns, fb as a clock of its own at 7 ns, and only the frequency counter's handshake excused
+between them, each path held to a bound of its own. The sign-off bench `flow` runs it and times the routed
+design at the slow and fast Liberty corners with a 5 % derate, one corner at a time. The routed power and area
+are recorded in flow/routed.txt for the loop bench's power row, and each flow run is held to that record.
+
 ## Repository
 
 | Folder | Contents |
@@ -220,6 +227,7 @@ comes within 1/8 of either end of the DAC.
 | analog/ | one subcircuit a file; detector.spice and ligclk.spice are the levels that instantiate them |
 | layout/ | one Magic Tcl script for each drawn cell of the detector, and the merge of the extracted units (merge.py) |
 | rtl/ | sequencer, freq_count, band_search, offset_trim, registers, reset_sync, loop_filter, lock_detect, dac_decode and the top ligclk_logic |
+| flow/ | the logic's stock OpenROAD flow: settings, constraints, the post-tree repair, the report and the routed record |
 | model/ | the phase-domain model: parameters, the analog plant, the filter and sequencer bit for bit with the RTL, noise and figures |
 | bench/ | block benches, the lock run (loop.py), the model bench (model.py), crossings, measurements (measure.py), behav/ stand-ins, cosim/ d_cosim link, rtl/ logic bench and power |
 | signoff/ | sign-off configuration, locked limits, pending list |

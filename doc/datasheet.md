@@ -89,10 +89,10 @@ A stretch row is printed and gates nothing.
 | cold_start | Cold start from reset to a phase error within 30 ps, worst of N = 14, 16, 18 | ≤ 20 µs | 15.6 µs | 15.7 µs | 12.8 µs | met | model | `bench/model.py` |
 | logic_bench | Failures of the self-checking logic bench, calibration failure case included | 0 | 0 | no corner | no corner | met | RTL | `bench/rtl/run.py --figures` |
 | logic_reset | Output bits unknown after reset in Icarus | 0 | 0 | no corner | no corner | met | RTL | `bench/rtl/run.py --figures` |
-| slack_slow | Worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | see the flow (`LOGIC_ROUTED_PENDING`) | | | pending | routed logic | the flow is not built |
-| slack_fast | Worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | see the flow (`LOGIC_ROUTED_PENDING`) | | | pending | routed logic | the flow is not built |
-| route_violations | Routing DRC and antenna violations of the logic | 0 | see the flow (`LOGIC_ROUTED_PENDING`) | | | pending | routed logic | the flow is not built |
-| | Logic power at 50 MHz, routed, with wires and clock tree | (budget 1.5 mW) | see the flow (`LOGIC_ROUTED_PENDING`) | | | pending | routed logic | the flow is not built |
+| slack_slow | Worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.323 ns (hold; setup 2.696 ns) | | | met | routed logic | `bash flow/run.sh` and `python3 flow/report.py --record` (make flow), 2026-12-21 |
+| slack_fast | Worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.147 ns (hold; setup 4.597 ns) | | | met | routed logic | `bash flow/run.sh` and `python3 flow/report.py --record` (make flow), 2026-12-21 |
+| route_violations | Routing DRC and antenna violations of the logic | 0 | 0 | | | met | routed logic | `bash flow/run.sh` and `python3 flow/report.py --record` (make flow), 2026-12-21 |
+| | Logic power at 50 MHz, routed, with wires and clock tree | (budget 1.5 mW) | 3.53 mW (clock tree 1.51, flops 1.46, gates 0.56), over the budget | | | printed | routed logic on the tt library with the tracking run's activity | `bash flow/run.sh` and `python3 flow/report.py --record` (make flow), 2026-12-21; recorded in flow/routed.txt |
 
 Notes on the rows:
 
@@ -353,4 +353,4 @@ Only the detector's leaf cells are drawn, so only their areas come from layout. 
 | bias, refrx, dco, dac, div2, div789, clkdrv | | not drawn | schematic |
 | decoupling, 280 MIM squares of 30 µm | | 252 000 µm² of capacitor, not a drawn area | schematic |
 | logic, synthesised cells on the tt library | | 41 236 µm² | Yosys netlist, `bench/rtl/power.py` |
-| logic, routed | | see the flow (`LOGIC_ROUTED_PENDING`) | the flow is not built |
+| logic, routed | | 55 989 µm² of cells in a core of 130 145 µm² (die 137 489 µm², 40 % utilisation) | `bash flow/run.sh` and `python3 flow/report.py --record` (make flow), 2026-12-21 |

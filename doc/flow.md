@@ -88,6 +88,15 @@ The synthesised netlist of bench/rtl/power.py gives 1.6085 mW and 41,267.1 µm²
 on the same RTL). The routed figure is 2.2 times that. Most of the difference is the clock tree, which the
 pre-layout run has as an ideal clock, and the rest is the wires and the larger netlist that ABC maps for speed.
 
+## Recorded figures
+
+The loop bench adds the logic's power to the analog blocks' for the power row, but benches share no results
+in a sign-off run. `make flow` therefore writes the routed power and area into flow/routed.txt
+(`flow/report.py --record`), the loop bench reads them (`--logic-power routed`), and every run of the flow
+bench prints its own power against the record as flow.logic_power_change_pct, which the row
+logic_power_record holds within ±5 %. flow/routed.txt was written by `python3 flow/report.py --record` on the
+run above and reads 3.5269 mW and 55,988.7 µm².
+
 ## Runtime
 
 The run took 44 min on two cores of a loaded machine (75 min of CPU), well over the 15 min the bench aims at.
