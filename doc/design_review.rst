@@ -414,3 +414,66 @@ The drawn detector
      - Not mended yet. The likely cause is that each cal mux passes ref through its other NAND leg in
        calibration, so the mismatch between the legs enters the trim; not yet isolated by a run.
      - Row ``static_error`` (pending), and ``pfd_cal_mux`` (pending).
+
+The release candidate
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The cal muxes' NAND legs (L8): slow sample 10 counted -108 with the legs as drawn and 0 with the
+       legs swapped in its extracted netlist, each device keeping its mismatch, so the 24 ps between the
+       legs entered the trim. Holding fb still in calibration left the count at -108.
+     - high
+     - Each mux is a pass gate from each input into two shared buffer inverters, so calibration and
+       operation time the same devices except the fb mux's two pass gates, each driven from an inverter
+       chain of one size. The PFD's gain near zero rose with the pass gates, so the feedback source's feed
+       units are 4 % shorter to hold t_lsb in its window.
+     - Rows ``static_error``, ``detector_t_lsb`` and ``t_lsb_extracted``; doc/failures/detector.md and
+       doc/failures/pfd.md.
+   * - C2
+     - The DCO and DAC line filters returned to vssa while the ring's mirror sits on vsso: 10 mV between the
+       pairs moved the ring's tuning current by 8.8 % at tt.
+     - high
+     - The line diodes, the filter capacitors and the bypass switches return to vsso, the switches and
+       diodes in a p-well on it. The step now moves the current by 0.026 %.
+     - Row ``line_return`` (bench/line_return.py) at every corner; doc/failures/bias.md.
+   * - C3
+     - The model and the transistors disagreed on the 40 ps step by 29 % and 37 % at tt and slow: the
+       transistor runs had taken the plan's gains (Kp 4.8) where the registers reset to 4.0, the model
+       bench gave the detector's offset the wrong sign, and the model started from the presets' frequency
+       estimate rather than the settling run's.
+     - medium
+     - The loop bench measures the model's parameters of its corner in the same run, checks that both
+       take the same gain codes, and starts the model from the frequency error that the settling run shows
+       in lock. Design-time runs of the settling part: 18.3 % at tt and 8.3 % at slow.
+     - Row ``agreement``; doc/failures/model.md.
+   * - C4
+     - The slices' TIE of 42 and 100 ps at tt and slow came from the ring, not the loop: the ring's
+       operating point starts the off band plates of n2 near 0 V where their twins sit at 0.76 V, and the
+       off switches' junctions pump them up for microseconds, so the ring crept by hundreds of ppm.
+     - high
+     - The lock run's ring runs three times: from the operating point, with n2's plates levelled onto
+       their twins, and at the code moved onto 800 MHz, whose end state starts the slices. A design-time
+       first slice at slow read 7.1 ps.
+     - Row ``tie_pp``; doc/failures/behav.md.
+   * - C5
+     - The register block read the loop filter's next-edge code, which settles late in the cycle, so
+       reg_rdata missed setup by 2.84 ns at slow in the flow.
+     - medium
+     - The registers read the code held on the DAC lines.
+     - Rows ``slack_slow`` and ``slack_fast``; doc/failures/flow.md.
+   * - C6
+     - The planted bypass of the DCO line's filter could catch nothing while ``jitter_rms`` failed
+       without it.
+     - low
+     - A project row holds the bias block's share of the jitter to 3 ps, which leaves 14.7 ps of the 15 ps
+       to the other sources; under the fault it reads about 41 ps.
+     - Row ``jitter_bias`` and the fault ``dco_filter_bypass_on``.

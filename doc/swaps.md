@@ -52,8 +52,10 @@ The settling run keeps ideal pins, because the package's ringing doubled its tim
 
 Each pin is 1 nH and 0.5 Ω. The logic draws a trapezoid after every reference edge (0.3 ns after it, 0.5 ns
 rise, 1 ns flat, 1.5 ns fall) whose charge is its power over 50 MHz and 1.8 V. Until the logic's power comes
-from its synthesised netlist (`--logic-power netlist`), the plan's 1.5 mW stands in. The pairs share the
-p-substrate on the die, which the decks do not model.
+from the routed record (`--logic-power routed`, flow/routed.txt) or the synthesised netlist
+(`--logic-power netlist`), the plan's 1.5 mW stands in. The pairs share the p-substrate on the die, which
+the decks do not model. The bias block sits on vdda and vssa, but its DCO and DAC lines, their filter
+capacitors and their bypass switches return to vsso, the ground of the mirrors they feed.
 
 ## First runs at tt
 
