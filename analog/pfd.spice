@@ -25,12 +25,25 @@ xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654
 .ends pfd_both
 
 * MUX
-* Both muxes and the dummy are this cell. The unselected input only reaches a gate whose output is
-* held high, so the state of fb does not move the reference path in calibration.
+* A pass gate from each input into one buffer. The buffer and the edge cell behind it are the same
+* devices in both modes, so calibration measures the offset that operation has, less the mismatch of
+* the two pass gates, which adds only a small part of the path's delay. The unselected input's edges
+* kick the pass node through about 1 fF of wiring, by an amount that scales with the pass resistance.
+.subckt pfd_pass a y on onb vdd vss
+xn y on a vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ low resistance against the kick
+xp y onb a vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice n for mobility, tallest in the row
+.ends pfd_pass
+
+.subckt pfd_inv_wide a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ one size for the mux buffers and the select chains
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one size for the mux buffers and the select chains
+.ends pfd_inv_wide
+
 .subckt pfd_mux a b sel selb y vdd vss
-xna a selb na vdd vss pfd_nand2
-xnb b sel nb vdd vss pfd_nand2
-xout na nb y vdd vss pfd_nand2
+xpassa a x selb sel vdd vss pfd_pass
+xpassb b x sel selb vdd vss pfd_pass
+xbuffer1 x xb vdd vss pfd_inv_wide
+xbuffer2 xb y vdd vss pfd_inv_wide
 .ends pfd_mux
 
 * EDGE CELL
@@ -65,12 +78,16 @@ xobn outb s2b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.43
 .subckt pfd ref fb cal hold up upb dn dnb vdd vss
 
 * calibration muxes
-* The dummy mux gives fb the same load as ref, which feeds both sides. Its selects are both cal, so
-* each gate on fb has its other input in the same state as the matching gate on ref.
-xcalb cal calb vdd vss pfd_inv
-xmuxref ref ref cal calb refm vdd vss pfd_mux
-xmuxfb fb ref cal calb fbm vdd vss pfd_mux
-xmuxdummy fb fb cal cal dummy vdd vss pfd_mux
+* The ref mux holds ref and takes fb on its other pass gate, which is always off, so that ref and fb
+* carry the same load and each pass node sees the other input's edges, in both modes. A pass gate's
+* gates bounce as the channel under them swings, so every one hangs on an inverter of one size in the
+* same place of a two-inverter chain: cal's chain on the fb side and a chain from vss on the ref side.
+xselcal cal calb vdd vss pfd_inv_wide
+xselcalp calb calp vdd vss pfd_inv_wide
+xselon vss on vdd vss pfd_inv_wide
+xselonb on onb vdd vss pfd_inv_wide
+xmuxref ref fb onb on refm vdd vss pfd_mux
+xmuxfb fb ref calp calb fbm vdd vss pfd_mux
 
 * edge cells
 xup refm rst yup vdd vss pfd_edge

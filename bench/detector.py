@@ -25,6 +25,7 @@ TRIM_SETTLE = 4            # cycles before the count starts
 TRIM_CYCLES = 256          # the logic's count
 TRIM_BYPASS = 1            # device bypass in the trim run only: a third less CPU, counts within one step
 FB_SLIP = 0.005            # fb runs this much slower than the reference during the trim
+TRIM_FB = ("free", "synchronous", "still")   # fb during the trim; the logic's is free
 RUN_CYCLES = 24            # each later run starts from the integrator state that the run before it left
 START_CYCLES = 6           # the short start run that stands in for the trim with --no-trim
 RUN_DISCARD = 4
@@ -167,13 +168,13 @@ def circuit(header, cells, vdd, fb_source=None):
 
     fb_source replaces the feedback clock's source; its edges must follow the parameter tdfb.
     """
-    fb_source = fb_source or "PULSE(0 {vdd} {tdfb} 100p 100p {tfb / 2 - 100p} {tfb})"
+    fb_source = fb_source or "PULSE(0 {vdd * fbrun} {tdfb} 100p 100p {tfb / 2 - 100p} {tfb})"
     return f"""* detector bench
 .include {header}
 .include {cells}
 .include {ROOT / 'analog' / 'detector.spice'}
 .options method=trap reltol={RELTOL} trtol={TRTOL} {SOLVER}
-.param tdfb={T_FIRST} tfb={T_REF} calv=0 r1v=0 r0v=0 icp={vdd / 2} icn={vdd / 2}
+.param tdfb={T_FIRST} tfb={T_REF} fbrun=1 calv=0 r1v=0 r0v=0 icp={vdd / 2} icn={vdd / 2}
 
 .subckt bench_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -226,11 +227,12 @@ xbit b bload vdd 0 bench_inv
 """
 
 
-def control(runs, vdd, max_step=T_MAX_STEP):
+def control(runs, vdd, max_step=T_MAX_STEP, trim_fb="free"):
     """One .control section for a list of runs (name, cycles, cal, dt, anchor).
 
-    A run with cal set has fb running FB_SLIP slower than the reference, free of it as during band search,
-    and device bypass, which moved 3 of CI's 33 counts by one step. The other runs keep bypass off, because
+    A run with cal set has fb running FB_SLIP slower than the reference, free of it as during band search
+    (trim_fb "free"), or at the reference's period ("synchronous"), or held low ("still"), and device
+    bypass, which moved 3 of CI's 33 counts by one step. The other runs keep bypass off, because
     there it moves t_lsb by about 1 ps (doc/failures/detector.md). The first run keeps the sources' own
     delays and measures the skew of fb against ref at the pins. Every later run puts fb at dt from the pins'
     zero, or from the centre when anchor is "centre", and starts from the integrator state that the run
@@ -239,11 +241,17 @@ def control(runs, vdd, max_step=T_MAX_STEP):
     dt = 0). Skew and centre are kept as variables, because a vector lives only in the plot of its own run.
     """
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set centre = 0"]
+    if trim_fb not in TRIM_FB:
+        raise ValueError(f"trim_fb {trim_fb!r}, not one of {', '.join(TRIM_FB)}")
+    if trim_fb == "still" and runs and runs[0][2]:
+        raise ValueError("fb held still in the first run leaves no edge to measure the skew from")
     for index, (name, cycles, cal, dt, anchor) in enumerate(runs):
-        period = T_REF * (1 + FB_SLIP) if cal else T_REF
+        period = T_REF * (1 + FB_SLIP) if cal and trim_fb == "free" else T_REF
         if index:
             base = "$fb_zero + $centre" if anchor == "centre" else "$fb_zero"
-            lines += [f"let delay_{name} = {base} + {dt:.6e}", f"alterparam tdfb=$&delay_{name}"]
+            lines += [f"let delay_{name} = {base} + {dt or 0.0:.6e}", f"alterparam tdfb=$&delay_{name}"]
+        if trim_fb == "still":
+            lines += [f"alterparam fbrun={0 if cal else 1}"]
         lines += [f"alterparam calv={cal}", f"alterparam tfb={period:.6e}", "reset",
                   f"option bypass={TRIM_BYPASS if cal else 0}"]
         stop = T_FIRST + cycles * T_REF + 1.5e-9
@@ -312,8 +320,10 @@ def end_state(data, vdd):
     return {key: float(np.interp(edge, t, data[f"v(xdet.{key})"])) for key in ("intp", "intn", "cmfb")}
 
 
-def trim_plan():
-    return [("trim", 1 + TRIM_SETTLE + TRIM_CYCLES, 1, None, "pins")]
+def trim_plan(trim_fb="free"):
+    """The trim run, behind a short start run that measures the skew when fb is held still in it."""
+    start = [("start", START_CYCLES, 0, None, "pins")] if trim_fb == "still" else []
+    return start + [("trim", 1 + TRIM_SETTLE + TRIM_CYCLES, 1, None, "pins")]
 
 
 def read_trim(folder, vdd):
@@ -342,6 +352,8 @@ def main():
                         help="scales the largest step, and the step control by its cube, for the step study")
     parser.add_argument("--no-trim", action="store_true",
                         help="the transfer line alone, after a short start run in place of the trim")
+    parser.add_argument("--trim-fb", choices=TRIM_FB, default="free",
+                        help="fb during the trim: free as in band search, at the reference's period, or held low")
     parser.add_argument("--context-schematics", action="store_true",
                         help="the bias and the receiver from analog/, where the netlist holds only the detector's cells")
     args = parser.parse_args()
@@ -367,9 +379,9 @@ def main():
     # A trimmed loop settles near dt = 0 at the pins, so the zero run reads the static error where it is,
     # and the line through the three runs only scales what is left.
     runs = [("zero", 0.0, "pins"), ("late", DT_STEP, "centre"), ("early", -DT_STEP, "centre")]
-    first = [("start", START_CYCLES, 0, None, "pins")] if args.no_trim else trim_plan()
+    first = [("start", START_CYCLES, 0, None, "pins")] if args.no_trim else trim_plan(args.trim_fb)
     plan = first + [(name, RUN_CYCLES, 0, dt, anchor) for name, dt, anchor in runs]
-    spice.run(deck + control(plan, vdd, T_MAX_STEP * args.step_scale), folder, "detector")
+    spice.run(deck + control(plan, vdd, T_MAX_STEP * args.step_scale, args.trim_fb), folder, "detector")
 
     results = {name: read_run(folder / f"{name}.dat", vdd, RUN_DISCARD)[0] for name, _, _ in runs}
     line = transfer_line([results[name]["skew"] for name, _, _ in runs],

@@ -156,10 +156,50 @@ proc nand2 {x a b y wp wn} {
     pin $y [expr {$x + 0.36}] $::band
 }
 
-proc mux {x a b sel selb y} {
-    nand2 $x $a $selb $y.na 0.84 0.84
-    nand2 [expr {$x + 2 * $::pitch}] $b $sel $y.nb 0.84 0.84
-    nand2 [expr {$x + 4 * $::pitch}] $y.na $y.nb $y 0.84 0.84
+# A pass gate: the nfet with its gate contact on top, the pfet with its gate contact below, and their
+# diffusions joined on both sides. A side without a net gets no pin.
+proc pass {x a y on onb} {
+    column $x 0 1.68
+    fet pfet 3.36 $x [pmid 3.36] bot
+    line $x -1 [nmid 1.68] [pmid 3.36]
+    line $x 1 [nmid 1.68] [pmid 3.36]
+    gpin $on $x 1.68
+    ppin $onb $x 3.36
+    if {$a ne ""} {
+        pin $a [expr {$x - 0.36}] $::band
+    }
+    if {$y ne ""} {
+        pin $y [expr {$x + 0.36}] $::band
+    }
+}
+
+# Columns: the select chain, the pass gates of a and b, and the two buffers. Each pass gate takes one
+# select net on its nfet and the other on its pfet, so the nfet gates reach the select nets from below
+# (the .lo pins) and the pfet gates from above.
+proc mux {x a b sel y} {
+    set x1 [expr {$x + $::pitch}]
+    set xa [expr {$x + 2 * $::pitch}]
+    set xb [expr {$x + 3 * $::pitch}]
+    set xf1 [expr {$x + 4 * $::pitch}]
+    set xf2 [expr {$x + 5 * $::pitch}]
+    inv $x $sel $y.sel1 1.68 0.84
+    pin $y.sel1.lo [expr {$x + 0.36}] 2.4
+    inv $x1 $y.sel1.lo $y.sel2 1.68 0.84
+    pin $y.sel2.lo [expr {$x1 + 0.36}] 2.4
+    pass $xa $a "" $y.sel1.lo $y.sel2
+    pass $xb "" $b $y.sel2.lo $y.sel1
+    inv $xf1 $y.x $y.xb 1.68 0.84
+    inv $xf2 $y.xb $y 1.68 0.84
+
+    # The pass node reaches the first buffer on metal2 below the input levels, away from the wiring of
+    # the unselected input, whose edges kick it.
+    set xm [expr {$xa + 0.36}]
+    set yw 3.1
+    bar $::band [expr {$xa + 0.36}] [expr {$xb - 0.36}]
+    via1 $xm [yy $::band]
+    rrect m2 [expr {$xm - 0.07}] $yw [expr {$xm + 0.07}] $::band
+    rrect m2 [expr {$xm - 0.07}] [expr {$yw - 0.07}] [expr {$xf1 + 0.07}] [expr {$yw + 0.07}]
+    rrect m2 [expr {$xf1 - 0.07}] [padY 0.84] [expr {$xf1 + 0.07}] $yw
 }
 
 # Columns: reset (x discharge and precharge), clock (pulse start and precharge), x (pulse end).
@@ -281,8 +321,6 @@ set xout 26.0     ;# right edge of the output levels
 set trunk(vdd) 0.6
 set trunk(ref) 1.2
 set trunk(fb) 1.8
-set trunk(cal) 2.4
-set trunk(calb) 3.0
 set trunk(rst) 11.7
 set trunk(set) 17.9
 
@@ -291,9 +329,11 @@ set trunk(set) 17.9
 array set rowYof {dn 0 mid 11 up 30}
 array set rowSof {dn 1 mid 1 up -1}
 
-foreach {path in mux out outb} {dn fb fbm dn dnb up ref refm up upb} {
+# The ref mux's select chain starts from vss, so that it holds the mux on ref with the same drive on
+# its pass gates as cal's chain gives the fb mux.
+foreach {path a b sel mux out outb} {dn fb ref cal fbm dn dnb up ref fb refm.tie refm up upb} {
     row $path $rowYof($path) [expr {$path eq "up"}]
-    mux 4.2 $in ref cal calb $mux
+    mux 3.0 $a $b $sel $mux
     edge 12.6 $mux rst y$path
     inv 16.8 y$path set$path 1.68 0.84 0
     drive 18.8 y$path $out $outb
@@ -301,10 +341,10 @@ foreach {path in mux out outb} {dn fb fbm dn dnb up ref refm up upb} {
     rails -0.6 26.6 0.45 25.55 3.36
     rpin vdd $trunk(vdd) vdd
 }
+row up $rowYof(up) 1
+rpin refm.tie 2.4 vss
 
 row mid $rowYof(mid) 0
-inv 4.0 cal calb 0.84 0.42
-mux 5.2 fb fb cal cal dummy
 inv 12.6 hold holdb 0.84 0.42
 nand2 13.8 setup setdn bothb 0.84 1.26
 nand2 16.2 setdn setup bothb 0.84 1.26
@@ -324,26 +364,26 @@ set Ld 6.9
 set Le 7.6
 set Lf 8.3
 set Lg 1.2
+set Lh 0.5
 
-connect ref [list up $La dn $La] $trunk(ref) $xport
-connect fb [list dn $Lb mid $La] $trunk(fb) $xport
-# fb's trunk runs on past its last level, so that ref and fb carry the same wire capacitance.
-rect m2 [expr {$trunk(fb) - 0.07}] [expr {$rowYof(mid) + $La}] [expr {$trunk(fb) + 0.07}] 19.6
-connect cal [list up $Lc mid $Lb dn $Lc] $trunk(cal) $xport
-connect calb [list up $Ld mid $Lc dn $Ld] $trunk(calb)
+connect ref [list up $Lc dn $Lc] $trunk(ref) $xport
+connect fb [list dn $Lb up $Lb] $trunk(fb) $xport
+connect cal [list dn $Lh] "" $xport
+connect refm.tie [list up $Lh]
 connect hold [list mid $Ld] "" $xport
 connect rst [list up $Lb mid $La dn $Lb] $trunk(rst)
 connect setup [list up $Le mid $Lf] $trunk(set)
 connect setdn [list dn $Le mid $Le] $trunk(set)
 connect holdb [list mid $Lb]
 connect bothb [list mid $Lc]
-connect dummy.na [list mid $Le]
-connect dummy.nb [list mid $Lf]
 rect m2 [expr {$trunk(vdd) - 0.13}] $H [expr {$trunk(vdd) + 0.13}] [expr {$rowYof(up) - $H}]
 
 foreach {path mux out outb} {dn fbm dn dnb up refm up upb} {
-    connect $mux.na [list $path $Le]
-    connect $mux.nb [list $path $Lf]
+    connect $mux.sel1.lo [list $path $Lg]
+    connect $mux.sel1 [list $path $Ld]
+    connect $mux.sel2.lo [list $path $Lh]
+    connect $mux.sel2 [list $path $Le]
+    connect $mux.xb [list $path $Lf]
     connect $mux [list $path $La]
     connect y$path.x [list $path $Lc]
     connect $out.s1 [list $path $La]
@@ -363,8 +403,8 @@ sky130::subconn_guard_draw
 # PORTS
 set order {ref fb cal hold up upb dn dnb vdd vss}
 set where [list \
-    ref [list $xport [expr {$rowYof(up) - $La}] m3] fb [list $xport $Lb m3] \
-    cal [list $xport $Lc m3] hold [list $xport [expr {$rowYof(mid) + $Ld}] m3] \
+    ref [list $xport [expr {$rowYof(up) - $Lc}] m3] fb [list $xport $Lb m3] \
+    cal [list $xport $Lh m3] hold [list $xport [expr {$rowYof(mid) + $Ld}] m3] \
     up [list $xout [expr {$rowYof(up) - $Le}] m3] upb [list $xout [expr {$rowYof(up) - $Lf}] m3] \
     dn [list $xout $Le m3] dnb [list $xout $Lf m3] \
     vdd [list $trunk(vdd) 15.0 m2] vss [list 13.0 0 m1]]

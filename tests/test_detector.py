@@ -275,6 +275,44 @@ class Deck(unittest.TestCase):
                          [f"option bypass={detector.TRIM_BYPASS}", "option bypass=0", "option bypass=0"])
         self.assertEqual(detector.TRIM_BYPASS, 1)
 
+    def test_fb_during_the_trim(self):
+        def trim_lines(trim_fb):
+            plan = detector.trim_plan(trim_fb) + [("zero", 24, 0, 0.0, "pins")]
+            lines = detector.control(plan, VDD, trim_fb=trim_fb).splitlines()
+            runs, current = [], []
+            for line in lines:
+                current.append(line)
+                if line.startswith("tran "):
+                    runs.append(current)
+                    current = []
+            return runs
+
+        free = trim_lines("free")
+        self.assertEqual(len(free), 2)
+        self.assertIn(f"alterparam tfb={T_REF * (1 + detector.FB_SLIP):.6e}", free[0])
+        self.assertIn(f"alterparam tfb={T_REF:.6e}", free[1])
+        self.assertFalse(any("fbrun" in line for run in free for line in run))
+
+        synchronous = trim_lines("synchronous")
+        self.assertIn(f"alterparam tfb={T_REF:.6e}", synchronous[0])
+        self.assertIn("alterparam calv=1", synchronous[0])
+
+        still = trim_lines("still")
+        self.assertEqual(len(still), 3)
+        self.assertEqual([("alterparam fbrun=1" in run, "alterparam fbrun=0" in run, "alterparam calv=1" in run)
+                          for run in still], [(True, False, False), (False, True, True), (True, False, False)])
+
+    def test_fb_still_needs_a_run_before_the_trim(self):
+        with self.assertRaises(ValueError):
+            detector.control(detector.trim_plan(), VDD, trim_fb="still")
+        with self.assertRaises(ValueError):
+            detector.control(detector.trim_plan(), VDD, trim_fb="slow")
+
+    def test_fb_source_follows_fbrun(self):
+        deck = detector.circuit("header.spice", "cells.spice", VDD)
+        self.assertIn("PULSE(0 {vdd * fbrun} {tdfb}", deck)
+        self.assertRegex(deck, r"\.param .*\bfbrun=1\b")
+
 
 class Recovery(unittest.TestCase):
     def test_count_after_saturation(self):

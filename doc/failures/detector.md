@@ -75,3 +75,50 @@ A small change of the numerics, such as bypass, can move t_lsb by about 1 ps. Th
 - Seen: CI on a clean clone of d1c07c2 gave a static error after the trim of -31.0 and +28.0 ps (mean ± 3σ of ten samples) at slow, against ±25 ps, and -20.0, +19.1 ps at tt and -16.5, +15.9 ps at fast. The counts of the trim run from -110 to +154, while the errors before the trim lie within ±25 ps. Slow sample 10 read 2.1 ps before the trim, counted -108 and was left at -21.5 ps.
 - Cause: not isolated yet. In calibration each cal mux passes ref through the NAND leg that operation leaves idle, so the trim measures an offset that includes the mismatch between the legs, which operation does not see. The merged extraction also draws the samples' mismatch on other devices than the schematic did, so these ten samples are not the schematic's ten.
 - Fix: not done. The muxes must present the same devices to ref in calibration and in operation (signoff/pending, static_error and pfd_cal_mux).
+
+## Static error after the trim at slow: the cal muxes' legs
+
+- Seen: as in the section above, -31.0 and +28.0 ps at slow in CI of d1c07c2, and slow sample 10 left at
+  -21.5 ps by a count of -108.
+- Runs: slow sample 10 on the extraction with the NAND-NAND muxes, each the whole bench as signoff runs
+  it (`python3 bench/detector.py` in a folder of its own, with signoff's start-up file, its header of the
+  sample, seed 10 with MC_MM_SWITCH=1, and the extracted cells as SIGNOFF_NETLIST):
+
+| Run | Count | Untrimmed error (ps) | Static error (ps) | t_lsb (ps) |
+|---|---|---|---|---|
+| CI, fb free during the trim | -108 | 2.1 | -21.5 | |
+| fb held low during the trim (`--trim-fb still`) | -108 | 2.31 | -21.37 | 53.68 |
+| roles of the mux legs swapped in the extracted netlist | 0 | 28.60 | 28.20 | 56.11 |
+
+- Cause: with fb held still the count did not move, so fb's switching is not what moved this sample's
+  trim. With the legs swapped, the select gates and the inputs of the a and b legs traded places in the
+  extracted netlist, which keeps every device's mismatch, and operation took the offset that the trim had
+  seen before. The legs differ by about 24 ps in this sample, and the trim measured the calibration legs.
+- Fix: pass-gate muxes, whose buffers and edge cells are the same in both modes (doc/failures/pfd.md).
+  The bench keeps `--trim-fb` (free, synchronous or still) for runs like these, and free is the logic's.
+
+The attempts, each on the extraction at slow (`make extract`, then `nice -n 10 signoff sim
+signoff/ligclk.toml detector --corner slow --samples 10 -j 2`), with the mismatch of the samples drawn
+again because the PFD holds other devices:
+
+| Attempt | Change | Static error (ps) | t_lsb (ps) |
+|---|---|---|---|
+| 1 | pass gates of 0.84/1.68 um, select chains | 1.78, 2.50, 0.02, 4.02, 4.65 in samples 1 to 5 (run stopped there) | 46.43 to 49.06 in those samples |
+| 2 | pass gates of 1.68/3.36 um, pass node on metal2 | 3.00 to 7.99 in ten samples, +0.42 and +9.16 as mean ± 3σ; 5.14 nominal | 48.83 to 53.04 in the samples; 50.24 nominal |
+
+Attempt 1 was stopped because t_lsb fell below its window in the samples, which the kick of the unselected input
+into the pass node explains (doc/failures/pfd.md). Attempt 2 meets static_error at slow with a margin of
+about 16 ps, and its counts run from -122 to +106.
+
+- The static error now has a mean of 4.8 ps and a sigma of 1.46 ps. The PFD alone shows a difference
+  between the modes of about that size: `signoff sim signoff/ligclk.toml pfd -j 1` reads pfd_diff_0_ps of
+  -5.43 ps in operation and pfd_cal_mismatch_ps of -1.62 ps in calibration at slow, against -0.7 and
+  0.25 ps with the NAND muxes. The cause is not isolated. One candidate is the 0.67 fF more wiring that
+  ref carries than fb in the cell, which the larger pass gates' load on the inputs may weigh more.
+- The error before the trim now reads -37.5 and +47.9 ps as mean ± 3σ (sigma 14.2 ps), against errors
+  within ±25 ps in CI of d1c07c2. The buffers behind the pass gates see a slower edge, which likely lets
+  their mismatch move it more (not run apart). The trim removes it, and the largest count of the ten
+  samples, -122, is under half of the count's range of ±256.
+- For attempt 2, `signoff run signoff/detector.toml -j 2` reads t_lsb of 49.06, 51.22 and 50.61 ps at tt,
+  slow and fast, so t_lsb_extracted misses at tt by 0.94 ps (doc/failures/pfd.md). The ten samples at tt
+  and fast and the pending row pfd_cal_mux (tt sample 2, fb free against synchronous) were not rerun.

@@ -8,39 +8,53 @@ generators, one single-finger device for every transistor of the schematic. The 
 
 - The cell is three rows of device columns at a 1.2 um pitch. A column is a pfet above an nfet with one
   poly gate, and every row has its vss rail over a p+ tap strip and its vdd rail over an n+ tap strip.
-- The bottom row is the fb path: the fb mux (three NAND2 gates), the edge cell xdn, the reset tap xtapdn
-  and the output driver xdrvdn. The top row is the ref path with the same gates in the same places, drawn
-  upside down, so the two paths are mirror images about the middle of the cell.
-- The middle row holds the shared gates: the cal inverter, the dummy mux, the hold inverter, xbotha and
-  xbothb side by side, and the reset NAND (xrstp, xrstph, xrstn, xrstnh) at the right.
+- The bottom row is the fb path: the select chain from cal (two inverters), the fb mux's two pass gates
+  and two buffer inverters, the edge cell xdn, the reset tap xtapdn and the output driver xdrvdn. The top
+  row is the ref path with the same gates in the same places, drawn upside down, so the two paths are
+  mirror images about the middle of the cell. Its select chain starts from vss, which a pin on the rail
+  beside it gives.
+- A pass gate is one column with two gates: the nfet's gate contact on top of it, the pfet's below it, and
+  a metal1 line on each side joining the two diffusions. The nfet gates reach their select nets from below
+  the row's devices and the pfet gates from above them, because the two pass gates of a mux take the
+  select nets in opposite order.
+- The middle row holds the shared gates: the hold inverter, xbotha and xbothb side by side, and the reset
+  NAND (xrstp, xrstph, xrstn, xrstnh) at the right.
 - ref, fb, cal and hold enter on the left edge on metal3. up and upb (top) and dn and dnb (bottom) leave on
   the right edge on metal3, so the gm cells can sit to the right of the cell.
 - Metal1 stays inside the gates. Every other connection rises from a via1 pin on metal2 to a metal3 track
-  of its net, and metal2 trunks in the gaps between gates join the rows: ref, fb, cal and calb on the left,
-  rst between the muxes and the edge cells, setup and setdn between the taps and the drivers.
+  of its net, and metal2 trunks in the gaps between gates join the rows: ref and fb on the left, rst
+  between the muxes and the edge cells, setup and setdn between the taps and the drivers. cal stays in the
+  bottom row.
+- The pass node of each mux (between its pass gates and the first buffer) runs on metal2 below the input
+  tracks, clear of the unselected input's wiring.
 - The edge cell's output (yup, ydn) reaches the tap's gate on metal1 and the driver's first gate by a 2 um
   metal2 jump, because it times the reset.
 
 ## Matching
 
-- Each net of the ref path has the same wiring as its fb twin, mirrored. The fb trunk runs 4 um past its
-  last track, because the ref trunk spans both path rows and would otherwise give ref the larger load.
+- Each net of the ref path has the same wiring as its fb twin, mirrored. ref and fb each feed a pass gate
+  in both path rows, so their trunks span the same rows.
 - The extracted wiring of the sign-off run below, summed over every capacitor on the net (to ground and
   to other nets), is:
 
-| Net pair | ref side (fF) | fb side (fF) | Schematic estimate (fF) |
-|---|---|---|---|
-| ref / fb | 9.37 | 9.24 | none |
-| refm / fbm | 3.89 | 3.89 | 2 |
-| yup / ydn | 4.11 | 4.10 | 1 |
-| setup / setdn | 7.04 | 7.12 | none |
-| up / dn | 2.98 | 2.98 | none |
-| upb / dnb | 2.59 | 2.59 | none |
+| Net pair | ref side (fF) | fb side (fF) |
+|---|---|---|
+| ref / fb | 10.22 | 9.55 |
+| pass node x | 4.66 | 4.64 |
+| buffer node xb | 3.43 | 3.43 |
+| refm / fbm | 3.49 | 3.50 |
+| yup / ydn | 4.11 | 4.10 |
+| setup / setdn | 7.04 | 7.12 |
+| up / dn | 2.98 | 2.98 |
+| upb / dnb | 2.59 | 2.59 |
+| select nets on / calb | 5.66 | 5.72 |
+| select nets onb / calp | 4.85 | 4.75 |
 
-- rst carries 9.95 fF against its estimate of 3 fF, because its trunk runs from the middle row to both edge
-  cells, about 10 um each way. The dummy mux output has 1.88 fF against 2 fF.
-- The extracted loads are above the schematic's estimates on refm, fbm, yup, ydn and rst. The detector
-  bench has not been run with this extraction.
+- ref carries 0.67 fF more than fb, because its track in the fb row runs to the second pass gate.
+- The unselected input couples 1.12 fF into each pass node (fb into the ref mux's, ref into the fb mux's),
+  mostly across the pass gate's own two diffusion lines. Its edges kick the pass node, which raises the
+  detector's gain near zero phase error (doc/failures/pfd.md).
+- rst carries 9.52 fF, because its trunk runs from the middle row to both edge cells, about 10 um each way.
 
 ## Wells and guard ring
 
@@ -53,13 +67,13 @@ generators, one single-finger device for every transistor of the schematic. The 
 
 ## Verification
 
-`nice -n 19 signoff run signoff/detector.toml --only drc,lvs,pex --out build/run/layout-pfd/signoff` gives
-for pfd:
+`make extract` and `nice -n 10 signoff run signoff/detector.toml -j 2 --out build/cal-detector` give for
+pfd:
 
 | Check | Result |
 |---|---|
 | drc | no violation (KLayout deck and Magic's full rules) |
-| lvs | 88 devices and 10 ports match |
-| pex | 184.9 fF and 0 resistors of wiring |
+| lvs | 74 devices and 10 ports match |
+| pex | 170.2 fF and 0 resistors of wiring |
 
 `signoff extract signoff/detector.toml pfd` writes build/extracted/pfd.spice from the same layout.
