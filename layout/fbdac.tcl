@@ -134,7 +134,7 @@ for {set i 0} {$i < 34} {incr i} {
     } else {
         set name xnd$i
     }
-    mos $name nfet $x $nrow top w [expr {$i < 5 ? 2.03 : 2}] l 1
+    mos $name nfet $x $nrow top w [expr {$i < 5 ? 2.03 : 2}] l [expr {$i < 5 ? 0.96 : 1}]
     set gate [expr {$nrow + 1.275}]
     if {$i == 5 || $i == 33} {
         rect m1 [expr {$x - 0.76}] [expr {$gate - 0.42}] [expr {$x - 0.2}] [expr {$gate + 0.115}]
@@ -164,7 +164,7 @@ for {set i 0} {$i < 34} {incr i} {
     } else {
         set name xpd$i
     }
-    mos $name pfet $x $prow bottom w [expr {$i < 5 ? 4.06 : 4}] l 1
+    mos $name pfet $x $prow bottom w [expr {$i < 5 ? 4.06 : 4}] l [expr {$i < 5 ? 0.96 : 1}]
     set gate [expr {$prow - 2.32}]
     if {$i == 5 || $i == 33} {
         rect m1 [expr {$x - 0.76}] [expr {$gate - 0.115}] [expr {$x - 0.2}] [expr {$gate + 0.42}]

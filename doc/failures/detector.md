@@ -122,3 +122,9 @@ about 16 ps, and its counts run from -122 to +106.
 - For attempt 2, `signoff run signoff/detector.toml -j 2` reads t_lsb of 49.06, 51.22 and 50.61 ps at tt,
   slow and fast, so t_lsb_extracted misses at tt by 0.94 ps (doc/failures/pfd.md). The ten samples at tt
   and fast and the pending row pfd_cal_mux (tt sample 2, fb free against synchronous) were not rerun.
+
+Attempt 3 keeps attempt 2's PFD and moves t_lsb back into its window from the feedback source: its five
+feed units are 4 % shorter (l = 0.96 µm), about 4 % more feedback charge, with the width and pitch of the
+row unchanged (wider units broke the metal1 spacing of the row). `make extract` and `signoff run
+signoff/detector.toml -j 3` ended SIGNOFF PASS with t_lsb_extracted at 51.39, 53.66 and 51.14 ps at tt,
+slow and fast.

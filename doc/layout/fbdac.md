@@ -8,6 +8,8 @@ The feedback source is drawn by layout/fbdac.tcl from the kit's device generator
 - The sink's nfets form the lower row and the source's pfets the upper row, 34 units each at a pitch of
   1.9 um. From the left, each row holds the five feed units (xpfeed below, xnfeed above), a dummy, the 27
   mirror units and a dummy. The steering switches sit at the right end, pfets above nfets.
+- The feed units are 2.03 and 4.06 µm wide and 0.96 µm long against the mirror units' 2 and 4 µm by 1 µm.
+  Their length sets the feedback charge, because a wider unit breaks the row's metal1 spacing at this pitch.
 - The nfet gate contacts face up and the pfet gate contacts face down, so both gate buses run in the channel
   between the rows: ng and nbias on the lower track, pg and pbias on the upper one. Each feed group's drains
   cross to the other row's bus on second metal just right of the feed units.
