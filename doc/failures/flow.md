@@ -57,3 +57,11 @@
 - Open: `signoff sim signoff/ligclk.toml flow --corner tt --out build/flow-sim` stopped the bench after 20
   minutes, in detailed routing, and measured none of its rows. No faster setting was run. Cell padding, to
   ease pin access and the first iterations, was not tried.
+
+## Flow starved in the sign-off
+
+- Seen: in a whole `signoff run signoff/ligclk.toml`, which starts every run at once (load 44 on 8 cores),
+  the flow's synthesis had run 5 minutes 40 seconds at 3 % of a core, against 48 seconds alone.
+- Cause: flow/run.sh ran ORFS at nice 10, below the lock runs and the block benches at nice 5, so it got
+  almost no CPU until the simulations ended and would have passed its 100-minute limit.
+- Fix: the flow runs at normal priority on its two cores.
