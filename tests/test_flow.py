@@ -149,9 +149,6 @@ class MeasureTest(unittest.TestCase):
                 report.measure(folder)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class RoutedRecordTest(unittest.TestCase):
     def write(self, text):
@@ -187,3 +184,7 @@ class RoutedRecordTest(unittest.TestCase):
                      "logic_power_mw = 0\narea_um2 = 1\n", "logic_power_mw = nan\narea_um2 = 1\n"):
             with self.subTest(text=text), self.assertRaises(report.ReportError):
                 report.read_record(self.write(text))
+
+
+if __name__ == "__main__":
+    unittest.main()
