@@ -126,6 +126,28 @@ signoff/pending and its CPU time. Tools: ngspice 45 with d_cosim, Magic, Netgen,
 OpenSTA, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Python 3.11 with numpy, scipy, python-control, matplotlib and cocotb (requirements.txt), and the
 sky130A kit under $PDK_ROOT.
 
+### A new user's run
+
+The two commands were run as a new user would run them, on a fresh clone with an empty HOME, `make test`
+first, with nothing set up beforehand:
+
+    git clone <repository> ligclk && cd ligclk
+    HOME=$(mktemp -d) make test
+    HOME=$(mktemp -d) make lock
+
+| Clone | `make test` | `make lock` |
+|---|---|---|
+| d8d04f1 | pip install, 479 unit tests OK, logic bench 0 failures and 0 unknown outputs, d_cosim check and stand-in checks passed, exit 0 | built and extracted the six cells, then the tt lock run: held_cycles 78, lock_cycle 32, tie_pp 42.31 ps (row missed), ref_spur -52.79 dBc, power 5.244 mW, agreement not measured; exit 2 |
+| b392caa | pip install, 552 unit tests OK, logic bench 0 failures and 0 unknown outputs, d_cosim check and stand-in checks passed, exit 0 | the same build, then the tt lock run: held_cycles 78, lock_cycle 32, tie_pp 14.2 ps, ref_spur -65.72 dBc, power 7.155 mW with the routed logic, step_error_pct 29.95 % (row agreement missed); exit 2 |
+
+Both commands install the Python packages first, and pip warns that it runs as root, which is harmless here.
+`make lock` exits non-zero whenever a row misses, because `signoff sim` does, so its status says whether the
+tt lock run meets its rows. `signoff sim` writes "met on the schematic" beside every row, even where the six
+detector cells are simulated from their extraction; its last line names the cells that stayed schematics.
+The two commands together took 55 minutes of wall time on the clone of d8d04f1 and 75 minutes on the clone of
+b392caa, each run at nice 19 beside other runs. b392caa has the settled ring start and the routed logic power
+but not yet the pass-gate cal muxes.
+
 ## The lock run
 
 The lock run (`bench/loop.py`, bench `loop`) is in the two-run form of the specification, because the whole
