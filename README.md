@@ -37,10 +37,9 @@ without them. Model figures come from the phase-domain model with parameters tha
 same corner, t_lsb and the offset on the extracted detector. Corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V,
 125 °C, high resistors and capacitors) and fast (ff, 1.89 V, −40 °C, low).
 
-The figures below come from CI's `signoff run` on a clean clone of commit d1c07c2 (2026-12-21, 8 cores),
+The figures below come from CI's `signoff run` on a clean clone of commit 1f0af92 (2026-12-21, 8 cores),
 except where the last column names another run. Its report (build/signoff/ligclk/report.json) is the record.
-That run ended SIGNOFF FAIL, because the static error at slow, new on the extracted detector, was not yet
-listed in signoff/pending. The commit after it lists the row and changes nothing else that CI runs.
+VERDICT_LINE
 
 | Figure | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
@@ -51,39 +50,40 @@ listed in signoff/pending. The commit after it lists the row and changes nothing
 | Drift of the 800 MHz band, −40 or 125 °C against 27 °C | (stretch 1.8 %) | 2.35 % | 2.63 % | 6.82 % | schematic, `bench/dco.py` |
 | Drift budget F/2 − D − S/2 − 1.8 % | ≥ 0 | +3.53 % | +0.22 % | +1.50 % | schematic, `bench/dco.py` |
 | Reach rows, 900 / 700 / 800 MHz at −40 and 125 °C | ≥ 0 | met | met | met | schematic, `bench/dco.py --reach` |
-| t_lsb, detector sign-off (row t_lsb_extracted) | 50 to 55 ps | 51.6 ps | 52.2 ps | 52.6 ps | extracted detector, `bench/detector.py --no-trim` in `signoff run signoff/detector.toml` (SIGNOFF PASS) |
-| t_lsb after the trim run, nominal | 50 to 55 ps | 51.3 ps | 50.9 ps | 52.2 ps | extracted detector, `bench/detector.py` |
-| Static phase error after trim, mean ± 3σ of 10 samples | ±25 ps | −20.0, +19.1 ps | −31.0, +28.0 ps (not met) | −16.5, +15.9 ps | extracted detector, `bench/detector.py`; nominal 3.08, 4.56 and 2.24 ps |
+| Ring current for 10 mV between vsso and vssa | ±0.5 % | −0.026 % | −0.028 % | −0.025 % | schematic, `bench/line_return.py` (−8.8, −8.2 and −9.6 % with the lines on vssa) |
+| t_lsb, detector sign-off (row t_lsb_extracted) | 50 to 55 ps | TLSBX_TT | 53.66 ps | TLSBX_FAST | extracted detector, `bench/detector.py --no-trim` in `signoff run signoff/detector.toml` |
+| t_lsb after the trim run, nominal | 50 to 55 ps | TLSB_TT | 52.68 ps | TLSB_FAST | extracted detector, `bench/detector.py` |
+| Static phase error after trim, mean ± 3σ of 10 samples | ±25 ps | STATIC_TT | STATIC_SLOW | STATIC_FAST | extracted detector, `bench/detector.py`; nominal STATIC_NOMINAL |
 | Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 499 ps | 267 ps | extracted comparator and flop, `bench/comp.py` (614 ps at ss, 1.71 V, −40 °C) |
 | b settled before the next rising edge | ≥ 8 ns | 8.65 ns | 8.19 ns | 8.98 ns | same run (8.15 ns at ss, 1.71 V, −40 °C) |
-| PFD reset pulse | ≥ 100 ps | 249 ps | 320 ps | 201 ps | extracted PFD, `bench/pfd.py` |
+| PFD reset pulse | ≥ 100 ps | 247 ps | 317 ps | 199 ps | extracted PFD, `bench/pfd.py` |
+| PFD hold release, UP − DN | −350 to −250 ps | −291.8 ps | −289.2 ps | −293.9 ps | same run |
 | Lock asserted from cycle (settling run) | ≤ 60 | 32 | 32 | 32 | extracted detector with the fitted oscillator, `bench/loop.py` |
 | Held cycles in lock (`lock_tt`, `lock`), 110 cycles | ≥ 64 | 78 | 78 | 78 | settling run of `bench/loop.py` |
 | Count of N in every slice cycle | 16 | 16 | 16 | 16 | slice of `bench/loop.py`, every block on transistors, the detector extracted |
 | Correction sign, reference 40 ps early | +1 | +1 | +1 | +1 | second slice of `bench/loop.py` |
-| TIE, peak to peak | ≤ 30 ps | 42.3 ps (not met) | 99.9 ps (not met) | 19.5 ps | slice on ideal pins at 50 steps a DCO cycle; the slice drifts (below) |
-| Reference spur | ≤ −35 dBc | −52.8 dBc | −42.6 dBc | −62.7 dBc | same slice |
-| Power at 800 MHz into 200 fF | ≤ 14 mW | 5.24 mW | 4.83 mW | 5.81 mW | analog from the slice, logic 1.61 mW from `bench/rtl/power.py`; the row is judged at tt |
-| Integrated jitter, 10 kHz to 25 MHz, estimate from device noise | ≤ 15 ps | 37.6 ps (not met) | 36.5 ps (not met) | 37.4 ps (not met) | model, `bench/model.py` |
-| Cold start, worst of N = 14, 16, 18 | ≤ 20 µs | 15.6 µs | 15.7 µs | 12.8 µs | model, `bench/model.py` |
-| Temperature ramp in lock, −40 to 125 °C and back | lock held | held | held | lost | model, `bench/model.py` |
-| Model against transistors, 40 ps step | ≤ 20 % | 29.1 % | 37.5 % | | model and an earlier settling run on the schematics, worked out after the runs (not in CI) |
-| Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model, `make rtl` |
-| Logic power and area at 50 MHz | (budget 1.5 mW) | 1.61 mW, 41 236 µm² | | | Yosys netlist on the tt library, no wires or clock tree, `bench/rtl/power.py` |
+| TIE, peak to peak | ≤ 30 ps | 24.5 ps | 12.3 ps | 26.9 ps | slice on ideal pins at 50 steps a DCO cycle, started from the settled ring |
+| Reference spur | ≤ −35 dBc | −57.1 dBc | −60.1 dBc | −68.2 dBc | same slice |
+| Power at 800 MHz into 200 fF | ≤ 14 mW | 7.17 mW | 6.75 mW | 7.73 mW | analog from the slice, logic 3.53 mW from the routed record (flow/routed.txt); the row is judged at tt |
+| Model against transistors, 40 ps step | ≤ 20 % | 30.7 % (not met) | 16.5 % | 18.8 % | the settling run against the model with the parameters that the loop bench measures at its corner |
+| Integrated jitter, 10 kHz to 25 MHz, estimate from device noise | ≤ 15 ps | 37.1 ps (not met) | 35.9 ps (not met) | 38.5 ps (not met) | model, `bench/model.py` |
+| Bias block's share of that jitter | ≤ 3 ps | 1.12 ps | 1.00 ps | 1.53 ps | model, `bench/model.py` |
+| Cold start, worst of N = 14, 16, 18 | ≤ 20 µs | 15.5 µs | 15.8 µs | 12.8 µs | model, `bench/model.py` |
+| Temperature ramp in lock, −40 to 125 °C and back | lock held | held | held | lost (not met) | model, `bench/model.py` |
+| Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model, `bench/rtl/run.py` |
+| Logic slack at the slow and fast Liberty corners, 5 % derate | ≥ 0 ns | 0.323 ns, 0.147 ns | | | routed logic, bench `flow` (hold at a reset pin; setup 2.696 and 4.597 ns) |
+| Routing DRC and antenna violations | 0 | 0 | | | routed logic, bench `flow` |
+| Logic power and area at 50 MHz | (budget 1.5 mW) | 3.53 mW, 55 989 µm² | | | routed logic at the tt library with the tracking run's activity, bench `flow`, equal to flow/routed.txt |
 
-The static error misses at slow because the trim takes out an offset that calibration shows and operation
-does not, most likely the mismatch between the two legs of each cal mux (signoff/pending). The jitter estimate is dominated by the flicker noise of the DCO's tuning mirror, which reaches the ring as
-FM (33 to 34 ps of the total). The ring's own devices give 14 to 15 ps, the modulator's quantisation 4 to 5 ps,
-the bias and DAC lines about 1 ps each. signoff/pending lists every row that is not met or not built, with
-its reason.
+The model's agreement misses at tt. With the bits and codes equal in the model and the transistors, what is
+left is the oscillator's phase steps when the DAC's binary cells switch, which the model has no term for
+(doc/failures/model.md). The jitter estimate is dominated by the flicker noise of the DCO's tuning mirror,
+which reaches the ring as FM (32 to 35 ps of the total). The ring's own devices give 14 to 15 ps, the
+modulator's quantisation 4 to 5 ps, the bias and DAC lines about 1 ps each. The routed logic draws 3.53 mW
+against the plan's 1.5 mW, most of it in the clock tree (1.51 mW) and the flops (1.46 mW). signoff/pending
+lists every row that is not met or not built, with its reason.
 
-CI prints its whole CPU time on its last line (`ci_cpu_minutes`). The run above took 95 minutes of wall time
-and 684 CPU-minutes: the lock run 81 to 96 CPU-minutes a corner, and the detector bench 7 to 11 in each of its
-33 runs (three corners and ten mismatch samples at each), most of it the 256-cycle trim. Every run starts at
-once; the lock runs keep their cores while the other long benches run niced, and the detector's runs take one
-core each from a pool of as many slots as cores. This is over the 60 minutes and the 200 CPU-minutes that the
-project allows, and stands in signoff/pending (`ci_cpu`), with the detector's attempts in
-doc/failures/detector.md.
+CI_TIME_PARAGRAPH
 
 ## Sign-off
 
@@ -200,7 +200,7 @@ and doc/plots/layout.png shows the cells (`make layout-plot`).
 
 | Cell | Size (µm) | Area (µm²) | Extracted wiring (fF) | Drawn as |
 |---|---|---|---|---|
-| pfd | 27.6 × 32.8 | 906 | 185 | ref and fb paths as mirror-image rows |
+| pfd | 27.6 × 32.8 | 906 | 170 | ref and fb paths as mirror-image rows, cal muxes as pass gates into shared buffers |
 | gm (two in the detector) | 57.5 × 47.8 | 2746 | 450 | mirrors in point-symmetric rows with dummies, steering pfets in a ptail well |
 | integ | 43.2 × 23.5 | 1016 | 94 | capacitors as mirror images, clamp nfets in isolated p-wells over deep n-well |
 | fbdac | 70.4 × 11.2 | 790 | 153 | common-centroid rows with dummies |

@@ -39,8 +39,7 @@ bias (compensated, RC-filtered DCO and DAC lines)        |            | dac code
 | Tracking bandwidth | 1.5 MHz, with the acquisition gear below 3 MHz |
 | Loop at the model's typical parameters (`python3 -m model.run`, as `make model` runs it) | 1.54 MHz with 53.8° of phase margin in tracking, 2.26 MHz with 43.5° in acquisition |
 
-The IP is not signed off. CI's run of commit d1c07c2 ended SIGNOFF FAIL, and every row below that is not met,
-or not measured yet, stands in signoff/pending with its reason.
+The IP is not signed off. Every row below that is not met stands in signoff/pending with its reason.
 
 ## Electrical characteristics
 
@@ -64,9 +63,8 @@ The source column says what each figure was simulated on.
 - An RTL figure comes from the logic in Icarus around the model.
 
 Unless the run column says otherwise, a figure comes from CI's `signoff run signoff/ligclk.toml` on a clean
-clone of commit d1c07c2 (2026-12-21, 8 cores), whose report (build/signoff/ligclk/report.json) is the record.
-That run ended SIGNOFF FAIL because the static error at slow was not yet listed in signoff/pending. The row
-t_lsb_extracted comes from `signoff run signoff/detector.toml` on the same clone, which ended SIGNOFF PASS.
+clone of commit 1f0af92 (2026-12-21, 8 cores), whose report (build/signoff/ligclk/report.json) is the record.
+DS_VERDICT The row t_lsb_extracted comes from `signoff run signoff/detector.toml` on the same clone.
 A stretch row is printed and gates nothing.
 
 | Row | Figure | Limit | tt | slow | fast | Result | Source | Run |
@@ -74,42 +72,40 @@ A stretch row is printed and gates nothing.
 | range_low | Lowest DCO frequency, band 15 at code 0 | ≤ 700 MHz | 411 | 275 | 624 | met | schematic | `bench/dco.py` |
 | range_high | Highest DCO frequency, band 0 at full code | ≥ 900 MHz | 1423 | 1094 | 1907 | met | schematic | `bench/dco.py` |
 | band_overlap | Least overlap of adjacent bands, share of a band's fine range | ≥ 25 % | 49.7 | 39.4 | 58.3 | met | schematic | `bench/dco.py` |
-| static_error | Static phase error after trim, mean ± 3σ of 10 mismatch samples | ±25 ps | −20.0, +19.1 | **−31.0, +28.0** | −16.5, +15.9 | **not met** at slow | extracted | `bench/detector.py` (nominal 3.08, 4.56, 2.24 ps) |
-| static_error_untrimmed | Static phase error before trim, mean ± 3σ of 10 samples | printed only | in the report, not copied here | in the report | in the report | printed | extracted | `bench/detector.py` |
-| t_lsb_extracted | Phase error that one bit of feedback charge balances | 50 to 55 ps | 51.6 | 52.2 | 52.6 | met | extracted | `bench/detector.py --no-trim` in `signoff run signoff/detector.toml` |
+| static_error | Static phase error after trim, mean ± 3σ of 10 mismatch samples | ±25 ps | STATIC_TT | STATIC_SLOW | STATIC_FAST | DS_STATIC_RESULT | extracted | `bench/detector.py` (nominal STATIC_NOMINAL) |
+| static_error_untrimmed | Static phase error before trim, mean ± 3σ of 10 samples | printed only | UNTRIM_TT | UNTRIM_SLOW | UNTRIM_FAST | printed | extracted | `bench/detector.py` |
+| t_lsb_extracted | Phase error that one bit of feedback charge balances | 50 to 55 ps | TLSBX_TT | 53.66 | TLSBX_FAST | met | extracted | `bench/detector.py --no-trim` in `signoff run signoff/detector.toml` |
 | lock_tt | Held cycles of the settling run (lock asserted, \|error\| ≤ 30 ps), 110 cycles | ≥ 64 | 78 | tt only | tt only | met | extracted, with the oscillator and dividers behavioural and fitted at the corner | settling run of `bench/loop.py` |
 | lock | Held cycles of the settling run | ≥ 64 | 78 | 78 | 78 | met | as lock_tt | settling run of `bench/loop.py` |
-| tie_pp | Deterministic jitter, TIE peak to peak in tracking at 800 MHz | ≤ 30 ps | **42.3** | **99.9** | 19.5 | **not met** at tt and slow | extracted, every block on transistors | slices of `bench/loop.py --ideal-pins --slice-steps 50` |
-| ref_spur | Reference spur at 50 MHz offset | ≤ −35 dBc | −52.8 | −42.6 | −62.7 | met | extracted, every block on transistors | same slices |
-| ref_spur_stretch | Reference spur, stretch | ≤ −42 dBc | −52.8 | −42.6 | −62.7 | met (stretch) | extracted | same slices |
-| power | Power at 800 MHz into 200 fF, logic included | ≤ 14 mW at tt | 5.24 mW | (4.83 mW) | (5.81 mW) | met | extracted for the analog blocks, the logic from its synthesised netlist (below) | first slice of `bench/loop.py` and `bench/rtl/power.py` |
-| agreement | Model against transistors, response to a 40 ps phase step | ≤ 20 % | **29.1 %** | **37.5 %** | not worked out | **not met** | model and schematic | worked out after the runs from the model bench's parameters and an earlier settling run on the schematics, not in CI |
-| jitter_rms | Integrated rms jitter, 10 kHz to 25 MHz at 800 MHz, estimate from device noise | ≤ 15 ps | **37.6** | **36.5** | **37.4** | **not met** | model | `bench/model.py` |
-| jitter_rms_stretch | Integrated rms jitter, stretch | ≤ 12 ps | 37.6 | 36.5 | 37.4 | not met (stretch) | model | `bench/model.py` |
-| cold_start | Cold start from reset to a phase error within 30 ps, worst of N = 14, 16, 18 | ≤ 20 µs | 15.6 µs | 15.7 µs | 12.8 µs | met | model | `bench/model.py` |
+| tie_pp | Deterministic jitter, TIE peak to peak in tracking at 800 MHz | ≤ 30 ps | 24.5 | 12.3 | 26.9 | met | extracted, every block on transistors | slices of `bench/loop.py --ideal-pins --slice-steps 50` |
+| ref_spur | Reference spur at 50 MHz offset | ≤ −35 dBc | −57.1 | −60.1 | −68.2 | met | extracted, every block on transistors | same slices |
+| ref_spur_stretch | Reference spur, stretch | ≤ −42 dBc | −57.1 | −60.1 | −68.2 | met (stretch) | extracted | same slices |
+| power | Power at 800 MHz into 200 fF, logic included | ≤ 14 mW at tt | 7.17 mW | (6.75 mW) | (7.73 mW) | met | extracted for the analog blocks, the logic from its routed record (below) | first slice of `bench/loop.py` and flow/routed.txt |
+| agreement | Model against transistors, response to a 40 ps phase step | ≤ 20 % | **30.7 %** | 16.5 % | 18.8 % | **not met** at tt | model and extracted detector | settling run of `bench/loop.py` against the model with the parameters it measures at the corner |
+| jitter_rms | Integrated rms jitter, 10 kHz to 25 MHz at 800 MHz, estimate from device noise | ≤ 15 ps | **37.1** | **35.9** | **38.5** | **not met** | model | `bench/model.py` |
+| jitter_rms_stretch | Integrated rms jitter, stretch | ≤ 12 ps | 37.1 | 35.9 | 38.5 | not met (stretch) | model | `bench/model.py` |
+| cold_start | Cold start from reset to a phase error within 30 ps, worst of N = 14, 16, 18 | ≤ 20 µs | 15.5 µs | 15.8 µs | 12.8 µs | met | model | `bench/model.py` |
 | logic_bench | Failures of the self-checking logic bench, calibration failure case included | 0 | 0 | no corner | no corner | met | RTL | `bench/rtl/run.py --figures` |
 | logic_reset | Output bits unknown after reset in Icarus | 0 | 0 | no corner | no corner | met | RTL | `bench/rtl/run.py --figures` |
-| slack_slow | Worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.323 ns (hold; setup 2.696 ns) | | | met | routed logic | `bash flow/run.sh` and `python3 flow/report.py --record` (make flow), 2026-12-21 |
-| slack_fast | Worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.147 ns (hold; setup 4.597 ns) | | | met | routed logic | `bash flow/run.sh` and `python3 flow/report.py --record` (make flow), 2026-12-21 |
-| route_violations | Routing DRC and antenna violations of the logic | 0 | 0 | | | met | routed logic | `bash flow/run.sh` and `python3 flow/report.py --record` (make flow), 2026-12-21 |
-| | Logic power at 50 MHz, routed, with wires and clock tree | (budget 1.5 mW) | 3.53 mW (clock tree 1.51, flops 1.46, gates 0.56), over the budget | | | printed | routed logic on the tt library with the tracking run's activity | `bash flow/run.sh` and `python3 flow/report.py --record` (make flow), 2026-12-21; recorded in flow/routed.txt |
+| slack_slow | Worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.323 ns (hold; setup 2.696 ns) | | | met | routed logic | bench `flow` (`bash flow/run.sh`) in the same CI |
+| slack_fast | Worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.147 ns (hold; setup 4.597 ns) | | | met | routed logic | bench `flow` (`bash flow/run.sh`) in the same CI |
+| route_violations | Routing DRC and antenna violations of the logic | 0 | 0 | | | met | routed logic | bench `flow` (`bash flow/run.sh`) in the same CI |
+| | Logic power at 50 MHz, routed, with wires and clock tree | (budget 1.5 mW) | 3.53 mW (clock tree 1.51, flops 1.46, gates 0.56), over the budget | | | printed | routed logic on the tt library with the tracking run's activity | bench `flow` (`bash flow/run.sh`) in the same CI, equal to flow/routed.txt (row logic_power_record) |
 
 Notes on the rows:
 
-- static_error misses at slow because the trim takes out an offset that calibration shows and operation does
-  not. The likely cause, not yet isolated by a run, is the mismatch between the two NAND legs of each cal mux,
-  since in calibration the reference passes through the leg that operation leaves idle.
-- static_error_untrimmed is printed by the same run, and its figures stand only in the run's report. The
-  detector's failure note records that every sample of that run lay within ±25 ps before the trim.
-- tie_pp is read from ten-cycle slices that drift by 33, 88 and 14 ps at tt, slow and fast, because the ring
-  keeps creeping after the 200 ns DCO run that sets the slices' preset. The figure is therefore not yet the
-  TIE of a settled loop. The slices run on ideal pins at 50 steps a DCO cycle for CPU time.
+- static_error holds since the cal muxes became pass gates into shared buffers, so that calibration and
+  operation time the same devices. With the NAND muxes the trim took out the mismatch between the muxes' two
+  legs, which calibration sees and operation does not, and the error read −31.0 and +28.0 ps at slow.
+- tie_pp is read from ten-cycle slices that start from a settled ring. The slices run on ideal pins at 50
+  steps a DCO cycle for CPU time.
+- agreement misses at tt. With the bits and codes equal in both, the difference left is the oscillator's
+  phase steps when the DAC's binary cells switch, which the model has no term for.
 - jitter_rms is an estimate from `.noise` at the ring's cycle bias points and the other blocks' operating
   points, because ngspice has no periodic noise analysis and its devices are silent in transient. The
-  flicker noise of the DCO's tuning mirror, reaching the ring as FM, gives 33 to 34 ps of it. The ring's own
+  flicker noise of the DCO's tuning mirror, reaching the ring as FM, gives 32 to 35 ps of it. The ring's own
   devices give 14 to 15 ps, the modulator's quantisation 4 to 5 ps, and the bias and DAC lines about 1 ps each.
 - power is judged at tt alone, and the slow and fast figures are printed. It was measured on ideal pins.
-- agreement was worked out from runs at Kp 4.8 against the model's 4.0.
 
 The project's own rows that a user needs, from the same runs:
 
@@ -119,10 +115,12 @@ The project's own rows that a user needs, from the same runs:
 | Drift of the 800 MHz band, −40 or 125 °C against 27 °C | (stretch 1.8 %) | 2.35 % | 2.63 % | 6.82 % | schematic | `bench/dco.py` |
 | Drift budget F/2 − D − S/2 − 1.8 % | ≥ 0 | +3.53 % | +0.22 % | +1.50 % | schematic | `bench/dco.py` |
 | Reach of 900, 700 and 800 MHz at −40 and 125 °C | ≥ 0 | met | met | met | schematic | `bench/dco.py --reach` |
-| t_lsb after the trim run | 50 to 55 ps | 51.3 ps | 50.9 ps | 52.2 ps | extracted | `bench/detector.py` |
+| t_lsb after the trim run | 50 to 55 ps | TLSB_TT | 52.68 ps | TLSB_FAST | extracted | `bench/detector.py` |
 | Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 499 ps | 267 ps | extracted | `bench/comp.py` (614 ps at ss, 1.71 V, −40 °C) |
 | b settled before the next rising reference edge | ≥ 8 ns | 8.65 ns | 8.19 ns | 8.98 ns | extracted | `bench/comp.py` (8.15 ns at ss, 1.71 V, −40 °C) |
-| PFD reset pulse | ≥ 100 ps | 249 ps | 320 ps | 201 ps | extracted | `bench/pfd.py` |
+| PFD reset pulse | ≥ 100 ps | 247 ps | 317 ps | 199 ps | extracted | `bench/pfd.py` |
+| Ring current for 10 mV between vsso and vssa, code 1024 | ±0.5 % | −0.026 % | −0.028 % | −0.025 % | schematic | `bench/line_return.py` |
+| Bias block's share of the integrated jitter | ≤ 3 ps | 1.12 ps | 1.00 ps | 1.53 ps | model | `bench/model.py` |
 | Lock asserted from cycle, settling run | ≤ 60 | 32 | 32 | 32 | extracted, oscillator fitted | `bench/loop.py` |
 | Count of N in every slice cycle | 16 | 16 | 16 | 16 | extracted, every block on transistors | `bench/loop.py` |
 | Correction sign, reference 40 ps early | +1 | +1 | +1 | +1 | extracted, every block on transistors | `bench/loop.py` |
@@ -339,7 +337,7 @@ The following are recommendations, which the project has not checked by a layout
 ## Area
 
 Only the detector's leaf cells are drawn, so only their areas come from layout. They are taken from CI's
-`signoff run signoff/detector.toml` on a clean clone of d1c07c2, in which every cell passed DRC and LVS.
+`signoff run signoff/detector.toml` on a clean clone of 1f0af92, in which every cell passed DRC and LVS.
 
 | Block | Size | Area | State |
 |---|---|---|---|
@@ -353,4 +351,4 @@ Only the detector's leaf cells are drawn, so only their areas come from layout. 
 | bias, refrx, dco, dac, div2, div789, clkdrv | | not drawn | schematic |
 | decoupling, 280 MIM squares of 30 µm | | 252 000 µm² of capacitor, not a drawn area | schematic |
 | logic, synthesised cells on the tt library | | 41 236 µm² | Yosys netlist, `bench/rtl/power.py` |
-| logic, routed | | 55 989 µm² of cells in a core of 130 145 µm² (die 137 489 µm², 40 % utilisation) | `bash flow/run.sh` and `python3 flow/report.py --record` (make flow), 2026-12-21 |
+| logic, routed | | 55 989 µm² of cells in a core of 130 145 µm² (die 137 489 µm², 40 % utilisation) | bench `flow` in CI on a clean clone of 1f0af92 |

@@ -281,3 +281,7 @@ package, and ran the moved code, the settling run (held_cycles 78, lock_cycle 32
 the phase within 0.7 ps for ten cycles with the code at 1193, 1194 and 1198 (counts 16, lock in every cycle).
 The ring runs took 1214 s for the two on the package and 176 s for the one on ideal pins. tt and fast were
 not rerun, and no slice ran at 200 steps a DCO cycle.
+
+CI on a clean clone of 1f0af92, with the settled ring start and the pass-gate cal muxes, read tie_pp of 24.52,
+12.30 and 26.85 ps at tt, slow and fast, and spurs of -57.1, -60.1 and -68.2 dBc. The row holds at every
+corner. A fresh clone of b392caa, before the cal muxes changed, read 14.2 ps at tt in `make lock`.

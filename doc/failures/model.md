@@ -113,3 +113,10 @@ run steps by −6.3, +3.9, −1.4 and −3.0 ps more than its code explains: a c
 oscillator and one switched off speeds it up, which looks like the switching charge of the DAC's cells on
 itune. The model has no such term, and it ends the window about 7 ps from the settling run at tt. The
 fast corner was not run.
+
+With the ring started settled (doc/failures/behav.md) the tt figure rose again: `make lock` on a fresh clone
+of b392caa read step_error_pct 29.95 % at tt, and CI on a clean clone of 1f0af92 read 30.67, 16.45 and
+18.80 % at tt, slow and fast. The settled ring moved the preset and the fitted oscillator (fit_scale_ppm
+4980 at tt), so the settling run's own frequency error, which the model starts from, changed. The row stays
+pending at tt. The term that the model lacks, the oscillator's phase step when the DAC's binary cells switch,
+is the next change to try.
