@@ -444,7 +444,8 @@ The release candidate
      - high
      - The line diodes, the filter capacitors and the bypass switches return to vsso, the switches and
        diodes in a p-well on it. The step now moves the current by 0.026 %.
-     - Row ``line_return`` (bench/line_return.py) at every corner; doc/failures/bias.md.
+     - Row ``line_return`` (bench/line_return.py): -0.026, -0.028 and -0.025 % at tt, slow and fast in
+       CI on a clean clone of 1f0af92; doc/failures/bias.md.
    * - C3
      - The model and the transistors disagreed on the 40 ps step by 29 % and 37 % at tt and slow: the
        transistor runs had taken the plan's gains (Kp 4.8) where the registers reset to 4.0, the model
@@ -454,7 +455,8 @@ The release candidate
      - The loop bench measures the model's parameters of its corner in the same run, checks that both
        take the same gain codes, and starts the model from the frequency error that the settling run shows
        in lock. Design-time runs of the settling part: 18.3 % at tt and 8.3 % at slow.
-     - Row ``agreement``; doc/failures/model.md.
+     - Row ``agreement`` (pending): CI on a clean clone of 1f0af92, with the ring started settled (C4),
+       read 30.67, 16.45 and 18.80 % at tt, slow and fast; doc/failures/model.md.
    * - C4
      - The slices' TIE of 42 and 100 ps at tt and slow came from the ring, not the loop: the ring's
        operating point starts the off band plates of n2 near 0 V where their twins sit at 0.76 V, and the
@@ -463,13 +465,15 @@ The release candidate
      - The lock run's ring runs three times: from the operating point, with n2's plates levelled onto
        their twins, and at the code moved onto 800 MHz, whose end state starts the slices. A design-time
        first slice at slow read 7.1 ps.
-     - Row ``tie_pp``; doc/failures/behav.md.
+     - Row ``tie_pp``: CI on a clean clone of 1f0af92 read 24.52, 12.30 and 26.85 ps at tt, slow and
+       fast; doc/failures/behav.md.
    * - C5
      - The register block read the loop filter's next-edge code, which settles late in the cycle, so
        reg_rdata missed setup by 2.84 ns at slow in the flow.
      - medium
      - The registers read the code held on the DAC lines.
-     - Rows ``slack_slow`` and ``slack_fast``; doc/failures/flow.md.
+     - Rows ``slack_slow`` and ``slack_fast``: 0.323 and 0.147 ns in CI on a clean clone of 1f0af92;
+       doc/failures/flow.md.
    * - C6
      - The planted bypass of the DCO line's filter could catch nothing while ``jitter_rms`` failed
        without it.
