@@ -39,7 +39,8 @@ same corner, t_lsb and the offset on the extracted detector. Corners are tt (1.8
 
 The figures below come from CI's `signoff run` on a clean clone of commit 1f0af92 (2026-12-21, 8 cores),
 except where the last column names another run. Its report (build/signoff/ligclk/report.json) is the record.
-VERDICT_LINE
+That run ended SIGNOFF OPEN for the main configuration, with agreement, jitter_rms and ramp_lock_held
+failing and listed in signoff/pending, and SIGNOFF PASS for the detector; CI exited 0.
 
 | Figure | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
@@ -51,9 +52,9 @@ VERDICT_LINE
 | Drift budget F/2 − D − S/2 − 1.8 % | ≥ 0 | +3.53 % | +0.22 % | +1.50 % | schematic, `bench/dco.py` |
 | Reach rows, 900 / 700 / 800 MHz at −40 and 125 °C | ≥ 0 | met | met | met | schematic, `bench/dco.py --reach` |
 | Ring current for 10 mV between vsso and vssa | ±0.5 % | −0.026 % | −0.028 % | −0.025 % | schematic, `bench/line_return.py` (−8.8, −8.2 and −9.6 % with the lines on vssa) |
-| t_lsb, detector sign-off (row t_lsb_extracted) | 50 to 55 ps | TLSBX_TT | 53.66 ps | TLSBX_FAST | extracted detector, `bench/detector.py --no-trim` in `signoff run signoff/detector.toml` |
-| t_lsb after the trim run, nominal | 50 to 55 ps | TLSB_TT | 52.68 ps | TLSB_FAST | extracted detector, `bench/detector.py` |
-| Static phase error after trim, mean ± 3σ of 10 samples | ±25 ps | STATIC_TT | STATIC_SLOW | STATIC_FAST | extracted detector, `bench/detector.py`; nominal STATIC_NOMINAL |
+| t_lsb, detector sign-off (row t_lsb_extracted) | 50 to 55 ps | 51.39 ps | 53.66 ps | 51.14 ps | extracted detector, `bench/detector.py --no-trim` in `signoff run signoff/detector.toml` |
+| t_lsb after the trim run, nominal | 50 to 55 ps | 50.37 ps | 52.68 ps | 52.88 ps | extracted detector, `bench/detector.py` |
+| Static phase error after trim, mean ± 3σ of 10 samples | ±25 ps | +0.9, +8.3 ps | +1.7, +9.0 ps | −1.8, +9.1 ps | extracted detector, `bench/detector.py`; nominal 4.10, 5.30 and 5.60 ps; before the trim −29.0/+37.1, −37.6/+48.0 and −23.1/+28.2 ps |
 | Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 499 ps | 267 ps | extracted comparator and flop, `bench/comp.py` (614 ps at ss, 1.71 V, −40 °C) |
 | b settled before the next rising edge | ≥ 8 ns | 8.65 ns | 8.19 ns | 8.98 ns | same run (8.15 ns at ss, 1.71 V, −40 °C) |
 | PFD reset pulse | ≥ 100 ps | 247 ps | 317 ps | 199 ps | extracted PFD, `bench/pfd.py` |
@@ -83,7 +84,13 @@ modulator's quantisation 4 to 5 ps, the bias and DAC lines about 1 ps each. The 
 against the plan's 1.5 mW, most of it in the clock tree (1.51 mW) and the flops (1.46 mW). signoff/pending
 lists every row that is not met or not built, with its reason.
 
-CI_TIME_PARAGRAPH
+CI prints its whole CPU time on its last line (`ci_cpu_minutes`). The run above took 97 minutes of wall time
+and 675 CPU-minutes: the lock run about 90 CPU-minutes a corner, the detector bench 7 to 11 in each of its 33
+runs (three corners and ten mismatch samples at each), most of it the 256-cycle trim, and the flow 52 minutes
+of wall time on two cores. Every run starts at once; the lock runs and the flow keep their priority while the
+other long benches run niced, and the detector's runs take one core each from a pool of as many slots as
+cores. This is over the 60 minutes and the 200 CPU-minutes that the project allows, and stands in
+signoff/pending (`ci_cpu`), with the detector's attempts in doc/failures/detector.md.
 
 ## Sign-off
 
@@ -208,10 +215,10 @@ and doc/plots/layout.png shows the cells (`make layout-plot`).
 | retime | 33.1 × 11.4 | 375 | 68 | one row pair, flat |
 
 The leaf cells take 8 950 µm² with gm counted twice; the detector's own floorplan is not drawn yet. Areas and
-wiring come from CI's `signoff run signoff/detector.toml` on a clean clone of d1c07c2, which ended SIGNOFF
+wiring come from CI's `signoff run signoff/detector.toml` on a clean clone of 1f0af92, which ended SIGNOFF
 PASS: every cell passed DRC and LVS, the merged netlists matched their schematics, t_lsb_extracted read
-51.61, 52.21 and 52.61 ps at tt, slow and fast, and LVS caught the planted fault (a missing via stack on the
-transconductor's steering pfets' source).
+51.39, 53.66 and 51.14 ps at tt, slow and fast, and LVS caught the planted fault (a missing via stack on the
+transconductor's steering pfets' source). The wiring is the sum of the capacitors in each merged netlist.
 
 ## Logic
 

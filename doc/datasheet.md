@@ -64,7 +64,7 @@ The source column says what each figure was simulated on.
 
 Unless the run column says otherwise, a figure comes from CI's `signoff run signoff/ligclk.toml` on a clean
 clone of commit 1f0af92 (2026-12-21, 8 cores), whose report (build/signoff/ligclk/report.json) is the record.
-DS_VERDICT The row t_lsb_extracted comes from `signoff run signoff/detector.toml` on the same clone.
+That run ended SIGNOFF OPEN, with every failing row listed in signoff/pending. The row t_lsb_extracted comes from `signoff run signoff/detector.toml` on the same clone.
 A stretch row is printed and gates nothing.
 
 | Row | Figure | Limit | tt | slow | fast | Result | Source | Run |
@@ -72,9 +72,9 @@ A stretch row is printed and gates nothing.
 | range_low | Lowest DCO frequency, band 15 at code 0 | ≤ 700 MHz | 411 | 275 | 624 | met | schematic | `bench/dco.py` |
 | range_high | Highest DCO frequency, band 0 at full code | ≥ 900 MHz | 1423 | 1094 | 1907 | met | schematic | `bench/dco.py` |
 | band_overlap | Least overlap of adjacent bands, share of a band's fine range | ≥ 25 % | 49.7 | 39.4 | 58.3 | met | schematic | `bench/dco.py` |
-| static_error | Static phase error after trim, mean ± 3σ of 10 mismatch samples | ±25 ps | STATIC_TT | STATIC_SLOW | STATIC_FAST | DS_STATIC_RESULT | extracted | `bench/detector.py` (nominal STATIC_NOMINAL) |
-| static_error_untrimmed | Static phase error before trim, mean ± 3σ of 10 samples | printed only | UNTRIM_TT | UNTRIM_SLOW | UNTRIM_FAST | printed | extracted | `bench/detector.py` |
-| t_lsb_extracted | Phase error that one bit of feedback charge balances | 50 to 55 ps | TLSBX_TT | 53.66 | TLSBX_FAST | met | extracted | `bench/detector.py --no-trim` in `signoff run signoff/detector.toml` |
+| static_error | Static phase error after trim, mean ± 3σ of 10 mismatch samples | ±25 ps | +0.9, +8.3 | +1.7, +9.0 | −1.8, +9.1 | met | extracted | `bench/detector.py` (nominal 4.10, 5.30, 5.60 ps) |
+| static_error_untrimmed | Static phase error before trim, mean ± 3σ of 10 samples | printed only | −29.0, +37.1 | −37.6, +48.0 | −23.1, +28.2 | printed | extracted | `bench/detector.py` |
+| t_lsb_extracted | Phase error that one bit of feedback charge balances | 50 to 55 ps | 51.39 | 53.66 | 51.14 | met | extracted | `bench/detector.py --no-trim` in `signoff run signoff/detector.toml` |
 | lock_tt | Held cycles of the settling run (lock asserted, \|error\| ≤ 30 ps), 110 cycles | ≥ 64 | 78 | tt only | tt only | met | extracted, with the oscillator and dividers behavioural and fitted at the corner | settling run of `bench/loop.py` |
 | lock | Held cycles of the settling run | ≥ 64 | 78 | 78 | 78 | met | as lock_tt | settling run of `bench/loop.py` |
 | tie_pp | Deterministic jitter, TIE peak to peak in tracking at 800 MHz | ≤ 30 ps | 24.5 | 12.3 | 26.9 | met | extracted, every block on transistors | slices of `bench/loop.py --ideal-pins --slice-steps 50` |
@@ -115,7 +115,7 @@ The project's own rows that a user needs, from the same runs:
 | Drift of the 800 MHz band, −40 or 125 °C against 27 °C | (stretch 1.8 %) | 2.35 % | 2.63 % | 6.82 % | schematic | `bench/dco.py` |
 | Drift budget F/2 − D − S/2 − 1.8 % | ≥ 0 | +3.53 % | +0.22 % | +1.50 % | schematic | `bench/dco.py` |
 | Reach of 900, 700 and 800 MHz at −40 and 125 °C | ≥ 0 | met | met | met | schematic | `bench/dco.py --reach` |
-| t_lsb after the trim run | 50 to 55 ps | TLSB_TT | 52.68 ps | TLSB_FAST | extracted | `bench/detector.py` |
+| t_lsb after the trim run | 50 to 55 ps | 50.37 ps | 52.68 ps | 52.88 ps | extracted | `bench/detector.py` |
 | Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 499 ps | 267 ps | extracted | `bench/comp.py` (614 ps at ss, 1.71 V, −40 °C) |
 | b settled before the next rising reference edge | ≥ 8 ns | 8.65 ns | 8.19 ns | 8.98 ns | extracted | `bench/comp.py` (8.15 ns at ss, 1.71 V, −40 °C) |
 | PFD reset pulse | ≥ 100 ps | 247 ps | 317 ps | 199 ps | extracted | `bench/pfd.py` |
