@@ -162,8 +162,9 @@ transistor run would take hours a corner.
 
 - Presets, measured at the corner: band and code from short DCO runs, the oscillator's current-to-frequency
   table in that band, the divider's delay, and the detector's offset and integrator voltages from a trim done
-  as the logic does it. A 200 ns DCO run at the preset code gives the ring's node voltages and its frequency,
-  which rescales the fitted table and moves the code once more.
+  as the logic does it. Three 100 ns DCO runs then settle the ring: one from the operating point, one with
+  the off band plates of n2 levelled onto their settled twins, and one at the code moved onto 800 MHz, whose
+  frequency over whole fb cycles rescales the fitted table and whose end state starts the slices.
 - The settling run has every block on transistors except the DCO and dividers, which are the behavioural
   oscillator fitted at that corner. The logic joins through d_cosim behind kit inverters. The reference, 40 ps
   early, arrives through 50 Ω and a 1 pF pad. It runs 110 reference cycles and gives `held_cycles` (a cycle
@@ -184,11 +185,11 @@ over an hour of CPU, so CI runs both slices on ideal pins at 50 steps (`--ideal-
 | vddc, vssc | dividers and clock driver | 101 pF |
 | vddd, vssd | logic | 202 pF |
 
-The slices drifted out of lock while the DCO run that sets their preset ran at reltol 1e-3 and the slices at
-1e-4: the two rings differ by about 430 ppm, 8.6 ps a reference cycle. The DCO run now takes the slices'
-reltol. In CI's run above the slices still drift by 33, 88 and 14 ps over ten cycles at tt, slow and fast,
-because the ring keeps creeping after the 200 ns DCO run (its last quarter moved 146, 343 and 31 ppm), so TIE
-stays pending while the spur is met (doc/failures/behav.md).
+The ring's operating point starts the off band plates of n2 near 0 V while their twins on n1 and n3 sit at
+0.76 V, and the off switches' junctions pump them up for microseconds, so a ring run from its operating point
+crept by hundreds of ppm and the slices drifted out of lock (TIE of 42 and 100 ps at tt and slow). With the
+plates levelled the ring's last quarter moves by -4.5, -9.3 and 8.4 ppm at tt, slow and fast, and TIE reads
+24.5, 12.3 and 26.9 ps in CI's run above (doc/failures/behav.md).
 
 ## Layout
 
