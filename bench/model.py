@@ -721,12 +721,7 @@ def measure_corner(corner, folder):
     noise += entries("receiver", "input", edge_frequencies, receiver_psd)
 
     ratios = measure.drift_ratios(temps, [row[0] for row in drift])
-    params = {"corner": corner["name"], "temp_c": temp, "vdd": vdd, "f_ref_hz": F_REF, "n": N_JITTER,
-              "dac_codes": list(DAC_CODES), "band_f_hz": table.tolist(),
-              "t_lsb_s": line["t_lsb"], "offset_s": line["offset"], "divider_delay_s": delay,
-              "loop_delay_cycles": LOGIC_DELAY_CYCLES,
-              "drift": {"temp_c": list(temps), "f_ratio": ratios.tolist()},
-              "noise": noise}
+    params = parameter_set(corner, table, line, delay, list(temps), ratios.tolist(), noise)
     extras = {"band": band, "code": code, "gain_itune": gain_itune, "gain_nstarve": gain_nstarve,
               "ring_l_1mhz": float(np.interp(6.0, np.log10(frequencies), ring_phase)), "gm_current": gm_current,
               "comparator_sigma": comparator_sigma, "slew": slew, "kicks": len(kicks["isf"]),
@@ -758,12 +753,17 @@ def step_parameters(corner, folder, header, netlist, divider_delay_s, slots=cont
                      for bands in (range(half), range(half, BANDS))]
         table = np.array([row for job in band_jobs for row in job.result()])
         line = line_job.result()
-    return {"corner": corner["name"], "temp_c": temp, "vdd": vdd, "f_ref_hz": F_REF, "n": N_JITTER,
-            "dac_codes": list(DAC_CODES), "band_f_hz": table.tolist(),
+    return parameter_set(corner, table, line, divider_delay_s, [temp], [1.0], [])
+
+
+def parameter_set(corner, table, line, divider_delay_s, drift_temps, drift_ratios, noise):
+    """The model's parameters of a corner, as model.params reads them."""
+    return {"corner": corner["name"], "temp_c": float(corner["temp"]), "vdd": corner["vdd"], "f_ref_hz": F_REF,
+            "n": N_JITTER, "dac_codes": list(DAC_CODES), "band_f_hz": table.tolist(),
             "t_lsb_s": line["t_lsb"], "offset_s": line["offset"], "divider_delay_s": divider_delay_s,
             "loop_delay_cycles": LOGIC_DELAY_CYCLES,
-            "drift": {"temp_c": [temp], "f_ratio": [1.0]},
-            "noise": []}
+            "drift": {"temp_c": drift_temps, "f_ratio": drift_ratios},
+            "noise": noise}
 
 
 def temperature_name(temp):
