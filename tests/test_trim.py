@@ -1,0 +1,48 @@
+import unittest
+
+import numpy as np
+
+from model import trim
+
+
+class TrimTest(unittest.TestCase):
+    def test_weights_are_a_triangle(self):
+        self.assertEqual(trim.WEIGHTS[0], 1)
+        self.assertEqual(trim.WEIGHTS[15], 16)
+        self.assertEqual(trim.WEIGHTS[16], 16)
+        self.assertEqual(trim.WEIGHTS[-1], 1)
+        self.assertEqual(trim.WEIGHT_SUM, 272)
+
+    def test_known_densities(self):
+        self.assertEqual(trim.offset(np.zeros(32, int)), -256)
+        self.assertEqual(trim.offset(np.ones(32, int)), 256)
+        self.assertEqual(trim.offset(np.arange(32) % 2), 0)
+        # three ones in four: o near +128
+        bits = (np.arange(32) % 4 != 0).astype(int)
+        self.assertLessEqual(abs(trim.offset(bits) - 128), 4)
+
+    def test_edge_weight_against_centre_weight(self):
+        first = np.zeros(32, int)
+        first[0] = 1
+        centre = np.zeros(32, int)
+        centre[15] = 1
+        self.assertEqual(trim.weighted_ones(first), 1)
+        self.assertEqual(trim.weighted_ones(centre), 16)
+        self.assertLess(trim.offset(first), trim.offset(centre))
+
+    def test_rounding_follows_the_exact_offset(self):
+        for weighted in range(trim.WEIGHT_SUM + 1):
+            exact = 512 * weighted / 272 - 256
+            self.assertLessEqual(abs(trim.offset_from_sum(weighted) - exact), 0.63)
+
+    def test_bad_input_fails(self):
+        with self.assertRaises(ValueError):
+            trim.offset(np.ones(31, int))
+        with self.assertRaises(ValueError):
+            trim.offset(np.full(32, 2))
+        with self.assertRaises(ValueError):
+            trim.offset_from_sum(273)
+
+
+if __name__ == "__main__":
+    unittest.main()
