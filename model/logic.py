@@ -63,41 +63,53 @@ class LoopFilter:
 
 
 class LockDetect:
-    """rtl/lock_detect.sv: lock on a quiet 32-cycle window, loss of lock on a run of 32."""
+    """rtl/lock_detect.sv: lock on a quiet block of 32 samples, loss of lock on a run of 32.
+
+    b is registered before the counts, so a sample counts at the edge after it was taken. keep low clears
+    lock on that very edge, as the sequencer's next enable does in the RTL.
+    """
 
     WINDOW = 32
     RUN_LOCK = 12
 
     def __init__(self):
+        self.sample = 0
         self.clear()
 
     def clear(self):
-        self.history = []   # newest last
+        self.valid = False
+        self.position = 0
+        self.ones = 0
+        self.run = 0
+        self.run_bit = 0
+        self.long_run = False
         self.lock = False
         self.lost = False
 
-    def _longest_run(self):
-        best = run = 0
-        for index, bit in enumerate(self.history):
-            run = run + 1 if index and bit == self.history[index - 1] else 1
-            best = max(best, run)
-        return best
-
-    def clock(self, b, offset, enable=True):
+    def clock(self, b, offset, enable=True, keep=True):
         if not enable:
             self.clear()
             return self.lock
-        full = len(self.history) == self.WINDOW
         self.lost = False
-        if full:
-            error_sum = 256 * (2 * sum(self.history) - self.WINDOW) - self.WINDOW * offset
-            run = self._longest_run()
+        if self.valid:
+            sample = self.sample
+            ones = self.ones + sample
+            run = 1 if sample != self.run_bit or self.run == 0 else min(self.run + 1, self.WINDOW)
+            long_run = self.long_run or run >= self.RUN_LOCK
+            end = self.position == self.WINDOW - 1
+            error_sum = 256 * (2 * ones - self.WINDOW) - self.WINDOW * offset
             if self.lock and run == self.WINDOW:
                 self.lock = False
                 self.lost = True
-            elif not self.lock and -1024 <= error_sum <= 1024 and run < self.RUN_LOCK:
+            elif not self.lock and end and -1024 <= error_sum <= 1024 and not long_run:
                 self.lock = True
-        self.history = (self.history + [int(b)])[-self.WINDOW:]
+            self.run_bit, self.run = sample, run
+            self.position = (self.position + 1) % self.WINDOW
+            self.ones, self.long_run = (0, False) if end else (ones, long_run)
+        if not keep:
+            self.lock = False
+        self.sample = int(b)
+        self.valid = True
         return self.lock
 
 

@@ -7,6 +7,7 @@ from model import loop
 from model import noise
 from model import params as parameters
 from model import sequencer
+from model import trim
 
 OFFSETS_PS = tuple(np.arange(-8.0, 8.01, 0.5))
 
@@ -22,10 +23,16 @@ def worst(results, key):
     return best
 
 
+def trimmed_offset(offset_s, t_lsb_s):
+    """o that the trim gives for a static offset, its window's weighted sum rounded to the nearest count."""
+    density = min(max((1 + offset_s / t_lsb_s) / 2, 0.0), 1.0)
+    return trim.offset_from_sum(int(np.floor(density * trim.WEIGHT_SUM + 0.5)))
+
+
 def tie_case(params, offset_ps, cycles=400, window=128):
     """TIE in tracking after a 40 ps step, over the last cycles, with the offset trimmed as the logic does."""
     case = dict(params, offset_s=offset_ps * 1e-12)
-    trimmed = 2 * round(offset_ps * 1e-12 / params["t_lsb_s"] * 128)
+    trimmed = trimmed_offset(offset_ps * 1e-12, params["t_lsb_s"])
     record = loop.simulate(case, cycles, error_s=40e-12, offset=trimmed)
     return {"tie_pp_ps": loop.tie_pp(record["error_s"][-window:]) * 1e12, "offset_ps": float(offset_ps),
             "offset": trimmed}

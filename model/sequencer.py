@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from model import logic
+from model import trim
 from model import params as parameters
 from model.plant import Plant
 
@@ -14,7 +15,6 @@ GEAR_WAIT = 16                         # longest wait for a bit change
 SATURATED_RUN = 16
 RELOCK = (256, 1792)                   # 1/8 of the DAC from either end
 RESTART = (128, 1920)                  # 1/16
-TRIM_CYCLES = 256
 MID_CODE = 1024
 
 # band search and its counter
@@ -24,7 +24,7 @@ WINDOWS = (32, 32, 64, 64)
 FINE = 128
 ANSWER_EDGES = 3      # fb edges from a request to its snapshot
 ANSWER_TIMEOUT = 16
-DIVIDE = 27           # serial division of the preset
+DIVIDE = 13           # serial division of the preset, the overflow check and 12 quotient bits
 SIZING = (400, 1650)
 FAIL = (256, 1792)
 
@@ -77,6 +77,8 @@ class BandSearch:
             return
         if not self.busy:
             if start:
+                # the counter's fb side left reset with the search, so no request is still out
+                self.unanswered = False
                 self.busy = True
                 self.fail = False
                 self.step = 3
@@ -178,26 +180,27 @@ class BandSearch:
 
 
 class OffsetTrim:
-    """rtl/offset_trim.sv: o = 2 * (ones in 256 bits) - 256, in 1/256."""
+    """rtl/offset_trim.sv: the bits after SETTLE_CYCLES weighed by the triangle window of model.trim."""
 
     def __init__(self):
-        self.taken = TRIM_CYCLES
-        self.ones = 0
+        self.taken = trim.CYCLES
+        self.bits = []
         self.done = False
         self.offset = 0
 
     def busy(self, start=False):
-        return self.taken != TRIM_CYCLES or start
+        return self.taken != trim.CYCLES or start
 
     def clock(self, b, start=False):
         self.done = False
         if start:
-            self.ones, self.taken = 0, 0
-        elif self.taken != TRIM_CYCLES:
-            self.ones += int(b)
+            self.bits, self.taken = [], 0
+        elif self.taken != trim.CYCLES:
+            if self.taken >= trim.SETTLE_CYCLES:
+                self.bits.append(int(b))
             self.taken += 1
-            if self.taken == TRIM_CYCLES:
-                self.offset = 2 * self.ones - TRIM_CYCLES
+            if self.taken == trim.CYCLES:
+                self.offset = trim.offset(self.bits)
                 self.done = True
 
 
@@ -221,6 +224,7 @@ class Sequencer:
         self.search_finished = False
         self.trim_finished = False
         self.fail_seen = False
+        self.held_restart = False
         self.relock_req = False
         self.bit_last = 0
         self.run = 0
@@ -257,10 +261,24 @@ class Sequencer:
         self.relock_req = False
         self._go("divider")
 
+    def _acted(self, restart):
+        # a restart during the bias wait is held until the wait ends, which it never cuts short
+        bias_end = self.state == "bias" and self.timer == BIAS_CYCLES - 1
+        return restart and self.state != "bias" or bias_end and (self.held_restart or restart)
+
+    def next_outputs(self, restart=False):
+        """The outputs that the next edge registers, with no change of state."""
+        return self._outputs(self.trim.busy(self.start_pending), self._acted(restart))
+
     def clock(self, b, fb_edges, lock, lost, integral_code, restart=False):
         """One reference edge; returns the outputs registered at it."""
         start = self.start_pending
-        outputs = self._outputs(self.trim.busy(start), restart)
+        acted = self._acted(restart)
+        if self.state == "bias" and not (self.timer == BIAS_CYCLES - 1):
+            self.held_restart = self.held_restart or restart
+        else:
+            self.held_restart = False
+        outputs = self._outputs(self.trim.busy(start), acted)
 
         # band search and trim
         finished = self.search_finished and self.trim_finished
@@ -270,7 +288,7 @@ class Sequencer:
             self.fail_seen = self.search.fail
         if self.trim.done:
             self.trim_finished = True
-        self.search.clock(fb_edges, start, abort=restart)
+        self.search.clock(fb_edges, start, abort=acted)
         self.trim.clock(b, start)
         self.start_pending = False
 
@@ -285,7 +303,7 @@ class Sequencer:
         # next state
         timer = self.timer
         self.timer = (timer + 1) % 128
-        if restart and self.state != "bias":
+        if acted:
             self._restart()
         elif self.state in ("bias", "divider"):
             if timer == (BIAS_CYCLES if self.state == "bias" else DIVIDER_CYCLES) - 1:
@@ -345,7 +363,7 @@ class Logic:
     """rtl/ligclk_logic.sv without the host: sequencer, filter and lock detector.
 
     The filter's preset, preset code, gains and offset are registered at the top, so each acts one edge
-    after the sequencer's state that sets it. The lock output is gated by lock_enable.
+    after the sequencer's state that sets it. The lock flag falls on the edge that drops lock_enable.
     """
 
     def __init__(self, params, pfd_guard=True):
@@ -357,7 +375,7 @@ class Logic:
 
     @property
     def lock(self):
-        return bool(self.detect.lock and self.sequencer.outputs["lock_enable"])
+        return bool(self.detect.lock)
 
     def _controls(self):
         sequencer = self.sequencer
@@ -376,7 +394,8 @@ class Logic:
         code = self.filter.clock(b, controls["offset"], controls["kp"], controls["ki"], outputs["range_sel"],
                                  enable=outputs["filter_enable"], preset=controls["preset"],
                                  preset_code=controls["preset_code"])
-        self.detect.clock(b, controls["offset"], enable=outputs["lock_enable"])
+        keep = self.sequencer.next_outputs(restart)["lock_enable"]
+        self.detect.clock(b, controls["offset"], enable=outputs["lock_enable"], keep=keep)
         self.controls = self._controls()
         self.sequencer.clock(b, fb_edges, lock, lost, integral_code, restart)
         return code

@@ -1,11 +1,13 @@
 // Band search by frequency count, with the DAC preset taken from the final count.
 module band_search #(
-    parameter int COUNT_WIDTH = 12
+    parameter int COUNT_WIDTH = 9   // the largest count, 353, is 1930 MHz / 14 over 128 cycles
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
     input  logic                   start,
     input  logic                   abort,
+    input  logic                   load,           // take load_band, for a manual start
+    input  logic [3:0]             load_band,
     input  logic [7:0]             slope,          // DAC codes per count of the 128-cycle window, at mid-code
     output logic [3:0]             band,
     output logic                   busy,
@@ -23,7 +25,9 @@ module band_search #(
 
     localparam int SETTLE = 4;
     localparam int FINE = 128;
-    localparam int QUOTIENT_WIDTH = 27;   // holds 4095 * 255 * 128
+    localparam int QUOTIENT_WIDTH = 12;   // a quotient over 768 fails, one over 4095 overflows
+    localparam int PRODUCT_WIDTH = 16;    // 225 * 255, the largest count difference times the slope
+    localparam int LOW_BITS = 5;          // product bits under the quotient's top, with 7 zeros below
     localparam logic signed [15:0] MID_CODE = 16'sd1024;
     localparam logic signed [15:0] WINDOW_LOW = 16'sd400;     // sizing window
     localparam logic signed [15:0] WINDOW_HIGH = 16'sd1650;
@@ -42,10 +46,12 @@ module band_search #(
 
     logic [COUNT_WIDTH-1:0]    fine_count;
     logic                      slow_side;    // count below the target, preset above mid-code
-    logic [QUOTIENT_WIDTH-1:0] dividend;
-    logic [COUNT_WIDTH:0]      remainder;
-    logic [QUOTIENT_WIDTH-1:0] quotient;
-    logic [4:0]                bits_left;
+    logic [PRODUCT_WIDTH-1:0]  product;      // slope * |count - 128|
+    logic [COUNT_WIDTH-1:0]    difference;
+    logic [COUNT_WIDTH-1:0]    remainder;
+    logic [QUOTIENT_WIDTH-1:0] quotient;     // the dividend's low bits, shifted out as the quotient comes in
+    logic                      overflow;
+    logic [3:0]                bits_left;
     logic [COUNT_WIDTH:0]      trial;
     logic signed [15:0]        count_preset;
     logic signed [15:0]        chosen_preset;
@@ -63,9 +69,12 @@ module band_search #(
 
     // PRESET FROM THE 128-CYCLE COUNT
     // code = 1024 + slope * (128 - count) * 128 / count, which is exact
-    // for a DCO whose frequency is linear in the code within a band.
-    assign trial = {remainder[COUNT_WIDTH-1:0], dividend[QUOTIENT_WIDTH-1]};
-    assign count_preset = (quotient > QUOTIENT_WIDTH'(4095)) ? (slow_side ? 16'sd5119 : -16'sd3071)
+    // for a DCO whose frequency is linear in the code within a band. The
+    // dividend is the product shifted by 7, so its top bits give the
+    // overflow test in one compare and the division takes 12 steps.
+    assign difference = (count < COUNT_WIDTH'(FINE)) ? COUNT_WIDTH'(FINE) - count : count - COUNT_WIDTH'(FINE);
+    assign trial = {remainder, quotient[QUOTIENT_WIDTH-1]};
+    assign count_preset = overflow ? (slow_side ? 16'sd5119 : -16'sd3071)
                         : slow_side ? MID_CODE + $signed({4'd0, quotient[11:0]})
                                     : MID_CODE - $signed({4'd0, quotient[11:0]});
 
@@ -86,9 +95,10 @@ module band_search #(
             neighbour     <= 1'b0;
             fine_count    <= '0;
             slow_side     <= 1'b0;
-            dividend      <= '0;
+            product       <= '0;
             remainder     <= '0;
             quotient      <= '0;
+            overflow      <= 1'b0;
             bits_left     <= '0;
             chosen_preset <= MID_CODE;
             chosen_band   <= 4'd8;
@@ -104,6 +114,8 @@ module band_search #(
 
             if (abort) begin
                 state <= IDLE;
+                if (load)
+                    band <= load_band;
             end else begin
                 case (state)
                     IDLE: begin
@@ -159,33 +171,28 @@ module band_search #(
                         if (count_done) begin
                             fine_count <= count;
                             slow_side  <= (count < COUNT_WIDTH'(FINE));
-                            dividend   <= (QUOTIENT_WIDTH'((count < COUNT_WIDTH'(FINE)) ? COUNT_WIDTH'(FINE) - count
-                                                                                      : count - COUNT_WIDTH'(FINE))
-                                           * QUOTIENT_WIDTH'(slope)) << 7;
-                            remainder  <= '0;
-                            quotient   <= '0;
-                            bits_left  <= 5'(QUOTIENT_WIDTH);
+                            product    <= PRODUCT_WIDTH'(difference) * PRODUCT_WIDTH'(slope);
+                            bits_left  <= 4'(QUOTIENT_WIDTH + 1);
                             state      <= DIVIDING;
                         end
                     end
 
+                    // A count of 0 overflows in the first step.
                     DIVIDING: begin
-                        if (fine_count == '0) begin
-                            quotient <= '1;
-                            state    <= DECIDING;
+                        if (bits_left == 4'(QUOTIENT_WIDTH + 1)) begin
+                            overflow  <= (product[PRODUCT_WIDTH-1:LOW_BITS] >= (PRODUCT_WIDTH - LOW_BITS)'(fine_count));
+                            remainder <= product[LOW_BITS+COUNT_WIDTH-1:LOW_BITS];
+                            quotient  <= {product[LOW_BITS-1:0], (QUOTIENT_WIDTH - LOW_BITS)'(0)};
+                        end else if (trial >= {1'b0, fine_count}) begin
+                            remainder <= COUNT_WIDTH'(trial - {1'b0, fine_count});
+                            quotient  <= {quotient[QUOTIENT_WIDTH-2:0], 1'b1};
                         end else begin
-                            dividend <= dividend << 1;
-                            if (trial >= {1'b0, fine_count}) begin
-                                remainder <= trial - {1'b0, fine_count};
-                                quotient  <= {quotient[QUOTIENT_WIDTH-2:0], 1'b1};
-                            end else begin
-                                remainder <= trial;
-                                quotient  <= {quotient[QUOTIENT_WIDTH-2:0], 1'b0};
-                            end
-                            bits_left <= bits_left - 1'b1;
-                            if (bits_left == 5'd1)
-                                state <= DECIDING;
+                            remainder <= trial[COUNT_WIDTH-1:0];
+                            quotient  <= {quotient[QUOTIENT_WIDTH-2:0], 1'b0};
                         end
+                        bits_left <= bits_left - 1'b1;
+                        if (bits_left == 4'd1)
+                            state <= DECIDING;
                     end
 
                     // NEIGHBOUR CHECK

@@ -1,21 +1,27 @@
 // Count of fb edges over a window of reference cycles.
 module freq_count #(
-    parameter int WIDTH   = 12,
+    parameter int WIDTH   = 9,    // the largest count, 353, is 1930 MHz / 14 over 128 cycles
     parameter int TIMEOUT = 16   // reference cycles to wait for the fb side
 ) (
     input  logic             clk,
     input  logic             rst_n,
+    input  logic             active,    // a search is running, so the fb side may count
     input  logic             fb,
     input  logic             start,
     input  logic             abort,
     input  logic [7:0]       length,    // window, reference cycles
     output logic             busy,
+    output logic             awake,     // has an edge's work to do, for its clock gate
     output logic             done,      // one cycle, with count
     output logic [WIDTH-1:0] count,
     output logic             stalled    // fb did not answer, count is 0
 );
 
     // FB DOMAIN
+    // The fb side is held in reset whenever no search runs, so it draws
+    // nothing in tracking. A search gives it at least five reference
+    // cycles to leave reset before its first request.
+    logic             fb_run;
     logic             fb_rst_n;
     logic [WIDTH-1:0] edges;
     logic [1:0]       request_sync;
@@ -23,7 +29,7 @@ module freq_count #(
     logic [WIDTH-1:0] snapshot;
     logic             request;
 
-    reset_sync fb_reset (.clk(fb), .rst_n, .rst_n_out(fb_rst_n));
+    reset_sync fb_reset (.clk(fb), .rst_n(fb_run), .rst_n_out(fb_rst_n));
 
     // The snapshot changes only on a new request and is read only after
     // the acknowledge has come back through two flops, so its bits cross
@@ -56,10 +62,12 @@ module freq_count #(
 
     assign answered = (acknowledge_sync[1] == request);
     assign busy     = (state != IDLE);
+    assign awake    = busy || done || fb_run || active;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state            <= IDLE;
+            fb_run           <= 1'b0;
             request          <= 1'b0;
             acknowledge_sync <= '0;
             elapsed          <= '0;
@@ -70,9 +78,14 @@ module freq_count #(
             stalled          <= 1'b0;
         end else begin
             acknowledge_sync <= {acknowledge_sync[0], seen};
-            done <= 1'b0;
+            done   <= 1'b0;
+            fb_run <= active;
 
-            if (abort) begin
+            // the request goes back to 0 with the fb side's reset
+            if (!active) begin
+                state   <= IDLE;
+                request <= 1'b0;
+            end else if (abort) begin
                 state <= IDLE;
             end else begin
                 case (state)

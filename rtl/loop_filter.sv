@@ -3,6 +3,7 @@ module loop_filter #(
     parameter logic [10:0] RESET_CODE = 11'd1024
 ) (
     input  logic              clk,
+    input  logic              product_clk,   // clk gated to the edges after a change of kp, ki or offset
     input  logic              rst_n,
     input  logic              enable,
     input  logic              preset,
@@ -58,8 +59,9 @@ module loop_filter #(
     assign ki_low_next  = $signed({1'b0, ki}) * PRODUCT'(error_low);
     assign ki_high_next = ki_low_next + ($signed(PRODUCT'(ki)) <<< 9);
 
-    // Loaded on every edge, reset included, so they are valid at the release.
-    always_ff @(posedge clk) begin
+    // Loaded on every edge in reset, so they are valid at the release, and
+    // after that on the edge that follows a change of their inputs.
+    always_ff @(posedge product_clk) begin
         single_low  <= kp_low;
         single_high <= kp_high;
         pair_low    <= kp_low <<< 1;

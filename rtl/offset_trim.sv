@@ -1,4 +1,4 @@
-// Detector offset trim: the sum of 2b-1 over 256 cycles with both PFD inputs on the reference.
+// Detector offset trim: b weighed by a 32-cycle triangle window, with both PFD inputs on the reference.
 module offset_trim (
     input  logic              clk,
     input  logic              rst_n,
@@ -9,29 +9,49 @@ module offset_trim (
     output logic signed [9:0] offset    // o, 1/256 units
 );
 
-    localparam int CYCLES = 256;
+    localparam int SETTLE = 6;     // the integrator leaves its clamp in five
+    localparam int WINDOW = 32;
+    localparam int CYCLES = SETTLE + WINDOW;
 
-    logic [8:0] ones;
-    logic [8:0] taken;
+    logic [5:0]  taken;
+    logic [4:0]  weight;   // 1 to 16 and back to 1
+    logic [8:0]  sum;      // S, at most 272
+    logic [8:0]  sum_next;
+    logic [16:0] scaled;
 
-    assign busy = taken != 9'(CYCLES) || start;
+    assign busy     = taken != 6'(CYCLES) || start;
+    assign sum_next = sum + (b ? 9'(weight) : 9'd0);
+
+    // o = ((241 S + 64) >> 7) - 256, with 241 S as 256 S - 16 S + S
+    assign scaled = (17'(sum_next) << 8) - (17'(sum_next) << 4) + 17'(sum_next) + 17'd64;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            ones   <= '0;
-            taken  <= 9'(CYCLES);
+            taken  <= 6'(CYCLES);
+            weight <= 5'd1;
+            sum    <= '0;
             done   <= 1'b0;
             offset <= '0;
         end else begin
             done <= 1'b0;
             if (start) begin
-                ones  <= '0;
-                taken <= '0;
-            end else if (taken != 9'(CYCLES)) begin
-                ones  <= ones + 9'(b);
+                taken  <= '0;
+                weight <= 5'd1;
+                sum    <= '0;
+            end else if (taken != 6'(CYCLES)) begin
                 taken <= taken + 1'b1;
-                if (taken == 9'(CYCLES - 1)) begin
-                    offset <= $signed({ones + 9'(b), 1'b0}) - 10'sd256;
+
+                // TRIANGLE WINDOW
+                if (taken >= 6'(SETTLE)) begin
+                    sum <= sum_next;
+                    if (taken < 6'(SETTLE + WINDOW / 2 - 1))
+                        weight <= weight + 1'b1;
+                    else if (taken > 6'(SETTLE + WINDOW / 2 - 1))
+                        weight <= weight - 1'b1;
+                end
+
+                if (taken == 6'(CYCLES - 1)) begin
+                    offset <= 10'($signed({1'b0, scaled[16:7]}) - 11'sd256);
                     done   <= 1'b1;
                 end
             end

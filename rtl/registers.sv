@@ -1,6 +1,7 @@
 // Host registers in the reference clock domain.
 module registers (
     input  logic              clk,
+    input  logic              write_clk,   // clk gated by reg_we
     input  logic              rst_n,
     input  logic [3:0]        reg_addr,
     input  logic [7:0]        reg_wdata,
@@ -32,7 +33,7 @@ module registers (
     input  logic [3:0]        band,
     input  logic [10:0]       code,
     input  logic signed [9:0] offset,
-    input  logic [11:0]       count
+    input  logic [8:0]        count
 );
 
     // ADDRESSES
@@ -54,8 +55,19 @@ module registers (
 
     logic manual;
 
-    // WRITES
+    // STROBES
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            manual_start <= 1'b0;
+            restart      <= 1'b0;
+        end else begin
+            manual_start <= reg_we && reg_addr == CONTROL && reg_wdata[0];
+            restart      <= reg_we && (reg_addr == CONTROL && reg_wdata[2] && !reg_wdata[0] || reg_addr == N_SEL);
+        end
+    end
+
+    // WRITES
+    always_ff @(posedge write_clk or negedge rst_n) begin
         if (!rst_n) begin
             manual       <= 1'b0;
             track_only   <= 1'b0;
@@ -68,36 +80,25 @@ module registers (
             kp_acquire   <= 8'd94;        // 5.9 LSB, 2.2 MHz
             ki_acquire   <= 8'd105;       // 0.41 LSB
             slope        <= 8'd66;        // codes per count at 94 kHz per LSB
-            manual_start <= 1'b0;
-            restart      <= 1'b0;
-        end else begin
-            manual_start <= 1'b0;
-            restart      <= 1'b0;
-            if (reg_we) begin
-                case (reg_addr)
-                    CONTROL: begin
-                        manual       <= reg_wdata[0];
-                        track_only   <= reg_wdata[1];
-                        manual_start <= reg_wdata[0];
-                        restart      <= reg_wdata[2] && !reg_wdata[0];
-                    end
-                    N_SEL: begin
-                        n_sel   <= reg_wdata[1:0];
-                        restart <= 1'b1;
-                    end
-                    BAND:        band_set          <= reg_wdata[3:0];
-                    CODE_LOW:    code_set[7:0]     <= reg_wdata;
-                    CODE_HIGH:   code_set[10:8]    <= reg_wdata[2:0];
-                    OFFSET_LOW:  offset_set[7:0]   <= reg_wdata;
-                    OFFSET_HIGH: offset_set[9:8]   <= reg_wdata[1:0];
-                    KP_TRACK:    kp_track          <= reg_wdata;
-                    KI_TRACK:    ki_track          <= reg_wdata;
-                    KP_ACQUIRE:  kp_acquire        <= reg_wdata;
-                    KI_ACQUIRE:  ki_acquire        <= reg_wdata;
-                    SLOPE:       slope             <= reg_wdata;
-                    default: ;
-                endcase
-            end
+        end else if (reg_we) begin
+            case (reg_addr)
+                CONTROL: begin
+                    manual     <= reg_wdata[0];
+                    track_only <= reg_wdata[1];
+                end
+                N_SEL:       n_sel             <= reg_wdata[1:0];
+                BAND:        band_set          <= reg_wdata[3:0];
+                CODE_LOW:    code_set[7:0]     <= reg_wdata;
+                CODE_HIGH:   code_set[10:8]    <= reg_wdata[2:0];
+                OFFSET_LOW:  offset_set[7:0]   <= reg_wdata;
+                OFFSET_HIGH: offset_set[9:8]   <= reg_wdata[1:0];
+                KP_TRACK:    kp_track          <= reg_wdata;
+                KI_TRACK:    ki_track          <= reg_wdata;
+                KP_ACQUIRE:  kp_acquire        <= reg_wdata;
+                KI_ACQUIRE:  ki_acquire        <= reg_wdata;
+                SLOPE:       slope             <= reg_wdata;
+                default: ;
+            endcase
         end
     end
 
@@ -118,7 +119,7 @@ module registers (
             KI_ACQUIRE:  reg_rdata = ki_acquire;
             SLOPE:       reg_rdata = slope;
             COUNT_LOW:   reg_rdata = count[7:0];
-            COUNT_HIGH:  reg_rdata = {4'd0, count[11:8]};
+            COUNT_HIGH:  reg_rdata = {7'd0, count[8]};
             default:     reg_rdata = 8'd0;
         endcase
     end

@@ -35,6 +35,9 @@ module sequencer (
     output logic        preset_mid_code,
     output logic        use_registers,
     output logic        lock_enable,
+    output logic        lock_keep,      // lock_enable's next value
+    output logic        leaving,        // a start or restart acted on at this edge
+    output logic        manual_taken,   // a manual start acted on at this edge
     output logic        take_n_sel,
     output logic        cal_fail,
     output logic        relock_req,
@@ -79,6 +82,12 @@ module sequencer (
     logic       bit_last;
     logic       shift_gear;
     logic [4:0] run;
+    logic       held_manual;     // a start that came during the bias wait
+    logic       held_restart;    // a write to n_sel or a restart during the wait
+    logic       bias_end;
+    logic       act_manual;
+    logic       act_restart;
+    logic       timed;
 
     assign near_end = (integral_code < RELOCK_LOW) || (integral_code >= RELOCK_HIGH);
     assign at_end   = (integral_code < RESTART_LOW) || (integral_code >= RESTART_HIGH);
@@ -93,6 +102,21 @@ module sequencer (
 
     assign shift_gear = (b != bit_last);
 
+    // A start or restart that comes during the bias wait is held and acted
+    // on as the wait ends, so the wait is never cut short and a write to
+    // n_sel on its last edges still reaches the divider.
+    assign bias_end    = (state == BIAS) && (timer == 7'(BIAS_CYCLES - 1));
+    assign act_manual  = manual_start && state != BIAS || bias_end && (held_manual || manual_start);
+    assign act_restart = !act_manual && (restart && state != BIAS || bias_end && (held_restart || restart));
+
+    assign leaving      = act_manual || act_restart;
+    assign manual_taken = act_manual;
+    assign lock_keep    = (state == ACQUIRE || state == TRACK) && !leaving;
+
+    // the timer runs only in the states that read it
+    assign timed = (state == BIAS || state == DIVIDER || state == PRESET || state == GEAR_32 || state == GEAR_8
+                    || state == GEAR_2);
+
     // NEXT STATE
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -106,14 +130,27 @@ module sequencer (
             use_registers   <= 1'b0;
             manual_track    <= 1'b0;
             relock_req      <= 1'b0;
+            cal_fail        <= 1'b0;
             bit_last        <= 1'b0;
             run             <= '0;
+            held_manual     <= 1'b0;
+            held_restart    <= 1'b0;
         end else begin
             bit_last     <= b;
             run          <= (b != bit_last || state != ACQUIRE) ? 5'd1 : run + 5'(run != 5'd31);
             search_start <= 1'b0;
             trim_start   <= 1'b0;
-            timer        <= timer + 1'b1;
+            if (timed)
+                timer <= timer + 1'b1;
+            if (state == BIAS && !bias_end) begin
+                if (manual_start)
+                    held_manual <= 1'b1;
+                if (restart)
+                    held_restart <= 1'b1;
+            end else begin
+                held_manual  <= 1'b0;
+                held_restart <= 1'b0;
+            end
             if (search_done) begin
                 search_finished <= 1'b1;
                 fail_seen       <= search_fail;
@@ -121,17 +158,19 @@ module sequencer (
             if (trim_done)
                 trim_finished <= 1'b1;
 
-            if (manual_start) begin
+            if (act_manual) begin
                 state         <= PRESET;
                 timer         <= '0;
                 use_registers <= 1'b1;
                 manual_track  <= track_only;
                 relock_req    <= 1'b0;
-            end else if (restart && state != BIAS) begin
+                cal_fail      <= 1'b0;
+            end else if (act_restart) begin
                 state         <= DIVIDER;
                 timer         <= '0;
                 use_registers <= 1'b0;
                 relock_req    <= 1'b0;
+                cal_fail      <= 1'b0;
             end else begin
                 case (state)
                     BIAS, DIVIDER: begin
@@ -147,9 +186,10 @@ module sequencer (
 
                     SEARCH: begin
                         if (search_finished && trim_finished) begin
-                            if (fail_seen)
-                                state <= FAIL;
-                            else
+                            if (fail_seen) begin
+                                state    <= FAIL;
+                                cal_fail <= 1'b1;
+                            end else
                                 state <= PRESET;
                             timer <= '0;
                         end
@@ -241,14 +281,12 @@ module sequencer (
             lock_enable   <= 1'b0;
             take_n_sel    <= 1'b0;
         end else begin
-            fast          <= (state == BIAS) && !manual_start;
-            div_rst_n     <= (state == SEARCH || state >= GEAR_32 && state <= TRACK)
-                             && !manual_start && !restart;
-            cal           <= !(state >= GEAR_32 && state <= TRACK) || manual_start || restart;
-            pfd_hold      <= !(state >= GEAR_32 && state <= TRACK || state == SEARCH && trim_busy)
-                             || manual_start || restart;
-            filter_enable <= (state >= GEAR_32 && state <= TRACK) && !manual_start && !restart;
-            lock_enable   <= (state == ACQUIRE || state == TRACK) && !manual_start && !restart;
+            fast          <= (state == BIAS) && !act_manual;
+            div_rst_n     <= (state == SEARCH || state >= GEAR_32 && state <= TRACK) && !leaving;
+            cal           <= !(state >= GEAR_32 && state <= TRACK) || leaving;
+            pfd_hold      <= !(state >= GEAR_32 && state <= TRACK || state == SEARCH && trim_busy) || leaving;
+            filter_enable <= (state >= GEAR_32 && state <= TRACK) && !leaving;
+            lock_enable   <= lock_keep;
             case (state)
                 GEAR_32: range_sel <= 2'b11;
                 GEAR_8:  range_sel <= 2'b10;
@@ -257,7 +295,7 @@ module sequencer (
             endcase
             // n_sel moves only inside the divider's reset, at least two
             // cycles from either of its edges
-            take_n_sel <= !div_rst_n && !manual_start && !restart
+            take_n_sel <= !div_rst_n && !leaving
                           && (state == BIAS && timer < 7'(BIAS_CYCLES - 3)
                               || state == DIVIDER && timer < 7'(DIVIDER_CYCLES - 2)
                               || state == PRESET && timer < 7'(PRESET_CYCLES - 2));
@@ -269,7 +307,6 @@ module sequencer (
     assign preset_mid_code    = (state != PRESET);
     assign acquire_gains      = (state != TRACK);
     assign tracking           = (state == TRACK);
-    assign cal_fail           = (state == FAIL);
     assign state_code         = state;
 
 endmodule

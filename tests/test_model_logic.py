@@ -17,7 +17,7 @@ DRIVER = """
 module model_driver;
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    logic enable, preset, b;
+    logic keep, enable, preset, b;
     logic [10:0] preset_code;
     logic signed [9:0] offset;
     logic [7:0] kp, ki;
@@ -27,14 +27,14 @@ module model_driver;
     logic lock, lost;
     logic [47:0] stimulus [0:STEPS-1];
 
-    loop_filter filter (.clk, .rst_n, .enable, .preset, .preset_code, .b, .offset, .kp, .ki, .range_sel,
+    loop_filter filter (.clk, .product_clk(clk), .rst_n, .enable, .preset, .preset_code, .b, .offset, .kp, .ki, .range_sel,
                         .code, .integral);
-    lock_detect detect (.clk, .rst_n, .enable, .b, .offset, .lock, .lost);
+    lock_detect detect (.clk, .rst_n, .enable, .keep, .b, .offset, .lock, .lost);
 
     // two edges in reset load the filter's products from the first inputs
     initial begin
         $readmemh("stimulus.hex", stimulus);
-        {enable, preset, b, preset_code, offset, kp, ki, range_sel} = stimulus[0][41:0];
+        {keep, enable, preset, b, preset_code, offset, kp, ki, range_sel} = stimulus[0][42:0];
         #1 rst_n = 1'b0;
         repeat (2) begin
             #4 clk = 1'b1;
@@ -42,7 +42,7 @@ module model_driver;
         end
         #1 rst_n = 1'b1;
         for (int i = 0; i < STEPS; i++) begin
-            {enable, preset, b, preset_code, offset, kp, ki, range_sel} = stimulus[i][41:0];
+            {keep, enable, preset, b, preset_code, offset, kp, ki, range_sel} = stimulus[i][42:0];
             #4 code_before = code;
             #1 clk = 1'b1;
             #1 $display("%0d %0d %0d %0d %0d", code_before, filter.code_held, integral, lock, lost);
@@ -64,6 +64,7 @@ def random_stimulus(steps, seed):
             range_sel = int(generator.integers(0, 4))
             density = generator.uniform(0.2, 0.8)
         rows.append({
+            "keep": int(generator.random() > 0.02),
             "enable": int(generator.random() > 0.05),
             "preset": int(generator.random() < 0.01),
             "b": int(generator.random() < density),
@@ -74,8 +75,8 @@ def random_stimulus(steps, seed):
 
 
 def pack(row):
-    value = row["enable"]
-    for name, width in (("preset", 1), ("b", 1), ("preset_code", 11), ("offset", 10), ("kp", 8), ("ki", 8),
+    value = row["keep"]
+    for name, width in (("enable", 1), ("preset", 1), ("b", 1), ("preset_code", 11), ("offset", 10), ("kp", 8), ("ki", 8),
                         ("range_sel", 2)):
         value = (value << width) | (row[name] & ((1 << width) - 1))
     return f"{value:012x}"
@@ -110,7 +111,7 @@ def run_model(rows):
     for row in rows:
         code = loop_filter.clock(row["b"], row["offset"], row["kp"], row["ki"], row["range_sel"],
                                  enable=row["enable"], preset=row["preset"], preset_code=row["preset_code"])
-        detect.clock(row["b"], row["offset"], enable=row["enable"])
+        detect.clock(row["b"], row["offset"], enable=row["enable"], keep=row["keep"])
         out.append((code, code, loop_filter.integral, int(detect.lock), int(detect.lost)))
     return out
 

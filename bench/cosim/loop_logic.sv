@@ -40,12 +40,12 @@ module loop_logic #(
     // held at the preset code while rst_n is low, which is also the code
     // that a deposit starts from
     loop_filter #(.RESET_CODE(PRESET_CODE)) filter (
-        .clk, .rst_n, .enable(1'b1), .preset(1'b0), .preset_code(PRESET_CODE), .b,
+        .clk, .product_clk(clk), .rst_n, .enable(1'b1), .preset(1'b0), .preset_code(PRESET_CODE), .b,
         .offset(10'(OFFSET)), .kp(KP), .ki(KI), .range_sel(RANGE), .code, .integral
     );
 
     lock_detect detect (
-        .clk, .rst_n, .enable(1'b1), .b, .offset(10'(OFFSET)), .lock, .lost
+        .clk, .rst_n, .enable(1'b1), .keep(1'b1), .b, .offset(10'(OFFSET)), .lock, .lost
     );
 
     dac_decode #(.RESET_CODE(DEPOSIT ? DAC_CODE : PRESET_CODE)) decode (
@@ -56,6 +56,25 @@ module loop_logic #(
     // wider one, so the vector leaves in three ports, most significant first.
     assign out = {lost, lock, d, t};
     assign {out_high, out_middle, out_low} = out;
+
+    // LAST 32 BITS
+    // The detector keeps block counts, so the bits that a later run starts
+    // from are kept here. A deposit starts a new block, with the run that
+    // ends at the newest bit but one and the newest bit as the sample.
+    logic [31:0] history;   // bit 0 is the newest
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            history <= '0;
+        else
+            history <= {history[30:0], b};
+
+    function automatic logic [5:0] run_length(input logic [31:0] bits);
+        int length = 1;
+        while (length < 31 && bits[length + 1] == bits[1])
+            length++;
+        return 6'(length);
+    endfunction
 
     // STATE DEPOSIT
     // The reference runs while the chip is in reset, and the filter's product
@@ -76,9 +95,15 @@ module loop_logic #(
             force filter.residue = RESIDUE;
             force filter.last_bit = LAST_BIT;
             force filter.last_valid = LAST_VALID;
-            force detect.history = HISTORY;
-            force detect.filled = 6'd32;
+            force detect.sample = HISTORY[0];
+            force detect.valid = 1'b1;
+            force detect.position = '0;
+            force detect.ones = '0;
+            force detect.run_bit = HISTORY[1];
+            force detect.run = run_length(HISTORY);
+            force detect.long_run = 1'b0;
             force detect.lock = LOCKED;
+            history = HISTORY;
         end
         #1;
         release filter.single_low;
@@ -93,8 +118,13 @@ module loop_logic #(
             release filter.residue;
             release filter.last_bit;
             release filter.last_valid;
-            release detect.history;
-            release detect.filled;
+            release detect.sample;
+            release detect.valid;
+            release detect.position;
+            release detect.ones;
+            release detect.run_bit;
+            release detect.run;
+            release detect.long_run;
             release detect.lock;
         end
     end
@@ -108,7 +138,7 @@ module loop_logic #(
     always @(negedge clk) begin
         if (rst_n)
             $fdisplay(state_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $time, filter.code_held, $countones(t) * 32 + d,
-                      integral, filter.residue, filter.last_bit, filter.last_valid, detect.history, lock, lost);
+                      integral, filter.residue, filter.last_bit, filter.last_valid, history, lock, lost);
         $fflush(state_file);
     end
 

@@ -59,20 +59,21 @@ module loop_logic_tb;
     logic [16:0]       f_integral;
 
     loop_filter #(.RESET_CODE(11'd1024)) filter (
-        .clk, .rst_n, .enable(f_enable), .preset(f_preset), .preset_code(f_preset_code), .b(f_b),
+        .clk, .product_clk(clk), .rst_n, .enable(f_enable), .preset(f_preset), .preset_code(f_preset_code), .b(f_b),
         .offset(f_offset), .kp(f_kp), .ki(f_ki), .range_sel(f_range), .code(f_code), .integral(f_integral)
     );
 
     assign f_code_held = filter.code_held;
 
     logic              l_enable = 1'b0;
+    logic              l_keep = 1'b1;
     logic              l_b = 1'b0;
     logic signed [9:0] l_offset = '0;
     logic              lock;
     logic              lost;
 
     lock_detect detect (
-        .clk, .rst_n, .enable(l_enable), .b(l_b), .offset(l_offset), .lock, .lost
+        .clk, .rst_n, .enable(l_enable), .keep(l_keep), .b(l_b), .offset(l_offset), .lock, .lost
     );
 
     logic [10:0] d_code = '0;
@@ -194,8 +195,15 @@ module loop_logic_tb;
     end
 
     // LOCK REFERENCE MODEL
-    logic [31:0] model_history;
-    int          model_filled;
+    // Blocks of 32 samples, each sample counted at the edge after the one
+    // that took it.
+    logic [31:0] model_block;
+    int          model_position;
+    logic        model_sample;
+    logic        model_valid;
+    int          model_run;
+    logic        model_run_bit;
+    logic        model_long;
     logic        model_lock;
     logic        model_lost;
 
@@ -219,26 +227,42 @@ module loop_logic_tb;
 
     always @(posedge clk or negedge rst_n) begin
         int error_sum;
-        logic window_full;
         if (!rst_n || !l_enable) begin
-            model_history = '0;
-            model_filled  = 0;
-            model_lock    = 1'b0;
-            model_lost    = 1'b0;
+            model_valid    = 1'b0;
+            model_position = 0;
+            model_run      = 0;
+            model_long     = 1'b0;
+            model_lock     = 1'b0;
+            model_lost     = 1'b0;
         end else begin
-            window_full = (model_filled == 32);
-            error_sum = 256 * (2 * ones_of(model_history) - 32) - 32 * int'(l_offset);
             model_lost = 1'b0;
-            if (window_full && model_lock && longest_run(model_history, 32) == 32) begin
-                model_lock = 1'b0;
-                model_lost = 1'b1;
-            end else if (window_full && !model_lock && error_sum <= 1024 && error_sum >= -1024
-                         && longest_run(model_history, 32) < 12) begin
-                model_lock = 1'b1;
+            if (model_valid) begin
+                model_block[model_position] = model_sample;
+                model_run = (model_run > 0 && model_sample == model_run_bit) ? model_run + 1 : 1;
+                if (model_run > 32)
+                    model_run = 32;
+                model_run_bit = model_sample;
+                if (model_run >= 12)
+                    model_long = 1'b1;
+                error_sum = 256 * (2 * ones_of(model_block) - 32) - 32 * int'(l_offset);
+                if (model_lock && model_run == 32) begin
+                    model_lock = 1'b0;
+                    model_lost = 1'b1;
+                end else if (!model_lock && model_position == 31 && error_sum <= 1024 && error_sum >= -1024
+                             && !model_long) begin
+                    model_lock = 1'b1;
+                end
+                if (model_position == 31) begin
+                    model_position = 0;
+                    model_long = 1'b0;
+                end else begin
+                    model_position++;
+                end
             end
-            model_history = {model_history[30:0], l_b};
-            if (model_filled < 32)
-                model_filled++;
+            if (!l_keep)
+                model_lock = 1'b0;
+            model_sample = l_b;
+            model_valid  = 1'b1;
         end
     end
 
@@ -549,6 +573,7 @@ module loop_logic_tb;
             end
             l_b = ((i / 200) % 5 == 0) ? i[0] ^ chance(100) : chance(bias);
             l_enable = !chance(3);
+            l_keep = !chance(5);
             cycle();
             checks++;
             if (lock !== model_lock || lost !== model_lost)
@@ -609,6 +634,7 @@ module loop_logic_tb;
         lock_windows();
         lock_sequences();
         lock_random(3000);
+        l_keep = 1'b1;
 
         decode_every_code(1'b0);
         decode_every_code(1'b1);

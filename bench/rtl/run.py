@@ -17,8 +17,10 @@ from bench import spice
 BENCH = ROOT / "bench" / "rtl" / "loop_logic_tb.sv"
 SOURCES = [ROOT / "rtl" / name for name in ("loop_filter.sv", "lock_detect.sv", "dac_decode.sv")]
 LOGIC_SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in (
-    "reset_sync", "freq_count", "band_search", "offset_trim", "sequencer", "registers", "loop_filter", "lock_detect",
-    "dac_decode", "ligclk_logic")]
+    "reset_sync", "clock_gate", "freq_count", "band_search", "offset_trim", "sequencer", "registers", "loop_filter",
+    "lock_detect", "dac_decode", "ligclk_logic")]
+# The kit's clock gate is simulated from its own functional model, with no delays.
+KIT_DEFINES = {"FUNCTIONAL": 1, "UNIT_DELAY": ""}
 FIGURES = ("checks", "failures", "unknown_outputs")
 LINE = re.compile(r"^(\w+) = (-?\d+)$")
 CASES = ("all", "cold", "cal", "events", "ramp")
@@ -26,6 +28,19 @@ CASES = ("all", "cold", "cal", "events", "ramp")
 
 class BenchError(RuntimeError):
     pass
+
+
+def kit_models():
+    """The kit's Verilog primitives and cell models, which hold the clock gate."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the kit's clock gate has no model")
+    folder = pathlib.Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    paths = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    for path in paths:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return paths
 
 
 def summary(text):
@@ -119,8 +134,9 @@ def logic(folder, cases="all", sources=None, toplevel="ligclk_logic", extra_env=
     environment.update(extra_env or {})
     runner = IcarusVcd() if vcd else Icarus()
     try:
-        runner.build(sources=sources or LOGIC_SOURCES, hdl_toplevel=toplevel, build_dir=folder / "build",
-                     timescale=("1ns", "1ps"), build_args=["-g2012"], defines=defines or {}, always=True,
+        runner.build(sources=sources or LOGIC_SOURCES + kit_models(), hdl_toplevel=toplevel,
+                     build_dir=folder / "build", timescale=("1ns", "1ps"), build_args=["-g2012"],
+                     defines=defines if defines is not None else KIT_DEFINES, always=True,
                      log_file=folder / "build.log")
         runner.test(test_module="bench.rtl.logic_bench", hdl_toplevel=toplevel, build_dir=folder / "build",
                     test_dir=folder, results_xml=str(xml), extra_env=environment, plusargs=list(plusargs),
