@@ -180,28 +180,33 @@ class BandSearch:
 
 
 class OffsetTrim:
-    """rtl/offset_trim.sv: the bits after SETTLE_CYCLES weighed by the triangle window of model.trim."""
+    """rtl/offset_trim.sv: the bits after SETTLE_CYCLES weighed by the triangle window of model.trim.
+
+    o is scaled from the registered sum on the edge after the window's last bit.
+    """
+
+    EDGES = trim.CYCLES + 1
 
     def __init__(self):
-        self.taken = trim.CYCLES
+        self.taken = self.EDGES
         self.bits = []
         self.done = False
         self.offset = 0
 
     def busy(self, start=False):
-        return self.taken != trim.CYCLES or start
+        return self.taken != self.EDGES or start
 
     def clock(self, b, start=False):
         self.done = False
         if start:
             self.bits, self.taken = [], 0
-        elif self.taken != trim.CYCLES:
-            if self.taken >= trim.SETTLE_CYCLES:
+        elif self.taken != self.EDGES:
+            if trim.SETTLE_CYCLES <= self.taken < trim.CYCLES:
                 self.bits.append(int(b))
-            self.taken += 1
             if self.taken == trim.CYCLES:
                 self.offset = trim.offset(self.bits)
                 self.done = True
+            self.taken += 1
 
 
 # SEQUENCER

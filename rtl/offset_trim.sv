@@ -12,6 +12,7 @@ module offset_trim (
     localparam int SETTLE = 6;     // the integrator leaves its clamp in five
     localparam int WINDOW = 32;
     localparam int CYCLES = SETTLE + WINDOW;
+    localparam int IDLE = CYCLES + 1;   // the edge after the window scales the sum
 
     logic [5:0]  taken;
     logic [4:0]  weight;   // 1 to 16 and back to 1
@@ -19,15 +20,16 @@ module offset_trim (
     logic [8:0]  sum_next;
     logic [16:0] scaled;
 
-    assign busy     = taken != 6'(CYCLES) || start;
+    assign busy     = taken != 6'(IDLE) || start;
     assign sum_next = sum + (b ? 9'(weight) : 9'd0);
 
-    // o = ((241 S + 64) >> 7) - 256, with 241 S as 256 S - 16 S + S
-    assign scaled = (17'(sum_next) << 8) - (17'(sum_next) << 4) + 17'(sum_next) + 17'd64;
+    // o = ((241 S + 64) >> 7) - 256, with 241 S as 256 S - 16 S + S. The
+    // registered sum is scaled, which keeps b's late arrival off the adders.
+    assign scaled = (17'(sum) << 8) - (17'(sum) << 4) + 17'(sum) + 17'd64;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            taken  <= 6'(CYCLES);
+            taken  <= 6'(IDLE);
             weight <= 5'd1;
             sum    <= '0;
             done   <= 1'b0;
@@ -38,11 +40,11 @@ module offset_trim (
                 taken  <= '0;
                 weight <= 5'd1;
                 sum    <= '0;
-            end else if (taken != 6'(CYCLES)) begin
+            end else if (taken != 6'(IDLE)) begin
                 taken <= taken + 1'b1;
 
                 // TRIANGLE WINDOW
-                if (taken >= 6'(SETTLE)) begin
+                if (taken >= 6'(SETTLE) && taken < 6'(CYCLES)) begin
                     sum <= sum_next;
                     if (taken < 6'(SETTLE + WINDOW / 2 - 1))
                         weight <= weight + 1'b1;
@@ -50,7 +52,7 @@ module offset_trim (
                         weight <= weight - 1'b1;
                 end
 
-                if (taken == 6'(CYCLES - 1)) begin
+                if (taken == 6'(CYCLES)) begin
                     offset <= 10'($signed({1'b0, scaled[16:7]}) - 11'sd256);
                     done   <= 1'b1;
                 end

@@ -7,6 +7,8 @@ import unittest
 import numpy as np
 
 from model import logic
+from model import sequencer
+from model import trim
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -205,6 +207,116 @@ class LockByHand(unittest.TestCase):
         lost = [detect.lost for _ in range(33) if detect.clock(1, 0) is not None]
         self.assertTrue(any(lost))
         self.assertFalse(detect.lock)
+
+
+# Drives rtl/offset_trim.sv with a start pulse and a bit on each edge. Each line holds busy before the edge,
+# then done and o after it.
+TRIM_DRIVER = """
+`timescale 1ns / 1ps
+module trim_driver;
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic start, b, busy, done;
+    logic signed [9:0] offset;
+    logic [1:0] stimulus [0:STEPS-1];
+
+    offset_trim trim (.clk, .rst_n, .start, .b, .busy, .done, .offset);
+
+    initial begin
+        $readmemb("stimulus.bin", stimulus);
+        {start, b} = 2'b00;
+        #1 rst_n = 1'b0;
+        #4 rst_n = 1'b1;
+        for (int i = 0; i < STEPS; i++) begin
+            {start, b} = stimulus[i];
+            #4 $write("%0d ", busy);
+            #1 clk = 1'b1;
+            #1 $display("%0d %0d", done, offset);
+            #4 clk = 1'b0;
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+def trim_stimulus(windows, seed):
+    """Start pulses a window and a little apart, with bits of a density drawn for each window."""
+    generator = np.random.default_rng(seed)
+    rows = []
+    for _ in range(windows):
+        density = generator.uniform(0.0, 1.0)
+        rows.append((1, int(generator.random() < density)))
+        for _ in range(sequencer.OffsetTrim.EDGES + int(generator.integers(0, 4))):
+            rows.append((0, int(generator.random() < density)))
+    return rows
+
+
+def run_trim_rtl(rows):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise RuntimeError("Icarus Verilog is not installed")
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        (folder / "driver.sv").write_text(TRIM_DRIVER.replace("STEPS", str(len(rows))))
+        (folder / "stimulus.bin").write_text("\n".join(f"{start}{b}" for start, b in rows) + "\n")
+        compiled = subprocess.run(["iverilog", "-g2012", "-s", "trim_driver", "-o", "driver.vvp", "driver.sv",
+                                   str(ROOT / "rtl" / "offset_trim.sv")], cwd=folder, capture_output=True, text=True)
+        if compiled.returncode:
+            raise RuntimeError(compiled.stderr)
+        simulated = subprocess.run(["vvp", "-n", "driver.vvp"], cwd=folder, capture_output=True, text=True)
+        if simulated.returncode:
+            raise RuntimeError(simulated.stderr)
+    try:
+        return [tuple(int(value) for value in line.split()) for line in simulated.stdout.splitlines()
+                if line and "$finish" not in line]
+    except ValueError as error:
+        raise RuntimeError(f"unknown or garbled RTL output: {error}") from error
+
+
+def run_trim_model(rows):
+    model = sequencer.OffsetTrim()
+    out = []
+    for start, b in rows:
+        busy = int(model.busy(bool(start)))
+        model.clock(b, bool(start))
+        out.append((busy, int(model.done), model.offset))
+    return out
+
+
+class TrimBitExact(unittest.TestCase):
+
+    def test_random_streams_match_the_rtl(self):
+        rows = trim_stimulus(60, seed=11)
+        rtl = run_trim_rtl(rows)
+        model = run_trim_model(rows)
+        self.assertEqual(len(rtl), len(rows))
+        first = next((index for index, (a, b) in enumerate(zip(rtl, model)) if a != b), None)
+        self.assertIsNone(first, f"edge {first}: RTL {rtl[first] if first is not None else ''}, "
+                                 f"model {model[first] if first is not None else ''}")
+        self.assertEqual(sum(done for _, done, _ in rtl), 60)
+
+    def test_rtl_offsets_are_those_of_the_window(self):
+        rows = trim_stimulus(20, seed=12)
+        rtl = run_trim_rtl(rows)
+        starts = [index for index, (start, _) in enumerate(rows) if start]
+        for first in starts:
+            bits = [b for _, b in rows[first + 1 + trim.SETTLE_CYCLES:first + 1 + trim.CYCLES]]
+            done = first + trim.CYCLES + 1
+            self.assertEqual(rtl[done][1:], (1, trim.offset(bits)))
+
+    def test_ends_of_the_range(self):
+        rows = [(1, 0)] + [(0, 1)] * sequencer.OffsetTrim.EDGES + [(1, 1)] + [(0, 0)] * sequencer.OffsetTrim.EDGES
+        rtl = run_trim_rtl(rows)
+        self.assertEqual(rtl[trim.CYCLES + 1][1:], (1, 256))
+        self.assertEqual(rtl[-1][2], -256)
+
+    def test_settling_bits_are_left_out(self):
+        model = sequencer.OffsetTrim()
+        model.clock(0, start=True)
+        for index in range(sequencer.OffsetTrim.EDGES):
+            model.clock(1 if index < trim.SETTLE_CYCLES else 0)
+        self.assertTrue(model.done)
+        self.assertEqual(model.offset, -256)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import numpy as np
 from model import params as parameters
 from model import run as model_run
 from model import sequencer
+from model import trim
 
 
 def first_reading(record):
@@ -24,7 +25,7 @@ class ColdStart(unittest.TestCase):
         cls.params = parameters.typical()
         # the DCO's phase at reset sets where the first fb edge lands after the release
         cls.early = sequencer.run(cls.params, 1200, phase=0.0)
-        cls.late = sequencer.run(cls.params, 1200, phase=0.125)
+        cls.late = sequencer.run(cls.params, 1200, phase=0.75)
 
     def test_first_edges_are_early_and_late(self):
         reading, error = first_reading(self.early)
@@ -43,7 +44,8 @@ class ColdStart(unittest.TestCase):
             self.assertFalse(record["cal_fail"])
 
     def test_up_set_at_the_release_reads_a_cycle_late(self):
-        record = sequencer.run(self.params, 1200, phase=0.0, pfd_guard=False)
+        # without the guard the loop needs far longer than the 1200 cycles of the guarded runs
+        record = sequencer.run(self.params, 2000, phase=0.0, pfd_guard=False)
         reading, error = first_reading(record)
         period = 1 / self.params["f_ref_hz"]
         self.assertAlmostEqual(reading, period + error, delta=1e-12)
@@ -344,6 +346,47 @@ class Worst(unittest.TestCase):
     def test_nothing_to_pick_fails(self):
         with self.assertRaises(ValueError):
             model_run.worst([], "value")
+
+
+class TrimmedOffset(unittest.TestCase):
+
+    def test_known_answers_of_both_signs(self):
+        t_lsb = 50e-12
+        self.assertEqual(model_run.trimmed_offset(0.0, t_lsb), 0)
+        self.assertEqual(model_run.trimmed_offset(t_lsb / 2, t_lsb), 128)
+        self.assertEqual(model_run.trimmed_offset(-t_lsb / 2, t_lsb), -128)
+
+    def test_values_are_reachable_by_the_trim(self):
+        reachable = {trim.offset_from_sum(weighted) for weighted in range(trim.WEIGHT_SUM + 1)}
+        for offset_ps in np.arange(-8.0, 8.01, 0.5):
+            self.assertIn(model_run.trimmed_offset(offset_ps * 1e-12, 47e-12), reachable)
+
+    def test_offset_past_the_range_is_held_at_its_end(self):
+        self.assertEqual(model_run.trimmed_offset(80e-12, 50e-12), 256)
+        self.assertEqual(model_run.trimmed_offset(-80e-12, 50e-12), -256)
+
+
+class HeldRestart(unittest.TestCase):
+
+    def clock(self, top, cycles, restart_at=None):
+        for cycle in range(cycles):
+            top.sequencer.clock(0, 0, False, False, 1024, restart=(cycle == restart_at))
+
+    def test_restart_in_the_last_edges_of_the_wait_goes_through_the_divider(self):
+        for edge in (sequencer.BIAS_CYCLES - 3, sequencer.BIAS_CYCLES - 2, sequencer.BIAS_CYCLES - 1):
+            top = sequencer.Logic(parameters.typical())
+            self.clock(top, sequencer.BIAS_CYCLES, restart_at=edge)
+            self.assertEqual((top.sequencer.state, top.sequencer.restarts), ("divider", 1), edge)
+
+    def test_no_restart_leaves_the_wait_for_the_search(self):
+        top = sequencer.Logic(parameters.typical())
+        self.clock(top, sequencer.BIAS_CYCLES)
+        self.assertEqual((top.sequencer.state, top.sequencer.restarts), ("search", 0))
+
+    def test_wait_is_never_cut_short(self):
+        top = sequencer.Logic(parameters.typical())
+        self.clock(top, sequencer.BIAS_CYCLES - 1, restart_at=5)
+        self.assertEqual(top.sequencer.state, "bias")
 
 
 if __name__ == "__main__":

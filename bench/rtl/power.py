@@ -13,6 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from bench import spice
+from bench.rtl import netlist
 from bench.rtl import run
 
 CLOCK_NS = 20.0
@@ -52,24 +53,10 @@ def _tool(command, folder, log):
 
 # SYNTHESIS
 def synthesise(folder, liberty):
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "ligclk_logic.v"
-    sources = " ".join(str(path) for path in run.LOGIC_SOURCES)
-    script = folder / "synth.ys"
-    script.write_text(f"""read_slang {sources} --top ligclk_logic
-synth -top ligclk_logic -flatten
-dfflibmap -liberty {liberty}
-abc -liberty {liberty}
-opt_clean -purge
-hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-opt_clean -purge
-write_verilog -noattr -noexpr {netlist}
-tee -o {folder / 'area.txt'} stat -liberty {liberty}
-""")
-    _tool(["yosys", "-q", "-l", "yosys.log", str(script)], folder, "yosys.out")
-    if not netlist.is_file():
-        raise PowerError("yosys wrote no netlist")
-    return netlist
+    try:
+        return netlist.synthesise(folder, liberty, run.LOGIC_SOURCES)[0]
+    except netlist.NetlistError as error:
+        raise PowerError(str(error)) from error
 
 
 def area(text):
