@@ -6,11 +6,12 @@ import unittest
 
 import numpy as np
 
+from bench.rtl import run
 from model import params as parameters
 from model import sequencer
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-RTL = ("ligclk_logic", "reset_sync", "registers", "sequencer", "freq_count", "band_search", "offset_trim",
+RTL = ("ligclk_logic", "reset_sync", "clock_gate", "registers", "sequencer", "freq_count", "band_search", "offset_trim",
        "loop_filter", "lock_detect", "dac_decode")
 STATE_CODES = {"bias": 0, "divider": 1, "search": 2, "preset": 3, "acquire": 7, "track": 8, "fail": 9}
 FIRST_STEP_PS = 110000
@@ -103,8 +104,9 @@ def stimulus(params, seed=11):
         while not condition():
             clock(0 if len(bits) % 61 == 0 else 1)
 
-    for bit in generator.integers(0, 2, 620):                       # trim, search and gears
-        clock(bit)
+    # The trim's 32-cycle window reads alternating bits, so that o is 0 and alternating bits lock later on.
+    for step, bit in enumerate(generator.integers(0, 2, 620)):     # trim, search and gears
+        clock(step % 2 if step < 120 else bit)
     for index in range(150):                                         # lock
         clock(index % 2)
     push_until(lambda: top.filter.integral >> 6 >= 1920)
@@ -129,9 +131,10 @@ def run_rtl(bits, running=True, write_step=-1):
                                            .replace("RUNNING", "1'b1" if running else "1'b0")
                                            .replace("WRITE_STEP", str(write_step)))
         (folder / "bits.txt").write_text("\n".join(str(bit) for bit in bits) + "\n")
-        sources = [str(ROOT / "rtl" / f"{name}.sv") for name in RTL]
-        compiled = subprocess.run(["iverilog", "-g2012", "-s", "top_driver", "-o", "driver.vvp", "driver.sv"] + sources,
-                                  cwd=folder, capture_output=True, text=True)
+        sources = [str(ROOT / "rtl" / f"{name}.sv") for name in RTL] + [str(path) for path in run.kit_models()]
+        defines = [f"-D{name}={value}" for name, value in run.KIT_DEFINES.items()]
+        compiled = subprocess.run(["iverilog", "-g2012", *defines, "-s", "top_driver", "-o", "driver.vvp", "driver.sv"]
+                                  + sources, cwd=folder, capture_output=True, text=True)
         if compiled.returncode:
             raise RuntimeError(compiled.stderr)
         simulated = subprocess.run(["vvp", "-n", "driver.vvp"], cwd=folder, capture_output=True, text=True)
@@ -167,7 +170,7 @@ def run_model(bits, params, running=True, write_step=-1):
     for step, bit in enumerate(bits):
         fb_edges = fb_before(FIRST_STEP_PS + 20000 * step) - fb_before(FIRST_STEP_PS + 20000 * (step - 1))
         # the host's write reaches the sequencer through the register block's restart strobe
-        code = top.clock(bit, fb_edges if running else 0, restart=step == write_step + 1)
+        code = top.clock(bit, fb_edges if running else 0, restart=write_step >= 0 and step == write_step + 1)
         outputs = machine.outputs
         state = STATE_CODES.get(machine.state, 4 + machine.gear_index)
         rows.append((outputs["div_rst_n"], outputs["cal"], outputs["pfd_hold"], outputs["range_sel"],

@@ -23,6 +23,9 @@ PHASE_LIMIT_S = 30e-12
 TRACKING_RMS_S = 15e-12    # the loop's noise and idle tones are the model's rows, these catch a loop gone wrong
 TRACKING_PEAK_S = 50e-12
 FIRST_WRITE = 2            # set up after the second edge, so taken on the third
+BIAS_EDGES = (58, 66)      # host writes around the end of the bias wait, which ends on edge 66
+BIAS_END = 66
+HELD_LOCK = 60             # cycles of lock that end a case early
 
 # REGISTER ADDRESSES
 CONTROL = 0
@@ -33,7 +36,13 @@ CODE_LOW = 4
 CODE_HIGH = 5
 OFFSET_LOW = 6
 OFFSET_HIGH = 7
+KP_TRACK = 8
+KI_TRACK = 9
+KP_ACQUIRE = 10
+KI_ACQUIRE = 11
 SLOPE = 12
+COUNT_LOW = 13
+COUNT_HIGH = 14
 
 # DCO bench ends (band 15 at code 0, band 0 at full code) and gain at 800 MHz, detector bench t_lsb
 CORNERS = {
@@ -92,6 +101,9 @@ class Bench:
         self.tasks = []
         self.fb_stuck = False
         self.releases = 0
+        self.scheduled = {}    # edge: (address, value), taken at that edge
+        self.reading = None
+        self.read_values = {}
 
     def check(self, condition, message):
         self.checks += 1
@@ -149,9 +161,11 @@ class Bench:
         for time in ([] if self.fb_stuck else result["fb_edges"]):
             rise = max(SAMPLE_PS + 1, int(round(time * 1e12)))
             events += [(rise, "fb", 1), (rise + PULSE_PS, "fb", 0)]
-        if self.writes and self.cycle >= FIRST_WRITE:
+        if self.cycle + 1 in self.scheduled:
+            events += [(BIT_PS, "write", self.scheduled.pop(self.cycle + 1))]
+        elif self.writes and self.cycle >= FIRST_WRITE:
             address, value = self.writes.pop(0)
-            events += [(BIT_PS, "write", (address, value))]
+            events += [(BIT_PS, "read" if value is None else "write", (address, value))]
         else:
             events += [(BIT_PS, "idle", None)]
         events.sort(key=lambda event: event[0])
@@ -164,6 +178,11 @@ class Bench:
                 self.dut.b.value = value
             elif kind == "fb":
                 self.dut.fb.value = value
+            elif kind == "read":
+                self.now_address = value[0]
+                self.reading = value[0]
+                self.dut.reg_addr.value = value[0]
+                self.dut.reg_we.value = 0
             elif kind == "write":
                 self.now_address = value[0]
                 self.dut.reg_addr.value = value[0]
@@ -180,6 +199,9 @@ class Bench:
         await ReadOnly()
         self.cycle += 1
         now = self.sample()
+        if self.reading is not None:
+            self.read_values[self.reading] = now["reg_rdata"]
+            self.reading = None
         if any(value is None for value in now.values()):
             result = plant.step(8, 1024, 0, 1, 1, 0, 1, temp_c)
         else:
@@ -202,6 +224,9 @@ class Bench:
         self.tasks = []
         await Timer(1, "ns")
         self.writes = []
+        self.scheduled = {}
+        self.reading = None
+        self.read_values = {}
         self.previous = None
         self.now_address = None
         self.fb_stuck = False
@@ -222,6 +247,9 @@ class Bench:
 
     def write(self, address, value):
         self.writes.append((address, value))
+
+    def read(self, address):
+        self.writes.append((address, None))
 
 
 # CASES
@@ -420,6 +448,107 @@ async def temperature_ramp(bench, params, start_c, end_c, cycles, label):
     bench.figure(f"ramp_peak_ps_{label}", round(max(abs(error) for error in errors) * 1e12, 1))
 
 
+async def read_back(bench, plant, addresses):
+    """Reads each address in turn, one a cycle; returns the values by address."""
+    for address in addresses:
+        bench.read(address)
+    bench.read_values = {}
+    records = []
+    while bench.writes or bench.reading is not None:
+        records += await run(bench, plant, 1)
+    records += await run(bench, plant, 1)
+    missing = [address for address in addresses if address not in bench.read_values]
+    bench.check(not missing, f"no read of addresses {missing}")
+    return dict(bench.read_values), records
+
+
+def held_lock(count=HELD_LOCK):
+    """A stop condition for run(): lock held for count cycles in a row."""
+    held = [0]
+
+    def until(record):
+        held[0] = held[0] + 1 if record["lock"] else 0
+        return held[0] >= count
+    return until
+
+
+async def registers_case(bench, params):
+    """Read-back of every register after a write, and of the count after a search."""
+    records, plant = await cold_start(bench, params, 16, "before_read_back", seed=20, cycles=900)
+    bench.case = "register read-back"
+    values, _ = await read_back(bench, plant, (COUNT_LOW, COUNT_HIGH, N_SEL, CONTROL))
+    count = int(bench.dut.search.last_count.value)
+    bench.check(values[COUNT_LOW] | values[COUNT_HIGH] << 8 == count and 64 < count < 512,
+                f"count reads {values[COUNT_LOW] | values[COUNT_HIGH] << 8}, the search's count is {count}")
+    bench.check(values[N_SEL] == N_SELECT[16] and values[CONTROL] == 0, "reset values of n_sel and control")
+
+    # gains and slope, written in tracking, and the defaults written back
+    settings = {KP_TRACK: 72, KI_TRACK: 45, KP_ACQUIRE: 0x5b, KI_ACQUIRE: 0x66, SLOPE: 0x41}
+    defaults = {KP_TRACK: 64, KI_TRACK: 49, KP_ACQUIRE: 94, KI_ACQUIRE: 105, SLOPE: 66}
+    for table in (settings, defaults):
+        values, records = await read_back(bench, plant, tuple(defaults))
+        bench.check(values == defaults if table is settings else values == settings,
+                    f"settings read {values} before the writes")
+        for address, value in table.items():
+            bench.write(address, value)
+        values, more = await read_back(bench, plant, tuple(table))
+        bench.check(values == table, f"settings read {values} after writing {table}")
+        bench.check(all(record["lock"] for record in records + more), "lock lost while the gains were written")
+
+    # a manual start reads back its band, code and offset while the preset holds
+    band, code = parameters.operating_point(params)
+    code, offset = int(round(code)), -37
+    for address, value in ((BAND, band), (CODE_LOW, code & 0xFF), (CODE_HIGH, code >> 8),
+                           (OFFSET_LOW, offset & 0xFF), (OFFSET_HIGH, (offset >> 8) & 3), (CONTROL, 0b011)):
+        bench.write(address, value)
+    values, _ = await read_back(bench, plant, (CONTROL, N_SEL, OFFSET_LOW, OFFSET_HIGH, BAND, CODE_LOW, CODE_HIGH))
+    want = {CONTROL: 0b011, N_SEL: N_SELECT[16], OFFSET_LOW: offset & 0xFF, OFFSET_HIGH: 0xFF, BAND: band,
+            CODE_LOW: code & 0xFF, CODE_HIGH: code >> 8}
+    bench.check(values == want, f"manual start reads {values}, written {want}")
+    records = await run(bench, plant, 300, until=held_lock())
+    bench.check(records[-1]["lock"] and records[-1]["band"] == band, "no lock at the manual preset")
+
+    # n_sel written back to N = 14 restarts and relocks there
+    bench.write(N_SEL, N_SELECT[14])
+    values, _ = await read_back(bench, plant, (N_SEL,))
+    bench.check(values[N_SEL] == N_SELECT[14], f"n_sel reads {values[N_SEL]} after writing N = 14")
+    records = await run(bench, plant, 1100, until=held_lock())
+    bench.check(records[-1]["lock"] and records[-1]["n_sel"] == N_SELECT[14]
+                and abs(records[-1]["f_dco"] / (14 * params["f_ref_hz"]) - 1) < 2e-3, "no lock at N = 14")
+
+
+async def bias_write(bench, params, edge, kind):
+    """A write to n_sel, or a manual start, taken on one edge near the end of the bias wait."""
+    await bench.reset(f"{kind} on edge {edge}")
+    plant = Plant(params, seed=30 + edge)
+    if kind == "n_sel":
+        n = 18
+        bench.scheduled[edge] = (N_SEL, N_SELECT[n])
+    else:
+        n = 14
+        band, code = parameters.operating_point(dict(params, n=n))
+        code, offset = int(round(code)), int(round(256 * params["offset_s"] / params["t_lsb_s"]))
+        for address, value in ((N_SEL, N_SELECT[n]), (BAND, band), (CODE_LOW, code & 0xFF),
+                               (CODE_HIGH, code >> 8), (OFFSET_LOW, offset & 0xFF), (OFFSET_HIGH, (offset >> 8) & 3)):
+            bench.write(address, value)
+        bench.scheduled[edge] = (CONTROL, 0b011)
+    records = await run(bench, plant, 1200, until=held_lock())
+    released = first(records, lambda record: record["div_rst_n"])
+    divider = [record["n_sel"] for record in records if released is not None and record["cycle"] >= released]
+    bench.check(divider and set(divider) == {N_SELECT[n]},
+                f"divider at n_sel {sorted(set(divider))} from its first release, written {N_SELECT[n]}")
+    left = first(records, lambda record: not record["fast"])
+    bench.check(left is not None and left >= BIAS_END, f"bias wait left on edge {left}")
+    values, more = await read_back(bench, plant, (N_SEL,))
+    final = more[-1]
+    bench.check(values[N_SEL] == N_SELECT[n] and final["n_sel"] == values[N_SEL],
+                f"divider at n_sel {final['n_sel']}, register {values[N_SEL]}, written {N_SELECT[n]}")
+    bench.check(all(record["lock"] for record in records[-HELD_LOCK:] + more), "no lock after the write")
+    bench.check(abs(final["f_dco"] / (n * params["f_ref_hz"]) - 1) < 2e-3,
+                f"DCO at {final['f_dco'] / 1e6:.1f} MHz, not N = {n}")
+    bench.check(not any(record["cal_fail"] for record in records), "cal_fail after the write")
+
+
 async def reset_case(bench):
     await bench.reset("reset")
     plant = Plant(corner_params("tt"), seed=1)
@@ -479,6 +608,11 @@ async def logic_bench(dut):
         await expect_cal_fail(bench, target_at(tt, 0, 1950), "code_1950")
         # no fb at all, so every count times out
         await expect_cal_fail(bench, tt, "fb_stuck", cycles=1200, fb_stuck=True)
+    if selected in ("all", "registers"):
+        await registers_case(bench, tt)
+        for kind in ("n_sel", "manual start"):
+            for edge in range(BIAS_EDGES[0], BIAS_EDGES[1] + 1):
+                await bias_write(bench, tt, edge, kind)
     if selected in ("all", "events"):
         await n_sel_write(bench, tt)
         await phase_jump(bench, tt)

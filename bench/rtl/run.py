@@ -13,6 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from bench import spice
+from bench.rtl import netlist
 
 BENCH = ROOT / "bench" / "rtl" / "loop_logic_tb.sv"
 SOURCES = [ROOT / "rtl" / name for name in ("loop_filter.sv", "lock_detect.sv", "dac_decode.sv")]
@@ -23,7 +24,7 @@ LOGIC_SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in (
 KIT_DEFINES = {"FUNCTIONAL": 1, "UNIT_DELAY": ""}
 FIGURES = ("checks", "failures", "unknown_outputs")
 LINE = re.compile(r"^(\w+) = (-?\d+)$")
-CASES = ("all", "cold", "cal", "events", "ramp")
+CASES = ("all", "cold", "cal", "registers", "events", "ramp")
 
 
 class BenchError(RuntimeError):
@@ -150,6 +151,19 @@ def logic(folder, cases="all", sources=None, toplevel="ligclk_logic", extra_env=
     return results(output.read_text(), xml.read_text())
 
 
+def registered_outputs(folder):
+    """Bits of band, cal_fail, lock and relock_req that no flop drives directly in the synthesised logic."""
+    try:
+        _, described = netlist.synthesise(folder, netlist.kit_liberty(), LOGIC_SOURCES)
+        counts = netlist.unregistered(described.read_text())
+    except netlist.NetlistError as error:
+        raise BenchError(f"the netlist check did not run: {error}") from error
+    for port, count in counts.items():
+        if count:
+            print(f"{port}: {count} bits not driven by a flop", file=sys.stderr)
+    return sum(counts.values())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--cases", choices=CASES, default="all")
@@ -162,6 +176,7 @@ def main(argv=None):
     started = time.process_time()
     blocks = loop_logic(folder)
     whole = logic(folder / "logic", arguments.cases)
+    unregistered = registered_outputs(folder / "netlist")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime + time.process_time() - started
 
@@ -170,10 +185,12 @@ def main(argv=None):
             print(f"{name} = {value}")
     for name in FIGURES:
         print(f"{name} = {blocks[name] + whole[name]}")
+    print(f"unregistered_outputs = {unregistered}")
     print(f"cpu_seconds = {cpu:.1f}")
     if arguments.figures:
         return 0
-    return 1 if blocks["failures"] or blocks["unknown_outputs"] or whole["failures"] or whole["unknown_outputs"] else 0
+    failed = blocks["failures"] or blocks["unknown_outputs"] or whole["failures"] or whole["unknown_outputs"]
+    return 1 if failed or unregistered else 0
 
 
 if __name__ == "__main__":
