@@ -1,4 +1,6 @@
 import pathlib
+import shutil
+import subprocess
 import tempfile
 import unittest
 
@@ -169,6 +171,87 @@ class ReadStateTest(unittest.TestCase):
                 build.read_state(self.write(text))
         with self.assertRaises(build.BuildError):
             build.read_state("/nonexistent/logic_state.txt")
+
+
+# Drives the d_cosim wrapper in plain Icarus: a deposit at the release of rst_n, then bits from a list, one an
+# edge. The wrapper writes its own state file.
+HARNESS = """
+`timescale 1ps / 1ps
+module harness;
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic b = 1'b0;
+    logic [5:0] out_high;
+    logic [31:0] out_middle, out_low;
+    logic bits [0:STEPS-1];
+
+    loop_logic #(PARAMETERS) dut (.in({rst_n, b, clk}), .out_high, .out_middle, .out_low);
+
+    initial begin
+        $readmemb("bits.txt", bits);
+        #5000 rst_n = 1'b1;
+        for (int i = 0; i < STEPS; i++) begin
+            #5000 b = bits[i];
+            #5000 clk = 1'b1;
+            #10000 clk = 1'b0;
+        end
+        #1000 $finish;
+    end
+endmodule
+"""
+
+
+def run_wrapper(state, bits, offset=0):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise RuntimeError("Icarus Verilog is not installed")
+    values = build.parameters(state["dac_code"], offset, state=state)
+    overrides = ", ".join(f".{key}({value})" for key, value in values.items())
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        (folder / "harness.sv").write_text(HARNESS.replace("STEPS", str(len(bits))).replace("PARAMETERS", overrides))
+        (folder / "bits.txt").write_text("\n".join(str(bit) for bit in bits) + "\n")
+        compiled = subprocess.run(["iverilog", "-g2012", "-s", "harness", "-o", "harness.vvp", "harness.sv",
+                                   str(build.WRAPPER)] + [str(path) for path in build.SOURCES],
+                                  cwd=folder, capture_output=True, text=True)
+        if compiled.returncode:
+            raise RuntimeError(compiled.stderr)
+        simulated = subprocess.run(["vvp", "-n", "harness.vvp"], cwd=folder, capture_output=True, text=True)
+        if simulated.returncode:
+            raise RuntimeError(simulated.stderr)
+        return build.read_state(folder / "logic_state.txt")
+
+
+class DepositTest(unittest.TestCase):
+    STATE = {"dac_code": 1000, "integral": 64000, "residue": 5, "last_bit": 1, "last_valid": 1,
+             "history": 0x5555_5555, "lock": 1}
+
+    def test_lock_and_history_carry_on(self):
+        bits = [index % 2 for index in range(10)]
+        rows = run_wrapper(self.STATE, bits)
+        self.assertEqual([row["lock"] for row in rows], [1] * 10)
+        history = self.STATE["history"]
+        for row, bit in zip(rows, bits):
+            history = ((history << 1) | bit) & 0xFFFF_FFFF
+            self.assertEqual(row["history"], history)
+
+    def test_run_after_the_deposit_loses_lock_at_32(self):
+        # the deposited history's newest bit is 1, so the run of zeros starts with the first bit fed
+        rows = run_wrapper(self.STATE, [0] * 34)
+        lost = [index for index, row in enumerate(rows) if row["lost"]]
+        self.assertEqual(len(lost), 1)
+        self.assertEqual(rows[lost[0]]["lock"], 0)
+        self.assertEqual(rows[lost[0] - 1]["lock"], 1)
+        # the 32nd zero is fed at index 31 and counted on the next edge, as the sliding window did
+        self.assertEqual(lost[0], 32)
+
+    def test_run_in_the_deposited_history_counts(self):
+        # 20 zeros at the newest end of the history, so 12 more make the run of 32
+        rows = run_wrapper(dict(self.STATE, history=0xFFF0_0000), [0] * 16)
+        self.assertEqual([index for index, row in enumerate(rows) if row["lost"]], [12])
+
+    def test_unlocked_deposit_stays_unlocked_on_a_run(self):
+        rows = run_wrapper(dict(self.STATE, lock=0), [1] * 40)
+        self.assertFalse(any(row["lock"] or row["lost"] for row in rows))
 
 
 if __name__ == "__main__":
