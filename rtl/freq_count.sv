@@ -29,12 +29,19 @@ module freq_count #(
     logic [WIDTH-1:0] snapshot;
     logic             request;
 
+    logic             fb_clk;
+
+    // The rest of the fb side is clocked only out of reset. The gate's
+    // enable is the synchronised reset, so it opens in the low phase after
+    // the reset lets go and the first count edge is the one that would have
+    // come anyway.
     reset_sync fb_reset (.clk(fb), .rst_n(fb_run), .rst_n_out(fb_rst_n));
+    clock_gate fb_gate (.clk(fb), .enable(fb_rst_n), .gated_clk(fb_clk));
 
     // The snapshot changes only on a new request and is read only after
     // the acknowledge has come back through two flops, so its bits cross
     // without a synchroniser of their own.
-    always_ff @(posedge fb or negedge fb_rst_n) begin
+    always_ff @(posedge fb_clk or negedge fb_rst_n) begin
         if (!fb_rst_n) begin
             edges        <= '0;
             request_sync <= '0;
