@@ -46,3 +46,22 @@ Three changes bring the same run to +0.1 ns:
 
 e[n−1] is now the last bit's error at the present offset, held as the bit and a flag that is low after
 reset and preset. In the whole logic top the same run still shows −2.5 ns on this path before any sizing.
+
+## Filter products loaded on every edge
+
+- Seen: the seven product registers of loop_filter (about 70 flops after synthesis) took the reference clock
+  on every edge, although kp, ki and the offset change only at a gear change, after the trim or after a host
+  write.
+- Cause: the products were loaded on every edge so that they were valid at the release, reset included.
+- Fix: they take `product_clk`, the clock behind a gate at the top that opens in reset and on the edge after
+  kp, ki or the offset change. The d_cosim wrapper and the block bench tie it to the clock.
+
+## Deposit of a sliding window
+
+- Seen: the block-count lock detector (doc/failures/lock_detect.md) has no 32-bit history, which the lock
+  run's slices deposit from the settling run's last edge.
+- Cause: the wrapper forced the detector's history and fill count at the release.
+- Fix: the wrapper keeps the last 32 bits itself and writes them to its state file as before, so bench/loop.py
+  and bench/cosim/build.py are unchanged. A deposit starts a new block with the newest bit as the sample and
+  the run that ends at the bit before it. tests/test_cosim_check.py runs the wrapper in Icarus from a deposit:
+  lock holds, the history shifts, and a run of 32 drops lock on the same edge as the sliding window did.
