@@ -48,7 +48,6 @@ module ligclk_logic (
     logic [7:0]        count_length;
     logic              count_done;
     logic [8:0]        count;
-    logic              count_busy;
     logic              count_awake;
 
     logic              trim_start;
@@ -104,8 +103,8 @@ module ligclk_logic (
     // Each group is clocked only while it has work. The enables come from
     // flops and the registers' port, so each settles well before the
     // gate's latch closes at the rising edge.
-    assign calibrating = search_start || leaving || search_busy || search_done || count_awake;
-    assign trimming    = trim_start || trim_busy || trim_done;
+    assign calibrating        = search_start || leaving || search_busy || search_done || count_awake;
+    assign trimming           = trim_start || trim_busy || trim_done;
     assign control_clk_enable = !(tracking && tracked) || written;
 
     clock_gate write_gate (.clk, .enable(reg_we), .gated_clk(write_clk));
@@ -135,7 +134,7 @@ module ligclk_logic (
     // CALIBRATION
     freq_count counter (
         .clk(calibration_clk), .rst_n(reset_n), .active(search_busy || search_start), .fb, .start(count_start),
-        .abort(leaving), .length(count_length), .busy(count_busy), .awake(count_awake), .done(count_done), .count,
+        .abort(leaving), .length(count_length), .busy(), .awake(count_awake), .done(count_done), .count,
         .stalled()
     );
 

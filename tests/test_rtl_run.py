@@ -1,5 +1,9 @@
+import os
+import tempfile
 import unittest
+from unittest import mock
 
+from bench.rtl import netlist
 from bench.rtl import run
 
 GOOD = """checks = 40224
@@ -76,6 +80,23 @@ class ResultsTest(unittest.TestCase):
     def test_no_test_run_fails(self):
         with self.assertRaises(run.BenchError):
             run.results(RESULTS, "<testsuites />")
+
+
+class KitTest(unittest.TestCase):
+    def test_no_kit_root_fails(self):
+        environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+        with mock.patch.dict(os.environ, environment, clear=True):
+            with self.assertRaises(run.BenchError):
+                run.kit_models()
+            with self.assertRaises(netlist.NetlistError):
+                netlist.kit_liberty()
+
+    def test_kit_without_models_fails(self):
+        with tempfile.TemporaryDirectory() as folder, mock.patch.dict(os.environ, {"PDK_ROOT": folder}):
+            with self.assertRaises(run.BenchError):
+                run.kit_models()
+            with self.assertRaises(netlist.NetlistError):
+                netlist.kit_liberty()
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ SOURCES = [ROOT / "rtl" / name for name in ("loop_filter.sv", "lock_detect.sv", 
 
 KP_STEP = 1 / 16      # 4.4 unsigned
 KI_STEP = 1 / 256     # 0.8 unsigned
-OFFSET_LIMIT = 256    # o in 1/256 units, the sum of b' over 256 cycles
+OFFSET_LIMIT = 256    # o in 1/256 units, the trim's whole range
 GAIN_TOLERANCE = 0.02
 KP_TRACK = 4.0        # LSB, the registers' tracking gains at reset
 KI_TRACK = 0.19
