@@ -13,19 +13,35 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from bench import spice
+from bench.rtl import netlist
 
 BENCH = ROOT / "bench" / "rtl" / "loop_logic_tb.sv"
 SOURCES = [ROOT / "rtl" / name for name in ("loop_filter.sv", "lock_detect.sv", "dac_decode.sv")]
 LOGIC_SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in (
-    "reset_sync", "freq_count", "band_search", "offset_trim", "sequencer", "registers", "loop_filter", "lock_detect",
-    "dac_decode", "ligclk_logic")]
+    "reset_sync", "clock_gate", "freq_count", "band_search", "offset_trim", "sequencer", "registers", "loop_filter",
+    "lock_detect", "dac_decode", "ligclk_logic")]
+# The kit's clock gate is simulated from its own functional model, with no delays.
+KIT_DEFINES = {"FUNCTIONAL": 1, "UNIT_DELAY": ""}
 FIGURES = ("checks", "failures", "unknown_outputs")
 LINE = re.compile(r"^(\w+) = (-?\d+)$")
-CASES = ("all", "cold", "cal", "events", "ramp")
+CASES = ("all", "cold", "cal", "registers", "events", "ramp")
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def kit_models():
+    """The kit's Verilog primitives and cell models, which hold the clock gate."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the kit's clock gate has no model")
+    folder = pathlib.Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    paths = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    for path in paths:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return paths
 
 
 def summary(text):
@@ -119,8 +135,9 @@ def logic(folder, cases="all", sources=None, toplevel="ligclk_logic", extra_env=
     environment.update(extra_env or {})
     runner = IcarusVcd() if vcd else Icarus()
     try:
-        runner.build(sources=sources or LOGIC_SOURCES, hdl_toplevel=toplevel, build_dir=folder / "build",
-                     timescale=("1ns", "1ps"), build_args=["-g2012"], defines=defines or {}, always=True,
+        runner.build(sources=sources or LOGIC_SOURCES + kit_models(), hdl_toplevel=toplevel,
+                     build_dir=folder / "build", timescale=("1ns", "1ps"), build_args=["-g2012"],
+                     defines=defines if defines is not None else KIT_DEFINES, always=True,
                      log_file=folder / "build.log")
         runner.test(test_module="bench.rtl.logic_bench", hdl_toplevel=toplevel, build_dir=folder / "build",
                     test_dir=folder, results_xml=str(xml), extra_env=environment, plusargs=list(plusargs),
@@ -132,6 +149,19 @@ def logic(folder, cases="all", sources=None, toplevel="ligclk_logic", extra_env=
     if not output.is_file() or not xml.is_file():
         raise BenchError(f"the logic bench wrote no results (see {folder / 'test.log'})")
     return results(output.read_text(), xml.read_text())
+
+
+def registered_outputs(folder):
+    """Bits of band, cal_fail, lock and relock_req that no flop drives directly in the synthesised logic."""
+    try:
+        _, described = netlist.synthesise(folder, netlist.kit_liberty(), LOGIC_SOURCES)
+        counts = netlist.unregistered(described.read_text())
+    except netlist.NetlistError as error:
+        raise BenchError(f"the netlist check did not run: {error}") from error
+    for port, count in counts.items():
+        if count:
+            print(f"{port}: {count} bits not driven by a flop", file=sys.stderr)
+    return sum(counts.values())
 
 
 def main(argv=None):
@@ -146,6 +176,7 @@ def main(argv=None):
     started = time.process_time()
     blocks = loop_logic(folder)
     whole = logic(folder / "logic", arguments.cases)
+    unregistered = registered_outputs(folder / "netlist")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime + time.process_time() - started
 
@@ -154,10 +185,12 @@ def main(argv=None):
             print(f"{name} = {value}")
     for name in FIGURES:
         print(f"{name} = {blocks[name] + whole[name]}")
+    print(f"unregistered_outputs = {unregistered}")
     print(f"cpu_seconds = {cpu:.1f}")
     if arguments.figures:
         return 0
-    return 1 if blocks["failures"] or blocks["unknown_outputs"] or whole["failures"] or whole["unknown_outputs"] else 0
+    failed = blocks["failures"] or blocks["unknown_outputs"] or whole["failures"] or whole["unknown_outputs"]
+    return 1 if failed or unregistered else 0
 
 
 if __name__ == "__main__":
