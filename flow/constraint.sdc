@@ -40,7 +40,7 @@ proc crossing {kind pattern count} {
 set request_first [crossing pins {counter.request_sync[0]*/D} 1]
 set acknowledge_first [crossing pins {counter.acknowledge_sync[0]*/D} 1]
 set fb_reset [crossing pins {counter.fb_reset.*/RESET_B} 2]
-set snapshot [crossing cells {counter.snapshot[*]*} 12]
+set snapshot [crossing cells {counter.snapshot[*]*} 9]
 set_max_delay 5 -ignore_clock_latency -from [get_clocks ref_clk] -to [concat $request_first $fb_reset]
 set_max_delay 5 -ignore_clock_latency -from [get_clocks fb] -to $acknowledge_first
 set_max_delay 20 -ignore_clock_latency -from $snapshot -to [get_clocks ref_clk]
