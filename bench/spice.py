@@ -156,12 +156,17 @@ def figures(text):
     return found
 
 
+def cores():
+    """Cores this process may run on. taskset and cgroup pins narrow it, which os.cpu_count() ignores."""
+    return len(os.sched_getaffinity(0))
+
+
 class Slots:
     """At most count ngspice runs at once, within this process or, with a folder, among every process that
-    shares it."""
+    shares it. Without a count, one a core that this process may use."""
 
-    def __init__(self, count, folder=None):
-        self.count = max(1, count)
+    def __init__(self, count=None, folder=None):
+        self.count = max(1, cores() if count is None else count)
         self.folder = pathlib.Path(folder) if folder else None
         self.local = threading.Semaphore(self.count)
         self.held = threading.local()
