@@ -25,4 +25,5 @@ The comparator bench then gives 731 ps, 0.29 fC of kickback and 8.22 ns of retim
   copy of the project).
 - Cause: the decision time at slow moves by up to 2.5 ps with the step, and a step that meets the clock's
   breakpoints badly stops the run, so no longer step is safe at every corner.
-- Fix: none; the step stays at 2 ps, where 1 ps gives the same figures to their printed digits.
+- Fix: none. The step stays at 2 ps, against which 1 ps gives the same figures at tt and a decision 0.1 ps
+  shorter at slow.
