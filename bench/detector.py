@@ -11,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bench import measure, spice  # noqa: E402
+from model import trim as trim_window  # noqa: E402
 
 CELLS = ["bias", "refrx", "pfd", "gm", "integ", "fbdac", "comp", "retime"]
 CONTEXT = ["bias", "refrx"]   # the detector's surroundings on the bench, not part of the drawn block
@@ -21,8 +22,8 @@ T_MAX_STEP = 2e-9          # few points fall between the edges
 RELTOL = 1e-4              # the integrator sums every Newton error, so the default 1e-3 drifts by ps a cycle
 TRTOL = 7                  # the default; a looser step control bends the transfer
 SOLVER = "klu"             # loads and factors faster than Sparse 1.3; the figures move only by round-off
-TRIM_SETTLE = 4            # cycles before the count starts
-TRIM_CYCLES = 256          # the logic's count
+TRIM_CYCLES = trim_window.CYCLES   # the logic's settling cycles and its window
+LONG_TRIM_CYCLES = 256     # the plain count that a long trim run adds, at design time only
 TRIM_BYPASS = 1            # device bypass in the trim run only: a third less CPU, counts within one step
 FB_SLIP = 0.005            # fb runs this much slower than the reference during the trim
 TRIM_FB = ("free", "synchronous", "still")   # fb during the trim; the logic's is free
@@ -116,11 +117,11 @@ def transfer_line(dt, density):
     return {"t_lsb": float(1 / slope), "dt_half": float(-offset / slope)}
 
 
-def offset_count(t, ref, b, vdd, skip, count, period=T_REF):
-    """Sum of 2b - 1 over `count` cycles, as the logic's trim takes it.
+def trim_bits(t, ref, b, vdd, skip, count, period=T_REF):
+    """The bits of `count` reference cycles after the first `skip`, as the logic's trim takes them.
 
     The bit of each cycle is read just before the next rising reference edge. The first reading holds
-    the state from before any decision and is never counted, and `skip` more cycles go before the count.
+    the state from before any decision and is never taken.
     """
     t, ref = measure._waveform(t, ref, "ref")
     _, b = measure._waveform(t, b, "b")
@@ -131,10 +132,22 @@ def offset_count(t, ref, b, vdd, skip, count, period=T_REF):
     marks = marks[(marks >= t[0]) & (marks <= t[-1])][1 + skip:]
     if marks.size < count:
         raise measure.MeasurementError(f"{marks.size} cycles after the first {skip}, need {count}")
-    bits = np.interp(marks[:count], t, b)
-    if np.any((bits > 0.3 * vdd) & (bits < 0.7 * vdd)):
+    levels = np.interp(marks[:count], t, b)
+    if np.any((levels > 0.3 * vdd) & (levels < 0.7 * vdd)):
         raise measure.MeasurementError("b is between logic levels at a sampling point")
-    return int(np.sum(np.where(bits > vdd / 2, 1, -1)))
+    return (levels > vdd / 2).astype(int)
+
+
+def trimmed_offset(t, ref, b, vdd, period=T_REF):
+    """o in 1/256 units, the triangle window over the cycles after the logic's settling cycles."""
+    bits = trim_bits(t, ref, b, vdd, trim_window.SETTLE_CYCLES, trim_window.WINDOW_CYCLES, period)
+    return trim_window.offset(bits)
+
+
+def offset_count(t, ref, b, vdd, skip, count, period=T_REF):
+    """Sum of 2b - 1 over `count` cycles after the first `skip`."""
+    bits = trim_bits(t, ref, b, vdd, skip, count, period)
+    return int(np.sum(2 * bits - 1))
 
 
 def settling_error(t_lsb, dt, density, offset):
@@ -320,29 +333,35 @@ def end_state(data, vdd):
     return {key: float(np.interp(edge, t, data[f"v(xdet.{key})"])) for key in ("intp", "intn", "cmfb")}
 
 
-def trim_plan(trim_fb="free"):
-    """The trim run, behind a short start run that measures the skew when fb is held still in it."""
+def trim_plan(trim_fb="free", long=False):
+    """The trim run, behind a short start run that measures the skew when fb is held still in it.
+
+    A long trim run goes on for LONG_TRIM_CYCLES after the settling cycles, so that one bit stream gives
+    both the logic's window and a plain count to judge it by.
+    """
     start = [("start", START_CYCLES, 0, None, "pins")] if trim_fb == "still" else []
-    return start + [("trim", 1 + TRIM_SETTLE + TRIM_CYCLES, 1, None, "pins")]
+    cycles = trim_window.SETTLE_CYCLES + LONG_TRIM_CYCLES if long else TRIM_CYCLES
+    return start + [("trim", cycles, 1, None, "pins")]
 
 
-def read_trim(folder, vdd):
+def read_trim(folder, vdd, long=False):
+    """o of the logic's window, and with long the count of 2b - 1 over LONG_TRIM_CYCLES as well."""
     data = spice.read_table(pathlib.Path(folder) / "trim.dat")
-    count = offset_count(data["time"], data["v(ref)"], data["v(b)"], vdd, TRIM_SETTLE, TRIM_CYCLES)
-    return count, data
+    t, ref, b = data["time"], data["v(ref)"], data["v(b)"]
+    result = {"offset": trimmed_offset(t, ref, b, vdd)}
+    if long:
+        result["count"] = offset_count(t, ref, b, vdd, trim_window.SETTLE_CYCLES, LONG_TRIM_CYCLES)
+    return result, data
 
 
 def trim(folder, header, netlist, corner_name=None):
-    """Offset trim alone, as the logic takes it; the offset and the end state for the lock run.
-
-    offset is the sum of 2b - 1 over TRIM_CYCLES, and offset_density the same as a density of ones.
-    """
+    """Offset trim alone, as the logic takes it; o in 1/256 units and the end state for the lock run."""
     folder = pathlib.Path(folder)
     vdd = spice.corner(corner_name)["vdd"]
     spice.run(circuit(header, netlist, vdd) + control(trim_plan(), vdd), folder, "trim")
-    count, data = read_trim(folder, vdd)
+    result, data = read_trim(folder, vdd)
     state = end_state(data, vdd)
-    return {"offset": count, "offset_density": (1 + count / TRIM_CYCLES) / 2, **state}
+    return {"offset": result["offset"], "offset_density": trim_window.density(result["offset"]), **state}
 
 
 def main():
@@ -354,6 +373,9 @@ def main():
                         help="the transfer line alone, after a short start run in place of the trim")
     parser.add_argument("--trim-fb", choices=TRIM_FB, default="free",
                         help="fb during the trim: free as in band search, at the reference's period, or held low")
+    parser.add_argument("--long-trim", action="store_true",
+                        help=f"a trim run of {LONG_TRIM_CYCLES} cycles after the settling cycles, which also prints "
+                             "the plain count of that run, for design")
     parser.add_argument("--context-schematics", action="store_true",
                         help="the bias and the receiver from analog/, where the netlist holds only the detector's cells")
     args = parser.parse_args()
@@ -379,7 +401,7 @@ def main():
     # A trimmed loop settles near dt = 0 at the pins, so the zero run reads the static error where it is,
     # and the line through the three runs only scales what is left.
     runs = [("zero", 0.0, "pins"), ("late", DT_STEP, "centre"), ("early", -DT_STEP, "centre")]
-    first = [("start", START_CYCLES, 0, None, "pins")] if args.no_trim else trim_plan(args.trim_fb)
+    first = [("start", START_CYCLES, 0, None, "pins")] if args.no_trim else trim_plan(args.trim_fb, args.long_trim)
     plan = first + [(name, RUN_CYCLES, 0, dt, anchor) for name, dt, anchor in runs]
     spice.run(deck + control(plan, vdd, T_MAX_STEP * args.step_scale, args.trim_fb), folder, "detector")
 
@@ -389,11 +411,20 @@ def main():
     print(f"t_lsb_ps = {line['t_lsb'] * 1e12:.2f}")
     print(f"untrimmed_error_ps = {line['dt_half'] * 1e12:.2f}")
     if not args.no_trim:
-        count, _ = read_trim(folder, vdd)
+        found, _ = read_trim(folder, vdd, args.long_trim)
         zero = results["zero"]
-        static = settling_error(line["t_lsb"], zero["skew"], zero["corrected"], count / TRIM_CYCLES)
-        print(f"offset_count = {count}")
+
+        # offset_count is the logic's o, in 1/256 units
+        offset = found["offset"]
+        static = settling_error(line["t_lsb"], zero["skew"], zero["corrected"], 2 * trim_window.density(offset) - 1)
+        print(f"offset_count = {offset}")
         print(f"static_error_ps = {static * 1e12:.2f}")
+        if args.long_trim:
+            count = found["count"]
+            plain = settling_error(line["t_lsb"], zero["skew"], zero["corrected"], count / LONG_TRIM_CYCLES)
+            print(f"long_count = {count}")
+            print(f"long_static_error_ps = {plain * 1e12:.2f}")
+            print(f"window_against_count_ps = {line['t_lsb'] * (offset - count) / 256 * 1e12:.2f}")
     print(f"lsb_step_mv = {np.mean([results[name]['v_lsb'] for name, _, _ in runs]) * 1e3:.1f}")
     for name, _, _ in runs:
         print(f"density_{name} = {results[name]['corrected']:.4f}")

@@ -422,7 +422,7 @@ def presets_at(folder, header, cells, corner, behavioural, slots, ring_length=DC
 
     def trim():
         if detector_blocks:
-            return {"offset_density": 0.5, "intp": vdd / 2, "intn": vdd / 2}
+            return {"offset": 0, "offset_density": 0.5, "intp": vdd / 2, "intn": vdd / 2}
         with slots:
             return detector.trim(folder / "trim", header, cells, corner["name"])
 
@@ -440,7 +440,7 @@ def presets_at(folder, header, cells, corner, behavioural, slots, ring_length=DC
         presets["divider_delay"] = jobs[1].result()
         presets["trim"] = jobs[2].result()
         presets["ring"] = jobs[3].result()
-    presets["offset"] = int(round((2 * presets["trim"]["offset_density"] - 1) * 256))
+    presets["offset"] = presets["trim"]["offset"]
     if presets["ring"]:
         settle_preset(presets)
     return presets

@@ -4,6 +4,7 @@ import unittest
 import numpy as np
 
 from bench import detector, detector_recovery, detector_transfer, measure
+from model import trim
 
 VDD = 1.8
 T_REF = 20e-9
@@ -140,6 +141,64 @@ class OffsetCount(unittest.TestCase):
         for name, (times, clock, bits, skip, count) in cases.items():
             with self.subTest(name), self.assertRaises(measure.MeasurementError):
                 detector.offset_count(times, clock, bits, VDD, skip, count)
+
+
+class TrimmedOffset(unittest.TestCase):
+    # three ones in four over the window: S = 272 - (1 + 5 + 9 + 13 + 16 + 12 + 8 + 4) = 204, o = 128
+    WINDOW = [int(index % 4 != 0) for index in range(32)]
+
+    def test_known_stream_both_signs(self):
+        t, ref, b = bit_clock([0, 1, 0, 0, 1, 1] + self.WINDOW)
+        self.assertEqual(detector.trimmed_offset(t, ref, b, VDD), 128)
+        self.assertEqual(detector.trimmed_offset(t, ref, VDD - b, VDD), -128)
+
+    def test_window_is_a_triangle(self):
+        for position, weight in ((0, 1), (15, 16), (16, 16), (31, 1)):
+            window = np.zeros(32, int)
+            window[position] = 1
+            with self.subTest(position=position):
+                t, ref, b = bit_clock([1] * 6 + list(window))
+                self.assertEqual(detector.trimmed_offset(t, ref, b, VDD), trim.offset_from_sum(weight))
+
+    def test_settling_cycles_are_skipped_exactly(self):
+        found = set()
+        for settling in ([0] * 6, [1] * 6, [1, 0, 1, 1, 0, 0]):
+            for initial in (0, 1):
+                t, ref, b = bit_clock(settling + self.WINDOW, initial)
+                found.add(detector.trimmed_offset(t, ref, b, VDD))
+        self.assertEqual(found, {128})
+
+        # a window that began one cycle early or late would read another o from these streams
+        self.assertEqual(trim.offset([0] + self.WINDOW[:-1]), 126)
+        self.assertEqual(trim.offset(self.WINDOW[1:] + [1]), 130)
+        t, ref, b = bit_clock([1] * 5 + [0] + self.WINDOW + [1])
+        self.assertEqual(detector.trimmed_offset(t, ref, b, VDD), 128)
+
+    def test_modulator_offset_follows_its_input(self):
+        for u in (0.25, -0.4):
+            with self.subTest(u=u):
+                t, ref, b, _ = modulator(u, detector.TRIM_CYCLES)
+                self.assertLessEqual(abs(detector.trimmed_offset(t, ref, b, VDD) - u * 256), 10)
+
+    def test_trim_run_holds_exactly_the_cycles_it_needs(self):
+        (name, cycles, cal, _, _), = detector.trim_plan()
+        self.assertEqual((name, cycles, cal), ("trim", 38, 1))
+        self.assertEqual(detector.trim_plan(long=True)[0][1], 6 + 256)
+        t, ref, b = bit_clock([1] * cycles)
+        self.assertEqual(detector.trimmed_offset(t, ref, b, VDD), 256)
+        t, ref, b = bit_clock([1] * (cycles - 1))
+        with self.assertRaises(measure.MeasurementError):
+            detector.trimmed_offset(t, ref, b, VDD)
+
+    def test_bad_input_raises(self):
+        t, ref, b = bit_clock([1] * 6 + self.WINDOW)
+        cases = {"mid-level b at a window bit": np.where((t > 300e-9) & (t < 400e-9), VDD / 2, b),
+                 "nan": np.where(np.arange(b.size) == 4000, np.nan, b), "short": b[:-1]}
+        for name, bits in cases.items():
+            with self.subTest(name), self.assertRaises(measure.MeasurementError):
+                detector.trimmed_offset(t, ref, bits, VDD)
+        with self.assertRaises(measure.MeasurementError):
+            detector.trimmed_offset(t, np.zeros_like(ref), b, VDD)
 
 
 class Skew(unittest.TestCase):
