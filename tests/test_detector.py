@@ -201,6 +201,40 @@ class TrimmedOffset(unittest.TestCase):
             detector.trimmed_offset(t, np.zeros_like(ref), b, VDD)
 
 
+def ideal_bits(u, start, cycles):
+    """First-order modulator in units of one feedback step, input u as a mean of 2b - 1."""
+    state, bits = start, np.empty(cycles, int)
+    for index in range(cycles):
+        bits[index] = state > 0
+        state += u - (2 * bits[index] - 1)
+    return bits
+
+
+class WindowResolution(unittest.TestCase):
+    # The worst errors of the window over offsets of half full scale either way, in 1/256 units. The
+    # figures in the trim's failure note come from here.
+    INPUTS = np.linspace(-0.5, 0.5, 201)
+    STARTS = np.linspace(-1, 1, 41)
+
+    def window_error(self, u, start):
+        bits = ideal_bits(u, start, detector.TRIM_CYCLES)[trim.SETTLE_CYCLES:]
+        return abs(trim.offset(bits) - 256 * u)
+
+    def test_balanced_start(self):
+        worst = max(self.window_error(u, 0.0) for u in self.INPUTS)
+        self.assertAlmostEqual(worst, 6.4, delta=0.01)
+
+    def test_any_start(self):
+        worst = max(self.window_error(u, start) for u in self.INPUTS for start in self.STARTS)
+        self.assertAlmostEqual(worst, 13.72, delta=0.01)
+
+    def test_plain_count_of_the_long_run(self):
+        cycles = trim.SETTLE_CYCLES + detector.LONG_TRIM_CYCLES
+        worst = max(abs(np.sum(2 * ideal_bits(u, start, cycles)[trim.SETTLE_CYCLES:] - 1) - 256 * u)
+                    for u in self.INPUTS[::10] for start in self.STARTS[::4])
+        self.assertLessEqual(worst, 2.0)
+
+
 class Skew(unittest.TestCase):
     def test_late_and_early(self):
         t = np.arange(0, 2e-9 + 10 * T_REF, 5e-12)

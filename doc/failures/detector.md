@@ -29,6 +29,23 @@
 - Seen: mismatch sample 2 of signoff's draw at tt. With fb 0.5 % slower than the reference during the trim, as during band search, the trim counted -86 and the static error was -6.0 ps. The same sample with fb synchronous during the trim counted -60 and gave -0.3 ps. The untrimmed error was 12.2 and 12.4 ps. At the nominal corners the count was 0.
 - Cause: not found yet. fb keeps switching at the PFD's unselected mux input while cal is set, and an edge near the reference edge seems to disturb the cal path in a way that depends on mismatch.
 - Fix: none yet. The bench keeps fb free during the trim, because the logic trims during band search, so the static error rows show this effect.
+- Rerun on the pass-gate muxes: tt sample 2 of signoff's present draw (a different sample from the one
+  above, because the PFD holds other devices), each run with the long trim run of 6 + 256 cycles
+  (`python3 bench/detector.py --long-trim --trim-fb ...` with the header, netlist and start-up file of
+  that sample's folder in `signoff sim signoff/ligclk.toml detector --corner tt --samples 10 -j 3`):
+
+| fb during the trim | o | Count over 256 cycles | Untrimmed error (ps) | Static error with o (ps) | t_lsb (ps) |
+|---|---|---|---|---|---|
+| free, 0.5 % slow (the logic's) | 70 | 70 | -9.54 | 4.17 | 48.99 |
+| synchronous | 60 | 60 | -9.51 | 2.24 | 49.63 |
+| held low | 72 | 70 | -9.40 | 4.73 | 47.97 |
+
+- With fb free the count is the same as with fb held low, so fb's switching does not move this sample's
+  trim while its edges slip past the reference's. With fb synchronous, its edges reach the PFD's
+  unselected inputs at the same place against the reference's in every cycle, and the count falls by 10
+  (1.9 ps of static error), against 26 counts (5.7 ps) on the NAND muxes. In the logic fb's phase during the trim depends
+  on the band being searched, so a band near the target can hold fb's edge near the reference's for the
+  whole window.
 
 ## Bench CPU time
 
@@ -57,6 +74,17 @@ A small change of the numerics, such as bypass, can move t_lsb by about 1 ps. Th
 - Tried: the trim run alone with device bypass, trtol 28 and chgtol 1e-13, which took 20 trim cycles at tt from 38.0 to 10.3 s. Over the whole trim, at the run folders of CI's clean clone of 2a61534 with signoff's start-up file, it counted 0, -12 and 112 at tt, slow and fast against 0, 0 and 0, and -52, -36, -204, 76 and 18 at tt samples 1 and 2, slow samples 2 and 9 and fast sample 6 against -28, -86, -108, 30 and 42. Not kept.
 - Kept: device bypass alone in the trim run (option bypass=1 after its reset, and bypass=0 after the reset of every slope run). At slow, tt samples 1 and 2, slow sample 2 and fast sample 6 it counted 0, -28, -86, -108 and 42, each as CI counted without it, and at tt sample 1 the trim took 376 CPU-s against 474 CPU-s without it, both run side by side with five others.
 - In CI on a clean clone of 13a1ee6 the 33 runs took 405 to 564 CPU-s (16 295 in all, against 21 450 before), and 27 of the 30 mismatch samples counted as before. Slow sample 9 counted 32 against 30, and fast samples 4 and 9 counted 20 and 18 against 22 and 20, one step of the count (about 0.4 ps of static error). The nominal t_lsb read 50.65, 54.07 and 52.94 ps at tt, slow and fast against 51.68, 54.08 and 52.93 ps, because the slope runs start from the integrator state that the trim leaves, and at tt that moved the bit pattern of the 20-cycle windows (see the paragraph above on bypass). tt is now 0.65 ps inside its window.
+
+### The logic's 32-cycle trim
+
+- Seen: the 256-cycle count still took most of each run after bypass, and the bench's 33 runs took 91 of
+  the 246 CPU-minutes of a clean CI run.
+- Fix: the logic's trim became a triangle window of 32 cycles after six settling cycles (doc/failures/trim.md),
+  and the bench's trim run now holds those 38 cycles alone. `signoff sim signoff/ligclk.toml detector
+  --corner tt --samples 10 -j 3`, then slow and fast, each on the extraction with three runs side by side,
+  took 1665 CPU-s for the 33 runs (28 CPU-minutes, 45.6 to 56.4 CPU-s a run) against the plan's 25
+  CPU-minutes. In tt sample 1 the trim run wrote 8396 of the 22 634 time points of the four runs, and the three
+  24-cycle slope runs the rest, so the slope runs now take most of the time.
 
 ## t_lsb above its window on the extracted cells
 
