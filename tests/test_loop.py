@@ -4,7 +4,7 @@ import unittest
 
 import numpy as np
 
-from bench import loop, measure, spice
+from bench import detector, loop, measure, spice
 
 CORNER = {"name": "tt", "vdd": 1.8}
 PRESETS = {"band": 5, "fit": None, "divider_delay": 400e-12}
@@ -173,6 +173,30 @@ class MovedRing(unittest.TestCase):
     def test_a_ring_that_falls_with_the_code_raises(self):
         with self.assertRaises(measure.MeasurementError):
             self.move(lambda code: 806.8e6 - 86e3 * (code - 1278), 86e3)
+
+
+class TrimPreset(unittest.TestCase):
+    def presets(self, behavioural, found):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        original = detector.trim
+        detector.trim = lambda *args, **kwargs: found
+        self.addCleanup(setattr, detector, "trim", original)
+        return loop.presets_at(pathlib.Path(folder.name), "header.spice", "cells.spice", CORNER, behavioural,
+                               spice.Slots(1))
+
+    def test_offset_is_the_trims_o(self):
+        # a density that rounds to another o must not be what the logic gets
+        for offset in (37, -85):
+            found = {"offset": offset, "offset_density": 0.5, "intp": 0.9, "intn": 0.9}
+            with self.subTest(offset=offset):
+                self.assertEqual(self.presets(["dac"], found)["offset"], offset)
+
+    def test_detector_stand_ins_start_untrimmed(self):
+        presets = self.presets(["dac"] + loop.DETECTOR, {"offset": 37})
+        self.assertEqual(presets["offset"], 0)
+        self.assertEqual(presets["trim"]["intp"], CORNER["vdd"] / 2)
+
 
 if __name__ == "__main__":
     unittest.main()
