@@ -232,7 +232,7 @@ class WindowResolution(unittest.TestCase):
         cycles = trim.SETTLE_CYCLES + detector.LONG_TRIM_CYCLES
         worst = max(abs(np.sum(2 * ideal_bits(u, start, cycles)[trim.SETTLE_CYCLES:] - 1) - 256 * u)
                     for u in self.INPUTS[::10] for start in self.STARTS[::4])
-        self.assertLessEqual(worst, 2.0)
+        self.assertAlmostEqual(worst, 1.6, delta=0.01)
 
 
 class Skew(unittest.TestCase):

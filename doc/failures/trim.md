@@ -21,7 +21,7 @@ stands for. The lock run presets the logic with that o.
 
 With u the mean of 2b - 1 that the detector tends to and v the integrator's state in feedback steps, a
 first-order modulator obeys v[k+1] = v[k] + u - (2b[k] - 1). Weighing 2b - 1 - u with the window telescopes
-into the difference of the states summed over its two halves:
+into the difference of the states summed over its two halves (before the logic's rounding):
 
     272 (o/256 - u) = (v[1] + ... + v[16]) - (v[18] + ... + v[33])
 
@@ -29,13 +29,14 @@ With a constant input the bits soon fall into a periodic pattern, and two runs o
 only by where the pattern's phase falls. The error is largest for a small input, whose pattern is
 alternation with a rare double bit, which the window may miss.
 
-An ideal modulator over inputs from -0.5 to 0.5 (tests/test_detector.py, WindowResolution) gives:
+An ideal modulator over inputs from -0.5 to 0.5 (tests/test_detector.py, WindowResolution, with a coarser
+grid for the plain count) gives:
 
-| Start of the window | Worst error (1/256) | At t_lsb 52 ps |
+| Modulator's start, six cycles before the window | Worst error (1/256) | At t_lsb 52 ps |
 |---|---|---|
-| the bench's start, integrator balanced | 6.4 | 1.3 ps |
+| balanced, as on the bench | 6.4 | 1.3 ps |
 | any state within one feedback step | 13.7 | 2.8 ps |
-| plain count of 256 cycles, for comparison | 2.0 | 0.4 ps |
+| any state, plain count of 256 cycles for comparison | 1.6 | 0.3 ps |
 
 On the transistors we ran the ten samples and the nominal corner of tt once with a trim run of 6 + 256
 cycles, so that one bit stream gives both the window's o and the plain count over 256 cycles. Each run is
