@@ -72,3 +72,18 @@ t_lsb (o - count)/256.
 
 The mismatch of a sample depends on the start-up file. The first long runs, started without it, drew other
 devices: sample 1 read an untrimmed error of 19.60 ps and o = -85 against 12.88 ps and -36 with it.
+
+## TIE at tt moved with the trim's end state
+
+- Seen: with the 38-cycle trim, `signoff sim signoff/ligclk.toml loop --corner tt -j 3` read tie_pp of
+  34.28 ps against 30 ps, step_error_pct of 34.69 % and a spur of -62.80 dBc. The same command on the
+  commit before, with the 256-cycle trim, read 24.52 ps, 30.67 % and -57.11 dBc, the figures of CI's run
+  of 1f0af92. Both trims read o = 0, and held_cycles (78), lock_cycle (32) and power (7.17 mW) were the
+  same.
+- Cause: the settling run starts from the integrator state that the trim run leaves, which was
+  intp - intn = -8.6 mV against +3.0 mV. The settling run then ended 11.88 ps from the reference against
+  7.76 ps, and the slices start from there. Nothing else in the two runs differs, so the slice's TIE and the
+  model's agreement depend on the state that the settling run starts from, by about 10 ps and 4 points here.
+- Fix: none yet. In the logic the modulator keeps running in calibration from the end of the trim to the
+  divider's release, so the state at release is not the trim's end state either. The rows need figures
+  that do not rest on a single start state.
