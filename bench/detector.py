@@ -444,7 +444,7 @@ if __name__ == "__main__":
     try:
         # With DETECTOR_SLOTS, a folder of lock files, at most one run a core among every bench that shares it
         # runs at once; the others wait without loading the machine.
-        with spice.Slots(os.cpu_count() or 1, os.environ.get("DETECTOR_SLOTS")):
+        with spice.Slots(None, os.environ.get("DETECTOR_SLOTS")):
             main()
     except (spice.SimulationError, measure.MeasurementError) as error:
         print(f"detector: {error}", file=sys.stderr)
