@@ -79,7 +79,7 @@ A small change of the numerics, such as bypass, can move t_lsb by about 1 ps. Th
 
 - Seen: the 256-cycle count still took most of each run after bypass, and the bench's 33 runs took 91 of
   the 246 CPU-minutes of a clean CI run.
-- Fix: the logic's trim became a triangle window of 32 cycles after six settling cycles (doc/failures/trim.md),
+- Fix: the logic's trim became a triangle window of 32 cycles after six settling cycles (doc/failures/offset_trim.md),
   and the bench's trim run now holds those 38 cycles alone. `signoff sim signoff/ligclk.toml detector
   --corner tt --samples 10 -j 3`, then slow and fast, each on the extraction with three runs side by side,
   took 1665 CPU-s for the 33 runs (28 CPU-minutes, 45.6 to 56.4 CPU-s a run) against the plan's 25
