@@ -3,8 +3,10 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
@@ -29,6 +31,9 @@ ROUTE_COUNT = re.compile(r"^\[INFO DRT-\d+\]\s+Number of violations = (\S+)\.$")
 DRC_ENTRY = re.compile(r"^violation type: \S")
 DRC_BOX = re.compile(r"^bbox = \( \S+, \S+ \) - \( \S+, \S+ \) on Layer \S+$")
 DRC_DETAIL = re.compile(r"^(srcs:|comment:)")
+LIMITS = ("max_slew_violations", "max_capacitance_violations", "unconstrained_endpoints")
+LIMIT = re.compile(r"^(\w+) = (\S+)$")
+MAKE_TIME = ("wall_s", "user_s", "system_s")
 END = "end of report"
 RECORD = ROOT / "flow" / "routed.txt"
 RECORDED = ("logic_power_mw", "area_um2")
@@ -91,6 +96,39 @@ def antenna_violations(text):
     return _count(_once([match.group(1) for match in found if match], "antenna net violations"), "antenna count")
 
 
+def router_antennas(log):
+    """Net violations of the router's own antenna check, the last one in its log."""
+    found = [ANTENNA.match(line.strip()) for line in log.splitlines()]
+    found = [match.group(1) for match in found if match]
+    if not found:
+        raise ReportError("no antenna check in the routing log")
+    return _count(found[-1], "router's antenna count")
+
+
+def limits(text):
+    """Slew, capacitance and unconstrained endpoint counts of one session, each printed exactly once."""
+    found = {name: [] for name in LIMITS}
+    for line in text.splitlines():
+        match = LIMIT.match(line.strip())
+        if match and match.group(1) in found:
+            found[match.group(1)].append(match.group(2))
+    return {name: _count(_once(values, name.replace("_", " ")), name) for name, values in found.items()}
+
+
+def violations(route, router_antenna, final_antenna, sessions):
+    """Violations by kind; the slew, capacitance and endpoint counts add up over the corners' sessions."""
+    if router_antenna != final_antenna:
+        raise ReportError(f"the router's antenna check found {router_antenna} nets and the final design "
+                          f"{final_antenna}")
+    counts = [limits(text) for text in sessions]
+    if not counts:
+        raise ReportError("no timing session to count limits in")
+    kinds = {"drc_violations": route, "antenna_violations": final_antenna}
+    for name in LIMITS:
+        kinds[name] = sum(count[name] for count in counts)
+    return kinds
+
+
 def route_violations(report, log):
     """Violations in the router's DRC report, which must agree with the last count in its log."""
     entries = 0
@@ -115,6 +153,31 @@ def route_violations(report, log):
     if last != entries:
         raise ReportError(f"the routing log ends at {last} violations and its report lists {entries}")
     return entries
+
+
+# RUNTIME
+def make_time(text):
+    """Wall and CPU seconds of the stock flow, as /usr/bin/time wrote them in run.sh."""
+    found = {}
+    for line in text.splitlines():
+        match = LIMIT.match(line.strip())
+        if not match or match.group(1) not in MAKE_TIME or match.group(1) in found:
+            raise ReportError(f"unparsed line in the flow's time: {line}")
+        found[match.group(1)] = _number(match.group(2), match.group(1))
+    missing = [name for name in MAKE_TIME if name not in found]
+    if missing:
+        raise ReportError(f"no {', '.join(missing)} in the flow's time")
+    if found["wall_s"] <= 0 or found["user_s"] < 0 or found["system_s"] < 0:
+        raise ReportError(f"impossible flow time {found}")
+    return found["wall_s"], found["user_s"] + found["system_s"]
+
+
+def own_cpu_s():
+    spent = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        spent += usage.ru_utime + usage.ru_stime
+    return spent
 
 
 # AREA
@@ -197,6 +260,13 @@ def timing(folder, paths, corner, odb):
 report_checks -path_delay min -group_path_count 5 -digits 3 > {folder / corner}_hold.rpt
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+report_check_types -max_slew -max_capacitance -violators > {folder / corner}_limits.rpt
+check_setup -verbose -unconstrained_endpoints
+puts "max_slew_violations = [sta::max_slew_violation_count]"
+puts "max_capacitance_violations = [sta::max_capacitance_violation_count]"
+set unconstrained 0
+foreach error [sta::check_timing_cmd 0 0 0 0 1 0 0] {{ incr unconstrained [expr {{[llength $error] - 1}}] }}
+puts "unconstrained_endpoints = $unconstrained"
 """
     if corner == "slow":
         body += f"""check_antennas
@@ -237,10 +307,13 @@ def measure(work):
     reports = work / "reports" / "sky130hd" / DESIGN / "base"
     logs = work / "logs" / "sky130hd" / DESIGN / "base"
     files = {"odb": results / "6_final.odb", "netlist": results / "6_final.v",
-             "drc": reports / "5_route_drc.rpt", "route_log": logs / "5_2_route.log"}
+             "drc": reports / "5_route_drc.rpt", "route_log": logs / "5_2_route.log",
+             "time": work / "make.time"}
     for path in files.values():
         if not path.is_file():
             raise ReportError(f"{path} is missing")
+    started = time.monotonic()
+    make_wall, make_cpu = make_time(files["time"].read_text())
     folder = work / "signoff"
     folder.mkdir(parents=True, exist_ok=True)
     paths = kit()
@@ -248,16 +321,21 @@ def measure(work):
     slow = timing(folder, paths, "slow", files["odb"])
     fast = timing(folder, paths, "fast", files["odb"])
     area = areas(slow)
-    violations = (route_violations(files["drc"].read_text(), files["route_log"].read_text())
-                  + antenna_violations(slow))
+    route_log = files["route_log"].read_text()
+    kinds = violations(route_violations(files["drc"].read_text(), route_log), router_antennas(route_log),
+                       antenna_violations(slow), [slow, fast])
     power_w = routed_power(folder, paths, files["odb"], files["netlist"])
-    return {"slack_slow_ns": round(worst_slack(slow), 4),
-            "slack_fast_ns": round(worst_slack(fast), 4),
-            "violations": violations,
-            "area_um2": area["logic"],
-            "core_area_um2": area["core"],
-            "die_area_um2": area["die"],
-            "logic_power_mw": round(power_w * 1e3, 4)}
+    figures = {"slack_slow_ns": round(worst_slack(slow), 4),
+               "slack_fast_ns": round(worst_slack(fast), 4),
+               "violations": sum(kinds.values())}
+    figures.update(kinds)
+    figures.update({"area_um2": area["logic"],
+                    "core_area_um2": area["core"],
+                    "die_area_um2": area["die"],
+                    "logic_power_mw": round(power_w * 1e3, 4),
+                    "runtime_min": round((make_wall + time.monotonic() - started) / 60, 2),
+                    "cpu_min": round((make_cpu + own_cpu_s()) / 60, 2)})
+    return figures
 
 
 # ROUTED RECORD

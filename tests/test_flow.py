@@ -126,6 +126,119 @@ class ViolationsTest(unittest.TestCase):
             report.antenna_violations(case("slow_session.txt").replace("Found 1 net", "Found one net"))
 
 
+class LimitsTest(unittest.TestCase):
+    def test_clean(self):
+        self.assertEqual(report.limits(case("clean_session.txt")),
+                         {"max_slew_violations": 0, "max_capacitance_violations": 0, "unconstrained_endpoints": 0})
+
+    def test_each_kind_read_apart(self):
+        self.assertEqual(report.limits(case("slow_session.txt")),
+                         {"max_slew_violations": 1, "max_capacitance_violations": 2, "unconstrained_endpoints": 4})
+
+    def test_missing_line_fails(self):
+        for name in report.LIMITS:
+            text = "\n".join(line for line in case("slow_session.txt").splitlines() if not line.startswith(name))
+            with self.subTest(name=name), self.assertRaises(report.ReportError):
+                report.limits(text)
+
+    def test_repeated_line_fails(self):
+        with self.assertRaises(report.ReportError):
+            report.limits(case("slow_session.txt") + "max_slew_violations = 0\n")
+
+    def test_garbled_count_fails(self):
+        for value in ("1x", "-1", "1.5", "one", ""):
+            text = case("slow_session.txt").replace("max_slew_violations = 1", f"max_slew_violations = {value}")
+            with self.subTest(value=value), self.assertRaises(report.ReportError):
+                report.limits(text)
+        with self.assertRaises(report.ReportError):
+            report.limits(case("slow_session.txt").replace("unconstrained_endpoints = 4", "unconstrained_endpoints = -4"))
+
+
+class RouterAntennaTest(unittest.TestCase):
+    def test_clean(self):
+        self.assertEqual(report.router_antennas(case("route_log_clean.txt")), 0)
+
+    def test_violation(self):
+        self.assertEqual(report.router_antennas(case("route_log.txt")), 1)
+
+    def test_last_check_is_read(self):
+        log = case("route_log.txt").replace("Found 1 net", "Found 3 net") + "[INFO ANT-0002] Found 0 net violations.\n"
+        self.assertEqual(report.router_antennas(log), 0)
+        log = case("route_log_clean.txt") + "[INFO ANT-0002] Found 2 net violations.\n"
+        self.assertEqual(report.router_antennas(log), 2)
+
+    def test_missing_check_fails(self):
+        log = "\n".join(line for line in case("route_log_clean.txt").splitlines() if "ANT-" not in line)
+        with self.assertRaises(report.ReportError):
+            report.router_antennas(log)
+
+    def test_garbled_check_fails(self):
+        with self.assertRaises(report.ReportError):
+            report.router_antennas(case("route_log_clean.txt").replace("Found 0 net", "Found none net"))
+
+
+class ViolationKindsTest(unittest.TestCase):
+    def test_clean(self):
+        kinds = report.violations(report.route_violations("", case("route_log_clean.txt")),
+                                  report.router_antennas(case("route_log_clean.txt")),
+                                  report.antenna_violations(case("clean_session.txt")),
+                                  [case("clean_session.txt"), case("clean_session.txt")])
+        self.assertEqual(sum(kinds.values()), 0)
+
+    def test_each_kind(self):
+        kinds = report.violations(report.route_violations(case("route_drc.rpt"), case("route_log.txt")),
+                                  report.router_antennas(case("route_log.txt")),
+                                  report.antenna_violations(case("slow_session.txt")),
+                                  [case("slow_session.txt"), case("fast_session.txt")])
+        self.assertEqual(kinds, {"drc_violations": 2, "antenna_violations": 1, "max_slew_violations": 1,
+                                 "max_capacitance_violations": 2, "unconstrained_endpoints": 8})
+        self.assertEqual(sum(kinds.values()), 14)
+
+    def test_corners_add_in_either_order(self):
+        one = report.violations(0, 0, 0, [case("slow_session.txt"), case("clean_session.txt")])
+        other = report.violations(0, 0, 0, [case("clean_session.txt"), case("slow_session.txt")])
+        self.assertEqual(one, other)
+        self.assertEqual(one["max_capacitance_violations"], 2)
+
+    def test_router_and_final_antennas_disagree_fail(self):
+        with self.assertRaises(report.ReportError):
+            report.violations(0, 1, 0, [case("clean_session.txt")])
+        with self.assertRaises(report.ReportError):
+            report.violations(0, 0, 1, [case("clean_session.txt")])
+
+    def test_garbled_session_fails(self):
+        text = case("fast_session.txt").replace("max_capacitance_violations = 0", "max_capacitance_violations =")
+        with self.assertRaises(report.ReportError):
+            report.violations(0, 0, 0, [case("clean_session.txt"), text])
+
+    def test_no_session_fails(self):
+        with self.assertRaises(report.ReportError):
+            report.violations(0, 0, 0, [])
+
+
+class MakeTimeTest(unittest.TestCase):
+    def test_known_time(self):
+        wall, cpu = report.make_time(case("make_time.txt"))
+        self.assertAlmostEqual(wall, 754.21)
+        self.assertAlmostEqual(cpu, 1330.0)
+
+    def test_missing_line_fails(self):
+        for name in report.MAKE_TIME:
+            text = "\n".join(line for line in case("make_time.txt").splitlines() if not line.startswith(name))
+            with self.subTest(name=name), self.assertRaises(report.ReportError):
+                report.make_time(text)
+
+    def test_failed_command_line_fails(self):
+        with self.assertRaises(report.ReportError):
+            report.make_time("Command exited with non-zero status 2\n" + case("make_time.txt"))
+
+    def test_garbled_fails(self):
+        for text in (case("make_time.txt").replace("754.21", "12:34.21"), case("make_time.txt").replace("754.21", "0"),
+                     case("make_time.txt") + "wall_s = 1\n", ""):
+            with self.subTest(text=text), self.assertRaises(report.ReportError):
+                report.make_time(text)
+
+
 class AreaTest(unittest.TestCase):
     def test_areas(self):
         found = report.areas(case("slow_session.txt"))
@@ -147,7 +260,6 @@ class MeasureTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(report.ReportError):
                 report.measure(folder)
-
 
 
 class RoutedRecordTest(unittest.TestCase):
