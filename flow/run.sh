@@ -10,7 +10,8 @@ mkdir -p "$work"
 
 # The flow keeps its normal priority. The sign-off starts every run at once, and behind the niced
 # simulations a niced flow got 3 % of a core in synthesis.
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
+if ! /usr/bin/time -f "wall_s = %e\nuser_s = %U\nsystem_s = %S" -o "$work/make.time" \
+        make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
         finish >"$work/make.log" 2>&1; then
     tail -n 40 "$work/make.log" >&2
     echo "error: the flow failed, see $work/make.log" >&2
