@@ -28,4 +28,17 @@ export POST_CTS_TCL = $(FLOW_SOURCES)/post_cts.tcl
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
-export PLACE_DENSITY = 0.55
+
+# PLACEMENT
+# Padding spreads the small cells so that the router reaches their met1 pins.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export PLACE_DENSITY_LB_ADDON = 0.2
+
+# ROUTING
+# Diodes go in after global routing with a 30 % margin on the antenna ratios, so that the repair after
+# detailed routing, and the second routing it brings, are seldom needed.
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_SOURCES)/post_grt.tcl
+
+# flow/report.py times the routed design in sessions of its own.
+export SKIP_REPORT_METRICS = 1
