@@ -172,6 +172,8 @@ def make_time(text):
     return found["wall_s"], found["user_s"] + found["system_s"]
 
 
+# run.sh execs the report, so the process's children already hold the flow's CPU time: only the increase
+# over the report's own sessions counts.
 def own_cpu_s():
     spent = 0.0
     for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
@@ -313,6 +315,7 @@ def measure(work):
         if not path.is_file():
             raise ReportError(f"{path} is missing")
     started = time.monotonic()
+    spent = own_cpu_s()
     make_wall, make_cpu = make_time(files["time"].read_text())
     folder = work / "signoff"
     folder.mkdir(parents=True, exist_ok=True)
@@ -334,7 +337,7 @@ def measure(work):
                     "die_area_um2": area["die"],
                     "logic_power_mw": round(power_w * 1e3, 4),
                     "runtime_min": round((make_wall + time.monotonic() - started) / 60, 2),
-                    "cpu_min": round((make_cpu + own_cpu_s()) / 60, 2)})
+                    "cpu_min": round((make_cpu + own_cpu_s() - spent) / 60, 2)})
     return figures
 
 
