@@ -35,7 +35,15 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export PLACE_DENSITY_LB_ADDON = 0.2
 
+# CLOCK TREE
+# The tree builder picks the kit's largest clock buffer by itself, and at 50 MHz its 16-drive cells cost more
+# power than they save in delay.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
+
 # ROUTING
+# The global router fills met1 and met2 first and leaves met3 and met4 almost empty. With less of met1 and met2
+# offered, more wires go up, and fewer of them meet the cells' pins on met1.
+export FASTROUTE_TCL = $(FLOW_SOURCES)/fastroute.tcl
 # Diodes go in after global routing with a 30 % margin on the antenna ratios, so that the repair after
 # detailed routing, and the second routing it brings, are seldom needed.
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_SOURCES)/post_grt.tcl
