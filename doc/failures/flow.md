@@ -53,10 +53,33 @@
 - Seen: `bash flow/run.sh` took 44 min on two cores, against 15 min aimed at and the bench's 20 minutes.
 - Cause: detailed routing took 33 min. Pin access takes 4.3 min and runs in global routing, in detailed
   routing and again after the post-route antenna repair, and the first four routing iterations took 4.4 to 5.8
-  min each.
-- Open: `signoff sim signoff/ligclk.toml flow --corner tt --out build/flow-sim` stopped the bench after 20
-  minutes, in detailed routing, and measured none of its rows. No faster setting was run. Cell padding, to
-  ease pin access and the first iterations, was not tried.
+  min each, from 4,135 violations after the first. The machine was more loaded then: the same settings took
+  16.6 min on two cores later (run O1 in doc/flow.md, Runtime), 12.5 min of it in detailed routing.
+- Fix: cells are padded in placement (2 sites in global placement, 1 in legalisation), which took run O3 of
+  the same logic to 10.5 min. The clock tree of clkbuf_4 cells and less of met1 and met2 offered to the
+  global router then took the lean logic from 11.2 min (run L1) to 9.9 min (run L2), with 1,785 violations
+  after the first iteration against 3,445. The stock metrics reports are skipped.
+
+## Antennas after detailed routing
+
+- Seen: run O2 (doc/flow.md, Runtime) skipped the antenna repair after detailed routing. The router's own
+  antenna check then found two nets over the side-area ratio, code_held[8] at 629.7 on met3 and filter.ki[3] at 533.6 on met1 against
+  400, although the repair after global routing, with a 30 % margin, had left none.
+- Cause: the detailed router moves wires off their global routes to clear its shorts and spacings, so a net's
+  metal can grow well past the margin that the global routes were repaired to.
+- Fix: the repair after detailed routing stays on. In run O3 it put in two diodes and routed again in 87 s,
+  and the router's last antenna check read zero. flow/report.py reads that check, fails when it is missing or
+  disagrees with check_antennas on the final design, and counts its nets in flow.violations.
+
+## Clock tree of the strongest buffer
+
+- Seen: run L1, the lean logic, drew 1.5631 mW against the 1.5 mW of the logic_power row, 0.697 mW of it in
+  the clock tree.
+- Cause: given no list, the tree builder took sky130_fd_sc_hd__clkbuf_16 for the root and every sink
+  cluster, 81 of them, for 548 sinks (542 flops and 6 clock gates) at 50 MHz.
+- Fix: CTS_BUF_LIST is sky130_fd_sc_hd__clkbuf_4. Run L2, which also moved global routes off met1 and met2,
+  built the tree of 86 clkbuf_4 cells at 0.357 mW, and
+  the logic drew 1.2285 mW with 0.245 ns and 0.137 ns of slack at slow and fast.
 
 ## Flow starved in the sign-off
 
