@@ -44,8 +44,8 @@ export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4
 # The global router fills met1 and met2 first and leaves met3 and met4 almost empty. With less of met1 and met2
 # offered, more wires go up, and fewer of them meet the cells' pins on met1.
 export FASTROUTE_TCL = $(FLOW_SOURCES)/fastroute.tcl
-# Diodes go in after global routing with a 30 % margin on the antenna ratios, so that the repair after
-# detailed routing, and the second routing it brings, are seldom needed.
+# Diodes go in after global routing a second time, with a 30 % margin on the antenna ratios. The stock repair
+# after detailed routing still runs wherever the router's own check finds a net.
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_SOURCES)/post_grt.tcl
 
 # flow/report.py times the routed design in sessions of its own.
