@@ -146,5 +146,9 @@ violations of L1 and took 73 s against 131 s, and the router was clean after fiv
 
 The report adds about 25 s. On O3 it read 0.251 ns at slow, 0.115 ns at fast, no violation, 3.560 mW and
 56,329.0 µm² for the former logic. The 44 minutes that the former settings once took were measured on a machine
-more loaded than this one. `signoff sim signoff/ligclk.toml flow --corner tt` with the L2 settings is recorded in
-doc/failures/flow.md.
+more loaded than this one.
+
+`signoff sim signoff/ligclk.toml flow --corner tt --out build/flow-sim` then ran the bench once more with
+the L2 settings (01:13 to 01:25 UTC). It took 10.75 min and 18.8 CPU-minutes with the report, gave the same
+slack, violations, area and power as L2, and met the rows slack_slow, slack_fast, route_violations,
+logic_power and logic_power_record.

@@ -58,7 +58,9 @@
 - Fix: cells are padded in placement (2 sites in global placement, 1 in legalisation), which took run O3 of
   the same logic to 10.5 min. The clock tree of clkbuf_4 cells and less of met1 and met2 offered to the
   global router then took the lean logic from 11.2 min (run L1) to 9.9 min (run L2), with 1,785 violations
-  after the first iteration against 3,445. The stock metrics reports are skipped.
+  after the first iteration against 3,445. The stock metrics reports are skipped. `signoff sim
+  signoff/ligclk.toml flow --corner tt --out build/flow-sim` then took 10.75 min with the report and met all
+  five of the bench's rows.
 
 ## Antennas after detailed routing
 
