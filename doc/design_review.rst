@@ -7,7 +7,8 @@ reading of the plan brought four more cases (R1 to R4). The first transistor loo
 review would read it, with short runs of the DCO bench outside the sign-off corners, and the plan changed
 again (cases 10 to 20). The benches and the model found a few more faults while the loop was built (B1 to
 B11). Each row keeps the failing case, its severity, the fix, and the test or run that covers it now. A case
-whose run does not exist yet says so, and the open ones stand in signoff/pending.
+whose run does not exist yet says so, and the open ones stand in signoff/pending. The release candidate's
+logic, flow and CI were then read again, and the lean logic answers cases 26 to 33.
 
 Figures marked "design-time" come from runs made while designing, named in the row. CI's ``signoff run``
 repeats every bench row at tt, slow and fast, and its report is the record.
@@ -482,4 +483,128 @@ The release candidate
        to the other sources; under the fault it reads about 41 ps. The fault is aimed at the bias bench's
        row ``bias_filter_dco``, whose filter response has no corner under it, because the model bench
        that ``jitter_bias`` needs took about 5 CPU-minutes over the three corners.
-     - Rows ``jitter_bias`` and ``bias_filter_dco``, and the fault ``dco_filter_bypass_on``.
+     - Rows ``jitter_bias`` and ``bias_filter_dco``, and the fault ``dco_filter_bypass_on``
+       (tests/faults/circuit_bias_filter_bypass.patch). On the faulted copy the bias bench stops with
+       "response never falls 3 dB below its first point" at every corner, so ``bias_filter_dco`` is not
+       measured and fails, in about 4 CPU-s against about 300 for the model bench over three corners.
+
+The lean logic
+--------------
+
+Edges in these rows are counted from the logic bench's first edge after rst_n rises, so the 62nd or 63rd
+edge of the review's case is edge 65 here, and the bias wait ends on edge 66. Figures marked "design-time"
+name the command that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The logic had 596 flops and no clock gate, and every flop took each reference edge, so the routed
+       logic drew 3.53 mW against 1.5 mW. Band search divided over 27 bits where 13 suffice, the counts
+       were 12 bits where 9 suffice, and lock_detect slid a 32-bit window.
+     - medium
+     - Six kit clock gates (sky130_fd_sc_hd__dlclkp_1 in rtl/clock_gate.sv) hold the groups that are idle
+       in tracking: the register contents except on a write, band search and the counter's reference side
+       outside a search, the trim outside trimming, the filter's control registers in tracking without a
+       write, and the filter's product registers except on the edge after kp, ki or the offset changes.
+       The counter's fb side is held in reset outside a search, and its clock passes a gate enabled by its
+       own synchronised reset. The sequencer's timer counts only in the states that read it. Band search
+       divides in 13 steps, counts are 9 bits, and lock_detect judges lock on block counts of ones and
+       runs. This leaves 542 flops, and ``make logic-power`` reads 0.5915 mW and 37 949 µm² against
+       1.6085 mW and 41 267 µm² (design-time, synthesised netlist with no clock tree).
+     - Row ``logic_power`` (flow.logic_power_mw of bench ``flow``, at most 1.5 mW at tt) and
+       ``logic_power_record``. Design-time run L2 of the flow (``bash flow/run.sh --record``): 1.2285 mW
+       (clock tree 0.357, sequential 0.390, combinational 0.481 mW) and 51 904.8 µm² of cells, the record
+       in flow/routed.txt (doc/flow.md). tests/test_model_logic.py compares lock_detect with the model on
+       random streams. doc/failures/ligclk_logic.md, band_search.md, freq_count.md and lock_detect.md.
+   * - 27
+     - A write to n_sel on edge 65 was lost with the register already reading the new N, and a manual
+       start during the bias wait cut the wait short. Against the earlier RTL the new cases gave 9
+       failures: the write on edge 65 ended at 903.8 MHz without lock, and manual starts on edges 58 to 64
+       left the bias wait early.
+     - high
+     - A write or manual start that comes during the bias wait is held and acted on when the wait ends.
+       The wait always ends on edge 66.
+     - Row ``logic_bench``: a write to n_sel and a manual start on every edge from 58 to 66, each checking
+       that the wait is not left before edge 66 and that the divider counts the written N from its first
+       release on. The fault ``logic_held_write_dropped`` (tests/faults/logic_held_write_dropped.patch)
+       fails the bench with 1 failure, "n_sel on edge 64: divider at n_sel [1, 2] from its first release".
+   * - 28
+     - cal_fail was decoded from the state code, and the step from ACQUIRE (0111) to TRACK (1000) can pass
+       through FAIL (1001). band was a mux of the registers' band and the search's, and lock was a gate
+       after the detector's flag. All three drive pins or the DCO.
+     - medium
+     - band, cal_fail, lock and relock_req come straight from flops. band_search owns the band register
+       and loads the registers' band on a manual start, and lock_detect clears its flag on the edge that
+       drops its enable.
+     - Row ``logic_registered_outputs`` (rtl.unregistered_outputs, 0 bits): bench/rtl/netlist.py reads the
+       logic synthesised by Yosys onto the kit's cells and counts the output bits not driven by a flop's
+       Q. It read 6 bits on the earlier RTL (band 4, cal_fail 1, lock 1) and 0 now. tests/test_rtl_netlist.py
+       with the cases in tests/cases/rtl/.
+   * - 29
+     - The detector bench's 33 runs took 91 of CI's 246 CPU-minutes, most of it the 256-cycle trim. A
+       32-cycle plain count errs by up to 2 t_lsb/32 (3.4 ps), and a triangle-weighted window by 0.65 to
+       1.8 ps.
+     - medium
+     - The trim skips six settling cycles and weighs the next 32 bits with a triangle window (weights 1 to
+       16 and 16 to 1, sum 272) by a weight counter and one accumulator in rtl/offset_trim.sv, with
+       o = ((241 S + 64) >> 7) - 256 in 1/256 units scaled on the edge after the window. The trim takes 39
+       edges from its start instead of 257. model/trim.py holds the arithmetic for the model and the
+       detector bench.
+     - Row ``static_error`` at every corner with ten samples. Design-time ``signoff sim
+       signoff/ligclk.toml detector --corner C --samples 10 -j 3`` at tt, slow and fast: -0.33/+9.56,
+       +0.85/+9.35 and -1.42/+8.42 ps, in 27.7 CPU-minutes for the 33 runs. Against a 256-cycle count of
+       the same bits at tt the window differs by at most 0.83 ps, 0.40 ps rms (doc/failures/offset_trim.md).
+       tests/test_model_logic.py compares the RTL's trim with the model's on random streams. The
+       settling run now starts from another integrator state, and tie_pp at tt read 34.28 ps in a
+       design-time lock run (pending).
+   * - 30
+     - The pending list gave CI as 97 minutes and 675 CPU-minutes, measured beside other runs, where a
+       clean run took 35 minutes and 246 CPU-minutes. Either is too much for a two-core machine within
+       CI's 120 minutes.
+     - medium
+     - The 32-cycle trim (29) and the lean logic's flow (31) cut the two largest parts. The detector's
+       slots count the cores of the process's affinity (bench/spice.py), so taskset gives two slots, and
+       the long benches' time-outs allow for two cores (model, dco and divider 80 minutes, reach and comp
+       60). Design-time parts, one bench at a time: the lock run 26 CPU-minutes at tt, the detector bench
+       27.7, the block benches 17.4 over three corners, the flow 18.8 and ``make test`` 1.3.
+     - The whole CI run (.ci/run) under taskset on two cores is the record, with its ``ci_cpu_minutes``
+       and ``ci_wall_minutes``: see README. Until it has run, ``ci_cpu`` stands in signoff/pending.
+   * - 31
+     - Detailed routing took most of the flow's time, with 4135 violations after its first pass on about
+       6000 small cells at 43 % utilisation.
+     - medium
+     - Cell padding of 2 and 1 sites in global and detailed placement, a density addon of 0.2, a clock
+       tree of clkbuf_4, met1 and met2 offered 60 % and 40 % of their capacity in global routing and the
+       layers above 20 % less (flow/fastroute.tcl), antenna repair after global routing with a 30 % margin
+       (flow/post_grt.tcl), and the smaller logic. The stock repair after detailed routing stays, since
+       without it two antenna nets were left.
+     - flow.runtime_min and flow.cpu_min, printed by bench ``flow``. Design-time run L2
+       (``bash flow/run.sh --record``): 10.31 minutes and 17.93 CPU-minutes, 1,785 violations after the
+       first iteration; the same settings in ``signoff sim`` took 10.75 minutes and 18.8 CPU-minutes. The
+       earlier logic with the earlier settings took 16.6 minutes and 30.7 CPU-minutes on the same machine
+       (doc/flow.md).
+   * - 32
+     - flow.violations counted routing DRC and antennas only, not max slew, max capacitance or
+       unconstrained endpoints.
+     - low
+     - flow/report.py adds the max slew and max capacitance violations and the unconstrained endpoints
+       from OpenSTA at both Liberty corners to the routing DRC and antenna counts.
+     - Row ``route_violations`` (flow.violations of bench ``flow``), with each kind printed. tests/test_flow.py
+       (ViolationsTest, LimitsTest). Design-time run L2: 0 of each kind.
+   * - 33
+     - The planted logic fault only showed that the calibration-failure cases watch cal_fail. Register
+       read-back past STATUS[2:0] and the bias wait were untested.
+     - medium
+     - The bench reads back registers 0, 1 and 3 to 14 after writes, after a manual start and after a
+       search, adds the bias-wait cases of 27, and has a second planted fault. STATUS[7:3] (tracking and
+       the state code) is still not checked by the bench.
+     - Row ``logic_bench``: 0 failures and 0 unknown outputs in 356 461 checks (design-time
+       ``bench/rtl/run.py --figures``). The faults ``logic_stale_preset_check`` (7 failures) and
+       ``logic_held_write_dropped`` (1 failure).
