@@ -64,16 +64,21 @@ The source column says what each figure was simulated on.
 
 Unless the run column says otherwise, a figure comes from CI's `signoff run signoff/ligclk.toml` on a clean
 clone of commit 1f0af92 (2026-12-21, 8 cores), whose report (build/signoff/ligclk/report.json) is the record.
-That run ended SIGNOFF OPEN, with every failing row listed in signoff/pending. The row t_lsb_extracted comes from `signoff run signoff/detector.toml` on the same clone.
-A stretch row is printed and gates nothing.
+That run ended SIGNOFF OPEN, with every failing row listed in signoff/pending. The row t_lsb_extracted comes
+from `signoff run signoff/detector.toml` on the same clone. A stretch row is printed and gates nothing.
+
+The logic and the detector's trim changed after that run. The rows of the trim (static_error and
+static_error_untrimmed) and of the logic (logic_bench to logic_power) therefore give design-time figures of the
+current design, each naming its command, until CI runs again. Run L2 of the flow is `bash flow/run.sh --record`
+on two cores (doc/flow.md, Figures).
 
 | Row | Figure | Limit | tt | slow | fast | Result | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | range_low | Lowest DCO frequency, band 15 at code 0 | ≤ 700 MHz | 411 | 275 | 624 | met | schematic | `bench/dco.py` |
 | range_high | Highest DCO frequency, band 0 at full code | ≥ 900 MHz | 1423 | 1094 | 1907 | met | schematic | `bench/dco.py` |
 | band_overlap | Least overlap of adjacent bands, share of a band's fine range | ≥ 25 % | 49.7 | 39.4 | 58.3 | met | schematic | `bench/dco.py` |
-| static_error | Static phase error after trim, mean ± 3σ of 10 mismatch samples | ±25 ps | +0.9, +8.3 | +1.7, +9.0 | −1.8, +9.1 | met | extracted | `bench/detector.py` (nominal 4.10, 5.30, 5.60 ps) |
-| static_error_untrimmed | Static phase error before trim, mean ± 3σ of 10 samples | printed only | −29.0, +37.1 | −37.6, +48.0 | −23.1, +28.2 | printed | extracted | `bench/detector.py` |
+| static_error | Static phase error after the 32-cycle trim, mean ± 3σ of 10 mismatch samples | ±25 ps | −0.33, +9.56 | +0.85, +9.35 | −1.42, +8.42 | met (design-time) | extracted | design-time `signoff sim signoff/ligclk.toml detector --corner C --samples 10 -j 3` (nominal 4.44, 5.30, 5.29 ps) |
+| static_error_untrimmed | Static phase error before trim, mean ± 3σ of 10 samples | printed only | −28.93, +37.13 | −37.62, +47.78 | −22.90, +27.85 | printed | extracted | the same design-time runs |
 | t_lsb_extracted | Phase error that one bit of feedback charge balances | 50 to 55 ps | 51.39 | 53.66 | 51.14 | met | extracted | `bench/detector.py --no-trim` in `signoff run signoff/detector.toml` |
 | lock_tt | Held cycles of the settling run (lock asserted, \|error\| ≤ 30 ps), 110 cycles | ≥ 64 | 78 | tt only | tt only | met | extracted, with the oscillator and dividers behavioural and fitted at the corner | settling run of `bench/loop.py` |
 | lock | Held cycles of the settling run | ≥ 64 | 78 | 78 | 78 | met | as lock_tt | settling run of `bench/loop.py` |
@@ -85,12 +90,13 @@ A stretch row is printed and gates nothing.
 | jitter_rms | Integrated rms jitter, 10 kHz to 25 MHz at 800 MHz, estimate from device noise | ≤ 15 ps | **37.1** | **35.9** | **38.5** | **not met** | model | `bench/model.py` |
 | jitter_rms_stretch | Integrated rms jitter, stretch | ≤ 12 ps | 37.1 | 35.9 | 38.5 | not met (stretch) | model | `bench/model.py` |
 | cold_start | Cold start from reset to a phase error within 30 ps, worst of N = 14, 16, 18 | ≤ 20 µs | 15.5 µs | 15.8 µs | 12.8 µs | met | model | `bench/model.py` |
-| logic_bench | Failures of the self-checking logic bench, calibration failure case included | 0 | 0 | no corner | no corner | met | RTL | `bench/rtl/run.py --figures` |
-| logic_reset | Output bits unknown after reset in Icarus | 0 | 0 | no corner | no corner | met | RTL | `bench/rtl/run.py --figures` |
-| slack_slow | Worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.323 ns (hold; setup 2.696 ns) | | | met | routed logic | bench `flow` (`bash flow/run.sh`) in the same CI |
-| slack_fast | Worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.147 ns (hold; setup 4.597 ns) | | | met | routed logic | bench `flow` (`bash flow/run.sh`) in the same CI |
-| route_violations | Routing DRC and antenna violations of the logic | 0 | 0 | | | met | routed logic | bench `flow` (`bash flow/run.sh`) in the same CI |
-| | Logic power at 50 MHz, routed, with wires and clock tree | (budget 1.5 mW) | 3.53 mW (clock tree 1.51, flops 1.46, gates 0.56), over the budget | | | printed | routed logic on the tt library with the tracking run's activity | bench `flow` (`bash flow/run.sh`) in the same CI, equal to flow/routed.txt (row logic_power_record) |
+| logic_bench | Failures of the self-checking logic bench, calibration failure, bias-wait and read-back cases included | 0 | 0 of 356 461 checks | no corner | no corner | met (design-time) | RTL | design-time `bench/rtl/run.py --figures` |
+| logic_reset | Output bits unknown after reset in Icarus | 0 | 0 | no corner | no corner | met (design-time) | RTL | the same run |
+| logic_registered_outputs | Bits of band, cal_fail, lock and relock_req not driven directly by a flop | 0 | 0 | no corner | no corner | met (design-time) | synthesised logic (Yosys, kit cells) | the same run |
+| slack_slow | Worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.245 ns (removal; setup 2.131 ns) | | | met (design-time) | routed logic | run L2 of the flow |
+| slack_fast | Worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.137 ns (removal; setup 4.616 ns) | | | met (design-time) | routed logic | run L2 of the flow |
+| route_violations | Routing DRC, antenna, max slew and max capacitance violations and unconstrained endpoints of the logic | 0 | 0 of each kind | | | met (design-time) | routed logic | run L2 of the flow |
+| logic_power | Logic power at 50 MHz, routed, with wires and clock tree | ≤ 1.5 mW at tt | 1.2285 mW (clock tree 0.357, sequential 0.390, combinational 0.481) | | | met (design-time) | routed logic on the tt library with the tracking run's activity | run L2 of the flow, recorded in flow/routed.txt (row logic_power_record) |
 
 Notes on the rows:
 
@@ -105,7 +111,17 @@ Notes on the rows:
   points, because ngspice has no periodic noise analysis and its devices are silent in transient. The
   flicker noise of the DCO's tuning mirror, reaching the ring as FM, gives 32 to 35 ps of it. The ring's own
   devices give 14 to 15 ps, the modulator's quantisation 4 to 5 ps, and the bias and DAC lines about 1 ps each.
-- power is judged at tt alone, and the slow and fast figures are printed. It was measured on ideal pins.
+- tie_pp and agreement moved at tt with the 32-cycle trim. A design-time lock run
+  (`signoff sim signoff/ligclk.toml loop --corner tt`) read tie_pp 34.28 ps, agreement 34.69 % and a spur of
+  −62.80 dBc, against 24.52 ps, 30.67 % and −57.11 dBc from the same command with the 256-cycle trim. Both
+  trims read o = 0, but the settling run starts from the integrator state that the trim run leaves
+  (doc/failures/offset_trim.md). tie_pp at tt stands in signoff/pending.
+- power is judged at tt alone, and the slow and fast figures are printed. It was measured on ideal pins, with
+  the earlier logic's routed 3.53 mW. The design-time lock run above read 7.165 mW with the same logic figure.
+  With the lean logic's 1.2285 mW in its place the sum at tt comes to about 4.87 mW, which no lock run has
+  read yet.
+- cold_start comes from the earlier logic. A design-time run of the model bench on the lean logic
+  (`signoff sim signoff/ligclk.toml model --corner tt`) read 14.96 µs at tt.
 
 The project's own rows that a user needs, from the same runs:
 
@@ -115,7 +131,7 @@ The project's own rows that a user needs, from the same runs:
 | Drift of the 800 MHz band, −40 or 125 °C against 27 °C | (stretch 1.8 %) | 2.35 % | 2.63 % | 6.82 % | schematic | `bench/dco.py` |
 | Drift budget F/2 − D − S/2 − 1.8 % | ≥ 0 | +3.53 % | +0.22 % | +1.50 % | schematic | `bench/dco.py` |
 | Reach of 900, 700 and 800 MHz at −40 and 125 °C | ≥ 0 | met | met | met | schematic | `bench/dco.py --reach` |
-| t_lsb after the trim run | 50 to 55 ps | 50.37 ps | 52.68 ps | 52.88 ps | extracted | `bench/detector.py` |
+| t_lsb after the trim run | 50 to 55 ps | 50.53 ps | 52.36 ps | 52.88 ps | extracted | design-time `signoff sim signoff/ligclk.toml detector --corner C --samples 10 -j 3`, nominal |
 | Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 499 ps | 267 ps | extracted | `bench/comp.py` (614 ps at ss, 1.71 V, −40 °C) |
 | b settled before the next rising reference edge | ≥ 8 ns | 8.65 ns | 8.19 ns | 8.98 ns | extracted | `bench/comp.py` (8.15 ns at ss, 1.71 V, −40 °C) |
 | PFD reset pulse | ≥ 100 ps | 247 ps | 317 ps | 199 ps | extracted | `bench/pfd.py` |
@@ -125,7 +141,7 @@ The project's own rows that a user needs, from the same runs:
 | Count of N in every slice cycle | 16 | 16 | 16 | 16 | extracted, every block on transistors | `bench/loop.py` |
 | Correction sign, reference 40 ps early | +1 | +1 | +1 | +1 | extracted, every block on transistors | `bench/loop.py` |
 | Temperature ramp in lock, −40 to 125 °C and back | lock held | held | held | **lost (not met)** | model | `bench/model.py` |
-| Logic power at 50 MHz, synthesised netlist on the tt library, no wires or clock tree | (budget 1.5 mW) | 1.61 mW | | | RTL netlist | `bench/rtl/power.py` |
+| Logic power at 50 MHz, synthesised netlist on the tt library, no wires or clock tree | (budget 1.5 mW) | 0.5915 mW | | | RTL netlist | design-time `make logic-power` (`bench/rtl/power.py`) |
 
 Outside the three corners, `make crossings` ran each block's shortest bench at five crossings of the ranges,
 on the schematics and before the detector was drawn (doc/results/crossings.md). There the DCO's drift budget
@@ -155,8 +171,9 @@ Its pins are:
 | vddd, vssd | supply | | logic |
 
 The register port lives in the ref_clk domain, which the receiver makes from ref_in inside the IP. The host
-must therefore drive it from the same reference, with setup and hold met against the receiver's delay. This
-path is not timed yet, since the logic's flow is not built.
+must therefore drive it from the same reference, with setup and hold met against the receiver's delay. The
+flow times the port against ref_clk at the logic, with the host's inputs arriving 0.5 to 4 ns after the edge
+and the outputs held to 4 ns before the next. The receiver's delay from ref_in is outside that timing.
 
 Inside the IP the analog top and the logic meet on these nets:
 
@@ -197,10 +214,11 @@ not listed read as 0, and writes to read-only registers are ignored.
 | 11 | ki_acquire | [7:0] | 105 | r/w | integral gain in acquisition, 0.41 LSB |
 | 12 | slope | [7:0] | 66 | r/w | DAC codes per count of the 128-cycle window, for the preset |
 | 13 | count_low | [7:0] | 0x00 | r | last 128-cycle count [7:0] |
-| 14 | count_high | [3:0] | 0x00 | r | last 128-cycle count [11:8] |
+| 14 | count_high | [0] | 0x00 | r | last 128-cycle count [8] |
 
-After reset the read-back registers show band 8 and code 1024 (0x00 and 0x04). A manual start acts in any
-state, the bias wait included, so the host should wait until the state code has left 0.
+After reset the read-back registers show band 8 and code 1024 (0x00 and 0x04). A write to n_sel, a restart or
+a manual start that comes during the bias wait is held, and the logic acts on it when the wait ends, 64 cycles
+after reset. The wait is never cut short. Registers 3 to 7 and the gains take a write at once in any state.
 
 | State code | State |
 |---|---|
@@ -219,7 +237,9 @@ state, the bias wait included, so the host should wait until the state code has 
 
 After rst_n is released, the logic waits 64 cycles with fast set, so that the bias lines settle past their
 filter. It then releases the divider and runs band search with the DAC at mid-code, while the offset trim
-counts the bit over 256 cycles with cal set and the PFD's hold released. Band search is a binary search over
+reads the bit with cal set and the PFD's hold released. The trim ignores six cycles while the integrator
+leaves its clamp and weighs the next 32 bits with a triangle window (weights 1 to 16 and 16 to 1), and it
+scales the sum into o on the following edge, 39 edges from its start. Band search is a binary search over
 four windows of 32, 32, 64 and 64 cycles, a 128-cycle count on the chosen band with a neighbour check, and a
 DAC preset from that count. During the 8-cycle preset the divider is held with cal and pfd_hold set. All
 three release on one reference edge, and the loop pulls in through the gears m = 32, 8 and 2 for at least 60,
@@ -234,14 +254,17 @@ The diagram is made by `python3 doc/plots/startup.py` (also `make plots`), which
 (`sequencer.run`, the run that `bench/model.py` repeats for its cold-start figure) at the model's typical
 parameters for tt, N = 16, release phase 0 and no DCO offset, noiseless, seed 1. It is one case at the
 model's typical set, not CI's worst case over N, release phase and DCO offset at the parameters measured at tt
-(15.6 µs). The script printed these state times, counted from the release of rst_n:
+(15.5 µs in CI on the earlier logic, 14.96 µs in the design-time model bench run on the lean logic). The plot
+and the table below come from the earlier logic, with the 256-cycle trim and band search's 27-step division.
+The script printed these state times, counted from the release of rst_n, and the trim's row gives the lean
+logic's 39 edges, a plain count from the same start:
 
 | State | From | To | Cycles |
 |---|---|---|---|
 | reset synchroniser | 0 | 0.04 µs | 2 |
 | bias wait | 0.04 µs | 1.30 µs | 63 |
 | band search | 1.30 µs | 9.44 µs | 407 |
-| offset trim, inside band search (pfd_hold low) | 1.32 µs | 6.46 µs | 257 |
+| offset trim, inside band search (pfd_hold low) | 1.32 µs | 2.10 µs | 39 |
 | DAC preset | 9.44 µs | 9.60 µs | 8 |
 | gear m = 32 | 9.60 µs | 10.80 µs | 60 |
 | gear m = 8 | 10.80 µs | 12.00 µs | 60 |
@@ -249,12 +272,15 @@ model's typical set, not CI's worst case over N, release phase and DCO offset at
 | acquire | 12.80 µs | 13.50 µs | 35 |
 | track | 13.50 µs | | |
 
-The phase error stays within 30 ps from 11.96 µs, and lock is asserted from 13.48 µs. At the same typical
-parameters `python3 -m model.run` gives a worst cold start of 12.82 µs over N, release phase and DCO offset
-(N = 18, lock at 13.54 µs).
+On the earlier logic the phase error stayed within 30 ps from 11.96 µs, and lock was asserted from 13.48 µs.
+The lean logic's division takes 13 edges instead of 27, so its band search is 14 edges shorter on the same
+counts. At the same typical parameters `python3 -m model.run` (`make model`) gives a worst cold start of
+12.52 µs over N, release phase and DCO offset on the lean logic, with lock at 13.26 µs, against 12.82 and
+13.54 µs on the earlier logic.
 
-Lock is asserted when the density of the bit, less the trimmed offset, stays within ±1/8 over 32 cycles with
-no run of 12 equal bits. A run of 32 equal bits in tracking is a loss of lock and returns to acquisition. In
+Lock is judged in blocks of 32 bits. It is asserted at the end of a block whose density of the bit, less the
+trimmed offset, is within ±1/8 and which holds no run of 12 equal bits. A run of 32 equal bits in tracking
+drops lock on the edge it is reached, and returns to acquisition. In
 acquisition, a run of 16 equal bits returns to the m = 2 gear. Either of these with the integral within 1/16
 of an end of the DAC restarts the sequence from band search, through four cycles of divider reset and without
 the bias wait. A write to n_sel, or to the restart bit, does the same. relock_req rises in tracking when the
@@ -262,6 +288,34 @@ integral comes within 1/8 of either end of the DAC, so that the host can schedul
 clears at the next restart. The band never changes in lock. With a reference outside the range, band search
 sets cal_fail when the preset falls outside codes 256 to 1792, and the sequencer waits in state 9 for a
 restart.
+
+## Logic
+
+The logic has 542 flops and six of the kit's clock gates (sky130_fd_sc_hd__dlclkp_1). The groups behind the
+gates are clocked only while they have work, so in tracking most of the clock goes to the loop filter, the DAC
+decode, the lock detector and the sequencer:
+
+| Group | Clocked |
+|---|---|
+| register contents | on a write |
+| band search and the frequency counter's reference side | while a search runs |
+| offset trim | while it trims |
+| loop filter's control registers | outside tracking, or on a write |
+| loop filter's product registers | on the edge after kp, ki or the offset changes |
+| frequency counter's fb side | while a search runs, through a gate enabled by its own synchronised reset |
+
+The counter's fb side is held in reset outside a search, and the sequencer's timer counts only in the states
+that read it. band, cal_fail, lock and relock_req come straight from flops, and so do the lines to the analog
+blocks.
+
+| Figure | Value | Run |
+|---|---|---|
+| Flops, clock gates | 542, 6 | Yosys statistics, design-time |
+| Power at 50 MHz, synthesised, no wires or clock tree | 0.5915 mW, 37 949 µm² | design-time `make logic-power` |
+| Power at 50 MHz, routed | 1.2285 mW (clock tree 0.357, sequential 0.390, combinational 0.481) | run L2 of the flow |
+| Cell area, routed | 51 904.8 µm² in a core of 122 197 µm² | run L2 of the flow |
+| Worst slack, slow and fast Liberty corners | 0.245 ns and 0.137 ns (removal), setup 2.131 and 4.616 ns | run L2 of the flow |
+| Flow time on two cores | 10.31 min, 17.93 CPU-min | run L2 of the flow |
 
 ## Integration note
 
@@ -277,7 +331,8 @@ needs its own buffer on vddc or a new run of the clock driver's bench.
 ### Supplies and decoupling
 
 Each block group has its own supply pair and pins, because the ring moves by about 0.44 % for 10 mV of
-supply and the logic draws its current in a pulse after every reference edge (about 17 pC a cycle at 1.5 mW).
+supply and the logic draws its current in a pulse after every reference edge (about 14 pC a cycle at the
+routed 1.23 mW).
 The decoupling is part of the IP (analog/ligclk.spice), in MIM squares of 30 µm and 1.8 pF:
 
 | Pair | Blocks | On-chip decoupling (cap_mim_m3_1) |
@@ -294,10 +349,8 @@ the logic's power). CI's slices run on ideal pins for CPU time, so no figure abo
 the spur with the logic's pulse is listed in signoff/pending (logic_supply_spur). The four pairs share the
 p-substrate on the die, which the decks do not model.
 
-The low-pass filters of the DCO and DAC bias lines return to vssa, while the ring's mirror sits on vsso
-(bias_line_return in signoff/pending), so a bounce between the two grounds reaches the ring current. Until the
-lines are referenced to vsso, we recommend bonding vssa and vsso to one quiet board ground on adjacent pins.
-This has not been simulated.
+The line diodes, filter capacitors and bypass switches of the DCO and DAC bias lines return to vsso, as the
+ring's mirror does, so 10 mV between vsso and vssa moves the ring current by about 0.026 % (`bench/line_return.py`).
 
 ### Reference input
 
@@ -350,5 +403,5 @@ Only the detector's leaf cells are drawn, so only their areas come from layout. 
 | detector leaf cells, gm twice | | 8 950 µm² | drawn, floorplan not drawn |
 | bias, refrx, dco, dac, div2, div789, clkdrv | | not drawn | schematic |
 | decoupling, 280 MIM squares of 30 µm | | 252 000 µm² of capacitor, not a drawn area | schematic |
-| logic, synthesised cells on the tt library | | 41 236 µm² | Yosys netlist, `bench/rtl/power.py` |
-| logic, routed | | 55 989 µm² of cells in a core of 130 145 µm² (die 137 489 µm², 40 % utilisation) | bench `flow` in CI on a clean clone of 1f0af92 |
+| logic, synthesised cells on the tt library | | 37 949 µm² | Yosys netlist, design-time `make logic-power` |
+| logic, routed | | 51 904.8 µm² of cells in a core of 122 197 µm² (die 129 028 µm², 42 % utilisation) | run L2 of the flow (`bash flow/run.sh --record`), design-time |
