@@ -80,17 +80,27 @@ The model's agreement misses at tt. With the bits and codes equal in the model a
 left is the oscillator's phase steps when the DAC's binary cells switch, which the model has no term for
 (doc/failures/model.md). The jitter estimate is dominated by the flicker noise of the DCO's tuning mirror,
 which reaches the ring as FM (32 to 35 ps of the total). The ring's own devices give 14 to 15 ps, the
-modulator's quantisation 4 to 5 ps, the bias and DAC lines about 1 ps each. The routed logic draws 3.53 mW
-against the plan's 1.5 mW, most of it in the clock tree (1.51 mW) and the flops (1.46 mW). signoff/pending
-lists every row that is not met or not built, with its reason.
+modulator's quantisation 4 to 5 ps, the bias and DAC lines about 1 ps each. signoff/pending lists every row
+that is not met or not built, with its reason.
 
-CI prints its whole CPU time on its last line (`ci_cpu_minutes`). The run above took 97 minutes of wall time
-and 675 CPU-minutes: the lock run about 90 CPU-minutes a corner, the detector bench 7 to 11 in each of its 33
-runs (three corners and ten mismatch samples at each), most of it the 256-cycle trim, and the flow 52 minutes
-of wall time on two cores. Every run starts at once; the lock runs and the flow keep their priority while the
-other long benches run niced, and the detector's runs take one core each from a pool of as many slots as
-cores. This is over the 60 minutes and the 200 CPU-minutes that the project allows, and stands in
-signoff/pending (`ci_cpu`), with the detector's attempts in doc/failures/detector.md.
+The run above had the earlier logic, whose routed power was 3.53 mW against the 1.5 mW budget, and the
+256-cycle offset trim. The lean logic (see Logic) draws 1.2285 mW routed, clock tree 0.357 mW, on
+51 904.8 µm² of cells in design-time run L2 of the flow (`bash flow/run.sh --record`, doc/flow.md), and
+0.5915 mW synthesised without a clock tree (design-time `make logic-power`). With the 32-cycle trim the static
+error after the trim, mean ± 3σ of ten samples, read −0.33/+9.56, +0.85/+9.35 and −1.42/+8.42 ps at tt, slow
+and fast (design-time `signoff sim signoff/ligclk.toml detector --corner C --samples 10 -j 3`). A design-time
+lock run at tt with the new trim (`signoff sim signoff/ligclk.toml loop --corner tt`) read tie_pp 34.28 ps,
+over its 30 ps, because the settling run starts from the integrator state that the trim leaves
+(doc/failures/offset_trim.md, pending).
+
+CI prints its wall and CPU minutes on its last lines (`ci_wall_minutes`, `ci_cpu_minutes`). Every run starts
+at once. The lock runs and the flow keep their priority while the other long benches run niced, and the
+detector's runs take one core each from a pool of as many slots as the cores the process may use, so CI under
+`taskset` on two cores gets two slots. The run above took 97 minutes and 675 CPU-minutes beside other runs.
+Design-time runs of the parts, one bench at a time, took 26 CPU-minutes for the lock run at tt, 27.7 for the
+detector bench's 33 runs, 17.4 for the block benches over three corners, 18.8 for the flow and 1.3 for
+`make test`. The figures of a whole CI run on two cores come after that run, and until then `ci_cpu` stands in
+signoff/pending.
 
 ## Sign-off
 
@@ -231,6 +241,22 @@ releases the divider on a reference edge with the PFD held, and pulls in through
 tracking. cal_fail is raised when the preset falls outside codes 256 to 1792, and relock_req when the integral
 comes within 1/8 of either end of the DAC.
 
+- The trim ignores six cycles and weighs the next 32 bits with a triangle window (weights 1 to 16 and 16 to 1,
+  sum 272), so it takes 39 edges from its start instead of 257. model/trim.py holds its arithmetic for the
+  model and the detector bench.
+- Six kit clock gates (rtl/clock_gate.sv) hold the registers, band search, the counter, the trim and the
+  filter's control and product registers while they have no work. The counter's fb side is held in reset
+  outside a search. The logic has 542 flops.
+- Band search divides in 13 steps, the counts are 9 bits, and lock is judged at the end of each block of 32
+  bits, while a run of 32 equal bits drops it on any edge.
+- band, cal_fail, lock and relock_req come straight from flops, which the row logic_registered_outputs checks
+  on the synthesised netlist (bench/rtl/netlist.py).
+- A write to n_sel, a restart or a manual start during the bias wait is held and acted on when the wait ends,
+  and the wait is never cut short.
+
+model/sequencer.py follows the RTL edge for edge, and tests/test_model_logic.py compares the two on random
+streams.
+
 | Addr | Register | Access | Reset | Contents |
 |---|---|---|---|---|
 | 0 | control | r/w | 0x00 | [0] manual start from registers 3 to 7, [1] straight to tracking with manual, [2] restart from band search |
@@ -247,8 +273,12 @@ comes within 1/8 of either end of the DAC.
 The logic is placed and routed by the kit's stock OpenROAD flow for sky130hd (`make flow`, doc/flow.md), with
 ref_clk at 20 ns, fb as a clock of its own at 7 ns, and only the frequency counter's handshake excused
 between them, each path held to a bound of its own. The sign-off bench `flow` runs it and times the routed
-design at the slow and fast Liberty corners with a 5 % derate, one corner at a time. The routed power and area
-are recorded in flow/routed.txt for the loop bench's power row, and each flow run is held to that record.
+design at the slow and fast Liberty corners with a 5 % derate, one corner at a time, and counts routing DRC,
+antenna, max slew and max capacitance violations and unconstrained endpoints. Cell padding, a clock tree of
+clkbuf_4, less routing capacity offered on met1 and met2 (flow/fastroute.tcl) and antenna repair after global
+routing (flow/post_grt.tcl) took the flow to 10.31 minutes and 17.93 CPU-minutes on two cores in design-time
+run L2. The routed power and area are recorded in flow/routed.txt for the loop bench's power row, and each flow
+run is held to that record.
 
 ## Repository
 
@@ -256,10 +286,10 @@ are recorded in flow/routed.txt for the loop bench's power row, and each flow ru
 |---|---|
 | analog/ | one subcircuit a file; detector.spice and ligclk.spice are the levels that instantiate them |
 | layout/ | one Magic Tcl script for each drawn cell of the detector, and the merge of the extracted units (merge.py) |
-| rtl/ | sequencer, freq_count, band_search, offset_trim, registers, reset_sync, loop_filter, lock_detect, dac_decode and the top ligclk_logic |
-| flow/ | the logic's stock OpenROAD flow: settings, constraints, the post-tree repair, the report and the routed record |
-| model/ | the phase-domain model: parameters, the analog plant, the filter and sequencer bit for bit with the RTL, noise and figures |
-| bench/ | block benches, the lock run (loop.py), the model bench (model.py), crossings, measurements (measure.py), behav/ stand-ins, cosim/ d_cosim link, rtl/ logic bench and power |
+| rtl/ | sequencer, freq_count, band_search, offset_trim, registers, reset_sync, loop_filter, lock_detect, dac_decode, the kit's clock gate (clock_gate) and the top ligclk_logic |
+| flow/ | the logic's stock OpenROAD flow: settings, constraints, the global routing layers (fastroute.tcl), the antenna repair after global routing (post_grt.tcl), the post-tree repair, the report and the routed record |
+| model/ | the phase-domain model: parameters, the analog plant, the filter and sequencer bit for bit with the RTL, the trim's arithmetic (trim.py), noise and figures |
+| bench/ | block benches, the lock run (loop.py), the model bench (model.py), crossings, measurements (measure.py), behav/ stand-ins, cosim/ d_cosim link, rtl/ logic bench, power and the check of the synthesised netlist's outputs (netlist.py) |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | unit tests; faults/ holds the planted faults |
-| doc/ | design review table, design failure notes, swap notes, crossing results, plots |
+| tests/ | unit tests; cases/ holds the project's test inputs and faults/ the planted faults |
+| doc/ | datasheet, design review table, the flow's notes (flow.md), design failure notes in failures/ (one a block, offset_trim.md, band_search.md, freq_count.md and lock_detect.md among them), swap notes, layout notes, crossing results, plots |
