@@ -254,29 +254,27 @@ The diagram is made by `python3 doc/plots/startup.py` (also `make plots`), which
 (`sequencer.run`, the run that `bench/model.py` repeats for its cold-start figure) at the model's typical
 parameters for tt, N = 16, release phase 0 and no DCO offset, noiseless, seed 1. It is one case at the
 model's typical set, not CI's worst case over N, release phase and DCO offset at the parameters measured at tt
-(15.5 µs in CI on the earlier logic, 14.96 µs in the design-time model bench run on the lean logic). The plot
-and the table below come from the earlier logic, with the 256-cycle trim and band search's 27-step division.
-The script printed these state times, counted from the release of rst_n, and the trim's row gives the lean
-logic's 39 edges, a plain count from the same start:
+(15.5 µs in CI on the earlier logic, 14.96 µs in the design-time model bench run on the lean logic). The
+script printed these state times on the lean logic, counted from the release of rst_n:
 
 | State | From | To | Cycles |
 |---|---|---|---|
 | reset synchroniser | 0 | 0.04 µs | 2 |
 | bias wait | 0.04 µs | 1.30 µs | 63 |
-| band search | 1.30 µs | 9.44 µs | 407 |
-| offset trim, inside band search (pfd_hold low) | 1.32 µs | 2.10 µs | 39 |
-| DAC preset | 9.44 µs | 9.60 µs | 8 |
-| gear m = 32 | 9.60 µs | 10.80 µs | 60 |
-| gear m = 8 | 10.80 µs | 12.00 µs | 60 |
-| gear m = 2 | 12.00 µs | 12.80 µs | 40 |
-| acquire | 12.80 µs | 13.50 µs | 35 |
-| track | 13.50 µs | | |
+| band search | 1.30 µs | 9.16 µs | 393 |
+| offset trim, inside band search (pfd_hold low) | 1.32 µs | 2.12 µs | 40 |
+| DAC preset | 9.16 µs | 9.32 µs | 8 |
+| gear m = 32 | 9.32 µs | 10.52 µs | 60 |
+| gear m = 8 | 10.52 µs | 11.72 µs | 60 |
+| gear m = 2 | 11.72 µs | 12.52 µs | 40 |
+| acquire | 12.52 µs | 13.22 µs | 35 |
+| track | 13.22 µs | | |
 
-On the earlier logic the phase error stayed within 30 ps from 11.96 µs, and lock was asserted from 13.48 µs.
-The lean logic's division takes 13 edges instead of 27, so its band search is 14 edges shorter on the same
-counts. At the same typical parameters `python3 -m model.run` (`make model`) gives a worst cold start of
-12.52 µs over N, release phase and DCO offset on the lean logic, with lock at 13.26 µs, against 12.82 and
-13.54 µs on the earlier logic.
+The phase error stays within 30 ps from 11.82 µs, and lock is asserted from 13.20 µs, against 11.96 and
+13.48 µs on the earlier logic with the 256-cycle trim and band search's 27-step division. The trim's row counts
+the edges from its start to the one that loads o. At the same typical parameters `python3 -m model.run`
+(`make model`) gives a worst cold start of 12.52 µs over N, release phase and DCO offset on the lean logic,
+with lock at 13.26 µs, against 12.82 and 13.54 µs on the earlier logic.
 
 Lock is judged in blocks of 32 bits. It is asserted at the end of a block whose density of the bit, less the
 trimmed offset, is within ±1/8 and which holds no run of 12 equal bits. A run of 32 equal bits in tracking

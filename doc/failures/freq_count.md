@@ -15,5 +15,5 @@
 - Seen: `make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk ... synth` stopped with
   `1_2_yosys.sdc, 43 counter.snapshot[*]*: 9 cells, not 12`.
 - Cause: the counts are now 9 bits wide, and the flow's constraints check that the snapshot has 12 cells.
-- Fix: the constraints' count must read 9. With that one change in a copy of the flow's files, synthesis ran
-  through (542 flops and 6 clock gates). flow/constraint.sdc itself is not changed in this branch.
+- Fix: flow/constraint.sdc counts 9 snapshot cells. Synthesis then runs through (542 flops and 6 clock
+  gates).

@@ -51,10 +51,10 @@ edge, and a 900-cycle cold start at tt then gives the same outputs from the RTL 
   trim while it trims, the filter's control registers outside tracking or after a write, and the filter's
   product registers on the edge after kp, ki or the offset change. The counter's fb side is held in reset
   outside a search and its clock is gated by the synchronised reset. With the narrower divider, counts and lock
-  detector this leaves 542 flops and 6 gates, and `make logic-power` reads 0.5946 mW on b61c264. Every gate's
+  detector this leaves 542 flops and 6 gates, and `make logic-power` reads 0.5915 mW. Every gate's
   enable comes from flops or the register port and met the gate's setup by more than 15 ns in OpenSTA on the
-  stock flow's synthesised netlist at ss_100C_1v60 with ideal clocks. The routed figure comes from the flow
-  bench, which was not run here.
+  stock flow's synthesised netlist at ss_100C_1v60 with ideal clocks. Routed, the flow bench's run L2
+  read 1.2285 mW (doc/flow.md).
 
 ## Outputs from a mux and a gate
 
