@@ -122,7 +122,7 @@ let i_cell = abs(i(vcell))
 let gm_dco = @m.xudco.msky130_fd_pr__nfet_01v8[gm]
 print i_nbias i_pbias i_dco i_dac i_cell gm_dco
 
-ac dec 40 100 10meg
+ac dec 40 100 10g
 let filter_dco = mag(v(nbias_dco)/v(xbias.ndco))
 let filter_dac = mag(v(nbias_dac)/v(xbias.ndac))
 wrdata filter.txt filter_dco filter_dac

@@ -88,7 +88,7 @@ The plan
      - ``bench/bias.py`` prints the filter corners (9.2 to 15.2 kHz). Bench ``model`` runs ``.noise`` of the
        bias, the DAC and the DCO's mirror and turns each into FM through the ring's measured gain: the bias
        lines give 1.0 to 1.5 ps and the DAC 0.7 to 0.8 ps. The planted fault ``dco_filter_bypass_on`` raises
-       the bias term to 40 to 44 ps, and leaves the bias bench's DCO line with no corner below 10 MHz. The DCO's own mirror gives 33 to 34 ps, so ``jitter_rms`` is open.
+       the bias term to 40 to 44 ps, and moves the bias bench's DCO line corner to 16 to 72 MHz. The DCO's own mirror gives 33 to 34 ps, so ``jitter_rms`` is open.
    * - 9
      - No way back from an N change or a drift past the fine range, and n_sel entering the div2 domain
        unsynchronised.
@@ -481,12 +481,14 @@ The release candidate
      - low
      - A project row holds the bias block's share of the jitter to 3 ps, which leaves 14.7 ps of the 15 ps
        to the other sources; under the fault it reads about 41 ps. The fault is aimed at the bias bench's
-       row ``bias_filter_dco``, whose filter response has no corner under it, because the model bench
-       that ``jitter_bias`` needs took about 5 CPU-minutes over the three corners.
+       row ``bias_filter_dco``, because the model bench that ``jitter_bias`` needs took about 5 CPU-minutes
+       over the three corners. The bias bench sweeps the filter to 10 GHz, so that it finds the corner
+       wherever the line has one, since signoff counts a bench that stops as no catch.
      - Rows ``jitter_bias`` and ``bias_filter_dco``, and the fault ``dco_filter_bypass_on``
-       (tests/faults/circuit_bias_filter_bypass.patch). On the faulted copy the bias bench stops with
-       "response never falls 3 dB below its first point" at every corner, so ``bias_filter_dco`` is not
-       measured and fails, in about 4 CPU-s against about 300 for the model bench over three corners.
+       (tests/faults/circuit_bias_filter_bypass.patch). On a faulted copy, design-time
+       ``signoff sim signoff/ligclk.toml bias`` read the DCO line's corner at 31 633, 16 497 and 71 614 kHz
+       at tt, slow and fast against 11.8 kHz at tt unfaulted, in about 4 CPU-s against about 300 for the
+       model bench over three corners.
 
 The lean logic
 --------------
