@@ -523,7 +523,8 @@ name the command that gave them.
      - Row ``logic_power`` (flow.logic_power_mw of bench ``flow``, at most 1.5 mW at tt) and
        ``logic_power_record``. Design-time run L2 of the flow (``bash flow/run.sh --record``): 1.2285 mW
        (clock tree 0.357, sequential 0.390, combinational 0.481 mW) and 51 904.8 µm² of cells, the record
-       in flow/routed.txt (doc/flow.md). tests/test_model_logic.py compares lock_detect with the model on
+       in flow/routed.txt (doc/flow.md), read again as 1.2285 mW in CI on a clean clone of e4c3a96.
+       tests/test_model_logic.py compares lock_detect with the model on
        random streams. doc/failures/ligclk_logic.md, band_search.md, freq_count.md and lock_detect.md.
    * - 27
      - A write to n_sel on edge 65 was lost with the register already reading the new N, and a manual
@@ -564,8 +565,9 @@ name the command that gave them.
        +0.85/+9.35 and -1.42/+8.42 ps, in 27.7 CPU-minutes for the 33 runs. Against a 256-cycle count of
        the same bits at tt the window differs by at most 0.83 ps, 0.40 ps rms (doc/failures/offset_trim.md).
        tests/test_model_logic.py compares the RTL's trim with the model's on random streams. The
-       settling run now starts from another integrator state, and tie_pp at tt read 34.28 ps in a
-       design-time lock run (pending).
+       settling run now starts from another integrator state, and tie_pp at tt read 34.28 ps (pending).
+       CI on a clean clone of e4c3a96 read the same static error figures, with 33.8 CPU-minutes for the 33
+       runs on two cores.
    * - 30
      - The pending list gave CI as 97 minutes and 675 CPU-minutes, measured beside other runs, where a
        clean run took 35 minutes and 246 CPU-minutes. Either is too much for a two-core machine within
@@ -576,8 +578,10 @@ name the command that gave them.
        the long benches' time-outs allow for two cores (model, dco and divider 80 minutes, reach and comp
        60). Design-time parts, one bench at a time: the lock run 26 CPU-minutes at tt, the detector bench
        27.7, the block benches 17.4 over three corners, the flow 18.8 and ``make test`` 1.3.
-     - The whole CI run (.ci/run) under taskset on two cores is the record, with its ``ci_cpu_minutes``
-       and ``ci_wall_minutes``: see README. Until it has run, ``ci_cpu`` stands in signoff/pending.
+     - The whole CI run (.ci/run) under ``taskset -c 0,1`` on a clean clone of e4c3a96: 107 minutes and
+       212.7 CPU-minutes on two cores, exit 0. The lock runs took 121.5 CPU-minutes there (41 at tt against
+       24 alone), because every run starts at once and about twenty processes shared the two cores, so
+       ``ci_cpu`` stays in signoff/pending with those figures (README, Results).
    * - 31
      - Detailed routing took most of the flow's time, with 4135 violations after its first pass on about
        6000 small cells at 43 % utilisation.
@@ -591,7 +595,8 @@ name the command that gave them.
        (``bash flow/run.sh --record``): 10.31 minutes and 17.93 CPU-minutes, 1,785 violations after the
        first iteration; the same settings in ``signoff sim`` took 10.75 minutes and 18.8 CPU-minutes. The
        earlier logic with the earlier settings took 16.6 minutes and 30.7 CPU-minutes on the same machine
-       (doc/flow.md).
+       (doc/flow.md). In CI on two cores, shared with every other run, the flow took 53.6 minutes and
+       23.2 CPU-minutes.
    * - 32
      - flow.violations counted routing DRC and antennas only, not max slew, max capacitance or
        unconstrained endpoints.
@@ -599,7 +604,7 @@ name the command that gave them.
      - flow/report.py adds the max slew and max capacitance violations and the unconstrained endpoints
        from OpenSTA at both Liberty corners to the routing DRC and antenna counts.
      - Row ``route_violations`` (flow.violations of bench ``flow``), with each kind printed. tests/test_flow.py
-       (ViolationsTest, LimitsTest). Design-time run L2: 0 of each kind.
+       (ViolationsTest, LimitsTest). Run L2 and CI on a clean clone of e4c3a96: 0 of each kind.
    * - 33
      - The planted logic fault only showed that the calibration-failure cases watch cal_fail. Register
        read-back past STATUS[2:0] and the bias wait were untested.
@@ -608,5 +613,6 @@ name the command that gave them.
        search, adds the bias-wait cases of 27, and has a second planted fault. STATUS[7:3] (tracking and
        the state code) is still not checked by the bench.
      - Row ``logic_bench``: 0 failures and 0 unknown outputs in 356 461 checks (design-time
-       ``bench/rtl/run.py --figures``). The faults ``logic_stale_preset_check`` (7 failures) and
+       ``bench/rtl/run.py --figures``), and 0 and 0 in CI on a clean clone of e4c3a96, where both faults
+       were caught. The faults ``logic_stale_preset_check`` (7 failures) and
        ``logic_held_write_dropped`` (1 failure).

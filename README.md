@@ -37,10 +37,11 @@ without them. Model figures come from the phase-domain model with parameters tha
 same corner, t_lsb and the offset on the extracted detector. Corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V,
 125 °C, high resistors and capacitors) and fast (ff, 1.89 V, −40 °C, low).
 
-The figures below come from CI's `signoff run` on a clean clone of commit 1f0af92 (2026-12-21, 8 cores),
-except where the last column names another run. Its report (build/signoff/ligclk/report.json) is the record.
-That run ended SIGNOFF OPEN for the main configuration, with agreement, jitter_rms and ramp_lock_held
-failing and listed in signoff/pending, and SIGNOFF PASS for the detector; CI exited 0.
+The figures below come from CI's `signoff run` on a clean clone of commit e4c3a96 (2026-12-22, run under
+`taskset -c 0,1` so that it had two cores), except where the last column names another run. Its report
+(build/signoff/ligclk/report.json) is the record. That run ended SIGNOFF OPEN for the main configuration,
+with tie_pp, agreement, jitter_rms and ramp_lock_held failing and listed in signoff/pending, and SIGNOFF PASS
+for the detector, and CI exited 0.
 
 | Figure | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
@@ -53,8 +54,8 @@ failing and listed in signoff/pending, and SIGNOFF PASS for the detector; CI exi
 | Reach rows, 900 / 700 / 800 MHz at −40 and 125 °C | ≥ 0 | met | met | met | schematic, `bench/dco.py --reach` |
 | Ring current for 10 mV between vsso and vssa | ±0.5 % | −0.026 % | −0.028 % | −0.025 % | schematic, `bench/line_return.py` (−8.8, −8.2 and −9.6 % with the lines on vssa) |
 | t_lsb, detector sign-off (row t_lsb_extracted) | 50 to 55 ps | 51.39 ps | 53.66 ps | 51.14 ps | extracted detector, `bench/detector.py --no-trim` in `signoff run signoff/detector.toml` |
-| t_lsb after the trim run, nominal | 50 to 55 ps | 50.37 ps | 52.68 ps | 52.88 ps | extracted detector, `bench/detector.py` |
-| Static phase error after trim, mean ± 3σ of 10 samples | ±25 ps | +0.9, +8.3 ps | +1.7, +9.0 ps | −1.8, +9.1 ps | extracted detector, `bench/detector.py`; nominal 4.10, 5.30 and 5.60 ps; before the trim −29.0/+37.1, −37.6/+48.0 and −23.1/+28.2 ps |
+| t_lsb after the trim run, nominal | 50 to 55 ps | 50.53 ps | 52.36 ps | 52.88 ps | extracted detector, `bench/detector.py` |
+| Static phase error after the 32-cycle trim, mean ± 3σ of 10 samples | ±25 ps | −0.33, +9.56 ps | +0.85, +9.35 ps | −1.42, +8.42 ps | extracted detector, `bench/detector.py`; nominal 4.44, 5.30 and 5.29 ps; before the trim −28.9/+37.1, −37.6/+47.8 and −22.9/+27.9 ps |
 | Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 499 ps | 267 ps | extracted comparator and flop, `bench/comp.py` (614 ps at ss, 1.71 V, −40 °C) |
 | b settled before the next rising edge | ≥ 8 ns | 8.65 ns | 8.19 ns | 8.98 ns | same run (8.15 ns at ss, 1.71 V, −40 °C) |
 | PFD reset pulse | ≥ 100 ps | 247 ps | 317 ps | 199 ps | extracted PFD, `bench/pfd.py` |
@@ -63,44 +64,51 @@ failing and listed in signoff/pending, and SIGNOFF PASS for the detector; CI exi
 | Held cycles in lock (`lock_tt`, `lock`), 110 cycles | ≥ 64 | 78 | 78 | 78 | settling run of `bench/loop.py` |
 | Count of N in every slice cycle | 16 | 16 | 16 | 16 | slice of `bench/loop.py`, every block on transistors, the detector extracted |
 | Correction sign, reference 40 ps early | +1 | +1 | +1 | +1 | second slice of `bench/loop.py` |
-| TIE, peak to peak | ≤ 30 ps | 24.5 ps | 12.3 ps | 26.9 ps | slice on ideal pins at 50 steps a DCO cycle, started from the settled ring |
-| Reference spur | ≤ −35 dBc | −57.1 dBc | −60.1 dBc | −68.2 dBc | same slice |
-| Power at 800 MHz into 200 fF | ≤ 14 mW | 7.17 mW | 6.75 mW | 7.73 mW | analog from the slice, logic 3.53 mW from the routed record (flow/routed.txt); the row is judged at tt |
-| Model against transistors, 40 ps step | ≤ 20 % | 30.7 % (not met) | 16.5 % | 18.8 % | the settling run against the model with the parameters that the loop bench measures at its corner |
+| TIE, peak to peak | ≤ 30 ps | 34.3 ps (not met) | 11.4 ps | 24.3 ps | slice on ideal pins at 50 steps a DCO cycle, started from the settled ring |
+| Reference spur | ≤ −35 dBc | −62.8 dBc | −59.9 dBc | −67.0 dBc | same slice |
+| Power at 800 MHz into 200 fF | ≤ 14 mW | 4.87 mW | 4.46 mW | 5.43 mW | analog from the slice, logic 1.23 mW from the routed record (flow/routed.txt); the row is judged at tt |
+| Model against transistors, 40 ps step | ≤ 20 % | 34.7 % (not met) | 23.7 % (not met) | 19.0 % | the settling run against the model with the parameters that the loop bench measures at its corner |
 | Integrated jitter, 10 kHz to 25 MHz, estimate from device noise | ≤ 15 ps | 37.1 ps (not met) | 35.9 ps (not met) | 38.5 ps (not met) | model, `bench/model.py` |
 | Bias block's share of that jitter | ≤ 3 ps | 1.12 ps | 1.00 ps | 1.53 ps | model, `bench/model.py` |
-| Cold start, worst of N = 14, 16, 18 | ≤ 20 µs | 15.5 µs | 15.8 µs | 12.8 µs | model, `bench/model.py` |
+| Cold start, worst of N = 14, 16, 18 | ≤ 20 µs | 14.96 µs | 15.12 µs | 12.52 µs | model, `bench/model.py` |
 | Temperature ramp in lock, −40 to 125 °C and back | lock held | held | held | lost (not met) | model, `bench/model.py` |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model, `bench/rtl/run.py` |
-| Logic slack at the slow and fast Liberty corners, 5 % derate | ≥ 0 ns | 0.323 ns, 0.147 ns | | | routed logic, bench `flow` (hold at a reset pin; setup 2.696 and 4.597 ns) |
-| Routing DRC and antenna violations | 0 | 0 | | | routed logic, bench `flow` |
-| Logic power and area at 50 MHz | (budget 1.5 mW) | 3.53 mW, 55 989 µm² | | | routed logic at the tt library with the tracking run's activity, bench `flow`, equal to flow/routed.txt |
+| Bits of band, cal_fail, lock and relock_req not driven by a flop | 0 | 0 | | | logic synthesised by Yosys on the kit's cells, `bench/rtl/run.py` |
+| Logic slack at the slow and fast Liberty corners, 5 % derate | ≥ 0 ns | 0.245 ns, 0.137 ns | | | routed logic, bench `flow` (removal at a reset pin; setup 2.131 and 4.616 ns) |
+| Routing DRC, antenna, max slew and max capacitance violations, unconstrained endpoints | 0 | 0 | | | routed logic, bench `flow` |
+| Logic power and area at 50 MHz | ≤ 1.5 mW | 1.23 mW, 51 905 µm² | | | routed logic at the tt library with the tracking run's activity, bench `flow`, equal to flow/routed.txt |
 
-The model's agreement misses at tt. With the bits and codes equal in the model and the transistors, what is
-left is the oscillator's phase steps when the DAC's binary cells switch, which the model has no term for
-(doc/failures/model.md). The jitter estimate is dominated by the flicker noise of the DCO's tuning mirror,
-which reaches the ring as FM (32 to 35 ps of the total). The ring's own devices give 14 to 15 ps, the
-modulator's quantisation 4 to 5 ps, the bias and DAC lines about 1 ps each. signoff/pending lists every row
-that is not met or not built, with its reason.
+The model's agreement misses at tt and slow. With the bits and codes equal in the model and the transistors,
+what is left is the oscillator's phase steps when the DAC's binary cells switch, which the model has no term
+for (doc/failures/model.md). TIE misses at tt. The 32-cycle trim reads the same o as the 256-cycle count at
+every nominal corner (o = 0), but the settling run starts from the integrator state that the trim run leaves,
+and with the new state the tt slice starts at another point of the loop's pattern near the DAC's carry at code
+768. The same lock run with the 256-cycle trim read 24.52 ps at tt (doc/failures/offset_trim.md). The jitter
+estimate is dominated by the flicker noise of the DCO's tuning mirror, which reaches the ring as FM (32 to
+35 ps of the total). The ring's own devices give 14 to 15 ps, the modulator's quantisation 4 to 5 ps, the bias
+and DAC lines about 1 ps each. signoff/pending lists every row that is not met or not built, with its reason.
 
-The run above had the earlier logic, whose routed power was 3.53 mW against the 1.5 mW budget, and the
-256-cycle offset trim. The lean logic (see Logic) draws 1.2285 mW routed, clock tree 0.357 mW, on
-51 904.8 µm² of cells in design-time run L2 of the flow (`bash flow/run.sh --record`, doc/flow.md), and
-0.5915 mW synthesised without a clock tree (design-time `make logic-power`). With the 32-cycle trim the static
-error after the trim, mean ± 3σ of ten samples, read −0.33/+9.56, +0.85/+9.35 and −1.42/+8.42 ps at tt, slow
-and fast (design-time `signoff sim signoff/ligclk.toml detector --corner C --samples 10 -j 3`). A design-time
-lock run at tt with the new trim (`signoff sim signoff/ligclk.toml loop --corner tt`) read tie_pp 34.28 ps,
-over its 30 ps, because the settling run starts from the integrator state that the trim leaves
-(doc/failures/offset_trim.md, pending).
+The lean logic (see Logic) draws 1.23 mW routed, 0.357 mW of it in the clock tree, against 3.53 mW before, and
+0.59 mW synthesised without a clock tree (design-time `make logic-power`). The 32-cycle trim brought the
+detector bench's 33 runs from 91 to 34 CPU-minutes.
 
 CI prints its wall and CPU minutes on its last lines (`ci_wall_minutes`, `ci_cpu_minutes`). Every run starts
 at once. The lock runs and the flow keep their priority while the other long benches run niced, and the
-detector's runs take one core each from a pool of as many slots as the cores the process may use, so CI under
-`taskset` on two cores gets two slots. The run above took 97 minutes and 675 CPU-minutes beside other runs.
-Design-time runs of the parts, one bench at a time, took 26 CPU-minutes for the lock run at tt, 27.7 for the
-detector bench's 33 runs, 17.4 for the block benches over three corners, 18.8 for the flow and 1.3 for
-`make test`. The figures of a whole CI run on two cores come after that run, and until then `ci_cpu` stands in
-signoff/pending.
+detector's runs take one core each from a pool of as many slots as the cores the process may use. The run
+above took 107 minutes and 212.7 CPU-minutes on two cores, within CI's 120 minutes but over the 150
+CPU-minutes that the project allows (`ci_cpu`, pending). Its parts:
+
+| Part | CPU-minutes in CI | Alone, one bench at a time |
+|---|---|---|
+| lock runs, three corners | 121.5 | 24 at tt, the one corner run alone |
+| detector bench, 33 runs | 33.8 | 27.7 |
+| flow | 23.2 (53.6 minutes of wall time) | 18.8 (10.75 minutes) |
+| DCO, reach, model and block benches | about 25, from the figures they print | 17.4 |
+| detector configuration, make test, extraction, faults, logic bench | about 9, the rest of the total | |
+
+At tt the lock run took 41 CPU-minutes in CI against 24 alone. About twenty processes shared the two cores
+while every run had started at once, and we take that to be the cause and the next cut, which no run has tested yet. The figures of the last column are
+design-time runs on a machine with other runs beside them (doc/flow.md, doc/failures/detector.md).
 
 ## Sign-off
 
@@ -226,7 +234,7 @@ and doc/plots/layout.png shows the cells (`make layout-plot`).
 | retime | 33.1 × 11.4 | 375 | 68 | one row pair, flat |
 
 The leaf cells take 8 950 µm² with gm counted twice; the detector's own floorplan is not drawn yet. Areas and
-wiring come from CI's `signoff run signoff/detector.toml` on a clean clone of 1f0af92, which ended SIGNOFF
+wiring come from CI's `signoff run signoff/detector.toml` on a clean clone of e4c3a96, which ended SIGNOFF
 PASS: every cell passed DRC and LVS, the merged netlists matched their schematics, t_lsb_extracted read
 51.39, 53.66 and 51.14 ps at tt, slow and fast, and LVS caught the planted fault (a missing via stack on the
 transconductor's steering pfets' source). The wiring is the sum of the capacitors in each merged netlist.

@@ -63,40 +63,36 @@ The source column says what each figure was simulated on.
 - An RTL figure comes from the logic in Icarus around the model.
 
 Unless the run column says otherwise, a figure comes from CI's `signoff run signoff/ligclk.toml` on a clean
-clone of commit 1f0af92 (2026-12-21, 8 cores), whose report (build/signoff/ligclk/report.json) is the record.
-That run ended SIGNOFF OPEN, with every failing row listed in signoff/pending. The row t_lsb_extracted comes
-from `signoff run signoff/detector.toml` on the same clone. A stretch row is printed and gates nothing.
-
-The logic and the detector's trim changed after that run. The rows of the trim (static_error and
-static_error_untrimmed) and of the logic (logic_bench to logic_power) therefore give design-time figures of the
-current design, each naming its command, until CI runs again. Run L2 of the flow is `bash flow/run.sh --record`
-on two cores (doc/flow.md, Figures).
+clone of commit e4c3a96 (2026-12-22, under `taskset -c 0,1` on two cores), whose report
+(build/signoff/ligclk/report.json) is the record. That run ended SIGNOFF OPEN, with every failing row listed in
+signoff/pending. The row t_lsb_extracted comes from `signoff run signoff/detector.toml` on the same clone. A
+stretch row is printed and gates nothing.
 
 | Row | Figure | Limit | tt | slow | fast | Result | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | range_low | Lowest DCO frequency, band 15 at code 0 | ≤ 700 MHz | 411 | 275 | 624 | met | schematic | `bench/dco.py` |
 | range_high | Highest DCO frequency, band 0 at full code | ≥ 900 MHz | 1423 | 1094 | 1907 | met | schematic | `bench/dco.py` |
 | band_overlap | Least overlap of adjacent bands, share of a band's fine range | ≥ 25 % | 49.7 | 39.4 | 58.3 | met | schematic | `bench/dco.py` |
-| static_error | Static phase error after the 32-cycle trim, mean ± 3σ of 10 mismatch samples | ±25 ps | −0.33, +9.56 | +0.85, +9.35 | −1.42, +8.42 | met (design-time) | extracted | design-time `signoff sim signoff/ligclk.toml detector --corner C --samples 10 -j 3` (nominal 4.44, 5.30, 5.29 ps) |
-| static_error_untrimmed | Static phase error before trim, mean ± 3σ of 10 samples | printed only | −28.93, +37.13 | −37.62, +47.78 | −22.90, +27.85 | printed | extracted | the same design-time runs |
+| static_error | Static phase error after the 32-cycle trim, mean ± 3σ of 10 mismatch samples | ±25 ps | −0.33, +9.56 | +0.85, +9.35 | −1.42, +8.42 | met | extracted | `bench/detector.py` (nominal 4.44, 5.30, 5.29 ps) |
+| static_error_untrimmed | Static phase error before trim, mean ± 3σ of 10 samples | printed only | −28.93, +37.13 | −37.62, +47.78 | −22.90, +27.85 | printed | extracted | `bench/detector.py` |
 | t_lsb_extracted | Phase error that one bit of feedback charge balances | 50 to 55 ps | 51.39 | 53.66 | 51.14 | met | extracted | `bench/detector.py --no-trim` in `signoff run signoff/detector.toml` |
 | lock_tt | Held cycles of the settling run (lock asserted, \|error\| ≤ 30 ps), 110 cycles | ≥ 64 | 78 | tt only | tt only | met | extracted, with the oscillator and dividers behavioural and fitted at the corner | settling run of `bench/loop.py` |
 | lock | Held cycles of the settling run | ≥ 64 | 78 | 78 | 78 | met | as lock_tt | settling run of `bench/loop.py` |
-| tie_pp | Deterministic jitter, TIE peak to peak in tracking at 800 MHz | ≤ 30 ps | 24.5 | 12.3 | 26.9 | met | extracted, every block on transistors | slices of `bench/loop.py --ideal-pins --slice-steps 50` |
-| ref_spur | Reference spur at 50 MHz offset | ≤ −35 dBc | −57.1 | −60.1 | −68.2 | met | extracted, every block on transistors | same slices |
-| ref_spur_stretch | Reference spur, stretch | ≤ −42 dBc | −57.1 | −60.1 | −68.2 | met (stretch) | extracted | same slices |
-| power | Power at 800 MHz into 200 fF, logic included | ≤ 14 mW at tt | 7.17 mW | (6.75 mW) | (7.73 mW) | met | extracted for the analog blocks, the logic from its routed record (below) | first slice of `bench/loop.py` and flow/routed.txt |
-| agreement | Model against transistors, response to a 40 ps phase step | ≤ 20 % | **30.7 %** | 16.5 % | 18.8 % | **not met** at tt | model and extracted detector | settling run of `bench/loop.py` against the model with the parameters it measures at the corner |
+| tie_pp | Deterministic jitter, TIE peak to peak in tracking at 800 MHz | ≤ 30 ps | **34.3** | 11.4 | 24.3 | **not met** at tt | extracted, every block on transistors | slices of `bench/loop.py --ideal-pins --slice-steps 50` |
+| ref_spur | Reference spur at 50 MHz offset | ≤ −35 dBc | −62.8 | −59.9 | −67.0 | met | extracted, every block on transistors | same slices |
+| ref_spur_stretch | Reference spur, stretch | ≤ −42 dBc | −62.8 | −59.9 | −67.0 | met (stretch) | extracted | same slices |
+| power | Power at 800 MHz into 200 fF, logic included | ≤ 14 mW at tt | 4.87 mW | (4.46 mW) | (5.43 mW) | met | extracted for the analog blocks, the logic from its routed record (below) | first slice of `bench/loop.py` and flow/routed.txt |
+| agreement | Model against transistors, response to a 40 ps phase step | ≤ 20 % | **34.7 %** | **23.7 %** | 19.0 % | **not met** at tt and slow | model and extracted detector | settling run of `bench/loop.py` against the model with the parameters it measures at the corner |
 | jitter_rms | Integrated rms jitter, 10 kHz to 25 MHz at 800 MHz, estimate from device noise | ≤ 15 ps | **37.1** | **35.9** | **38.5** | **not met** | model | `bench/model.py` |
 | jitter_rms_stretch | Integrated rms jitter, stretch | ≤ 12 ps | 37.1 | 35.9 | 38.5 | not met (stretch) | model | `bench/model.py` |
-| cold_start | Cold start from reset to a phase error within 30 ps, worst of N = 14, 16, 18 | ≤ 20 µs | 15.5 µs | 15.8 µs | 12.8 µs | met | model | `bench/model.py` |
-| logic_bench | Failures of the self-checking logic bench, calibration failure, bias-wait and read-back cases included | 0 | 0 of 356 461 checks | no corner | no corner | met (design-time) | RTL | design-time `bench/rtl/run.py --figures` |
-| logic_reset | Output bits unknown after reset in Icarus | 0 | 0 | no corner | no corner | met (design-time) | RTL | the same run |
-| logic_registered_outputs | Bits of band, cal_fail, lock and relock_req not driven directly by a flop | 0 | 0 | no corner | no corner | met (design-time) | synthesised logic (Yosys, kit cells) | the same run |
-| slack_slow | Worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.245 ns (removal; setup 2.131 ns) | | | met (design-time) | routed logic | run L2 of the flow |
-| slack_fast | Worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.137 ns (removal; setup 4.616 ns) | | | met (design-time) | routed logic | run L2 of the flow |
-| route_violations | Routing DRC, antenna, max slew and max capacitance violations and unconstrained endpoints of the logic | 0 | 0 of each kind | | | met (design-time) | routed logic | run L2 of the flow |
-| logic_power | Logic power at 50 MHz, routed, with wires and clock tree | ≤ 1.5 mW at tt | 1.2285 mW (clock tree 0.357, sequential 0.390, combinational 0.481) | | | met (design-time) | routed logic on the tt library with the tracking run's activity | run L2 of the flow, recorded in flow/routed.txt (row logic_power_record) |
+| cold_start | Cold start from reset to a phase error within 30 ps, worst of N = 14, 16, 18 | ≤ 20 µs | 14.96 µs | 15.12 µs | 12.52 µs | met | model | `bench/model.py` |
+| logic_bench | Failures of the self-checking logic bench, calibration failure, bias-wait and read-back cases included | 0 | 0 | no corner | no corner | met | RTL | `bench/rtl/run.py --figures` |
+| logic_reset | Output bits unknown after reset in Icarus | 0 | 0 | no corner | no corner | met | RTL | the same run |
+| logic_registered_outputs | Bits of band, cal_fail, lock and relock_req not driven directly by a flop | 0 | 0 | no corner | no corner | met | synthesised logic (Yosys, kit cells) | the same run |
+| slack_slow | Worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.245 ns (removal; setup 2.131 ns) | | | met | routed logic | bench `flow` (`bash flow/run.sh`) |
+| slack_fast | Worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.137 ns (removal; setup 4.616 ns) | | | met | routed logic | bench `flow` (`bash flow/run.sh`) |
+| route_violations | Routing DRC, antenna, max slew and max capacitance violations and unconstrained endpoints of the logic | 0 | 0 of each kind | | | met | routed logic | bench `flow` (`bash flow/run.sh`) |
+| logic_power | Logic power at 50 MHz, routed, with wires and clock tree | ≤ 1.5 mW at tt | 1.2285 mW (clock tree 0.357, sequential 0.390, combinational 0.481) | | | met | routed logic on the tt library with the tracking run's activity | bench `flow`, equal to flow/routed.txt of run L2 (row logic_power_record) |
 
 Notes on the rows:
 
@@ -105,23 +101,19 @@ Notes on the rows:
   legs, which calibration sees and operation does not, and the error read −31.0 and +28.0 ps at slow.
 - tie_pp is read from ten-cycle slices that start from a settled ring. The slices run on ideal pins at 50
   steps a DCO cycle for CPU time.
-- agreement misses at tt. With the bits and codes equal in both, the difference left is the oscillator's
-  phase steps when the DAC's binary cells switch, which the model has no term for.
+- agreement misses at tt and slow. With the bits and codes equal in both, the difference left is the
+  oscillator's phase steps when the DAC's binary cells switch, which the model has no term for.
 - jitter_rms is an estimate from `.noise` at the ring's cycle bias points and the other blocks' operating
   points, because ngspice has no periodic noise analysis and its devices are silent in transient. The
   flicker noise of the DCO's tuning mirror, reaching the ring as FM, gives 32 to 35 ps of it. The ring's own
   devices give 14 to 15 ps, the modulator's quantisation 4 to 5 ps, and the bias and DAC lines about 1 ps each.
-- tie_pp and agreement moved at tt with the 32-cycle trim. A design-time lock run
-  (`signoff sim signoff/ligclk.toml loop --corner tt`) read tie_pp 34.28 ps, agreement 34.69 % and a spur of
-  −62.80 dBc, against 24.52 ps, 30.67 % and −57.11 dBc from the same command with the 256-cycle trim. Both
-  trims read o = 0, but the settling run starts from the integrator state that the trim run leaves
-  (doc/failures/offset_trim.md). tie_pp at tt stands in signoff/pending.
+- tie_pp and agreement moved with the 32-cycle trim. CI of 1f0af92, with the 256-cycle trim, read tie_pp
+  24.5, 12.3 and 26.9 ps and agreement 30.7, 16.5 and 18.8 % at tt, slow and fast, and a design-time lock run at
+  tt on the lean logic with the 256-cycle trim read the same 24.52 ps and 30.67 %. Both trims read o = 0, but
+  the settling run starts from the integrator state that the trim run leaves (doc/failures/offset_trim.md).
+  Both rows stand in signoff/pending.
 - power is judged at tt alone, and the slow and fast figures are printed. It was measured on ideal pins, with
-  the earlier logic's routed 3.53 mW. The design-time lock run above read 7.165 mW with the same logic figure.
-  With the lean logic's 1.2285 mW in its place the sum at tt comes to about 4.87 mW, which no lock run has
-  read yet.
-- cold_start comes from the earlier logic. A design-time run of the model bench on the lean logic
-  (`signoff sim signoff/ligclk.toml model --corner tt`) read 14.96 µs at tt.
+  the lean logic's routed 1.23 mW from flow/routed.txt. With the earlier logic's 3.53 mW it read 7.17 mW.
 
 The project's own rows that a user needs, from the same runs:
 
@@ -131,7 +123,7 @@ The project's own rows that a user needs, from the same runs:
 | Drift of the 800 MHz band, −40 or 125 °C against 27 °C | (stretch 1.8 %) | 2.35 % | 2.63 % | 6.82 % | schematic | `bench/dco.py` |
 | Drift budget F/2 − D − S/2 − 1.8 % | ≥ 0 | +3.53 % | +0.22 % | +1.50 % | schematic | `bench/dco.py` |
 | Reach of 900, 700 and 800 MHz at −40 and 125 °C | ≥ 0 | met | met | met | schematic | `bench/dco.py --reach` |
-| t_lsb after the trim run | 50 to 55 ps | 50.53 ps | 52.36 ps | 52.88 ps | extracted | design-time `signoff sim signoff/ligclk.toml detector --corner C --samples 10 -j 3`, nominal |
+| t_lsb after the trim run | 50 to 55 ps | 50.53 ps | 52.36 ps | 52.88 ps | extracted | `bench/detector.py`, nominal |
 | Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 499 ps | 267 ps | extracted | `bench/comp.py` (614 ps at ss, 1.71 V, −40 °C) |
 | b settled before the next rising reference edge | ≥ 8 ns | 8.65 ns | 8.19 ns | 8.98 ns | extracted | `bench/comp.py` (8.15 ns at ss, 1.71 V, −40 °C) |
 | PFD reset pulse | ≥ 100 ps | 247 ps | 317 ps | 199 ps | extracted | `bench/pfd.py` |
@@ -388,7 +380,7 @@ The following are recommendations, which the project has not checked by a layout
 ## Area
 
 Only the detector's leaf cells are drawn, so only their areas come from layout. They are taken from CI's
-`signoff run signoff/detector.toml` on a clean clone of 1f0af92, in which every cell passed DRC and LVS.
+`signoff run signoff/detector.toml` on a clean clone of e4c3a96, in which every cell passed DRC and LVS.
 
 | Block | Size | Area | State |
 |---|---|---|---|
@@ -402,4 +394,4 @@ Only the detector's leaf cells are drawn, so only their areas come from layout. 
 | bias, refrx, dco, dac, div2, div789, clkdrv | | not drawn | schematic |
 | decoupling, 280 MIM squares of 30 µm | | 252 000 µm² of capacitor, not a drawn area | schematic |
 | logic, synthesised cells on the tt library | | 37 949 µm² | Yosys netlist, design-time `make logic-power` |
-| logic, routed | | 51 904.8 µm² of cells in a core of 122 197 µm² (die 129 028 µm², 42 % utilisation) | run L2 of the flow (`bash flow/run.sh --record`), design-time |
+| logic, routed | | 51 904.8 µm² of cells in a core of 122 197 µm² (die 129 028 µm², 42 % utilisation) | bench `flow` in CI, equal to run L2 of the flow (`bash flow/run.sh --record`) |

@@ -152,3 +152,7 @@ more loaded than this one.
 the L2 settings (01:13 to 01:25 UTC). It took 10.75 min and 18.8 CPU-minutes with the report, gave the same
 slack, violations, area and power as L2, and met the rows slack_slow, slack_fast, route_violations,
 logic_power and logic_power_record.
+
+CI on a clean clone of e4c3a96, run under `taskset -c 0,1` with every other run of the sign-off beside the
+flow on the same two cores, gave the same slack, violations, area and power. There the bench took 53.6 min of
+wall time and 23.2 CPU-minutes, since it shared the cores with the lock runs at the same priority.
