@@ -100,14 +100,16 @@ CPU-minutes that the project allows (`ci_cpu`, pending). Its parts:
 
 | Part | CPU-minutes in CI | Alone, one bench at a time |
 |---|---|---|
-| lock runs, three corners | 121.5 | 24 at tt, the one corner run alone |
+| lock runs, three corners | 121.5 | 24 at tt alone on eight cores, 41.3 alone on two |
 | detector bench, 33 runs | 33.8 | 27.7 |
 | flow | 23.2 (53.6 minutes of wall time) | 18.8 (10.75 minutes) |
 | DCO, reach, model and block benches | about 25, from the figures they print | 17.4 |
 | detector configuration, make test, extraction, faults, logic bench | about 9, the rest of the total | |
 
-At tt the lock run took 41 CPU-minutes in CI against 24 alone. About twenty processes shared the two cores
-while every run had started at once, and we take that to be the cause and the next cut, which no run has tested yet. The figures of the last column are
+At tt the lock run took 41 CPU-minutes in CI against 24 alone on eight cores. Run alone under
+`taskset -c 2,3` after CI, with its usual three ngspice runs at once, it took 41.3 CPU-minutes and 28.7
+minutes, so the extra CPU comes from the lock run's own runs sharing two cores, not from the other benches
+beside it. Fewer ngspice runs at once on two cores is the next cut to try. The figures of the last column are
 design-time runs on a machine with other runs beside them (doc/flow.md, doc/failures/detector.md).
 
 ## Sign-off
