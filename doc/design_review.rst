@@ -580,8 +580,8 @@ name the command that gave them.
        27.7, the block benches 17.4 over three corners, the flow 18.8 and ``make test`` 1.3.
      - The whole CI run (.ci/run) under ``taskset -c 0,1`` on a clean clone of e4c3a96: 107 minutes and
        212.7 CPU-minutes on two cores, exit 0. The lock runs took 121.5 CPU-minutes there (41 at tt against
-       24 alone on eight cores). The tt lock run alone under ``taskset -c 2,3`` took 41.3 CPU-minutes, so
-       the extra CPU comes from its own three ngspice runs sharing two cores. ``ci_cpu`` stays in
+       24 alone on eight cores). The tt lock run alone under ``taskset -c 2,3`` took 41.3 CPU-minutes, and
+       37.4 with two ngspice runs at once, so two busy cores run it slower in CPU time. ``ci_cpu`` stays in
        signoff/pending with those figures (README, Results).
    * - 31
      - Detailed routing took most of the flow's time, with 4135 violations after its first pass on about

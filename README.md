@@ -108,8 +108,9 @@ CPU-minutes that the project allows (`ci_cpu`, pending). Its parts:
 
 At tt the lock run took 41 CPU-minutes in CI against 24 alone on eight cores. Run alone under
 `taskset -c 2,3` after CI, with its usual three ngspice runs at once, it took 41.3 CPU-minutes and 28.7
-minutes, so the extra CPU comes from the lock run's own runs sharing two cores, not from the other benches
-beside it. Fewer ngspice runs at once on two cores is the next cut to try. The figures of the last column are
+minutes, and 37.4 CPU-minutes with two runs at once (`--jobs 2`). The extra CPU therefore comes from the
+two busy cores themselves, not from the other benches beside it, and the lock runs' own work is what must
+shrink. The figures of the last column are
 design-time runs on a machine with other runs beside them (doc/flow.md, doc/failures/detector.md).
 
 ## Sign-off
