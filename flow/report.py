@@ -32,12 +32,11 @@ DRC_ENTRY = re.compile(r"^violation type: \S")
 DRC_BOX = re.compile(r"^bbox = \( \S+, \S+ \) - \( \S+, \S+ \) on Layer \S+$")
 DRC_DETAIL = re.compile(r"^(srcs:|comment:)")
 LIMITS = ("max_slew_violations", "max_capacitance_violations", "unconstrained_endpoints")
-LIMIT = re.compile(r"^(\w+) = (\S+)$")
 MAKE_TIME = ("wall_s", "user_s", "system_s")
 END = "end of report"
 RECORD = ROOT / "flow" / "routed.txt"
 RECORDED = ("logic_power_mw", "area_um2")
-RECORD_LINE = re.compile(r"^(\w+) = (\S+)$")
+ASSIGNMENT = re.compile(r"^(\w+) = (\S+)$")
 
 
 class ReportError(RuntimeError):
@@ -109,7 +108,7 @@ def limits(text):
     """Slew, capacitance and unconstrained endpoint counts of one session, each printed exactly once."""
     found = {name: [] for name in LIMITS}
     for line in text.splitlines():
-        match = LIMIT.match(line.strip())
+        match = ASSIGNMENT.match(line.strip())
         if match and match.group(1) in found:
             found[match.group(1)].append(match.group(2))
     return {name: _count(_once(values, name.replace("_", " ")), name) for name, values in found.items()}
@@ -156,17 +155,23 @@ def route_violations(report, log):
 
 
 # RUNTIME
+def assignments(lines, names, where):
+    """Figures from lines of the form "name = value", every name exactly once and no other line."""
+    found = {}
+    for line in lines:
+        match = ASSIGNMENT.match(line)
+        if not match or match.group(1) not in names or match.group(1) in found:
+            raise ReportError(f"unparsed line in {where}: {line}")
+        found[match.group(1)] = _number(match.group(2), match.group(1))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ReportError(f"{where} gives no {', '.join(missing)}")
+    return found
+
+
 def make_time(text):
     """Wall and CPU seconds of the stock flow, as /usr/bin/time wrote them in run.sh."""
-    found = {}
-    for line in text.splitlines():
-        match = LIMIT.match(line.strip())
-        if not match or match.group(1) not in MAKE_TIME or match.group(1) in found:
-            raise ReportError(f"unparsed line in the flow's time: {line}")
-        found[match.group(1)] = _number(match.group(2), match.group(1))
-    missing = [name for name in MAKE_TIME if name not in found]
-    if missing:
-        raise ReportError(f"no {', '.join(missing)} in the flow's time")
+    found = assignments([line.strip() for line in text.splitlines()], MAKE_TIME, "the flow's time")
     if found["wall_s"] <= 0 or found["user_s"] < 0 or found["system_s"] < 0:
         raise ReportError(f"impossible flow time {found}")
     return found["wall_s"], found["user_s"] + found["system_s"]
@@ -354,17 +359,8 @@ def read_record(path=RECORD):
     path = pathlib.Path(path)
     if not path.is_file():
         raise ReportError(f"{path} is missing")
-    figures = {}
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.startswith("#"):
-            continue
-        match = RECORD_LINE.match(line)
-        if not match or match.group(1) not in RECORDED or match.group(1) in figures:
-            raise ReportError(f"unparsed line in {path}: {line}")
-        figures[match.group(1)] = _number(match.group(2), match.group(1))
-    missing = [name for name in RECORDED if name not in figures]
-    if missing:
-        raise ReportError(f"{path} gives no {', '.join(missing)}")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    figures = assignments(lines, RECORDED, str(path))
     if figures["logic_power_mw"] <= 0:
         raise ReportError(f"{path} gives a power of {figures['logic_power_mw']} mW")
     return figures
