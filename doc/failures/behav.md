@@ -285,3 +285,14 @@ not rerun, and no slice ran at 200 steps a DCO cycle.
 CI on a clean clone of 1f0af92, with the settled ring start and the pass-gate cal muxes, read tie_pp of 24.52,
 12.30 and 26.85 ps at tt, slow and fast, and spurs of -57.1, -60.1 and -68.2 dBc. The row holds at every
 corner. A fresh clone of b392caa, before the cal muxes changed, read 14.2 ps at tt in `make lock`.
+
+## Lock runs on two cores
+
+- Seen: CI on a clean clone of e4c3a96 under `taskset -c 0,1` took 212.7 CPU-minutes, 121.5 of them in the
+  three lock runs (2446, 2232 and 2610 CPU-s at tt, slow and fast), where the tt run took 1450 CPU-s on eight
+  cores.
+- Cause: not the other benches beside it. The tt run alone under `taskset -c 2,3` took 2477 CPU-s and 28.7
+  minutes with its three ngspice runs at once, and 2244 CPU-s and 26.7 minutes with two (`--jobs 2`), so the
+  simulations themselves run slower in CPU time when two cores are busy.
+- Fix: none yet (`ci_cpu` in signoff/pending). The lock runs' own work must shrink to bring CI under 150
+  CPU-minutes.

@@ -65,3 +65,14 @@
   `fc_dco_khz = 11.79`, `fc_dac_khz = 10.47` and `settle_10ns_ns = 449`, as before the change, and the
   DCO bench at tt (`signoff sim signoff/ligclk.toml dco --corner tt --out build/dco-dco-tt`) gives the same
   figures as CI's, with `budget_margin_pct = 3.532` and `overlap_pct = 49.667`.
+
+## Planted filter bypass stopped the bench
+
+- Seen: with the planted filter bypass aimed at the row bias_filter_dco, the bias bench stopped at every corner
+  with "response never falls 3 dB below its first point", since the sweep ended at 10 MHz. signoff counts a
+  bench that stops as no catch, so the fault would have failed as not caught.
+- Cause: the bypassed line's corner sits where the switch's on-resistance meets the 5 pF filter capacitor,
+  above the sweep.
+- Fix: the bench sweeps the line filters to 10 GHz. Unfaulted it reads the same 11.79 kHz at tt
+  (`signoff sim signoff/ligclk.toml bias --corner tt`), and on a faulted copy the DCO line's corner reads
+  31 633, 16 497 and 71 614 kHz at tt, slow and fast. CI on a clean clone of e4c3a96 caught the fault.
