@@ -1,3 +1,4 @@
+import cmath
 import math
 
 import control
@@ -92,11 +93,45 @@ def loop_gain(params, kdco_hz=None, range_multiplier=1, gear="tracking"):
     return detector * controller * z ** -delay * dco * z ** -1 / (1 - z ** -1)
 
 
+def crossing(gain, points=4000):
+    """Crossover in Hz and phase margin in degrees of a discrete loop gain, below half its sampling rate.
+
+    The gain is read on a logarithmic grid from a millionth of the sampling rate and each crossing of unity
+    refined by bisection. With several crossings the highest is the crossover and the phase margin is the
+    least of all. A gain that never crosses unity fails.
+    """
+    period = gain.dt
+    if not period:
+        raise ValueError("the loop gain is not a discrete system")
+    nyquist = 0.5 / period
+    frequency = np.logspace(math.log10(nyquist * 2e-6), math.log10(nyquist), points)[:-1]
+
+    def response(f):
+        return complex(gain(np.exp(2j * math.pi * f * period)))
+
+    level = np.abs(np.asarray(gain(np.exp(2j * math.pi * frequency * period))).ravel()) - 1
+    if not np.all(np.isfinite(level)):
+        raise ValueError("the loop gain is not finite below half the sampling rate")
+    changes = np.flatnonzero(np.sign(level[:-1]) != np.sign(level[1:]))
+    if changes.size == 0:
+        raise ValueError(f"the loop gain never crosses unity from {frequency[0]:.4g} to {nyquist:.4g} Hz")
+    crossings = []
+    for index in changes:
+        low, high = frequency[index], frequency[index + 1]
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            if (abs(response(middle)) > 1) == (level[index] > 0):
+                low = middle
+            else:
+                high = middle
+        crossings.append(math.sqrt(low * high))
+    margins = [(math.degrees(cmath.phase(response(f))) + 360) % 360 - 180 for f in crossings]
+    return float(crossings[-1]), float(min(margins))
+
+
 def margins(params, **options):
     """Crossover frequency in Hz and phase margin in degrees of the linear loop."""
-    gain = loop_gain(params, **options)
-    _, phase_margin, _, _, crossover, _ = control.stability_margins(gain)
-    return float(crossover / (2 * math.pi)), float(phase_margin)
+    return crossing(loop_gain(params, **options))
 
 
 def closed_loop(params, **options):

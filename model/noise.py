@@ -9,6 +9,7 @@ from model import params as parameters
 BAND = (10e3, 25e6)
 POINTS = 2000
 QUANTISATION_VARIANCE = 1.0 / 3.0   # one bit of +-1, error uniform over a step of 2
+MODEL_TERMS = ("quantisation", "dac_truncation")
 
 
 def offsets(band=BAND, points=POINTS):
@@ -28,18 +29,26 @@ def integrate_ps(frequency_hz, phase_psd, f_carrier_hz):
 
 
 def source_psd(entries, frequency_hz, band=BAND):
-    """One source's entries at the given offsets, in log-log between its points."""
-    entries = sorted(entries, key=lambda entry: entry["offset_hz"])
+    """One source's entries at the given offsets, in log-log between its points.
+
+    A source whose PSD is zero at every point, a group with no device in it, stays zero.
+    """
+    entries = parameters.noise_sources(entries)
+    if len(entries) != 1:
+        raise ValueError(f"noise of {', '.join(entries)} given as one source")
+    source, entries = next(iter(entries.items()))
     points = np.array([entry["offset_hz"] for entry in entries], dtype=float)
     if points[0] > band[0] * 1.0001 or points[-1] < band[1] * 0.9999:
-        raise ValueError(f"noise of {entries[0]['source']} does not cover {band[0]:g} to {band[1]:g} Hz")
+        raise ValueError(f"noise of {source} does not cover {band[0]:g} to {band[1]:g} Hz")
     kind = entries[0]["kind"]
     values = np.array([entry["psd"] for entry in entries], dtype=float)
     if kind == "phase":
         level = np.interp(np.log10(frequency_hz), np.log10(points), values)
         return kind, 10 ** (level / 10)
+    if np.all(values == 0):
+        return kind, np.zeros(np.shape(frequency_hz))
     if np.any(values <= 0):
-        raise ValueError(f"noise of {entries[0]['source']} has a PSD that is not positive")
+        raise ValueError(f"noise of {source} has a PSD that is not positive")
     return kind, 10 ** np.interp(np.log10(frequency_hz), np.log10(points), np.log10(values))
 
 
@@ -59,13 +68,12 @@ def by_source(params, band=BAND, points=POINTS, **options):
     low_pass = np.abs(gain / (1 + gain)) ** 2
     to_phase = (2 * math.pi * f_carrier) ** 2
 
-    groups = {}
-    for entry in params["noise"]:
-        groups.setdefault(entry["source"], []).append(entry)
+    groups = parameters.noise_sources(params["noise"])
+    taken = sorted(set(groups) & set(MODEL_TERMS))
+    if taken:
+        raise ValueError(f"measured noise named {', '.join(taken)}, a term of the model's own")
     result = {}
     for source, entries in groups.items():
-        if len({entry["kind"] for entry in entries}) != 1:
-            raise ValueError(f"noise of {source} mixes kinds")
         kind, psd = source_psd(entries, frequency, band)
         if kind == "phase":
             result[source] = 2 * psd * high_pass
@@ -86,8 +94,13 @@ def by_source(params, band=BAND, points=POINTS, **options):
         band, code = parameters.operating_point(params)
         kdco_hz = parameters.kdco(params, band, code)
     step = period * kdco_hz / f_carrier
-    result["dac"] = step ** 2 / 12 * 2 * period * to_phase * high_pass
+    result["dac_truncation"] = step ** 2 / 12 * 2 * period * to_phase * high_pass
     return frequency, result
+
+
+def total(sources):
+    """The output phase PSD of all sources together."""
+    return sum(sources.values())
 
 
 def jitter(params, **options):
@@ -95,5 +108,7 @@ def jitter(params, **options):
     f_carrier = parameters.f_out(params)
     frequency, sources = by_source(params, **options)
     figures = {f"jitter_{source}_ps": integrate_ps(frequency, psd, f_carrier) for source, psd in sources.items()}
-    figures["jitter_rms_ps"] = integrate_ps(frequency, sum(sources.values()), f_carrier)
+    if "jitter_rms_ps" in figures:
+        raise ValueError("a noise source named rms")
+    figures["jitter_rms_ps"] = integrate_ps(frequency, total(sources), f_carrier)
     return figures

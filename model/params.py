@@ -110,12 +110,32 @@ def check(params):
     if (not isinstance(drift, dict) or len(drift.get("temp_c", [])) != len(drift.get("f_ratio", [1]))
             or len(drift.get("temp_c", [])) < 1 or np.any(np.diff(drift["temp_c"]) <= 0)):
         raise ParameterError("drift needs increasing temp_c and one f_ratio for each")
-    for entry in params["noise"]:
+    noise_sources(params["noise"])
+    return params
+
+
+def noise_sources(entries):
+    """The noise entries by source, in the order given.
+
+    A source's entries come together, at rising offsets and of one kind, so that a second source of the
+    same name fails here rather than merging into the first.
+    """
+    sources, last = {}, None
+    for entry in entries:
         if set(entry) != {"source", "kind", "offset_hz", "psd"} or entry["kind"] not in NOISE_KINDS:
             raise ParameterError(f"noise entry {entry!r} is not understood")
         if not entry["offset_hz"] > 0:
             raise ParameterError(f"noise entry {entry!r} has no positive offset")
-    return params
+        source = entry["source"]
+        if source in sources and source != last:
+            raise ParameterError(f"noise of {source} comes twice, apart")
+        if source in sources and entry["offset_hz"] <= sources[source][-1]["offset_hz"]:
+            raise ParameterError(f"noise of {source} does not rise in offset at {entry['offset_hz']:g} Hz")
+        if source in sources and entry["kind"] != sources[source][-1]["kind"]:
+            raise ParameterError(f"noise of {source} mixes kinds")
+        sources.setdefault(source, []).append(entry)
+        last = source
+    return sources
 
 
 def load(path):
@@ -126,8 +146,20 @@ def load(path):
     return check(params)
 
 
+def text(value, indent=""):
+    """JSON with one line for each key, noise entry and band; a list of numbers stays on its line."""
+    inner = indent + " "
+    if isinstance(value, dict) and value:
+        items = [f"{inner}{json.dumps(key)}: {text(item, inner)}" for key, item in value.items()]
+        return "{\n" + ",\n".join(items) + f"\n{indent}}}"
+    if isinstance(value, list) and any(isinstance(item, (dict, list)) for item in value):
+        items = [inner + json.dumps(item) for item in value]
+        return "[\n" + ",\n".join(items) + f"\n{indent}]"
+    return json.dumps(value)
+
+
 def save(params, path):
-    pathlib.Path(path).write_text(json.dumps(check(params), indent=1) + "\n")
+    pathlib.Path(path).write_text(text(check(params)) + "\n")
 
 
 # DERIVED FIGURES

@@ -64,9 +64,9 @@ def figures(params, ns=(14, 16, 18)):
     crossover, margin = loop.margins(params)
     acquisition, acquisition_margin = loop.margins(params, gear="acquisition")
     result.update({
-        "bandwidth_mhz": crossover / 1e6,
-        "phase_margin_deg": margin,
-        "acquisition_bandwidth_mhz": acquisition / 1e6,
+        "tracking_crossover_mhz": crossover / 1e6,
+        "tracking_phase_margin_deg": margin,
+        "acquisition_crossover_mhz": acquisition / 1e6,
         "acquisition_phase_margin_deg": acquisition_margin,
     })
     result["tie_pp_ps"] = tie_pp(params)["tie_pp_ps"]

@@ -1,6 +1,7 @@
 import math
 import unittest
 
+import control
 import numpy as np
 
 from model import loop
@@ -34,6 +35,60 @@ class LinearLoop(unittest.TestCase):
         low, _ = loop.margins(self.params, kdco_hz=47e3)
         high, _ = loop.margins(self.params, kdco_hz=94e3)
         self.assertAlmostEqual(high / low, 2.0, delta=0.25)
+
+    def test_acquisition_holds_its_crossover_in_every_range(self):
+        first = loop.margins(self.params, gear="acquisition")
+        for multiplier in parameters.RANGES[1:]:
+            found = loop.margins(self.params, gear="acquisition", range_multiplier=multiplier)
+            self.assertAlmostEqual(found[0] / first[0], 1.0, places=6)
+            self.assertAlmostEqual(found[1], first[1], places=4)
+
+
+class Crossing(unittest.TestCase):
+    """An integrator with a cycle of delay, K z^-1 / (1 - z^-1), whose gain is K / (2 sin(wT/2)) and phase
+    -90 degrees - wT/2: it crosses where sin(wT/2) = K/2, with 90 degrees - wT/2 of margin."""
+
+    PERIOD = 20e-9
+
+    def integrator(self, gain, delay=0):
+        z = control.tf([1, 0], [1], self.PERIOD)
+        return gain * z ** -1 / (1 - z ** -1) * z ** -delay
+
+    def test_by_hand(self):
+        # K = 0.5: wT/2 = asin(0.25) = 0.25268 rad, 4.0215 MHz, 75.52 degrees
+        crossover, margin = loop.crossing(self.integrator(0.5))
+        self.assertAlmostEqual(crossover / 4.0215e6, 1.0, delta=1e-4)
+        self.assertAlmostEqual(margin, 75.52, delta=0.01)
+
+    def test_each_cycle_of_delay_takes_its_phase(self):
+        # two more cycles take 2 wT = 57.91 degrees at the same crossover
+        crossover, margin = loop.crossing(self.integrator(0.5, delay=2))
+        self.assertAlmostEqual(crossover / 4.0215e6, 1.0, delta=1e-4)
+        self.assertAlmostEqual(margin, 75.52 - 57.91, delta=0.02)
+
+    def test_gain_doubles_the_crossover_nearly(self):
+        # K = 0.25: asin(0.125) = 0.12533 rad, 1.9947 MHz, 82.82 degrees
+        crossover, margin = loop.crossing(self.integrator(0.25))
+        self.assertAlmostEqual(crossover / 1.9947e6, 1.0, delta=1e-4)
+        self.assertAlmostEqual(margin, 82.82, delta=0.01)
+
+    def test_a_loop_that_never_crosses_fails(self):
+        # K = 3 keeps the gain above 1.5 up to half the sampling rate, and a flat 0.5 never reaches 1
+        for gain in (self.integrator(3.0), control.tf([0.5], [1], self.PERIOD)):
+            with self.assertRaises(ValueError):
+                loop.crossing(gain)
+
+    def test_a_continuous_loop_fails(self):
+        with self.assertRaises(ValueError):
+            loop.crossing(control.tf([1], [1, 0]))
+
+    def test_the_model_loop_is_unity_at_its_crossover(self):
+        params = parameters.typical()
+        crossover, margin = loop.margins(params)
+        gain = loop.loop_gain(params)
+        value = complex(gain(np.exp(2j * math.pi * crossover / params["f_ref_hz"])))
+        self.assertAlmostEqual(abs(value), 1.0, places=6)
+        self.assertAlmostEqual(180 + math.degrees(np.angle(value)), margin, places=4)
 
 
 class Modulator(unittest.TestCase):

@@ -82,7 +82,7 @@ class Sources(unittest.TestCase):
     def test_typical_figures(self):
         figures = noise.jitter(parameters.typical())
         for name in ("jitter_rms_ps", "jitter_dco_ps", "jitter_bias_ps", "jitter_reference_ps",
-                     "jitter_quantisation_ps", "jitter_dac_ps"):
+                     "jitter_quantisation_ps", "jitter_dac_truncation_ps"):
             self.assertIn(name, figures)
         parts = sum(value ** 2 for name, value in figures.items() if name != "jitter_rms_ps")
         self.assertAlmostEqual(figures["jitter_rms_ps"], math.sqrt(parts), delta=0.01)
@@ -109,3 +109,72 @@ class AgainstTheCycleLoop(unittest.TestCase):
         noisy = [loop.simulate(params, 4500, offset=16, noisy=True, seed=seed)["error_s"][500:] for seed in (1, 2)]
         spread = math.sqrt(np.mean([np.var(run) for run in noisy]) - np.var(quiet)) * 1e12
         self.assertAlmostEqual(spread / expected, 1.0, delta=0.15)
+
+
+class EverySource(unittest.TestCase):
+    """Every measured source reaches the total once, under its own name, beside the model's own terms."""
+
+    OFFSETS = (1e3, 1e5, 1e7, 1e8)
+
+    def entries(self, source, kind, value):
+        return [{"source": source, "kind": kind, "offset_hz": f, "psd": value} for f in self.OFFSETS]
+
+    def measured(self):
+        params = parameters.typical()
+        params["noise"] = (self.entries("ring_inverter", "phase", -110.0) + self.entries("mirror_ndiode", "fm", 4e-14)
+                           + self.entries("dac_reference", "fm", 1e-14) + self.entries("bias", "fm", 1e-16)
+                           + self.entries("receiver", "input", 1e-30))
+        return params
+
+    def test_every_source_reaches_the_total(self):
+        params = self.measured()
+        frequency, sources = noise.by_source(params)
+        self.assertEqual(set(sources), {"ring_inverter", "mirror_ndiode", "dac_reference", "bias", "receiver",
+                                        "quantisation", "dac_truncation"})
+        figures = noise.jitter(params)
+        f_carrier = parameters.f_out(params)
+        self.assertEqual(figures["jitter_rms_ps"], noise.integrate_ps(frequency, noise.total(sources), f_carrier))
+        parts = sum(figures[f"jitter_{source}_ps"] ** 2 for source in sources)
+        self.assertAlmostEqual(figures["jitter_rms_ps"] / math.sqrt(parts), 1.0, places=9)
+
+    def test_dac_lines_and_truncation_are_apart(self):
+        params = self.measured()
+        figures = noise.jitter(params)
+        without = dict(params, noise=[entry for entry in params["noise"] if entry["source"] != "dac_reference"])
+        # the DAC lines' 1e-14 against the truncation, both in the total
+        self.assertGreater(figures["jitter_dac_reference_ps"], 5 * figures["jitter_dac_truncation_ps"])
+        self.assertAlmostEqual(figures["jitter_dac_truncation_ps"], noise.jitter(without)["jitter_dac_truncation_ps"])
+        self.assertAlmostEqual(figures["jitter_rms_ps"] ** 2 - noise.jitter(without)["jitter_rms_ps"] ** 2,
+                               figures["jitter_dac_reference_ps"] ** 2, delta=1e-6)
+
+    def test_a_name_given_twice_fails(self):
+        params = self.measured()
+        for second in (self.entries("bias", "fm", 2e-16),
+                       [{"source": "bias", "kind": "fm", "offset_hz": f, "psd": 2e-16} for f in (2e3, 3e7, 2e8)]):
+            with self.assertRaises(ValueError):
+                noise.jitter(dict(params, noise=params["noise"] + second))
+            with self.assertRaises(parameters.ParameterError):
+                parameters.check(dict(params, noise=params["noise"] + second))
+
+    def test_a_model_term_by_name_fails(self):
+        params = self.measured()
+        for name in ("dac_truncation", "quantisation", "rms"):
+            with self.assertRaises(ValueError):
+                noise.jitter(dict(params, noise=params["noise"] + self.entries(name, "fm", 1e-16)))
+
+    def test_falling_offsets_fail(self):
+        params = self.measured()
+        falling = self.entries("extra", "fm", 1e-16)[::-1]
+        with self.assertRaises(ValueError):
+            noise.jitter(dict(params, noise=params["noise"] + falling))
+
+    def test_a_group_without_devices_is_silent(self):
+        params = self.measured()
+        params["noise"] += self.entries("dac_other", "fm", 0.0)
+        figures = noise.jitter(params)
+        self.assertEqual(figures["jitter_dac_other_ps"], 0.0)
+        self.assertEqual(figures["jitter_rms_ps"], noise.jitter(self.measured())["jitter_rms_ps"])
+        partly = self.entries("dac_other", "fm", 0.0)
+        partly[1]["psd"] = 1e-16
+        with self.assertRaises(ValueError):
+            noise.jitter(dict(params, noise=self.measured()["noise"] + partly))
