@@ -2,10 +2,11 @@
 import argparse
 from concurrent.futures import ThreadPoolExecutor
 import contextlib
-import json
+import datetime
 import math
 import pathlib
 import resource
+import subprocess
 import sys
 import time
 
@@ -72,7 +73,25 @@ COMP_WINDOW = 50e-12
 REF_EDGE = 200e-12
 DETECTOR_CYCLES = 12       # each transfer run, whose first cycles the detector bench leaves out
 
-GROUPS_FM = {"bias": ["xbias"], "dac": ["xdac"], "mirror": ["xdco"]}
+# NOISE GROUPS
+# Each device of a block goes to the first group whose pattern its name within the block matches (as x<pattern>
+# or, for its degeneration resistor, xr<pattern>), or else to the block's last group. The DCO's devices reach
+# the ring twice: as FM through the held mirror lines (mirror_*) and straight into the ring's nodes through
+# its impulse sensitivity (ring_*). The bench's own inverters, which drive the band and code lines and the
+# bias block's fast input, are left out.
+DCO_ROLES = (("base", r"base\d*"), ("pdiode", r"diode\d*"), ("pcopy", r"pcopy\d*"), ("ndiode", r"ndiode\d*"),
+             ("pstarve", r"ps\d+"), ("nstarve", r"ns\d+"), ("inverter", r"[pn]\d+"), ("other", None))
+GROUPS_FM = {
+    "xbias": (("bias", None),),
+    "xdco": tuple((f"mirror_{role}", pattern) for role, pattern in DCO_ROLES),
+    "xdac": (("dac_reference", r"(?:ref|pd|pc|nd)\d+"), ("dac_cells", r"[td]\d+"), ("dac_dump", r"dump\w*"),
+             ("dac_other", None)),
+}
+GROUPS_RING = {
+    "xbias": (("ring_bias", None),),
+    "xdco": tuple((f"ring_{role}", pattern) for role, pattern in DCO_ROLES),
+}
+BENCH_DRIVERS = {"xfast"} | {f"xband{bit}" for bit in range(4)} | {f"xcode{bit}" for bit in range(11)}
 
 INVERTER = """.subckt bench_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -418,7 +437,8 @@ def ring_noise_deck(header, netlist, vdd, band, current, snapshot):
 
 
 def ring_noise(folder, header, netlist, vdd, band, current, kicks):
-    """Timing PSD of the ring from its devices' noise at the cycle's bias points and the kicks' ISF."""
+    """Timing PSD of the ring from each group of its devices' noise at the cycle's bias points and the kicks'
+    ISF."""
     snapshot = kicks["snapshot"]
     simulate(ring_noise_deck(header, netlist, vdd, band, current, snapshot), folder, "ring_noise")
     white, flicker, frequencies = {}, {}, None
@@ -431,10 +451,21 @@ def ring_noise(folder, header, netlist, vdd, band, current, kicks):
         for device, (w, f) in measure.device_noise(vectors).items():
             white.setdefault(device, []).append(w)
             flicker.setdefault(device, []).append(f)
-    white = {device: np.array(rows) for device, rows in white.items()}
-    flicker = {device: np.array(rows) for device, rows in flicker.items()}
-    timing = measure.ring_time_noise(frequencies, kicks["phases"], kicks["isf"], kicks["noise_phases"],
-                                     white, flicker, RING_NODES)
+    members = {group: [] for groups in GROUPS_RING.values() for group, _ in groups}
+    for device in white:
+        group = measure.group_of(device, GROUPS_RING)
+        if group is None and measure.instance_of(device) not in BENCH_DRIVERS:
+            raise measure.MeasurementError(f"{device} belongs to no block and no bench part")
+        if group is not None:
+            members[group].append(device)
+    timing = {}
+    for group, devices in members.items():
+        if not devices:
+            raise measure.MeasurementError(f"no device in {group}")
+        timing[group] = measure.ring_time_noise(
+            frequencies, kicks["phases"], kicks["isf"], kicks["noise_phases"],
+            {device: np.array(white[device]) for device in devices},
+            {device: np.array(flicker[device]) for device in devices}, RING_NODES)
     return frequencies, timing
 
 
@@ -492,14 +523,10 @@ def fm_noise(folder, header, netlist, vdd, band, code, gain_itune, gain_nstarve,
     nstarve = measure.read_raw(folder / "fm_nstarve.raw")
     if not np.allclose(itune["frequency"], nstarve["frequency"]):
         raise measure.MeasurementError("the two FM sweeps differ")
-    by_itune = measure.group_noise(measure.device_noise(itune), GROUPS_FM)
-    by_nstarve = measure.group_noise(measure.device_noise(nstarve), {"mirror": ["xdco"]})
-    found = {}
-    for group in GROUPS_FM:
-        psd = (gain_itune / carrier) ** 2 * by_itune[group]
-        if group in by_nstarve:
-            psd = psd + (gain_nstarve / carrier) ** 2 * by_nstarve[group]
-        found[group] = psd
+    by_itune = measure.partition_noise(measure.device_noise(itune), GROUPS_FM, BENCH_DRIVERS)
+    by_nstarve = measure.partition_noise(measure.device_noise(nstarve), GROUPS_FM, BENCH_DRIVERS)
+    found = {group: (gain_itune / carrier) ** 2 * by_itune[group] + (gain_nstarve / carrier) ** 2 * by_nstarve[group]
+             for group in by_itune}
     return itune["frequency"], found
 
 
@@ -642,14 +669,73 @@ def model_span_us():
 
 
 def entries(source, kind, frequencies, psd):
-    """The model's noise entries of one source, one for each offset."""
+    """The model's noise entries of one source, one for each offset.
+
+    A group with no device at all gives a PSD of zero throughout, which the model keeps as a silent source.
+    """
     frequencies = measure._vector(frequencies, f"{source} offsets", 2)
     psd = measure._vector(psd, f"{source} PSD", 2)
     if frequencies.size != psd.size:
         raise measure.MeasurementError(f"{source}: {frequencies.size} offsets for {psd.size} values")
-    if kind != "phase" and np.any(psd <= 0):
+    if kind != "phase" and np.any(psd <= 0) and np.any(psd != 0):
         raise measure.MeasurementError(f"{source}: a PSD that is not positive")
     return [{"source": source, "kind": kind, "offset_hz": float(f), "psd": float(p)} for f, p in zip(frequencies, psd)]
+
+
+def noise_list(sources):
+    """The entries of every (source, kind, offsets, PSD), each source once."""
+    noise, seen = [], set()
+    for source, kind, frequencies, psd in sources:
+        if source in seen:
+            raise measure.MeasurementError(f"two noise sources named {source}")
+        seen.add(source)
+        noise += entries(source, kind, frequencies, psd)
+    return noise
+
+
+def jitter_figures(figures):
+    """The total, the sums of the ring's, the mirror's and the DAC lines' groups and of each DCO device role
+    over both paths, and each source's jitter, in ps."""
+    sources = {key[len("jitter_"):-len("_ps")]: value for key, value in figures.items()
+               if key.startswith("jitter_") and key.endswith("_ps") and key != "jitter_rms_ps"}
+    sums = {"ring": [group for groups in GROUPS_RING.values() for group, _ in groups],
+            "mirror": [group for group, _ in GROUPS_FM["xdco"]],
+            "dac_lines": [group for group, _ in GROUPS_FM["xdac"]]}
+    sums.update({f"dco_{role}": [f"mirror_{role}", f"ring_{role}"] for role, _ in DCO_ROLES})
+    found = {"jitter_rms_ps": figures["jitter_rms_ps"]}
+    for name, groups in sums.items():
+        if name in sources or any(group not in sources for group in groups):
+            raise measure.MeasurementError(f"the model's sources do not hold the groups of {name} apart")
+        found[f"jitter_{name}_ps"] = math.sqrt(sum(sources[group] ** 2 for group in groups))
+    found.update({f"jitter_{source}_ps": sources[source] for source in sorted(sources)})
+    return found
+
+
+def record_parameters(params, corner_name, path):
+    """The parameters that the model takes, with the loop's gains and the run that measured them."""
+    from model import params as model_params
+    params.update({"kp_code": model_params.KP_CODE, "ki_code": model_params.KI_CODE,
+                   "kp_acquire_code": model_params.KP_ACQUIRE_CODE,
+                   "ki_acquire_code": model_params.KI_ACQUIRE_CODE,
+                   "run": {"bench": "model", "corner": corner_name, "commit": commit_name(),
+                           "time_utc": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")}})
+    model_params.save(params, path)
+
+
+def commit_name():
+    """The commit the run was made from, marked when tracked files differ from it.
+
+    A clone without git still runs the bench; its record then names no commit, which the phase-noise plot
+    refuses.
+    """
+    try:
+        commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return commit + ("+changes" if changed else "")
 
 
 def worst_drift(ratios):
@@ -711,14 +797,14 @@ def measure_corner(corner, folder):
         delay = divider_job.result()
         with_dac = check_job.result()
 
-    ring_phase = measure.timing_to_phase_noise(frequencies, timing, kicks["frequency"])
-    noise = entries("ring", "phase", frequencies, ring_phase)
-    for group, psd in fm.items():
-        noise += entries(group, "fm", fm_frequencies, psd)
-    for name, psd in detector_parts.items():
-        noise += entries(name, "input", detector_frequencies, psd)
-    noise += entries("comparator", "input", np.logspace(3, 8, 26), comparator_psd)
-    noise += entries("receiver", "input", edge_frequencies, receiver_psd)
+    ring_phase = measure.timing_to_phase_noise(frequencies, sum(timing.values()), kicks["frequency"])
+    sources = [(group, "phase", frequencies, measure.timing_to_phase_noise(frequencies, psd, kicks["frequency"]))
+               for group, psd in timing.items()]
+    sources += [(group, "fm", fm_frequencies, psd) for group, psd in fm.items()]
+    sources += [(name, "input", detector_frequencies, psd) for name, psd in detector_parts.items()]
+    sources += [("comparator", "input", np.logspace(3, 8, 26), comparator_psd),
+                ("receiver", "input", edge_frequencies, receiver_psd)]
+    noise = noise_list(sources)
 
     ratios = measure.drift_ratios(temps, [row[0] for row in drift])
     params = parameter_set(corner, table, line, delay, list(temps), ratios.tolist(), noise)
@@ -810,15 +896,16 @@ def main():
     print(f"gm_current_ua = {extras['gm_current'] * 1e6:.1f}")
     print(f"comparator_sigma_uv = {extras['comparator_sigma'] * 1e6:.1f}")
     print(f"receiver_slew_v_per_ns = {extras['slew'] * 1e-9:.2f}")
-    (folder / "params.json").write_text(json.dumps(params, indent=1))
+    record_parameters(params, corner["name"], folder / "params.json")
 
     figures = run_model(params)
     print("note: the jitter figures are estimates from device noise (.noise at the ring's cycle bias points with "
           "its impulse sensitivity, and at the other blocks' operating points); every transient is noiseless")
-    print(f"jitter_rms_ps = {figures['jitter_rms_ps']:.3f}")
-    for key in sorted(figures):
-        if key.startswith("jitter_") and key.endswith("_ps") and key != "jitter_rms_ps":
-            print(f"{key} = {figures[key]:.3f}")
+    for key, value in jitter_figures(figures).items():
+        print(f"{key} = {value:.3f}")
+    for gear in ("tracking", "acquisition"):
+        print(f"{gear}_crossover_mhz = {figures[f'{gear}_crossover_mhz']:.3f}")
+        print(f"{gear}_phase_margin_deg = {figures[f'{gear}_phase_margin_deg']:.1f}")
     print(f"tie_pp_ps = {figures['tie_pp_ps']:.2f}")
     if "cold_start_n" in figures:
         print(f"cold_start_n = {figures['cold_start_n']}")

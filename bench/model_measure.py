@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 
 import numpy as np
 
@@ -198,23 +199,38 @@ def read_raw(path):
     return {name: table[:, index + 1] for index, name in enumerate(names)}
 
 
-def device_noise(vectors, prefix="onoise."):
+def device_noise(vectors, rtol=1e-3):
     """Each device's output noise (squared, per Hz) split into flicker and the rest.
 
-    A device's total is a vector whose name is the parent of its generators' names; its flicker
-    generator ends in .1overf.
+    A transistor's total is a vector onoise.DEVICE whose flicker ends in .1overf. A resistor's total is
+    onoise_DEVICE, with _thermal and _1overf beside it. The devices must add up to onoise_spectrum, so a
+    generator that this reading misses fails instead of dropping out of the noise.
     """
-    names = [name for name in vectors if name.startswith(prefix)]
-    if not names:
-        raise MeasurementError("no device noise vectors")
+    if "onoise_spectrum" not in vectors:
+        raise MeasurementError("no onoise_spectrum to check the devices against")
     found = {}
-    for name in names:
-        parent = name.rsplit(".", 1)[0]
-        if parent in vectors:
+    for name in vectors:
+        if name.startswith("onoise."):
+            parent = name.rsplit(".", 1)[0]
+            if parent in vectors:
+                continue
+            device, flicker_name = name[len("onoise."):], name + ".1overf"
+        elif name.startswith("onoise_") and name != "onoise_spectrum" and not name.startswith("onoise_total"):
+            if name.endswith(("_thermal", "_1overf")):
+                continue
+            device, flicker_name = name[len("onoise_"):], name + "_1overf"
+        else:
             continue
         total = np.asarray(vectors[name], dtype=float) ** 2
-        flicker = np.asarray(vectors.get(name + ".1overf", np.zeros_like(total)), dtype=float) ** 2
-        found[name[len(prefix):]] = (np.maximum(total - flicker, 0.0), flicker)
+        flicker = np.asarray(vectors.get(flicker_name, np.zeros_like(total)), dtype=float) ** 2
+        found[device] = (np.maximum(total - flicker, 0.0), flicker)
+    if not found:
+        raise MeasurementError("no device noise vectors")
+    summed = sum(white + flicker for white, flicker in found.values())
+    expected = np.asarray(vectors["onoise_spectrum"], dtype=float) ** 2
+    if not np.allclose(summed, expected, rtol=rtol, atol=0.0):
+        worst = float(np.max(np.abs(summed - expected) / np.maximum(expected, 1e-300)))
+        raise MeasurementError(f"the devices' noise differs from onoise_spectrum by up to {worst:.1%}")
     return found
 
 
@@ -224,6 +240,53 @@ def instance_of(device):
     if len(parts) < 3:
         raise MeasurementError(f"device name {device} has no instance")
     return parts[1]
+
+
+def group_of(device, blocks):
+    """The group of a device within its block, or None for a device of no listed block.
+
+    blocks maps a top-level instance to its groups as (name, pattern) pairs, the last with no pattern. A
+    device belongs to the group whose pattern matches its instance name within the block, written as
+    x<pattern> or, for a degeneration resistor of that device, xr<pattern>. A device that no pattern
+    matches goes to the last group, and one that two patterns match fails.
+    """
+    parts = device.split(".")
+    if len(parts) < 3:
+        raise MeasurementError(f"device name {device} has no instance")
+    instance, local = parts[1], parts[2]
+    if instance not in blocks:
+        return None
+    groups = blocks[instance]
+    if not groups or groups[-1][1] is not None:
+        raise MeasurementError(f"the groups of {instance} end in no catch-all")
+    matched = [name for name, pattern in groups[:-1] if re.fullmatch(f"xr?(?:{pattern})", local)]
+    if len(matched) > 1:
+        raise MeasurementError(f"{device} falls into {' and '.join(matched)}")
+    return matched[0] if matched else groups[-1][0]
+
+
+def partition_noise(devices, blocks, bench):
+    """Summed density (white plus flicker) of each group of blocks, every group present.
+
+    Every device must belong to a block or to one of the bench's own instances, which are left out.
+    """
+    if not devices:
+        raise MeasurementError("no device noise")
+    shape = np.shape(next(iter(devices.values()))[0])
+    sums = {name: np.zeros(shape) for groups in blocks.values() for name, _ in groups}
+    if len(sums) != sum(len(groups) for groups in blocks.values()):
+        raise MeasurementError("two groups share a name")
+    for device, (white, flicker) in devices.items():
+        group = group_of(device, blocks)
+        if group is None:
+            if instance_of(device) not in bench:
+                raise MeasurementError(f"{device} belongs to no block and no bench part")
+            continue
+        sums[group] = sums[group] + white + flicker
+    empty = [name for groups in blocks.values() for name, _ in groups[:-1] if not np.any(sums[name] > 0)]
+    if empty:
+        raise MeasurementError(f"no noise from {', '.join(empty)}")
+    return sums
 
 
 def group_noise(devices, groups):

@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 import sys
 import tempfile
 import types
@@ -517,6 +518,226 @@ class StepParameters(unittest.TestCase):
         chain = mock.Mock(side_effect=measure.MeasurementError("band3, segment 0: 41.0 time steps a cycle"))
         with self.assertRaises(measure.MeasurementError):
             self.measured(chain)
+
+
+
+def subcircuit_devices(path, name):
+    """Instance names of the devices and subcircuits directly inside a .subckt of a netlist."""
+    inside, names = False, []
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return names
+        elif inside and words and words[0][0].lower() == "x":
+            names.append(words[0].lower())
+    raise AssertionError(f"no subcircuit {name} in {path}")
+
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+class Groups(unittest.TestCase):
+    """Every device of the DCO, the DAC and the bias block falls into exactly one noise group."""
+
+    def device(self, block, local):
+        return f"m.{block}.{local}.msky130_fd_pr__nfet_01v8"
+
+    def test_dco_roles_by_name(self):
+        expected = {"xbase": "base", "xrbase": "base", "xdiode": "pdiode", "xpcopy": "pcopy", "xndiode": "ndiode",
+                    "xrndiode": "ndiode", "xps2": "pstarve", "xns1": "nstarve", "xrns3": "nstarve", "xp1": "inverter",
+                    "xn3": "inverter", "xs2c": "other", "xc1a": "other", "xop": "other", "xbn1": "other"}
+        for local, role in expected.items():
+            self.assertEqual(measure.group_of(self.device("xdco", local), model.GROUPS_FM), f"mirror_{role}", local)
+            self.assertEqual(measure.group_of(self.device("xdco", local), model.GROUPS_RING), f"ring_{role}", local)
+
+    def test_dac_groups_by_name(self):
+        expected = {"xref1": "reference", "xnd2": "reference", "xpc1": "reference", "xt0": "cells", "xt62": "cells",
+                    "xd4": "cells", "xdumpbase": "dump", "xdumpdiode": "dump", "xcf": "other"}
+        for local, group in expected.items():
+            self.assertEqual(measure.group_of(f"m.xdac.{local}.xsink.m0", model.GROUPS_FM), f"dac_{group}", local)
+
+    def test_netlists_fall_into_one_group_each(self):
+        for block, cell in (("xdco", "dco"), ("xdac", "dac"), ("xbias", "bias")):
+            names = subcircuit_devices(ROOT / f"analog/{cell}.spice", cell)
+            names += [f"xr{name[1:]}" for name in names]
+            for name in names:
+                for groups in (model.GROUPS_FM, model.GROUPS_RING):
+                    if block not in groups:
+                        continue
+                    patterns = [group for group, pattern in groups[block][:-1]
+                                if re.fullmatch(f"xr?(?:{pattern})", name)]
+                    self.assertLessEqual(len(patterns), 1, f"{name} in {patterns}")
+                    self.assertIsNotNone(measure.group_of(self.device(block, name), groups))
+
+    def test_overlapping_patterns_fail(self):
+        blocks = {"xdco": (("wide", r"n\w*"), ("narrow", r"ns\d+"), ("rest", None))}
+        with self.assertRaises(measure.MeasurementError):
+            measure.group_of(self.device("xdco", "xns1"), blocks)
+        self.assertEqual(measure.group_of(self.device("xdco", "xp1"), blocks), "rest")
+        with self.assertRaises(measure.MeasurementError):
+            measure.group_of(self.device("xdco", "xp1"), {"xdco": (("only", r"p\d"),)})
+
+    def noise(self, *names, level=1.0):
+        return {name: (np.array([level, level]), np.array([0.5 * level, 0.0])) for name in names}
+
+    def test_partition_sums_each_group(self):
+        devices = self.noise("m.xdco.xbase.m0", "m.xdco.xrbase.r0", "m.xdco.xns1.m0", "m.xdco.xn1.m0",
+                             "m.xbias.xm1.m0", "m.xfast.xn.m0")
+        groups = {"xbias": (("bias", None),), "xdco": (("base", r"base"), ("nstarve", r"ns\d+"), ("rest", None))}
+        sums = measure.partition_noise(devices, groups, {"xfast"})
+        np.testing.assert_allclose(sums["base"], [3.0, 2.0])
+        np.testing.assert_allclose(sums["nstarve"], [1.5, 1.0])
+        np.testing.assert_allclose(sums["rest"], [1.5, 1.0])
+        np.testing.assert_allclose(sums["bias"], [1.5, 1.0])
+
+    def test_partition_drops_nothing(self):
+        groups = {"xdco": (("base", r"base"), ("rest", None))}
+        with self.assertRaises(measure.MeasurementError):
+            measure.partition_noise(self.noise("m.xdco.xbase.m0", "m.xdac.xt0.xsink.m0"), groups, {"xfast"})
+        with self.assertRaises(measure.MeasurementError):
+            measure.partition_noise(self.noise("m.xdco.xn1.m0"), groups, set())
+        sums = measure.partition_noise(self.noise("m.xdco.xbase.m0"), groups, set())
+        np.testing.assert_allclose(sums["rest"], [0.0, 0.0])
+
+
+def vectors(devices, resistors=(), missing=0.0):
+    """Noise vectors as ngspice writes them: transistors as onoise.NAME with .1overf, resistors as
+    onoise_NAME with _thermal and _1overf, and their sum as onoise_spectrum, short by missing."""
+    found = {"frequency": np.array([1e3, 1e6])}
+    total = np.zeros(2)
+    for name, (white, flicker) in devices.items():
+        found[f"onoise.{name}"] = np.sqrt(white + flicker)
+        found[f"onoise.{name}.1overf"] = np.sqrt(flicker)
+        found[f"onoise.{name}.id"] = np.sqrt(white)
+        total += white + flicker
+    for name, white in resistors:
+        found[f"onoise_{name}"] = np.sqrt(white)
+        found[f"onoise_{name}_thermal"] = np.sqrt(white)
+        found[f"onoise_{name}_1overf"] = np.zeros(2)
+        total += white
+    found["onoise_spectrum"] = np.sqrt(total * (1 - missing))
+    return found
+
+
+class DeviceNoise(unittest.TestCase):
+    def test_resistors_are_read(self):
+        found = measure.device_noise(vectors({"m.xdco.xbase.m0": (np.array([4.0, 1.0]), np.array([5.0, 0.0]))},
+                                             [("r.xdco.xrbase.rbody", np.array([2.0, 2.0]))]))
+        self.assertEqual(set(found), {"m.xdco.xbase.m0", "r.xdco.xrbase.rbody"})
+        np.testing.assert_allclose(found["r.xdco.xrbase.rbody"][0], [2.0, 2.0])
+        np.testing.assert_allclose(found["r.xdco.xrbase.rbody"][1], [0.0, 0.0])
+        np.testing.assert_allclose(found["m.xdco.xbase.m0"][1], [5.0, 0.0])
+
+    def test_a_missed_generator_fails(self):
+        devices = {"m.xdco.xbase.m0": (np.array([4.0, 1.0]), np.array([5.0, 0.0]))}
+        with self.assertRaises(measure.MeasurementError):
+            measure.device_noise(vectors(devices, missing=0.02))
+        with self.assertRaises(measure.MeasurementError):
+            measure.device_noise(vectors(devices, missing=-0.02))
+        without = vectors(devices)
+        del without["onoise_spectrum"]
+        with self.assertRaises(measure.MeasurementError):
+            measure.device_noise(without)
+
+
+class FmNoise(unittest.TestCase):
+    """The FM groups of the model bench, from both held lines into the model's total."""
+
+    GAIN_ITUNE = 6e12
+    GAIN_NSTARVE = 4e12
+    CARRIER = 800e6
+
+    def devices(self, scale):
+        names = ["m.xbias.xm1.m0", "r.xbias.xrd1.rbody", "m.xdco.xbase.m0", "r.xdco.xrbase.rbody", "m.xdco.xdiode.m0",
+                 "m.xdco.xpcopy.m0", "m.xdco.xndiode.m0", "m.xdco.xps1.m0", "m.xdco.xns2.m0", "m.xdco.xn1.m0",
+                 "m.xdco.xs1a.m0", "m.xdac.xref1.m0", "m.xdac.xt5.xsink.m0", "m.xdac.xdumpbase.m0", "m.xcode3.xn.m0"]
+        return {name: (np.array([1.0, 2.0]) * scale * (index + 1), np.array([0.5, 0.0]) * scale)
+                for index, name in enumerate(names)}
+
+    def measured(self):
+        transistors = {"itune": {}, "nstarve": {}}
+        resistors = {"itune": [], "nstarve": []}
+        for line, scale in (("itune", 1e-24), ("nstarve", 3e-24)):
+            for name, (white, flicker) in self.devices(scale).items():
+                if name.startswith("r."):
+                    resistors[line].append((name, white + flicker))
+                else:
+                    transistors[line][name] = (white, flicker)
+        raws = {f"fm_{line}.raw": vectors(transistors[line], resistors[line]) for line in transistors}
+        with mock.patch.object(model, "simulate"), \
+                mock.patch.object(measure, "read_raw", side_effect=lambda path: raws[pathlib.Path(path).name]):
+            return model.fm_noise(pathlib.Path("."), "header", "cells", 1.8, 5, 768, self.GAIN_ITUNE,
+                                  self.GAIN_NSTARVE, self.CARRIER)
+
+    def test_every_group_and_device_reaches_the_model(self):
+        frequencies, found = self.measured()
+        groups = [group for block in model.GROUPS_FM.values() for group, _ in block]
+        self.assertEqual(list(found), groups)
+        product = sum(white + flicker for name, (white, flicker) in self.devices(1.0).items() if "xcode" not in name)
+        expected = ((self.GAIN_ITUNE / self.CARRIER) ** 2 * 1e-24 + (self.GAIN_NSTARVE / self.CARRIER) ** 2 * 3e-24) \
+            * product
+        np.testing.assert_allclose(sum(found.values()), expected, rtol=1e-9)
+        # the base source with its resistor, 3 + 4 units of white noise and two of flicker
+        base = (self.GAIN_ITUNE / self.CARRIER) ** 2 * 1e-24 + (self.GAIN_NSTARVE / self.CARRIER) ** 2 * 3e-24
+        np.testing.assert_allclose(found["mirror_base"], base * np.array([3.5 + 4.5, 6.0 + 8.0]), rtol=1e-9)
+        np.testing.assert_allclose(found["dac_other"], [0.0, 0.0])
+
+        from model import noise, params as parameters
+        params = parameters.typical()
+        offsets = np.logspace(3, 8, 6)
+        psd = {group: np.interp(np.log10(offsets), np.log10(frequencies), value) for group, value in found.items()}
+        params["noise"] = model.noise_list([(group, "fm", offsets, value) for group, value in psd.items()])
+        _, sources = noise.by_source(params)
+        self.assertEqual(set(sources), set(groups) | {"quantisation", "dac_truncation"})
+
+    def test_a_name_twice_fails(self):
+        offsets = [1e3, 1e8]
+        with self.assertRaises(measure.MeasurementError):
+            model.noise_list([("bias", "fm", offsets, [1e-16, 1e-18]), ("bias", "fm", offsets, [1e-16, 1e-18])])
+
+
+class JitterFigures(unittest.TestCase):
+    def figures(self):
+        figures = {f"jitter_{group}_ps": 1.0 for block in (model.GROUPS_FM, model.GROUPS_RING)
+                   for groups in block.values() for group, _ in groups}
+        figures.update({"jitter_mirror_ndiode_ps": 3.0, "jitter_ring_ndiode_ps": 4.0, "jitter_quantisation_ps": 2.0,
+                        "jitter_rms_ps": 9.0})
+        return figures
+
+    def test_sums_of_groups(self):
+        found = model.jitter_figures(self.figures())
+        self.assertEqual(list(found)[0], "jitter_rms_ps")
+        self.assertAlmostEqual(found["jitter_dco_ndiode_ps"], 5.0)
+        self.assertAlmostEqual(found["jitter_dac_lines_ps"], 2.0)
+        self.assertAlmostEqual(found["jitter_mirror_ps"], math.sqrt(7 + 9))
+        self.assertAlmostEqual(found["jitter_ring_ps"], math.sqrt(8 + 16))
+        self.assertEqual(found["jitter_quantisation_ps"], 2.0)
+
+    def test_a_missing_group_fails(self):
+        figures = self.figures()
+        del figures["jitter_dac_dump_ps"]
+        with self.assertRaises(measure.MeasurementError):
+            model.jitter_figures(figures)
+        with self.assertRaises(measure.MeasurementError):
+            model.jitter_figures(dict(self.figures(), jitter_mirror_ps=1.0))
+
+
+class Record(unittest.TestCase):
+    def test_parameters_name_their_run(self):
+        from model import params as parameters
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = pathlib.Path(folder.name) / "params.json"
+        params = parameters.typical()
+        with mock.patch.object(model, "commit_name", return_value="0" * 40):
+            model.record_parameters(params, "tt", path)
+        loaded = parameters.load(path)
+        self.assertEqual(loaded["run"]["commit"], "0" * 40)
+        self.assertEqual((loaded["run"]["corner"], loaded["kp_code"], loaded["ki_acquire_code"]),
+                         ("tt", parameters.KP_CODE, parameters.KI_ACQUIRE_CODE))
+        self.assertEqual(loaded["noise"], params["noise"])
 
 
 if __name__ == "__main__":
