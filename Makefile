@@ -6,7 +6,7 @@ CONFIG := signoff/ligclk.toml
 
 .PHONY: all setup lock test unit rtl cosim behav signoff pending transfer recovery plots \
         logic-power flow model tie-sweep crossings crossings-dco \
-        layout extract layout-plot signoff-detector clean
+        layout extract layout-plot signoff-detector phase-noise-plot clean
 
 all: test
 
@@ -108,6 +108,13 @@ plots: setup
 	$(PYTHON) doc/plots/lock_transient.py
 	$(PYTHON) doc/plots/phase_noise.py
 	$(PYTHON) doc/plots/startup.py
+
+# The phase-noise plot and its record from the model bench's runs in RUN, of which the one with the most
+# jitter is drawn; by default the last run of `signoff sim` at CORNER
+RUN ?= build/signoff/ligclk.sim.model/spec/model/$(CORNER)/model
+phase-noise-plot:
+	PHASE_NOISE_COMMAND='make phase-noise-plot CORNER=$(CORNER) RUN="$(RUN)"' \
+		$(PYTHON) doc/plots/phase_noise.py --run $(RUN)
 
 clean:
 	rm -rf build
