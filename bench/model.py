@@ -679,7 +679,13 @@ def entries(source, kind, frequencies, psd):
         raise measure.MeasurementError(f"{source}: {frequencies.size} offsets for {psd.size} values")
     if kind != "phase" and np.any(psd <= 0) and np.any(psd != 0):
         raise measure.MeasurementError(f"{source}: a PSD that is not positive")
-    return [{"source": source, "kind": kind, "offset_hz": float(f), "psd": float(p)} for f, p in zip(frequencies, psd)]
+    return [{"source": source, "kind": kind, "offset_hz": round_figure(f), "psd": round_figure(p)}
+            for f, p in zip(frequencies, psd)]
+
+
+def round_figure(value):
+    """A float to six significant digits, far finer than any noise estimate, which keeps the record small."""
+    return float(f"{value:.6g}")
 
 
 def noise_list(sources):

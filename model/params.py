@@ -141,9 +141,34 @@ def noise_sources(entries):
 def load(path):
     try:
         params = json.loads(pathlib.Path(path).read_text())
-    except json.JSONDecodeError as error:
+    except (OSError, json.JSONDecodeError) as error:
         raise ParameterError(f"{path}: {error}") from error
-    return check(params)
+    return check(from_file(params))
+
+
+def to_file(params):
+    """The parameters as saved: the noise as one item for each source, with its offsets and PSD as lists."""
+    saved = dict(params)
+    saved["noise"] = [{"source": source, "kind": entries[0]["kind"],
+                       "offset_hz": [entry["offset_hz"] for entry in entries],
+                       "psd": [entry["psd"] for entry in entries]}
+                      for source, entries in noise_sources(params["noise"]).items()]
+    return saved
+
+
+def from_file(saved):
+    """The parameters with the saved noise back as one entry for each offset."""
+    if not isinstance(saved, dict) or not isinstance(saved.get("noise"), list):
+        raise ParameterError("parameters without a noise list")
+    noise = []
+    for item in saved["noise"]:
+        if (not isinstance(item, dict) or set(item) != {"source", "kind", "offset_hz", "psd"}
+                or not isinstance(item["offset_hz"], list) or not isinstance(item["psd"], list)
+                or len(item["offset_hz"]) != len(item["psd"])):
+            raise ParameterError(f"saved noise {str(item)[:80]} is not understood")
+        noise += [{"source": item["source"], "kind": item["kind"], "offset_hz": offset, "psd": psd}
+                  for offset, psd in zip(item["offset_hz"], item["psd"])]
+    return dict(saved, noise=noise)
 
 
 def text(value, indent=""):
@@ -159,7 +184,7 @@ def text(value, indent=""):
 
 
 def save(params, path):
-    pathlib.Path(path).write_text(text(check(params)) + "\n")
+    pathlib.Path(path).write_text(text(to_file(check(params))) + "\n")
 
 
 # DERIVED FIGURES

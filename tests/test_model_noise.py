@@ -1,3 +1,4 @@
+import json
 import math
 import unittest
 
@@ -178,3 +179,29 @@ class EverySource(unittest.TestCase):
         partly[1]["psd"] = 1e-16
         with self.assertRaises(ValueError):
             noise.jitter(dict(params, noise=self.measured()["noise"] + partly))
+
+
+class SavedParameters(unittest.TestCase):
+    def test_saved_and_loaded_alike(self):
+        import tempfile
+        params = parameters.typical()
+        with tempfile.TemporaryDirectory() as folder:
+            path = f"{folder}/params.json"
+            parameters.save(params, path)
+            self.assertEqual(parameters.load(path), params)
+            saved = json.loads(open(path).read())
+        self.assertEqual([item["source"] for item in saved["noise"]], ["dco", "bias", "reference"])
+        self.assertEqual(len(saved["noise"][0]["psd"]), 11)
+
+    def test_a_source_saved_twice_fails(self):
+        saved = parameters.to_file(parameters.typical())
+        saved["noise"].append(dict(saved["noise"][1]))
+        with self.assertRaises(parameters.ParameterError):
+            parameters.check(parameters.from_file(saved))
+
+    def test_garbled_saved_noise_fails(self):
+        saved = parameters.to_file(parameters.typical())
+        for broken in (dict(saved["noise"][0], psd=saved["noise"][0]["psd"][:-1]),
+                       dict(saved["noise"][0], offset_hz=1e3), {"source": "dco"}):
+            with self.assertRaises(parameters.ParameterError):
+                parameters.from_file(dict(saved, noise=[broken]))

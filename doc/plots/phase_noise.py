@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import io
-import json
 import math
 import os
 import pathlib
@@ -77,12 +76,11 @@ def record(folders, command):
 
 def load_record(path):
     try:
-        params = json.loads(pathlib.Path(path).read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise RecordError(f"{path}: {error}") from None
-    if not isinstance(params, dict) or "generated_by" not in params:
+        params = parameters.load(path)
+    except parameters.ParameterError as error:
+        raise RecordError(str(error)) from None
+    if "generated_by" not in params:
         raise RecordError(f"{path} does not say what generated it")
-    parameters.check(params)
     run_of(params, path)
     return params
 
@@ -143,7 +141,7 @@ def main():
             command = os.environ.get("PHASE_NOISE_COMMAND") or " ".join(
                 ["doc/plots/phase_noise.py", "--run"] + [relative(folder) for folder in arguments.run])
             made = record(arguments.run, command)
-            pathlib.Path(arguments.record).write_text(parameters.text(made) + "\n")
+            parameters.save(made, arguments.record)
             print(f"wrote {relative(arguments.record)} from {made['generated_by']['from']}")
         figures = draw(load_record(arguments.record), arguments.out)
     except (RecordError, ValueError) as error:
