@@ -59,3 +59,37 @@ operating points 6 s, against 120, 36, 14, 12 and 8 s before. Against the old ru
 16.16 (16.24). At fast the jitter reads 37.597 (37.609) and the cold start 12.82 µs (12.88), now at
 N = 16 rather than 14, whose starts differ by less than the change. The ramp flags are as they were at all
 three corners.
+
+## The DAC lines lost under the truncation's name
+
+The model added its own term for the DAC's truncation under the name `dac`, after the FM group of the same
+name that the bench measures from the DAC's lines, so the measured group was overwritten and left the total.
+At tt the bench printed `jitter_rms_ps = 37.051` with `jitter_dac_ps = 0.778`, where the DAC lines alone
+give 10.1 ps.
+
+Fix: the model's own terms are `quantisation` and `dac_truncation`, and a measured source of either name
+fails. A source's noise entries must come together at rising offsets, so a second source of a name fails
+instead of merging into the first, and the saved parameters hold one item for each source. Unit tests hold
+that every source the bench measures reaches the total (tests/test_model_noise.py, EverySource, and
+tests/test_model_bench.py, FmNoise).
+
+## Resistors' noise left out
+
+ngspice names a transistor's noise `onoise.DEVICE` and a resistor's `onoise_DEVICE`, and the bench read the
+first kind only. Every res_high_po dropped out of the FM, ring and detector noise without a word, among them
+the bias block's 2.2 MΩ filter bars. In the FM run at tt the devices that were read came to 64 % of
+`onoise_spectrum` at some offsets.
+
+Fix: both kinds are read, and the devices must add up to `onoise_spectrum` within 0.1 % at every offset, so
+a generator that the reading misses fails the bench. With the resistors in, `jitter_bias_ps` reads 3.658 at
+tt against 1.120: the DCO line's filter bars give 3.4 ps and the DAC line's 0.6 ps, both thermal noise below
+the filter's corner.
+
+## The starving devices outside the mirror lines
+
+Split by device, the FM run gives the ring's starving devices almost nothing at tt (`jitter_mirror_nstarve_ps
+= 0.003`), because their own current noise enters the ring's nodes and not the held mirror lines. Their
+noise is in the ring's source, which the bench took as one. The DCO's devices are therefore grouped by role
+in both runs, `mirror_<role>` through the mirror lines as FM and `ring_<role>` through the ring's impulse
+sensitivity, and the bench prints each role over both paths as `jitter_dco_<role>_ps` (13.296 ps for the
+n-side starving devices at tt).
