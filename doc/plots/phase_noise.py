@@ -69,7 +69,7 @@ def worst_run(folders):
 def record(folders, command):
     """The record of the worst run: its parameters after the command, the run and the choice that made it."""
     params, folder, compared = worst_run(folders)
-    generated = {"command": command, "from": f"{folder}/params.json",
+    generated = {"command": command, "script": "doc/plots/phase_noise.py", "from": f"{folder}/params.json",
                  "chosen": "the largest jitter_rms_ps of the runs compared", "compared": compared}
     return dict({"generated_by": generated}, **{key: value for key, value in params.items() if key != "generated_by"})
 
