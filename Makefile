@@ -110,11 +110,11 @@ plots: setup
 	$(PYTHON) doc/plots/startup.py
 
 # The phase-noise plot and its record from the model bench's runs in RUN, of which the one with the most
-# jitter is drawn; by default the last run of `signoff sim` at CORNER
-RUN ?= build/signoff/ligclk.sim.model/spec/model/$(CORNER)/model
+# jitter is drawn; by default every corner of the last `signoff sim signoff/ligclk.toml model --corner
+# tt,slow,fast -j 1`
+RUN ?= $(wildcard build/signoff/ligclk.sim.model/spec/model/*/model)
 phase-noise-plot:
-	PHASE_NOISE_COMMAND='make phase-noise-plot CORNER=$(CORNER) RUN="$(RUN)"' \
-		$(PYTHON) doc/plots/phase_noise.py --run $(RUN)
+	PHASE_NOISE_COMMAND='make phase-noise-plot RUN="$(RUN)"' $(PYTHON) doc/plots/phase_noise.py --run $(RUN)
 
 clean:
 	rm -rf build
