@@ -1,8 +1,8 @@
 * DAC CELL
 * The local inverter makes the complement, so every cell switches on its own input edge.
 .subckt dac_cell sel itune dump nsink vdd vss weight=1
-xsink tail nsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={weight} $ unit nfets of the bias lines
-xon itune sel tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, the cell current is below 1 uA
+xsink tail nsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m={weight} $ 2.5 unit nfets of the bias lines, at their density
+xon itune sel tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, the cell current is below 1.5 uA
 xoff dump selb tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump at itune's voltage
 xinvp selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum local inverter
 xinvn selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum local inverter
@@ -34,8 +34,8 @@ cnbinary nbinary vss 5f $ wire estimate, binary row
 * voltage near mid-code. A cell's tail then stays put when it switches. Dumped into vdd, the tail swung by
 * about 0.5 V, and its charge reached itune as a current glitch of 10 fC at a carry of the binary cells, a
 * phase step of tens of ps at every code change.
-xdumpbase dump nbias_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ 80 uA, the DCO's base current
-xdumpdiode dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=4 $ the DCO's tuning diode
+xdumpbase dump nbias_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 $ 200 uA, the DCO's base current
+xdumpdiode dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=10 $ the DCO's tuning diode
 cdump dump vss 15f $ wire estimate, across the array
 
 * UNARY CELLS, 32 LSB EACH

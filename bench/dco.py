@@ -40,6 +40,8 @@ PROBE_STOP = 15e-9     # four rising edges down to 300 MHz
 PROBE_STEP = 40e-12    # 15 steps a cycle at 1.7 GHz, enough to time the runs
 TOP_PROBE_STOP = 5e-9  # band 0 at full code or the window's top: down to 800 MHz, far below its own limit
 TOP_PROBE_STEP = 20e-12
+HEADROOM_PROBES = ("v(xdco.n1)", "v(xdco.sn1)", "v(xdco.sp1)")  # saved in the reach's band 0 runs
+EDGE_LEVELS = (0.2, 0.8)  # share of the supply between which a ring node's edge is timed
 
 # Code bits 0 to 4 drive d0 to d4. Bits 5 to 10 each drive a group of 1, 2, 4, 8, 16 and 32 unary cells,
 # so that eleven bench inverters set any code.
@@ -251,6 +253,61 @@ def square_law(volts, amps):
     return -offset / slope, 2 * slope ** 2
 
 
+def edge_times(time, value, vdd, start, stop, levels=EDGE_LEVELS):
+    """Mean rise and fall times of a node between two shares of the supply, over the edges that start and
+    end between start and stop."""
+    time, value = _waveform(time, value)
+    low, high = (share * vdd for share in levels)
+    if not 0 < low < high < vdd:
+        raise MeasurementError(f"edge levels {low:.4g} and {high:.4g} V against a {vdd:.4g} V supply")
+
+    def timed(first, second, rising):
+        sign = 1 if rising else -1
+        starts = crossings(time, sign * value, sign * first)
+        ends = crossings(time, sign * value, sign * second)
+        found = []
+        for begin in starts[(starts >= start) & (starts <= stop)]:
+            later = ends[ends > begin]
+            if later.size and later[0] <= stop:
+                found.append(later[0] - begin)
+        if len(found) < 2:
+            raise MeasurementError(f"{len(found)} whole {'rising' if rising else 'falling'} edges in the window")
+        return float(np.mean(found))
+
+    return timed(low, high, True), timed(high, low, False)
+
+
+def cycle_extremes(time, value, edges, pick):
+    """Mean over the cycles between adjacent edges of each cycle's extreme, np.max or np.min."""
+    time, value = _waveform(time, value)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3 or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("cycle extremes need three or more rising edges in order")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasurementError("edges outside the waveform")
+    found = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = value[(time >= begin) & (time < end)]
+        if inside.size < 3:
+            raise MeasurementError("fewer than three samples in a cycle")
+        found.append(pick(inside))
+    return float(np.mean(found))
+
+
+def headroom(run, vdd):
+    """Starving nodes' levels and the balance of a ring node's edges over a run's measured cycles.
+
+    sn_peak_mv is the n-side starving node at its highest in each cycle, when the inverter nfet above it
+    conducts; sp_dip_mv is how far the p-side node falls below the supply. rise_fall_pct is the rise time
+    over the fall time of ring node n1, less one.
+    """
+    time, edges = run["time"], run["edges"]
+    rise, fall = edge_times(time, run["v(xdco.n1)"], vdd, edges[0], edges[-1])
+    return {"sn_peak_mv": 1e3 * cycle_extremes(time, run["v(xdco.sn1)"], edges, np.max),
+            "sp_dip_mv": 1e3 * (vdd - cycle_extremes(time, run["v(xdco.sp1)"], edges, np.min)),
+            "rise_fall_pct": 100 * (rise / fall - 1)}
+
+
 # CODES
 
 def code_levels(code):
@@ -297,13 +354,14 @@ def timing(runs):
     return plan
 
 
-def deck(header, netlist, vdd, runs, checks=(), probe_stop=PROBE_STOP, estimates=None):
+def deck(header, netlist, vdd, runs, checks=(), probe_stop=PROBE_STOP, estimates=None, probes=()):
     """One session: a probe of the first run, every run timed from earlier ones, then DAC operating points.
 
     estimates maps the index of a run to a predicted period, which times that run instead; with one for the
-    first run the probe is left out.
+    first run the probe is left out. probes are further vectors written with every run.
     """
     estimates = estimates or {}
+    written = " ".join(("v(out)", "i(vdco)", "i(vdac)", "i(vitune)", "v(itune)") + tuple(probes))
     t_lines = [""] * 63
     for bit, group in enumerate(UNARY_GROUPS):
         for index in group:
@@ -356,7 +414,7 @@ def deck(header, netlist, vdd, runs, checks=(), probe_stop=PROBE_STOP, estimates
     # band table moves by up to 0.05 % when the step follows each run's own period.
     edge = f"trig v(out) val={level:.4g} rise=2 targ v(out) val={level:.4g} rise=4"
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               "save v(out) i(vdco) i(vdac) i(vitune) v(itune)"]
+               f"save {written}"]
     if 0 not in estimates:
         probe_step = TOP_PROBE_STEP if probe_stop <= TOP_PROBE_STOP else PROBE_STEP
         control += settings(*runs[0])
@@ -374,7 +432,7 @@ def deck(header, netlist, vdd, runs, checks=(), probe_stop=PROBE_STOP, estimates
         control += [""] + settings(band, code)
         control += [f"let step = {source}/{STEP_DIVIDER}", f"let stop = {length}*{RUN_LENGTH * margin:.4g}",
                     "tran $&step $&stop 0 $&step",
-                    f"wrdata run{index}.txt v(out) i(vdco) i(vdac) i(vitune) v(itune)",
+                    f"wrdata run{index}.txt {written}",
                     f"meas tran twice {edge}", "let period = twice/2", f"set period_{index} = $&period",
                     "destroy all"]
     for code in checks:
@@ -461,13 +519,14 @@ def target_runs(folder, header, netlist, band, corner, estimate_hz, stop=SETTLED
 
 
 def simulate(folder, header, netlist, runs, vdd=None, checks=(), name="dco", probe_stop=PROBE_STOP,
-             estimates=None):
+             estimates=None, probes=()):
     """Frequency and currents of each (band, code) run from one ngspice session, and the DAC current at
-    each code of checks, at the last run's band."""
+    each code of checks, at the last run's band. With probes, each run also keeps its time, measured edges
+    and those vectors."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = vdd_of(vdd)
-    printed = spice.run(deck(header, netlist, vdd, runs, checks, probe_stop, estimates), folder, name)
+    printed = spice.run(deck(header, netlist, vdd, runs, checks, probe_stop, estimates, probes), folder, name)
 
     results = []
     for index, (band, code) in enumerate(runs):
@@ -486,6 +545,11 @@ def simulate(folder, header, netlist, runs, vdd=None, checks=(), name="dco", pro
             "i_itune": mean_over(time, table["i(vitune)"], start, stop),
             "v_itune": mean_over(time, table["v(itune)"], start, stop),
             "steps": steps})
+        if probes:
+            missing = [probe for probe in probes if probe not in table]
+            if missing:
+                raise MeasurementError(f"run {index} lacks {', '.join(missing)}")
+            results[-1].update({"time": time, "edges": edges, **{probe: table[probe] for probe in probes}})
     currents = {}
     for code in checks:
         if f"idac_{code}" not in printed:
@@ -634,9 +698,16 @@ def reach(folder, header, netlist, vdd):
                 estimates = {index: 1 / band_frequency(ends[index], band) for index in (0, 1)}
             runs, _ = simulate(folder / f"band{band}", header, netlist, [(band, high_code), (band, low_code)], vdd,
                                name="reach", probe_stop=TOP_PROBE_STOP if band == 0 else PROBE_STOP,
-                               estimates=estimates)
+                               estimates=estimates, probes=HEADROOM_PROBES if band == 0 else ())
             measured[band] = (runs[1]["f"], runs[0]["f"])
+            if band == 0:
+                top.update(headroom(runs[0], vdd))
         return measured[band]
+
+    # HEADROOM
+    # Band 0 at the window's top is where the ring is least starved, so the starving nodes and the
+    # edge balance are read there.
+    top = {}
 
     fastest, slowest = band_window(0), band_window(last)
     low_target, middle_target, high_target = sorted(TARGETS_HZ)
@@ -656,6 +727,7 @@ def reach(folder, header, netlist, vdd):
     found["reach_800_pct"] = reach_margin_pct(middle_target, *measured[best])
     found["reach_800_band"] = best
     found["reach_runs"] = 2 * len(measured)
+    found.update(top)
     return found
 
 

@@ -383,6 +383,74 @@ class Temperature(unittest.TestCase):
             dco.opening_edges(edges[:dco.SKIP + dco.CYCLES])
 
 
+def ring_node(period=1e-9, cycles=8, steps=400, rise=200e-12, fall=100e-12, vdd=1.8):
+    """Trapezoid from 0 to vdd with linear edges of the given full durations, rising at k periods."""
+    time = np.arange(cycles * steps + 1) * period / steps
+    phase = time % period
+    high = period / 2
+    value = np.where(phase < rise, phase / rise,
+                     np.where(phase < high, 1.0, np.where(phase < high + fall, 1 - (phase - high) / fall, 0.0)))
+    return time, vdd * value
+
+
+def ring_run(rise=200e-12, fall=100e-12, sn_peak=0.4, sp_dip=0.3, vdd=1.8, period=1e-9):
+    """A run as simulate() keeps it with probes: node n1, a pulse on sn1 and a dip on sp1 once a cycle."""
+    time, n1 = ring_node(period, rise=rise, fall=fall, vdd=vdd)
+    pulse = np.clip(1 - np.abs((time % period) / period - 0.6) / 0.1, 0, 1)
+    edges = np.arange(1, 7) * period + 1e-13
+    return {"time": time, "edges": edges, "v(xdco.n1)": n1, "v(xdco.sn1)": sn_peak * pulse,
+            "v(xdco.sp1)": vdd - sp_dip * pulse}
+
+
+class Headroom(unittest.TestCase):
+    def test_edge_times_known_answer_in_both_orders(self):
+        for rise, fall in ((200e-12, 100e-12), (100e-12, 200e-12)):
+            time, value = ring_node(rise=rise, fall=fall)
+            found = dco.edge_times(time, value, 1.8, 1e-9, 7e-9)
+            # 20 to 80 % of a linear edge is 0.6 of it
+            np.testing.assert_allclose(found, (0.6 * rise, 0.6 * fall), rtol=1e-6)
+
+    def test_edge_times_need_whole_edges(self):
+        time, value = ring_node()
+        with self.assertRaises(dco.MeasurementError):
+            dco.edge_times(time, value, 1.8, 1e-9, 1.6e-9)
+        with self.assertRaises(dco.MeasurementError):
+            dco.edge_times(time, value, 1.8, 1e-9, 7e-9, levels=(0.8, 0.2))
+        value[100] = np.nan
+        with self.assertRaises(dco.MeasurementError):
+            dco.edge_times(time, value, 1.8, 1e-9, 7e-9)
+
+    def test_cycle_extremes_known_answer(self):
+        time, value = sine(1e9, offset=0.5, amplitude=0.25)
+        edges = np.arange(2, 10) * 1e-9
+        self.assertAlmostEqual(dco.cycle_extremes(time, value, edges, np.max), 0.75, delta=1e-3)
+        self.assertAlmostEqual(dco.cycle_extremes(time, value, edges, np.min), 0.25, delta=1e-3)
+        with self.assertRaises(dco.MeasurementError):
+            dco.cycle_extremes(time, value, edges[::-1], np.max)
+        with self.assertRaises(dco.MeasurementError):
+            dco.cycle_extremes(time, value, np.arange(2, 30) * 1e-9, np.max)
+
+    def test_headroom_known_answer(self):
+        found = dco.headroom(ring_run(rise=200e-12, fall=100e-12, sn_peak=0.4, sp_dip=0.3), 1.8)
+        self.assertAlmostEqual(found["sn_peak_mv"], 400, delta=1)
+        self.assertAlmostEqual(found["sp_dip_mv"], 300, delta=1)
+        self.assertAlmostEqual(found["rise_fall_pct"], 100, delta=0.1)
+        found = dco.headroom(ring_run(rise=100e-12, fall=200e-12, sn_peak=0.8, sp_dip=0.15), 1.8)
+        self.assertAlmostEqual(found["sn_peak_mv"], 800, delta=2)
+        self.assertAlmostEqual(found["sp_dip_mv"], 150, delta=1)
+        self.assertAlmostEqual(found["rise_fall_pct"], -50, delta=0.1)
+
+    def test_headroom_missing_or_garbled_fails(self):
+        run = ring_run()
+        del run["v(xdco.sn1)"]
+        with self.assertRaises((dco.MeasurementError, KeyError)):
+            dco.headroom(run, 1.8)
+        run = ring_run()
+        run["v(xdco.sp1)"] = run["v(xdco.sp1)"][:-5]
+        with self.assertRaises(dco.MeasurementError):
+            dco.headroom(run, 1.8)
+
+
 class Reach(unittest.TestCase):
     def test_margin_inside_and_outside(self):
         self.assertAlmostEqual(dco.reach_margin_pct(800e6, 760e6, 880e6), 5.0, delta=1e-9)
@@ -396,9 +464,13 @@ class Reach(unittest.TestCase):
         calls = []
 
         def simulate(folder, header, netlist, runs, vdd=None, checks=(), name="dco", probe_stop=dco.PROBE_STOP,
-                     estimates=None):
+                     estimates=None, probes=()):
             calls.extend(runs)
-            return [{"f": table(band, code)} for band, code in runs], {}
+            found = [{"f": table(band, code)} for band, code in runs]
+            if probes:
+                for run in found:
+                    run.update(ring_run())
+            return found, {}
         return simulate, calls
 
     def reach_with(self, table):
@@ -447,6 +519,8 @@ class Reach(unittest.TestCase):
         self.assertAlmostEqual(found["reach_800_pct"],
                                dco.reach_margin_pct(800e6, table(band, 400), table(band, 1650)), delta=1e-9)
         self.assertLessEqual(len(calls), 10)
+        self.assertAlmostEqual(found["sn_peak_mv"], 400, delta=1)
+        self.assertAlmostEqual(found["rise_fall_pct"], 100, delta=0.1)
 
     def test_slow_ring_fails_900_and_a_fast_one_fails_700(self):
         found, _ = self.reach_with(lambda band, code: 800e6 / (1 + 0.08 * band) * (0.9 + 0.2 * code / 2047))
