@@ -45,12 +45,13 @@ ctgate tgate vss 2f  $ wire estimate
 ctzero tzero vss 2f  $ wire estimate
 
 * NBIAS_DCO
-* Both lines mix three sixteenths of a beta unit current by drawn size, which rises with temperature, with
-* 1.73 units of the threshold reference, which falls. The narrow copy carries about 0.22 of a unit at tt and
+* Both lines mix a beta copy, whose current rises with temperature, with copies of the threshold reference,
+* which falls, in the same ratio of drawn widths: 2.1/1.7 against 1.59 units on the DAC line, and 9 % more of
+* both on the DCO line, which sets the ring's speed. The narrow copy carries about 0.36 of a unit at tt and
 * 27 C, and its share falls with temperature, more at ss than at ff. The ring at ss wants less of the beta
 * current and at ff more, so the share was set between them on the DCO bench's drift budget at the slow and
 * fast corners. The ring's degenerated n-side mirror loses about a tenth of its ratio from -40 to 125 C, which
-* the beta share, three times the former one, makes up at tt and in part at ff.
+* a beta share five times the former one makes up at tt and in part at ff.
 * xmd2 carries the same 0.3 V of degeneration as the DCO's base source, whose resistor is ten of its bars.
 * Releasing fast lowers each filtered line by about 0.4 % of its current, the bypass switch's charge,
 * which the filter's own 13 us time constant then restores.
@@ -58,8 +59,8 @@ ctzero tzero vss 2f  $ wire estimate
 * DAC's cells, so that a bounce between vssa and vsso leaves those mirrors' gate-source voltage alone. The
 * diodes and bypass switches sit in an isolated p-well on vss_dco, since with their body on vssa the body
 * effect still passed about a quarter of the bounce to the ring current.
-xmd1 ndco pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1.7 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ beta share of the mix
-xmd4 ndco tmirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.46 l=1 nf=1 ad=1.0 as=1.0 pd=7.5 ps=7.5 m=2  $ threshold share, twice for the filter's slew
+xmd1 ndco pcore vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=1.7 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ beta share of the mix
+xmd4 ndco tmirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.48 l=1 nf=1 ad=1.01 as=1.01 pd=7.54 ps=7.54 m=2  $ threshold share, twice for the filter's slew
 xmd2 ndco ndco smd2 vss_dco sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ four unit diodes at half the unit current, on the ground of the mirror they copy into
 xrmd2 smd2 vss_dco vss_dco sky130_fd_pr__res_high_po w=1 l=45 m=1  $ 15 kohm, 0.3 V, one bar of the DCO's base resistor
 xrd1 ndco rd1 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ 2.2 Mohm in ten bars for a corner near 12 kHz
@@ -78,8 +79,8 @@ cdco ndco vss 2f  $ wire estimate
 cwell_dco vss_dco vdd 20f  $ well estimate, isolated p-well of xmd2 and xmd3 against its deep n-well on vdd
 
 * NBIAS_DAC
-xma1 ndac pcore vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=1.7 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ beta share of the mix
-xma4 ndac tmirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.46 l=1 nf=1 ad=1.0 as=1.0 pd=7.5 ps=7.5 m=2  $ threshold share, twice for the filter's slew
+xma1 ndac pcore vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=1.7 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ beta share of the mix
+xma4 ndac tmirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.18 l=1 nf=1 ad=0.922 as=0.922 pd=6.94 ps=6.94 m=2  $ threshold share, twice for the filter's slew
 xma2 ndac ndac vss_dco vss_dco sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two unit diodes, on the ground of the mirrors they copy into
 xra1 ndac ra1 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ 2.2 Mohm in ten bars for a corner near 12 kHz
 xra2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar

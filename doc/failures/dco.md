@@ -117,9 +117,143 @@
 - Where attempt 2 left it: xndiode still gives 61 % of the mirror's density at 1 MHz and xbase 27 %, so
   xbase alone stands for about 9.5 ps. The ring's own 10.9 ps and the other 5 ps of the loop leave about
   9 ps for the whole mirror under 15 ps.
-- Fix: not found, and dco.spice keeps its committed mirror. Sizing in the DCO alone can't reach the limit.
-  xbase can only grow at a longer length if the bias block's DCO diode (xmd2) takes the same length, and
-  long starving devices need the drift compensation set again.
+- Fix: not found by sizing, and dco.spice kept its committed mirror. Sizing in the DCO alone can't reach the
+  limit. xbase can only grow at a longer length if the bias block's DCO diode (xmd2) takes the same length,
+  and long starving devices need the drift compensation set again. The degenerated and scaled tuning path
+  below replaces this mirror.
+
+## Degenerated and scaled tuning path
+
+The tuning path now has res_high_po resistors under its nfet mirrors, and the whole DCO is scaled by 2.5 in
+current and width: ring inverters, starving devices, mirrors, band capacitors and switches, the fixed
+capacitors, the base current and the DAC's cell sinks (w=5 against w=2). The kit's res_high_po has no flicker
+model, so the resistors add only thermal noise in these runs. Real high-resistance poly has some flicker of its
+own, which the estimates below do not hold.
+
+| Resistor | Value | Drop at tt, code 1024 | Drop at ss, 1.71 V, -40 C |
+|---|---|---|---|
+| xrbase, under xbase | 1.5 kohm | 0.306 V | 0.308 V at code 1650 |
+| xrmd2, under the bias block's xmd2 | 15 kohm | 0.309 V | 0.330 V |
+| xrndiode, under xndiode | 1.1 kohm | 0.25 V | 0.28 V |
+| xrns1 to xrns3, under xns1 to xns3 | 310 ohm | 0.13 V | 0.15 V |
+
+These drops are operating points of the bias block, DAC and DCO, and a DC run of the n-side mirror alone at
+230 uA (design runs outside bench/).
+
+### Base source without headroom at ss and -40 C
+
+- Seen: with xbase at 20 units and xmd2 at 2, both at 0.3 V, operating points at ss, 1.71 V and -40 C put
+  itune at 0.43, 0.39 and 0.38 V at codes 0, 1650 and 2047. xbase's source sat at 0.309, 0.297 and 0.294 V
+  against 0.329 V under the bias diode, so the base ran 6 to 11 % short.
+- Cause: the pfet diode holds itune low at ss and -40 C, which leaves xbase about 0.1 V of drain-source.
+- Fix: xbase at 40 units and xmd2 at 4, half the unit current density, so that xbase needs less drain-source.
+  The source then sits at 0.317, 0.308 and 0.306 V against 0.330 V, 4 to 7 % short, and at tt 1.3 % short.
+
+### n-side mirror at 0.3 and 0.15 V
+
+- Seen: xndiode at 30 fingers over 1.3 kohm and each xns at 20 fingers over 326 ohm gave a current ratio of
+  2.33 at tt in a DC run at 230 uA, and 2.51, 2.20, 2.37 and 2.15 at ss -40 C, ss 125 C, ff -40 C and ff
+  125 C. xns dropped 0.21 V at ss and -40 C. In a transient of band 0 at code 1650 at ss, 1.71 V, -40 C the
+  ring ran at 1273 MHz with a 163 ps rise against a 115 ps fall, and band 15 at code 400 at the fast corner ran
+  at 781 MHz, above 700. These were design runs outside bench/, with the wire estimates not yet scaled.
+- Cause: the diode runs at a lower current density than its copies, so the ratio follows the difference of
+  their gate voltages, which moves with process and temperature. The ring's wire estimates at their old
+  values left each node at about 85 % of the scaled capacitance.
+- Fix: 0.25 V under the diode at 40 fingers and 0.13 V under each xns at 17 fingers, and the ring's wire
+  estimates scaled with the widths. The same runs then gave 1069 MHz with 175 ps against 154 ps at ss and
+  -40 C, 742 MHz for band 7 at code 1024 at tt (744 MHz for the first ring), and 687 MHz for band 15 at code
+  400 at the fast corner.
+
+### Ring stalls at ff, 1.89 V, 125 C with high resistors
+
+- Seen: the DCO bench on that crossing (`python3 bench/dco.py --cross ff,1.89,125,high`) stopped with "0 rising
+  edges after the first 4". Band 0 at code 0 gave four edges and then settled with every ring node at
+  0.99 V, and at code 400 it stopped after six. The first ring runs there, and also at 150 C and at 1.98 V.
+- Cause: not fully understood. The stall follows the inverters' strength against the n-side starving
+  current. In 20 ns runs of band 0 at code 0 on that crossing (design runs outside bench/), xns at 20 fingers
+  stopped sooner than at 17, and 15 or 14 fingers ran. Inverters of 20/10 um ran, and 10 or 20 fF on each sn
+  node instead of 2.5 fF stopped sooner. Without xrns the ring ran, so the degeneration takes part.
+- Fix: xns at 15 fingers and the inverters at 18/9 um, three times the first ring. At 150 C and at 1.98 V on
+  the same crossing the ring then keeps running, as the first ring does, while 14 or 15 fingers with 15/7.5 um
+  inverters stop there. The ring lost about 8 % of speed, which the DCO line's current, 9 % above the DAC
+  line's, makes up.
+
+### Drift of the degenerated n-side mirror
+
+- Seen: with the committed line mix, the DCO bench (`signoff sim signoff/ligclk.toml dco --corner C`) gave
+  `drift_pct = 4.39`, 1.02 and 9.51 at tt, slow and fast, against 2.35, 2.63 and 6.82 for the first ring, and
+  `budget_margin_pct = 3.41`, 4.84 and 0.22.
+- Cause: the n-side ratio falls by about a tenth from -40 to 125 C, since the diode's gate voltage falls
+  faster with temperature than that of its denser copies. A matched n-side mirror (0.13 V under the diode
+  as under its copies, 10 fingers) drifted as the first ring did in single runs at code 1024: band 6 at tt
+  at -1.0 / -1.2 % against +2.4 / -4.4 %, band 13 at fast at +1.6 / -6.4 % against +5.4 / -9.6 %. Its diode has
+  a quarter of the gate area, though, and xndiode already gives 26 % of the mirror's noise density at 1 MHz
+  in the tt model run below, so by that split the matched mirror would give about 9.6 ps where this one gives
+  7.2 ps.
+- Fix: the unmatched mirror, with three times the beta share in both bias lines. Single runs at code 1024,
+  -40 / 125 C against 27 C (design runs outside bench/):
+
+  | xmd1 and xma1, xmd4 and xma4 | band 13 at fast | band 6 at tt | band 2 at slow |
+  |---|---|---|---|
+  | 0.42/1.7, 3.9/1 (committed) | +5.4 / -9.6 % | +2.4 / -4.4 % | |
+  | 0.84/1.7, 3.68/1 | +4.5 / -8.1 % | +1.5 / -3.0 % | -1.4 / +1.2 % |
+  | 1.26/1.7, 3.46/1 | +3.6 / -6.9 % | +0.8 / -1.9 % | -1.6 / +2.2 % |
+
+  We took the last. The DCO bench then gives `drift_pct = 1.50`, 2.67 and 6.71 and `budget_margin_pct =
+  6.44`, 3.64 and 3.36 at tt, slow and fast. The line current is about 4 % lower than before, and the
+  800 MHz band stays in band 6, 2 and 13 at tt, slow and fast.
+
+### DAC gain above the first ring
+
+- Seen: `kdco_khz = 108.9`, 122.2 and 115.3 at tt, slow and fast, against 98.7, 85.1 and 102.8 for the first
+  ring, with the DAC at 40 % of the base current as before.
+- Cause: the unmatched n-side mirror's ratio rises with current, from 1.58 at 150 uA to 1.79 at 230 uA and
+  1.86 at 320 uA in the DC run, since the diode's larger resistor takes a growing share of the gate voltage.
+  The ring's n-side current then grows about a fifth faster than its tuning current.
+- Fix: none yet. The fine range is 28.7 to 29.6 % against 20 % planned, so the DAC's full scale could be
+  trimmed, but the cell sinks would then leave the bias lines' unit.
+
+### DAC steps with w=5 sinks
+
+- Seen: the DCO bench at slow gives `dac_min_step_lsb = -1.74`, at the carries into the unary cells. Operating
+  points at slow put the steps at 31 and 1023 at -1.83 and -1.78 LSB, against +1.52 and +1.54 for the first
+  DAC.
+- Cause: the sinks are w=5 and the reference diodes w=2. The narrow-width shift between the two widths moves
+  the binary line's weak-inversion current more than the unary line's, and the binary cells come out about
+  9 % heavy. A w=5 binary reference (xref2) on the 36 w=2 units of xnd2 made them 2.7 times heavy, with
+  `dac_min_step_lsb = -53` on the DCO bench at slow.
+- Fix: the reference diodes in w=5 units as well. xnd1 at 8 units of w=5, xref2 at w=5 and xnd2 at 36 units of
+  w=5 gave steps of +1.86, +2.60 and +2.90 LSB at slow, tt and fast, and xnd2 at 34 units gave +0.10, +0.87 and
+  +1.19 LSB, in operating points outside bench/. xnd2 at 35 units sits between. These diodes belong to the
+  cell biases, which this netlist does not yet change.
+
+### Start from all ring nodes low
+
+- Seen: the model bench at fast stopped with "4 edges from 1e-10 to 6.57e-09 s after the first 3, need 5".
+  Its period probe at 27 C read 0.657 ns against 1.232 and 1.354 ns at -40 and 125 C.
+- Cause: from all ring nodes low, out gave four short cycles before the ring settled, against two for the
+  first ring, and the probe timed two of them. With the output tap and its dummies at the first ring's size,
+  the same probe deck gave two short cycles again.
+- Fix: xbp1 to xbp3 and xbn1 to xbn3 at 1/0.5 um. Their gates add a few fF to ring nodes that carry 30 fF
+  and more.
+
+### Jitter of the new tuning path
+
+The model bench (`signoff sim signoff/ligclk.toml model --corner C`) on the committed netlists gives:
+
+| Corner | `jitter_rms_ps` | mirror | ring | quantisation | transconductor | bias |
+|---|---|---|---|---|---|---|
+| tt | 10.60 | 7.37 | 4.72 | 5.17 | 2.73 | 0.78 |
+| slow | 11.79 | 7.62 | 5.67 | 6.07 | 3.13 | 0.57 |
+| fast | 10.52 | 7.28 | 4.54 | 5.40 | 2.50 | 0.95 |
+
+The mirror's own share fell from 33.4 to 7.4 ps at tt. At 1 MHz the pfet diode gives 44 % of its density,
+xndiode 26 %, xpcopy 23 % and xbase 8 %. These totals leave out the FM from the DAC's lines, which the bench
+measures but which the truncation term overwrites under the same name. Counted apart from the same runs'
+params.json, the DAC's lines give 14.9, 10.7 and 14.0 ps, and the totals are 18.3, 15.9 and 17.5 ps. Most of
+it is the unary reference chain (xref1, xnd1, xpd1, xpc1), which a low-pass on the unary line removes. With
+that chain left out by its share of the raw noise files, the DAC's cells give 4.1, 3.8 and 3.8 ps and the
+totals are 11.4, 12.4 and 11.2 ps. These last figures are estimates outside bench/, not bench output.
 
 ## Bench time
 
