@@ -34,7 +34,7 @@ cnbinary nbinary vss 5f $ wire estimate, binary row
 * voltage near mid-code. A cell's tail then stays put when it switches. Dumped into vdd, the tail swung by
 * about 0.5 V, and its charge reached itune as a current glitch of 10 fC at a carry of the binary cells, a
 * phase step of tens of ps at every code change.
-xdumpbase dump nbias_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 $ 200 uA, the DCO's base current
+xdumpbase dump nbias_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=22 $ about 210 uA, the DCO's base current, from the DAC line, which runs 9 % below the DCO line
 xdumpdiode dump dump vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=10 $ the DCO's tuning diode
 cdump dump vss 15f $ wire estimate, across the array
 

@@ -23,7 +23,9 @@ RUN_LENGTH = SKIP + CYCLES + 1.5  # periods a run asks for, half a cycle over th
 STEPS = 50             # least time steps a cycle
 STEP_DIVIDER = 52      # steps a cycle asked of the simulator, above STEPS for the error of the period estimate
 PROBE_MARGIN = 1.1     # length margin for the run that the probe times, from early cycles of the same run
-STOP_MARGIN = 1.35     # length margin for a run timed from a faster run alone
+# Band 0 at code 0 is timed from band 0 at full code alone. At ff, 1.89 V, 125 C with high resistors the
+# degenerated ring's band 0 spans 1.47 to 1, more than a margin of 1.35 held.
+STOP_MARGIN = 1.6      # length margin for a run timed from a faster run alone
 RATIO_MARGIN = 1.03    # length margin for a run timed from a faster run and a known ratio
 ESTIMATE_MARGIN = 1.05  # length margin for a run timed from a period predicted from the end bands
 MID_MARGIN = 1.04      # step margin for the mid-code period read off the straight line between the band's ends

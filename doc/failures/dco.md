@@ -124,21 +124,26 @@
 
 ## Degenerated and scaled tuning path
 
-The tuning path now has res_high_po resistors under its nfet mirrors, and the whole DCO is scaled by 2.5 in
-current and width: ring inverters, starving devices, mirrors, band capacitors and switches, the fixed
-capacitors, the base current and the DAC's cell sinks (w=5 against w=2). The kit's res_high_po has no flicker
+The tuning path now has res_high_po resistors under its nfet mirrors, and the DCO is scaled by 2.5 in current
+and width: starving devices, mirrors, band capacitors and switches, the fixed capacitors, the ring's wire
+estimates, the base current and the DAC's cell sinks (w=5 against w=2). The ring inverters are three times the
+first ring's, and the output tap keeps its size (both below). The kit's res_high_po has no flicker
 model, so the resistors add only thermal noise in these runs. Real high-resistance poly has some flicker of its
 own, which the estimates below do not hold.
 
-| Resistor | Value | Drop at tt, code 1024 | Drop at ss, 1.71 V, -40 C |
+| Resistor | Value | Drop at tt, code 1024 | Drop at ss, 1.71 V, -40 C, code 1024 |
 |---|---|---|---|
-| xrbase, under xbase | 1.5 kohm | 0.306 V | 0.308 V at code 1650 |
-| xrmd2, under the bias block's xmd2 | 15 kohm | 0.309 V | 0.330 V |
-| xrndiode, under xndiode | 1.1 kohm | 0.25 V | 0.28 V |
-| xrns1 to xrns3, under xns1 to xns3 | 310 ohm | 0.13 V | 0.15 V |
+| xrbase, under xbase | 1.5 kohm | 0.310 V | 0.307 V |
+| xrmd2, under the bias block's xmd2 | 15 kohm | 0.314 V | 0.320 V |
+| xrndiode, under xndiode | 1.1 kohm | 0.252 V | 0.243 V |
+| xrns1 to xrns3, under xns1 to xns3 | 310 ohm | 0.12 V | 0.15 V |
 
-These drops are operating points of the bias block, DAC and DCO, and a DC run of the n-side mirror alone at
-230 uA (design runs outside bench/).
+The first three are operating points of the bias block, DAC and DCO on the committed netlists, the last a DC
+run of the n-side mirror alone with 230 uA in its diode (design runs outside bench/).
+
+The reach bench reads the ring's headroom in band 0 at code 1650, where it is least starved. At ss, 1.71 V and
+-40 C (`signoff sim signoff/ligclk.toml reach --corner slow`, its -40 C run) it gives `reach_900_pct = 6.63`
+against 12.07 for the first ring, `sn_peak_mv = 470.9`, `sp_dip_mv = 291.3` and `rise_fall_pct = 1.73`.
 
 ### Base source without headroom at ss and -40 C
 
@@ -187,35 +192,44 @@ These drops are operating points of the bias block, DAC and DCO, and a DC run of
   faster with temperature than that of its denser copies. A matched n-side mirror (0.13 V under the diode
   as under its copies, 10 fingers) drifted as the first ring did in single runs at code 1024: band 6 at tt
   at -1.0 / -1.2 % against +2.4 / -4.4 %, band 13 at fast at +1.6 / -6.4 % against +5.4 / -9.6 %. Its diode has
-  a quarter of the gate area, though, and xndiode already gives 26 % of the mirror's noise density at 1 MHz
-  in the tt model run below, so by that split the matched mirror would give about 9.6 ps where this one gives
-  7.2 ps.
-- Fix: the unmatched mirror, with three times the beta share in both bias lines. Single runs at code 1024,
-  -40 / 125 C against 27 C (design runs outside bench/):
+  a quarter of the gate area, though, and xndiode already gives 27 % of the mirror's noise density at 1 MHz
+  in the tt model run below, so by that split the matched mirror would give about 10 ps where this one gives
+  7.6 ps.
+- Fix: the unmatched mirror, with a larger beta share in both bias lines. Single runs at code 1024, -40 /
+  125 C against 27 C (design runs outside bench/), first on the ring with 17 starving fingers and 15/7.5 um
+  inverters:
 
-  | xmd1 and xma1, xmd4 and xma4 | band 13 at fast | band 6 at tt | band 2 at slow |
+  | xma1, xma4 (DAC line) | band 13 at fast | band 6 at tt | band 2 at slow |
   |---|---|---|---|
   | 0.42/1.7, 3.9/1 (committed) | +5.4 / -9.6 % | +2.4 / -4.4 % | |
   | 0.84/1.7, 3.68/1 | +4.5 / -8.1 % | +1.5 / -3.0 % | -1.4 / +1.2 % |
   | 1.26/1.7, 3.46/1 | +3.6 / -6.9 % | +0.8 / -1.9 % | -1.6 / +2.2 % |
 
-  We took the last. The DCO bench then gives `drift_pct = 1.50`, 2.67 and 6.71 and `budget_margin_pct =
-  6.44`, 3.64 and 3.36 at tt, slow and fast. The line current is about 4 % lower than before, and the
-  800 MHz band stays in band 6, 2 and 13 at tt, slow and fast.
+  and then on the final ring (next section), with the DCO line 7.5 to 9 % above the DAC line:
+
+  | xma1, xma4 (DAC line) | band 12 at fast | band 5 at tt | band 2 at slow |
+  |---|---|---|---|
+  | 1.26/1.7, 3.46/1 | +4.1 / -7.8 % | +1.1 / -2.7 % | -2.2 / +1.5 % |
+  | 1.68/1.7, 3.32/1 | +3.2 / -6.5 % | +0.3 / -1.5 % | -2.5 / +2.5 % |
+  | 2.1/1.7, 3.18/1 | +2.3 / -5.1 % | -0.5 / -0.3 % | -2.9 / +3.6 % |
+
+  We took the last, five times the former beta share, with xmd1 and xmd4 at 2.3/1.7 and 3.48/1. The DCO bench
+  then gives `drift_pct = 0.44`, 3.51 and 5.05 and `budget_margin_pct = 7.13`, 2.68 and 4.40 at tt, slow and
+  fast, with the 800 MHz band in band 5, 2 and 12.
 
 ### DAC gain above the first ring
 
-- Seen: `kdco_khz = 108.9`, 122.2 and 115.3 at tt, slow and fast, against 98.7, 85.1 and 102.8 for the first
-  ring, with the DAC at 40 % of the base current as before.
+- Seen: `kdco_khz = 107.1`, 105.3 and 108.7 at tt, slow and fast, against 98.7, 85.1 and 102.8 for the first
+  ring, with the DAC at about 38 % of the base current against 40 % before.
 - Cause: the unmatched n-side mirror's ratio rises with current, from 1.58 at 150 uA to 1.79 at 230 uA and
   1.86 at 320 uA in the DC run, since the diode's larger resistor takes a growing share of the gate voltage.
   The ring's n-side current then grows about a fifth faster than its tuning current.
-- Fix: none yet. The fine range is 28.7 to 29.6 % against 20 % planned, so the DAC's full scale could be
+- Fix: none yet. The fine range is 27.7 to 28.7 % against 20 % planned, so the DAC's full scale could be
   trimmed, but the cell sinks would then leave the bias lines' unit.
 
 ### DAC steps with w=5 sinks
 
-- Seen: the DCO bench at slow gives `dac_min_step_lsb = -1.74`, at the carries into the unary cells. Operating
+- Seen: the DCO bench at slow gives `dac_min_step_lsb = -1.72`, at the carries into the unary cells. Operating
   points at slow put the steps at 31 and 1023 at -1.83 and -1.78 LSB, against +1.52 and +1.54 for the first
   DAC.
 - Cause: the sinks are w=5 and the reference diodes w=2. The narrow-width shift between the two widths moves
@@ -243,17 +257,19 @@ The model bench (`signoff sim signoff/ligclk.toml model --corner C`) on the comm
 
 | Corner | `jitter_rms_ps` | mirror | ring | quantisation | transconductor | bias |
 |---|---|---|---|---|---|---|
-| tt | 10.60 | 7.37 | 4.72 | 5.17 | 2.73 | 0.78 |
-| slow | 11.79 | 7.62 | 5.67 | 6.07 | 3.13 | 0.57 |
-| fast | 10.52 | 7.28 | 4.54 | 5.40 | 2.50 | 0.95 |
+| tt | 10.79 | 7.62 | 4.89 | 5.04 | 2.70 | 0.91 |
+| slow | 11.32 | 7.91 | 5.47 | 5.04 | 2.86 | 0.81 |
+| fast | 10.56 | 7.55 | 4.51 | 5.11 | 2.43 | 1.17 |
 
-The mirror's own share fell from 33.4 to 7.4 ps at tt. At 1 MHz the pfet diode gives 44 % of its density,
-xndiode 26 %, xpcopy 23 % and xbase 8 %. These totals leave out the FM from the DAC's lines, which the bench
+The mirror's own share fell from 33.4 to 7.6 ps at tt. At 1 MHz the pfet diode gives 43 % of its density,
+xndiode 27 %, xpcopy 23 % and xbase 7 %. These totals leave out the FM from the DAC's lines, which the bench
 measures but which the truncation term overwrites under the same name. Counted apart from the same runs'
-params.json, the DAC's lines give 14.9, 10.7 and 14.0 ps, and the totals are 18.3, 15.9 and 17.5 ps. Most of
+params.json, the DAC's lines give 13.9, 17.1 and 15.0 ps, and the totals are 17.6, 20.5 and 18.3 ps. Most of
 it is the unary reference chain (xref1, xnd1, xpd1, xpc1), which a low-pass on the unary line removes. With
-that chain left out by its share of the raw noise files, the DAC's cells give 4.1, 3.8 and 3.8 ps and the
-totals are 11.4, 12.4 and 11.2 ps. These last figures are estimates outside bench/, not bench output.
+that chain left out by its share of the raw noise files, the DAC's cells give 3.9, 4.6 and 3.8 ps and the
+totals are 11.5, 12.2 and 11.2 ps. These last figures are estimates outside bench/, not bench output. The same
+runs hold lock through the temperature ramp at every corner (`ramp_lock_held = 1`, worst error 15.2, 41.5
+and 44.0 ps).
 
 ## Bench time
 
