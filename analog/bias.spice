@@ -44,14 +44,24 @@ ctmirror tmirror vss 5f  $ wire estimate, runs to both lines
 ctgate tgate vss 2f  $ wire estimate
 ctzero tzero vss 2f  $ wire estimate
 
+* BYPASS DRIVE
+* Each filter bypass is a transmission gate, because a degenerated diode puts its line near 1.2 V, where an
+* nfet alone is off at ss, 1.71 V and -40 C. Each pfet half sits in an n-well of its own on the diode node.
+* With its body on vdd both halves were weak in mid-range while the line charged, and a degenerated DCO line
+* ended the bias wait about 1 % low at that crossing.
+xfast1 fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ local inverter for the pfet halves, twice the nfet for equal edges
+xfast2 fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, it drives 20 um of gate
+cfastb fastb vss 3f  $ wire estimate, to both lines
+
 * NBIAS_DCO
 * Both lines mix a sixteenth of a beta unit current by drawn size, which rises with temperature, with 1.95
 * units of the threshold reference, which falls. The narrow copy carries about 0.11 of a unit at tt and 27 C,
 * and its share falls with temperature, more at ss than at ff. The ring at ss wants less of the beta current
 * and at ff more, so the share was set between them on the DCO bench's drift budget at the slow and fast
 * corners.
-* Releasing fast lowers each filtered line by about 0.4 % of its current, the bypass switch's charge,
-* which the filter's own 13 us time constant then restores.
+* Releasing fast moves each filtered line by the charge of its bypass, which the filter's own 13 us time
+* constant then restores. The pfet half of each gate is sized so that its charge about cancels the nfet's at
+* the line's own level.
 * The diodes and filter capacitors of both lines return to vss_dco, the ground of the ring's mirror and the
 * DAC's cells, so that a bounce between vssa and vsso leaves those mirrors' gate-source voltage alone. The
 * diodes and bypass switches sit in an isolated p-well on vss_dco, since with their body on vssa the body
@@ -69,9 +79,11 @@ xrd7 rd6 rd7 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xrd8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xrd9 rd8 rd9 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xrd10 rd9 nbias_dco vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
-xmd3 ndco fast nbias_dco vss_dco sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ filter bypass, wide because it is near threshold at ss cold
+xmd3 ndco fast nbias_dco vss_dco sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bypass, nfet half, carries the line while it is low
+xmd5 ndco fastb nbias_dco ndco sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bypass, pfet half, twice the nfet so that their charge cancels near 1.2 V
 xcd nbias_dco vss_dco sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4  $ 5 pF, with the 1 pF load near 12 kHz
 cdco ndco vss 2f  $ wire estimate
+cnwell_dco ndco vss 10f  $ well estimate, n-well of xmd5 against the substrate
 cwell_dco vss_dco vdd 20f  $ well estimate, isolated p-well of xmd2 and xmd3 against its deep n-well on vdd
 
 * NBIAS_DAC
@@ -88,9 +100,11 @@ xra7 ra6 ra7 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xra8 ra7 ra8 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xra9 ra8 ra9 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xra10 ra9 nbias_dac vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
-xma3 ndac fast nbias_dac vss_dco sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ filter bypass, wide because it is near threshold at ss cold
+xma3 ndac fast nbias_dac vss_dco sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bypass, nfet half, carries the line while it is low
+xma5 ndac fastb nbias_dac ndac sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ bypass, pfet half, three times the nfet so that their charge cancels near 0.8 V
 xca nbias_dac vss_dco sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=3  $ 3.8 pF, with the 3 pF load near 11 kHz
 cdac ndac vss 2f  $ wire estimate
+cnwell_dac ndac vss 15f  $ well estimate, n-well of xma5 against the substrate
 cwell_dac vss_dco vdd 20f  $ well estimate, isolated p-well of xma2 and xma3 against its deep n-well on vdd
 cwell_deep vdd vss 40f  $ well estimate, both deep n-wells against the substrate
 
