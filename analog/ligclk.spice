@@ -13,7 +13,7 @@ xdet ref_clk fb cal hold r1 r0 b bb nbias pbias vdda vssa detector
 * OSCILLATOR
 * The ring moves 0.44 % for 10 mV, so the DCO and its DAC have their own pair.
 xdac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62
-+ d0 d1 d2 d3 d4 itune nbias_dac vddo vsso dac
++ d0 d1 d2 d3 d4 itune nbias_dac fast vddo vsso dac
 xdco itune band3 band2 band1 band0 nbias_dco dco_out vddo vsso dco
 
 * DIVIDERS AND CLOCK DRIVER

@@ -329,7 +329,7 @@ def deck(header, netlist, vdd, runs, checks=(), probe_stop=PROBE_STOP, estimates
     for bit in range(11):
         lines += [f"vcode{bit} code{bit}_n 0 {vdd}", f"xcode{bit} code{bit}_n code{bit} vlogic 0 bench_inv"]
     lines += ["", "* DAC AND DCO",
-              f"xdac {dac_ports} itune_dac nbias_dac vdac 0 dac",
+              f"xdac {dac_ports} itune_dac nbias_dac fast vdac 0 dac",
               "vitune itune itune_dac 0",
               "cw_itune itune 0 30f $ wire estimate, DAC array to ring mirror",
               "xdco itune band3 band2 band1 band0 nbias_dco out vdco 0 dco",

@@ -53,7 +53,7 @@ cnbias nbias 0 10f $ wire estimate, line to the detector
 cpbias pbias 0 10f $ wire estimate, line to the detector
 
 * DAC AND RING
-xdac {unary} vsso vsso vsso vsso vsso itune_dac nbias_dac vddo vsso dac
+xdac {unary} vsso vsso vsso vsso vsso itune_dac nbias_dac fast vddo vsso dac
 vitune itune itune_dac 0
 xdco itune vsso vsso vsso vsso nbias_dco out vddo vsso dco
 

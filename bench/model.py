@@ -251,7 +251,7 @@ def dac_deck(header, netlist, vdd, codes, temps, drift_code):
     lines = head("dac", header, netlist, vdd) + bias_lines(vdd, dac_load=False) + band_lines(0, vdd)
     code_part, ports = code_lines(codes[0], vdd)
     lines += code_part + ["* DAC AND RING",
-                          f"xdac {ports} itune_dac nbias_dac vdac 0 dac",
+                          f"xdac {ports} itune_dac nbias_dac fast vdac 0 dac",
                           "vitune itune itune_dac 0",
                           "cw_itune itune 0 30f $ wire estimate, DAC array to ring mirror",
                           "xdco itune band3 band2 band1 band0 nbias_dco out vdco 0 dco",
@@ -446,7 +446,7 @@ def dac_check(folder, header, netlist, vdd, band, code, period):
     code_part, ports = code_lines(code, vdd)
     lines += code_part + [
         "* DAC AND RING",
-        f"xdac {ports} itune nbias_dac vdac 0 dac",
+        f"xdac {ports} itune nbias_dac fast vdac 0 dac",
         "cw_itune itune 0 30f $ wire estimate, DAC array to ring mirror",
         "xdco itune band3 band2 band1 band0 nbias_dco out vdco 0 dco",
         "cw_out out 0 10f $ wire estimate, ring buffer to divider and driver",
@@ -472,7 +472,7 @@ def fm_deck(header, netlist, vdd, band, code):
     lines = head("fm", header, netlist, vdd) + bias_lines(vdd, dac_load=False) + band_lines(band, vdd)
     code_part, ports = code_lines(code, vdd)
     lines += code_part + ["* DAC AND RING",
-                          f"xdac {ports} itune nbias_dac vdac 0 dac",
+                          f"xdac {ports} itune nbias_dac fast vdac 0 dac",
                           "cw_itune itune 0 30f $ wire estimate, DAC array to ring mirror",
                           "xdco itune band3 band2 band1 band0 nbias_dco out vdco 0 dco",
                           "* HELD FOR NOISE",

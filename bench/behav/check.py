@@ -504,7 +504,7 @@ def check_chain():
     body += [line for line in detector_lines("chain", 0) if not line.startswith(("Vrchain", "Rrchain", "Vfchain", "Rfchain"))]
     body += [f"Vrst rst_source 0 PWL(0 0 {release:.6g} 0 {release + 100 * PS:.6g} {VDD})",
              "Rrst rst_source rst_n 50",
-             "xdac " + " ".join(["vdd"] * 32 + ["0"] * 36) + " tune nbias_dac vdd 0 dac_behav",
+             "xdac " + " ".join(["vdd"] * 32 + ["0"] * 36) + " tune nbias_dac vdd vdd 0 dac_behav",
              "xdco tune 0 vdd vdd vdd nbias_dco clk vdd 0 dco_behav",
              "xdiv2 clk half halfb vdd 0 div2_behav",
              "xdiv789 half 0 vdd rst_n fb_chain vdd 0 div789_behav",

@@ -1,7 +1,7 @@
 .subckt dac_behav t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
 + t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46
-+ t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 d0 d1 d2 d3 d4 itune nbias_dac vdd
-+ vss
++ t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 d0 d1 d2 d3 d4 itune nbias_dac fast
++ vdd vss
 + params: ilsb={10u/1024} tsettle=50p cin=2f cbias=50f
 .func on(x) {0.5*(1+tanh(x/0.02))}
 .func lvl(v) {on(v/{vdd}-0.5)}
@@ -85,6 +85,7 @@ Cd2 d2 vss {cin}
 Cd3 d3 vss {cin}
 Cd4 d4 vss {cin}
 Cnbias nbias_dac vss {cbias}
+Cfast fast vss {cin}
 
 * CODE
 Bcode vss code I = {cs/tsettle}*((32*lvl(V(t0)) + 32*lvl(V(t1))
