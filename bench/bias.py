@@ -12,7 +12,11 @@ CROSS = {
     "ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
     "ff_hot": {"name": "ff_hot", "process": "ff", "vdd": 1.89, "temp": 125, "res": "low", "cap": "low"},
 }
+# The DAC's current spikes by about 1 % for a fraction of a ns when fast falls, the sinks' gate-drain charge
+# as their line steps, so the settling figure keeps to the bias block's own lines.
 LINES = ("nbias", "pbias", "dco", "dac")
+FILTERED = ("dco", "dac", "unary")
+MID_CODE = " ".join(["vdd"] * 32 + ["0"] * 36)  # code 1024, 32 unary cells on
 RAMPS_NS = (10, 1000)
 WAIT_NS = 1280        # 64 reference cycles of bias wait with fast high
 AFTER_NS = 1500       # run on after fast falls
@@ -54,6 +58,25 @@ def settle_time(time, value, final, tolerance, start):
     return max(time[last + 1] - start, 0.0)
 
 
+def error_at(time, value, final, at):
+    """Error of value against final at time at, in %, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if (time.size < 2 or time.shape != value.shape or not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0)
+            or not time[0] <= at <= time[-1] or not math.isfinite(final) or final == 0):
+        raise ValueError("error_at needs matching finite arrays on a rising time axis that spans the instant, "
+                         "and a non-zero final value")
+    return 100 * (float(np.interp(at, time, value)) / final - 1)
+
+
+def worst(errors):
+    """The error of largest magnitude, with its sign."""
+    errors = [float(error) for error in errors]
+    if not errors or not all(math.isfinite(error) for error in errors):
+        raise ValueError("worst needs finite errors")
+    return max(errors, key=abs)
+
+
 def value_at(freq, density, target):
     """Noise density at one frequency, by log-log interpolation."""
     freq = np.asarray(freq, dtype=float)
@@ -83,13 +106,25 @@ cfast fast 0 5f  $ wire estimate
 
 xbias fast nbias pbias nbias_dco nbias_dac vddc 0 0 bias
 
+* DAC AT MID CODE
+* The DAC's output goes into a source that the control block sets to the dump node's voltage, which the
+* DAC holds at itune's voltage.
+xdac {MID_CODE} itune nbias_dac fast vdd 0 dac
+viunary itune 0 dc 0.6
+
+* FILTER DRIVES
+* Each filter is driven at its diode node with the supply quiet, since the DAC's dump device couples the
+* supply onto its line past the bars.
+iacdco 0 xbias.ndco dc 0 ac 0
+iacdac 0 xbias.ndac dc 0 ac 0
+iacunary 0 xdac.nunary_diode dc 0 ac 0
+
 * LINE LOADS
 * Gate loads are assumptions until the blocks exist: gm and fbdac mirrors about 2 pF on nbias and pbias,
-* the DCO's starving mirror 1 pF and the DAC cells 3 pF. Each line also crosses the chip.
+* and the DCO's starving mirror 1 pF. The DAC loads its own line. Each line also crosses the chip.
 xgn 0 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=14 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2 pF of gate
 xgp vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 2 pF of gate
 xgd 0 nbias_dco 0 0 sky130_fd_pr__nfet_01v8 w=10 l=7 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 1 pF of gate
-xga 0 nbias_dac 0 0 sky130_fd_pr__nfet_01v8 w=10 l=14 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 3 pF of gate
 cwn nbias 0 20f  $ wire estimate
 cwp pbias 0 20f  $ wire estimate
 cwd nbias_dco 0 20f  $ wire estimate
@@ -114,39 +149,60 @@ set wr_vecnames
 option numdgt=7
 
 op
+let v_dump = v(xdac.dump)
+print v_dump
+alter viunary dc = v_dump
+op
 let i_nbias = abs(i(vinbias))
 let i_pbias = abs(i(vipbias))
 let i_dco = abs(i(vidco))
 let i_dac = abs(i(vidac))
+let i_unary = abs(i(viunary))
 let i_cell = abs(i(vcell))
 let gm_dco = @m.xudco.msky130_fd_pr__nfet_01v8[gm]
-print i_nbias i_pbias i_dco i_dac i_cell gm_dco
-
-ac dec 40 100 10g
-let filter_dco = mag(v(nbias_dco)/v(xbias.ndco))
-let filter_dac = mag(v(nbias_dac)/v(xbias.ndac))
-wrdata filter.txt filter_dco filter_dac
+print i_nbias i_pbias i_dco i_dac i_unary i_cell gm_dco
 
 noise v(sense) vsup dec 10 1k 10meg
-setplot noise1
+setplot previous
 wrdata noise_unit.txt onoise_spectrum
 setplot const
 noise v(nbias_dco) vsup dec 10 1k 10meg
-setplot noise3
+setplot previous
 wrdata noise_line.txt onoise_spectrum
 setplot const
 noise v(nbias) vsup dec 10 1k 10meg
-setplot noise5
+setplot previous
 wrdata noise_nbias.txt onoise_spectrum
 
 setplot const
+alter @vsup[acmag]=0
+alter @iacdco[acmag]=1
+ac dec 40 100 10g
+let filter = mag(v(nbias_dco)/v(xbias.ndco))
+wrdata filter_dco.txt filter
+alter @iacdco[acmag]=0
+alter @iacdac[acmag]=1
+ac dec 40 100 10g
+let filter = mag(v(nbias_dac)/v(xbias.ndac))
+wrdata filter_dac.txt filter
+alter @iacdac[acmag]=0
+alter @iacunary[acmag]=1
+ac dec 40 100 10g
+let filter = mag(v(xdac.nunary)/v(xdac.nunary_diode))
+wrdata filter_unary.txt filter
+alter @iacunary[acmag]=0
+
+setplot const
 tran 2n {RAMPS_NS[0] + WAIT_NS + AFTER_NS}n uic
-wrdata start_{RAMPS_NS[0]}.txt v(vdd) v(fast) i(vinbias) i(vipbias) i(vidco) i(vidac)
+wrdata start_{RAMPS_NS[0]}.txt v(vdd) v(fast) i(vinbias) i(vipbias) i(vidco) i(vidac) i(viunary)
 
 alterparam ramp={RAMPS_NS[1]}n
 reset
+op
+let v_dump = v(xdac.dump)
+alter viunary dc = v_dump
 tran 2n {RAMPS_NS[1] + WAIT_NS + AFTER_NS}n uic
-wrdata start_{RAMPS_NS[1]}.txt v(vdd) v(fast) i(vinbias) i(vipbias) i(vidco) i(vidac)
+wrdata start_{RAMPS_NS[1]}.txt v(vdd) v(fast) i(vinbias) i(vipbias) i(vidco) i(vidac) i(viunary)
 .endc
 .end
 """
@@ -156,14 +212,14 @@ wrdata start_{RAMPS_NS[1]}.txt v(vdd) v(fast) i(vinbias) i(vipbias) i(vidco) i(v
 
 def results(folder, operating, ramps=RAMPS_NS):
     found = {}
-    current = {line: operating[f"i_{line}"] for line in LINES}
-    for line in LINES:
+    current = {line: operating[f"i_{line}"] for line in LINES + FILTERED}
+    for line in current:
         found[f"i_{line}_ua"] = current[line] * 1e6
     found["power_uw"] = operating["i_cell"] * operating["vdd"] * 1e6
 
-    filter_table = spice.read_table(folder / "filter.txt")
-    found["fc_dco_khz"] = corner_frequency(filter_table["frequency"], filter_table["filter_dco"]) / 1e3
-    found["fc_dac_khz"] = corner_frequency(filter_table["frequency"], filter_table["filter_dac"]) / 1e3
+    for name in FILTERED:
+        table = spice.read_table(folder / f"filter_{name}.txt")
+        found[f"fc_{name}_khz"] = corner_frequency(table["frequency"], table["filter"]) / 1e3
 
     unit = spice.read_table(folder / "noise_unit.txt")
     line = spice.read_table(folder / "noise_line.txt")
@@ -175,14 +231,23 @@ def results(folder, operating, ramps=RAMPS_NS):
         found[f"noise_line_nbias_{label}"] = (value_at(unfiltered["frequency"], unfiltered["onoise_spectrum"], target)
                                               * gm_over_i)
 
+    wait = {name: [] for name in FILTERED}
     for ramp in ramps:
         table = spice.read_table(folder / f"start_{ramp}.txt")
         start = ramp * 1e-9
-        worst = 0.0
+        longest = 0.0
         for name in LINES:
-            worst = max(worst, settle_time(table["time"], np.abs(table[f"i(vi{name})"]), current[name],
-                                           TOLERANCE, start))
-        found[f"settle_{ramp}ns_ns"] = worst * 1e9
+            longest = max(longest, settle_time(table["time"], np.abs(table[f"i(vi{name})"]), current[name],
+                                               TOLERANCE, start))
+        found[f"settle_{ramp}ns_ns"] = longest * 1e9
+        for name in FILTERED:
+            wait[name].append(error_at(table["time"], np.abs(table[f"i(vi{name})"]), current[name],
+                                       (ramp + WAIT_NS) * 1e-9))
+
+    # FILTERED LINES AT THE END OF THE WAIT
+    for name in FILTERED:
+        found[f"wait_error_{name}_pct"] = worst(wait[name])
+    found["wait_error_pct"] = abs(worst(found[f"wait_error_{name}_pct"] for name in FILTERED))
     return found
 
 
@@ -197,7 +262,7 @@ def main():
     entry = spice.corner(args.corner)
     folder = spice.workdir("bias", entry["name"])
     header = spice.header(folder, entry["name"])
-    cells = spice.netlist(folder, ["bias"])
+    cells = spice.netlist(folder, ["bias", "dac"])
     operating = spice.run(deck(header, cells, entry["vdd"]), folder, "bias")
     operating["vdd"] = entry["vdd"]
     for key, value in results(folder, operating).items():
