@@ -102,7 +102,7 @@ xra9 ra8 ra9 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xra10 ra9 nbias_dac vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xma3 ndac fast nbias_dac vss_dco sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bypass, nfet half, carries the line while it is low
 xma5 ndac fastb nbias_dac ndac sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ bypass, pfet half, three times the nfet so that their charge cancels near 0.8 V
-xca nbias_dac vss_dco sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=3  $ 3.8 pF, with the 3 pF load near 11 kHz
+xca nbias_dac vss_dco sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=5  $ 6.3 pF, near 11 kHz with the DAC's own load of about 0.2 pF
 cdac ndac vss 2f  $ wire estimate
 cnwell_dac ndac vss 15f  $ well estimate, n-well of xma5 against the substrate
 cwell_dac vss_dco vdd 20f  $ well estimate, isolated p-well of xma2 and xma3 against its deep n-well on vdd
