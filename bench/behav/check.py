@@ -350,7 +350,7 @@ def check_dac():
         unary, binary = divmod(code, 32)
         pins = ["high" if index < unary else "0" for index in range(63)]
         pins += ["high" if binary >> index & 1 else "0" for index in range(5)]
-        body += [f"xdac_{case} {' '.join(pins)} tune_{case} nbias vdd 0 dac_behav",
+        body += [f"xdac_{case} {' '.join(pins)} tune_{case} nbias 0 vdd 0 dac_behav",
                  f"Vtune_{case} tune_{case} 0 1.0"]
     body.append("Vnbias nbias 0 0.7")
     table = simulate("dac", ["dac"], body, 5 * NS, 50 * PS, [f"i(Vtune_{case})" for case in codes])

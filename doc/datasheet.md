@@ -179,7 +179,7 @@ Inside the IP the analog top and the logic meet on these nets:
 | r1, r0 | range_sel[1:0] | logic to analog | detector range, m = 1, 2, 8, 32 for 00 to 11 |
 | cal | cal | logic to analog | both PFD inputs on the reference |
 | hold | pfd_hold | logic to analog | PFD flip-flops held in reset |
-| fast | fast | logic to analog | shorts the low-pass of the DCO and DAC bias lines during the bias wait |
+| fast | fast | logic to analog | shorts the low-pass of the DCO and DAC bias lines and of the DAC's unary line during the bias wait |
 | n1, n0 | n_sel[1:0] | logic to analog | modulus, 00 N = 14, 01 N = 16, 10 N = 18 (11 is taken as 10) |
 | div_rst_n | div_rst_n | logic to analog | synchronous reset of the divider |
 
