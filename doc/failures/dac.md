@@ -43,3 +43,12 @@
   check, run alone) gave a least step of 0.52 LSB at that crossing, 0.19 LSB at ff, 1.89 V, 125 C with high
   resistors, and 0.90 to 0.99 LSB at tt, slow, fast and the other crossings. The largest step grew to 4.5 LSB
   at ss, 1.71 V and -40 C.
+
+## Binary cells light against w=2 unary cells
+
+- Seen: operating points of the DAC with itune held at 0.65 V at tt gave code 31 as 28.93 LSB and a step of
+  3.11 LSB from 31 to 32, against 29.71 LSB and 2.32 LSB before the binary reference went to w=5.
+- Cause: xref2 and the binary diode are w=5, the width of a scaled unary sink, while the cells here are still
+  w=2, so the line passes two width ratios whose narrow-width errors differ at the two current densities.
+- Fix: none in this tree. The binary line is drawn for cells of w=5, which match its reference and diode in
+  width.
