@@ -13,19 +13,19 @@ cselb selb vss 1f $ wire estimate, local
 .subckt dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 d0 d1 d2 d3 d4 itune nbias_dac fast vdd vss
 
 * CELL BIASES
-* A unit nfet carries 500 nA (32 LSB) at nunary and about 15.6 nA (1 LSB) at nbinary. The binary diode has
-* 36 units rather than 32. Its reference runs at a higher drain voltage than a unary sink, and with 32 units
-* the binary cells came out 7 to 10 % heavy, so that code 32 gave less current than code 31. The binary
-* line copies one unary sink of w=5 into diode units of the same width, so that a binary cell runs at a
-* unary cell's current density whatever width the cells are drawn at.
+* Every nfet of the DAC is a sink unit of w=5 and l=1, which carries 1.25 uA (32 LSB) at nunary and about
+* 39 nA (1 LSB) at nbinary. The binary diode has 35 units rather than 32. Its reference runs at a higher
+* drain voltage than a unary sink, and with 32 units the binary cells came out heavy, so that code 32 gave
+* less current than code 31. With the reference diodes left in w=2 units against w=5 sinks, the narrow-width
+* difference made the binary cells 2.7 times heavy, since the binary line sits in weak inversion.
 xref1 pref1 nbias_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 10 uA
 xpd1 pref1 pref1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
 xpc1 nunary_diode pref1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
-xnd1 nunary_diode nunary_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 $ 20 units share 10 uA, 500 nA each
+xnd1 nunary_diode nunary_diode vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 $ eight sink units share 10 uA, 1.25 uA each
 xref2 pref2 nunary vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unary sink of w=5
 xpd2 pref2 pref2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
 xpc2 nbinary pref2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
-xnd2 nbinary nbinary vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=36 $ 36 units of w=5, see above
+xnd2 nbinary nbinary vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=35 $ 35 sink units, see above
 cpref1 pref1 vss 2f $ wire estimate, local
 cpref2 pref2 vss 2f $ wire estimate, local
 cnunary nunary vss 15f $ wire estimate, across the array
