@@ -44,11 +44,15 @@
   resistors, and 0.90 to 0.99 LSB at tt, slow, fast and the other crossings. The largest step grew to 4.5 LSB
   at ss, 1.71 V and -40 C.
 
-## Binary cells light against w=2 unary cells
+## Binary weights off at the corners against w=2 unary cells
 
-- Seen: operating points of the DAC with itune held at 0.65 V at tt gave code 31 as 28.93 LSB and a step of
-  3.11 LSB from 31 to 32, against 29.71 LSB and 2.32 LSB before the binary reference went to w=5.
+- Seen: `signoff sim signoff/ligclk.toml dco --corner fast` gave `dac_min_step_lsb = -0.683`, steps of
+  -0.68 and -0.63 LSB at the carries from 31 and 1023, against 0.955 LSB before the binary reference went to
+  w=5. Operating points of the DAC with itune held at 0.65 V put code 31 at 29.18, 32.60 and 27.35 LSB at tt,
+  fast and slow, against 29.71, 29.38 and 30.51 LSB before.
 - Cause: xref2 and the binary diode are w=5, the width of a scaled unary sink, while the cells here are still
-  w=2, so the line passes two width ratios whose narrow-width errors differ at the two current densities.
-- Fix: none in this tree. The binary line is drawn for cells of w=5, which match its reference and diode in
-  width.
+  w=2. The kit fits the two widths in different bins, whose corners move their currents apart by up to
+  about 10 %.
+- Fix: none in this tree. With the cells' sinks at w=5 (a scratch copy), the same DCO bench's check of the
+  DAC gives 0.965, 2.76 and 2.84 LSB at the three steps at fast, as before the change. xpd2 and xpc2 went
+  to w=10, so that the pfet copy keeps its current density at the w=5 sink's 1.25 uA.
