@@ -55,5 +55,5 @@
   about 10 %.
 - Fix: none in this tree. With the cells' sinks at w=5 (a scratch copy), the same DCO bench's check of the
   DAC gives 0.965, 2.76 and 2.84 LSB at the three steps at fast, near the 0.955 and 2.72 LSB of the least and
-  largest steps before the change. xpd2 and xpc2 went
-  to w=10, so that the pfet copy keeps its current density at the w=5 sink's 1.25 uA.
+  largest steps before the change. xpd2 and xpc2 went to w=10, so that the pfet copy keeps its current
+  density at the w=5 sink's 1.25 uA.
