@@ -62,6 +62,9 @@ cfastb fastb vss 3f  $ wire estimate, to both lines
 * fast corners. The ring's degenerated n-side mirror loses about a tenth of its ratio from -40 to 125 C, which
 * a beta share five times the former one makes up at tt and in part at ff.
 * xmd2 carries the same 0.3 V of degeneration as the DCO's base source, whose resistor is ten of its bars.
+* The DCO line runs at twice the DAC line's current, because the degenerated diode sits near 1.2 V and
+* the filter capacitor must slew there within the bias wait. At the DAC line's current the lines took
+* 1242 ns at slow to settle within 1 % after a 10 ns supply ramp.
 * Releasing fast moves each filtered line by the charge of its bypass, which the filter's own 13 us time
 * constant then restores. The pfet half of each gate is sized so that its charge about cancels the nfet's at
 * the line's own level.
@@ -69,10 +72,10 @@ cfastb fastb vss 3f  $ wire estimate, to both lines
 * DAC's cells, so that a bounce between vssa and vsso leaves those mirrors' gate-source voltage alone. The
 * diodes and bypass switches sit in an isolated p-well on vss_dco, since with their body on vssa the body
 * effect still passed about a quarter of the bounce to the ring current.
-xmd1 ndco pcore vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=1.7 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ beta share of the mix
-xmd4 ndco tmirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.48 l=1 nf=1 ad=1.01 as=1.01 pd=7.54 ps=7.54 m=2  $ threshold share, twice for the filter's slew
-xmd2 ndco ndco smd2 vss_dco sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ four unit diodes at half the unit current, on the ground of the mirror they copy into
-xrmd2 smd2 vss_dco vss_dco sky130_fd_pr__res_high_po w=1 l=45 m=1  $ 15 kohm, 0.3 V, one bar of the DCO's base resistor
+xmd1 ndco pcore vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=1.7 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 m=2  $ beta share of the mix, twice for the filter's slew
+xmd4 ndco tmirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.48 l=1 nf=1 ad=1.01 as=1.01 pd=7.54 ps=7.54 m=4  $ threshold share, four times for the filter's slew
+xmd2 ndco ndco smd2 vss_dco sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8  $ eight unit diodes at half the unit current, on the ground of the mirror they copy into
+xrmd2 smd2 vss_dco vss_dco sky130_fd_pr__res_high_po w=1 l=45 m=2  $ 7.5 kohm, 0.3 V, two bars of the DCO's base resistor
 xrd1 ndco rd1 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ 2.2 Mohm in ten bars for a corner near 12 kHz
 xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar

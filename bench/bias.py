@@ -137,7 +137,8 @@ xunbias dnbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 vipbias dpbias mid 0
 xupbias dpbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vidco mid ddco 0
-xudco ddco nbias_dco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xudco ddco nbias_dco sudco 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrudco sudco 0 0 sky130_fd_pr__res_high_po w=1 l=180  $ one unit of the ring's base source, 60 kohm
 vidac mid ddac 0
 xudac ddac nbias_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 hsense sense 0 vidco 1
