@@ -617,3 +617,74 @@ name the command that gave them.
        ``bench/rtl/run.py --figures``), and 0 and 0 in CI on a clean clone of e4c3a96, where both faults
        were caught. The faults ``logic_stale_preset_check`` (7 failures) and
        ``logic_held_write_dropped`` (1 failure).
+
+The low-noise tuning path
+-------------------------
+
+Design-time figures name the command that gave them, run on the merged netlists unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - model/noise.py wrote the DAC's truncation term under the name "dac", over the FM group that the model
+       bench measures from the DAC's lines, so the estimate left out 10 to 16 ps. The bench also read no
+       resistor's noise, since ngspice names it ``onoise_`` rather than ``onoise.``, which in places left
+       out a third of a block's density.
+     - high
+     - The model's own terms are ``quantisation`` and ``dac_truncation``, and a measured source under
+       either name or a name given twice stops the bench. Every device's noise is read, and the devices
+       of a block must add up to ngspice's total within 0.1 %.
+     - tests/test_model_noise.py (EverySource, SavedParameters) and tests/test_model_bench.py (FmNoise,
+       DeviceNoise); doc/failures/model_bench.md. With these fixes on the first tuning path the model bench
+       read 38.56, 39.60 and 40.24 ps at tt, slow and fast (design-time ``signoff sim
+       signoff/ligclk.toml model --corner tt,slow,fast -j 1`` at c75eb67), where the review estimated
+       38.4, 39.5 and 40.0 ps.
+   * - 22
+     - The jitter was flicker of the tuning path: the nfet diode, the base source, the n-side starving
+       devices and the DAC's unfiltered reference chain.
+     - high
+     - res_high_po under the base source and the bias block's DCO diode (0.31 V), the nfet diode (0.25 V)
+       and the n-side starving devices (0.12 V at tt, 0.15 V at ss and -40 °C); the DCO scaled by 2.5 in
+       current and width, the ring's inverters by 3; the DAC's unary line low-passed near 11 kHz; and
+       the line mixes set again for the degenerated mirror's drift. The kit's res_high_po has no flicker
+       model, so the resistors add thermal noise only in these estimates.
+     - Rows ``jitter_rms`` and ``jitter_bias``, with the jitter of every device group printed by the model
+       bench (tests/test_model_bench.py, Groups and JitterFigures). Design-time ``signoff sim
+       signoff/ligclk.toml model``: 12.04, 13.07 and 11.70 ps at tt, slow and fast. doc/failures/dco.md,
+       sections Degenerated and scaled tuning path and Jitter of the new tuning path.
+   * - 36
+     - The committed phase-noise plot showed typical parameters and 10.5 ps while the model bench measured
+       38 to 40 ps.
+     - medium
+     - The model bench writes the parameters it measured to params.json in its run folder, and
+       ``make phase-noise-plot`` draws the plot from the worst corner's record, kept beside the plot with
+       the run that made it.
+     - tests/test_phase_noise_plot.py (the worst run picked in both orders, the run named, the committed
+       record loaded); doc/plots/phase_noise_params.json.
+   * - 40
+     - A degenerated DCO diode puts its line near 1.2 V, where the nfet bypass is off at ss, 1.71 V and
+       -40 °C, and the line would settle in 13 µs against the 1.28 µs bias wait.
+     - high
+     - Every filter bypass is a transmission gate whose pfet half sits in a well on its diode node, in the
+       bias block and on the DAC's unary line. The DCO line runs at twice the DAC line's current, since its
+       filter capacitor must slew to 1.2 V within the wait.
+     - Row ``bias_wait_cold`` (bench/bias.py, at slow with -40 °C) and ``bias_settle``. On a scratch copy
+       at that crossing with the diode degenerated, the old nfet bypass left the line 67.7 % short at the
+       end of the wait (design-time bias bench). The merged netlists read 0.148 % (design-time ``signoff sim
+       signoff/ligclk.toml bias --corner slow``). doc/failures/bias.md.
+   * - 41
+     - 0.3 V under the ring's starving nfets would leave the inverter nfets about 0.24 V of overdrive at
+       ss, 1.71 V and -40 °C, and the ring would stop being starved where band 0 must reach 900 MHz.
+     - high
+     - At most 0.15 V under the starving devices, 0.25 to 0.31 V under the diode and the base source.
+     - Rows ``dco_reach_900`` at -40 and 125 °C, ``dco_sn_headroom``, ``dco_sp_headroom`` and
+       ``dco_rise_fall`` (reach bench at slow with -40 °C; tests/test_dco.py). Design-time ``signoff sim
+       signoff/ligclk.toml reach --corner slow``: reach 5.00 %, sn peak 472 mV, sp dip 294 mV, rise against
+       fall +1.2 %.
