@@ -134,7 +134,7 @@ own, which the estimates below do not hold.
 | Resistor | Value | Drop at tt, code 1024 | Drop at ss, 1.71 V, -40 C, code 1024 |
 |---|---|---|---|
 | xrbase, under xbase | 1.5 kohm | 0.310 V | 0.307 V |
-| xrmd2, under the bias block's xmd2 | 15 kohm | 0.314 V | 0.320 V |
+| xrmd2, under the bias block's xmd2 | 15 kohm, later 7.5 kohm at twice the current | 0.314 V | 0.320 V |
 | xrndiode, under xndiode | 1.1 kohm | 0.252 V | 0.243 V |
 | xrns1 to xrns3, under xns1 to xns3 | 310 ohm | 0.12 V | 0.15 V |
 
@@ -238,7 +238,9 @@ against 12.07 for the first ring, `sn_peak_mv = 470.9`, `sp_dip_mv = 291.3` and 
   `dac_min_step_lsb = -53` on the DCO bench at slow.
 - Fix: the reference diodes in w=5 units as well. xnd1 at 8 units of w=5, xref2 at w=5 and xnd2 at 36 units of
   w=5 gave steps of +1.86, +2.60 and +2.90 LSB at slow, tt and fast, and xnd2 at 34 units gave +0.10, +0.87 and
-  +1.19 LSB, in operating points outside bench/. xnd2 at 35 units sits between. These diodes belong to the
+  +1.19 LSB, in operating points outside bench/. xnd2 at 35 units sits between, and dac.spice takes it. The
+  DCO bench then gives `dac_min_step_lsb = 0.984` and 1.007 at tt and slow, with a largest step of 1.78 and
+  1.06 LSB (`signoff sim signoff/ligclk.toml dco --corner C` on the merged netlists). These diodes belong to the
   cell biases, which this netlist does not yet change.
 
 ### Start from all ring nodes low
@@ -270,6 +272,24 @@ that chain left out by its share of the raw noise files, the DAC's cells give 3.
 totals are 11.5, 12.2 and 11.2 ps. These last figures are estimates outside bench/, not bench output. The same
 runs hold lock through the temperature ramp at every corner (`ramp_lock_held = 1`, worst error 15.2, 41.5
 and 44.0 ps).
+
+With the DAC's unary line filtered, the bias block's DCO line at twice its former current, the reference
+diodes in sink units, and the model bench counting the DAC's lines and every resistor, the merged netlists
+give (`signoff sim signoff/ligclk.toml model --corner tt`, then `--corner slow,fast -j 2`):
+
+| Corner | `jitter_rms_ps` | pfet diode | pfet copy | nfet diode | base | n-side starving | p-side starving | inverters | DAC cells | DAC filter | quantisation | bias |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 12.04 | 5.09 | 3.81 | 4.19 | 2.83 | 4.19 | 1.94 | 2.40 | 3.86 | 1.28 | 4.98 | 1.15 |
+| slow | 13.07 | 5.63 | 4.11 | 4.30 | 3.32 | 4.73 | 2.63 | 2.80 | 4.60 | 1.33 | 4.66 | 1.09 |
+| fast | 11.70 | 4.97 | 3.66 | 4.14 | 2.52 | 3.78 | 1.61 | 2.31 | 3.80 | 1.70 | 5.13 | 1.36 |
+
+The tt row comes from a second run at tt (`signoff sim signoff/ligclk.toml model --corner tt`) on the same
+netlists, which read 12.039 ps. The "DAC filter" column is the bench's `dac_other` group, which holds the new filter's bars, capacitor and
+bypass. jitter_rms is met at every corner and the 12 ps stretch at fast only. What is left is spread over
+the pfet side, which stays undegenerated because itune already leaves xbase about 0.1 V of drain-source at
+ss and -40 C, the DAC's cell sinks, the n-side mirror and the modulator. The same runs hold lock through the
+temperature ramp at every corner, with the worst error 43.6 and 48.8 ps at slow and fast, and relock_req
+rises at fast (code 171 at the ramp's end against the window's 256).
 
 ## Bench time
 
@@ -315,7 +335,9 @@ and 44.0 ps).
   118.8 C with the code near 1100 in band 11, well inside the relock window of 256 to 1792. Between 27 and
   125 C the band falls by 0.07 %/K, so the integral path has to move about 0.15 LSB a cycle against a Ki of
   0.19 LSB. b then holds one value for 32 cycles, which the lock detector reads as a loss.
-- Fix: not found. dco.spice and bias.spice keep the committed mix.
+- Fix: not found by the mix alone, and dco.spice and bias.spice kept the committed mix. The scaled ring with the
+  degenerated mirror and five times the beta share (Drift of the degenerated n-side mirror, above) holds
+  lock through the ramp at every corner, with band 12 at fast drifting +1.87 and -5.74 % at -40 and 125 C.
 
 Attempt 1 changed nothing in the design. The ramp alone (`model.sequencer.temperature_ramp`) was run on
 that bench run's params.json with the 125 C entry of the drift table set to other values. This was a design
