@@ -84,9 +84,14 @@ for (doc/failures/model.md). TIE misses at tt. The 32-cycle trim reads the same 
 every nominal corner (o = 0), but the settling run starts from the integrator state that the trim run leaves,
 and with the new state the tt slice starts at another point of the loop's pattern near the DAC's carry at code
 768. The same lock run with the 256-cycle trim read 24.52 ps at tt (doc/failures/offset_trim.md). The jitter
-estimate is dominated by the flicker noise of the DCO's tuning mirror, which reaches the ring as FM (32 to
-35 ps of the total). The ring's own devices give 14 to 15 ps, the modulator's quantisation 4 to 5 ps, the bias
-and DAC lines about 1 ps each. signoff/pending lists every row that is not met or not built, with its reason.
+estimate in the table is that of the first tuning path. With every source counted (the DAC's lines and every
+resistor), that path read 38.6, 39.6 and 40.2 ps. The degenerated tuning path, the DCO scaled by 2.5 and the
+filtered unary line of the DAC read 12.04, 13.07 and 11.70 ps at tt, slow and fast in design-time model
+bench runs (`signoff sim signoff/ligclk.toml model`), spread over the pfet diode (5.1 to 5.6 ps), the nfet
+diode and n-side starving devices (3.8 to 4.7 ps each), the DAC's cells (3.8 to 4.6 ps), the pfet copy, the
+base source and the modulator's quantisation (doc/failures/dco.md). The kit's res_high_po has no flicker
+model, so the degeneration resistors add thermal noise only in these estimates. The lock run at tt on the new
+DCO missed lock (signoff/pending). signoff/pending lists every row that is not met or not built, with its reason.
 
 The lean logic (see Logic) draws 1.23 mW routed, 0.357 mW of it in the clock tree, against 3.53 mW before, and
 0.59 mW synthesised without a clock tree (design-time `make logic-power`). The 32-cycle trim brought the

@@ -105,8 +105,10 @@ Notes on the rows:
   oscillator's phase steps when the DAC's binary cells switch, which the model has no term for.
 - jitter_rms is an estimate from `.noise` at the ring's cycle bias points and the other blocks' operating
   points, because ngspice has no periodic noise analysis and its devices are silent in transient. The
-  flicker noise of the DCO's tuning mirror, reaching the ring as FM, gives 32 to 35 ps of it. The ring's own
-  devices give 14 to 15 ps, the modulator's quantisation 4 to 5 ps, and the bias and DAC lines about 1 ps each.
+  figures in the table are those of the first tuning path; counted with the DAC's lines and every resistor
+  they were 38.6, 39.6 and 40.2 ps. The degenerated and scaled tuning path reads 12.04, 13.07 and 11.70 ps at
+  tt, slow and fast in design-time model bench runs. The kit's res_high_po has no flicker model, so its
+  resistors add only thermal noise to this estimate.
 - tie_pp and agreement moved with the 32-cycle trim. CI of 1f0af92, with the 256-cycle trim, read tie_pp
   24.5, 12.3 and 26.9 ps and agreement 30.7, 16.5 and 18.8 % at tt, slow and fast, and a design-time lock run at
   tt on the lean logic with the 256-cycle trim read the same 24.52 ps and 30.67 %. Both trims read o = 0, but
