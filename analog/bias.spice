@@ -65,9 +65,9 @@ cfastb fastb vss 3f  $ wire estimate, to both lines
 * The DCO line runs at twice the DAC line's current, because the degenerated diode sits near 1.2 V and
 * the filter capacitor must slew there within the bias wait. At the DAC line's current the lines took
 * 1242 ns at slow to settle within 1 % after a 10 ns supply ramp.
-* Releasing fast moves each filtered line by the charge of its bypass, which the filter's own 13 us time
-* constant then restores. The pfet half of each gate is sized so that its charge about cancels the nfet's at
-* the line's own level.
+* Releasing fast moves each filtered line by the charge of its bypass, which the filter's own time constant
+* of 13 to 14 us then restores. The pfet half of each gate is sized so that its charge about cancels the
+* nfet's at the line's own level.
 * The diodes and filter capacitors of both lines return to vss_dco, the ground of the ring's mirror and the
 * DAC's cells, so that a bounce between vssa and vsso leaves those mirrors' gate-source voltage alone. The
 * diodes and bypass switches sit in an isolated p-well on vss_dco, since with their body on vssa the body
@@ -97,7 +97,7 @@ cwell_dco vss_dco vdd 20f  $ well estimate, isolated p-well of xmd2 and xmd3 aga
 xma1 ndac pcore vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=1.7 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ beta share of the mix
 xma4 ndac tmirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.18 l=1 nf=1 ad=0.922 as=0.922 pd=6.94 ps=6.94 m=2  $ threshold share, twice for the filter's slew
 xma2 ndac ndac vss_dco vss_dco sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ two unit diodes, on the ground of the mirrors they copy into
-xra1 ndac ra1 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ 2.2 Mohm in ten bars for a corner near 12 kHz
+xra1 ndac ra1 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ 2.2 Mohm in ten bars for a corner near 11 kHz
 xra2 ra1 ra2 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xra3 ra2 ra3 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar
 xra4 ra3 ra4 vss sky130_fd_pr__res_high_po w=0.35 l=220  $ same bar

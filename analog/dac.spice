@@ -13,11 +13,12 @@ cselb selb vss 1f $ wire estimate, local
 .subckt dac t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 d0 d1 d2 d3 d4 itune nbias_dac fast vdd vss
 
 * CELL BIASES
-* Every nfet of the DAC is a sink unit of w=5 and l=1, which carries 1.25 uA (32 LSB) at nunary and about
-* 39 nA (1 LSB) at nbinary. The binary diode has 35 units rather than 32. Its reference runs at a higher
-* drain voltage than a unary sink, and with 32 units the binary cells came out heavy, so that code 32 gave
-* less current than code 31. With the reference diodes left in w=2 units against w=5 sinks, the narrow-width
-* difference made the binary cells 2.7 times heavy, since the binary line sits in weak inversion.
+* The cells' sinks, the unary and binary diodes and xref2 are units of w=5 and l=1. A unit carries 1.25 uA
+* (32 LSB) at nunary and about 39 nA (1 LSB) at nbinary. The binary diode has 35 units rather than 32. Its
+* reference runs at a higher drain voltage than a unary sink, and with 32 units the binary cells came out
+* heavy, so that code 32 gave less current than code 31. With the reference diodes left in w=2 units against
+* w=5 sinks, the narrow-width difference made the binary cells 2.7 times heavy, since the binary line sits in
+* weak inversion.
 xref1 pref1 nbias_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 10 uA
 xpd1 pref1 pref1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
 xpc1 nunary_diode pref1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit pfet
@@ -35,7 +36,7 @@ cnbinary nbinary vss 5f $ wire estimate, binary row
 * The unary line is low-passed like the bias lines, since the flicker of the reference chain reached the
 * ring unfiltered. A transmission gate bypasses the bars while fast is high, with its pfet half in an n-well
 * of its own on the diode node as in the bias block. Releasing fast moves the line by the gate's charge,
-* which the filter's 13 us time constant then restores.
+* which the filter's time constant of about 15 us then restores.
 xru1 nunary_diode ru1 vss sky130_fd_pr__res_high_po w=0.35 l=220 $ 2.2 Mohm in ten bars
 xru2 ru1 ru2 vss sky130_fd_pr__res_high_po w=0.35 l=220 $ same bar
 xru3 ru2 ru3 vss sky130_fd_pr__res_high_po w=0.35 l=220 $ same bar
@@ -46,7 +47,7 @@ xru7 ru6 ru7 vss sky130_fd_pr__res_high_po w=0.35 l=220 $ same bar
 xru8 ru7 ru8 vss sky130_fd_pr__res_high_po w=0.35 l=220 $ same bar
 xru9 ru8 ru9 vss sky130_fd_pr__res_high_po w=0.35 l=220 $ same bar
 xru10 ru9 nunary vss sky130_fd_pr__res_high_po w=0.35 l=220 $ same bar
-xcu nunary vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 $ 5 pF, with the cells' gates near 12 kHz
+xcu nunary vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 $ 5 pF, near 11 kHz with the cells' gates
 xun nunary_diode fast nunary vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, nfet half, the line sits near 0.6 V where it is well on
 xup nunary_diode fastb nunary nunary_diode sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bypass, pfet half, mostly overlap near 0.6 V, four times the nfet to cancel its charge
 xfast1 fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ local inverter, twice the nfet for equal edges
