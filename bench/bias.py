@@ -15,7 +15,9 @@ CROSS = {
 # The DAC's current spikes by about 1 % for a fraction of a ns when fast falls, the sinks' gate-drain charge
 # as their line steps, so the settling figure keeps to the bias block's own lines.
 LINES = ("nbias", "pbias", "dco", "dac")
-FILTERED = ("dco", "dac", "unary")
+FILTER_NODES = {"dco": ("xbias.ndco", "nbias_dco"), "dac": ("xbias.ndac", "nbias_dac"),
+                "unary": ("xdac.nunary_diode", "xdac.nunary")}  # diode node, filtered line
+FILTERED = tuple(FILTER_NODES)
 MID_CODE = " ".join(["vdd"] * 32 + ["0"] * 36)  # code 1024, 32 unary cells on
 RAMPS_NS = (10, 1000)
 WAIT_NS = 1280        # 64 reference cycles of bias wait with fast high
@@ -88,7 +90,17 @@ def value_at(freq, density, target):
 
 # DECK
 
+def filter_sweeps():
+    """ac sweep of each line filter, driven alone at its diode node."""
+    lines = []
+    for name, (diode, line) in FILTER_NODES.items():
+        lines += [f"alter @iac{name}[acmag]=1", "ac dec 40 100 10g", f"let filter = mag(v({line})/v({diode}))",
+                  f"wrdata filter_{name}.txt filter", f"alter @iac{name}[acmag]=0"]
+    return "\n".join(lines)
+
+
 def deck(header, cells, vdd):
+    drives = "\n".join(f"iac{name} 0 {diode} dc 0 ac 0" for name, (diode, _) in FILTER_NODES.items())
     return f"""* bias bench
 .include {header}
 .include {cells}
@@ -107,7 +119,7 @@ cfast fast 0 5f  $ wire estimate
 xbias fast nbias pbias nbias_dco nbias_dac vddc 0 0 bias
 
 * DAC AT MID CODE
-* The DAC's output goes into a source that the control block sets to the dump node's voltage, which the
+* The DAC's output goes into a source that the .control section sets to the dump node's voltage, which the
 * DAC holds at itune's voltage.
 xdac {MID_CODE} itune nbias_dac fast vdd 0 dac
 viunary itune 0 dc 0.6
@@ -115,9 +127,7 @@ viunary itune 0 dc 0.6
 * FILTER DRIVES
 * Each filter is driven at its diode node with the supply quiet, since the DAC's dump device couples the
 * supply onto its line past the bars.
-iacdco 0 xbias.ndco dc 0 ac 0
-iacdac 0 xbias.ndac dc 0 ac 0
-iacunary 0 xdac.nunary_diode dc 0 ac 0
+{drives}
 
 * LINE LOADS
 * Gate loads are assumptions until the blocks exist: gm and fbdac mirrors about 2 pF on nbias and pbias,
@@ -177,21 +187,7 @@ wrdata noise_nbias.txt onoise_spectrum
 
 setplot const
 alter @vsup[acmag]=0
-alter @iacdco[acmag]=1
-ac dec 40 100 10g
-let filter = mag(v(nbias_dco)/v(xbias.ndco))
-wrdata filter_dco.txt filter
-alter @iacdco[acmag]=0
-alter @iacdac[acmag]=1
-ac dec 40 100 10g
-let filter = mag(v(nbias_dac)/v(xbias.ndac))
-wrdata filter_dac.txt filter
-alter @iacdac[acmag]=0
-alter @iacunary[acmag]=1
-ac dec 40 100 10g
-let filter = mag(v(xdac.nunary)/v(xdac.nunary_diode))
-wrdata filter_unary.txt filter
-alter @iacunary[acmag]=0
+{filter_sweeps()}
 
 setplot const
 tran 2n {RAMPS_NS[0] + WAIT_NS + AFTER_NS}n uic
