@@ -451,15 +451,8 @@ def ring_noise(folder, header, netlist, vdd, band, current, kicks):
         for device, (w, f) in measure.device_noise(vectors).items():
             white.setdefault(device, []).append(w)
             flicker.setdefault(device, []).append(f)
-    members = {group: [] for groups in GROUPS_RING.values() for group, _ in groups}
-    for device in white:
-        group = measure.group_of(device, GROUPS_RING)
-        if group is None and measure.instance_of(device) not in BENCH_DRIVERS:
-            raise measure.MeasurementError(f"{device} belongs to no block and no bench part")
-        if group is not None:
-            members[group].append(device)
     timing = {}
-    for group, devices in members.items():
+    for group, devices in measure.members(white, GROUPS_RING, BENCH_DRIVERS).items():
         if not devices:
             raise measure.MeasurementError(f"no device in {group}")
         timing[group] = measure.ring_time_noise(

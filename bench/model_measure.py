@@ -265,24 +265,31 @@ def group_of(device, blocks):
     return matched[0] if matched else groups[-1][0]
 
 
-def partition_noise(devices, blocks, bench):
-    """Summed density (white plus flicker) of each group of blocks, every group present.
+def members(devices, blocks, bench):
+    """The devices of each group of blocks, every group present.
 
     Every device must belong to a block or to one of the bench's own instances, which are left out.
     """
+    found = {name: [] for groups in blocks.values() for name, _ in groups}
+    if len(found) != sum(len(groups) for groups in blocks.values()):
+        raise MeasurementError("two groups share a name")
+    for device in devices:
+        group = group_of(device, blocks)
+        if group is not None:
+            found[group].append(device)
+        elif instance_of(device) not in bench:
+            raise MeasurementError(f"{device} belongs to no block and no bench part")
+    return found
+
+
+def partition_noise(devices, blocks, bench):
+    """Summed density (white plus flicker) of each group of blocks, every group present."""
     if not devices:
         raise MeasurementError("no device noise")
     shape = np.shape(next(iter(devices.values()))[0])
-    sums = {name: np.zeros(shape) for groups in blocks.values() for name, _ in groups}
-    if len(sums) != sum(len(groups) for groups in blocks.values()):
-        raise MeasurementError("two groups share a name")
-    for device, (white, flicker) in devices.items():
-        group = group_of(device, blocks)
-        if group is None:
-            if instance_of(device) not in bench:
-                raise MeasurementError(f"{device} belongs to no block and no bench part")
-            continue
-        sums[group] = sums[group] + white + flicker
+    sums = {}
+    for group, names in members(devices, blocks, bench).items():
+        sums[group] = sum((devices[name][0] + devices[name][1] for name in names), np.zeros(shape))
     empty = [name for groups in blocks.values() for name, _ in groups[:-1] if not np.any(sums[name] > 0)]
     if empty:
         raise MeasurementError(f"no noise from {', '.join(empty)}")

@@ -592,6 +592,17 @@ class Groups(unittest.TestCase):
         np.testing.assert_allclose(sums["rest"], [1.5, 1.0])
         np.testing.assert_allclose(sums["bias"], [1.5, 1.0])
 
+    def test_members_of_each_group(self):
+        groups = {"xbias": (("bias", None),), "xdco": (("base", r"base"), ("rest", None))}
+        found = measure.members(["m.xdco.xbase.m0", "m.xdco.xrbase.r0", "m.xbias.xm1.m0", "m.xfast.xn.m0"],
+                                groups, {"xfast"})
+        self.assertEqual(found, {"bias": ["m.xbias.xm1.m0"], "base": ["m.xdco.xbase.m0", "m.xdco.xrbase.r0"],
+                                 "rest": []})
+        with self.assertRaises(measure.MeasurementError):
+            measure.members(["m.xdac.xt0.xsink.m0"], groups, {"xfast"})
+        with self.assertRaises(measure.MeasurementError):
+            measure.members(["m.xdco.xbase.m0"], {"xdco": (("rest", r"base"), ("rest", None))}, set())
+
     def test_partition_drops_nothing(self):
         groups = {"xdco": (("base", r"base"), ("rest", None))}
         with self.assertRaises(measure.MeasurementError):
