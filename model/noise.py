@@ -31,7 +31,8 @@ def integrate_ps(frequency_hz, phase_psd, f_carrier_hz):
 def source_psd(entries, frequency_hz, band=BAND):
     """One source's entries at the given offsets, in log-log between its points.
 
-    A source whose PSD is zero at every point, a group with no device in it, stays zero.
+    An fm or input source whose PSD is zero at every point, a group with no device in it, stays zero. A phase
+    source is in dB, where zero is a level.
     """
     entries = parameters.noise_sources(entries)
     if len(entries) != 1:
