@@ -189,7 +189,8 @@ class SavedParameters(unittest.TestCase):
             path = f"{folder}/params.json"
             parameters.save(params, path)
             self.assertEqual(parameters.load(path), params)
-            saved = json.loads(open(path).read())
+            with open(path) as handle:
+                saved = json.load(handle)
         self.assertEqual([item["source"] for item in saved["noise"]], ["dco", "bias", "reference"])
         self.assertEqual(len(saved["noise"][0]["psd"]), 11)
 
