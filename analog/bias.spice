@@ -45,8 +45,8 @@ ctgate tgate vss 2f  $ wire estimate
 ctzero tzero vss 2f  $ wire estimate
 
 * BYPASS DRIVE
-* Each filter bypass is a transmission gate, because a degenerated diode puts its line near 1.2 V, where an
-* nfet alone is off at ss, 1.71 V and -40 C. Each pfet half sits in an n-well of its own on the diode node.
+* Each filter bypass is a transmission gate. The degenerated DCO diode puts its line near 1.2 V, where an
+* nfet alone is off at ss, 1.71 V and -40 C, and the other lines take the same gate. Each pfet half sits in an n-well of its own on the diode node.
 * With its body on vdd both halves were weak in mid-range while the line charged, and a degenerated DCO line
 * ended the bias wait about 1 % low at that crossing.
 xfast1 fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ local inverter for the pfet halves, twice the nfet for equal edges
@@ -55,8 +55,8 @@ cfastb fastb vss 3f  $ wire estimate, to both lines
 
 * NBIAS_DCO
 * Both lines mix a beta copy, whose current rises with temperature, with copies of the threshold reference,
-* which falls, in the same ratio of drawn widths: 2.1/1.7 against 1.59 units on the DAC line, and 9 % more of
-* both on the DCO line, which sets the ring's speed. The narrow copy carries about 0.36 of a unit at tt and
+* which falls, in nearly the same ratio of drawn widths: 2.1/1.7 against 1.59 units on the DAC line, and
+* 2.3/1.7 against 1.74 units, each taken twice, on the DCO line, which sets the ring's speed. The narrow copy carries about 0.36 of a unit at tt and
 * 27 C, and its share falls with temperature, more at ss than at ff. The ring at ss wants less of the beta
 * current and at ff more, so the share was set between them on the DCO bench's drift budget at the slow and
 * fast corners. The ring's degenerated n-side mirror loses about a tenth of its ratio from -40 to 125 C, which

@@ -27,7 +27,9 @@ F_OUT = N_DIV / T_REF
 PHASE_START = 40e-12          # reference early, so the feedback edge is late
 SIGN_STEP = 40e-12            # the second slice's reference moved this much earlier
 LOCK_LIMIT = 30e-12
-SETTLE_CYCLES = 110           # lock by cycle 32 to 36, 64 held cycles and 10 to spare
+# Lock comes at cycle 32 or, where the first 32-cycle block holds one 1 too many, at 64, and 64 held
+# cycles follow with 12 to spare.
+SETTLE_CYCLES = 140
 SETTLE_STEP = 400e-12         # largest step of the settling run, from the run at half of it
 SLICE_CYCLES = 10
 SLICE_STEPS = 200             # time steps a DCO cycle, for jitter
@@ -58,9 +60,10 @@ IDEAL_PINS = False            # every deck on ideal pins, to compare with the pa
 # ngspice drops trtol to 1 in a deck with an XSPICE device. The lock decks on the transistor detector take
 # the default of 7 back, as the detector bench does.
 TRTOL = 7
-# The settling run bypasses the devices whose voltages stand still, most of them in the DAC and its line
-# drivers. Decks with the ring do not, because bypassed charges stall its floating band plates.
-BYPASS = True
+# No deck bypasses devices. Bypassed charges stall the ring's floating band plates, and with the fitted
+# oscillator and one binary cell toggling every reference cycle, bypassed unary sinks pumped the DAC's
+# filtered unary line by 0.1 mV a microsecond (2 LSB of the code), where without bypass it held within 1 uV.
+BYPASS = False
 SLICE_RELEASE = 1e-9          # hold and logic reset in a slice
 SLICE_FIRST_FB = 15e-9        # first fb edge of a slice, so that it starts mid-way in a reference cycle
 PROBE_TAIL = 2e-9
@@ -247,6 +250,17 @@ def dac_levels(code):
     levels = {f"t{k}": int(k < unary) for k in range(63)}
     levels.update({f"d{k}": code >> k & 1 for k in range(5)})
     return levels
+
+
+def dac_initial_lines(code, vdd):
+    """The DAC's lines and their drivers' inputs at code in the operating point. The logic's bridges hold
+    code 0 there, and the step to the logic's own code within the first nanosecond moved the tails of every
+    unary cell, which coupled 0.27 mV onto the filtered unary line, 4.6 LSB that its 15 us kept through the run."""
+    values = {}
+    for line, level in dac_levels(code).items():
+        values[line] = vdd if level else 0.0
+        values[f"{line}_n"] = 0.0 if level else vdd
+    return initial_lines(values)
 
 
 def initial_lines(values):
@@ -648,7 +662,8 @@ class Runner:
         if not set(DETECTOR) & set(self.behavioural):
             saved += [f"v({node})" for node in detector_nodes]
         trim = self.presets["trim"]
-        initial = [f".ic v(xtop.xdet.intp)={trim['intp']:.5g} v(xtop.xdet.intn)={trim['intn']:.5g}", ""]
+        initial = ([f".ic v(xtop.xdet.intp)={trim['intp']:.5g} v(xtop.xdet.intn)={trim['intn']:.5g}"]
+                   + dac_initial_lines(self.presets["code"], vdd) + [""])
 
         def body(rise, single):
             return (reference_lines(vdd, rise, single=single) + release_lines(vdd, T_RELEASE, T_RELEASE, T_RELEASE)
@@ -709,7 +724,8 @@ class Runner:
             body = (reference_lines(vdd, source, start_high=True)
                     + release_lines(vdd, None, SLICE_RELEASE, SLICE_RELEASE)
                     + logic_pulse_lines(source, vdd, self.logic_power) + ["* LOGIC"] + logic_lines + [""]
-                    + ["* STATE FROM THE SETTLING RUN AND THE SETTLED RING"] + initial_lines({**detector, **ring}) + [""])
+                    + ["* STATE FROM THE SETTLING RUN AND THE SETTLED RING"] + initial_lines({**detector, **ring})
+                    + dac_initial_lines(row["dac_code"], vdd) + [""])
             return deck("slice", self.corner, self.header, self.cells, self.presets, body, saved, stop, t_max, raw=raw)
 
         return text

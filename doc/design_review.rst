@@ -667,7 +667,9 @@ Design-time figures name the command that gave them, run on the merged netlists 
        ``make phase-noise-plot`` draws the plot from the worst corner's record, kept beside the plot with
        the run that made it.
      - tests/test_phase_noise_plot.py (the worst run picked in both orders, the run named, the committed
-       record loaded); doc/plots/phase_noise_params.json.
+       record loaded); doc/plots/phase_noise_params.json. The committed plot is drawn from the design-time
+       model bench run of 54f81b2 at slow, 13.07 ps, the worst of that commit's runs at tt, slow and fast
+       (12.04 and 11.70 ps at tt and fast), by ``make phase-noise-plot`` with the three run folders.
    * - 40
      - A degenerated DCO diode puts its line near 1.2 V, where the nfet bypass is off at ss, 1.71 V and
        -40 °C, and the line would settle in 13 µs against the 1.28 µs bias wait.

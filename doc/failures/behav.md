@@ -296,3 +296,34 @@ corner. A fresh clone of b392caa, before the cal muxes changed, read 14.2 ps at 
   simulations themselves run slower in CPU time when two cores are busy.
 - Fix: none yet (`ci_cpu` in signoff/pending). The lock runs' own work must shrink to bring CI under 150
   CPU-minutes.
+
+## Settling run started 4.6 LSB from its own lock on the scaled DCO
+
+- Seen: on the scaled DCO with the filtered unary line, every settling run locked about 475 kHz below its
+  preset, at code 1035.4 against 1040 at tt and 1303.2 against 1308 at slow. The first 32-cycle block swung
+  to −74 ps. The lock runs of 54f81b2 (design-time, tt, slow and fast) held 46, 46 and 14 cycles, asserted
+  lock from cycles 64, 64 and 96, and read TIE 20.1 to 48.3 ps (48.3 at fast). The transistor slices, which
+  start from the settling run's code, ran about 670 kHz fast against the ring run at the same code.
+- Ruled out, each by a run at tt:
+  - DAC switching at a fixed mean code: ring runs with d0, and d0 to d2, toggling read within 0.1 to 0.2 LSB
+    of the mean code.
+  - The detector: a ring run with it read −3 ppm, and a deck of the fitted oscillator with the reference
+    running and the PFD released left nbias_dac within 1 µV and the frequency within 20 kHz.
+  - Device bypass: a lock run at tt with bypass off read the same lock code, 1035.41. Bypass was still left
+    off, because in a deck with one binary cell toggling every reference cycle the bypassed unary sinks
+    pumped the filtered unary line by 0.1 mV a microsecond, where without bypass it held within 1 µV.
+  - Time-step control: the ring run with an XSPICE device and `set xtrtol=7` read 799.966 MHz against
+    799.973 MHz without one (trtol=1 reads 800.568 MHz, 743 ppm higher).
+- Cause: the logic's bridges hold every DAC line at 0 in the operating point, and within the first
+  nanosecond the logic drives its own code. The step from code 0 moved itune from 700 to 598 mV in the
+  settling deck, and the dump node and the tails of the unary cells with them. Their gate-drain charge lifted the filtered unary line
+  by 0.27 mV (581.95 to 582.22 mV), which its 15 µs time constant kept through the whole run, so the DAC
+  gave about 4.6 LSB more current than at the same code with the line settled. The bypassed line of the
+  first tuning path was held by its diode and did not keep the step.
+- Fix: the settling run and the slices start with every DAC line and its driver's input at the logic's first
+  code in the operating point (`dac_initial_lines` in bench/loop.py). The line then stays within 1 µV of
+  its diode through the logic's first edges (tt, 60 ns run).
+- In the product the same coupling moves the line by about 0.26 µV for each LSB that the code moves, which
+  the filter restores in 15 µs. That is 0.005 LSB a code step in tracking, so it is left alone. A jump of
+  512 codes after fast falls would start the loop about 2 LSB off, which the acquisition gear takes out.
+  This is a scaling of the one step measured, not a run of its own.
