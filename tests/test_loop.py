@@ -46,6 +46,29 @@ class DeckOptions(unittest.TestCase):
                 self.assertEqual("bypass=1" in options[0], expected)
 
 
+
+class DacStart(unittest.TestCase):
+    def values(self, code):
+        found = {}
+        for line in loop.dac_initial_lines(code, 1.8):
+            self.assertTrue(line.startswith(".ic "))
+            for item in line.split()[1:]:
+                node, value = item.split("=")
+                found[node[2:-1]] = float(value)
+        return found
+
+    def test_lines_and_driver_inputs_at_the_code(self):
+        values = self.values(1040)
+        self.assertEqual(len(values), 2 * len(loop.DAC_LINES))
+        self.assertEqual((values["t31"], values["t32"], values["d4"], values["d0"]), (1.8, 0.0, 1.8, 0.0))
+        for line in loop.DAC_LINES:
+            self.assertEqual(values[line] + values[f"{line}_n"], 1.8)
+
+    def test_binary_bits_in_order(self):
+        values = self.values(1035)
+        self.assertEqual([values[f"d{bit}"] for bit in range(5)], [1.8, 1.8, 0.0, 1.8, 0.0])
+        self.assertEqual(sum(values[f"t{k}"] > 0 for k in range(63)), 32)
+
 def ring_table(phases, gain=0.9, settled=(-0.05, -0.06, -0.04), short=0.35, band=2, node_offset=0.02):
     """Three ring nodes as raised cosines with their plates as gain * node + offset, the plates of every node
     that starts high short by the given voltage, and dco_out as the first node."""
