@@ -345,5 +345,5 @@ corner. A fresh clone of b392caa, before the cal muxes changed, read 14.2 ps at 
      reads 17 ones for a gain of 0.85 to 1.05 of the measured one.
 - Kept: the settling run is 140 cycles, so that a lock from cycle 64 is followed by 64 held cycles and 12 to
   spare. The held cycles then read 76, 108 and 76 at tt, slow and fast. The acquisition time is judged by
-  lock_by_60, which misses at tt and fast and stays in signoff/pending. The longer run costs about 190 CPU-s
+  lock_by_60, which misses at tt and fast and stays in signoff/pending. The longer run costs about 180 CPU-s
   a corner more than 110 cycles did with bypass off.
