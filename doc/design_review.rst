@@ -6,7 +6,7 @@ the plan and worked concrete cases through it by hand and with short cycle model
 reading of the plan brought four more cases (R1 to R4). The first transistor loop was then read as a design
 review would read it, with short runs of the DCO bench outside the sign-off corners, and the plan changed
 again (cases 10 to 20). The benches and the model found a few more faults while the loop was built (B1 to
-B11). Each row keeps the failing case, its severity, the fix, and the test or run that covers it now. A case
+B11, and B12 and B13 on the low-noise tuning path). Each row keeps the failing case, its severity, the fix, and the test or run that covers it now. A case
 whose run does not exist yet says so, and the open ones stand in signoff/pending. The release candidate's
 logic, flow and CI were then read again, and the lean logic answers cases 26 to 33.
 
@@ -690,3 +690,25 @@ Design-time figures name the command that gave them, run on the merged netlists 
        ``dco_rise_fall`` (reach bench at slow with -40 °C; tests/test_dco.py). Design-time ``signoff sim
        signoff/ligclk.toml reach --corner slow``: reach 5.00 %, sn peak 472 mV, sp dip 294 mV, rise against
        fall +1.2 %.
+   * - B12
+     - On the scaled DCO every settling run locked about 475 kHz below its preset (4.6 LSB at tt), so lock
+       came late at every corner. The logic's bridges hold the DAC at code 0 in the operating point, and
+       the step to the preset code lifted the filtered unary line by 0.27 mV, which its 15 µs time
+       constant kept through the run.
+     - high
+     - The settling run and the slices start with every DAC line and its driver's input at the logic's
+       first code in the operating point. Device bypass is off in every lock deck, since in a deck with a
+       binary cell toggling it pumped the same line by 0.1 mV a microsecond.
+     - tests/test_loop.py (DacStart, DeckOptions). Design-time ``signoff sim signoff/ligclk.toml loop
+       --corner tt,slow,fast`` at 68a3a28: lock codes 1041.0, 1308.1 and 1114.3 against presets 1040, 1308
+       and 1113; doc/failures/behav.md, section Settling run started 4.6 LSB from its own lock.
+   * - B13
+     - With the start mended, lock is asserted from cycle 64 at tt and fast, because the first 32-cycle
+       block holds 19 ones against the lock detector's 18, and a 110-cycle run left 46 held cycles.
+     - medium
+     - The settling run is 140 cycles, so that 64 held cycles follow a lock at cycle 64. The acquisition
+       time stays judged by ``lock_by_60``, which misses at tt and fast and is listed in signoff/pending
+       with three attempts.
+     - Rows ``lock_tt``, ``lock`` and ``lock_by_60``. Design-time lock runs at 68a3a28: 76, 108 and 76
+       held cycles, lock from cycles 64, 32 and 64; doc/failures/behav.md, section Lock asserted at
+       cycle 64 at tt and fast.

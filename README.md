@@ -37,61 +37,64 @@ without them. Model figures come from the phase-domain model with parameters tha
 same corner, t_lsb and the offset on the extracted detector. Corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V,
 125 °C, high resistors and capacitors) and fast (ff, 1.89 V, −40 °C, low).
 
-The figures below come from CI's `signoff run` on a clean clone of commit e4c3a96 (2026-12-22, run under
-`taskset -c 0,1` so that it had two cores), except where the last column names another run. Its report
-(build/signoff/ligclk/report.json) is the record. That run ended SIGNOFF OPEN for the main configuration,
-with tie_pp, agreement, jitter_rms and ramp_lock_held failing and listed in signoff/pending, and SIGNOFF PASS
-for the detector, and CI exited 0.
+The figures below come from CI's `signoff run` on a clean clone of commit 1ae78a3 (2026-12-22, eight cores),
+except where the last column names another run. Its report (build/signoff/ligclk/report.json) is the record.
+That run ended SIGNOFF OPEN for the main configuration, with agreement and lock_by_60 failing and listed in
+signoff/pending, and SIGNOFF PASS for the detector, and CI exited 0.
 
 | Figure | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
-| DCO lowest frequency (band 15, code 0) | ≤ 700 MHz | 411 | 275 | 624 | schematic, `bench/dco.py` |
-| DCO highest frequency (band 0, full code) | ≥ 900 MHz | 1423 | 1094 | 1907 | schematic, `bench/dco.py` |
-| Least band overlap | ≥ 25 % | 49.7 | 39.4 | 58.3 | schematic, `bench/dco.py` |
-| DCO gain at 800 MHz | (plan 78 to 95 kHz) | 98.7 kHz | 85.1 kHz | 102.8 kHz | schematic, `bench/dco.py` |
-| Drift of the 800 MHz band, −40 or 125 °C against 27 °C | (stretch 1.8 %) | 2.35 % | 2.63 % | 6.82 % | schematic, `bench/dco.py` |
-| Drift budget F/2 − D − S/2 − 1.8 % | ≥ 0 | +3.53 % | +0.22 % | +1.50 % | schematic, `bench/dco.py` |
+| DCO lowest frequency (band 15, code 0) | ≤ 700 MHz | 400 | 280 | 594 | schematic, `bench/dco.py` |
+| DCO highest frequency (band 0, full code) | ≥ 900 MHz | 1376 | 1077 | 1923 | schematic, `bench/dco.py` |
+| Least band overlap | ≥ 25 % | 58.2 | 51.7 | 62.8 | schematic, `bench/dco.py` |
+| DCO gain at 800 MHz | (plan 78 to 95 kHz) | 105.9 kHz | 96.6 kHz | 109.2 kHz | schematic, `bench/dco.py` |
+| Drift of the 800 MHz band, −40 or 125 °C against 27 °C | (stretch 1.8 %) | 0.87 % | 3.54 % | 5.70 % | schematic, `bench/dco.py` |
+| Drift budget F/2 − D − S/2 − 1.8 % | ≥ 0 | +6.58 % | +1.75 % | +3.81 % | schematic, `bench/dco.py` |
 | Reach rows, 900 / 700 / 800 MHz at −40 and 125 °C | ≥ 0 | met | met | met | schematic, `bench/dco.py --reach` |
-| Ring current for 10 mV between vsso and vssa | ±0.5 % | −0.026 % | −0.028 % | −0.025 % | schematic, `bench/line_return.py` (−8.8, −8.2 and −9.6 % with the lines on vssa) |
+| Ring current for 10 mV between vsso and vssa | ±0.5 % | −0.037 % | −0.040 % | −0.035 % | schematic, `bench/line_return.py` (−3.21, −3.10 and −3.37 % with the lines on vssa) |
 | t_lsb, detector sign-off (row t_lsb_extracted) | 50 to 55 ps | 51.39 ps | 53.66 ps | 51.14 ps | extracted detector, `bench/detector.py --no-trim` in `signoff run signoff/detector.toml` |
-| t_lsb after the trim run, nominal | 50 to 55 ps | 50.53 ps | 52.36 ps | 52.88 ps | extracted detector, `bench/detector.py` |
-| Static phase error after the 32-cycle trim, mean ± 3σ of 10 samples | ±25 ps | −0.33, +9.56 ps | +0.85, +9.35 ps | −1.42, +8.42 ps | extracted detector, `bench/detector.py`; nominal 4.44, 5.30 and 5.29 ps; before the trim −28.9/+37.1, −37.6/+47.8 and −22.9/+27.9 ps |
+| t_lsb after the trim run, nominal | 50 to 55 ps | 50.80 ps | 52.36 ps | 52.87 ps | extracted detector, `bench/detector.py` |
+| Static phase error after the 32-cycle trim, mean ± 3σ of 10 samples | ±25 ps | −1.97, +9.30 ps | −1.12, +7.75 ps | −3.33, +7.86 ps | extracted detector, `bench/detector.py`; nominal 4.64, 5.30 and 5.31 ps; before the trim −9.14/+30.43, −15.98/+41.88 and −7.79/+23.38 ps |
 | Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 499 ps | 267 ps | extracted comparator and flop, `bench/comp.py` (614 ps at ss, 1.71 V, −40 °C) |
 | b settled before the next rising edge | ≥ 8 ns | 8.65 ns | 8.19 ns | 8.98 ns | same run (8.15 ns at ss, 1.71 V, −40 °C) |
 | PFD reset pulse | ≥ 100 ps | 247 ps | 317 ps | 199 ps | extracted PFD, `bench/pfd.py` |
 | PFD hold release, UP − DN | −350 to −250 ps | −291.8 ps | −289.2 ps | −293.9 ps | same run |
-| Lock asserted from cycle (settling run) | ≤ 60 | 32 | 32 | 32 | extracted detector with the fitted oscillator, `bench/loop.py` |
-| Held cycles in lock (`lock_tt`, `lock`), 110 cycles | ≥ 64 | 78 | 78 | 78 | settling run of `bench/loop.py` |
+| Lock asserted from cycle (settling run) | ≤ 60 | 64 (not met) | 32 | 64 (not met) | extracted detector with the fitted oscillator, `bench/loop.py` |
+| Held cycles in lock (`lock_tt`, `lock`), 140 cycles | ≥ 64 | 76 | 108 | 76 | settling run of `bench/loop.py` |
 | Count of N in every slice cycle | 16 | 16 | 16 | 16 | slice of `bench/loop.py`, every block on transistors, the detector extracted |
 | Correction sign, reference 40 ps early | +1 | +1 | +1 | +1 | second slice of `bench/loop.py` |
-| TIE, peak to peak | ≤ 30 ps | 34.3 ps (not met) | 11.4 ps | 24.3 ps | slice on ideal pins at 50 steps a DCO cycle, started from the settled ring |
-| Reference spur | ≤ −35 dBc | −62.8 dBc | −59.9 dBc | −67.0 dBc | same slice |
-| Power at 800 MHz into 200 fF | ≤ 14 mW | 4.87 mW | 4.46 mW | 5.43 mW | analog from the slice, logic 1.23 mW from the routed record (flow/routed.txt); the row is judged at tt |
-| Model against transistors, 40 ps step | ≤ 20 % | 34.7 % (not met) | 23.7 % (not met) | 19.0 % | the settling run against the model with the parameters that the loop bench measures at its corner |
-| Integrated jitter, 10 kHz to 25 MHz, estimate from device noise | ≤ 15 ps | 37.1 ps (not met) | 35.9 ps (not met) | 38.5 ps (not met) | model, `bench/model.py` |
-| Bias block's share of that jitter | ≤ 3 ps | 1.12 ps | 1.00 ps | 1.53 ps | model, `bench/model.py` |
-| Cold start, worst of N = 14, 16, 18 | ≤ 20 µs | 14.96 µs | 15.12 µs | 12.52 µs | model, `bench/model.py` |
-| Temperature ramp in lock, −40 to 125 °C and back | lock held | held | held | lost (not met) | model, `bench/model.py` |
+| TIE, peak to peak | ≤ 30 ps | 19.7 ps | 11.6 ps | 25.2 ps | slice on ideal pins at 50 steps a DCO cycle, started from the settled ring |
+| Reference spur | ≤ −35 dBc | −61.1 dBc | −63.4 dBc | −57.2 dBc | same slice |
+| Power at 800 MHz into 200 fF | ≤ 14 mW | 6.19 mW | 5.52 mW | 7.14 mW | analog from the slice, logic 1.23 mW from the routed record (flow/routed.txt); the row is judged at tt |
+| Model against transistors, 40 ps step | ≤ 20 % | 5.16 % | 43.58 % (not met) | 4.59 % | the settling run against the model with the parameters that the loop bench measures at its corner |
+| Integrated jitter, 10 kHz to 25 MHz, estimate from device noise | ≤ 15 ps | 12.04 ps | 13.07 ps | 11.70 ps | model, `bench/model.py` (stretch 12 ps met at fast only) |
+| Bias block's share of that jitter | ≤ 3 ps | 1.15 ps | 1.09 ps | 1.36 ps | model, `bench/model.py` |
+| Cold start, worst of N = 14, 16, 18 | ≤ 20 µs | 15.08 µs | 15.10 µs | 12.64 µs | model, `bench/model.py` |
+| Temperature ramp in lock, −40 to 125 °C and back | lock held | held | held | held (relock_req raised) | model, `bench/model.py` |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model, `bench/rtl/run.py` |
 | Bits of band, cal_fail, lock and relock_req not driven by a flop | 0 | 0 | | | logic synthesised by Yosys on the kit's cells, `bench/rtl/run.py` |
 | Logic slack at the slow and fast Liberty corners, 5 % derate | ≥ 0 ns | 0.245 ns, 0.137 ns | | | routed logic, bench `flow` (removal at a reset pin; setup 2.131 and 4.616 ns) |
 | Routing DRC, antenna, max slew and max capacitance violations, unconstrained endpoints | 0 | 0 | | | routed logic, bench `flow` |
 | Logic power and area at 50 MHz | ≤ 1.5 mW | 1.23 mW, 51 905 µm² | | | routed logic at the tt library with the tracking run's activity, bench `flow`, equal to flow/routed.txt |
 
-The model's agreement misses at tt and slow. With the bits and codes equal in the model and the transistors,
-what is left is the oscillator's phase steps when the DAC's binary cells switch, which the model has no term
-for (doc/failures/model.md). TIE misses at tt. The 32-cycle trim reads the same o as the 256-cycle count at
-every nominal corner (o = 0), but the settling run starts from the integrator state that the trim run leaves,
-and with the new state the tt slice starts at another point of the loop's pattern near the DAC's carry at code
-768. The same lock run with the 256-cycle trim read 24.52 ps at tt (doc/failures/offset_trim.md). The jitter
-estimate in the table is that of the first tuning path. With every source counted (the DAC's lines and every
-resistor), that path read 38.6, 39.6 and 40.2 ps. The degenerated tuning path, the DCO scaled by 2.5 and the
-filtered unary line of the DAC read 12.04, 13.07 and 11.70 ps at tt, slow and fast in design-time model
-bench runs (`signoff sim signoff/ligclk.toml model`), spread over the pfet diode (5.1 to 5.6 ps), the nfet
-diode and n-side starving devices (3.8 to 4.7 ps each), the DAC's cells (3.8 to 4.6 ps), the pfet copy, the
-base source and the modulator's quantisation (doc/failures/dco.md). The kit's res_high_po has no flicker
-model, so the degeneration resistors add thermal noise only in these estimates. The lock run at tt on the new
-DCO missed lock (signoff/pending). signoff/pending lists every row that is not met or not built, with its reason.
+The model's agreement misses at slow, where the transistors' phase error stays between 12 and 19 ps from the
+sixth to the twelfth cycle after the step while the model's falls to 0. The model has no term for the
+oscillator's phase steps when the DAC's cells switch or for the carries into the unary cells
+(doc/failures/model.md). Lock is asserted from cycle 64 at tt and fast, because the first 32-cycle block of
+the settling run holds one 1 more than the lock detector allows. The settling run is 140 cycles, so that the
+held cycles still show 64 cycles of lock after it, and lock_by_60 stays in signoff/pending
+(doc/failures/behav.md). The settling run and the slices start with the DAC at the logic's first code in the
+operating point, since a step from code 0 leaves its charge on the DAC's filtered unary line for the whole
+run.
+
+The jitter rows come from the degenerated tuning path, with the DCO scaled by 2.5 and the DAC's unary line
+filtered. With every source counted (the DAC's lines and every resistor), the first tuning path read 38.6,
+39.6 and 40.2 ps. The new path's jitter is spread over the pfet diode (5.1 to 5.6 ps), the nfet diode and the
+n-side starving devices (3.8 to 4.7 ps each), the DAC's cells (3.8 to 4.6 ps), the pfet copy, the base source
+and the modulator's quantisation (doc/failures/dco.md). The kit's res_high_po has no flicker model, so the
+degeneration resistors add thermal noise only in these estimates. doc/plots/phase_noise.png shows the noise by
+source at slow, the worst corner, from the design-time model bench run of 54f81b2, which read the same 13.07 ps
+as CI. signoff/pending lists every row that is not met or not built, with its reason.
 
 The lean logic (see Logic) draws 1.23 mW routed, 0.357 mW of it in the clock tree, against 3.53 mW before, and
 0.59 mW synthesised without a clock tree (design-time `make logic-power`). The 32-cycle trim brought the
@@ -100,8 +103,10 @@ detector bench's 33 runs from 91 to 34 CPU-minutes.
 CI prints its wall and CPU minutes on its last lines (`ci_wall_minutes`, `ci_cpu_minutes`). Every run starts
 at once. The lock runs and the flow keep their priority while the other long benches run niced, and the
 detector's runs take one core each from a pool of as many slots as the cores the process may use. The run
-above took 107 minutes and 212.7 CPU-minutes on two cores, within CI's 120 minutes but over the 150
-CPU-minutes that the project allows (`ci_cpu`, pending). Its parts:
+above took 26 minutes and 161.0 CPU-minutes on eight cores, over the 150 CPU-minutes that the project allows
+(`ci_cpu`, pending). Its three lock runs took 80.1 CPU-minutes of ngspice time (the `total_cpu_s` that each
+prints), with 140-cycle settling runs and no device bypass. It was not timed on two cores. CI of e4c3a96 took
+107 minutes and 212.7 CPU-minutes under `taskset -c 0,1`, and its parts were:
 
 | Part | CPU-minutes in CI | Alone, one bench at a time |
 |---|---|---|
@@ -193,8 +198,10 @@ transistor run would take hours a corner.
   frequency over whole fb cycles rescales the fitted table and whose end state starts the slices.
 - The settling run has every block on transistors except the DCO and dividers, which are the behavioural
   oscillator fitted at that corner. The logic joins through d_cosim behind kit inverters. The reference, 40 ps
-  early, arrives through 50 Ω and a 1 pF pad. It runs 110 reference cycles and gives `held_cycles` (a cycle
-  counts only with lock asserted in it and the phase within 30 ps) and `lock_cycle`.
+  early, arrives through 50 Ω and a 1 pF pad. The DAC's lines start at the preset code in the operating
+  point, since a step from code 0 would leave a charge on the filtered unary line for the whole run. It runs
+  140 reference cycles and gives `held_cycles` (a cycle counts only with lock asserted in it and the phase
+  within 30 ps) and `lock_cycle`.
 - Two slices with every block on transistors start from the settling run's end: the detector's nodes from the
   settling run, the ring's from the DCO run, the filter's integral, residue, last bit, code and lock history
   deposited into the logic. The first gives the count of N in every cycle, TIE against the ideal period,

@@ -63,29 +63,28 @@ The source column says what each figure was simulated on.
 - An RTL figure comes from the logic in Icarus around the model.
 
 Unless the run column says otherwise, a figure comes from CI's `signoff run signoff/ligclk.toml` on a clean
-clone of commit e4c3a96 (2026-12-22, under `taskset -c 0,1` on two cores), whose report
-(build/signoff/ligclk/report.json) is the record. That run ended SIGNOFF OPEN, with every failing row listed in
-signoff/pending. The row t_lsb_extracted comes from `signoff run signoff/detector.toml` on the same clone. A
-stretch row is printed and gates nothing.
+clone of commit 1ae78a3 (2026-12-22, eight cores), whose report (build/signoff/ligclk/report.json) is the
+record. That run ended SIGNOFF OPEN, with every failing row listed in signoff/pending. The row t_lsb_extracted
+comes from `signoff run signoff/detector.toml` on the same clone. A stretch row is printed and gates nothing.
 
 | Row | Figure | Limit | tt | slow | fast | Result | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| range_low | Lowest DCO frequency, band 15 at code 0 | ≤ 700 MHz | 411 | 275 | 624 | met | schematic | `bench/dco.py` |
-| range_high | Highest DCO frequency, band 0 at full code | ≥ 900 MHz | 1423 | 1094 | 1907 | met | schematic | `bench/dco.py` |
-| band_overlap | Least overlap of adjacent bands, share of a band's fine range | ≥ 25 % | 49.7 | 39.4 | 58.3 | met | schematic | `bench/dco.py` |
-| static_error | Static phase error after the 32-cycle trim, mean ± 3σ of 10 mismatch samples | ±25 ps | −0.33, +9.56 | +0.85, +9.35 | −1.42, +8.42 | met | extracted | `bench/detector.py` (nominal 4.44, 5.30, 5.29 ps) |
-| static_error_untrimmed | Static phase error before trim, mean ± 3σ of 10 samples | printed only | −28.93, +37.13 | −37.62, +47.78 | −22.90, +27.85 | printed | extracted | `bench/detector.py` |
+| range_low | Lowest DCO frequency, band 15 at code 0 | ≤ 700 MHz | 400 | 280 | 594 | met | schematic | `bench/dco.py` |
+| range_high | Highest DCO frequency, band 0 at full code | ≥ 900 MHz | 1376 | 1077 | 1923 | met | schematic | `bench/dco.py` |
+| band_overlap | Least overlap of adjacent bands, share of a band's fine range | ≥ 25 % | 58.2 | 51.7 | 62.8 | met | schematic | `bench/dco.py` |
+| static_error | Static phase error after the 32-cycle trim, mean ± 3σ of 10 mismatch samples | ±25 ps | −1.97, +9.30 | −1.12, +7.75 | −3.33, +7.86 | met | extracted | `bench/detector.py` (nominal 4.64, 5.30, 5.31 ps) |
+| static_error_untrimmed | Static phase error before trim, mean ± 3σ of 10 samples | printed only | −9.14, +30.43 | −15.98, +41.88 | −7.79, +23.38 | printed | extracted | `bench/detector.py` |
 | t_lsb_extracted | Phase error that one bit of feedback charge balances | 50 to 55 ps | 51.39 | 53.66 | 51.14 | met | extracted | `bench/detector.py --no-trim` in `signoff run signoff/detector.toml` |
-| lock_tt | Held cycles of the settling run (lock asserted, \|error\| ≤ 30 ps), 110 cycles | ≥ 64 | 78 | tt only | tt only | met | extracted, with the oscillator and dividers behavioural and fitted at the corner | settling run of `bench/loop.py` |
-| lock | Held cycles of the settling run | ≥ 64 | 78 | 78 | 78 | met | as lock_tt | settling run of `bench/loop.py` |
-| tie_pp | Deterministic jitter, TIE peak to peak in tracking at 800 MHz | ≤ 30 ps | **34.3** | 11.4 | 24.3 | **not met** at tt | extracted, every block on transistors | slices of `bench/loop.py --ideal-pins --slice-steps 50` |
-| ref_spur | Reference spur at 50 MHz offset | ≤ −35 dBc | −62.8 | −59.9 | −67.0 | met | extracted, every block on transistors | same slices |
-| ref_spur_stretch | Reference spur, stretch | ≤ −42 dBc | −62.8 | −59.9 | −67.0 | met (stretch) | extracted | same slices |
-| power | Power at 800 MHz into 200 fF, logic included | ≤ 14 mW at tt | 4.87 mW | (4.46 mW) | (5.43 mW) | met | extracted for the analog blocks, the logic from its routed record (below) | first slice of `bench/loop.py` and flow/routed.txt |
-| agreement | Model against transistors, response to a 40 ps phase step | ≤ 20 % | **34.7 %** | **23.7 %** | 19.0 % | **not met** at tt and slow | model and extracted detector | settling run of `bench/loop.py` against the model with the parameters it measures at the corner |
-| jitter_rms | Integrated rms jitter, 10 kHz to 25 MHz at 800 MHz, estimate from device noise | ≤ 15 ps | **37.1** | **35.9** | **38.5** | **not met** | model | `bench/model.py` |
-| jitter_rms_stretch | Integrated rms jitter, stretch | ≤ 12 ps | 37.1 | 35.9 | 38.5 | not met (stretch) | model | `bench/model.py` |
-| cold_start | Cold start from reset to a phase error within 30 ps, worst of N = 14, 16, 18 | ≤ 20 µs | 14.96 µs | 15.12 µs | 12.52 µs | met | model | `bench/model.py` |
+| lock_tt | Held cycles of the settling run (lock asserted, \|error\| ≤ 30 ps), 140 cycles | ≥ 64 | 76 | tt only | tt only | met | extracted, with the oscillator and dividers behavioural and fitted at the corner | settling run of `bench/loop.py` |
+| lock | Held cycles of the settling run | ≥ 64 | 76 | 108 | 76 | met | as lock_tt | settling run of `bench/loop.py` |
+| tie_pp | Deterministic jitter, TIE peak to peak in tracking at 800 MHz | ≤ 30 ps | 19.7 | 11.6 | 25.2 | met | extracted, every block on transistors | slices of `bench/loop.py --ideal-pins --slice-steps 50` |
+| ref_spur | Reference spur at 50 MHz offset | ≤ −35 dBc | −61.1 | −63.4 | −57.2 | met | extracted, every block on transistors | same slices |
+| ref_spur_stretch | Reference spur, stretch | ≤ −42 dBc | −61.1 | −63.4 | −57.2 | met (stretch) | extracted | same slices |
+| power | Power at 800 MHz into 200 fF, logic included | ≤ 14 mW at tt | 6.19 mW | (5.52 mW) | (7.14 mW) | met | extracted for the analog blocks, the logic from its routed record (below) | first slice of `bench/loop.py` and flow/routed.txt |
+| agreement | Model against transistors, response to a 40 ps phase step | ≤ 20 % | 5.16 % | **43.58 %** | 4.59 % | **not met** at slow | model and extracted detector | settling run of `bench/loop.py` against the model with the parameters it measures at the corner |
+| jitter_rms | Integrated rms jitter, 10 kHz to 25 MHz at 800 MHz, estimate from device noise | ≤ 15 ps | 12.04 | 13.07 | 11.70 | met | model | `bench/model.py` |
+| jitter_rms_stretch | Integrated rms jitter, stretch | ≤ 12 ps | 12.04 | 13.07 | 11.70 | not met at tt and slow (stretch) | model | `bench/model.py` |
+| cold_start | Cold start from reset to a phase error within 30 ps, worst of N = 14, 16, 18 | ≤ 20 µs | 15.08 µs | 15.10 µs | 12.64 µs | met | model | `bench/model.py` |
 | logic_bench | Failures of the self-checking logic bench, calibration failure, bias-wait and read-back cases included | 0 | 0 | no corner | no corner | met | RTL | `bench/rtl/run.py --figures` |
 | logic_reset | Output bits unknown after reset in Icarus | 0 | 0 | no corner | no corner | met | RTL | the same run |
 | logic_registered_outputs | Bits of band, cal_fail, lock and relock_req not driven directly by a flop | 0 | 0 | no corner | no corner | met | synthesised logic (Yosys, kit cells) | the same run |
@@ -101,19 +100,17 @@ Notes on the rows:
   legs, which calibration sees and operation does not, and the error read −31.0 and +28.0 ps at slow.
 - tie_pp is read from ten-cycle slices that start from a settled ring. The slices run on ideal pins at 50
   steps a DCO cycle for CPU time.
-- agreement misses at tt and slow. With the bits and codes equal in both, the difference left is the
-  oscillator's phase steps when the DAC's binary cells switch, which the model has no term for.
+- agreement misses at slow, where the transistors' phase error stays between 12 and 19 ps from the sixth to
+  the twelfth cycle after the step while the model's falls to 0. The model has no term for the oscillator's
+  phase steps when the DAC's cells switch.
+- lock is asserted from cycle 64 at tt and fast, because the first 32-cycle block of the settling run holds
+  19 ones against the lock detector's 18. The settling run is 140 cycles, so the held cycles show 64 cycles
+  of lock after that. The settling run and the slices start with the DAC at the logic's first code.
 - jitter_rms is an estimate from `.noise` at the ring's cycle bias points and the other blocks' operating
   points, because ngspice has no periodic noise analysis and its devices are silent in transient. The
-  figures in the table are those of the first tuning path; counted with the DAC's lines and every resistor
-  they were 38.6, 39.6 and 40.2 ps. The degenerated and scaled tuning path reads 12.04, 13.07 and 11.70 ps at
-  tt, slow and fast in design-time model bench runs. The kit's res_high_po has no flicker model, so its
-  resistors add only thermal noise to this estimate.
-- tie_pp and agreement moved with the 32-cycle trim. CI of 1f0af92, with the 256-cycle trim, read tie_pp
-  24.5, 12.3 and 26.9 ps and agreement 30.7, 16.5 and 18.8 % at tt, slow and fast, and a design-time lock run at
-  tt on the lean logic with the 256-cycle trim read the same 24.52 ps and 30.67 %. Both trims read o = 0, but
-  the settling run starts from the integrator state that the trim run leaves (doc/failures/offset_trim.md).
-  Both rows stand in signoff/pending.
+  figures are those of the degenerated tuning path with the DCO scaled by 2.5. The first tuning path read
+  38.6, 39.6 and 40.2 ps with the DAC's lines and every resistor counted. The kit's res_high_po has no
+  flicker model, so its resistors add only thermal noise to this estimate.
 - power is judged at tt alone, and the slow and fast figures are printed. It was measured on ideal pins, with
   the lean logic's routed 1.23 mW from flow/routed.txt. With the earlier logic's 3.53 mW it read 7.17 mW.
 
@@ -121,26 +118,29 @@ The project's own rows that a user needs, from the same runs:
 
 | Figure | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
-| DCO gain at 800 MHz | (plan 78 to 95 kHz) | 98.7 kHz | 85.1 kHz | 102.8 kHz | schematic | `bench/dco.py` |
-| Drift of the 800 MHz band, −40 or 125 °C against 27 °C | (stretch 1.8 %) | 2.35 % | 2.63 % | 6.82 % | schematic | `bench/dco.py` |
-| Drift budget F/2 − D − S/2 − 1.8 % | ≥ 0 | +3.53 % | +0.22 % | +1.50 % | schematic | `bench/dco.py` |
-| Reach of 900, 700 and 800 MHz at −40 and 125 °C | ≥ 0 | met | met | met | schematic | `bench/dco.py --reach` |
-| t_lsb after the trim run | 50 to 55 ps | 50.53 ps | 52.36 ps | 52.88 ps | extracted | `bench/detector.py`, nominal |
+| DCO gain at 800 MHz | (plan 78 to 95 kHz) | 105.9 kHz | 96.6 kHz | 109.2 kHz | schematic | `bench/dco.py` |
+| Drift of the 800 MHz band, −40 or 125 °C against 27 °C | (stretch 1.8 %) | 0.87 % | 3.54 % | 5.70 % | schematic | `bench/dco.py` |
+| Drift budget F/2 − D − S/2 − 1.8 % | ≥ 0 | +6.58 % | +1.75 % | +3.81 % | schematic | `bench/dco.py` |
+| Reach of 900, 700 and 800 MHz at −40 and 125 °C | ≥ 0 | met | met | met | schematic | `bench/dco.py --reach` (least 5.00 % for 900 MHz at slow and −40 °C) |
+| t_lsb after the trim run | 50 to 55 ps | 50.80 ps | 52.36 ps | 52.87 ps | extracted | `bench/detector.py`, nominal |
 | Comparator decision for 1 mV | ≤ 1000 ps | 363 ps | 499 ps | 267 ps | extracted | `bench/comp.py` (614 ps at ss, 1.71 V, −40 °C) |
 | b settled before the next rising reference edge | ≥ 8 ns | 8.65 ns | 8.19 ns | 8.98 ns | extracted | `bench/comp.py` (8.15 ns at ss, 1.71 V, −40 °C) |
 | PFD reset pulse | ≥ 100 ps | 247 ps | 317 ps | 199 ps | extracted | `bench/pfd.py` |
-| Ring current for 10 mV between vsso and vssa, code 1024 | ±0.5 % | −0.026 % | −0.028 % | −0.025 % | schematic | `bench/line_return.py` |
-| Bias block's share of the integrated jitter | ≤ 3 ps | 1.12 ps | 1.00 ps | 1.53 ps | model | `bench/model.py` |
-| Lock asserted from cycle, settling run | ≤ 60 | 32 | 32 | 32 | extracted, oscillator fitted | `bench/loop.py` |
+| Ring current for 10 mV between vsso and vssa, code 1024 | ±0.5 % | −0.037 % | −0.040 % | −0.035 % | schematic | `bench/line_return.py` |
+| Bias block's share of the integrated jitter | ≤ 3 ps | 1.15 ps | 1.09 ps | 1.36 ps | model | `bench/model.py` |
+| Crossover of the acquisition gear, with the measured gains | ≤ 3 MHz | 2.40 MHz | 2.24 MHz | 2.34 MHz | model | `bench/model.py` |
+| Lock asserted from cycle, settling run | ≤ 60 | **64** | 32 | **64** | extracted, oscillator fitted | `bench/loop.py`; not met at tt and fast (signoff/pending) |
 | Count of N in every slice cycle | 16 | 16 | 16 | 16 | extracted, every block on transistors | `bench/loop.py` |
 | Correction sign, reference 40 ps early | +1 | +1 | +1 | +1 | extracted, every block on transistors | `bench/loop.py` |
-| Temperature ramp in lock, −40 to 125 °C and back | lock held | held | held | **lost (not met)** | model | `bench/model.py` |
+| Temperature ramp in lock, −40 to 125 °C and back | lock held | held | held | held, relock_req raised | model | `bench/model.py` |
 | Logic power at 50 MHz, synthesised netlist on the tt library, no wires or clock tree | (budget 1.5 mW) | 0.5915 mW | | | RTL netlist | design-time `make logic-power` (`bench/rtl/power.py`) |
 
-Outside the three corners, `make crossings` ran each block's shortest bench at five crossings of the ranges,
-on the schematics and before the detector was drawn (doc/results/crossings.md). There the DCO's drift budget
-is missed at ff, 1.89 V, −40 °C with high resistors and capacitors (−5.47 %), and t_lsb reads 55.21 ps at ff,
-1.71 V, 125 °C and 56.04 ps at ss, 1.71 V, 125 °C with low resistors and capacitors, against 50 to 55 ps.
+Outside the three corners, `make crossings` ran each block's shortest bench at five crossings of the ranges
+on the schematics (doc/results/crossings.md, runs of 2026-12-22 07:19 to 07:26 UTC, before the lock runs'
+start was mended, which touches no block bench). There the DCO's drift budget is missed at ff, 1.89 V,
+−40 °C with high resistors and capacitors (−4.24 %), the DAC's least step reads −0.0008 LSB at ff, 1.89 V,
+125 °C, and the detector's schematic reads t_lsb 45.9 ps at ss, 1.71 V, −40 °C and 46.46 ps at ff, 1.89 V, −40 °C
+with high resistors and capacitors, against 50 to 55 ps. All of these stand in signoff/pending (corner_crossings).
 
 ## Pins and supplies
 
