@@ -657,8 +657,9 @@ Design-time figures name the command that gave them, run on the merged netlists 
        model, so the resistors add thermal noise only in these estimates.
      - Rows ``jitter_rms`` and ``jitter_bias``, with the jitter of every device group printed by the model
        bench (tests/test_model_bench.py, Groups and JitterFigures). Design-time ``signoff sim
-       signoff/ligclk.toml model``: 12.04, 13.07 and 11.70 ps at tt, slow and fast. doc/failures/dco.md,
-       sections Degenerated and scaled tuning path and Jitter of the new tuning path.
+       signoff/ligclk.toml model``: 12.04, 13.07 and 11.70 ps at tt, slow and fast, and the same in CI on a
+       clean clone of 1ae78a3. doc/failures/dco.md, sections Degenerated and scaled tuning path and Jitter of
+       the new tuning path.
    * - 36
      - The committed phase-noise plot showed typical parameters and 10.5 ps while the model bench measured
        38 to 40 ps.
@@ -680,7 +681,8 @@ Design-time figures name the command that gave them, run on the merged netlists 
      - Row ``bias_wait_cold`` (bench/bias.py, at slow with -40 °C) and ``bias_settle``. On a scratch copy
        at that crossing with the diode degenerated, the old nfet bypass left the line 67.7 % short at the
        end of the wait (design-time bias bench). The merged netlists read 0.148 % (design-time ``signoff sim
-       signoff/ligclk.toml bias --corner slow``). doc/failures/bias.md.
+       signoff/ligclk.toml bias --corner slow``) and the same in CI on a clean clone of 1ae78a3, with
+       bias_settle at 365 to 676 ns. doc/failures/bias.md.
    * - 41
      - 0.3 V under the ring's starving nfets would leave the inverter nfets about 0.24 V of overdrive at
        ss, 1.71 V and -40 °C, and the ring would stop being starved where band 0 must reach 900 MHz.
@@ -689,7 +691,7 @@ Design-time figures name the command that gave them, run on the merged netlists 
      - Rows ``dco_reach_900`` at -40 and 125 °C, ``dco_sn_headroom``, ``dco_sp_headroom`` and
        ``dco_rise_fall`` (reach bench at slow with -40 °C; tests/test_dco.py). Design-time ``signoff sim
        signoff/ligclk.toml reach --corner slow``: reach 5.00 %, sn peak 472 mV, sp dip 294 mV, rise against
-       fall +1.2 %.
+       fall +1.2 %, and the same in CI on a clean clone of 1ae78a3.
    * - B12
      - On the scaled DCO every settling run locked about 475 kHz below its preset (4.6 LSB at tt), so lock
        came late at every corner. The logic's bridges hold the DAC at code 0 in the operating point, and
@@ -701,7 +703,8 @@ Design-time figures name the command that gave them, run on the merged netlists 
        binary cell toggling it pumped the same line by 0.1 mV a microsecond.
      - tests/test_loop.py (DacStart, DeckOptions). Design-time ``signoff sim signoff/ligclk.toml loop
        --corner tt,slow,fast`` at 68a3a28: lock codes 1041.0, 1308.1 and 1114.3 against presets 1040, 1308
-       and 1113; doc/failures/behav.md, section Settling run started 4.6 LSB from its own lock.
+       and 1113, and the same in CI on a clean clone of 1ae78a3; doc/failures/behav.md, section Settling
+       run started 4.6 LSB from its own lock.
    * - B13
      - With the start mended, lock is asserted from cycle 64 at tt and fast, because the first 32-cycle
        block holds 19 ones against the lock detector's 18, and a 110-cycle run left 46 held cycles.
@@ -710,5 +713,5 @@ Design-time figures name the command that gave them, run on the merged netlists 
        time stays judged by ``lock_by_60``, which misses at tt and fast and is listed in signoff/pending
        with three attempts.
      - Rows ``lock_tt``, ``lock`` and ``lock_by_60``. Design-time lock runs at 68a3a28: 76, 108 and 76
-       held cycles, lock from cycles 64, 32 and 64; doc/failures/behav.md, section Lock asserted at
-       cycle 64 at tt and fast.
+       held cycles, lock from cycles 64, 32 and 64, and the same in CI on a clean clone of 1ae78a3;
+       doc/failures/behav.md, section Lock asserted at cycle 64 at tt and fast.
