@@ -389,3 +389,15 @@ The DCO bench at tt was not run on either attempt.
   Slow's margin of 0.22 % leaves no room for more of the beta current at the same band positions. The
   ramp at fast wants either a compensation that separates ff from ss further than the narrow copy does,
   or more tracking rate in the loop.
+
+## Lock rows on the scaled DCO
+
+- Seen: the first lock runs on the scaled DCO locked late at every corner (46, 46 and 14 held cycles at tt,
+  slow and fast, lock from cycles 64, 64 and 96, design-time runs of 54f81b2).
+- Cause and fix: the lock decks started with the DAC at code 0 in the operating point, and the step to the
+  preset code left its charge on the new filtered unary line (doc/failures/behav.md, section Settling run
+  started 4.6 LSB from its own lock). With the DAC started at its code, slow locks from cycle 32.
+- Still missed: lock_by_60 at tt and fast, where the first 32-cycle block holds one 1 too many and lock
+  comes at cycle 64. Three attempts are recorded in doc/failures/behav.md, section Lock asserted at cycle 64
+  at tt and fast, and the row stands in signoff/pending with its best figure, 64 cycles. The settling run is
+  140 cycles, so lock_tt and lock read 76, 108 and 76 held cycles (CI on a clean clone of 1ae78a3).
