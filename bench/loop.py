@@ -27,9 +27,7 @@ F_OUT = N_DIV / T_REF
 PHASE_START = 40e-12          # reference early, so the feedback edge is late
 SIGN_STEP = 40e-12            # the second slice's reference moved this much earlier
 LOCK_LIMIT = 30e-12
-# Lock comes at cycle 32 or, where the first 32-cycle block holds one 1 too many, at 64, and 64 held
-# cycles follow with 12 to spare.
-SETTLE_CYCLES = 140
+SETTLE_CYCLES = 110           # lock by cycle 32 to 36, 64 held cycles and 10 to spare
 SETTLE_STEP = 400e-12         # largest step of the settling run, from the run at half of it
 SLICE_CYCLES = 10
 SLICE_STEPS = 200             # time steps a DCO cycle, for jitter
@@ -60,10 +58,6 @@ IDEAL_PINS = False            # every deck on ideal pins, to compare with the pa
 # ngspice drops trtol to 1 in a deck with an XSPICE device. The lock decks on the transistor detector take
 # the default of 7 back, as the detector bench does.
 TRTOL = 7
-# No deck bypasses devices. Bypassed charges stall the ring's floating band plates, and with the fitted
-# oscillator and one binary cell toggling every reference cycle, bypassed unary sinks pumped the DAC's
-# filtered unary line by 0.1 mV a microsecond (2 LSB of the code), where without bypass it held within 1 uV.
-BYPASS = False
 SLICE_RELEASE = 1e-9          # hold and logic reset in a slice
 SLICE_FIRST_FB = 15e-9        # first fb edge of a slice, so that it starts mid-way in a reference cycle
 PROBE_TAIL = 2e-9
@@ -305,8 +299,10 @@ def deck(kind, corner, header, cells, presets, body, saved, t_stop, t_max, behav
     if oscillator == "dco":
         lines += ["r_b b 0 1meg", "r_lock lock 0 1meg"]
     lines += ["", "* IP", "xtop " + " ".join(ports) + " ligclk", ""]
-    bypass = " bypass=1" if BYPASS and kind == "settling" else ""
-    lines += [f".options method=trap reltol={reltol:g}{bypass}", ""]
+    # No deck bypasses devices. Bypassed charges stall the ring's floating band plates, and with the fitted
+    # oscillator and one binary cell toggling every reference cycle, bypassed unary sinks pumped the DAC's
+    # filtered unary line by 0.1 mV a microsecond, where without bypass it held within 1 uV.
+    lines += [f".options method=trap reltol={reltol:g}", ""]
 
     # stand-ins of the detector keep the trtol of 1 that their charge needs
     trtol = [f"set xtrtol={TRTOL:g}"] if kind != "dco" and not set(behavioural) & set(DETECTOR) else []
@@ -842,7 +838,7 @@ def step_figures(folder, parameters, presets, errors, code_at_target):
 
 
 def main():
-    global TRTOL, BYPASS
+    global TRTOL
     parser = argparse.ArgumentParser(description="Lock run of ligclk at one corner: settling run and slices")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--behavioural", default="", help="comma-separated blocks run as stand-ins (settling run)")
@@ -863,12 +859,11 @@ def main():
     parser.add_argument("--slice-steps", type=int, default=SLICE_STEPS, help=argparse.SUPPRESS)
     parser.add_argument("--ideal-pins", action="store_true", help=argparse.SUPPRESS)
     parser.add_argument("--trtol", type=float, default=TRTOL, help=argparse.SUPPRESS)
-    parser.add_argument("--bypass", type=int, choices=[0, 1], default=int(BYPASS), help=argparse.SUPPRESS)
     arguments = parser.parse_args()
 
     corner = spice.corner(arguments.corner)
-    TRTOL, BYPASS = arguments.trtol, bool(arguments.bypass)
-    print(f"# trtol {TRTOL:g} in the decks with XSPICE devices, device bypass {'on' if BYPASS else 'off'} in the settling run")
+    TRTOL = arguments.trtol
+    print(f"# trtol {TRTOL:g} in the decks with XSPICE devices")
     if arguments.ideal_pins:
         global IDEAL_PINS
         IDEAL_PINS = True

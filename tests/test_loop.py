@@ -38,12 +38,12 @@ class DeckOptions(unittest.TestCase):
     def test_ring_deck_keeps_its_own_trtol(self):
         self.assertFalse(any("xtrtol" in line for line in self.control(self.deck("dco"))))
 
-    def test_bypass_in_the_settling_run_alone(self):
-        for kind, expected in (("settling", loop.BYPASS), ("slice", False), ("dco", False)):
+    def test_no_deck_bypasses_devices(self):
+        for kind in ("settling", "slice", "dco"):
             with self.subTest(kind):
                 options = [line for line in self.deck(kind).splitlines() if line.startswith(".options")]
                 self.assertEqual(len(options), 1)
-                self.assertEqual("bypass=1" in options[0], expected)
+                self.assertNotIn("bypass", options[0])
 
 
 
