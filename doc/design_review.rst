@@ -703,15 +703,16 @@ Design-time figures name the command that gave them, run on the merged netlists 
        binary cell toggling it pumped the same line by 0.1 mV a microsecond.
      - tests/test_loop.py (DacStart, DeckOptions). Design-time ``signoff sim signoff/ligclk.toml loop
        --corner tt,slow,fast`` at 68a3a28: lock codes 1041.0, 1308.1 and 1114.3 against presets 1040, 1308
-       and 1113, and the same in CI on a clean clone of 1ae78a3; doc/failures/behav.md, section Settling
+       and 1113, and the same in CI on clean clones of 1ae78a3 and 11e37db; doc/failures/behav.md, section Settling
        run started 4.6 LSB from its own lock.
    * - B13
      - With the start mended, lock is asserted from cycle 64 at tt and fast, because the first 32-cycle
-       block holds 19 ones against the lock detector's 18, and a 110-cycle run left 46 held cycles.
+       block holds 19 ones against the lock detector's 18, and the 110-cycle run leaves 46 held cycles.
      - medium
-     - The settling run is 140 cycles, so that 64 held cycles follow a lock at cycle 64. The acquisition
-       time stays judged by ``lock_by_60``, which misses at tt and fast and is listed in signoff/pending
-       with three attempts.
-     - Rows ``lock_tt``, ``lock`` and ``lock_by_60``. Design-time lock runs at 68a3a28: 76, 108 and 76
-       held cycles, lock from cycles 64, 32 and 64, and the same in CI on a clean clone of 1ae78a3;
-       doc/failures/behav.md, section Lock asserted at cycle 64 at tt and fast.
+     - Not mended. Three attempts (the DAC's start state, device bypass off, the fitted oscillator's gain
+       at 0.93 and 0.86) left 19 ones. A 140-cycle run held 76 cycles at tt, but the run's length is the
+       rows' window and stays 110 cycles. ``lock_tt``, ``lock`` and ``lock_by_60`` stand in
+       signoff/pending.
+     - Rows ``lock_tt``, ``lock`` and ``lock_by_60``. CI on a clean clone of 11e37db: 46, 78 and 46 held
+       cycles, lock from cycles 64, 32 and 64; doc/failures/behav.md, section Lock asserted at cycle 64 at
+       tt and fast.

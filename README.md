@@ -37,10 +37,10 @@ without them. Model figures come from the phase-domain model with parameters tha
 same corner, t_lsb and the offset on the extracted detector. Corners are tt (1.8 V, 27 °C), slow (ss, 1.71 V,
 125 °C, high resistors and capacitors) and fast (ff, 1.89 V, −40 °C, low).
 
-The figures below come from CI's `signoff run` on a clean clone of commit 1ae78a3 (2026-12-22, eight cores),
+The figures below come from CI's `signoff run` on a clean clone of commit 11e37db (2026-12-22, eight cores),
 except where the last column names another run. Its report (build/signoff/ligclk/report.json) is the record.
-That run ended SIGNOFF OPEN for the main configuration, with agreement and lock_by_60 failing and listed in
-signoff/pending, and SIGNOFF PASS for the detector, and CI exited 0.
+That run ended SIGNOFF OPEN for the main configuration, with lock_tt, lock, lock_by_60 and agreement failing
+and listed in signoff/pending, and SIGNOFF PASS for the detector, and CI exited 0.
 
 | Figure | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
@@ -60,13 +60,13 @@ signoff/pending, and SIGNOFF PASS for the detector, and CI exited 0.
 | PFD reset pulse | ≥ 100 ps | 247 ps | 317 ps | 199 ps | extracted PFD, `bench/pfd.py` |
 | PFD hold release, UP − DN | −350 to −250 ps | −291.8 ps | −289.2 ps | −293.9 ps | same run |
 | Lock asserted from cycle (settling run) | ≤ 60 | 64 (not met) | 32 | 64 (not met) | extracted detector with the fitted oscillator, `bench/loop.py` |
-| Held cycles in lock (`lock_tt`, `lock`), 140 cycles | ≥ 64 | 76 | 108 | 76 | settling run of `bench/loop.py` |
+| Held cycles in lock (`lock_tt`, `lock`), 110 cycles | ≥ 64 | 46 (not met) | 78 | 46 (not met) | settling run of `bench/loop.py` |
 | Count of N in every slice cycle | 16 | 16 | 16 | 16 | slice of `bench/loop.py`, every block on transistors, the detector extracted |
 | Correction sign, reference 40 ps early | +1 | +1 | +1 | +1 | second slice of `bench/loop.py` |
-| TIE, peak to peak | ≤ 30 ps | 19.7 ps | 11.6 ps | 25.2 ps | slice on ideal pins at 50 steps a DCO cycle, started from the settled ring |
-| Reference spur | ≤ −35 dBc | −61.1 dBc | −63.4 dBc | −57.2 dBc | same slice |
+| TIE, peak to peak | ≤ 30 ps | 22.8 ps | 15.1 ps | 22.2 ps | slice on ideal pins at 50 steps a DCO cycle, started from the settled ring |
+| Reference spur | ≤ −35 dBc | −61.0 dBc | −56.8 dBc | −59.4 dBc | same slice |
 | Power at 800 MHz into 200 fF | ≤ 14 mW | 6.19 mW | 5.52 mW | 7.14 mW | analog from the slice, logic 1.23 mW from the routed record (flow/routed.txt); the row is judged at tt |
-| Model against transistors, 40 ps step | ≤ 20 % | 5.16 % | 43.58 % (not met) | 4.59 % | the settling run against the model with the parameters that the loop bench measures at its corner |
+| Model against transistors, 40 ps step | ≤ 20 % | 5.16 % | 42.68 % (not met) | 4.83 % | the settling run against the model with the parameters that the loop bench measures at its corner |
 | Integrated jitter, 10 kHz to 25 MHz, estimate from device noise | ≤ 15 ps | 12.04 ps | 13.07 ps | 11.70 ps | model, `bench/model.py` (stretch 12 ps met at fast only) |
 | Bias block's share of that jitter | ≤ 3 ps | 1.15 ps | 1.09 ps | 1.36 ps | model, `bench/model.py` |
 | Cold start, worst of N = 14, 16, 18 | ≤ 20 µs | 15.08 µs | 15.10 µs | 12.64 µs | model, `bench/model.py` |
@@ -81,8 +81,8 @@ The model's agreement misses at slow, where the transistors' phase error stays b
 sixth to the twelfth cycle after the step while the model's falls to 0. The model has no term for the
 oscillator's phase steps when the DAC's cells switch or for the carries into the unary cells
 (doc/failures/model.md). Lock is asserted from cycle 64 at tt and fast, because the first 32-cycle block of
-the settling run holds one 1 more than the lock detector allows. The settling run is 140 cycles, so that the
-held cycles still show 64 cycles of lock after it, and lock_by_60 stays in signoff/pending
+the settling run holds one 1 more than the lock detector allows, so the 110-cycle run holds lock for 46
+cycles against 64 there. lock_tt, lock and lock_by_60 stand in signoff/pending with three recorded attempts
 (doc/failures/behav.md). The settling run and the slices start with the DAC at the logic's first code in the
 operating point, since a step from code 0 leaves its charge on the DAC's filtered unary line for the whole
 run.
@@ -103,9 +103,9 @@ detector bench's 33 runs from 91 to 34 CPU-minutes.
 CI prints its wall and CPU minutes on its last lines (`ci_wall_minutes`, `ci_cpu_minutes`). Every run starts
 at once. The lock runs and the flow keep their priority while the other long benches run niced, and the
 detector's runs take one core each from a pool of as many slots as the cores the process may use. The run
-above took 26 minutes and 161.0 CPU-minutes on eight cores, over the 150 CPU-minutes that the project allows
-(`ci_cpu`, pending). Its three lock runs took 80.1 CPU-minutes of ngspice time (the `total_cpu_s` that each
-prints), with 140-cycle settling runs and no device bypass. It was not timed on two cores. CI of e4c3a96 took
+above took 26 minutes and 166.7 CPU-minutes on eight cores, over the 150 CPU-minutes that the project allows
+(`ci_cpu`, pending). Its three lock runs took 82.8 CPU-minutes of ngspice time (the `total_cpu_s` that each
+prints), with no device bypass. It was not timed on two cores. CI of e4c3a96 took
 107 minutes and 212.7 CPU-minutes under `taskset -c 0,1`, and its parts were:
 
 | Part | CPU-minutes in CI | Alone, one bench at a time |
@@ -200,7 +200,7 @@ transistor run would take hours a corner.
   oscillator fitted at that corner. The logic joins through d_cosim behind kit inverters. The reference, 40 ps
   early, arrives through 50 Ω and a 1 pF pad. The DAC's lines start at the preset code in the operating
   point, since a step from code 0 would leave a charge on the filtered unary line for the whole run. It runs
-  140 reference cycles and gives `held_cycles` (a cycle counts only with lock asserted in it and the phase
+  110 reference cycles and gives `held_cycles` (a cycle counts only with lock asserted in it and the phase
   within 30 ps) and `lock_cycle`.
 - Two slices with every block on transistors start from the settling run's end: the detector's nodes from the
   settling run, the ring's from the DCO run, the filter's integral, residue, last bit, code and lock history

@@ -63,7 +63,7 @@ The source column says what each figure was simulated on.
 - An RTL figure comes from the logic in Icarus around the model.
 
 Unless the run column says otherwise, a figure comes from CI's `signoff run signoff/ligclk.toml` on a clean
-clone of commit 1ae78a3 (2026-12-22, eight cores), whose report (build/signoff/ligclk/report.json) is the
+clone of commit 11e37db (2026-12-22, eight cores), whose report (build/signoff/ligclk/report.json) is the
 record. That run ended SIGNOFF OPEN, with every failing row listed in signoff/pending. The row t_lsb_extracted
 comes from `signoff run signoff/detector.toml` on the same clone. A stretch row is printed and gates nothing.
 
@@ -75,13 +75,13 @@ comes from `signoff run signoff/detector.toml` on the same clone. A stretch row 
 | static_error | Static phase error after the 32-cycle trim, mean ± 3σ of 10 mismatch samples | ±25 ps | −1.97, +9.30 | −1.12, +7.75 | −3.33, +7.86 | met | extracted | `bench/detector.py` (nominal 4.64, 5.30, 5.31 ps) |
 | static_error_untrimmed | Static phase error before trim, mean ± 3σ of 10 samples | printed only | −9.14, +30.43 | −15.98, +41.88 | −7.79, +23.38 | printed | extracted | `bench/detector.py` |
 | t_lsb_extracted | Phase error that one bit of feedback charge balances | 50 to 55 ps | 51.39 | 53.66 | 51.14 | met | extracted | `bench/detector.py --no-trim` in `signoff run signoff/detector.toml` |
-| lock_tt | Held cycles of the settling run (lock asserted, \|error\| ≤ 30 ps), 140 cycles | ≥ 64 | 76 | tt only | tt only | met | extracted, with the oscillator and dividers behavioural and fitted at the corner | settling run of `bench/loop.py` |
-| lock | Held cycles of the settling run | ≥ 64 | 76 | 108 | 76 | met | as lock_tt | settling run of `bench/loop.py` |
-| tie_pp | Deterministic jitter, TIE peak to peak in tracking at 800 MHz | ≤ 30 ps | 19.7 | 11.6 | 25.2 | met | extracted, every block on transistors | slices of `bench/loop.py --ideal-pins --slice-steps 50` |
-| ref_spur | Reference spur at 50 MHz offset | ≤ −35 dBc | −61.1 | −63.4 | −57.2 | met | extracted, every block on transistors | same slices |
-| ref_spur_stretch | Reference spur, stretch | ≤ −42 dBc | −61.1 | −63.4 | −57.2 | met (stretch) | extracted | same slices |
+| lock_tt | Held cycles of the settling run (lock asserted, \|error\| ≤ 30 ps), 110 cycles | ≥ 64 | **46** | tt only | tt only | **not met** | extracted, with the oscillator and dividers behavioural and fitted at the corner | settling run of `bench/loop.py` |
+| lock | Held cycles of the settling run | ≥ 64 | **46** | 78 | **46** | **not met** at tt and fast | as lock_tt | settling run of `bench/loop.py` |
+| tie_pp | Deterministic jitter, TIE peak to peak in tracking at 800 MHz | ≤ 30 ps | 22.8 | 15.1 | 22.2 | met | extracted, every block on transistors | slices of `bench/loop.py --ideal-pins --slice-steps 50` |
+| ref_spur | Reference spur at 50 MHz offset | ≤ −35 dBc | −61.0 | −56.8 | −59.4 | met | extracted, every block on transistors | same slices |
+| ref_spur_stretch | Reference spur, stretch | ≤ −42 dBc | −61.0 | −56.8 | −59.4 | met (stretch) | extracted | same slices |
 | power | Power at 800 MHz into 200 fF, logic included | ≤ 14 mW at tt | 6.19 mW | (5.52 mW) | (7.14 mW) | met | extracted for the analog blocks, the logic from its routed record (below) | first slice of `bench/loop.py` and flow/routed.txt |
-| agreement | Model against transistors, response to a 40 ps phase step | ≤ 20 % | 5.16 % | **43.58 %** | 4.59 % | **not met** at slow | model and extracted detector | settling run of `bench/loop.py` against the model with the parameters it measures at the corner |
+| agreement | Model against transistors, response to a 40 ps phase step | ≤ 20 % | 5.16 % | **42.68 %** | 4.83 % | **not met** at slow | model and extracted detector | settling run of `bench/loop.py` against the model with the parameters it measures at the corner |
 | jitter_rms | Integrated rms jitter, 10 kHz to 25 MHz at 800 MHz, estimate from device noise | ≤ 15 ps | 12.04 | 13.07 | 11.70 | met | model | `bench/model.py` |
 | jitter_rms_stretch | Integrated rms jitter, stretch | ≤ 12 ps | 12.04 | 13.07 | 11.70 | not met at tt and slow (stretch) | model | `bench/model.py` |
 | cold_start | Cold start from reset to a phase error within 30 ps, worst of N = 14, 16, 18 | ≤ 20 µs | 15.08 µs | 15.10 µs | 12.64 µs | met | model | `bench/model.py` |
@@ -104,8 +104,8 @@ Notes on the rows:
   the twelfth cycle after the step while the model's falls to 0. The model has no term for the oscillator's
   phase steps when the DAC's cells switch.
 - lock is asserted from cycle 64 at tt and fast, because the first 32-cycle block of the settling run holds
-  19 ones against the lock detector's 18. The settling run is 140 cycles, so the held cycles show 64 cycles
-  of lock after that. The settling run and the slices start with the DAC at the logic's first code.
+  19 ones against the lock detector's 18, so the 110-cycle settling run holds lock for 46 cycles there.
+  The settling run and the slices start with the DAC at the logic's first code.
 - jitter_rms is an estimate from `.noise` at the ring's cycle bias points and the other blocks' operating
   points, because ngspice has no periodic noise analysis and its devices are silent in transient. The
   figures are those of the degenerated tuning path with the DCO scaled by 2.5. The first tuning path read

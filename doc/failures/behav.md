@@ -331,8 +331,8 @@ corner. A fresh clone of b392caa, before the cal muxes changed, read 14.2 ps at 
 ## Lock asserted at cycle 64 at tt and fast
 
 - Seen: with the settling run started at its own lock code, the phase error is within 13 ps from cycle 7 at
-  tt and fast, but lock is asserted from cycle 64, and 110 cycles left 46 held cycles (design-time lock runs
-  of 68a3a28 before the run was lengthened). Slow locks from cycle 32.
+  tt and fast, but lock is asserted from cycle 64, and 110 cycles leave 46 held cycles (design-time lock
+  runs of 2026-12-22 15:07 UTC, and CI on a clean clone of 11e37db). Slow locks from cycle 32.
 - Cause: the lock detector asserts after a 32-cycle block with 14 to 18 ones and no run of 12. At tt and fast
   the first block holds 19. The first bit is 0, from the integrator state that the trim run leaves, so the
   code first drops by the proportional step and the 40 ps step grows to 56 ps before six 1s take it out.
@@ -343,7 +343,6 @@ corner. A fresh clone of b392caa, before the cal muxes changed, read 14.2 ps at 
   3. The fitted oscillator's gain cut to 0.93 and 0.86 of the table's about the preset, since K_dco rose
      from 98.7 to 105.9 kHz with the scaled DCO. The model, with its integrator balanced at the start,
      reads 17 ones for a gain of 0.85 to 1.05 of the measured one.
-- Kept: the settling run is 140 cycles, so that a lock from cycle 64 is followed by 64 held cycles and 12 to
-  spare. The held cycles then read 76, 108 and 76 at tt, slow and fast. The acquisition time is judged by
-  lock_by_60, which misses at tt and fast and stays in signoff/pending. The longer run costs about 180 CPU-s
-  a corner more than 110 cycles did with bypass off.
+- Not kept: a 140-cycle settling run, after which the held cycles read 76, 108 and 76 at tt, slow and fast.
+  The run's length is the window of lock_tt and lock, so it stays 110 cycles, and those rows read 46, 78 and
+  46. lock_tt, lock and lock_by_60 stand in signoff/pending.

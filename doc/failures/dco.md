@@ -397,7 +397,7 @@ The DCO bench at tt was not run on either attempt.
 - Cause and fix: the lock decks started with the DAC at code 0 in the operating point, and the step to the
   preset code left its charge on the new filtered unary line (doc/failures/behav.md, section Settling run
   started 4.6 LSB from its own lock). With the DAC started at its code, slow locks from cycle 32.
-- Still missed: lock_by_60 at tt and fast, where the first 32-cycle block holds one 1 too many and lock
-  comes at cycle 64. Three attempts are recorded in doc/failures/behav.md, section Lock asserted at cycle 64
-  at tt and fast, and the row stands in signoff/pending with its best figure, 64 cycles. The settling run is
-  140 cycles, so lock_tt and lock read 76, 108 and 76 held cycles (CI on a clean clone of 1ae78a3).
+- Still missed: lock_by_60, lock_tt and lock at tt and fast, where the first 32-cycle block holds one 1 too
+  many and lock comes at cycle 64, so the 110-cycle settling run holds 46 cycles. Three attempts are
+  recorded in doc/failures/behav.md, section Lock asserted at cycle 64 at tt and fast, and the rows stand in
+  signoff/pending with their best figures, lock from cycle 64 and 46 held cycles.
