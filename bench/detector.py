@@ -2,7 +2,10 @@
 import argparse
 import os
 import pathlib
+import re
 import resource
+import shlex
+import subprocess
 import sys
 
 import numpy as np
@@ -34,6 +37,7 @@ DT_STEP = 25e-12           # the slope runs sit this far either side of the cent
 T_LSB = 52.5e-12           # nominal, only to find the centre
 LEAK_VD = 0.16             # two LSB, the swing in lock
 MIN_SPREAD = 0.2           # least spread of the cycle bit averages to fit the LSB step
+SAME_SAMPLE_V = 10e-6      # one sample's integrator in two sessions; the slow corner's samples differ by 2.9 mV or more
 
 
 # MEASUREMENTS
@@ -150,6 +154,52 @@ def offset_count(t, ref, b, vdd, skip, count, period=T_REF):
     return int(np.sum(2 * bits - 1))
 
 
+def unheld_offset(bits):
+    """o of the window's 32 bits as the logic rounds it, before it is held within ±trim_window.LIMIT."""
+    try:
+        weighted = trim_window.weighted_ones(bits)
+    except ValueError as error:
+        raise measure.MeasurementError(str(error)) from None
+    rounding = 1 << (trim_window.SHIFT - 1)
+    return ((trim_window.SCALE * weighted + rounding) >> trim_window.SHIFT) - 256
+
+
+def longest_run(bits):
+    """Most equal bits in a row."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise measure.MeasurementError(f"{bits.size} bits in {bits.ndim} dimensions, need a row of at least one")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise measure.MeasurementError("bits other than 0 and 1")
+    bounds = np.r_[0, np.flatnonzero(np.diff(bits)) + 1, bits.size]
+    return int(np.max(np.diff(bounds)))
+
+
+def check_same_sample(first, second):
+    """Raises unless two sessions read the same trim bits, the same o and the same integrator in their trim runs.
+
+    A second ngspice session draws the mismatch again from the header's seed, so it sees the sample of the
+    first only if this holds. Bits and o alone don't tell samples apart near o = 0, where two of the slow
+    corner's ten give the same 38 bits, so the integrator's levels at the readings must agree as well.
+    """
+    bits = [np.asarray(session["bits"]) for session in (first, second)]
+    levels = [np.asarray(session["levels"], dtype=float) for session in (first, second)]
+    if bits[0].size == 0 or bits[0].shape != bits[1].shape or levels[0].shape != bits[0].shape \
+            or levels[1].shape != bits[1].shape:
+        raise measure.MeasurementError(f"trim runs of {bits[0].size} and {bits[1].size} bits, "
+                                       f"{levels[0].size} and {levels[1].size} levels")
+    differing = np.flatnonzero(bits[0] != bits[1])
+    if differing.size:
+        raise measure.MeasurementError(f"the sessions' trim bits differ in {differing.size} cycles, the first "
+                                       f"cycle {differing[0]}, so the second session drew another sample")
+    if first["offset"] != second["offset"]:
+        raise measure.MeasurementError(f"o of {first['offset']} and {second['offset']} in the two sessions")
+    gap = np.max(np.abs(levels[0] - levels[1]))
+    if not gap <= SAME_SAMPLE_V:
+        raise measure.MeasurementError(f"the sessions' integrators differ by {gap * 1e6:.4g} uV at a trim reading, "
+                                       "so the second session drew another sample")
+
+
 def settling_error(t_lsb, dt, density, offset):
     """dt at which the loop settles when it holds the mean of 2b - 1 at the trimmed offset.
 
@@ -162,6 +212,25 @@ def settling_error(t_lsb, dt, density, offset):
     if not -1 <= offset <= 1:
         raise measure.MeasurementError(f"offset {offset:.4g} is outside -1 to 1")
     return dt + (offset - (2 * density - 1)) * t_lsb
+
+
+def placing_delay(delays, skews, target):
+    """The delay of fb's source that gives the skew `target`, on the line through the two runs whose skews lie
+    nearest to it."""
+    delays = measure._vector(delays, "delays", 2)
+    skews = measure._vector(skews, "skews", 2)
+    if delays.size != skews.size:
+        raise measure.MeasurementError(f"{delays.size} delays for {skews.size} skews")
+    if not np.isfinite(target):
+        raise measure.MeasurementError(f"target skew of {target}")
+    nearest = np.argsort(np.abs(skews - target), kind="stable")[:2]
+    (first, second), (first_skew, second_skew) = delays[nearest], skews[nearest]
+    if first == second:
+        raise measure.MeasurementError("the two runs nearest the target have the same delay")
+    slope = (second_skew - first_skew) / (second - first)
+    if not slope > 0:
+        raise measure.MeasurementError(f"the skew moves {slope:.3g} ps a ps of delay")
+    return float(first + (target - first_skew) / slope)
 
 
 def larger_magnitude(first, second):
@@ -252,6 +321,7 @@ def control(runs, vdd, max_step=T_MAX_STEP, trim_fb="free"):
     before it left, read just before a rising reference edge. The centre is the dt at which the last run
     anchored at the pins would give a density of one half with t_lsb at its nominal value (a cal run reads
     dt = 0). Skew and centre are kept as variables, because a vector lives only in the plot of its own run.
+    Each later run prints the delay of fb's source, which the hold is placed by.
     """
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set centre = 0"]
     if trim_fb not in TRIM_FB:
@@ -262,7 +332,8 @@ def control(runs, vdd, max_step=T_MAX_STEP, trim_fb="free"):
         period = T_REF * (1 + FB_SLIP) if cal and trim_fb == "free" else T_REF
         if index:
             base = "$fb_zero + $centre" if anchor == "centre" else "$fb_zero"
-            lines += [f"let delay_{name} = {base} + {dt or 0.0:.6e}", f"alterparam tdfb=$&delay_{name}"]
+            lines += [f"let delay_{name} = {base} + {dt or 0.0:.6e}", f"print delay_{name}",
+                      f"alterparam tdfb=$&delay_{name}"]
         if trim_fb == "still":
             lines += [f"alterparam fbrun={0 if cal else 1}"]
         lines += [f"alterparam calv={cal}", f"alterparam tfb={period:.6e}", "reset",
@@ -364,6 +435,96 @@ def trim(folder, header, netlist, corner_name=None):
     return {"offset": result["offset"], "offset_density": trim_window.density(result["offset"]), **state}
 
 
+# HOLD AT THE TRIMMED EQUILIBRIUM
+
+def trim_record(folder, vdd, cycles):
+    """Every bit of a session's trim run, the integrator where each is read, and o."""
+    data = spice.read_table(pathlib.Path(folder) / "trim.dat")
+    t, ref, b = data["time"], data["v(ref)"], data["v(b)"]
+    bits = trim_bits(t, ref, b, vdd, 0, cycles)
+    marks = reference_edges(t, ref, vdd) - T_SAMPLE
+    marks = marks[(marks >= t[0]) & (marks <= t[-1])][1:1 + cycles]
+    levels = np.interp(marks, t, data["v(xdet.intp)"] - data["v(xdet.intn)"])
+    return {"bits": bits, "levels": levels, "offset": trimmed_offset(t, ref, b, vdd)}, data
+
+
+def header_seed(text):
+    """The mismatch seed of a model header, or None where the header draws no mismatch."""
+    switch = re.findall(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", text)
+    if not switch or switch[-1] == "0":
+        return None
+    seeds = re.findall(r"(?im)^\.options?\b.*\bseed\s*=\s*(\d+)", text)
+    if len(seeds) != 1:
+        raise measure.MeasurementError(f"a header that draws mismatch with {len(seeds)} seeds")
+    return int(seeds[0])
+
+
+def source_commit():
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+
+    head = git("rev-parse", "HEAD")
+    return f"{head} with uncommitted changes" if git("status", "--porcelain") else head
+
+
+def command_line():
+    """This run's command from the project's root, with the settings that pick its corner, sample and cells.
+
+    The paths stay as given, since ngspice reads them from the run folder.
+    """
+    names = sorted(name for name in os.environ if name.startswith("SIGNOFF_")) + ["SPICE_USERINIT_DIR"]
+    settings = [f"{name}={shlex.quote(os.environ[name])}" for name in names if os.environ.get(name)]
+    return " ".join(settings + ["python3", "bench/detector.py", *map(shlex.quote, sys.argv[1:])])
+
+
+def hold(deck, plan, folder, vdd, cycles, delay, first, max_step, trim_fb):
+    """The hold run of `cycles` with fb at `delay` from the pins' zero, behind a replay of the first session's runs.
+
+    first holds the first session's trim record and LSB step. Returns the hold's bits, its mean skew and its
+    density corrected by the integrator's change, and the second session's trim bits and o.
+    """
+    second = folder / "hold"
+    second.mkdir(exist_ok=True)
+    spice.run(deck + control(plan + [("hold", cycles, 0, delay, "pins")], vdd, max_step, trim_fb), second, "detector")
+
+    trim_cycles = next(count for name, count, *_ in plan if name == "trim")
+    replayed, _ = trim_record(second, vdd, trim_cycles)
+    check_same_sample(first["trim"], replayed)
+
+    data = spice.read_table(second / "hold.dat")
+    t, ref, b = data["time"], data["v(ref)"], data["v(b)"]
+    bits = trim_bits(t, ref, b, vdd, 0, cycles)
+    vd = data["v(xdet.intp)"] - data["v(xdet.intn)"]
+    return {"bits": bits, "trim_bits": replayed["bits"], "offset": replayed["offset"],
+            "dt": mean_skew(t, ref, data["v(fb)"], vdd, RUN_DISCARD),
+            "corrected": modulator_density(t, ref, b, vd, vdd, RUN_DISCARD, first["v_lsb"])["corrected"]}
+
+
+def write_hold_record(path, header, entry, figures, bits):
+    header_text = pathlib.Path(header).read_text()
+    seed = header_seed(header_text)
+    told = os.environ.get("SIGNOFF_SEED")
+    if told and seed != int(told):
+        raise measure.MeasurementError(f"SIGNOFF_SEED is {told} and the header's seed {seed}")
+    shown = pathlib.Path(header).resolve()
+    if shown.is_relative_to(ROOT):
+        shown = shown.relative_to(ROOT)
+    lines = ["# Generated by bench/detector.py --hold. Regenerate it rather than edit it.",
+             f"# command = {command_line()}",
+             f"# header = {shown}, which begins {header_text.splitlines()[0].strip()!r}",
+             f"# corner = {entry['name']}",
+             f"# sample_seed = {seed if seed is not None else 'none, no mismatch'}",
+             f"# commit = {source_commit()}"]
+    lines += [f"{name} = {value}" for name, value in figures.items()]
+    lines += ["# BITS",
+              "# One a reference cycle of the hold, first cycle first, each read 1 ns before the next rising",
+              "# reference edge as the logic reads b.",
+              "".join(str(bit) for bit in bits)]
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
@@ -378,7 +539,16 @@ def main():
                              "the plain count of that run, for design")
     parser.add_argument("--context-schematics", action="store_true",
                         help="the bias and the receiver from analog/, where the netlist holds only the detector's cells")
+    parser.add_argument("--hold", type=int, metavar="CYCLES",
+                        help="a second session that replays the runs and then holds fb at the trimmed equilibrium "
+                             "for CYCLES cycles, and writes its bits, for design")
+    parser.add_argument("--hold-file", type=pathlib.Path,
+                        help="where --hold writes its record, by default hold_bits.txt in the run folder")
     args = parser.parse_args()
+    if args.hold is not None and (args.hold < 1 or args.no_trim):
+        parser.error("--hold needs at least one cycle and the trim")
+    if args.hold_file and args.hold is None:
+        parser.error("--hold-file needs --hold")
 
     entry = spice.corner(args.corner)
     vdd = entry["vdd"]
@@ -403,7 +573,7 @@ def main():
     runs = [("zero", 0.0, "pins"), ("late", DT_STEP, "centre"), ("early", -DT_STEP, "centre")]
     first = [("start", START_CYCLES, 0, None, "pins")] if args.no_trim else trim_plan(args.trim_fb, args.long_trim)
     plan = first + [(name, RUN_CYCLES, 0, dt, anchor) for name, dt, anchor in runs]
-    spice.run(deck + control(plan, vdd, T_MAX_STEP * args.step_scale, args.trim_fb), folder, "detector")
+    printed = spice.run(deck + control(plan, vdd, T_MAX_STEP * args.step_scale, args.trim_fb), folder, "detector")
 
     results = {name: read_run(folder / f"{name}.dat", vdd, RUN_DISCARD)[0] for name, _, _ in runs}
     line = transfer_line([results[name]["skew"] for name, _, _ in runs],
@@ -425,10 +595,64 @@ def main():
             print(f"long_count = {count}")
             print(f"long_static_error_ps = {plain * 1e12:.2f}")
             print(f"window_against_count_ps = {line['t_lsb'] * (offset - count) / 256 * 1e12:.2f}")
-    print(f"lsb_step_mv = {np.mean([results[name]['v_lsb'] for name, _, _ in runs]) * 1e3:.1f}")
+    v_lsb = float(np.mean([results[name]["v_lsb"] for name, _, _ in runs]))
+    print(f"lsb_step_mv = {v_lsb * 1e3:.1f}")
     for name, _, _ in runs:
         print(f"density_{name} = {results[name]['corrected']:.4f}")
         print(f"dt_{name}_ps = {results[name]['skew'] * 1e12:.2f}")
+
+    # HOLD
+    # The equilibrium is known only once Python has read the runs, so a second session of the same deck replays
+    # them and then holds fb there. Its trim run must match the first session's, or it drew another sample.
+    if args.hold:
+        trim_cycles = next(count for name, count, *_ in plan if name == "trim")
+        record, data = trim_record(folder, vdd, trim_cycles)
+        window = record["bits"][trim_window.SETTLE_CYCLES:trim_window.CYCLES]
+        t, ref, b = data["time"], data["v(ref)"], data["v(b)"]
+        vd = data["v(xdet.intp)"] - data["v(xdet.intn)"]
+
+        # The window's bits hardly change at a large offset, so the runs' LSB step stands in for a fit.
+        trim_density = modulator_density(t, ref, b, vd, vdd, 1 + trim_window.SETTLE_CYCLES, v_lsb)["corrected"]
+
+        # The skew at the pins sits 8 to 9 ps from the delay of fb's source at the slow corner, and near zero it
+        # moves only about 0.9 ps a ps of delay, so the hold is placed on the runs' own delays and skews.
+        missing = [name for name, _, _ in runs if f"delay_{name}" not in printed]
+        if missing:
+            raise spice.SimulationError(f"the session printed no delay for {', '.join(missing)}")
+        delays = [printed[f"delay_{name}"] - printed["delay_zero"] for name, _, _ in runs]
+        delay = placing_delay(delays, [results[name]["skew"] for name, _, _ in runs], static)
+
+        first = {"trim": record, "v_lsb": v_lsb}
+        held = hold(deck, plan, folder, vdd, args.hold, delay, first, T_MAX_STEP * args.step_scale, args.trim_fb)
+        replayed = {name: read_run(folder / "hold" / f"{name}.dat", vdd, RUN_DISCARD)[0] for name, _, _ in runs}
+        replayed_line = transfer_line([replayed[name]["skew"] for name, _, _ in runs],
+                                      [replayed[name]["corrected"] for name, _, _ in runs])
+        replayed_static = settling_error(replayed_line["t_lsb"], replayed["zero"]["skew"],
+                                         replayed["zero"]["corrected"], 2 * trim_window.density(offset) - 1)
+
+        bits = held["bits"]
+        figures = {"t_lsb_ps": f"{line['t_lsb'] * 1e12:.2f}",
+                   "untrimmed_error_ps": f"{line['dt_half'] * 1e12:.2f}",
+                   "offset_count": offset,
+                   "offset_unheld": unheld_offset(window),
+                   "density_trim": f"{trim_density:.4f}",
+                   "equilibrium_density": f"{trim_window.density(offset):.4f}",
+                   "static_error_ps": f"{static * 1e12:.2f}",
+                   "second_session_offset_count": held["offset"],
+                   "second_session_t_lsb_ps": f"{replayed_line['t_lsb'] * 1e12:.2f}",
+                   "second_session_static_error_ps": f"{replayed_static * 1e12:.2f}",
+                   "hold_cycles": args.hold,
+                   "hold_dt_ps": f"{held['dt'] * 1e12:.2f}",
+                   "hold_density": f"{np.mean(bits):.4f}",
+                   "hold_density_corrected": f"{held['corrected']:.4f}",
+                   "hold_longest_run": longest_run(bits)}
+        for name, value in figures.items():
+            if name not in ("t_lsb_ps", "untrimmed_error_ps", "offset_count", "static_error_ps"):
+                print(f"{name} = {value}")
+        print("trim bits " + "".join(str(bit) for bit in record["bits"]))
+        print("second session trim bits " + "".join(str(bit) for bit in held["trim_bits"]))
+        print("hold bits " + "".join(str(bit) for bit in bits))
+        write_hold_record(args.hold_file or folder / "hold_bits.txt", header, entry, figures, bits)
 
     # clamp leakage, a separate operating point
     leak = spice.run(leak_deck(header, cells, vdd), folder, "leak")

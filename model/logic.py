@@ -63,14 +63,17 @@ class LoopFilter:
 
 
 class LockDetect:
-    """rtl/lock_detect.sv: lock on a quiet block of 32 samples, loss of lock on a run of 32.
+    """rtl/lock_detect.sv: lock on a quiet block of 32 samples, loss of lock on a run worth 32 LSB.
 
-    b is registered before the counts, so a sample counts at the edge after it was taken. keep low clears
-    lock on that very edge, as the sequencer's next enable does in the RTL.
+    Each bit of a run of equal bits weighs its trimmed error, |e| = 256 -+ o, so at o = 0 a run weighs 256
+    times its length. The logic keeps only the weight past the run's first bit, `beyond`, and adds the
+    present bit's weight to it. b is registered before the counts, so a sample counts at the edge after it
+    was taken. keep low clears lock on that very edge, as the sequencer's next enable does in the RTL.
     """
 
     WINDOW = 32
-    RUN_LOCK = 12
+    LONG_RUN = 12 * 256
+    LOST_RUN = 32 * 256
 
     def __init__(self):
         self.sample = 0
@@ -80,8 +83,9 @@ class LockDetect:
         self.valid = False
         self.position = 0
         self.ones = 0
-        self.run = 0
         self.run_bit = 0
+        self.run_open = False
+        self.beyond = 0
         self.long_run = False
         self.lock = False
         self.lost = False
@@ -94,16 +98,19 @@ class LockDetect:
         if self.valid:
             sample = self.sample
             ones = self.ones + sample
-            run = 1 if sample != self.run_bit or self.run == 0 else min(self.run + 1, self.WINDOW)
-            long_run = self.long_run or run >= self.RUN_LOCK
+            weight = run_weight(sample, offset)
+            going_on = self.run_open and sample == self.run_bit
+            beyond = min(self.beyond + weight, self.LOST_RUN) if going_on else 0
+            run = beyond + weight
+            long_run = self.long_run or run >= self.LONG_RUN
             end = self.position == self.WINDOW - 1
             error_sum = 256 * (2 * ones - self.WINDOW) - self.WINDOW * offset
-            if self.lock and run == self.WINDOW:
+            if self.lock and run >= self.LOST_RUN:
                 self.lock = False
                 self.lost = True
             elif not self.lock and end and -1024 <= error_sum <= 1024 and not long_run:
                 self.lock = True
-            self.run_bit, self.run = sample, run
+            self.run_bit, self.run_open, self.beyond = sample, True, beyond
             self.position = (self.position + 1) % self.WINDOW
             self.ones, self.long_run = (0, False) if end else (ones, long_run)
         if not keep:
@@ -111,6 +118,11 @@ class LockDetect:
         self.sample = int(b)
         self.valid = True
         return self.lock
+
+
+def run_weight(b, offset):
+    """|e| of one bit in 1/256 units, 256 - o for a 1 and 256 + o for a 0, never below 0."""
+    return max(256 - offset if b else 256 + offset, 0)
 
 
 def gains(params, gear):

@@ -12,7 +12,7 @@ DIVIDER_CYCLES = 4
 PRESET_CYCLES = 8
 GEARS = ((3, 60), (2, 60), (1, 40))   # range_sel and least cycles, m = 32, 8, 2
 GEAR_WAIT = 16                         # longest wait for a bit change
-SATURATED_RUN = 16
+SATURATED_RUN = 16 * 256            # weight of a run of equal bits that sends acquisition back to m = 2
 RELOCK = (256, 1792)                   # 1/8 of the DAC from either end
 RESTART = (128, 1920)                  # 1/16
 MID_CODE = 1024
@@ -275,8 +275,8 @@ class Sequencer:
         """The outputs that the next edge registers, with no change of state."""
         return self._outputs(self.trim.busy(self.start_pending), self._acted(restart))
 
-    def clock(self, b, fb_edges, lock, lost, integral_code, restart=False):
-        """One reference edge; returns the outputs registered at it."""
+    def clock(self, b, fb_edges, lock, lost, integral_code, restart=False, offset=0):
+        """One reference edge; returns the outputs registered at it. offset is the filter's o."""
         start = self.start_pending
         acted = self._acted(restart)
         if self.state == "bias" and not (self.timer == BIAS_CYCLES - 1):
@@ -299,8 +299,12 @@ class Sequencer:
 
         # registers of the bit
         changed = b != self.bit_last
-        saturated = self.run == SATURATED_RUN
-        self.run = 1 if changed or self.state != "acquire" else min(self.run + 1, 31)
+        saturated = self.run >= SATURATED_RUN
+        weight = logic.run_weight(b, offset)
+        if self.state != "acquire":
+            self.run = 0
+        else:
+            self.run = weight if changed else min(self.run + weight, SATURATED_RUN)
         self.bit_last = b
         near_end = not RELOCK[0] <= integral_code < RELOCK[1]
         at_end = not RESTART[0] <= integral_code < RESTART[1]
@@ -402,7 +406,7 @@ class Logic:
         keep = self.sequencer.next_outputs(restart)["lock_enable"]
         self.detect.clock(b, controls["offset"], enable=outputs["lock_enable"], keep=keep)
         self.controls = self._controls()
-        self.sequencer.clock(b, fb_edges, lock, lost, integral_code, restart)
+        self.sequencer.clock(b, fb_edges, lock, lost, integral_code, restart, controls["offset"])
         return code
 
 

@@ -13,6 +13,7 @@ WEIGHT_SUM = int(WEIGHTS.sum())     # 272
 SCALE = 241
 SHIFT = 7
 CYCLES = SETTLE_CYCLES + WINDOW_CYCLES
+LIMIT = 192          # o is held within 3/4 of t_lsb, as rtl/offset_trim.sv holds it
 
 
 def weighted_ones(bits):
@@ -26,10 +27,11 @@ def weighted_ones(bits):
 
 
 def offset_from_sum(weighted):
-    """o in 1/256 units from S, exactly as the logic rounds it."""
+    """o in 1/256 units from S, exactly as the logic rounds and limits it."""
     if not 0 <= weighted <= WEIGHT_SUM:
         raise ValueError(f"weighted sum {weighted} outside 0 to {WEIGHT_SUM}")
-    return ((SCALE * int(weighted) + (1 << (SHIFT - 1))) >> SHIFT) - 256
+    value = ((SCALE * int(weighted) + (1 << (SHIFT - 1))) >> SHIFT) - 256
+    return min(max(value, -LIMIT), LIMIT)
 
 
 def offset(bits):

@@ -123,9 +123,9 @@ module ligclk_logic (
 
     // SEQUENCER
     sequencer control (
-        .clk, .rst_n(reset_n), .manual_start, .track_only, .restart,
+        .clk, .run_clk(control_clk), .rst_n(reset_n), .manual_start, .track_only, .restart,
         .search_start, .search_done, .search_fail, .trim_start, .trim_busy, .trim_done,
-        .b, .lock, .lost, .integral_code(integral[16:6]),
+        .b, .lock, .lost, .integral_code(integral[16:6]), .offset,
         .fast, .div_rst_n, .cal, .pfd_hold, .range_sel, .acquire_gains, .filter_enable, .filter_preset,
         .preset_from_search, .preset_mid_code, .use_registers, .lock_enable, .lock_keep, .leaving, .manual_taken,
         .take_n_sel, .cal_fail, .relock_req, .tracking, .state_code

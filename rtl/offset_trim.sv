@@ -19,13 +19,15 @@ module offset_trim (
     logic [8:0]  sum;      // S, at most 272
     logic [8:0]  sum_next;
     logic [16:0] scaled;
+    logic signed [10:0] measured;
 
     assign busy     = taken != 6'(IDLE) || start;
     assign sum_next = sum + (b ? 9'(weight) : 9'd0);
 
     // o = ((241 S + 64) >> 7) - 256, with 241 S as 256 S - 16 S + S. The
     // registered sum is scaled, which keeps b's late arrival off the adders.
-    assign scaled = (17'(sum) << 8) - (17'(sum) << 4) + 17'(sum) + 17'd64;
+    assign scaled   = (17'(sum) << 8) - (17'(sum) << 4) + 17'(sum) + 17'd64;
+    assign measured = $signed({1'b0, scaled[16:7]}) - 11'sd256;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -52,8 +54,18 @@ module offset_trim (
                         weight <= weight - 1'b1;
                 end
 
+                // o is held within 3/4 of t_lsb. The modulator then idles
+                // a quarter of its range from saturation, which noise would
+                // otherwise reach, and a block of majority bits alone fails
+                // the lock detector's density test. The rest of a larger
+                // offset stays as static error, a quarter of t_lsb at most.
                 if (taken == 6'(CYCLES)) begin
-                    offset <= 10'($signed({1'b0, scaled[16:7]}) - 11'sd256);
+                    if (measured > 11'sd192)
+                        offset <= 10'sd192;
+                    else if (measured < -11'sd192)
+                        offset <= -10'sd192;
+                    else
+                        offset <= 10'(measured);
                     done   <= 1'b1;
                 end
             end

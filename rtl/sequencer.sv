@@ -1,6 +1,7 @@
 // Start-up sequencer and gear control of the loop.
 module sequencer (
     input  logic        clk,
+    input  logic        run_clk,        // clk gated off in tracking, for the run of equal bits
     input  logic        rst_n,
 
     // host
@@ -21,6 +22,7 @@ module sequencer (
     input  logic        lock,
     input  logic        lost,
     input  logic [10:0] integral_code,   // c_i without its fraction
+    input  logic signed [9:0] offset,    // o in use by the filter
 
     // control of the analog blocks and the filter
     output logic        fast,
@@ -52,7 +54,7 @@ module sequencer (
     localparam int GEAR_8_CYCLES = 60;
     localparam int GEAR_2_CYCLES = 40;
     localparam int GEAR_WAIT = 16;                   // longest wait for a bit change
-    localparam int SATURATED_RUN = 16;               // equal bits that send acquisition back to m = 2
+    localparam logic [12:0] SATURATED_RUN = 13'd4096;   // run weight that sends acquisition back to m = 2, 16 bits at o = 0
     localparam logic [10:0] RELOCK_LOW = 11'd256;    // 1/8 of the DAC from either end
     localparam logic [10:0] RELOCK_HIGH = 11'd1792;
     localparam logic [10:0] RESTART_LOW = 11'd128;   // 1/16
@@ -81,7 +83,14 @@ module sequencer (
     logic       at_end;
     logic       bit_last;
     logic       shift_gear;
-    logic [4:0] run;
+    logic [12:0] run;            // |e| summed over the run of equal bits, held at SATURATED_RUN
+    logic signed [10:0] margin_one;
+    logic signed [10:0] margin_zero;
+    logic [9:0]  weight_one;
+    logic [9:0]  weight_zero;
+    logic [9:0]  run_step;
+    logic [13:0] run_sum;
+    logic [12:0] run_held;
     logic       held_manual;     // a start that came during the bias wait
     logic       held_restart;    // a write to n_sel or a restart during the wait
     logic       bias_end;
@@ -102,6 +111,19 @@ module sequencer (
 
     assign shift_gear = (b != bit_last);
 
+    // Each bit of a run is weighed by its trimmed error, as in lock_detect,
+    // and the run is counted in acquisition only. A run goes on only while
+    // b equals bit_last, so the sum takes the registered bit's weight and b,
+    // which arrives late, only selects. Outside acquisition the adder's
+    // input is held at zero, so that it does not toggle in tracking.
+    assign margin_one  = 11'sd256 - 11'(offset);
+    assign margin_zero = 11'sd256 + 11'(offset);
+    assign weight_one  = margin_one[10] ? 10'd0 : margin_one[9:0];
+    assign weight_zero = margin_zero[10] ? 10'd0 : margin_zero[9:0];
+    assign run_step    = (state != ACQUIRE) ? 10'd0 : bit_last ? weight_one : weight_zero;
+    assign run_sum     = 14'(run) + 14'(run_step);
+    assign run_held    = (run_sum >= 14'(SATURATED_RUN)) ? SATURATED_RUN : run_sum[12:0];
+
     // A start or restart that comes during the bias wait is held and acted
     // on as the wait ends, so the wait is never cut short and a write to
     // n_sel on its last edges still reaches the divider.
@@ -116,6 +138,20 @@ module sequencer (
     // the timer runs only in the states that read it
     assign timed = (state == BIAS || state == DIVIDER || state == PRESET || state == GEAR_32 || state == GEAR_8
                     || state == GEAR_2);
+
+    // RUN OF EQUAL BITS
+    // run_clk stops in tracking after its first edge there, where run is
+    // already zero, so the register holds what the ungated clock would load.
+    always_ff @(posedge run_clk or negedge rst_n) begin
+        if (!rst_n)
+            run <= '0;
+        else if (state != ACQUIRE)
+            run <= '0;
+        else if (b != bit_last)
+            run <= 13'(b ? weight_one : weight_zero);
+        else
+            run <= run_held;
+    end
 
     // NEXT STATE
     always_ff @(posedge clk or negedge rst_n) begin
@@ -132,12 +168,10 @@ module sequencer (
             relock_req      <= 1'b0;
             cal_fail        <= 1'b0;
             bit_last        <= 1'b0;
-            run             <= '0;
             held_manual     <= 1'b0;
             held_restart    <= 1'b0;
         end else begin
             bit_last     <= b;
-            run          <= (b != bit_last || state != ACQUIRE) ? 5'd1 : run + 5'(run != 5'd31);
             search_start <= 1'b0;
             trim_start   <= 1'b0;
             if (timed)
@@ -235,12 +269,12 @@ module sequencer (
                     ACQUIRE: begin
                         if (lock) begin
                             state <= TRACK;
-                        end else if (run == 5'(SATURATED_RUN) && at_end) begin
+                        end else if (run == SATURATED_RUN && at_end) begin
                             state         <= DIVIDER;
                             timer         <= '0;
                             use_registers <= 1'b0;
                             relock_req    <= 1'b0;
-                        end else if (run == 5'(SATURATED_RUN)) begin
+                        end else if (run == SATURATED_RUN) begin
                             state <= GEAR_2;
                             timer <= '0;
                         end

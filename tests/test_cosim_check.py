@@ -249,6 +249,11 @@ class DepositTest(unittest.TestCase):
         rows = run_wrapper(dict(self.STATE, history=0xFFF0_0000), [0] * 16)
         self.assertEqual([index for index, row in enumerate(rows) if row["lost"]], [12])
 
+    def test_deposited_run_is_weighed_at_the_offset(self):
+        # at o = -128 a 0 weighs 128/256: 20 deposited zeros and 44 more make the 32 LSB that drop lock
+        rows = run_wrapper(dict(self.STATE, history=0xFFF0_0000), [0] * 50, offset=-128)
+        self.assertEqual([index for index, row in enumerate(rows) if row["lost"]], [44])
+
     def test_unlocked_deposit_stays_unlocked_on_a_run(self):
         rows = run_wrapper(dict(self.STATE, lock=0), [1] * 40)
         self.assertFalse(any(row["lock"] or row["lost"] for row in rows))

@@ -185,7 +185,7 @@ class TrimmedOffset(unittest.TestCase):
         self.assertEqual((name, cycles, cal), ("trim", 38, 1))
         self.assertEqual(detector.trim_plan(long=True)[0][1], 6 + 256)
         t, ref, b = bit_clock([1] * cycles)
-        self.assertEqual(detector.trimmed_offset(t, ref, b, VDD), 256)
+        self.assertEqual(detector.trimmed_offset(t, ref, b, VDD), trim.LIMIT)
         t, ref, b = bit_clock([1] * (cycles - 1))
         with self.assertRaises(measure.MeasurementError):
             detector.trimmed_offset(t, ref, b, VDD)
@@ -199,6 +199,84 @@ class TrimmedOffset(unittest.TestCase):
                 detector.trimmed_offset(t, ref, bits, VDD)
         with self.assertRaises(measure.MeasurementError):
             detector.trimmed_offset(t, np.zeros_like(ref), b, VDD)
+
+
+class UnheldOffset(unittest.TestCase):
+    def test_known_windows(self):
+        # one 1 in 13 puts ones at 12 and 25, weights 13 and 7, so S = 20 and o = -218 before the hold
+        sparse = [int(index % 13 == 12) for index in range(32)]
+        self.assertEqual(detector.unheld_offset(sparse), -218)
+        self.assertEqual(trim.offset(sparse), -trim.LIMIT)
+        self.assertEqual(detector.unheld_offset([1 - bit for bit in sparse]), 218)
+        self.assertEqual(detector.unheld_offset([1] * 32), 256)
+        self.assertEqual(detector.unheld_offset(TrimmedOffset.WINDOW), trim.offset(TrimmedOffset.WINDOW))
+
+    def test_bad_window_raises(self):
+        cases = {"short": [1] * 31, "long": [0] * 33, "two": [2] + [0] * 31, "nan": [np.nan] + [0] * 31,
+                 "empty": [], "text": "01" * 16}
+        for name, bits in cases.items():
+            with self.subTest(name), self.assertRaises(measure.MeasurementError):
+                detector.unheld_offset(bits)
+
+
+class LongestRun(unittest.TestCase):
+    def test_known_runs(self):
+        self.assertEqual(detector.longest_run([0, 0, 1, 1, 1, 0]), 3)
+        self.assertEqual(detector.longest_run([1]), 1)
+        self.assertEqual(detector.longest_run([1, 0] * 8), 1)
+        self.assertEqual(detector.longest_run([0] * 5 + [1] + [0] * 7), 7)
+        self.assertEqual(detector.longest_run([int(index % 13 == 12) for index in range(100)]), 12)
+
+    def test_bad_bits_raise(self):
+        cases = {"empty": [], "two": [0, 2, 1], "nan": [0, np.nan, 1], "rows": [[0, 1], [1, 0]], "text": "0110"}
+        for name, bits in cases.items():
+            with self.subTest(name), self.assertRaises(measure.MeasurementError):
+                detector.longest_run(bits)
+
+
+class SameSample(unittest.TestCase):
+    FIRST = {"bits": np.array([0, 0, 1, 0, 0, 0, 1, 0]), "offset": -150,
+             "levels": np.array([0.02, -0.01, 0.03, 0.0, -0.02, -0.05, 0.01, -0.01])}
+
+    def second(self, **changes):
+        return {"bits": self.FIRST["bits"].copy(), "offset": -150, "levels": self.FIRST["levels"].copy(), **changes}
+
+    def test_equal_sessions_pass(self):
+        detector.check_same_sample(self.FIRST, self.second())
+        detector.check_same_sample(self.FIRST, self.second(levels=self.FIRST["levels"] + 1e-6))
+
+    def test_differing_sessions_raise(self):
+        flipped = self.FIRST["bits"].copy()
+        flipped[5] = 1
+        cases = {"one bit": self.second(bits=flipped), "o": self.second(offset=-149),
+                 "integrator": self.second(levels=self.FIRST["levels"] + np.r_[np.zeros(7), 2e-4]),
+                 "nan level": self.second(levels=np.r_[self.FIRST["levels"][:-1], np.nan]),
+                 "shorter": self.second(bits=self.FIRST["bits"][:-1], levels=self.FIRST["levels"][:-1]),
+                 "levels missing": self.second(levels=self.FIRST["levels"][:-2]),
+                 "empty": self.second(bits=np.array([], int), levels=np.array([]))}
+        for name, second in cases.items():
+            with self.subTest(name), self.assertRaises(measure.MeasurementError):
+                detector.check_same_sample(self.FIRST, second)
+        empty = {"bits": np.array([], int), "offset": 0, "levels": np.array([])}
+        with self.assertRaises(measure.MeasurementError):
+            detector.check_same_sample(empty, dict(empty))
+
+
+class HeaderSeed(unittest.TestCase):
+    MODELS = ".param MC_PR_SWITCH=0\n.include /kit/models_fet.spice\n"
+
+    def test_signoff_header(self):
+        text = "* slow sample 7\n.param MC_MM_SWITCH=1\n" + self.MODELS + ".option seed=7 \n.temp 125\n"
+        self.assertEqual(detector.header_seed(text), 7)
+
+    def test_no_mismatch(self):
+        self.assertIsNone(detector.header_seed("* slow\n.param MC_MM_SWITCH=0\n" + self.MODELS + ".option seed=1\n"))
+        self.assertIsNone(detector.header_seed("* slow\n" + self.MODELS))
+
+    def test_mismatch_without_one_seed_raises(self):
+        for seeds in ("", ".option seed=3\n.options seed=4\n"):
+            with self.subTest(seeds=seeds), self.assertRaises(measure.MeasurementError):
+                detector.header_seed(".param MC_MM_SWITCH=1\n" + self.MODELS + seeds)
 
 
 def ideal_bits(u, start, cycles):
@@ -341,6 +419,33 @@ class Transfer(unittest.TestCase):
             detector_transfer.summary(dt, np.where(dt > 0, 1.0, 0.0))
 
 
+class PlacingDelay(unittest.TestCase):
+    def test_known_line_either_order(self):
+        delays = np.array([0.0, 46e-12, -4e-12])
+        skews = 0.9 * delays + 8e-12
+        for order in (slice(None), slice(None, None, -1)):
+            found = detector.placing_delay(delays[order], skews[order], 1e-12)
+            self.assertAlmostEqual(found, -7e-12 / 0.9, delta=1e-18)
+
+    def test_two_nearest_runs_only(self):
+        # the far run sits off the line of the near two, so using it would move the answer
+        delays = np.array([0.0, -4e-12, 46e-12])
+        skews = np.array([8e-12, 4e-12, 60e-12])
+        self.assertAlmostEqual(detector.placing_delay(delays, skews, 1e-12), -7e-12, delta=1e-18)
+        self.assertAlmostEqual(detector.placing_delay(delays, skews, 59e-12), 51e-12 * 46 / 52, delta=1e-18)
+
+    def test_bad_runs_raise(self):
+        cases = {"one run": ([0.0], [8e-12], 1e-12), "unequal": ([0.0, 1e-12], [8e-12], 1e-12),
+                 "nan skew": ([0.0, -4e-12], [8e-12, np.nan], 1e-12),
+                 "nan target": ([0.0, -4e-12], [8e-12, 4e-12], np.nan),
+                 "same delay": ([0.0, 0.0], [8e-12, 4e-12], 1e-12),
+                 "falling": ([0.0, -4e-12], [4e-12, 8e-12], 1e-12),
+                 "flat": ([0.0, -4e-12], [8e-12, 8e-12], 1e-12)}
+        for name, (delays, skews, target) in cases.items():
+            with self.subTest(name), self.assertRaises(measure.MeasurementError):
+                detector.placing_delay(delays, skews, target)
+
+
 class Leak(unittest.TestCase):
     def test_larger_magnitude_either_order(self):
         self.assertEqual(detector.larger_magnitude(2e-9, -5e-9), 5e-9)
@@ -394,6 +499,22 @@ class Deck(unittest.TestCase):
         self.assertEqual(len(still), 3)
         self.assertEqual([("alterparam fbrun=1" in run, "alterparam fbrun=0" in run, "alterparam calv=1" in run)
                           for run in still], [(True, False, False), (False, True, True), (True, False, False)])
+
+    def test_hold_starts_where_the_early_run_left(self):
+        runs = [("zero", 24, 0, 0.0, "pins"), ("late", 24, 0, 25e-12, "centre"), ("early", 24, 0, -25e-12, "centre")]
+        plan = detector.trim_plan() + runs + [("hold", 100, 0, -6.5e-12, "pins")]
+        lines = detector.control(plan, VDD).splitlines()
+        early = lines.index(f"tran 10p {2e-9 + 24 * T_REF + 1.5e-9:.6e} 0 {detector.T_MAX_STEP:.3e}")
+        hold = lines.index(f"tran 10p {2e-9 + 100 * T_REF + 1.5e-9:.6e} 0 {detector.T_MAX_STEP:.3e}")
+        between = lines[early:hold]
+        self.assertIn(f"meas tran icp_early FIND v(xdet.intp) AT={2e-9 + 24 * T_REF - 1e-9:.6e}", between)
+        self.assertIn("alterparam icp=$&icp_early", between)
+        self.assertIn("alterparam icn=$&icn_early", between)
+        self.assertIn(f"let delay_hold = $fb_zero + {-6.5e-12:.6e}", between)
+        self.assertIn("print delay_hold", between)
+        self.assertIn("alterparam calv=0", between)
+        self.assertIn("option bypass=0", between)
+        self.assertEqual(lines[hold + 1], "wrdata hold.dat " + detector.VECTORS)
 
     def test_fb_still_needs_a_run_before_the_trim(self):
         with self.assertRaises(ValueError):

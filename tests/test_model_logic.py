@@ -56,15 +56,20 @@ endmodule
 """
 
 
-def random_stimulus(steps, seed):
+def random_stimulus(steps, seed, extreme=False):
+    """Random controls and bits; with extreme, densities near 0 or 1 and offsets over the registers' range."""
     generator = np.random.default_rng(seed)
     rows = []
     for step in range(steps):
         if step % 300 == 0:
             kp, ki = int(generator.integers(0, 256)), int(generator.integers(0, 256))
-            offset = int(generator.integers(-256, 257))
             range_sel = int(generator.integers(0, 4))
-            density = generator.uniform(0.2, 0.8)
+            if extreme:
+                offset = int(generator.integers(-512, 512))
+                density = float(generator.choice([generator.uniform(0.0, 0.1), generator.uniform(0.9, 1.0)]))
+            else:
+                offset = int(generator.integers(-256, 257))
+                density = generator.uniform(0.2, 0.8)
         rows.append({
             "keep": int(generator.random() > 0.02),
             "enable": int(generator.random() > 0.05),
@@ -129,6 +134,17 @@ class BitExact(unittest.TestCase):
         self.assertIsNone(first, f"cycle {first}: RTL {rtl[first] if first is not None else ''}, "
                                  f"model {model[first] if first is not None else ''}")
 
+    def test_long_runs_and_large_offsets_match_the_rtl(self):
+        rows = random_stimulus(3000, seed=8, extreme=True)
+        for row in rows:
+            row["keep"], row["enable"] = 1, row["enable"] or row["b"]
+        rtl = run_rtl(rows)
+        model = run_model(rows)
+        first = next((index for index, (a, b) in enumerate(zip(rtl, model)) if a != b), None)
+        self.assertIsNone(first, f"cycle {first}: RTL {rtl[first] if first is not None else ''}, "
+                                 f"model {model[first] if first is not None else ''}")
+        self.assertTrue(any(lost for *_, lost in rtl))
+
     def test_a_wrong_rounding_is_seen(self):
         rows = random_stimulus(600, seed=3)
         rtl = run_rtl(rows)
@@ -184,6 +200,18 @@ class FilterByHand(unittest.TestCase):
             logic.gains({}, "coast")
 
 
+def run_block(level, length, ones):
+    """32 bits that open with a run of `length` at `level` and hold `ones` ones, the rest spread out."""
+    first = 1 - level
+    rest = 32 - length - 1
+    left = ones - (length if level else 0) - first
+    tail = [first] + [int((index + 1) * left // rest > index * left // rest) for index in range(rest)]
+    bits = [level] * length + tail
+    if sum(bits) != ones:
+        raise ValueError(f"{sum(bits)} ones")
+    return bits
+
+
 class LockByHand(unittest.TestCase):
 
     def test_alternating_bits_lock_after_the_window(self):
@@ -199,6 +227,36 @@ class LockByHand(unittest.TestCase):
             detect.clock(bit, 0)
         self.assertFalse(detect.clock(0, 0))
 
+    def test_run_weight_is_the_trimmed_error_of_the_bit(self):
+        self.assertEqual(logic.run_weight(1, 0), 256)
+        self.assertEqual(logic.run_weight(1, -192), 448)
+        self.assertEqual(logic.run_weight(0, -192), 64)
+        self.assertEqual(logic.run_weight(0, 192), 448)
+        self.assertEqual(logic.run_weight(1, 300), 0)
+        self.assertEqual(logic.run_weight(0, -300), 0)
+
+    def test_idle_pattern_at_a_large_offset_locks(self):
+        # one 1 in 13 is the idle pattern of o = -218, with runs of 12 zeros that a plain count turns down
+        detect = logic.LockDetect()
+        states = [detect.clock(int(index % 13 == 12), -218) for index in range(33)]
+        self.assertFalse(any(states[:32]))
+        self.assertTrue(states[32])
+
+    def test_block_of_majority_bits_does_not_lock_at_the_trim_limit(self):
+        detect = logic.LockDetect()
+        states = [detect.clock(0, -192) for _ in range(100)]
+        self.assertFalse(any(states))
+
+    def test_runs_are_weighed_by_their_bit(self):
+        # at o = -64 a 1 weighs 320/256 and a 0 weighs 192/256, so 10 ones or 16 zeros make 12 LSB, and the
+        # other runs of each block stay under it
+        for level, length, locked in ((1, 9, True), (1, 10, False), (0, 15, True), (0, 16, False)):
+            bits = run_block(level, length, ones=12)
+            detect = logic.LockDetect()
+            for bit in bits:
+                detect.clock(bit, -64)
+            self.assertEqual(detect.clock(1 - bits[-1], -64), locked, (level, length))
+
     def test_run_of_32_loses_lock(self):
         detect = logic.LockDetect()
         for index in range(40):
@@ -207,6 +265,52 @@ class LockByHand(unittest.TestCase):
         lost = [detect.lost for _ in range(33) if detect.clock(1, 0) is not None]
         self.assertTrue(any(lost))
         self.assertFalse(detect.lock)
+
+
+SAMPLE_BITS = ROOT / "tests" / "cases" / "lock_detect" / "slow_sample_bits.txt"
+
+
+def read_held_bits(text):
+    """o in use and the bits of a hold record written by bench/detector.py --hold."""
+    offset, bits = None, None
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        if line.startswith("offset_count ="):
+            offset = int(line.split("=", 1)[1])
+        elif "=" not in line:
+            if bits is not None or set(line) - {"0", "1"}:
+                raise ValueError(f"a second or garbled line of bits: {line[:40]!r}")
+            bits = [int(bit) for bit in line]
+    if offset is None or not bits:
+        raise ValueError("the record holds no offset_count or no bits")
+    return offset, bits
+
+
+class TransistorIdlePattern(unittest.TestCase):
+
+    def test_slow_sample_at_its_equilibrium_locks(self):
+        # the slow-corner sample of largest |o| among the sign-off's ten, held at its trimmed equilibrium
+        offset, bits = read_held_bits(SAMPLE_BITS.read_text())
+        self.assertEqual((offset, len(bits)), (-135, 100))
+        rows = [{"keep": 1, "enable": 1, "preset": 0, "b": bit, "preset_code": 0, "offset": offset, "kp": 0,
+                 "ki": 0, "range_sel": 0} for bit in bits]
+        rtl = run_rtl(rows)
+        self.assertEqual(rtl, run_model(rows))
+        # the first block, bits 0 to 31, is judged on the edge that takes bit 32
+        locks = [lock for *_, lock, _ in rtl]
+        self.assertEqual(locks.index(1), 32)
+        self.assertTrue(all(locks[32:]))
+        self.assertFalse(any(lost for *_, lost in rtl))
+
+    def test_garbled_or_empty_record_fails(self):
+        good = "offset_count = -135\n# BITS\n0101\n"
+        self.assertEqual(read_held_bits(good), (-135, [0, 1, 0, 1]))
+        for text in ("offset_count = -135\n01x1\n", "offset_count = -135\n", "# BITS\n0101\n",
+                     "offset_count = -135\n0101\n0101\n"):
+            with self.assertRaises(ValueError):
+                read_held_bits(text)
 
 
 # Drives rtl/offset_trim.sv with a start pulse and a bit on each edge. Each line holds busy before the edge,
@@ -307,8 +411,15 @@ class TrimBitExact(unittest.TestCase):
     def test_ends_of_the_range(self):
         rows = [(1, 0)] + [(0, 1)] * sequencer.OffsetTrim.EDGES + [(1, 1)] + [(0, 0)] * sequencer.OffsetTrim.EDGES
         rtl = run_trim_rtl(rows)
-        self.assertEqual(rtl[trim.CYCLES + 1][1:], (1, 256))
-        self.assertEqual(rtl[-1][2], -256)
+        self.assertEqual(rtl[trim.CYCLES + 1][1:], (1, 192))
+        self.assertEqual(rtl[-1][2], -192)
+
+    def test_offset_is_held_at_the_limit_and_left_alone_inside(self):
+        plain = [((trim.SCALE * weighted + 64) >> trim.SHIFT) - 256 for weighted in range(trim.WEIGHT_SUM + 1)]
+        limited = [trim.offset_from_sum(weighted) for weighted in range(trim.WEIGHT_SUM + 1)]
+        for raw, held in zip(plain, limited):
+            self.assertEqual(held, max(-192, min(192, raw)))
+        self.assertTrue(any(value > 192 for value in plain) and any(value < -192 for value in plain))
 
     def test_settling_bits_are_left_out(self):
         model = sequencer.OffsetTrim()
@@ -316,7 +427,7 @@ class TrimBitExact(unittest.TestCase):
         for index in range(sequencer.OffsetTrim.EDGES):
             model.clock(1 if index < trim.SETTLE_CYCLES else 0)
         self.assertTrue(model.done)
-        self.assertEqual(model.offset, -256)
+        self.assertEqual(model.offset, -192)
 
 
 if __name__ == "__main__":

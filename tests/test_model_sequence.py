@@ -164,10 +164,10 @@ def in_state(state, gear_index=0):
     return machine
 
 
-def edges_until(machine, condition, bits, integral_code=1024, limit=200):
+def edges_until(machine, condition, bits, integral_code=1024, limit=200, offset=0):
     """Edges clocked until the condition holds after one, with the bit of each edge from bits(edge)."""
     for edge in range(1, limit + 1):
-        machine.clock(bits(edge), 0, False, False, integral_code)
+        machine.clock(bits(edge), 0, False, False, integral_code, offset=offset)
         if condition(machine):
             return edge
     return None
@@ -206,6 +206,16 @@ class Rules(unittest.TestCase):
         self.assertEqual(edge, 17)
         self.assertEqual((machine.state, sequencer.GEARS[machine.gear_index][0]), ("gear", 1))
         self.assertEqual(machine.restarts, 0)
+
+    def test_run_is_weighed_by_the_trimmed_error(self):
+        # at o = -192 a 0 weighs 64/256 and a 1 weighs 448/256, so runs of 64 zeros or 10 ones reach 16 LSB
+        for bit, edges in ((0, 64), (1, 10)):
+            machine = in_state("acquire")
+            edge = edges_until(machine, lambda machine: machine.state != "acquire", lambda edge: bit, offset=-192)
+            self.assertEqual(edge, edges + 1, bit)
+        machine = in_state("acquire")
+        edge = edges_until(machine, lambda machine: machine.state != "acquire", lambda edge: 0, offset=192)
+        self.assertEqual(edge, 10 + 1)
 
     def test_run_of_sixteen_near_either_end_restarts(self):
         for code, restarted in ((127, True), (128, False), (1919, False), (1920, True)):
@@ -362,8 +372,27 @@ class TrimmedOffset(unittest.TestCase):
             self.assertIn(model_run.trimmed_offset(offset_ps * 1e-12, 47e-12), reachable)
 
     def test_offset_past_the_range_is_held_at_its_end(self):
-        self.assertEqual(model_run.trimmed_offset(80e-12, 50e-12), 256)
-        self.assertEqual(model_run.trimmed_offset(-80e-12, 50e-12), -256)
+        self.assertEqual(model_run.trimmed_offset(80e-12, 50e-12), 192)
+        self.assertEqual(model_run.trimmed_offset(-80e-12, 50e-12), -192)
+        self.assertEqual(model_run.trimmed_offset(35e-12, 50e-12), 179)
+        self.assertEqual(model_run.trimmed_offset(-35e-12, 50e-12), -179)
+
+
+class OffsetRange(unittest.TestCase):
+
+    def test_every_offset_the_trim_measures_locks_and_settles(self):
+        # static offsets across the trim's whole window, both signs, with the noiseless model
+        for code in (-256, -218, -192, -160, -96, 0, 96, 160, 192, 218, 256):
+            params = dict(parameters.typical(), offset_s=code / 256 * parameters.typical()["t_lsb_s"])
+            record = sequencer.run(params, 1400, phase=0.3)
+            locked = sequencer.lock_cycle(record)
+            self.assertIsNotNone(locked, code)
+            self.assertLessEqual(locked, 1000, code)
+            self.assertTrue(record["lock"][locked:].all(), code)
+            settled = sequencer.settled_cycle(record)
+            self.assertIsNotNone(settled, code)
+            self.assertLessEqual(settled, 1000, code)
+            self.assertLessEqual(abs(record["offset"]), trim.LIMIT, code)
 
 
 class HeldRestart(unittest.TestCase):

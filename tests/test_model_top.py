@@ -122,6 +122,18 @@ def stimulus(params, seed=11):
     return bits
 
 
+def offset_stimulus(seed=13):
+    """Bits whose trim window holds one 1 in 12, so that o is held at -192, then the idle pattern of that o
+    (one 1 in 8) to lock, and a run of zeros long enough to lose lock and then leave acquisition."""
+    generator = np.random.default_rng(seed)
+    bits = [int(step % 12 == 11) for step in range(120)]
+    bits += [int(bit) for bit in generator.integers(0, 2, 500)]
+    bits += [int(index % 8 == 7) for index in range(200)]
+    bits += [0] * 200
+    bits += [int(bit) for bit in generator.integers(0, 2, 100)]
+    return bits
+
+
 def run_rtl(bits, running=True, write_step=-1):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise RuntimeError("Icarus Verilog is not installed")
@@ -238,6 +250,23 @@ class WholeLogic(unittest.TestCase):
         finally:
             sequencer.Logic._controls = original
         self.assertIsNotNone(first_difference(self.rtl, model))
+
+    def test_large_trimmed_offset_matches_the_rtl(self):
+        bits = offset_stimulus()
+        rtl = run_rtl(bits)
+        self.assertIsNone(first_difference(rtl, run_model(bits, self.params)))
+        top = sequencer.Logic(self.params)
+        for step, bit in enumerate(bits[:700]):
+            top.clock(bit, fb_before(FIRST_STEP_PS + 20000 * step) - fb_before(FIRST_STEP_PS + 20000 * (step - 1)))
+        self.assertEqual(top.controls["offset"], -192)
+        # lock on the idle pattern, lost in the run of zeros, then acquisition back to the m = 2 gear
+        locked = [row[6] for row in rtl]
+        self.assertTrue(all(locked[760:820]))
+        # 128 zeros of 64/256 each make the 32 LSB that drop lock, counted an edge after the last one
+        lost = next(index for index in range(820, 1020) if not locked[index])
+        self.assertEqual(lost, 820 + 128)
+        states = [row[-1] for row in rtl[820:1020]]
+        self.assertIn((7, 6), list(zip(states, states[1:])))
 
     def test_unknown_or_short_rtl_output_fails(self):
         good = "1 0 0 3 15 7fffffffffffffff 4 0 0 0 4"

@@ -14,25 +14,27 @@ class TrimTest(unittest.TestCase):
         self.assertEqual(trim.WEIGHT_SUM, 272)
 
     def test_known_densities(self):
-        self.assertEqual(trim.offset(np.zeros(32, int)), -256)
-        self.assertEqual(trim.offset(np.ones(32, int)), 256)
+        # a full window is held at 3/4 of t_lsb
+        self.assertEqual(trim.offset(np.zeros(32, int)), -192)
+        self.assertEqual(trim.offset(np.ones(32, int)), 192)
         self.assertEqual(trim.offset(np.arange(32) % 2), 0)
         # three ones in four: o near +128
         bits = (np.arange(32) % 4 != 0).astype(int)
         self.assertLessEqual(abs(trim.offset(bits) - 128), 4)
 
     def test_edge_weight_against_centre_weight(self):
-        first = np.zeros(32, int)
+        alternating = np.arange(32) % 2
+        first = alternating.copy()
         first[0] = 1
-        centre = np.zeros(32, int)
-        centre[15] = 1
-        self.assertEqual(trim.weighted_ones(first), 1)
-        self.assertEqual(trim.weighted_ones(centre), 16)
-        self.assertLess(trim.offset(first), trim.offset(centre))
+        centre = alternating.copy()
+        centre[16] = 1
+        self.assertEqual(trim.weighted_ones(first) - trim.weighted_ones(alternating), 1)
+        self.assertEqual(trim.weighted_ones(centre) - trim.weighted_ones(alternating), 16)
+        self.assertEqual((trim.offset(first), trim.offset(centre)), (2, 30))
 
     def test_rounding_follows_the_exact_offset(self):
         for weighted in range(trim.WEIGHT_SUM + 1):
-            exact = 512 * weighted / 272 - 256
+            exact = min(max(512 * weighted / 272 - 256, -trim.LIMIT), trim.LIMIT)
             self.assertLessEqual(abs(trim.offset_from_sum(weighted) - exact), 0.63)
 
     def test_bad_input_fails(self):

@@ -69,11 +69,17 @@ module loop_logic #(
         else
             history <= {history[30:0], b};
 
-    function automatic logic [5:0] run_length(input logic [31:0] bits);
+    // weight of that run past its first bit, each bit weighed by its
+    // trimmed error as lock_detect weighs it
+    function automatic logic [13:0] run_beyond(input logic [31:0] bits);
         int length = 1;
+        int weight;
         while (length < 31 && bits[length + 1] == bits[1])
             length++;
-        return 6'(length);
+        weight = bits[1] ? 256 - OFFSET : 256 + OFFSET;
+        if (weight < 0)
+            weight = 0;
+        return 14'((length - 1) * weight > 8192 ? 8192 : (length - 1) * weight);
     endfunction
 
     // STATE DEPOSIT
@@ -100,7 +106,8 @@ module loop_logic #(
             force detect.position = '0;
             force detect.ones = '0;
             force detect.run_bit = HISTORY[1];
-            force detect.run = run_length(HISTORY);
+            force detect.run_open = 1'b1;
+            force detect.beyond = run_beyond(HISTORY);
             force detect.long_run = 1'b0;
             force detect.lock = LOCKED;
             history = HISTORY;
@@ -123,7 +130,8 @@ module loop_logic #(
             release detect.position;
             release detect.ones;
             release detect.run_bit;
-            release detect.run;
+            release detect.run_open;
+            release detect.beyond;
             release detect.long_run;
             release detect.lock;
         end

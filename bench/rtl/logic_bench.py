@@ -74,6 +74,13 @@ def corner_params(name):
     return parameters.check(params)
 
 
+def with_offset(params, offset_code):
+    """params with the detector's static offset at offset_code/256 of t_lsb, before the trim."""
+    params = copy.deepcopy(params)
+    params["offset_s"] = offset_code / 256 * params["t_lsb_s"]
+    return parameters.check(params)
+
+
 def scaled(params, factor):
     params = copy.deepcopy(params)
     params["band_f_hz"] = (np.asarray(params["band_f_hz"]) * factor).tolist()
@@ -597,6 +604,10 @@ async def logic_bench(dut):
         for corner in ("tt", "slow", "fast"):
             for n in (14, 16, 18):
                 await cold_start(bench, corner_params(corner), n, f"{corner}_n{n}", seed=10 + n)
+        # A slow-corner mismatch sample of the detector with its bias, receiver and pads measured o = -218 at
+        # the trim, past what a plain count of equal bits allows. It and its mirror must lock as any chip.
+        for label, code in (("slow_offset_low", -218), ("slow_offset_high", 218)):
+            await cold_start(bench, with_offset(corner_params("slow"), code), 16, label, seed=31)
     if selected in ("all", "cal"):
         # the whole table too fast, and too slow
         await expect_cal_fail(bench, scaled(tt, 2.0), "reference_low")

@@ -218,6 +218,13 @@ module loop_logic_tb;
         return best;
     endfunction
 
+    // |e| of one bit in 1/256 units, the weight of a run
+    function automatic int weight_of(input logic bit_value, input logic signed [9:0] offset_code);
+        int weight;
+        weight = bit_value ? 256 - int'(offset_code) : 256 + int'(offset_code);
+        return weight < 0 ? 0 : weight;
+    endfunction
+
     function automatic int ones_of(input logic [31:0] bits);
         int count = 0;
         for (int i = 0; i < 32; i++)
@@ -238,14 +245,15 @@ module loop_logic_tb;
             model_lost = 1'b0;
             if (model_valid) begin
                 model_block[model_position] = model_sample;
-                model_run = (model_run > 0 && model_sample == model_run_bit) ? model_run + 1 : 1;
-                if (model_run > 32)
-                    model_run = 32;
+                model_run = (model_sample == model_run_bit) ? model_run + weight_of(model_sample, l_offset)
+                                                            : weight_of(model_sample, l_offset);
+                if (model_run > 32 * 256)
+                    model_run = 32 * 256;
                 model_run_bit = model_sample;
-                if (model_run >= 12)
+                if (model_run >= 12 * 256)
                     model_long = 1'b1;
                 error_sum = 256 * (2 * ones_of(model_block) - 32) - 32 * int'(l_offset);
-                if (model_lock && model_run == 32) begin
+                if (model_lock && model_run == 32 * 256) begin
                     model_lock = 1'b0;
                     model_lost = 1'b1;
                 end else if (!model_lock && model_position == 31 && error_sum <= 1024 && error_sum >= -1024
@@ -480,12 +488,28 @@ module loop_logic_tb;
         lock_window_case("density +4 with o", dense, 8, 18, 3, 1'b1);
         lock_window_case("density -4 with o", sparse, -8, 14, 3, 1'b1);
 
-        // runs of 11 lock and runs of 12 do not
+        // at o = 0 runs of 11 lock and runs of 12 do not
         lock_window_case("run of 11 ones", run_window(11, 1'b1), 0, 16, 11, 1'b1);
         lock_window_case("run of 12 ones", run_window(12, 1'b1), 0, 16, 12, 1'b0);
         lock_window_case("run of 11 zeros", run_window(11, 1'b0), 0, 16, 11, 1'b1);
         lock_window_case("run of 12 zeros", run_window(12, 1'b0), 0, 16, 12, 1'b0);
+
+        // at o = -218 a 0 weighs 38/256, so the idle pattern, one 1 in 13, locks with its runs of 12 zeros
+        lock_window_case("one 1 in 13 at o = -218", sparse_window(13), -218, 2, 12, 1'b1);
+        lock_window_case("one 1 in 13 at o = 218", ~sparse_window(13), 218, 30, 12, 1'b1);
+
+        // at the trim's limit a block of the majority bit alone fails the density test
+        lock_window_case("32 zeros at o = -192", 32'h0000_0000, -192, 0, 32, 1'b0);
+        lock_window_case("32 ones at o = 192", 32'hffff_ffff, 192, 32, 32, 1'b0);
     endtask
+
+    // a 1 at every period-th place, the last of each period
+    function automatic logic [31:0] sparse_window(input int period);
+        logic [31:0] bits;
+        for (int i = 0; i < 32; i++)
+            bits[i] = (i % period) == period - 1;
+        return bits;
+    endfunction
 
     task automatic lock_loss(input int run, input logic level);
         int pulses;
@@ -569,7 +593,8 @@ module loop_logic_tb;
                     3: bias = 900;
                     default: bias = 990;
                 endcase
-                l_offset = 10'(int'(next_random() % 129) - 64);
+                l_offset = ((i / 200) % 3 == 2) ? 10'(int'(next_random() % 1024) - 512)
+                                                : 10'(int'(next_random() % 129) - 64);
             end
             l_b = ((i / 200) % 5 == 0) ? i[0] ^ chance(100) : chance(bias);
             l_enable = !chance(3);

@@ -98,19 +98,19 @@ flow.runtime_min and flow.cpu_min are the wall and CPU minutes of the whole benc
 
 ## Figures
 
-These come from run L2 (see Runtime below), `bash flow/run.sh --record` on the lean logic of main at
-241aaf7 with the settings above, 01:02 to 01:12 UTC on 2026-12-22, on two cores of a machine that ran other
-simulations beside it (load 3 to 4 on 8 cores).
+These come from run L3 (see Runtime below), `make flow` (`bash flow/run.sh --record`) on the logic whose lock
+detector and sequencer weigh runs of equal bits by their trimmed error, 07:54 to 08:17 UTC on 2026-12-23, on
+two cores of a machine that ran a lock run beside it (load 4 to 5 on 8 cores).
 
 | Figure | Value | Detail |
 |---|---|---|
-| flow.slack_slow_ns | 0.245 ns | removal at the reset of search.band[1]; setup 2.131 ns |
-| flow.slack_fast_ns | 0.137 ns | removal at the reset of search.band[1]; setup 4.616 ns |
+| flow.slack_slow_ns | 0.147 ns | removal at the reset of counter.snapshot[0]; setup 2.561 ns |
+| flow.slack_fast_ns | 0.105 ns | removal at the reset of counter.snapshot[0]; setup 4.616 ns |
 | flow.violations | 0 | DRC 0, antenna 0, max slew 0, max capacitance 0, unconstrained endpoints 0 |
-| flow.area_um2 | 51,904.8 µm² | logic cells; core 122,197.2 µm², die 129,028.2 µm² |
-| flow.logic_power_mw | 1.2285 mW | tt, 50 MHz; sequential 0.390, combinational 0.481, clock tree 0.357 mW |
-| flow.runtime_min | 10.31 min | ORFS 9.90 min, the report the rest |
-| flow.cpu_min | 17.93 min | ORFS 17.51 min |
+| flow.area_um2 | 52,740.6 µm² | logic cells; core 124,120.3 µm², die 131,279.4 µm² |
+| flow.logic_power_mw | 1.2819 mW | tt, 50 MHz; sequential 0.401, combinational 0.494, clock tree 0.387 mW |
+| flow.runtime_min | 23.12 min | ORFS 22.46 min, the report the rest |
+| flow.cpu_min | 41.45 min | ORFS 40.78 min |
 
 The tree has 86 clkbuf_4 cells. Run L1, the same logic with the tree builder's own choice of 81 clkbuf_16
 cells and the platform's layer adjustment, drew 1.5631 mW, of which the clock tree took 0.697 mW.
@@ -121,14 +121,16 @@ The loop bench adds the logic's power to the analog blocks' for the power row, b
 in a sign-off run. `make flow` therefore writes the routed power and area into flow/routed.txt
 (`flow/report.py --record`), the loop bench reads them (`--logic-power routed`), and every run of the flow
 bench prints its own power against the record as flow.logic_power_change_pct, which the row
-logic_power_record holds within ±5 %. flow/routed.txt was written by run L2 and reads 1.2285 mW and 51,904.8 µm².
+logic_power_record holds within ±5 %. flow/routed.txt was written by run L3 and reads 1.2819 mW and 52,740.6 µm².
 
 ## Runtime
 
 Each run below was timed on two cores (NUM_CORES=2) of the same machine, with other simulations beside it at
-a load of 3 to 4 on 8 cores, on 2026-12-22. Runs O1 to O3 are the former logic (the branch at 153514e), run
-with `make -C $FLOW_HOME DESIGN_CONFIG=... WORK_HOME=build/<run> NUM_CORES=2 finish` under /usr/bin/time, and
-runs L1 and L2 the lean logic through `bash flow/run.sh --record`. The minutes are those of ORFS alone.
+a load of 3 to 4 on 8 cores, on 2026-12-22, and run L3 at a load of 4 to 5 on 2026-12-23. Runs O1 to O3 are
+the former logic (the branch at 153514e), run with `make -C $FLOW_HOME DESIGN_CONFIG=... WORK_HOME=build/<run>
+NUM_CORES=2 finish` under /usr/bin/time, and runs L1 to L3 the lean logic through `bash flow/run.sh
+--record`. The minutes are those of ORFS alone. L3's router needed the same seven iterations as L2, so its
+longer times come mostly from the load beside it, which this run alone does not separate.
 
 | Run | Settings | Wall, min | CPU, min | Global routing, s | Detailed routing, s | First iteration |
 |---|---|---|---|---|---|---|
@@ -137,6 +139,7 @@ runs L1 and L2 the lean logic through `bash flow/run.sh --record`. The minutes a
 | O3 | as O2, with the stock repair after detailed routing | 10.5 | 19.0 | 66 | 476 | 3,380 |
 | L1 | as O3 | 11.2 | 20.2 | 81 | 491 | 3,445 |
 | L2 | as O3, with clkbuf_4 and flow/fastroute.tcl | 9.9 | 17.5 | 77 | 421 | 1,785 |
+| L3 | as L2, on the logic with weighed runs, beside a lock run on 2026-12-23 | 22.5 | 40.8 | 205 | 726 | 1,876 |
 
 The padding took pin access from 96 s to 41 s and each full routing iteration from about 2.0 to 1.6 min. In
 O3 and L2 the repair after detailed routing put in two and three diodes and routed again, which took 87 s and
