@@ -6,7 +6,7 @@ the plan and worked concrete cases through it by hand and with short cycle model
 reading of the plan brought four more cases (R1 to R4). The first transistor loop was then read as a design
 review would read it, with short runs of the DCO bench outside the sign-off corners, and the plan changed
 again (cases 10 to 20). The benches and the model found a few more faults while the loop was built (B1 to
-B11, and B12 and B13 on the low-noise tuning path). Each row keeps the failing case, its severity, the fix, and the test or run that covers it now. A case
+B11, B12 and B13 on the low-noise tuning path, and B14 on the trimmed offset). Each row keeps the failing case, its severity, the fix, and the test or run that covers it now. A case
 whose run does not exist yet says so, and the open ones stand in signoff/pending. The release candidate's
 logic, flow and CI were then read again, and the lean logic answers cases 26 to 33.
 
@@ -716,3 +716,8 @@ Design-time figures name the command that gave them, run on the merged netlists 
      - Rows ``lock_tt``, ``lock`` and ``lock_by_60``. CI on a clean clone of 11e37db: 46, 78 and 46 held
        cycles, lock from cycles 64, 32 and 64; doc/failures/behav.md, section Lock asserted at cycle 64 at
        tt and fast.
+   * - B14
+     - A slow-corner sample trimmed to o = −218 idles in runs of 12 zeros, which the lock detector refused.
+     - high
+     - Runs weighed by their bit's trimmed error, o held within ±192.
+     - Rows ``lock_offset_slow_low``, ``lock_offset_slow_high``; doc/failures/lock_detect.md.

@@ -65,17 +65,18 @@ and listed in signoff/pending, and SIGNOFF PASS for the detector, and CI exited 
 | Correction sign, reference 40 ps early | +1 | +1 | +1 | +1 | second slice of `bench/loop.py` |
 | TIE, peak to peak | ≤ 30 ps | 22.8 ps | 15.1 ps | 22.2 ps | slice on ideal pins at 50 steps a DCO cycle, started from the settled ring |
 | Reference spur | ≤ −35 dBc | −61.0 dBc | −56.8 dBc | −59.4 dBc | same slice |
-| Power at 800 MHz into 200 fF | ≤ 14 mW | 6.19 mW | 5.52 mW | 7.14 mW | analog from the slice, logic 1.23 mW from the routed record (flow/routed.txt); the row is judged at tt |
+| Power at 800 MHz into 200 fF | ≤ 14 mW | 6.19 mW | 5.52 mW | 7.14 mW | analog from the slice, logic 1.23 mW from the routed record of run L2 (flow/routed.txt now holds 1.28 mW from run L3, 0.05 mW more); the row is judged at tt |
 | Model against transistors, 40 ps step | ≤ 20 % | 5.16 % | 42.68 % (not met) | 4.83 % | the settling run against the model with the parameters that the loop bench measures at its corner |
 | Integrated jitter, 10 kHz to 25 MHz, estimate from device noise | ≤ 15 ps | 12.04 ps | 13.07 ps | 11.70 ps | model, `bench/model.py` (stretch 12 ps met at fast only) |
 | Bias block's share of that jitter | ≤ 3 ps | 1.15 ps | 1.09 ps | 1.36 ps | model, `bench/model.py` |
 | Cold start, worst of N = 14, 16, 18 | ≤ 20 µs | 15.08 µs | 15.10 µs | 12.64 µs | model, `bench/model.py` |
 | Temperature ramp in lock, −40 to 125 °C and back | lock held | held | held | held (relock_req raised) | model, `bench/model.py` |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model, `bench/rtl/run.py` |
+| Lock in a cold start with the detector offset at −218/256 and +218/256 of t_lsb, slow, N = 16 | ≤ 1000 cycles | | 666, 673 | | RTL around the model, `bench/rtl/run.py`, design-time run of 2026-12-23 |
 | Bits of band, cal_fail, lock and relock_req not driven by a flop | 0 | 0 | | | logic synthesised by Yosys on the kit's cells, `bench/rtl/run.py` |
-| Logic slack at the slow and fast Liberty corners, 5 % derate | ≥ 0 ns | 0.245 ns, 0.137 ns | | | routed logic, bench `flow` (removal at a reset pin; setup 2.131 and 4.616 ns) |
+| Logic slack at the slow and fast Liberty corners, 5 % derate | ≥ 0 ns | 0.147 ns, 0.105 ns | | | routed logic, run L3 of bench `flow`, design-time (removal at a reset pin; setup 2.561 and 4.616 ns) |
 | Routing DRC, antenna, max slew and max capacitance violations, unconstrained endpoints | 0 | 0 | | | routed logic, bench `flow` |
-| Logic power and area at 50 MHz | ≤ 1.5 mW | 1.23 mW, 51 905 µm² | | | routed logic at the tt library with the tracking run's activity, bench `flow`, equal to flow/routed.txt |
+| Logic power and area at 50 MHz | ≤ 1.5 mW | 1.28 mW, 52 741 µm² | | | routed logic at the tt library with the tracking run's activity, run L3 of bench `flow`, design-time, which wrote flow/routed.txt |
 
 The model's agreement misses at slow, where the transistors' phase error stays between 12 and 19 ps from the
 sixth to the twelfth cycle after the step while the model's falls to 0. The model has no term for the
@@ -96,8 +97,8 @@ degeneration resistors add thermal noise only in these estimates. doc/plots/phas
 source at slow, the worst corner, from the design-time model bench run of 54f81b2, which read the same 13.07 ps
 as CI. signoff/pending lists every row that is not met or not built, with its reason.
 
-The lean logic (see Logic) draws 1.23 mW routed, 0.357 mW of it in the clock tree, against 3.53 mW before, and
-0.59 mW synthesised without a clock tree (design-time `make logic-power`). The 32-cycle trim brought the
+The lean logic (see Logic) draws 1.28 mW routed, 0.387 mW of it in the clock tree, against 3.53 mW before, and
+0.63 mW synthesised without a clock tree (design-time run L3 of the flow and `make logic-power`). The 32-cycle trim brought the
 detector bench's 33 runs from 91 to 34 CPU-minutes.
 
 CI prints its wall and CPU minutes on its last lines (`ci_wall_minutes`, `ci_cpu_minutes`). Every run starts
@@ -265,13 +266,15 @@ tracking. cal_fail is raised when the preset falls outside codes 256 to 1792, an
 comes within 1/8 of either end of the DAC.
 
 - The trim ignores six cycles and weighs the next 32 bits with a triangle window (weights 1 to 16 and 16 to 1,
-  sum 272), so it takes 39 edges from its start instead of 257. model/trim.py holds its arithmetic for the
-  model and the detector bench.
+  sum 272), so it takes 39 edges from its start instead of 257. It holds o within ±192, 3/4 of t_lsb.
+  model/trim.py holds its arithmetic for the model and the detector bench.
 - Six kit clock gates (rtl/clock_gate.sv) hold the registers, band search, the counter, the trim and the
-  filter's control and product registers while they have no work. The counter's fb side is held in reset
-  outside a search. The logic has 542 flops.
+  filter's control and product registers, with the sequencer's run of equal bits, while they have no work. The counter's fb side is held in reset
+  outside a search. The logic has 557 flops.
 - Band search divides in 13 steps, the counts are 9 bits, and lock is judged at the end of each block of 32
-  bits, while a run of 32 equal bits drops it on any edge.
+  bits, while a run of equal bits worth 32 LSB drops it on any edge. A run is weighed by the trimmed error
+  of its bit (1 ∓ o/256 LSB), so the idle pattern of a large offset, with its long runs of the majority bit,
+  still locks.
 - band, cal_fail, lock and relock_req come straight from flops, which the row logic_registered_outputs checks
   on the synthesised netlist (bench/rtl/netlist.py).
 - A write to n_sel, a restart or a manual start during the bias wait is held and acted on when the wait ends,

@@ -88,10 +88,10 @@ comes from `signoff run signoff/detector.toml` on the same clone. A stretch row 
 | logic_bench | Failures of the self-checking logic bench, calibration failure, bias-wait and read-back cases included | 0 | 0 | no corner | no corner | met | RTL | `bench/rtl/run.py --figures` |
 | logic_reset | Output bits unknown after reset in Icarus | 0 | 0 | no corner | no corner | met | RTL | the same run |
 | logic_registered_outputs | Bits of band, cal_fail, lock and relock_req not driven directly by a flop | 0 | 0 | no corner | no corner | met | synthesised logic (Yosys, kit cells) | the same run |
-| slack_slow | Worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.245 ns (removal; setup 2.131 ns) | | | met | routed logic | bench `flow` (`bash flow/run.sh`) |
-| slack_fast | Worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.137 ns (removal; setup 4.616 ns) | | | met | routed logic | bench `flow` (`bash flow/run.sh`) |
+| slack_slow | Worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.147 ns (removal; setup 2.561 ns) | | | met | routed logic | run L3 of bench `flow` (`bash flow/run.sh`), design-time |
+| slack_fast | Worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.105 ns (removal; setup 4.616 ns) | | | met | routed logic | run L3 of bench `flow` (`bash flow/run.sh`), design-time |
 | route_violations | Routing DRC, antenna, max slew and max capacitance violations and unconstrained endpoints of the logic | 0 | 0 of each kind | | | met | routed logic | bench `flow` (`bash flow/run.sh`) |
-| logic_power | Logic power at 50 MHz, routed, with wires and clock tree | ≤ 1.5 mW at tt | 1.2285 mW (clock tree 0.357, sequential 0.390, combinational 0.481) | | | met | routed logic on the tt library with the tracking run's activity | bench `flow`, equal to flow/routed.txt of run L2 (row logic_power_record) |
+| logic_power | Logic power at 50 MHz, routed, with wires and clock tree | ≤ 1.5 mW at tt | 1.2819 mW (clock tree 0.387, sequential 0.401, combinational 0.494) | | | met | routed logic on the tt library with the tracking run's activity | run L3 of bench `flow`, design-time, which wrote flow/routed.txt (row logic_power_record) |
 
 Notes on the rows:
 
@@ -112,7 +112,8 @@ Notes on the rows:
   38.6, 39.6 and 40.2 ps with the DAC's lines and every resistor counted. The kit's res_high_po has no
   flicker model, so its resistors add only thermal noise to this estimate.
 - power is judged at tt alone, and the slow and fast figures are printed. It was measured on ideal pins, with
-  the lean logic's routed 1.23 mW from flow/routed.txt. With the earlier logic's 3.53 mW it read 7.17 mW.
+  the lean logic's routed 1.23 mW from flow/routed.txt of run L2. With the earlier logic's 3.53 mW it read
+  7.17 mW. The logic now records 1.28 mW (run L3), which adds 0.05 mW.
 
 The project's own rows that a user needs, from the same runs:
 
@@ -133,7 +134,8 @@ The project's own rows that a user needs, from the same runs:
 | Count of N in every slice cycle | 16 | 16 | 16 | 16 | extracted, every block on transistors | `bench/loop.py` |
 | Correction sign, reference 40 ps early | +1 | +1 | +1 | +1 | extracted, every block on transistors | `bench/loop.py` |
 | Temperature ramp in lock, −40 to 125 °C and back | lock held | held | held | held, relock_req raised | model | `bench/model.py` |
-| Logic power at 50 MHz, synthesised netlist on the tt library, no wires or clock tree | (budget 1.5 mW) | 0.5915 mW | | | RTL netlist | design-time `make logic-power` (`bench/rtl/power.py`) |
+| Lock in a cold start at N = 16, detector offset −218/256 and +218/256 of t_lsb at slow, cycle from reset (rows lock_offset_slow_low and lock_offset_slow_high) | ≤ 1000 | | 666, 673 | | RTL around the model | `bench/rtl/run.py`, design-time run of 2026-12-23 |
+| Logic power at 50 MHz, synthesised netlist on the tt library, no wires or clock tree | (budget 1.5 mW) | 0.6293 mW | | | RTL netlist | design-time `make logic-power` (`bench/rtl/power.py`), 2026-12-23 |
 
 Outside the three corners, `make crossings` ran each block's shortest bench at five crossings of the ranges
 on the schematics (doc/results/crossings.md, runs of 2026-12-22 07:19 to 07:26 UTC, before the lock runs'
@@ -233,7 +235,9 @@ After rst_n is released, the logic waits 64 cycles with fast set, so that the bi
 filter. It then releases the divider and runs band search with the DAC at mid-code, while the offset trim
 reads the bit with cal set and the PFD's hold released. The trim ignores six cycles while the integrator
 leaves its clamp and weighs the next 32 bits with a triangle window (weights 1 to 16 and 16 to 1), and it
-scales the sum into o on the following edge, 39 edges from its start. Band search is a binary search over
+scales the sum into o on the following edge, 39 edges from its start. o is held within ±192 (3/4 of t_lsb),
+so the modulator idles at least a quarter of its range from saturation, and the rest of a larger offset
+stays as static phase error. Band search is a binary search over
 four windows of 32, 32, 64 and 64 cycles, a 128-cycle count on the chosen band with a neighbour check, and a
 DAC preset from that count. During the 8-cycle preset the divider is held with cal and pfd_hold set. All
 three release on one reference edge, and the loop pulls in through the gears m = 32, 8 and 2 for at least 60,
@@ -271,9 +275,11 @@ the edges from its start to the one that loads o. At the same typical parameters
 with lock at 13.26 µs, against 12.82 and 13.54 µs on the earlier logic.
 
 Lock is judged in blocks of 32 bits. It is asserted at the end of a block whose density of the bit, less the
-trimmed offset, is within ±1/8 and which holds no run of 12 equal bits. A run of 32 equal bits in tracking
-drops lock on the edge it is reached, and returns to acquisition. In
-acquisition, a run of 16 equal bits returns to the m = 2 gear. Either of these with the integral within 1/16
+trimmed offset, is within ±1/8 and which holds no run of equal bits worth 12 LSB. Each bit of a run is weighed
+by its trimmed error, 1 − o/256 LSB for a 1 and 1 + o/256 LSB for a 0, so a run of 12 equal bits at o = 0
+weighs 12 LSB, while the long runs of the majority bit in the idle pattern of a large offset weigh little. A
+run worth 32 LSB in tracking drops lock on the edge it is reached, and returns to acquisition. In
+acquisition, a run worth 16 LSB returns to the m = 2 gear. Either of these with the integral within 1/16
 of an end of the DAC restarts the sequence from band search, through four cycles of divider reset and without
 the bias wait. A write to n_sel, or to the restart bit, does the same. relock_req rises in tracking when the
 integral comes within 1/8 of either end of the DAC, so that the host can schedule a recalibration, and it
@@ -283,7 +289,7 @@ restart.
 
 ## Logic
 
-The logic has 542 flops and six of the kit's clock gates (sky130_fd_sc_hd__dlclkp_1). The groups behind the
+The logic has 557 flops and six of the kit's clock gates (sky130_fd_sc_hd__dlclkp_1). The groups behind the
 gates are clocked only while they have work, so in tracking most of the clock goes to the loop filter, the DAC
 decode, the lock detector and the sequencer:
 
@@ -292,7 +298,7 @@ decode, the lock detector and the sequencer:
 | register contents | on a write |
 | band search and the frequency counter's reference side | while a search runs |
 | offset trim | while it trims |
-| loop filter's control registers | outside tracking, or on a write |
+| loop filter's control registers, the sequencer's run of equal bits | outside tracking, or on a write |
 | loop filter's product registers | on the edge after kp, ki or the offset changes |
 | frequency counter's fb side | while a search runs, through a gate enabled by its own synchronised reset |
 
@@ -302,12 +308,12 @@ blocks.
 
 | Figure | Value | Run |
 |---|---|---|
-| Flops, clock gates | 542, 6 | Yosys statistics, design-time |
-| Power at 50 MHz, synthesised, no wires or clock tree | 0.5915 mW, 37 949 µm² | design-time `make logic-power` |
-| Power at 50 MHz, routed | 1.2285 mW (clock tree 0.357, sequential 0.390, combinational 0.481) | run L2 of the flow |
-| Cell area, routed | 51 904.8 µm² in a core of 122 197 µm² | run L2 of the flow |
-| Worst slack, slow and fast Liberty corners | 0.245 ns and 0.137 ns (removal), setup 2.131 and 4.616 ns | run L2 of the flow |
-| Flow time on two cores | 10.31 min, 17.93 CPU-min | run L2 of the flow |
+| Flops, clock gates | 557, 6 | Yosys statistics, design-time |
+| Power at 50 MHz, synthesised, no wires or clock tree | 0.6293 mW, 39 627 µm² | design-time `make logic-power`, 2026-12-23 |
+| Power at 50 MHz, routed | 1.2819 mW (clock tree 0.387, sequential 0.401, combinational 0.494) | run L3 of the flow |
+| Cell area, routed | 52 740.6 µm² in a core of 124 120 µm² | run L3 of the flow |
+| Worst slack, slow and fast Liberty corners | 0.147 ns and 0.105 ns (removal), setup 2.561 and 4.616 ns | run L3 of the flow |
+| Flow time on two cores | 23.12 min, 41.45 CPU-min, beside a lock run | run L3 of the flow |
 
 ## Integration note
 
@@ -324,7 +330,7 @@ needs its own buffer on vddc or a new run of the clock driver's bench.
 
 Each block group has its own supply pair and pins, because the ring moves by about 0.44 % for 10 mV of
 supply and the logic draws its current in a pulse after every reference edge (about 14 pC a cycle at the
-routed 1.23 mW).
+routed 1.28 mW).
 The decoupling is part of the IP (analog/ligclk.spice), in MIM squares of 30 µm and 1.8 pF:
 
 | Pair | Blocks | On-chip decoupling (cap_mim_m3_1) |
@@ -395,5 +401,5 @@ Only the detector's leaf cells are drawn, so only their areas come from layout. 
 | detector leaf cells, gm twice | | 8 950 µm² | drawn, floorplan not drawn |
 | bias, refrx, dco, dac, div2, div789, clkdrv | | not drawn | schematic |
 | decoupling, 280 MIM squares of 30 µm | | 252 000 µm² of capacitor, not a drawn area | schematic |
-| logic, synthesised cells on the tt library | | 37 949 µm² | Yosys netlist, design-time `make logic-power` |
-| logic, routed | | 51 904.8 µm² of cells in a core of 122 197 µm² (die 129 028 µm², 42 % utilisation) | bench `flow` in CI, equal to run L2 of the flow (`bash flow/run.sh --record`) |
+| logic, synthesised cells on the tt library | | 39 627 µm² | Yosys netlist, design-time `make logic-power` |
+| logic, routed | | 52 740.6 µm² of cells in a core of 124 120 µm² (die 131 279 µm², 42 % utilisation) | run L3 of the flow (`bash flow/run.sh --record`), design-time |
