@@ -42,6 +42,12 @@ except where the last column names another run. Its report (build/signoff/ligclk
 That run ended SIGNOFF OPEN for the main configuration, with lock_tt, lock, lock_by_60 and agreement failing
 and listed in signoff/pending, and SIGNOFF PASS for the detector, and CI exited 0.
 
+CI on a clean clone of a86c7c3 (2026-12-23, eight cores), with the lock detector's weighed runs and the
+trim's limit of ±192, ended with the same verdicts, the same four rows failing and exit 0. Its range,
+overlap, drift budget, t_lsb, static error, held cycles, lock cycle, agreement, TIE, spur, jitter, bias
+jitter and cold start read the same as below at each corner. Power read 6.246, 5.577 and 7.195 mW with the
+logic's new record, and the logic rows read as run L3 of the flow.
+
 | Figure | Limit | tt | slow | fast | Source, run |
 |---|---|---|---|---|---|
 | DCO lowest frequency (band 15, code 0) | ≤ 700 MHz | 400 | 280 | 594 | schematic, `bench/dco.py` |
@@ -65,18 +71,18 @@ and listed in signoff/pending, and SIGNOFF PASS for the detector, and CI exited 
 | Correction sign, reference 40 ps early | +1 | +1 | +1 | +1 | second slice of `bench/loop.py` |
 | TIE, peak to peak | ≤ 30 ps | 22.8 ps | 15.1 ps | 22.2 ps | slice on ideal pins at 50 steps a DCO cycle, started from the settled ring |
 | Reference spur | ≤ −35 dBc | −61.0 dBc | −56.8 dBc | −59.4 dBc | same slice |
-| Power at 800 MHz into 200 fF | ≤ 14 mW | 6.19 mW | 5.52 mW | 7.14 mW | analog from the slice, logic 1.23 mW from the routed record of run L2 (flow/routed.txt now holds 1.28 mW from run L3, 0.05 mW more); the row is judged at tt |
+| Power at 800 MHz into 200 fF | ≤ 14 mW | 6.25 mW | 5.58 mW | 7.20 mW | analog from the slice, logic 1.28 mW from the routed record (flow/routed.txt, run L3), CI of a86c7c3; the row is judged at tt |
 | Model against transistors, 40 ps step | ≤ 20 % | 5.16 % | 42.68 % (not met) | 4.83 % | the settling run against the model with the parameters that the loop bench measures at its corner |
 | Integrated jitter, 10 kHz to 25 MHz, estimate from device noise | ≤ 15 ps | 12.04 ps | 13.07 ps | 11.70 ps | model, `bench/model.py` (stretch 12 ps met at fast only) |
 | Bias block's share of that jitter | ≤ 3 ps | 1.15 ps | 1.09 ps | 1.36 ps | model, `bench/model.py` |
 | Cold start, worst of N = 14, 16, 18 | ≤ 20 µs | 15.08 µs | 15.10 µs | 12.64 µs | model, `bench/model.py` |
 | Temperature ramp in lock, −40 to 125 °C and back | lock held | held | held | held (relock_req raised) | model, `bench/model.py` |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model, `bench/rtl/run.py` |
-| Lock in a cold start with the detector offset at −218/256 and +218/256 of t_lsb, slow, N = 16 | ≤ 1000 cycles | | 666, 673 | | RTL around the model, `bench/rtl/run.py`, design-time run of 2026-12-23 |
+| Lock in a cold start with the detector offset at −218/256 and +218/256 of t_lsb, slow, N = 16 | ≤ 1000 cycles | | 666, 673 | | RTL around the model, `bench/rtl/run.py`, CI of a86c7c3 |
 | Bits of band, cal_fail, lock and relock_req not driven by a flop | 0 | 0 | | | logic synthesised by Yosys on the kit's cells, `bench/rtl/run.py` |
-| Logic slack at the slow and fast Liberty corners, 5 % derate | ≥ 0 ns | 0.147 ns, 0.105 ns | | | routed logic, run L3 of bench `flow`, design-time (removal at a reset pin; setup 2.561 and 4.616 ns) |
+| Logic slack at the slow and fast Liberty corners, 5 % derate | ≥ 0 ns | 0.147 ns, 0.105 ns | | | routed logic, run L3 of bench `flow` and CI of a86c7c3 (removal at a reset pin; setup 2.561 and 4.616 ns) |
 | Routing DRC, antenna, max slew and max capacitance violations, unconstrained endpoints | 0 | 0 | | | routed logic, bench `flow` |
-| Logic power and area at 50 MHz | ≤ 1.5 mW | 1.28 mW, 52 741 µm² | | | routed logic at the tt library with the tracking run's activity, run L3 of bench `flow`, design-time, which wrote flow/routed.txt |
+| Logic power and area at 50 MHz | ≤ 1.5 mW | 1.28 mW, 52 741 µm² | | | routed logic at the tt library with the tracking run's activity, run L3 of bench `flow`, which wrote flow/routed.txt, and CI of a86c7c3 |
 
 The model's agreement misses at slow, where the transistors' phase error stays between 12 and 19 ps from the
 sixth to the twelfth cycle after the step while the model's falls to 0. The model has no term for the
@@ -106,7 +112,10 @@ at once. The lock runs and the flow keep their priority while the other long ben
 detector's runs take one core each from a pool of as many slots as the cores the process may use. The run
 above took 26 minutes and 166.7 CPU-minutes on eight cores, over the 150 CPU-minutes that the project allows
 (`ci_cpu`, pending). Its three lock runs took 82.8 CPU-minutes of ngspice time (the `total_cpu_s` that each
-prints), with no device bypass. It was not timed on two cores. CI of e4c3a96 took
+prints), with no device bypass. It was not timed on two cores. CI of a86c7c3 took 75 minutes and 476.9
+CPU-minutes on eight cores of a slower machine: its ring runs took 856 to 1061 CPU-seconds a corner and
+its detector runs 147 to 214, where CI of 5f3e6bf took about 270 for a ring run and CI of e4c3a96 about 62
+for a detector run, and neither deck changed with it. CI of e4c3a96 took
 107 minutes and 212.7 CPU-minutes under `taskset -c 0,1`, and its parts were:
 
 | Part | CPU-minutes in CI | Alone, one bench at a time |

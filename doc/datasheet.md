@@ -66,6 +66,8 @@ Unless the run column says otherwise, a figure comes from CI's `signoff run sign
 clone of commit 11e37db (2026-12-22, eight cores), whose report (build/signoff/ligclk/report.json) is the
 record. That run ended SIGNOFF OPEN, with every failing row listed in signoff/pending. The row t_lsb_extracted
 comes from `signoff run signoff/detector.toml` on the same clone. A stretch row is printed and gates nothing.
+CI on a clean clone of a86c7c3 (2026-12-23), with the lock detector's weighed runs and the trim's limit,
+ended the same way and read the same rows at each corner, except power and the logic rows, which name it.
 
 | Row | Figure | Limit | tt | slow | fast | Result | Source | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -80,7 +82,7 @@ comes from `signoff run signoff/detector.toml` on the same clone. A stretch row 
 | tie_pp | Deterministic jitter, TIE peak to peak in tracking at 800 MHz | ≤ 30 ps | 22.8 | 15.1 | 22.2 | met | extracted, every block on transistors | slices of `bench/loop.py --ideal-pins --slice-steps 50` |
 | ref_spur | Reference spur at 50 MHz offset | ≤ −35 dBc | −61.0 | −56.8 | −59.4 | met | extracted, every block on transistors | same slices |
 | ref_spur_stretch | Reference spur, stretch | ≤ −42 dBc | −61.0 | −56.8 | −59.4 | met (stretch) | extracted | same slices |
-| power | Power at 800 MHz into 200 fF, logic included | ≤ 14 mW at tt | 6.19 mW | (5.52 mW) | (7.14 mW) | met | extracted for the analog blocks, the logic from its routed record (below) | first slice of `bench/loop.py` and flow/routed.txt |
+| power | Power at 800 MHz into 200 fF, logic included | ≤ 14 mW at tt | 6.25 mW | (5.58 mW) | (7.20 mW) | met | extracted for the analog blocks, the logic from its routed record (below) | first slice of `bench/loop.py` and flow/routed.txt, CI of a86c7c3 |
 | agreement | Model against transistors, response to a 40 ps phase step | ≤ 20 % | 5.16 % | **42.68 %** | 4.83 % | **not met** at slow | model and extracted detector | settling run of `bench/loop.py` against the model with the parameters it measures at the corner |
 | jitter_rms | Integrated rms jitter, 10 kHz to 25 MHz at 800 MHz, estimate from device noise | ≤ 15 ps | 12.04 | 13.07 | 11.70 | met | model | `bench/model.py` |
 | jitter_rms_stretch | Integrated rms jitter, stretch | ≤ 12 ps | 12.04 | 13.07 | 11.70 | not met at tt and slow (stretch) | model | `bench/model.py` |
@@ -88,10 +90,10 @@ comes from `signoff run signoff/detector.toml` on the same clone. A stretch row 
 | logic_bench | Failures of the self-checking logic bench, calibration failure, bias-wait and read-back cases included | 0 | 0 | no corner | no corner | met | RTL | `bench/rtl/run.py --figures` |
 | logic_reset | Output bits unknown after reset in Icarus | 0 | 0 | no corner | no corner | met | RTL | the same run |
 | logic_registered_outputs | Bits of band, cal_fail, lock and relock_req not driven directly by a flop | 0 | 0 | no corner | no corner | met | synthesised logic (Yosys, kit cells) | the same run |
-| slack_slow | Worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.147 ns (removal; setup 2.561 ns) | | | met | routed logic | run L3 of bench `flow` (`bash flow/run.sh`), design-time |
-| slack_fast | Worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.105 ns (removal; setup 4.616 ns) | | | met | routed logic | run L3 of bench `flow` (`bash flow/run.sh`), design-time |
+| slack_slow | Worst setup or hold slack, slow Liberty corner, 5 % derate | ≥ 0 ns | 0.147 ns (removal; setup 2.561 ns) | | | met | routed logic | run L3 of bench `flow` (`bash flow/run.sh`) and CI of a86c7c3 |
+| slack_fast | Worst setup or hold slack, fast Liberty corner, 5 % derate | ≥ 0 ns | 0.105 ns (removal; setup 4.616 ns) | | | met | routed logic | run L3 of bench `flow` (`bash flow/run.sh`) and CI of a86c7c3 |
 | route_violations | Routing DRC, antenna, max slew and max capacitance violations and unconstrained endpoints of the logic | 0 | 0 of each kind | | | met | routed logic | bench `flow` (`bash flow/run.sh`) |
-| logic_power | Logic power at 50 MHz, routed, with wires and clock tree | ≤ 1.5 mW at tt | 1.2819 mW (clock tree 0.387, sequential 0.401, combinational 0.494) | | | met | routed logic on the tt library with the tracking run's activity | run L3 of bench `flow`, design-time, which wrote flow/routed.txt (row logic_power_record) |
+| logic_power | Logic power at 50 MHz, routed, with wires and clock tree | ≤ 1.5 mW at tt | 1.2819 mW (clock tree 0.387, sequential 0.401, combinational 0.494) | | | met | routed logic on the tt library with the tracking run's activity | run L3 of bench `flow`, which wrote flow/routed.txt (row logic_power_record), and CI of a86c7c3 |
 
 Notes on the rows:
 
@@ -112,8 +114,8 @@ Notes on the rows:
   38.6, 39.6 and 40.2 ps with the DAC's lines and every resistor counted. The kit's res_high_po has no
   flicker model, so its resistors add only thermal noise to this estimate.
 - power is judged at tt alone, and the slow and fast figures are printed. It was measured on ideal pins, with
-  the lean logic's routed 1.23 mW from flow/routed.txt of run L2. With the earlier logic's 3.53 mW it read
-  7.17 mW. The logic now records 1.28 mW (run L3), which adds 0.05 mW.
+  the logic's routed 1.28 mW from flow/routed.txt (run L3). With the earlier logic's 3.53 mW it read
+  7.17 mW.
 
 The project's own rows that a user needs, from the same runs:
 
@@ -134,7 +136,7 @@ The project's own rows that a user needs, from the same runs:
 | Count of N in every slice cycle | 16 | 16 | 16 | 16 | extracted, every block on transistors | `bench/loop.py` |
 | Correction sign, reference 40 ps early | +1 | +1 | +1 | +1 | extracted, every block on transistors | `bench/loop.py` |
 | Temperature ramp in lock, −40 to 125 °C and back | lock held | held | held | held, relock_req raised | model | `bench/model.py` |
-| Lock in a cold start at N = 16, detector offset −218/256 and +218/256 of t_lsb at slow, cycle from reset (rows lock_offset_slow_low and lock_offset_slow_high) | ≤ 1000 | | 666, 673 | | RTL around the model | `bench/rtl/run.py`, design-time run of 2026-12-23 |
+| Lock in a cold start at N = 16, detector offset −218/256 and +218/256 of t_lsb at slow, cycle from reset (rows lock_offset_slow_low and lock_offset_slow_high) | ≤ 1000 | | 666, 673 | | RTL around the model | `bench/rtl/run.py`, CI of a86c7c3 |
 | Logic power at 50 MHz, synthesised netlist on the tt library, no wires or clock tree | (budget 1.5 mW) | 0.6293 mW | | | RTL netlist | design-time `make logic-power` (`bench/rtl/power.py`), 2026-12-23 |
 
 Outside the three corners, `make crossings` ran each block's shortest bench at five crossings of the ranges
