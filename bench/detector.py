@@ -157,11 +157,9 @@ def offset_count(t, ref, b, vdd, skip, count, period=T_REF):
 def unheld_offset(bits):
     """o of the window's 32 bits as the logic rounds it, before it is held within ±trim_window.LIMIT."""
     try:
-        weighted = trim_window.weighted_ones(bits)
+        return trim_window.measured_from_sum(trim_window.weighted_ones(bits))
     except ValueError as error:
         raise measure.MeasurementError(str(error)) from None
-    rounding = 1 << (trim_window.SHIFT - 1)
-    return ((trim_window.SCALE * weighted + rounding) >> trim_window.SHIFT) - 256
 
 
 def longest_run(bits):

@@ -26,12 +26,16 @@ def weighted_ones(bits):
     return int(np.dot(WEIGHTS, bits.astype(int)))
 
 
-def offset_from_sum(weighted):
-    """o in 1/256 units from S, exactly as the logic rounds and limits it."""
+def measured_from_sum(weighted):
+    """o in 1/256 units from S as the logic rounds it, before the limit."""
     if not 0 <= weighted <= WEIGHT_SUM:
         raise ValueError(f"weighted sum {weighted} outside 0 to {WEIGHT_SUM}")
-    value = ((SCALE * int(weighted) + (1 << (SHIFT - 1))) >> SHIFT) - 256
-    return min(max(value, -LIMIT), LIMIT)
+    return ((SCALE * int(weighted) + (1 << (SHIFT - 1))) >> SHIFT) - 256
+
+
+def offset_from_sum(weighted):
+    """o in 1/256 units from S, exactly as the logic rounds and limits it."""
+    return min(max(measured_from_sum(weighted), -LIMIT), LIMIT)
 
 
 def offset(bits):

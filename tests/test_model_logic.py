@@ -415,7 +415,7 @@ class TrimBitExact(unittest.TestCase):
         self.assertEqual(rtl[-1][2], -192)
 
     def test_offset_is_held_at_the_limit_and_left_alone_inside(self):
-        plain = [((trim.SCALE * weighted + 64) >> trim.SHIFT) - 256 for weighted in range(trim.WEIGHT_SUM + 1)]
+        plain = [trim.measured_from_sum(weighted) for weighted in range(trim.WEIGHT_SUM + 1)]
         limited = [trim.offset_from_sum(weighted) for weighted in range(trim.WEIGHT_SUM + 1)]
         for raw, held in zip(plain, limited):
             self.assertEqual(held, max(-192, min(192, raw)))

@@ -37,6 +37,13 @@ class TrimTest(unittest.TestCase):
             exact = min(max(512 * weighted / 272 - 256, -trim.LIMIT), trim.LIMIT)
             self.assertLessEqual(abs(trim.offset_from_sum(weighted) - exact), 0.63)
 
+    def test_measured_offset_reaches_both_ends_before_the_limit(self):
+        self.assertEqual(trim.measured_from_sum(0), -256)
+        self.assertEqual(trim.measured_from_sum(trim.WEIGHT_SUM), 256)
+        self.assertEqual(trim.measured_from_sum(136), 0)
+        with self.assertRaises(ValueError):
+            trim.measured_from_sum(-1)
+
     def test_bad_input_fails(self):
         with self.assertRaises(ValueError):
             trim.offset(np.ones(31, int))
